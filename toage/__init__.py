@@ -1,0 +1,1 @@
+"""Aged timing views of ASAP7 sequential cells."""

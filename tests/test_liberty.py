@@ -1,0 +1,180 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from toage.liberty import DELAY_TABLES, merge_libraries, write_cell_library
+
+KIT_DIRECTORY = Path("/opt/orfs/flow/platforms/asap7/lib/NLDM")
+KIT = KIT_DIRECTORY / "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
+SLOW_KIT = KIT_DIRECTORY / "asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib"
+CELL = "DFFHQNx1_ASAP7_75t_R"
+OTHER_CELL = "DFFHQNx2_ASAP7_75t_R"
+ARC = ("QN", "CLK", "rising_edge")
+REPOSITORY = Path(__file__).resolve().parents[1]
+
+
+def made_up_tables(loads=7):
+    """Tables whose corners all differ, each kind offset from the others."""
+    index_2 = [0.72 * 2**step for step in range(loads)]
+    grid = 10.0 + np.add.outer(np.arange(7) * 3.1, np.arange(loads) * 0.7)
+    return {
+        "index_1": [5, 10, 20, 40, 80, 160, 320],
+        "index_2": index_2,
+        "timing": {ARC: {kind: grid + 0.25 * offset for offset, kind in enumerate(DELAY_TABLES)}},
+        "capacitance": {"CLK": {"rise": 0.41, "fall": 0.43}, "D": {"rise": 0.52, "fall": 0.5}},
+    }
+
+
+def write(path, cell=CELL, tables=None, kit=KIT):
+    write_cell_library(kit, cell, "toage_test", tables or made_up_tables(), path, "made-up tables", date="test")
+
+
+def cell_of(path, cell=CELL):
+    return parse_liberty(Path(path).read_text()).get_group("cell", cell)
+
+
+def names(group):
+    """Names of the attributes, groups and group arguments under a group."""
+    found = {attribute.name for attribute in group.attributes}
+    for child in group.groups:
+        found |= {child.group_name, *map(str, child.args)} | names(child)
+    return found
+
+
+def run_sta(tmp_path, library, cells):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\n" + "".join(f"report_lib_cell {cell}\n" for cell in cells))
+    result = subprocess.run(
+        ["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True
+    )
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and "Warning" not in output and "Error" not in output, output
+    for cell in cells:
+        assert f"Cell {cell}" in output
+
+
+def run_yosys(library, count):
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {library}"], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and "warning" not in output.lower(), output
+    assert f"Imported {count} cell types" in output
+
+
+def test_written_cell_keeps_kit_structure_only(tmp_path):
+    path = tmp_path / "cell.lib"
+    tables = made_up_tables()
+    write(path, tables=tables)
+    text = path.read_text()
+    cell = cell_of(path)
+    kit_cell = cell_of(KIT)
+
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    kit_pins = {pin.args[0]: pin for pin in kit_cell.get_groups("pin")}
+    assert pins.keys() == kit_pins.keys()
+    for name, pin in pins.items():
+        for attribute in ("direction", "function", "clock"):
+            assert pin.get(attribute) == kit_pins[name].get(attribute)
+    assert str(cell.get_group("ff")) == str(kit_cell.get_group("ff"))
+
+    (timing,) = pins["QN"].get_groups("timing")
+    kit_timing = kit_pins["QN"].get_groups("timing")[0]
+    for attribute in ("related_pin", "timing_type", "timing_sense"):
+        assert timing.get(attribute) == kit_timing.get(attribute)
+    for kind in DELAY_TABLES:
+        values = timing.get_group(kind).get_array("values")
+        assert np.allclose(values, tables["timing"][ARC][kind], rtol=1e-6)
+        assert not np.allclose(values, kit_timing.get_group(kind).get_array("values"))
+
+    for name, expected in tables["capacitance"].items():
+        assert pins[name]["rise_capacitance"] == expected["rise"]
+        assert pins[name]["fall_capacitance"] == expected["fall"]
+        assert pins[name]["capacitance"] == max(expected.values())
+        assert pins[name]["capacitance"] != kit_pins[name]["capacitance"]
+    kit_only = {
+        "leakage_power",
+        "internal_power",
+        "rise_capacitance_range",
+        "fall_capacitance_range",
+        "driver_waveform_rise",
+        "driver_waveform_fall",
+        "normalized_driver_waveform",
+        "waveform_template_name",
+    }
+    assert not kit_only & names(parse_liberty(text))
+    assert 'comment : "made-up tables";' in text and 'date : "test";' in text
+
+
+def test_tools_read_written_and_merged(tmp_path):
+    first = tmp_path / "first.lib"
+    second = tmp_path / "second.lib"
+    merged = tmp_path / "merged.lib"
+    write(first)
+    write(second, cell=OTHER_CELL, tables=made_up_tables(loads=9))
+    subprocess.run(
+        [sys.executable, "-m", "toage.liberty", "merge", str(merged), "toage_merged", str(first), str(second)],
+        cwd=REPOSITORY,
+        check=True,
+    )
+    text = merged.read_text()
+    assert "lu_table_template (delay_template_7x7)" in text
+    assert "lu_table_template (delay_template_7x9)" in text
+    assert "cell_rise (delay_template_7x9)" in second.read_text()
+
+    run_sta(tmp_path, first, [CELL])
+    run_yosys(first, 1)
+    run_sta(tmp_path, merged, [CELL, OTHER_CELL])
+    run_yosys(merged, 2)
+
+
+def unknown_arc(tables):
+    tables["timing"][("QN", "D", "rising_edge")] = tables["timing"][ARC]
+
+
+def nan_value(tables):
+    tables["timing"][ARC]["cell_fall"][3, 4] = np.nan
+
+
+def negative_delay(tables):
+    tables["timing"][ARC]["cell_rise"][0, 0] = -1.0
+
+
+def wrong_shape(tables):
+    tables["timing"][ARC]["rise_transition"] = tables["timing"][ARC]["rise_transition"][:, :6]
+
+
+def missing_capacitance(tables):
+    del tables["capacitance"]["D"]
+
+
+@pytest.mark.parametrize("spoil", [unknown_arc, nan_value, negative_delay, wrong_shape, missing_capacitance])
+def test_bad_tables_raise(tmp_path, spoil):
+    tables = made_up_tables()
+    spoil(tables)
+    with pytest.raises(ValueError):
+        write(tmp_path / "cell.lib", tables=tables)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_bad_kit_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        write(tmp_path / "cell.lib", kit=tmp_path / "nokit.lib")
+    garbled = tmp_path / "nokit.lib"
+    garbled.write_text(KIT.read_text()[:20000])
+    with pytest.raises(ValueError):
+        write(tmp_path / "cell.lib", kit=garbled)
+    assert list(tmp_path.iterdir()) == [garbled]
+
+
+@pytest.mark.parametrize("second_cell, second_kit", [(CELL, KIT), (OTHER_CELL, SLOW_KIT)])
+def test_bad_merge_raises(tmp_path, second_cell, second_kit):
+    first = tmp_path / "first.lib"
+    second = tmp_path / "second.lib"
+    write(first)
+    write(second, cell=second_cell, kit=second_kit)
+    with pytest.raises(ValueError):
+        merge_libraries([first, second], "toage_merged", tmp_path / "merged.lib")
+    assert sorted(tmp_path.iterdir()) == [first, second]

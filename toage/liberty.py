@@ -99,6 +99,70 @@ def kit_structure(kit_lib_path, cell):
     return header, structure
 
 
+def pin_directions(kit_lib_path, cell):
+    """Each signal pin of the kit cell and its direction."""
+    _, structure = kit_structure(kit_lib_path, cell)
+    return {str(pin.args[0]): str(pin["direction"]) for pin in structure.get_groups("pin")}
+
+
+def output_pins(kit_lib_path, cell):
+    return [pin for pin, direction in pin_directions(kit_lib_path, cell).items() if direction == "output"]
+
+
+def kit_arcs(kit_lib_path, cell):
+    """The kit cell's timing arcs: key (pin, related_pin, timing_type), table kinds, index grids, sense and when."""
+    library = _kit_library(os.path.realpath(kit_lib_path))
+    kit_cells = library.get_groups("cell", cell)
+    if not kit_cells:
+        raise ValueError(f"cell {cell} is not in {kit_lib_path}")
+    arcs = []
+    for pin in kit_cells[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            tables = [table for table in timing.groups if table.get("index_1") is not None]
+            indices = [[float(value) for value in tables[0].get_array(name).ravel()]
+                       for name in ("index_1", "index_2") if tables[0].get(name) is not None] if tables else []
+            arcs.append({
+                "key": _arc_key(pin, timing),
+                "tables": [table.group_name for table in timing.groups],
+                "indices": indices,
+                "timing_sense": timing.get("timing_sense"),
+                "when": _text(timing.get("when")) if timing.get("when") is not None else None,
+            })
+    return arcs
+
+
+def thresholds(kit_lib_path):
+    """Delay and slew thresholds of the kit library, as fractions of the supply."""
+    library = _kit_library(os.path.realpath(kit_lib_path))
+    names = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+             "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+             "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+    found = {}
+    for name in names:
+        value = library.get(name)
+        if value is None:
+            raise ValueError(f"{kit_lib_path} lacks {name}")
+        found[name] = float(value) / 100
+    return found
+
+
+def ff_group(kit_lib_path, cell):
+    """The kit cell's ff group: its two state variables, clocked_on and next_state."""
+    _, structure = kit_structure(kit_lib_path, cell)
+    groups = structure.get_groups("ff")
+    if len(groups) != 1:
+        raise ValueError(f"{cell} has {len(groups)} ff groups, not one")
+    group = groups[0]
+    return {"states": [str(arg) for arg in group.args], "clocked_on": _text(group.get("clocked_on")),
+            "next_state": _text(group.get("next_state"))}
+
+
+def pin_functions(kit_lib_path, cell):
+    _, structure = kit_structure(kit_lib_path, cell)
+    return {str(pin.args[0]): _text(pin.get("function")) for pin in structure.get_groups("pin")
+            if pin.get("function") is not None}
+
+
 def write_cell_library(
     kit_lib_path, cell, library_name, tables, out_path, comment, *, date=None, revision="1.0"
 ):
@@ -432,6 +496,7 @@ def _library_text(name, header, templates, cells, comment, date):
 
 def _write_atomically(path, text):
     directory = os.path.dirname(os.path.abspath(path))
+    os.makedirs(directory, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=directory, prefix=".", suffix=".lib")
     try:
         with os.fdopen(handle, "w") as stream:

@@ -1,0 +1,223 @@
+"""Characterisation benches: one ngspice session per arc, cell and corner, cached and run by a pool of workers.
+
+A session's results are cached under the hash of everything that decides them: the rendered deck, the text of
+every file it includes, the OSDI binary and the ngspice version. Arcs, senses and expected output edges come from
+the kit's Liberty.
+"""
+
+import concurrent.futures
+import dataclasses
+import hashlib
+import json
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, liberty, netlist, ngspice, scenario
+
+MAX_STEP = "20p"  # within 0.6 ps of a 1 ps step at the grid's corners, at a tenth of the cost
+DATA_RAMP = "25p"
+CAPACITANCE_SLEW_PS = 20.0
+# Upper bound of the output transition, for the settling rule (R15): 20 ps plus 11 ps per fF of load.
+TRANSITION_BASE = 20e-12
+TRANSITION_PER_FARAD = 11000.0
+CLOCK, DATA = "CLK", "D"
+
+
+class BenchError(Exception):
+    """A bench that does not fit the cell, or whose results break a rule of the method."""
+
+
+@dataclasses.dataclass
+class Job:
+    name: str
+    deck: str
+    expect: list  # result names the session must print
+
+
+def _includes(deck):
+    return [Path(match) for match in re.findall(r"^\.include\s+(\S+)", deck, re.MULTILINE)]
+
+
+def job_key(job, ngspice_version):
+    digest = hashlib.sha256()
+    digest.update(job.deck.encode())
+    for path in _includes(job.deck):
+        if not path.is_file():
+            raise BenchError(f"{job.name}: included file {path} is missing")
+        digest.update(kit.file_digest(path).encode())
+    digest.update(kit.file_digest(kit.osdi()).encode())
+    digest.update(ngspice_version.encode())
+    return digest.hexdigest()
+
+
+def _run_one(job, key, build):
+    cached = Path(build) / "cache" / f"{key}.json"
+    if cached.is_file():
+        return json.loads(cached.read_text())["results"]
+    folder = Path(build) / "runs" / key[:16]
+    log = ngspice.run(job.deck, folder)
+    results = ngspice.results(log, folder)
+    if missing := [name for name in job.expect if name not in results]:
+        raise ngspice.SimulationError(f"{job.name}: the session printed no {', '.join(missing[:4])} (see {folder})")
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    partial = cached.with_name(cached.name + ".partial")
+    partial.write_text(json.dumps({"job": job.name, "results": results}, indent=0))
+    partial.replace(cached)
+    return results
+
+
+def workers():
+    return int(os.environ.get("TOAGE_WORKERS", os.cpu_count() or 1))
+
+
+def run_jobs(jobs, build, pool_size=None):
+    """Run the jobs, each in its own folder with one ngspice thread; return {name: results}.
+
+    Every job runs even when another fails, so the cache keeps all that succeeded, and then the failures are
+    raised together.
+    """
+    version = kit.ngspice_version()
+    keyed = [(job, job_key(job, version)) for job in jobs]
+    found, failures = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=pool_size or workers()) as pool:
+        futures = {pool.submit(_run_one, job, key, build): job for job, key in keyed}
+        for future in concurrent.futures.as_completed(futures):
+            job = futures[future]
+            try:
+                found[job.name] = future.result()
+            except (ngspice.SimulationError, BenchError, OSError) as error:
+                failures.append(f"{job.name}: {error}")
+    if failures:
+        raise BenchError("; ".join(sorted(failures)))
+    return found
+
+
+def _common(cell, corner, netlist_path):
+    process_name, _ = scenario.split_corner(corner)
+    process = kit.process(process_name)
+    parsed = netlist.extract(cell)
+    return process, parsed, {
+        "CELL": cell, "CORNER": corner, "MODELS": kit.model_card(process_name),
+        "NETLIST": Path(netlist_path).resolve(), "TEMP": process.temp, "VDD": process.vdd,
+        "PORTS": " ".join(parsed.ports),
+    }
+
+
+def _spice_list(values, unit):
+    return " ".join(f"{value:g}{unit}" for value in values)
+
+
+def captured_edge(kit_lib, cell, pin):
+    """The output edge after the flop captures a 1 on D: 'rise' or 'fall'."""
+    ff = liberty.ff_group(kit_lib, cell)
+    function = liberty.pin_functions(kit_lib, cell).get(pin)
+    if ff["clocked_on"] != CLOCK or ff["next_state"] not in (DATA, f"!{DATA}"):
+        raise BenchError(f"{cell}: ff group clocked_on {ff['clocked_on']!r}, next_state {ff['next_state']!r} is not a plain D flop")
+    state_after_one = 1 if ff["next_state"] == DATA else 0
+    values = {ff["states"][0]: state_after_one, ff["states"][1]: 1 - state_after_one}
+    negated = function.startswith("!")
+    name = function.lstrip("!").strip("()")
+    if name not in values:
+        raise BenchError(f"{cell}: output {pin} function {function!r} is not one of the ff states")
+    level = values[name] ^ negated
+    return "rise" if level else "fall"
+
+
+def clock_to_q_job(cell, corner, netlist_path, pin):
+    process, parsed, fields = _common(cell, corner, netlist_path)
+    kit_lib = kit.liberty_file(cell, scenario.split_corner(corner)[0])
+    arc = _arc(kit_lib, cell, (pin, CLOCK, "rising_edge"))
+    slews, loads = arc["indices"]
+    levels = liberty.thresholds(kit_lib)
+    first = captured_edge(kit_lib, cell, pin)
+    second = "rise" if first == "fall" else "fall"
+
+    def slew_points(edge):
+        low = levels[f"slew_lower_threshold_pct_{edge}"] * process.vdd
+        high = levels[f"slew_upper_threshold_pct_{edge}"] * process.vdd
+        return (high, low) if edge == "fall" else (low, high)
+
+    trig1, targ1 = slew_points(first)
+    trig2, targ2 = slew_points(second)
+    outputs = liberty.output_pins(kit_lib, cell)
+    if set(parsed.inputs(outputs)) != {CLOCK, DATA}:
+        raise BenchError(f"{cell}: the clock-to-Q bench drives CLK and D only, the cell has {parsed.inputs(outputs)}")
+    deck = ngspice.render("clock_to_q.sp", fields | {
+        "RELATED": CLOCK, "PIN": pin, "DATA": DATA, "DATA_RAMP": DATA_RAMP, "MAX_STEP": MAX_STEP,
+        "SLEWS": _spice_list(slews, "p"), "LOADS": _spice_list(loads, "f"),
+        "TRANSITION_BASE": f"{TRANSITION_BASE:g}", "TRANSITION_PER_FARAD": f"{TRANSITION_PER_FARAD:g}",
+        "EDGE1": first, "EDGE2": second,
+        "TRIG1": f"{trig1:.6g}", "TARG1": f"{targ1:.6g}", "TRIG2": f"{trig2:.6g}", "TARG2": f"{targ2:.6g}",
+    })
+    expect = [f"{name}:{i}:{j}" for name in ("delay1", "slew1", "delay2", "slew2", "gap")
+              for i in range(len(slews)) for j in range(len(loads))]
+    meta = {"slews": slews, "loads": loads, "first": first, "second": second}
+    return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge", deck, expect), meta
+
+
+def clock_to_q_tables(results, meta):
+    """Delay and transition tables in ps, indexed [slew][load], from a clock-to-Q session."""
+    shape = (len(meta["slews"]), len(meta["loads"]))
+
+    def grid(name):
+        table = np.empty(shape)
+        for i in range(shape[0]):
+            for j in range(shape[1]):
+                table[i, j] = results[f"{name}:{i}:{j}"]
+        return table
+
+    gap = grid("gap")
+    for name in ("slew1", "slew2"):
+        worst = np.max(5 * grid(name) - gap)
+        if worst > 0:
+            raise BenchError(f"settling rule missed: five measured transitions exceed the gap by {worst * 1e12:.1f} ps")
+    tables = {}
+    for order, edge in (("1", meta["first"]), ("2", meta["second"])):
+        tables[f"cell_{edge}"] = grid(f"delay{order}") * 1e12
+        tables[f"{edge}_transition"] = grid(f"slew{order}") * 1e12
+    return tables
+
+
+def capacitance_job(cell, corner, netlist_path, pin):
+    process, parsed, fields = _common(cell, corner, netlist_path)
+    kit_lib = kit.liberty_file(cell, scenario.split_corner(corner)[0])
+    outputs = liberty.output_pins(kit_lib, cell)
+    inputs = parsed.inputs(outputs)
+    side = [other for other in inputs if other != pin]
+    if pin not in inputs or len(side) != 1:
+        raise BenchError(f"{cell}: the capacitance bench needs {pin} and one other input, the cell has {inputs}")
+    ramp = CAPACITANCE_SLEW_PS / 0.8
+    times = {"T1": 200, "T2": 500, "T3": 800, "T4": 1100, "STOP": 1400}
+    deck = ngspice.render("capacitance.sp", fields | {
+        "PIN": pin, "SIDE_PIN": side[0], "RAMP": f"{ramp:g}p", "MAX_STEP": "2p",
+        "LOADS": "\n".join(f"CLOAD{output} {output} 0 {_first_load(kit_lib, cell):g}f" for output in outputs),
+        **{name: f"{value}p" for name, value in times.items()},
+    })
+    expect = [f"{edge}:{state}" for edge in ("rise", "fall") for state in (0, 1)]
+    return Job(f"{cell}/{corner}/{pin}_capacitance", deck, expect)
+
+
+def capacitance_values(results):
+    """Rise and fall capacitance in fF: the larger over the side input's two levels."""
+    values = {edge: max(results[f"{edge}:0"], results[f"{edge}:1"]) * 1e15 for edge in ("rise", "fall")}
+    for edge, value in values.items():
+        if not value > 0:
+            raise BenchError(f"{edge} capacitance came out {value:g} fF")
+    return values
+
+
+def _first_load(kit_lib, cell):
+    for arc in liberty.kit_arcs(kit_lib, cell):
+        if arc["key"][2] in ("rising_edge", "falling_edge", "combinational") and len(arc["indices"]) == 2:
+            return arc["indices"][1][0]
+    raise BenchError(f"{cell}: no delay arc to take a load from")
+
+
+def _arc(kit_lib, cell, key):
+    for arc in liberty.kit_arcs(kit_lib, cell):
+        if arc["key"] == key:
+            return arc
+    raise BenchError(f"{cell}: the kit has no arc {key}")

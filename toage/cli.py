@@ -1,0 +1,152 @@
+"""The toage command: stress, shifts, aged netlists, benches and per-cell Liberty for one scenario."""
+
+import argparse
+import datetime
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from . import bench, kit, liberty, netlist, ngspice, scenario, shift, stress
+
+ERRORS = (scenario.ScenarioError, kit.KitError, netlist.NetlistError, stress.StressError, shift.ShiftError,
+          bench.BenchError, ngspice.SimulationError, ValueError, FileNotFoundError)
+
+
+def run_label():
+    """The run that made a file: the commit and the date."""
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                                cwd=Path(__file__).parent).stdout.strip()
+    except FileNotFoundError:
+        commit = ""
+    return f"commit {commit or 'unknown'}, {datetime.date.today().isoformat()}"
+
+
+def _say(message):
+    print(f"toage: {message}", flush=True)
+
+
+def fresh_netlists(sc, build):
+    for process in sc.processes:
+        for cell in sc.cells:
+            netlist.write(Path(build) / "netlists" / f"{process}_fresh" / f"{cell}.sp", netlist.extract(cell).text)
+
+
+def stress_tables(sc, build):
+    """Stress runs at the tt models on the fresh netlist, whatever corners the scenario writes."""
+    tables = {}
+    for cell in sc.cells:
+        started = time.monotonic()
+        fresh = Path(build) / "netlists" / "tt_fresh" / f"{cell}.sp"
+        netlist.write(fresh, netlist.extract(cell).text)
+        tables[cell] = stress.run(sc, cell, fresh, Path(build) / "stress" / f"{cell}.csv",
+                                  Path(build) / "runs" / "stress" / cell)
+        _say(f"stress {cell}: {time.monotonic() - started:.0f} s")
+    return tables
+
+
+def aged_netlists(sc, build, tables):
+    for cell, table in tables.items():
+        parsed = netlist.extract(cell)
+        by_lifetime = {label: shift.shifts(table, sc.model, sc.stress_temp, scenario.lifetime_seconds(label))
+                       for label in sc.lifetimes}
+        shift.as_table(by_lifetime, table).to_csv(Path(build) / "stress" / f"{cell}.shifts.csv", index=False,
+                                                  float_format="%.6g")
+        for label, shifts in by_lifetime.items():
+            text = netlist.aged_text(parsed, shifts)
+            for process in sc.processes:
+                netlist.write(Path(build) / "netlists" / f"{process}_{label}" / f"{cell}.sp", text)
+
+
+def characterise(sc, build):
+    """Benches of every cell at every corner, then one Liberty file per cell and corner."""
+    plan = []
+    for corner in sc.corners():
+        process_name, _ = scenario.split_corner(corner)
+        for cell in sc.cells:
+            path = Path(build) / "netlists" / corner / f"{cell}.sp"
+            kit_lib = kit.liberty_file(cell, process_name)
+            arcs = [arc for arc in liberty.kit_arcs(kit_lib, cell) if arc["key"][2] == "rising_edge"]
+            inputs = [pin for pin, direction in liberty.pin_directions(kit_lib, cell).items() if direction == "input"]
+            delay_jobs = [(arc["key"], *bench.clock_to_q_job(cell, corner, path, arc["key"][0])) for arc in arcs]
+            cap_jobs = {pin: bench.capacitance_job(cell, corner, path, pin) for pin in inputs}
+            plan.append((corner, cell, kit_lib, delay_jobs, cap_jobs))
+    jobs = [job for *_, delay_jobs, cap_jobs in plan for _, job, _ in delay_jobs] + \
+           [job for *_, cap_jobs in plan for job in cap_jobs.values()]
+    started = time.monotonic()
+    results = bench.run_jobs(jobs, build)
+    _say(f"benches: {len(jobs)} sessions in {time.monotonic() - started:.0f} s")
+    label = run_label()
+    for corner, cell, kit_lib, delay_jobs, cap_jobs in plan:
+        timing, indices = {}, None
+        for key, job, meta in delay_jobs:
+            timing[key] = bench.clock_to_q_tables(results[job.name], meta)
+            indices = (meta["slews"], meta["loads"])
+        capacitance = {pin: bench.capacitance_values(results[job.name]) for pin, job in cap_jobs.items()}
+        comment = (f"toage {sc.name} {corner}, {label}. Characterised in ngspice {kit.ngspice_version()} on "
+                   f"the kit netlist{' with aged gate sources' if not corner.endswith('_fresh') else ''}. "
+                   f"Inputs are straight ramps whose 10 to 90 % time is the slew; five expected output "
+                   f"transitions separate the measured edge from the last preparing edge; maximum step {bench.MAX_STEP}s.")
+        liberty.write_cell_library(kit_lib, cell, f"toage_{cell}_{corner}", {
+            "index_1": indices[0], "index_2": indices[1], "timing": timing, "capacitance": capacitance,
+        }, Path(build) / "cells" / corner / f"{cell}.lib", comment, date=datetime.date.today().isoformat())
+        _say(f"wrote {build}/cells/{corner}/{cell}.lib")
+
+
+def calibrate(path, build):
+    sc = scenario.load(path, require_model=False)
+    fresh_netlists(sc, build)
+    tables = stress_tables(sc, build)
+    data = tomllib.loads(Path(path).read_text()).get("model", {})
+    temp, seconds = sc.stress_temp, scenario.lifetime_seconds(shift.CALIBRATION_LIFETIME)
+    energy = data.get("activation_energy_ev")
+    if energy is None:
+        raise scenario.ScenarioError(f"{path}: [model] needs activation_energy_ev before calibration")
+    lines = ["[model.prefactor]"]
+    device = None
+    for law in shift.EXPONENTS:
+        value, device = shift.calibrate(tables, law, energy, temp, seconds)
+        lines.append(f"{law} = {value:.6e}")
+    lines += ["", "[model.calibration]", f'run = "{run_label()}"', f'device = "{device[0]}:{device[1]}"',
+              f"stress_fraction = {device[2]:.6f}", f"target_mV = {shift.CALIBRATION_TARGET_V * 1e3:g}",
+              f'lifetime = "{shift.CALIBRATION_LIFETIME}"']
+    print("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="toage")
+    parser.add_argument("--build", default="build")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("run", "netlists", "stress", "age", "lib", "calibrate", "corners", "cells"):
+        commands.add_parser(name).add_argument("scenario")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "calibrate":
+            calibrate(args.scenario, args.build)
+            return 0
+        sc = scenario.load(args.scenario)
+        if args.command == "corners":
+            print(" ".join(sc.corners()))
+            return 0
+        if args.command == "cells":
+            print(" ".join(sc.cells))
+            return 0
+        if args.command in ("run", "netlists"):
+            fresh_netlists(sc, args.build)
+        if args.command in ("run", "stress", "age"):
+            tables = stress_tables(sc, args.build) if args.command != "age" else {
+                cell: shift.read_stress(Path(args.build) / "stress" / f"{cell}.csv") for cell in sc.cells}
+            if args.command != "stress":
+                aged_netlists(sc, args.build, tables)
+        if args.command in ("run", "lib"):
+            characterise(sc, args.build)
+    except ERRORS as error:
+        print(f"toage: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+* toage bench: @CELL@ @PIN@ capacitance, @CORNER@
+.include @MODELS@
+.include @NETLIST@
+.temp @TEMP@
+* The default charge tolerance, 1e-14 C, exceeds the charge of a gate node here.
+.options chgtol=1e-18
+
+* The pin under test pulses twice; the second pulse is measured, the first sets the cell's state.
+.param vdd=@VDD@ ramp=@RAMP@ side=0
+VVDD VDD 0 PWL(0 0 20p {vdd})
+VVSS VSS 0 0
+V@PIN@ @PIN@ 0 PWL(0 0 @T1@ 0 {@T1@+ramp} {vdd} @T2@ {vdd} {@T2@+ramp} 0 @T3@ 0 {@T3@+ramp} {vdd} @T4@ {vdd} {@T4@+ramp} 0)
+V@SIDE_PIN@ @SIDE_PIN@ 0 {side*vdd}
+X1 @PORTS@ @CELL@
+@LOADS@
+
+.control
+set num_threads=1
+foreach side 0 1
+  alterparam side = $side
+  reset
+  tran @MAX_STEP@ @STOP@ 0 @MAX_STEP@ uic
+  * All the charge that each edge draws, until the next edge; the source's current is negative while it charges
+  * the pin.
+  meas tran charge_rise integ i(V@PIN@) from=@T3@ to=@T4@
+  meas tran charge_fall integ i(V@PIN@) from=@T4@ to=@STOP@
+  let rise = -charge_rise/@VDD@
+  let fall = charge_fall/@VDD@
+  echo "result rise:$side = $&rise"
+  echo "result fall:$side = $&fall"
+end
+.endc
+.end

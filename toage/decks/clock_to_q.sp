@@ -1,0 +1,68 @@
+* toage bench: @CELL@ @RELATED@ to @PIN@ rising_edge, @CORNER@
+.include @MODELS@
+.include @NETLIST@
+.temp @TEMP@
+* The default charge tolerance, 1e-14 C, exceeds the charge of a gate node here; with it the step control
+* stalls on the extracted gate nets.
+.options chgtol=1e-18
+
+* The first clock edge prepares the cell with the data low. The data then rises and falls, each time followed
+* by a measured clock edge.
+.param vdd=@VDD@ ramp=10p dramp=@DATA_RAMP@ load=1f
+.param t1=1n t2=2n t3=3n t4=4n t5=5n t6=6n t7=7n
+VVDD VDD 0 PWL(0 0 20p {vdd})
+VVSS VSS 0 0
+V@RELATED@ @RELATED@ 0 PWL(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0 {t4} 0 {t4+ramp} {vdd} {t5} {vdd} {t5+ramp} 0 {t7} 0 {t7+ramp} {vdd})
+V@DATA@ @DATA@ 0 PWL(0 0 {t3} 0 {t3+dramp} {vdd} {t6} {vdd} {t6+dramp} 0)
+X1 @PORTS@ @CELL@
+CLOAD @PIN@ 0 {load}
+
+.control
+set num_threads=1
+compose slews values @SLEWS@
+compose loads values @LOADS@
+let half = @VDD@/2
+let i = 0
+while i < length(slews)
+  let j = 0
+  while j < length(loads)
+    * Straight ramps whose 10 to 90 % time is the slew.
+    let ramp = slews[i]/0.8
+    * Five expected output transitions between edges (R15).
+    let expected = @TRANSITION_BASE@ + @TRANSITION_PER_FARAD@*loads[j]
+    let gap = 5*expected
+    let t1 = gap
+    let t2 = t1 + ramp + gap
+    let t3 = t2 + ramp + gap
+    let t4 = t3 + @DATA_RAMP@ + gap
+    let t5 = t4 + ramp + gap
+    let t6 = t5 + ramp + gap
+    let t7 = t6 + @DATA_RAMP@ + gap
+    let stop = t7 + ramp + gap
+    let load = loads[j]
+    alterparam ramp = $&ramp
+    alterparam load = $&load
+    alterparam t1 = $&t1
+    alterparam t2 = $&t2
+    alterparam t3 = $&t3
+    alterparam t4 = $&t4
+    alterparam t5 = $&t5
+    alterparam t6 = $&t6
+    alterparam t7 = $&t7
+    reset
+    tran @MAX_STEP@ $&stop 0 @MAX_STEP@ uic
+    meas tran d1 trig v(@RELATED@) val=$&half rise=1 td=$&t4 targ v(@PIN@) val=$&half @EDGE1@=1 td=$&t4
+    meas tran s1 trig v(@PIN@) val=@TRIG1@ @EDGE1@=1 td=$&t4 targ v(@PIN@) val=@TARG1@ @EDGE1@=1 td=$&t4
+    meas tran d2 trig v(@RELATED@) val=$&half rise=1 td=$&t7 targ v(@PIN@) val=$&half @EDGE2@=1 td=$&t7
+    meas tran s2 trig v(@PIN@) val=@TRIG2@ @EDGE2@=1 td=$&t7 targ v(@PIN@) val=@TARG2@ @EDGE2@=1 td=$&t7
+    echo "result delay1:$&i:$&j = $&d1"
+    echo "result slew1:$&i:$&j = $&s1"
+    echo "result delay2:$&i:$&j = $&d2"
+    echo "result slew2:$&i:$&j = $&s2"
+    echo "result gap:$&i:$&j = $&gap"
+    let j = j + 1
+  end
+  let i = i + 1
+end
+.endc
+.end

@@ -1,0 +1,180 @@
+"""A scenario names the cells, corners, lifetimes, stress condition, workload and shift model of one run."""
+
+import dataclasses
+import re
+import tomllib
+from pathlib import Path
+
+from . import kit
+
+SECONDS_PER_YEAR = 365.25 * 86400
+LAWS = ("rd_h2", "rd_h")
+
+
+class ScenarioError(Exception):
+    """A scenario that can't be used as written."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Workload:
+    clock_period_ns: float
+    clock_duty: float
+    data_toggle: float
+    cycles: int
+    seed: int
+    inputs: dict  # pin: {"level": 0 or 1} or {"toggle": probability}
+
+
+@dataclasses.dataclass(frozen=True)
+class Model:
+    nbti: str
+    pbti: str
+    prefactor: dict  # law: NBTI prefactor at infinite temperature, V / s^n
+    pbti_fraction: float
+    activation_energy_ev: float
+    calibration: dict
+
+
+@dataclasses.dataclass(frozen=True)
+class Scenario:
+    name: str
+    path: Path
+    cells: tuple
+    processes: tuple
+    lifetimes: tuple
+    stress_temp: float
+    stress_vdd: float
+    stress_load_ff: float
+    max_step_ps: float
+    settling_cycles: int
+    workload: Workload
+    model: Model
+
+    def corners(self):
+        """Corner names in order: each process fresh, then at each lifetime."""
+        return [f"{process}_{age}" for process in self.processes for age in ("fresh", *self.lifetimes)]
+
+    def lifetime_seconds(self, label):
+        return lifetime_seconds(label)
+
+
+def lifetime_seconds(label):
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)y", label)
+    if not match:
+        raise ScenarioError(f"lifetime {label!r} is not a number of years such as '10y'")
+    years = float(match.group(1))
+    if years <= 0:
+        raise ScenarioError(f"lifetime {label!r} must be positive")
+    return years * SECONDS_PER_YEAR
+
+
+def split_corner(corner):
+    """'tt_10y' gives ('tt', '10y'); 'tt_fresh' gives ('tt', None)."""
+    process, _, age = corner.partition("_")
+    kit.process(process)
+    if age == "fresh":
+        return process, None
+    lifetime_seconds(age)
+    return process, age
+
+
+def _table(data, key, where):
+    value = data.get(key)
+    if not isinstance(value, dict):
+        raise ScenarioError(f"{where}: missing table [{key}]")
+    return value
+
+
+def _number(data, key, where, low=None, high=None, integer=False):
+    if key not in data:
+        raise ScenarioError(f"{where}: missing {key}")
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or (integer and not isinstance(value, int)):
+        raise ScenarioError(f"{where}: {key} = {value!r} is not a {'whole ' if integer else ''}number")
+    if (low is not None and value < low) or (high is not None and value > high):
+        raise ScenarioError(f"{where}: {key} = {value} lies outside [{low}, {high}]")
+    return value
+
+
+def _known(data, keys, where):
+    if unknown := set(data) - set(keys):
+        raise ScenarioError(f"{where}: unknown key {', '.join(sorted(unknown))}")
+
+
+def _model(data, path):
+    where = f"{path} [model]"
+    _known(data, {"nbti", "pbti", "prefactor", "pbti_fraction", "activation_energy_ev", "calibration", "calibrated_in"}, where)
+    for key in ("nbti", "pbti"):
+        if data.get(key) not in LAWS:
+            raise ScenarioError(f"{where}: {key} = {data.get(key)!r} is not one of {', '.join(LAWS)}")
+    if "calibrated_in" in data:
+        if "prefactor" in data or "calibration" in data:
+            raise ScenarioError(f"{where}: give either calibrated_in or a prefactor with its calibration, not both")
+        source = path.parent / data["calibrated_in"]
+        if not source.is_file():
+            raise ScenarioError(f"{where}: calibrated_in names {source}, which is missing")
+        stored = tomllib.loads(source.read_text()).get("model", {})
+        prefactor, calibration = stored.get("prefactor"), stored.get("calibration")
+        if not isinstance(prefactor, dict) or not isinstance(calibration, dict):
+            raise ScenarioError(f"{where}: {source} holds no calibrated prefactor")
+    else:
+        prefactor, calibration = data.get("prefactor", {}), data.get("calibration", {})
+    for law in {data["nbti"], data["pbti"]}:
+        value = prefactor.get(law)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise ScenarioError(f"{where}: no calibrated prefactor for {law}; run 'toage calibrate' on the sample scenario")
+    return Model(data["nbti"], data["pbti"], dict(prefactor),
+                 _number(data, "pbti_fraction", where, 0, 10),
+                 _number(data, "activation_energy_ev", where, 0, 2), dict(calibration))
+
+
+def load(path, require_model=True):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ScenarioError(f"scenario {path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ScenarioError(f"scenario {path} is not valid TOML: {error}") from None
+    where = str(path)
+    _known(data, {"name", "cells", "processes", "lifetimes", "stress", "workload", "model"}, where)
+    cells = data.get("cells")
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise ScenarioError(f"{where}: cells must be a list of kit cell names")
+    for cell in cells:
+        kit.flavour(cell)
+    processes = data.get("processes", ["tt"])
+    for name in processes:
+        kit.process(name)
+    lifetimes = data.get("lifetimes", [])
+    for label in lifetimes:
+        lifetime_seconds(label)
+
+    stress = _table(data, "stress", where)
+    _known(stress, {"temp", "vdd", "load_ff", "max_step_ps", "settling_cycles"}, f"{where} [stress]")
+    workload = _table(data, "workload", where)
+    _known(workload, {"clock_period_ns", "clock_duty", "data_toggle", "cycles", "seed", "inputs"}, f"{where} [workload]")
+    inputs = workload.get("inputs", {})
+    for pin, setting in inputs.items():
+        if not isinstance(setting, dict) or len(setting) != 1 or not (
+                setting.get("level") in (0, 1) or (not isinstance(setting.get("toggle"), bool)
+                                                   and isinstance(setting.get("toggle"), (int, float))
+                                                   and 0 <= setting["toggle"] <= 1)):
+            raise ScenarioError(f"{where} [workload.inputs]: {pin} needs level = 0 or 1, or toggle = a probability")
+    load_workload = Workload(
+        _number(workload, "clock_period_ns", f"{where} [workload]", 0.01, 1000),
+        _number(workload, "clock_duty", f"{where} [workload]", 0.05, 0.95),
+        _number(workload, "data_toggle", f"{where} [workload]", 0, 1),
+        _number(workload, "cycles", f"{where} [workload]", 1, 100000, integer=True),
+        _number(workload, "seed", f"{where} [workload]", 0, 2**32 - 1, integer=True),
+        dict(inputs))
+    model = _model(_table(data, "model", where), path) if require_model else None
+    return Scenario(
+        name=data.get("name", path.stem), path=path, cells=tuple(cells), processes=tuple(processes),
+        lifetimes=tuple(lifetimes),
+        stress_temp=_number(stress, "temp", f"{where} [stress]", -55, 200),
+        stress_vdd=_number(stress, "vdd", f"{where} [stress]", 0.3, 1.2),
+        stress_load_ff=stress.get("load_ff", 2.88),
+        max_step_ps=stress.get("max_step_ps", 10),
+        settling_cycles=stress.get("settling_cycles", 8),
+        workload=load_workload, model=model)

@@ -20,7 +20,9 @@ from . import kit, liberty, netlist, ngspice, scenario
 MAX_STEP = "20p"  # within 0.6 ps of a 1 ps step at the grid's corners, at a tenth of the cost
 DATA_RAMP = "25p"
 CAPACITANCE_SLEW_PS = 20.0
-# Upper bound of the output transition, for the settling rule (R15): 20 ps plus 11 ps per fF of load.
+# Settling rule (R15): five expected output transitions between edges, with the expected transition bounded by
+# 20 ps plus 11 ps per fF of load.
+SETTLING_TRANSITIONS = 5
 TRANSITION_BASE = 20e-12
 TRANSITION_PER_FARAD = 11000.0
 CLOCK, DATA = "CLK", "D"
@@ -42,19 +44,24 @@ def _includes(deck):
 
 
 def job_key(job, ngspice_version):
-    digest = hashlib.sha256()
-    digest.update(job.deck.encode())
+    """Included files count by their content, not their path, so a moved build tree keeps its cache."""
+    text = job.deck
     for path in _includes(job.deck):
         if not path.is_file():
             raise BenchError(f"{job.name}: included file {path} is missing")
-        digest.update(kit.file_digest(path).encode())
+        text = text.replace(str(path), kit.file_digest(path))
+    digest = hashlib.sha256(text.encode())
     digest.update(kit.file_digest(kit.osdi()).encode())
     digest.update(ngspice_version.encode())
     return digest.hexdigest()
 
 
+def cache_folder(build):
+    return Path(os.environ.get("TOAGE_CACHE", Path(build) / "cache"))
+
+
 def _run_one(job, key, build):
-    cached = Path(build) / "cache" / f"{key}.json"
+    cached = cache_folder(build) / f"{key}.json"
     if cached.is_file():
         return json.loads(cached.read_text())["results"]
     folder = Path(build) / "runs" / key[:16]
@@ -126,11 +133,13 @@ def captured_edge(kit_lib, cell, pin):
     return "rise" if level else "fall"
 
 
-def clock_to_q_job(cell, corner, netlist_path, pin):
+def clock_to_q_job(cell, corner, netlist_path, pin, slews=None, loads=None, settling=SETTLING_TRANSITIONS):
+    """The clock-to-Q session of one output on the kit's grid, or on the slews (ps) and loads (fF) given."""
     process, parsed, fields = _common(cell, corner, netlist_path)
     kit_lib = kit.liberty_file(cell, scenario.split_corner(corner)[0])
     arc = _arc(kit_lib, cell, (pin, CLOCK, "rising_edge"))
-    slews, loads = arc["indices"]
+    slews = list(slews) if slews is not None else arc["indices"][0]
+    loads = list(loads) if loads is not None else arc["indices"][1]
     levels = liberty.thresholds(kit_lib)
     first = captured_edge(kit_lib, cell, pin)
     second = "rise" if first == "fall" else "fall"
@@ -148,13 +157,14 @@ def clock_to_q_job(cell, corner, netlist_path, pin):
     deck = ngspice.render("clock_to_q.sp", fields | {
         "RELATED": CLOCK, "PIN": pin, "DATA": DATA, "DATA_RAMP": DATA_RAMP, "MAX_STEP": MAX_STEP,
         "SLEWS": _spice_list(slews, "p"), "LOADS": _spice_list(loads, "f"),
+        "SETTLING": f"{settling:g}",
         "TRANSITION_BASE": f"{TRANSITION_BASE:g}", "TRANSITION_PER_FARAD": f"{TRANSITION_PER_FARAD:g}",
         "EDGE1": first, "EDGE2": second,
         "TRIG1": f"{trig1:.6g}", "TARG1": f"{targ1:.6g}", "TRIG2": f"{trig2:.6g}", "TARG2": f"{targ2:.6g}",
     })
     expect = [f"{name}:{i}:{j}" for name in ("delay1", "slew1", "delay2", "slew2", "gap")
               for i in range(len(slews)) for j in range(len(loads))]
-    meta = {"slews": slews, "loads": loads, "first": first, "second": second}
+    meta = {"slews": slews, "loads": loads, "first": first, "second": second, "settling": settling}
     return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge", deck, expect), meta
 
 
@@ -171,9 +181,10 @@ def clock_to_q_tables(results, meta):
 
     gap = grid("gap")
     for name in ("slew1", "slew2"):
-        worst = np.max(5 * grid(name) - gap)
+        worst = np.max(meta["settling"] * grid(name) - gap)
         if worst > 0:
-            raise BenchError(f"settling rule missed: five measured transitions exceed the gap by {worst * 1e12:.1f} ps")
+            raise BenchError(f"settling rule missed: {meta['settling']:g} measured transitions exceed the gap "
+                             f"by {worst * 1e12:.1f} ps")
     tables = {}
     for order, edge in (("1", meta["first"]), ("2", meta["second"])):
         tables[f"cell_{edge}"] = grid(f"delay{order}") * 1e12

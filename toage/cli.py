@@ -1,6 +1,7 @@
 """The toage command: stress, shifts, aged netlists, benches and per-cell Liberty for one scenario."""
 
 import argparse
+import concurrent.futures
 import datetime
 import subprocess
 import sys
@@ -35,16 +36,18 @@ def fresh_netlists(sc, build):
 
 
 def stress_tables(sc, build):
-    """Stress runs at the tt models on the fresh netlist, whatever corners the scenario writes."""
-    tables = {}
-    for cell in sc.cells:
+    """Stress runs at the tt models on the fresh netlist, whatever corners the scenario writes; one cell a worker."""
+
+    def one(cell):
         started = time.monotonic()
         fresh = Path(build) / "netlists" / "tt_fresh" / f"{cell}.sp"
         netlist.write(fresh, netlist.extract(cell).text)
-        tables[cell] = stress.run(sc, cell, fresh, Path(build) / "stress" / f"{cell}.csv",
-                                  Path(build) / "runs" / "stress" / cell)
+        table = stress.run(sc, cell, fresh, Path(build) / "stress" / f"{cell}.csv", Path(build) / "runs" / "stress" / cell)
         _say(f"stress {cell}: {time.monotonic() - started:.0f} s")
-    return tables
+        return table
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=bench.workers()) as pool:
+        return dict(zip(sc.cells, pool.map(one, sc.cells)))
 
 
 def aged_netlists(sc, build, tables):
@@ -85,10 +88,11 @@ def characterise(sc, build):
             timing[key] = bench.clock_to_q_tables(results[job.name], meta)
             indices = (meta["slews"], meta["loads"])
         capacitance = {pin: bench.capacitance_values(results[job.name]) for pin, job in cap_jobs.items()}
-        comment = (f"toage {sc.name} {corner}, {label}. Characterised in ngspice {kit.ngspice_version()} on "
-                   f"the kit netlist{' with aged gate sources' if not corner.endswith('_fresh') else ''}. "
-                   f"Inputs are straight ramps whose 10 to 90 % time is the slew; five expected output "
-                   f"transitions separate the measured edge from the last preparing edge; maximum step {bench.MAX_STEP}s.")
+        aged = "" if corner.endswith("_fresh") else " with aged gate sources"
+        comment = (f"Written by toage lib from scenario {sc.name}, corner {corner}; run {label}. "
+                   f"ngspice {kit.ngspice_version()} on the kit netlist{aged}. Inputs are straight ramps whose "
+                   f"10 to 90 % time is the slew. Five expected output transitions separate each measured edge "
+                   f"from the last preparing edge. Maximum time step {bench.MAX_STEP}s.")
         liberty.write_cell_library(kit_lib, cell, f"toage_{cell}_{corner}", {
             "index_1": indices[0], "index_2": indices[1], "timing": timing, "capacitance": capacitance,
         }, Path(build) / "cells" / corner / f"{cell}.lib", comment, date=datetime.date.today().isoformat())

@@ -28,9 +28,9 @@ while i < length(slews)
   while j < length(loads)
     * Straight ramps whose 10 to 90 % time is the slew.
     let ramp = slews[i]/0.8
-    * Five expected output transitions between edges (R15).
+    * Settling: @SETTLING@ expected output transitions between edges (R15).
     let expected = @TRANSITION_BASE@ + @TRANSITION_PER_FARAD@*loads[j]
-    let gap = 5*expected
+    let gap = @SETTLING@*expected
     let t1 = gap
     let t2 = t1 + ramp + gap
     let t3 = t2 + ramp + gap

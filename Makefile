@@ -1,0 +1,43 @@
+# The flow from a scenario to merged per-corner libraries.
+SCENARIO ?= scenarios/sample.toml
+BUILD ?= build
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+TOAGE := $(PYTHON) -m toage.cli --build $(BUILD)
+
+.PHONY: all lib merge samples test calibrate clean
+
+all: lib
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e .
+	touch $@
+
+lib: $(VENV)/installed
+	$(TOAGE) run $(SCENARIO)
+	$(MAKE) --no-print-directory merge
+
+# One library per corner, from the scenario's cells.
+merge: $(VENV)/installed
+	@set -e; cells="$$($(TOAGE) cells $(SCENARIO))"; \
+	for corner in $$($(TOAGE) corners $(SCENARIO)); do \
+	  files=""; for cell in $$cells; do files="$$files $(BUILD)/cells/$$corner/$$cell.lib"; done; \
+	  $(PYTHON) -m toage.liberty merge $(BUILD)/lib/$$corner/toage_$$corner.lib toage_$$corner $$files; \
+	  echo "merged $(BUILD)/lib/$$corner/toage_$$corner.lib"; \
+	done
+
+# The committed Liberty samples are the CI sample's merged libraries.
+samples:
+	$(MAKE) --no-print-directory lib SCENARIO=scenarios/ci.toml
+	@set -e; for corner in $$($(TOAGE) corners scenarios/ci.toml); do \
+	  cp $(BUILD)/lib/$$corner/toage_$$corner.lib liberty/toage_$$corner.lib; done
+
+test: $(VENV)/installed
+	$(PYTHON) -m pytest -q tests
+
+calibrate: $(VENV)/installed
+	$(TOAGE) calibrate scenarios/sample.toml
+
+clean:
+	rm -rf $(BUILD)

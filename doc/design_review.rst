@@ -1,0 +1,178 @@
+Design review findings
+======================
+
+The design review of the plan found sixteen problems, R1 to R16, before any design work began, and the
+architecture was changed for each of them. This is the project's table of those findings, with the test or run
+that covers each. Where the part that a finding concerns is not built yet, the table names the part that will
+bring it, and the finding stands in ``signoff/pending`` until then.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - high
+     - A setup bisection needs one bracket end where the flop keeps its old value, and there the clock-to-Q
+       measure finds no crossing. The plan made such a failure fatal, so no constraint table could be written.
+     - Each trial is judged by the output level at a fixed time after the clock edge, so a failed trial is an
+       outcome and not an error. Only the reference run must measure cleanly.
+     - Not built yet. Setup and hold by bisection will bring a bench test with a bracket end that does not
+       switch.
+   * - R2
+     - high
+     - 66 of the kit's 196 constraint entries of DFFHQNx1 at ``tt`` are negative, and a bracket confined to one
+       side of the clock edge cannot reach them.
+     - Constraints are signed offsets, and brackets may lie on either side of the clock edge.
+     - Not built yet. Setup and hold by bisection will bring a hold table with negative entries in the CI
+       sample.
+   * - R3
+     - high
+     - At the latch's falling clock edge nothing switches, so a clock-to-Q pushout has no edge to measure. The
+       clock gate's enable and disable checks and the set/reset flop's removal check have the same problem.
+     - Each kind of check has its own criterion. Latch setup uses the D-to-Q pushout against the transparent
+       delay, and a check whose correct result is no change uses a glitch bound of 10 % of vdd.
+     - Not built yet. The latch, the clock gate and the set/reset flop will each bring bench tests of their
+       criteria.
+   * - R4
+     - high
+     - At the measured cost of a transient, full constraint tables, a zero-shift library and refinement would
+       take the CI sample about 170 minutes against a budget of 60.
+     - CI characterises constraints on a fixed 3 × 3 sub-grid and refines nothing. Brackets start from the
+       neighbouring point, and the zero-shift check covers clock-to-Q and one constraint table.
+     - Partly built. ``.ci/run`` prints the time of each step. Constraints are not built yet.
+   * - R5
+     - medium
+     - The midpoint refinement rule was relative only. Near a hold value that crosses zero it asks for less
+       than the bisection's resolution, and each added point leaves a new interval that fails the same way.
+     - A midpoint joins the grid where the miss exceeds 2.5 % or 1 ps, whichever is larger, with at most two
+       added points per axis. A table that still misses is named in pending.
+     - Not built yet. Setup and hold by bisection and the unseen-point sweep will bring a refinement test on a
+       table that crosses zero.
+   * - R6
+     - medium
+     - The JEDEC law needs the threshold voltage for the overdrive, but the BSIM-CMG cards have no threshold
+       parameter. A device that is never stressed has no mean stress bias, which gives NaN.
+     - The threshold voltage is measured once per device flavour by a constant-current criterion and cached.
+       A device that is never stressed gets zero shift, and a negative overdrive is an input error.
+     - Partly built. ``tests/test_shift.py`` checks the unstressed device under the reaction-diffusion laws.
+       The JEDEC law and its threshold measurement come with the JEDEC law part.
+   * - R7
+     - medium
+     - Aged corners keep the kit's PVT, so signoff's reference check would compare aged tables with the kit's
+       fresh ones, and clock-to-QN was 21.6 % off in a trial.
+     - Every aged corner sets ``unlike_kit`` with its reason.
+     - Built in ``signoff/ci.toml`` and ``signoff/toage.toml``.
+   * - R8
+     - medium
+     - Calibrating the prefactor per scenario pins the most-stressed PMOS to the target whatever the duty, so
+       its duty dependence disappears. The gate-high trend was checked on the law only, never through the
+       product.
+     - The NBTI prefactor is calibrated once, on the sample scenario, and every other scenario reuses it. A CI
+       check runs the product chain at clock duty 0.3 and 0.7 and requires the CLK-gated PMOS shift to fall
+       and the NMOS shift to rise.
+     - Partly built. ``toage calibrate scenarios/sample.toml`` stores the prefactor in that file with its
+       calibration record, and ``scenarios/ci.toml`` reuses it through ``calibrated_in``. The duty-trend check
+       comes with the JEDEC law, the independent shift calculator and the four planted faults.
+   * - R9
+     - high
+     - Even with more shift than the sample gives, QN fall transition and setup moved by less than twice their
+       tolerance.
+     - The sample is chosen from a trial of every arc over the PBTI fraction and the workload, never by a
+       tolerance. An arc still short is named in pending with its move.
+     - Not built yet. The JEDEC law, the independent shift calculator and the planted faults will bring the
+       trial table in the report.
+   * - R10
+     - medium
+     - At a 1 ps step the stress session took 25 minutes, 1.2 GB of memory and 0.7 GB of waveform.
+     - The stress session uses a 10 ps maximum step, and the waveform file is deleted once the stress table is
+       written.
+     - Built in ``toage/stress.py``. ``tests/test_stress.py`` compares each stress fraction with a run at the
+       finer step over 16 counted cycles and allows 0.01.
+   * - R11
+     - low
+     - The plan paired SETN with preset and RESETN with clear. The kit has them the other way round, because
+       its ff group holds IQN.
+     - Benches take arc kinds and expected edges from the kit's Liberty.
+     - Not built yet. The set/reset flop will bring its logic check in signoff.
+   * - R12
+     - medium
+     - The shift calculator read stress from the product's own waveform, so a duty complement planted in the
+       stimulus writer would change both sides equally.
+     - The calculator also checks the waveform's CLK-high share and D toggle count against the scenario.
+     - Not built yet. The JEDEC law, the independent shift calculator and the planted faults will bring a
+       fault run with the complement in the stimulus writer.
+   * - R13
+     - low
+     - Copying the kit's normalized driver waveform would make signoff drive the inputs differently from our
+       ramps.
+     - No driver waveform is written, and both sides use straight ramps.
+     - Built. ``toage/liberty.py`` drops the kit's ``normalized_driver_waveform``, its template and the pins'
+       ``driver_waveform`` attributes, and ``tests/test_liberty.py`` checks that none is written. Every bench
+       drives its inputs with straight ramps, which is also signoff's default.
+   * - R14
+     - low
+     - The plan gave the clock gate a rising and a falling combinational arc with ENA high. The kit has one
+       plain combinational arc and two combinational_fall arcs with ``when`` conditions.
+     - Arcs follow the kit's timing groups, and each bench sets the side inputs to the arc's ``when`` state.
+     - Not built yet. The clock gate will bring its Liberty check in signoff.
+   * - R15
+     - medium
+     - With 300 ps of settling before the measured edge, clock-to-QN at the largest grid corner read 5.2 %
+       low.
+     - The measured edge comes at least five expected output transitions after the last preparing edge.
+     - Built in the clock-to-Q bench. It bounds the expected transition by 20 ps plus 11 ps per fF of load and
+       fails if that many measured transitions exceed the gap it used. ``tests/test_bench.py`` checks the rule
+       at 320 ps and 46.08 fF against a run with three times the settling.
+   * - R16
+     - low
+     - The arc list left out min_pulse_width and the non_seq_setup and non_seq_hold arcs of DFFASRHQNx1, and
+       the full library would take about 160 core-hours.
+     - Those arcs stand in pending until built, and the full library's cost is a measured performance goal.
+     - Not built yet. The part that adds min_pulse_width and the non_seq arcs of DFFASRHQNx1 will bring them,
+       and the performance benchmark measures the cost.
+
+Cases from the second review
+----------------------------
+
+The second review raised five more cases. One is fixed. For the others the table gives the rule that the part
+must follow when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 45
+
+   * - Case
+     - Status
+     - Covered by, or the rule for the part
+   * - The clock gate's enable setup and disable hold checks accept a trial whose GCLK pulse is cut short.
+     - Not built yet. The clock gate brings it.
+     - A passing trial must also keep GCLK high until the falling CLK edge ends the pulse, with a width within
+       10 % of the reference run's.
+   * - Aged SDF would carry fresh combinational delays taken from the kit's tables.
+     - Not built yet. SDF and timed paths bring it.
+     - The combinational cells that the small design uses are characterised fresh and aged through the same
+       flow. Yosys maps only to them, and the timed-path simulation uses their aged netlists.
+   * - The specify blocks would omit the clock gate's only delay, the latch's D-to-Q path and the set/reset
+       arcs.
+     - Not built yet. The Verilog views bring it.
+     - Every characterised Liberty delay and constraint arc has a specify path or timing check, and the
+       specify check fails when an arc has none.
+   * - One Verilog file per cell cannot hold both fresh and aged values.
+     - Not built yet. The Verilog views bring it.
+     - The path is ``build/verilog/CORNER/CELL.v``, its header names the corner, and each file is compared
+       with that corner's Liberty.
+   * - At low data activity the seed decides the ten-year stress. With a data toggle probability of 0.01 over
+       256 cycles, 7.6 % of seeds draw no toggle, so a device gated by D sees a stress fraction of 0 or 1
+       instead of about 0.5.
+     - Fixed.
+     - The stimulus appends the complement of each random input's sequence, so every random input spends half
+       the counted window at each level, to within one clock period, whatever the seed draws. This is in
+       ``toage/stress.py`` and is tested in ``tests/test_stress.py``. The run that shows it: see doc/results.md.

@@ -17,7 +17,8 @@ import numpy as np
 
 from . import kit, liberty, netlist, ngspice, scenario
 
-MAX_STEP = "20p"  # within 0.6 ps of a 1 ps step at the grid's corners, at a tenth of the cost
+STEPS_PER_TRANSITION = 20
+WINDOW_POINTS = 200
 DATA_RAMP = "25p"
 CAPACITANCE_SLEW_PS = 20.0
 # Settling rule (R15): five expected output transitions between edges, with the expected transition bounded by
@@ -86,6 +87,9 @@ def run_jobs(jobs, build, pool_size=None):
     Every job runs even when another fails, so the cache keeps all that succeeded, and then the failures are
     raised together.
     """
+    names = [job.name for job in jobs]
+    if len(set(names)) != len(names):
+        raise BenchError(f"two jobs share a name: {sorted({name for name in names if names.count(name) > 1})}")
     version = kit.ngspice_version()
     keyed = [(job, job_key(job, version)) for job in jobs]
     found, failures = {}, []
@@ -155,8 +159,9 @@ def clock_to_q_job(cell, corner, netlist_path, pin, slews=None, loads=None, sett
     if set(parsed.inputs(outputs)) != {CLOCK, DATA}:
         raise BenchError(f"{cell}: the clock-to-Q bench drives CLK and D only, the cell has {parsed.inputs(outputs)}")
     deck = ngspice.render("clock_to_q.sp", fields | {
-        "RELATED": CLOCK, "PIN": pin, "DATA": DATA, "DATA_RAMP": DATA_RAMP, "MAX_STEP": MAX_STEP,
-        "SLEWS": _spice_list(slews, "p"), "LOADS": _spice_list(loads, "f"),
+        "RELATED": CLOCK, "PIN": pin, "DATA": DATA, "DATA_RAMP": DATA_RAMP,
+        "STEPS_PER_TRANSITION": STEPS_PER_TRANSITION, "WINDOW_POINTS": WINDOW_POINTS, "GRID": _grid_points(),
+        "SLEWS": _spice_list(slews + slews[-1:], "p"), "LOADS": _spice_list(loads + loads[-1:], "f"),
         "SETTLING": f"{settling:g}",
         "TRANSITION_BASE": f"{TRANSITION_BASE:g}", "TRANSITION_PER_FARAD": f"{TRANSITION_PER_FARAD:g}",
         "EDGE1": first, "EDGE2": second,
@@ -166,6 +171,14 @@ def clock_to_q_job(cell, corner, netlist_path, pin, slews=None, loads=None, sett
               for i in range(len(slews)) for j in range(len(loads))]
     meta = {"slews": slews, "loads": loads, "first": first, "second": second, "settling": settling}
     return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge", deck, expect), meta
+
+
+def _grid_points():
+    """PWL corners of the breakpoint source: WINDOW_POINTS steps after each measured edge, t4 and t7."""
+    pairs = ["0 0"]
+    for edge in ("t4", "t7"):
+        pairs += [f"{{{edge}+{step}*window/{WINDOW_POINTS}}} {step % 2}u" for step in range(WINDOW_POINTS + 1)]
+    return "\n".join("+ " + " ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6))
 
 
 def clock_to_q_tables(results, meta):
@@ -213,11 +226,10 @@ def capacitance_job(cell, corner, netlist_path, pin):
 
 def capacitance_values(results):
     """Rise and fall capacitance in fF: the larger over the side input's two levels."""
-    values = {edge: max(results[f"{edge}:0"], results[f"{edge}:1"]) * 1e15 for edge in ("rise", "fall")}
-    for edge, value in values.items():
+    for name, value in results.items():
         if not value > 0:
-            raise BenchError(f"{edge} capacitance came out {value:g} fF")
-    return values
+            raise BenchError(f"capacitance {name} came out {value * 1e15:g} fF")
+    return {edge: max(results[f"{edge}:0"], results[f"{edge}:1"]) * 1e15 for edge in ("rise", "fall")}
 
 
 def _first_load(kit_lib, cell):

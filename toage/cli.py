@@ -9,6 +9,8 @@ import time
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 from . import bench, kit, liberty, netlist, ngspice, scenario, shift, stress
 
 ERRORS = (scenario.ScenarioError, kit.KitError, netlist.NetlistError, stress.StressError, shift.ShiftError,
@@ -30,9 +32,10 @@ def _say(message):
 
 
 def fresh_netlists(sc, build):
+    texts = {cell: netlist.extract(cell).text for cell in sc.cells}
     for process in sc.processes:
-        for cell in sc.cells:
-            netlist.write(Path(build) / "netlists" / f"{process}_fresh" / f"{cell}.sp", netlist.extract(cell).text)
+        for cell, text in texts.items():
+            netlist.write(Path(build) / "netlists" / f"{process}_fresh" / f"{cell}.sp", text)
 
 
 def stress_tables(sc, build):
@@ -92,7 +95,8 @@ def characterise(sc, build):
         comment = (f"Written by toage lib from scenario {sc.name}, corner {corner}; run {label}. "
                    f"ngspice {kit.ngspice_version()} on the kit netlist{aged}. Inputs are straight ramps whose "
                    f"10 to 90 % time is the slew. Five expected output transitions separate each measured edge "
-                   f"from the last preparing edge. Maximum time step {bench.MAX_STEP}s.")
+                   f"from the last preparing edge, and the time step is the expected transition over "
+                   f"{bench.STEPS_PER_TRANSITION}.")
         liberty.write_cell_library(kit_lib, cell, f"toage_{cell}_{corner}", {
             "index_1": indices[0], "index_2": indices[1], "timing": timing, "capacitance": capacitance,
         }, Path(build) / "cells" / corner / f"{cell}.lib", comment, date=datetime.date.today().isoformat())
@@ -119,12 +123,50 @@ def calibrate(path, build):
     print("\n".join(lines))
 
 
+def table_at(path, cell, slew, load):
+    """Each delay and transition table of a written cell at one grid point: {(pin, related, type, table): ps}."""
+    library = liberty.read(path)
+    found = {}
+    for group in library.get_groups("cell", cell):
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for table in timing.groups:
+                    index_1, index_2 = (table.get_array(name).ravel() for name in ("index_1", "index_2"))
+                    rows, columns = np.flatnonzero(np.isclose(index_1, slew)), np.flatnonzero(np.isclose(index_2, load))
+                    if len(rows) != 1 or len(columns) != 1:
+                        raise ValueError(f"{path}: {slew} ps, {load} fF is not a grid point of {cell}")
+                    key = (str(pin.args[0]), str(timing["related_pin"]).strip('"'), str(timing["timing_type"]),
+                           table.group_name)
+                    found[key] = float(table.get_array("values")[rows[0], columns[0]])
+    if not found:
+        raise ValueError(f"{path} holds no timing table of {cell}")
+    return found
+
+
+def ratios(sc, build, slew, load):
+    """Aged-to-fresh ratio of every delay and transition at one grid point, per cell and aged corner."""
+    lines = ["| cell | corner | arc | table | fresh ps | aged ps | aged / fresh |", "|---|---|---|---|---|---|---|"]
+    for process in sc.processes:
+        for cell in sc.cells:
+            fresh = table_at(Path(build) / "cells" / f"{process}_fresh" / f"{cell}.lib", cell, slew, load)
+            for label in sc.lifetimes:
+                aged = table_at(Path(build) / "cells" / f"{process}_{label}" / f"{cell}.lib", cell, slew, load)
+                for key, value in fresh.items():
+                    lines.append(f"| {cell} | {process}_{label} | {key[1]} to {key[0]} {key[2]} | {key[3]} | "
+                                 f"{value:.2f} | {aged[key]:.2f} | {aged[key] / value:.3f} |")
+    print("\n".join(lines))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="toage")
     parser.add_argument("--build", default="build")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("run", "netlists", "stress", "age", "lib", "calibrate", "corners", "cells"):
         commands.add_parser(name).add_argument("scenario")
+    ratio = commands.add_parser("ratios")
+    ratio.add_argument("scenario")
+    ratio.add_argument("--slew", type=float, default=20.0, help="input slew, ps (a grid point)")
+    ratio.add_argument("--load", type=float, default=2.88, help="output load, fF (a grid point)")
     args = parser.parse_args(argv)
     try:
         if args.command == "calibrate":
@@ -136,6 +178,9 @@ def main(argv=None):
             return 0
         if args.command == "cells":
             print(" ".join(sc.cells))
+            return 0
+        if args.command == "ratios":
+            ratios(sc, args.build, args.slew, args.load)
             return 0
         if args.command in ("run", "netlists"):
             fresh_netlists(sc, args.build)

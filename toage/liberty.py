@@ -99,6 +99,13 @@ def kit_structure(kit_lib_path, cell):
     return header, structure
 
 
+def read(path):
+    """A Liberty file we wrote, parsed."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"Liberty file {path} is missing")
+    return _read_library(path)
+
+
 def pin_directions(kit_lib_path, cell):
     """Each signal pin of the kit cell and its direction."""
     _, structure = kit_structure(kit_lib_path, cell)

@@ -6,7 +6,9 @@ must start with N and must not carry W. An aged copy moves each gate to a new no
 """
 
 import dataclasses
+import os
 import re
+import tempfile
 from pathlib import Path
 
 from . import kit
@@ -176,6 +178,7 @@ def write(path, text):
     """Write a file whole or not at all."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(path.name + ".partial")
-    partial.write_text(text)
-    partial.replace(path)
+    handle, partial = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(text)
+    os.replace(partial, path)

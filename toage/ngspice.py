@@ -1,5 +1,6 @@
 """Running ngspice sessions: rendering decks, one folder and one thread each, reading what they print and write."""
 
+import math
 import os
 import re
 import shutil
@@ -69,7 +70,9 @@ def results(log, folder="."):
         try:
             value = float(text)
         except ValueError:
-            raise SimulationError(f"{folder}: result {name} = {text} is not a number") from None
+            value = math.nan
+        if not math.isfinite(value):
+            raise SimulationError(f"{folder}: result {name} = {text} is not a number")
         if name in found:
             raise SimulationError(f"{folder}: result {name} printed twice")
         found[name] = value
@@ -109,9 +112,10 @@ def read_raw(path):
         raise SimulationError(f"{path}: header lacks the variable or point count") from None
     if len(names) != count:
         raise SimulationError(f"{path}: header names {len(names)} variables but counts {count}")
-    values = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if values.size != count * points:
-        raise SimulationError(f"{path}: {values.size} values where {count} x {points} were expected")
+    start = marker + len(b"Binary:\n")
+    if len(data) - start != 8 * count * points:
+        raise SimulationError(f"{path}: {len(data) - start} bytes of values where {count} x {points} were expected")
+    values = np.frombuffer(data, dtype="<f8", offset=start)
     table = values.reshape(points, count)
     columns = {name: table[:, index] for index, name in enumerate(names)}
     return columns, columns.get("time")

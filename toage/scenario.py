@@ -85,10 +85,10 @@ def _table(data, key, where):
     return value
 
 
-def _number(data, key, where, low=None, high=None, integer=False):
-    if key not in data:
+def _number(data, key, where, low=None, high=None, integer=False, default=None):
+    if key not in data and default is None:
         raise ScenarioError(f"{where}: missing {key}")
-    value = data[key]
+    value = data.get(key, default)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or (integer and not isinstance(value, int)):
         raise ScenarioError(f"{where}: {key} = {value!r} is not a {'whole ' if integer else ''}number")
     if (low is not None and value < low) or (high is not None and value > high):
@@ -174,7 +174,7 @@ def load(path, require_model=True):
         lifetimes=tuple(lifetimes),
         stress_temp=_number(stress, "temp", f"{where} [stress]", -55, 200),
         stress_vdd=_number(stress, "vdd", f"{where} [stress]", 0.3, 1.2),
-        stress_load_ff=stress.get("load_ff", 2.88),
-        max_step_ps=stress.get("max_step_ps", 10),
-        settling_cycles=stress.get("settling_cycles", 8),
+        stress_load_ff=_number(stress, "load_ff", f"{where} [stress]", 0.01, 1000, default=2.88),
+        max_step_ps=_number(stress, "max_step_ps", f"{where} [stress]", 0.1, 100, default=10),
+        settling_cycles=_number(stress, "settling_cycles", f"{where} [stress]", 1, 10000, integer=True, default=8),
         workload=load_workload, model=model)

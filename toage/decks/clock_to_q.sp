@@ -4,7 +4,7 @@
 .temp @TEMP@
 * The default charge tolerance, 1e-14 C, exceeds the charge of a gate node here; with it the step control
 * stalls on the extracted gate nets.
-.options chgtol=1e-18
+.options chgtol=1e-18 rshunt=1e12
 
 * The first clock edge prepares the cell with the data low. The data then rises and falls, each time followed
 * by a measured clock edge.
@@ -17,15 +17,25 @@ V@DATA@ @DATA@ 0 PWL(0 0 {t3} 0 {t3+dramp} {vdd} {t6} {vdd} {t6+dramp} 0)
 X1 @PORTS@ @CELL@
 CLOAD @PIN@ 0 {load}
 
+* Breakpoints every window/@WINDOW_POINTS@ from each measured clock edge until its output transition is over. They
+* hold the time step there to a fixed share of the edge, whatever the netlist, so fresh and aged netlists are
+* stepped alike; elsewhere the step may grow.
+.param window=100p
+VGRID GRID 0 PWL(
+@GRID@
++ )
+RGRID GRID 0 1k
+
 .control
 set num_threads=1
+* ngspice takes a one-element vector for a scalar that can't be indexed, so each list ends with a spare entry.
 compose slews values @SLEWS@
 compose loads values @LOADS@
 let half = @VDD@/2
 let i = 0
-while i < length(slews)
+while i < length(slews) - 1
   let j = 0
-  while j < length(loads)
+  while j < length(loads) - 1
     * Straight ramps whose 10 to 90 % time is the slew.
     let ramp = slews[i]/0.8
     * Settling: @SETTLING@ expected output transitions between edges (R15).
@@ -39,6 +49,8 @@ while i < length(slews)
     let t6 = t5 + ramp + gap
     let t7 = t6 + @DATA_RAMP@ + gap
     let stop = t7 + ramp + gap
+    let window = ramp + 2*expected
+    let step = expected/@STEPS_PER_TRANSITION@
     let load = loads[j]
     alterparam ramp = $&ramp
     alterparam load = $&load
@@ -49,8 +61,9 @@ while i < length(slews)
     alterparam t5 = $&t5
     alterparam t6 = $&t6
     alterparam t7 = $&t7
+    alterparam window = $&window
     reset
-    tran @MAX_STEP@ $&stop 0 @MAX_STEP@ uic
+    tran $&step $&stop 0 $&step uic
     meas tran d1 trig v(@RELATED@) val=$&half rise=1 td=$&t4 targ v(@PIN@) val=$&half @EDGE1@=1 td=$&t4
     meas tran s1 trig v(@PIN@) val=@TRIG1@ @EDGE1@=1 td=$&t4 targ v(@PIN@) val=@TARG1@ @EDGE1@=1 td=$&t4
     meas tran d2 trig v(@RELATED@) val=$&half rise=1 td=$&t7 targ v(@PIN@) val=$&half @EDGE2@=1 td=$&t7

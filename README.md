@@ -1,0 +1,100 @@
+# toage
+
+toage writes aged timing views of ASAP7 sequential cells. We simulate each cell in ngspice under a stated workload, turn each transistor's stress into a BTI threshold shift, write the shifts into a copy of the cell's netlist as DC gate sources, and characterise the copy like any fresh cell. The result is one Liberty library per corner, fresh and at each lifetime point, that OpenSTA and Yosys read.
+
+A flat derate is wrong for sequential cells because the master and slave latches of a flop see different stress under a given clock and data pattern. The per-device shifts carry that difference into clock-to-Q, and later into setup and hold.
+
+## Set-up and the two commands
+
+On a fresh machine, from a clone of this repository:
+
+| command | what it does |
+|---|---|
+| `make` | creates the virtual environment in `.venv` and runs the main job on `scenarios/sample.toml`, leaving the merged libraries in `build/lib/CORNER/` |
+| `make test` | creates the same environment and runs the tests |
+
+Both install the Python packages (numpy, scipy, pandas, matplotlib, liberty-parser and pytest) from PyPI. The machine must already have these tools.
+
+| tool | used for |
+|---|---|
+| ngspice 45 with OSDI | every simulation |
+| the ASAP7 kit in `$PDK_ROOT/asap7` (default `/opt/pdk`) | cell netlists, BSIM-CMG model cards and the OSDI binary |
+| the kit's Liberty in `$FLOW_HOME/platforms/asap7/lib/NLDM` (default `/opt/orfs/flow`) | the structure of each cell, never its numbers |
+| OpenSTA and Yosys | reading the written libraries in the tests |
+| `signoff` | the project's sign-off of the written libraries |
+
+`signoff run signoff/ci.toml` judges the CI sample and `signoff run signoff/toage.toml` the sample scenario. Only its last line decides, and only SIGNOFF PASS is signed off. Items that are not built yet stand in `signoff/pending`, one row each with its reason.
+
+## Cells
+
+The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx1 and the SL twin of DFFHQNx1. The kit has no cell called ASYNC_DFFHx1. Its only flop with asynchronous inputs is DFFASRHQNx1, so that cell stands in. This release characterises DFFHQNx1_ASAP7_75t_R and DFFHQNx3_ASAP7_75t_R, and `signoff/pending` lists the rest.
+
+## Flow
+
+| step | command | output |
+|---|---|---|
+| netlists | `toage netlists SCENARIO` | `build/netlists/CORNER/CELL.sp` |
+| stress | `toage stress SCENARIO` | `build/stress/CELL.csv` |
+| shifts and aged netlists | `toage age SCENARIO` | `build/stress/CELL.shifts.csv`, `build/netlists/PROCESS_LIFETIME/CELL.sp` |
+| benches and per-cell Liberty | `toage lib SCENARIO` | `build/cells/CORNER/CELL.lib` |
+| merge | `make merge` | `build/lib/CORNER/toage_CORNER.lib` |
+
+`toage run SCENARIO` does the first four steps and `make lib` adds the merge. Each command is `.venv/bin/python -m toage.cli --build build ...` when the environment is not activated.
+
+### Netlists
+
+Each cell's subcircuit and its extracted-net subcircuits come from the kit's `.sp`. Device lines are renamed from M to N, as ngspice needs for OSDI devices, and lose W, which BSIM-CMG does not take. An aged netlist moves every gate to a new node behind a DC source, +ΔVth on a PMOS and −ΔVth on an NMOS, so both devices weaken. Every device gets a source, zero or not.
+
+### Stress
+
+One ngspice session per cell runs the workload at the tt models, the stress temperature and the stress supply, with the cell's output loaded by 2.88 fF. The clock has the stated period and duty. Each random input changes in the middle of the clock's low phase with the stated toggle probability, drawn from the scenario's seed, and the drawn sequence is followed by its complement. The complement makes the long-term level of every random input one half, whatever the seed drew, so a device gated by the data sees the stated workload even at a low toggle probability. Eight settling cycles come first and are not counted, and the maximum time step is 10 ps.
+
+A PMOS is stressed while V(gate) − V(source) < −vdd/2 and an NMOS while V(gate) − V(source) > vdd/2, the source being the higher channel terminal of a PMOS and the lower of an NMOS. The stress table holds each device's stress fraction, gate-high fraction and mean gate-source bias while stressed. The waveform file is deleted once the table is written.
+
+### Shift laws
+
+| law | ΔVth | source |
+|---|---|---|
+| rd_h2 | A · (s·t)^(1/6) | the gate-level comparison paper, Section II-A, eq. (1), molecular hydrogen |
+| rd_h | A · (s·t)^(1/4) | the same, atomic hydrogen |
+
+s is the stress fraction and t the lifetime. The prefactor A holds the time-independent terms of eq. (1) and an Arrhenius factor exp(−Ea/(kB·T)) on the stress temperature, with Ea = 0.14 eV from the NBTI extrapolation paper, Section III-A. NBTI applies to PMOS and PBTI to NMOS, whose prefactor is a stated fraction of the NBTI one. A device never stressed does not shift.
+
+The NBTI prefactor belongs to the process, so we calibrate it once, on the sample scenario, with `make calibrate`: the most-stressed PMOS of the sample's cells shifts 50 mV at ten years. The value and its calibration record are stored in `scenarios/sample.toml`, and every other scenario takes them from there through `calibrated_in`.
+
+### Benches
+
+Benches are SPICE deck templates in `toage/decks/`. One ngspice session covers one arc of one cell at one corner and loops over the kit's grid in its `.control` block. A pool of workers, one per core (`TOAGE_WORKERS` sets another count), runs the sessions, each in its own folder with one ngspice thread. Results are cached in `build/cache/` under a hash of the rendered deck, the content of every included file, the OSDI binary and the ngspice version, so an unchanged session never runs twice.
+
+| arc | method |
+|---|---|
+| CLK to Q or QN, rising_edge | a preparing clock edge, then the data rises and falls, each followed by a measured clock edge |
+| input pin capacitance | the pin pulses twice with the other input at each level; the charge that each edge of the second pulse draws, over the swing, gives the rise and fall capacitance |
+
+Inputs are straight ramps whose 10 to 90 % time is the index value. Delays are taken at 50 % and transitions from 10 to 90 %, as the kit's thresholds state. Every transient starts with `uic`, because the kit's flops do not reach a DC operating point in ngspice, and clocks the cell into a known state. Five expected output transitions separate each measured edge from the last preparing edge, with the expected transition bounded by 20 ps plus 11 ps per fF, and a session whose measured transitions break that rule is an error. The maximum time step is 20 ps, and the charge tolerance is 1e-18 C because the default, 1e-14 C, exceeds the charge of an extracted gate node and stalls the step control.
+
+### Liberty
+
+The structure of each written cell comes from the kit's sequential Liberty through liberty-parser: header, units, thresholds, templates, pins, pg_pins, the ff group, functions, related_pin, timing_type and timing_sense. No kit table value, capacitance or power group is carried over, and neither is the kit's normalized driver waveform, so the tables stand for straight-ramp inputs. Each library's comment names the run that made it.
+
+## Scenarios
+
+A scenario is a TOML file. `scenarios/sample.toml` is the default of `make` and `scenarios/ci.toml` is the fixed CI sample.
+
+| key | meaning |
+|---|---|
+| cells | kit cell names |
+| processes, lifetimes | process corners and lifetime points, giving corners such as `tt_fresh` and `tt_10y` |
+| stress.temp, stress.vdd, stress.load_ff | junction temperature (°C), supply (V) and output load (fF) during the lifetime |
+| stress.max_step_ps, stress.settling_cycles | time step and uncounted cycles of the stress session |
+| workload.clock_period_ns, workload.clock_duty | the stress clock |
+| workload.data_toggle, workload.cycles, workload.seed | probability that D changes in a cycle, cycles drawn, and the seed |
+| workload.inputs | a `level` or `toggle` for every other input; an input with neither is an error |
+| model.nbti, model.pbti | law of each polarity |
+| model.pbti_fraction, model.activation_energy_ev | PBTI prefactor as a fraction of the NBTI one, and Ea |
+| model.prefactor, model.calibration | the calibrated NBTI prefactor of each law and its record (sample only) |
+| model.calibrated_in | the scenario whose prefactor this one reuses |
+
+## CI
+
+`.ci/run` installs what it needs, runs `make test`, builds the CI sample with `make lib SCENARIO=scenarios/ci.toml`, prints `signoff/pending` and runs `signoff run signoff/ci.toml` whole. It prints the time of each step. The committed samples in `liberty/` are the CI sample's libraries (`make samples`), and signoff's rebuilt check compares them with the ones CI has just built. Results and the runs that made them are in `doc/results.md`, and the design review's findings with what covers each are in `doc/design_review.rst`.

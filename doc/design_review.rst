@@ -130,7 +130,10 @@ Findings
      - The measured edge comes at least five expected output transitions after the last preparing edge.
      - Built in the clock-to-Q bench. It bounds the expected transition by 20 ps plus 11 ps per fF of load and
        fails if that many measured transitions exceed the gap it used. ``tests/test_bench.py`` checks the rule
-       at 320 ps and 46.08 fF against a run with three times the settling.
+       at 320 ps and 46.08 fF against a run with three times the settling. We could not reproduce the low
+       reading itself. With about 300 ps between edges our bench reads the first clock-to-QN as the rule does,
+       and the transient ends before the second output transition is over, which the bench reports as an
+       error. ``doc/results.md`` gives the figures.
    * - R16
      - low
      - The arc list left out min_pulse_width and the non_seq_setup and non_seq_hold arcs of DFFASRHQNx1, and
@@ -175,4 +178,5 @@ must follow when it is built.
      - Fixed.
      - The stimulus appends the complement of each random input's sequence, so every random input spends half
        the counted window at each level, to within one clock period, whatever the seed draws. This is in
-       ``toage/stress.py`` and is tested in ``tests/test_stress.py``. The run that shows it: see doc/results.md.
+       ``toage/stress.py`` and is tested in ``tests/test_stress.py``. ``doc/results.md`` gives the run that shows
+       the case and the fix.

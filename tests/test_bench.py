@@ -18,9 +18,12 @@ def test_capacitance_takes_the_larger_side_state():
     assert values == pytest.approx({"rise": 0.6, "fall": 0.45})
 
 
-def test_capacitance_that_is_not_positive():
-    with pytest.raises(bench.BenchError, match="fall capacitance"):
-        bench.capacitance_values({"rise:0": 0.5e-15, "rise:1": 0.6e-15, "fall:0": 0.0, "fall:1": -0.1e-15})
+@pytest.mark.parametrize("bad", [{"fall:0": 0.0, "fall:1": -0.1e-15}, {"fall:1": -0.1e-15}, {"rise:0": -0.1e-15}])
+def test_capacitance_that_is_not_positive(bad):
+    """One side state that reads non-positive is an error, even where the other side is positive."""
+    values = {"rise:0": 0.5e-15, "rise:1": 0.6e-15, "fall:0": 0.45e-15, "fall:1": 0.4e-15} | bad
+    with pytest.raises(bench.BenchError, match="capacitance"):
+        bench.capacitance_values(values)
 
 
 def clock_to_q_results(slew):

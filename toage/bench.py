@@ -17,7 +17,9 @@ import numpy as np
 
 from . import kit, liberty, netlist, ngspice, scenario
 
+# Time step: at most a twentieth of the expected transition and 10 ps; larger steps stall on the clock ramp.
 STEPS_PER_TRANSITION = 20
+MAX_STEP = "10p"
 WINDOW_POINTS = 200
 DATA_RAMP = "25p"
 CAPACITANCE_SLEW_PS = 20.0
@@ -160,7 +162,8 @@ def clock_to_q_job(cell, corner, netlist_path, pin, slews=None, loads=None, sett
         raise BenchError(f"{cell}: the clock-to-Q bench drives CLK and D only, the cell has {parsed.inputs(outputs)}")
     deck = ngspice.render("clock_to_q.sp", fields | {
         "RELATED": CLOCK, "PIN": pin, "DATA": DATA, "DATA_RAMP": DATA_RAMP,
-        "STEPS_PER_TRANSITION": STEPS_PER_TRANSITION, "WINDOW_POINTS": WINDOW_POINTS, "GRID": _grid_points(),
+        "STEPS_PER_TRANSITION": STEPS_PER_TRANSITION, "MAX_STEP": MAX_STEP, "WINDOW_POINTS": WINDOW_POINTS,
+        "GRID": _grid_points(),
         "SLEWS": _spice_list(slews + slews[-1:], "p"), "LOADS": _spice_list(loads + loads[-1:], "f"),
         "SETTLING": f"{settling:g}",
         "TRANSITION_BASE": f"{TRANSITION_BASE:g}", "TRANSITION_PER_FARAD": f"{TRANSITION_PER_FARAD:g}",

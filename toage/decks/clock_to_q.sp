@@ -50,7 +50,7 @@ while i < length(slews) - 1
     let t7 = t6 + @DATA_RAMP@ + gap
     let stop = t7 + ramp + gap
     let window = ramp + 2*expected
-    let step = expected/@STEPS_PER_TRANSITION@
+    let step = min(expected/@STEPS_PER_TRANSITION@, @MAX_STEP@)
     let load = loads[j]
     alterparam ramp = $&ramp
     alterparam load = $&load
@@ -63,6 +63,7 @@ while i < length(slews) - 1
     alterparam t7 = $&t7
     alterparam window = $&window
     reset
+    save v(@RELATED@) v(@PIN@)
     tran $&step $&stop 0 $&step uic
     meas tran d1 trig v(@RELATED@) val=$&half rise=1 td=$&t4 targ v(@PIN@) val=$&half @EDGE1@=1 td=$&t4
     meas tran s1 trig v(@PIN@) val=@TRIG1@ @EDGE1@=1 td=$&t4 targ v(@PIN@) val=@TARG1@ @EDGE1@=1 td=$&t4
@@ -73,6 +74,8 @@ while i < length(slews) - 1
     echo "result delay2:$&i:$&j = $&d2"
     echo "result slew2:$&i:$&j = $&s2"
     echo "result gap:$&i:$&j = $&gap"
+    * Each point's plot is dropped, or the session slows as they pile up.
+    destroy all
     let j = j + 1
   end
   let i = i + 1

@@ -71,7 +71,7 @@ Benches are SPICE deck templates in `toage/decks/`. One ngspice session covers o
 | CLK to Q or QN, rising_edge | a preparing clock edge, then the data rises and falls, each followed by a measured clock edge |
 | input pin capacitance | the pin pulses twice with the other input at each level; the charge that each edge of the second pulse draws, over the swing, gives the rise and fall capacitance |
 
-Inputs are straight ramps whose 10 to 90 % time is the index value. Delays are taken at 50 % and transitions from 10 to 90 %, as the kit's thresholds state. Every transient starts with `uic`, because the kit's flops do not reach a DC operating point in ngspice, and clocks the cell into a known state. Five expected output transitions separate each measured edge from the last preparing edge, with the expected transition bounded by 20 ps plus 11 ps per fF, and a session whose measured transitions break that rule is an error. The maximum time step is 20 ps, and the charge tolerance is 1e-18 C because the default, 1e-14 C, exceeds the charge of an extracted gate node and stalls the step control.
+Inputs are straight ramps whose 10 to 90 % time is the index value. Delays are taken at 50 % and transitions from 10 to 90 %, as the kit's thresholds state. Every transient starts with `uic`, because the kit's flops do not reach a DC operating point in ngspice, and clocks the cell into a known state. Five expected output transitions separate each measured edge from the last preparing edge, with the expected transition bounded by 20 ps plus 11 ps per fF, and a session whose measured transitions break that rule is an error. A breakpoint source holds the time step to a two-hundredth of a window that runs from each measured clock edge until its output transition is over, and elsewhere the step may grow to a twentieth of the expected transition or 10 ps, whichever is less. Without the windows, the solver's own choice of steps moved results by more than the zero-shift bound, as `doc/results.md` records. The charge tolerance is 1e-18 C because the default, 1e-14 C, exceeds the charge of an extracted gate node and stalls the step control, and every node has a 1e12 ohm shunt so that nodes left floating by the latches do not stall it either.
 
 ### Liberty
 

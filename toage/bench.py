@@ -80,7 +80,8 @@ def _run_one(job, key, build):
 
 
 def workers():
-    return int(os.environ.get("TOAGE_WORKERS", os.cpu_count() or 1))
+    """One worker per core this process may use, or TOAGE_WORKERS."""
+    return int(os.environ.get("TOAGE_WORKERS", len(os.sched_getaffinity(0))))
 
 
 def run_jobs(jobs, build, pool_size=None):

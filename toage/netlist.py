@@ -181,4 +181,5 @@ def write(path, text):
     handle, partial = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
     with os.fdopen(handle, "w") as stream:
         stream.write(text)
+    os.chmod(partial, 0o644)
     os.replace(partial, path)

@@ -54,9 +54,6 @@ class Scenario:
         """Corner names in order: each process fresh, then at each lifetime."""
         return [f"{process}_{age}" for process in self.processes for age in ("fresh", *self.lifetimes)]
 
-    def lifetime_seconds(self, label):
-        return lifetime_seconds(label)
-
 
 def lifetime_seconds(label):
     match = re.fullmatch(r"(\d+(?:\.\d+)?)y", label)

@@ -82,3 +82,17 @@ The design review read clock-to-QN 5.2 % low at 320 ps and 46.08 fF with 300 ps 
 ## Seed at low data activity (second review, case 5)
 
 Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 256 cycles. Over that sequence alone the PMOS gated by D (M14) read a stress fraction of 1.0 and the NMOS gated by D (M2) 0.0, the failure the case describes. Over the whole window, with the complement appended, they read 0.5013 and 0.4987.
+
+## CI time
+
+A clean clone of commit 9da4442 ran `.ci/run` on two cores with an empty HOME and ended in SIGNOFF PASS.
+
+| step | time |
+|---|---|
+| system packages | 0 s |
+| Python environment | 47 s |
+| tests, 87 passed | 803 s |
+| CI sample | 1326 s |
+| signoff | 8 s |
+
+The zero-shift test and the settling test take most of the test step, and the ten-year clock-to-Q session most of the CI sample.

@@ -72,10 +72,7 @@ def _run_one(job, key, build):
     results = ngspice.results(log, folder)
     if missing := [name for name in job.expect if name not in results]:
         raise ngspice.SimulationError(f"{job.name}: the session printed no {', '.join(missing[:4])} (see {folder})")
-    cached.parent.mkdir(parents=True, exist_ok=True)
-    partial = cached.with_name(cached.name + ".partial")
-    partial.write_text(json.dumps({"job": job.name, "results": results}, indent=0))
-    partial.replace(cached)
+    netlist.write(cached, json.dumps({"job": job.name, "results": results}, indent=0))
     return results
 
 

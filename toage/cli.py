@@ -58,8 +58,8 @@ def aged_netlists(sc, build, tables):
         parsed = netlist.extract(cell)
         by_lifetime = {label: shift.shifts(table, sc.model, sc.stress_temp, scenario.lifetime_seconds(label))
                        for label in sc.lifetimes}
-        shift.as_table(by_lifetime, table).to_csv(Path(build) / "stress" / f"{cell}.shifts.csv", index=False,
-                                                  float_format="%.6g")
+        netlist.write(Path(build) / "stress" / f"{cell}.shifts.csv",
+                      shift.as_table(by_lifetime, table).to_csv(index=False, float_format="%.6g"))
         for label, shifts in by_lifetime.items():
             text = netlist.aged_text(parsed, shifts)
             for process in sc.processes:
@@ -94,9 +94,10 @@ def characterise(sc, build):
         aged = "" if corner.endswith("_fresh") else " with aged gate sources"
         comment = (f"Written by toage lib from scenario {sc.name}, corner {corner}; run {label}. "
                    f"ngspice {kit.ngspice_version()} on the kit netlist{aged}. Inputs are straight ramps whose "
-                   f"10 to 90 % time is the slew. Five expected output transitions separate each measured edge "
-                   f"from the last preparing edge, and the time step is the expected transition over "
-                   f"{bench.STEPS_PER_TRANSITION}.")
+                   f"10 to 90 % time is the slew. {bench.SETTLING_TRANSITIONS} expected output transitions "
+                   f"separate each measured edge from the last preparing edge. Breakpoints divide each measured "
+                   f"edge's window into {bench.WINDOW_POINTS} steps; elsewhere the step is at most a "
+                   f"{bench.STEPS_PER_TRANSITION}th of the expected transition and {bench.MAX_STEP}s.")
         liberty.write_cell_library(kit_lib, cell, f"toage_{cell}_{corner}", {
             "index_1": indices[0], "index_2": indices[1], "timing": timing, "capacitance": capacitance,
         }, Path(build) / "cells" / corner / f"{cell}.lib", comment, date=datetime.date.today().isoformat())

@@ -13,11 +13,12 @@ import functools
 import math
 import os
 import re
-import tempfile
 
 import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
+
+from . import netlist
 
 # We carry only what these lists name, so that no kit number which our
 # simulation replaces can reach the output.
@@ -224,7 +225,7 @@ def write_cell_library(
 
     header = _header(kit_header)
     header.attributes.insert(0, Attribute("revision", EscapedString(revision)))
-    _write_atomically(out_path, _library_text(library_name, header, [template], [cell_group], comment, date))
+    netlist.write(out_path, _library_text(library_name, header, [template], [cell_group], comment, date))
 
 
 def merge_libraries(paths, library_name, out_path, *, date=None):
@@ -260,7 +261,7 @@ def merge_libraries(paths, library_name, out_path, *, date=None):
             sources[name] = path
             cells.append(cell)
     text = _library_text(library_name, header, list(templates.values()), cells, " | ".join(comments), date)
-    _write_atomically(out_path, text)
+    netlist.write(out_path, text)
 
 
 @functools.lru_cache(maxsize=None)
@@ -499,20 +500,6 @@ def _library_text(name, header, templates, cells, comment, date):
         lines += _group_lines(group, 1)
     lines.append("}")
     return "\n".join(lines) + "\n"
-
-
-def _write_atomically(path, text):
-    directory = os.path.dirname(os.path.abspath(path))
-    os.makedirs(directory, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=directory, prefix=".", suffix=".lib")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
 
 
 def main(argv=None):

@@ -203,9 +203,5 @@ def run(scenario, cell_name, netlist_path, out_csv, folder):
         table = fractions(cell, columns, time, stim.start, stim.stop, scenario.stress_vdd)
     finally:
         raw.unlink(missing_ok=True)
-    out_csv = Path(out_csv)
-    out_csv.parent.mkdir(parents=True, exist_ok=True)
-    partial = out_csv.with_name(out_csv.name + ".partial")
-    table.to_csv(partial, index=False, float_format="%.6g")
-    partial.replace(out_csv)
+    netlist.write(out_csv, table.to_csv(index=False, float_format="%.6g"))
     return table

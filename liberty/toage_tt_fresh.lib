@@ -1,5 +1,5 @@
 library (toage_tt_fresh) {
-  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit b6f21ce, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. Five expected output transitions separate each measured edge from the last preparing edge, and the time step is the expected transition over 20.";
+  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit 847dbc4, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10ps.";
   date : "2026-12-20";
   revision : "1.0";
   delay_model : table_lookup;

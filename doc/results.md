@@ -7,7 +7,7 @@ This page records what the first slice of toage gives: clock-to-QN and pin capac
 | run | what was run | where |
 |---|---|---|
 | S | `make lib` on `scenarios/sample.toml` at commit b6f21ce, with 8 workers, then `signoff run signoff/toage.toml` | build/ of the development checkout, 2026-12-19 to 20 |
-| C | `make samples` (the CI sample, `scenarios/ci.toml`) at commit b6f21ce, then `signoff run signoff/ci.toml` | the same checkout; its libraries are the committed `liberty/` files |
+| C | `make samples` (the CI sample, `scenarios/ci.toml`) at commit b6f21ce, then `signoff run signoff/ci.toml` | the same checkout; the committed `liberty/` files were written again at commit 847dbc4 from the same cached sessions, with a corrected comment and the same numbers |
 | T | trial sessions of the clock-to-Q deck on DFFHQNx1 at tt, full 7 × 7 grid, with the deck's time-step settings varied | scratch folders on 2026-12-19, not kept |
 | Q | one stress session of DFFHQNx1 under the CI workload with a data toggle probability of 0.01 and seed 18, read over the drawn sequence alone and over the whole window | a scratch script on 2026-12-19, not kept |
 

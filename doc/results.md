@@ -85,14 +85,14 @@ Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 25
 
 ## CI time
 
-A clean clone of commit 9da4442 ran `.ci/run` on two cores with an empty HOME and ended in SIGNOFF PASS.
+A clean clone of commit a38ba3b ran `.ci/run` on two cores with an empty HOME and ended in SIGNOFF PASS.
 
 | step | time |
 |---|---|
 | system packages | 0 s |
-| Python environment | 47 s |
-| tests, 87 passed | 803 s |
-| CI sample | 1326 s |
-| signoff | 8 s |
+| Python environment | 61 s |
+| tests, 87 passed | 872 s |
+| CI sample | 1360 s |
+| signoff | 9 s |
 
 The zero-shift test and the settling test take most of the test step, and the ten-year clock-to-Q session most of the CI sample.

@@ -5,7 +5,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 TOAGE := $(PYTHON) -m toage.cli --build $(BUILD)
 
-.PHONY: all lib merge samples test calibrate clean
+.PHONY: all lib merge samples test calibrate cost clean
 
 all: lib
 
@@ -35,6 +35,10 @@ samples:
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
+
+# CPU time of each bench point on fresh, zero-shift and aged netlists, e.g. COST_ARGS="--point 320:46.08".
+cost: $(VENV)/installed
+	$(TOAGE) cost $(SCENARIO) $(COST_ARGS)
 
 calibrate: $(VENV)/installed
 	$(TOAGE) calibrate scenarios/sample.toml

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import CELL, REPOSITORY, fresh_netlist, kit_liberty
-from toage import bench, liberty, netlist
+from toage import bench, kit, liberty, netlist
 
 
 def test_captured_edge_of_qn():
@@ -81,16 +81,19 @@ def test_failed_sessions_write_no_cache(build):
 
 
 def test_zero_shift_reproduces_fresh_tables(tmp_path, monkeypatch):
-    # The fresh session lands in the repository's cache, where the CI sample's build finds it.
+    # The fresh sessions land in the repository's cache, where the CI sample's build finds them.
     monkeypatch.setenv("TOAGE_CACHE", str(REPOSITORY / "build" / "cache"))
     parsed = netlist.extract(CELL)
     aged = tmp_path / "netlists" / "tt_10y" / f"{CELL}.sp"
     netlist.write(aged, netlist.aged_text(parsed, {device.name: 0.0 for device in parsed.devices}))
-    fresh_job, fresh_meta = bench.clock_to_q_job(CELL, "tt_fresh", fresh_netlist(tmp_path), "QN")
-    aged_job, aged_meta = bench.clock_to_q_job(CELL, "tt_10y", aged, "QN")
-    results = bench.run_jobs([fresh_job, aged_job], tmp_path)
-    fresh = bench.clock_to_q_tables(results[fresh_job.name], fresh_meta)
-    zero = bench.clock_to_q_tables(results[aged_job.name], aged_meta)
+    fresh_rows = bench.clock_to_q_rows(CELL, "tt_fresh", fresh_netlist(tmp_path), "QN")
+    aged_rows = bench.clock_to_q_rows(CELL, "tt_10y", aged, "QN")
+    results = bench.run_jobs([job for job, _ in fresh_rows + aged_rows], tmp_path)
+
+    def tables(rows):
+        return bench.join_rows([bench.clock_to_q_tables(results[job.name], meta) for job, meta in rows])
+
+    fresh, zero = tables(fresh_rows), tables(aged_rows)
     assert sorted(zero) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
     for kind, table in fresh.items():
         assert table.shape == (7, 7)
@@ -118,3 +121,91 @@ def test_settling_rule_at_the_largest_corner(build):
     delay = bench.clock_to_q_tables(results[rule.name], rule_meta)["cell_fall"][0, 0]
     reference = bench.clock_to_q_tables(results[longer.name], longer_meta)["cell_fall"][0, 0]
     assert delay == pytest.approx(reference, rel=0.001)
+
+
+def test_join_rows_keeps_row_order():
+    first = {"cell_rise": np.array([[1.0, 2.0]]), "cell_fall": np.array([[5.0, 6.0]])}
+    second = {"cell_rise": np.array([[3.0, 4.0]]), "cell_fall": np.array([[7.0, 8.0]])}
+    joined = bench.join_rows([first, second])
+    assert joined["cell_rise"].tolist() == [[1.0, 2.0], [3.0, 4.0]]
+    assert joined["cell_fall"].tolist() == [[5.0, 6.0], [7.0, 8.0]]
+
+
+def test_rows_cover_the_kit_grid_and_cost_more_at_larger_slews(build):
+    rows = bench.clock_to_q_rows(CELL, "tt_fresh", fresh_netlist(build), "QN")
+    assert [meta["slews"] for _, meta in rows] == [[5.0], [10.0], [20.0], [40.0], [80.0], [160.0], [320.0]]
+    assert all(meta["loads"] == rows[0][1]["loads"] for _, meta in rows)
+    assert len({job.name for job, _ in rows}) == 7
+    costs = [job.cost for job, _ in rows]
+    assert costs == sorted(costs) and costs[0] < costs[-1]
+
+
+def test_key_follows_includes_and_options(build, monkeypatch):
+    path = fresh_netlist(build)
+    version = kit.ngspice_version()
+
+    def key(netlist_path=path):
+        job, _ = bench.clock_to_q_job(CELL, "tt_fresh", netlist_path, "QN", slews=[5], loads=[0.72])
+        return bench.job_key(job, version)
+
+    original = key()
+    moved = build / "elsewhere" / path.name
+    netlist.write(moved, path.read_text())
+    assert key(moved) == original
+    netlist.write(moved, path.read_text() + "* one more line\n")
+    assert key(moved) != original
+    monkeypatch.setattr(bench, "CLOCK_TO_Q_POINT_LIMIT", bench.CLOCK_TO_Q_POINT_LIMIT + 1)
+    assert key() != original
+    monkeypatch.undo()
+    job, _ = bench.clock_to_q_job(CELL, "tt_fresh", path, "QN", slews=[5], loads=[0.72])
+    changed = dataclasses.replace(job, deck=job.deck.replace("abstol=1e-10", "abstol=1e-11"))
+    assert changed.deck != job.deck
+    assert bench.job_key(changed, version) != original
+
+
+def printing_job(name, cost):
+    deck = f"* {name}\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"result points:0 = 1\"\n.endc\n.end\n"
+    return bench.Job(name, deck, ["points:0"], cost=cost)
+
+
+@pytest.mark.parametrize("costs", [[1.0, 2.0, 3.0], [3.0, 2.0, 1.0]], ids=["rising", "falling"])
+def test_longest_session_starts_first_and_each_end_is_reported(build, costs):
+    jobs = [printing_job(f"job{cost:g}", cost) for cost in costs]
+    lines = []
+    bench.run_jobs(jobs, build, pool_size=1, report=lines.append)
+    assert [line.split()[1] for line in lines] == ["job3:", "job2:", "job1:"]
+    assert [line.split()[0] for line in lines] == ["[1/3]", "[2/3]", "[3/3]"]
+    assert all(line.endswith(" s") for line in lines)
+    again = []
+    bench.run_jobs(jobs, build, pool_size=1, report=again.append)
+    assert all(line.endswith(": cached") for line in again)
+
+
+def test_transient_just_past_its_limit_fails(build, monkeypatch):
+    """The session needs N time points: a limit of N halts it at its last point, and N + 1 lets it through."""
+    path = fresh_netlist(build)
+
+    def session():
+        return bench.clock_to_q_job(CELL, "tt_fresh", path, "QN", slews=[5], loads=[0.72])
+
+    job, meta = session()
+    first = bench.run_jobs([job], build)[job.name]
+    needed = int(first["points:0:0"])
+    monkeypatch.setattr(bench, "CLOCK_TO_Q_POINT_LIMIT", needed)
+    job, _ = session()
+    with pytest.raises(bench.BenchError) as failure:
+        bench.run_jobs([job], build)
+    assert str(failure.value).startswith(f"{CELL}/tt_fresh/QN_CLK_rising_edge/5ps: at point 5 ps, 0.72 fF the "
+                                         f"transient reached the limit of {needed} time points")
+    monkeypatch.setattr(bench, "CLOCK_TO_Q_POINT_LIMIT", needed + 1)
+    job, _ = session()
+    inside = bench.run_jobs([job], build)[job.name]
+    assert inside == first
+
+
+def test_capacitance_transient_past_its_limit_fails(build, monkeypatch):
+    monkeypatch.setattr(bench, "CAPACITANCE_POINT_LIMIT", 50)
+    job = bench.capacitance_job(CELL, "tt_fresh", fresh_netlist(build), "D")
+    with pytest.raises(bench.BenchError, match=f"{CELL}/tt_fresh/D_capacitance: at point CLK low the transient "
+                                               "reached the limit of 50 time points"):
+        bench.run_jobs([job], build)

@@ -89,3 +89,46 @@ def test_render_rejects_an_extra_field():
     values = {name: "1" for name in capacitance_fields()} | {"COLOUR": "1"}
     with pytest.raises(KeyError, match="no field COLOUR"):
         ngspice.render("capacitance.sp", values)
+
+
+LADDER = """* an RC ladder stepped finely, about a second of one core
+V1 a 0 PULSE(0 1 0 10p 10p 1n 2n)
+R1 a b 1k
+C1 b 0 1f
+R2 b c 1k
+C2 c 0 1f
+.control
+tran 0.05p 16n 0 0.05p
+let points = length(time)
+echo "result points:0 = $&points"
+rusage all
+.endc
+.end
+"""
+
+
+def test_cpu_time_and_points_agree_with_ngspice_own_count(tmp_path):
+    session = ngspice.run(LADDER, tmp_path)
+    analysis = float(re.search(r"Total analysis time \(seconds\) = (\S+)", session.log).group(1))
+    rows = int(re.search(r"No. of Data Rows : (\d+)", session.log).group(1))
+    assert analysis > 0.3
+    assert 0.9 * analysis <= session.cpu_seconds <= analysis + 0.2
+    assert ngspice.results(session.log)["points:0"] == rows
+
+
+def test_halted_transient_is_an_error(tmp_path):
+    deck = LADDER.replace("tran 0.05p", "stop after 1000\ntran 0.05p")
+    with pytest.raises(ngspice.LimitError) as failure:
+        ngspice.run(deck, tmp_path)
+    assert failure.value.limit == 1000
+    assert failure.value.points == {"0": 1000.0}
+
+
+def test_options_of_a_deck(tmp_path, monkeypatch):
+    assert ngspice.options("clock_to_q.sp") == "chgtol=1e-18 rshunt=1e12 abstol=1e-10"
+    (tmp_path / "none.sp").write_text("* a deck without options\n.end\n")
+    (tmp_path / "two.sp").write_text("* two option lines\n.options abstol=1e-10\n.options chgtol=1e-18\n.end\n")
+    monkeypatch.setattr(ngspice, "DECKS", tmp_path)
+    for name in ("none.sp", "two.sp"):
+        with pytest.raises(KeyError, match=name):
+            ngspice.options(name)

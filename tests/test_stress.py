@@ -152,3 +152,17 @@ def test_failed_stress_run_writes_no_table(build):
         stress.run(case("flop.toml"), CELL, garbled, table, build / "runs" / "garbled")
     assert not table.parent.exists() or not any(table.parent.iterdir())
     assert not (build / "runs" / "garbled" / "stress.raw").exists()
+
+
+def test_stress_transient_just_past_its_limit_fails(build, monkeypatch):
+    """The session needs N time points: a limit of N halts it at its last point, and N + 1 lets it through."""
+    sc, path = case("flop.toml"), fresh_netlist(build)
+    first = run_session(sc, build, path, "first")
+    needed = int(ngspice.results((build / "runs" / "first" / "ngspice.log").read_text())["points:0"])
+    steps = stress.stimulus(sc, INPUTS).stop / (sc.max_step_ps * 1e-12)
+    monkeypatch.setattr(stress, "POINTS_PER_MAX_STEP", (needed - 0.5) / steps)
+    with pytest.raises(stress.StressError, match=f"stress session of {CELL} reached the limit of {needed} time"):
+        run_session(sc, build, path, "halted")
+    assert not (build / "stress" / "halted.csv").exists()
+    monkeypatch.setattr(stress, "POINTS_PER_MAX_STEP", (needed + 0.5) / steps)
+    assert run_session(sc, build, path, "inside").equals(first)

@@ -11,6 +11,7 @@ import hashlib
 import json
 import os
 import re
+import time
 from pathlib import Path
 
 import numpy as np
@@ -20,9 +21,14 @@ from . import kit, liberty, netlist, ngspice, scenario
 # Time step: at most a twentieth of the expected transition and 10 ps; larger steps stall on the clock ramp.
 STEPS_PER_TRANSITION = 20
 MAX_STEP = "10p"
+MAX_STEP_PS = 10.0
+# Time points at which ngspice halts a transient: about twice the most that the cost benchmark measured.
+CLOCK_TO_Q_POINT_LIMIT = 12000
+CAPACITANCE_POINT_LIMIT = 1600
 WINDOW_POINTS = 200
 DATA_RAMP = "25p"
 CAPACITANCE_SLEW_PS = 20.0
+CAPACITANCE_STEP_PS = 2.0
 # Settling rule (R15): five expected output transitions between edges, with the expected transition bounded by
 # 20 ps plus 11 ps per fF of load.
 SETTLING_TRANSITIONS = 5
@@ -40,6 +46,8 @@ class Job:
     name: str
     deck: str
     expect: list  # result names the session must print
+    points: dict = dataclasses.field(default_factory=dict)  # each transient's marker: the point it simulates
+    cost: float = 0.0  # estimated time points, so that the longest sessions start first
 
 
 def _includes(deck):
@@ -64,16 +72,23 @@ def cache_folder(build):
 
 
 def _run_one(job, key, build):
+    """Results of one session and its wall time in seconds, None where the cache held it."""
     cached = cache_folder(build) / f"{key}.json"
     if cached.is_file():
-        return json.loads(cached.read_text())["results"]
+        return json.loads(cached.read_text())["results"], None
     folder = Path(build) / "runs" / key[:16]
-    log = ngspice.run(job.deck, folder)
-    results = ngspice.results(log, folder)
+    started = time.monotonic()
+    try:
+        session = ngspice.run(job.deck, folder)
+    except ngspice.LimitError as error:
+        halted = [marker for marker, count in error.points.items() if count >= error.limit]
+        where = f"at point {job.points.get(halted[0], halted[0])} " if halted else ""
+        raise BenchError(f"{where}the transient reached the limit of {error.limit} time points (see {folder})") from None
+    results = ngspice.results(session.log, folder)
     if missing := [name for name in job.expect if name not in results]:
-        raise ngspice.SimulationError(f"{job.name}: the session printed no {', '.join(missing[:4])} (see {folder})")
+        raise ngspice.SimulationError(f"the session printed no {', '.join(missing[:4])} (see {folder})")
     netlist.write(cached, json.dumps({"job": job.name, "results": results}, indent=0))
-    return results
+    return results, time.monotonic() - started
 
 
 def workers():
@@ -81,26 +96,30 @@ def workers():
     return int(os.environ.get("TOAGE_WORKERS", len(os.sched_getaffinity(0))))
 
 
-def run_jobs(jobs, build, pool_size=None):
-    """Run the jobs, each in its own folder with one ngspice thread; return {name: results}.
+def run_jobs(jobs, build, pool_size=None, report=None):
+    """Run the jobs, longest first, each in its own folder with one ngspice thread; return {name: results}.
 
     Every job runs even when another fails, so the cache keeps all that succeeded, and then the failures are
-    raised together.
+    raised together. report, where given, takes a line as each session ends.
     """
     names = [job.name for job in jobs]
     if len(set(names)) != len(names):
         raise BenchError(f"two jobs share a name: {sorted({name for name in names if names.count(name) > 1})}")
     version = kit.ngspice_version()
-    keyed = [(job, job_key(job, version)) for job in jobs]
+    keyed = sorted(((job, job_key(job, version)) for job in jobs), key=lambda pair: -pair[0].cost)
     found, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=pool_size or workers()) as pool:
         futures = {pool.submit(_run_one, job, key, build): job for job, key in keyed}
-        for future in concurrent.futures.as_completed(futures):
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
             job = futures[future]
             try:
-                found[job.name] = future.result()
+                found[job.name], seconds = future.result()
+                outcome = "cached" if seconds is None else f"{seconds:.0f} s"
             except (ngspice.SimulationError, BenchError, OSError) as error:
                 failures.append(f"{job.name}: {error}")
+                outcome = "failed"
+            if report:
+                report(f"[{done}/{len(jobs)}] {job.name}: {outcome}")
     if failures:
         raise BenchError("; ".join(sorted(failures)))
     return found
@@ -167,11 +186,29 @@ def clock_to_q_job(cell, corner, netlist_path, pin, slews=None, loads=None, sett
         "TRANSITION_BASE": f"{TRANSITION_BASE:g}", "TRANSITION_PER_FARAD": f"{TRANSITION_PER_FARAD:g}",
         "EDGE1": first, "EDGE2": second,
         "TRIG1": f"{trig1:.6g}", "TARG1": f"{targ1:.6g}", "TRIG2": f"{trig2:.6g}", "TARG2": f"{targ2:.6g}",
+        "POINT_LIMIT": CLOCK_TO_Q_POINT_LIMIT,
     })
-    expect = [f"{name}:{i}:{j}" for name in ("delay1", "slew1", "delay2", "slew2", "gap")
+    expect = [f"{name}:{i}:{j}" for name in ("delay1", "slew1", "delay2", "slew2", "gap", "points")
               for i in range(len(slews)) for j in range(len(loads))]
+    points = {f"{i}:{j}": f"{slew:g} ps, {load:g} fF" for i, slew in enumerate(slews) for j, load in enumerate(loads)}
+    cost = sum(_estimated_points(slew, load, settling) for slew in slews for load in loads)
+    span = f"{slews[0]:g}" if len(slews) == 1 else f"{slews[0]:g}-{slews[-1]:g}"
     meta = {"slews": slews, "loads": loads, "first": first, "second": second, "settling": settling}
-    return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge", deck, expect), meta
+    return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge/{span}ps", deck, expect, points, cost), meta
+
+
+def clock_to_q_rows(cell, corner, netlist_path, pin):
+    """The clock-to-Q sessions of one output on the kit's grid, one per slew row."""
+    kit_lib = kit.liberty_file(cell, scenario.split_corner(corner)[0])
+    slews, loads = _arc(kit_lib, cell, (pin, CLOCK, "rising_edge"))["indices"]
+    return [clock_to_q_job(cell, corner, netlist_path, pin, [slew], loads) for slew in slews]
+
+
+def _estimated_points(slew_ps, load_ff, settling):
+    """Time points of one clock-to-Q transient: its length over the step cap, and the two measured windows."""
+    expected = TRANSITION_BASE * 1e12 + TRANSITION_PER_FARAD * 1e-3 * load_ff
+    length = 8 * settling * expected + 5 * slew_ps / 0.8 + 2 * float(DATA_RAMP.rstrip("p"))
+    return length / min(expected / STEPS_PER_TRANSITION, MAX_STEP_PS) + 2 * WINDOW_POINTS
 
 
 def _grid_points():
@@ -206,6 +243,11 @@ def clock_to_q_tables(results, meta):
     return tables
 
 
+def join_rows(parts):
+    """Tables of the slew rows of one arc, in row order, as one table each."""
+    return {name: np.vstack([part[name] for part in parts]) for name in parts[0]}
+
+
 def capacitance_job(cell, corner, netlist_path, pin):
     process, parsed, fields = _common(cell, corner, netlist_path)
     kit_lib = kit.liberty_file(cell, scenario.split_corner(corner)[0])
@@ -217,18 +259,19 @@ def capacitance_job(cell, corner, netlist_path, pin):
     ramp = CAPACITANCE_SLEW_PS / 0.8
     times = {"T1": 200, "T2": 500, "T3": 800, "T4": 1100, "STOP": 1400}
     deck = ngspice.render("capacitance.sp", fields | {
-        "PIN": pin, "SIDE_PIN": side[0], "RAMP": f"{ramp:g}p", "MAX_STEP": "2p",
+        "PIN": pin, "SIDE_PIN": side[0], "RAMP": f"{ramp:g}p", "MAX_STEP": f"{CAPACITANCE_STEP_PS:g}p",
         "LOADS": "\n".join(f"CLOAD{output} {output} 0 {_first_load(kit_lib, cell):g}f" for output in outputs),
-        **{name: f"{value}p" for name, value in times.items()},
+        **{name: f"{value}p" for name, value in times.items()}, "POINT_LIMIT": CAPACITANCE_POINT_LIMIT,
     })
-    expect = [f"{edge}:{state}" for edge in ("rise", "fall") for state in (0, 1)]
-    return Job(f"{cell}/{corner}/{pin}_capacitance", deck, expect)
+    expect = [f"{name}:{state}" for name in ("rise", "fall", "points") for state in (0, 1)]
+    points = {"0": f"{side[0]} low", "1": f"{side[0]} high"}
+    return Job(f"{cell}/{corner}/{pin}_capacitance", deck, expect, points, 2 * times["STOP"] / CAPACITANCE_STEP_PS)
 
 
 def capacitance_values(results):
     """Rise and fall capacitance in fF: the larger over the side input's two levels."""
     for name, value in results.items():
-        if not value > 0:
+        if not name.startswith("points") and not value > 0:
             raise BenchError(f"capacitance {name} came out {value * 1e15:g} fF")
     return {edge: max(results[f"{edge}:0"], results[f"{edge}:1"]) * 1e15 for edge in ("rise", "fall")}
 

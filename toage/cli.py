@@ -11,10 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, kit, liberty, netlist, ngspice, scenario, shift, stress
+from . import bench, cost, kit, liberty, netlist, ngspice, scenario, shift, stress
 
 ERRORS = (scenario.ScenarioError, kit.KitError, netlist.NetlistError, stress.StressError, shift.ShiftError,
-          bench.BenchError, ngspice.SimulationError, ValueError, FileNotFoundError)
+          bench.BenchError, cost.CostError, ngspice.SimulationError, ValueError, FileNotFoundError)
 
 
 def run_label():
@@ -76,20 +76,20 @@ def characterise(sc, build):
             kit_lib = kit.liberty_file(cell, process_name)
             arcs = [arc for arc in liberty.kit_arcs(kit_lib, cell) if arc["key"][2] == "rising_edge"]
             inputs = [pin for pin, direction in liberty.pin_directions(kit_lib, cell).items() if direction == "input"]
-            delay_jobs = [(arc["key"], *bench.clock_to_q_job(cell, corner, path, arc["key"][0])) for arc in arcs]
+            delay_jobs = [(arc["key"], bench.clock_to_q_rows(cell, corner, path, arc["key"][0])) for arc in arcs]
             cap_jobs = {pin: bench.capacitance_job(cell, corner, path, pin) for pin in inputs}
             plan.append((corner, cell, kit_lib, delay_jobs, cap_jobs))
-    jobs = [job for *_, delay_jobs, cap_jobs in plan for _, job, _ in delay_jobs] + \
+    jobs = [job for *_, delay_jobs, cap_jobs in plan for _, rows in delay_jobs for job, _ in rows] + \
            [job for *_, cap_jobs in plan for job in cap_jobs.values()]
     started = time.monotonic()
-    results = bench.run_jobs(jobs, build)
+    results = bench.run_jobs(jobs, build, report=_say)
     _say(f"benches: {len(jobs)} sessions in {time.monotonic() - started:.0f} s")
     label = run_label()
     for corner, cell, kit_lib, delay_jobs, cap_jobs in plan:
         timing, indices = {}, None
-        for key, job, meta in delay_jobs:
-            timing[key] = bench.clock_to_q_tables(results[job.name], meta)
-            indices = (meta["slews"], meta["loads"])
+        for key, rows in delay_jobs:
+            timing[key] = bench.join_rows([bench.clock_to_q_tables(results[job.name], meta) for job, meta in rows])
+            indices = ([slew for _, meta in rows for slew in meta["slews"]], rows[0][1]["loads"])
         capacitance = {pin: bench.capacitance_values(results[job.name]) for pin, job in cap_jobs.items()}
         aged = "" if corner.endswith("_fresh") else " with aged gate sources"
         comment = (f"Written by toage lib from scenario {sc.name}, corner {corner}; run {label}. "
@@ -97,7 +97,8 @@ def characterise(sc, build):
                    f"10 to 90 % time is the slew. {bench.SETTLING_TRANSITIONS} expected output transitions "
                    f"separate each measured edge from the last preparing edge. Breakpoints divide each measured "
                    f"edge's window into {bench.WINDOW_POINTS} steps; elsewhere the step is at most a "
-                   f"{bench.STEPS_PER_TRANSITION}th of the expected transition and {bench.MAX_STEP}s.")
+                   f"{bench.STEPS_PER_TRANSITION}th of the expected transition and {bench.MAX_STEP}s. The "
+                   f"clock-to-Q deck sets {ngspice.options('clock_to_q.sp')}.")
         liberty.write_cell_library(kit_lib, cell, f"toage_{cell}_{corner}", {
             "index_1": indices[0], "index_2": indices[1], "timing": timing, "capacitance": capacitance,
         }, Path(build) / "cells" / corner / f"{cell}.lib", comment, date=datetime.date.today().isoformat())
@@ -158,6 +159,29 @@ def ratios(sc, build, slew, load):
     print("\n".join(lines))
 
 
+def point(text):
+    """SLEW:LOAD in ps and fF."""
+    try:
+        slew, load = (float(part) for part in text.split(":"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not SLEW:LOAD, e.g. 320:46.08") from None
+    return slew, load
+
+
+def benchmark(sc, build, points, uniform_mv, repeat):
+    """The cost benchmark, after the stress and ageing steps where their outputs are missing."""
+    if any(not (Path(build) / "stress" / f"{cell}.shifts.csv").is_file() for cell in sc.cells):
+        fresh_netlists(sc, build)
+        aged_netlists(sc, build, stress_tables(sc, build))
+    runs = cost.plan(sc, build, points, uniform_mv)
+    _say(f"cost: {len(runs)} sessions, {repeat} run each")
+    table = cost.measure(runs, build, repeat, report=_say)
+    netlist.write(Path(build) / "cost" / "cost.csv", table.to_csv(index=False, float_format="%.4g"))
+    print(f"Cost benchmark of scenario {sc.name}, run {run_label()}, {bench.workers()} workers; CPU seconds of "
+          f"one ngspice session per point, the least of {repeat}.\n")
+    print(cost.summary(table))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="toage")
     parser.add_argument("--build", default="build")
@@ -168,6 +192,11 @@ def main(argv=None):
     ratio.add_argument("scenario")
     ratio.add_argument("--slew", type=float, default=20.0, help="input slew, ps (a grid point)")
     ratio.add_argument("--load", type=float, default=2.88, help="output load, fF (a grid point)")
+    costs = commands.add_parser("cost")
+    costs.add_argument("scenario")
+    costs.add_argument("--point", type=point, action="append", help="SLEW:LOAD in ps and fF; the kit grid if none")
+    costs.add_argument("--uniform-mv", type=float, default=80.0, help="shift of every device in the uniform netlist")
+    costs.add_argument("--repeat", type=int, default=1, help="runs of each session; the least CPU time counts")
     args = parser.parse_args(argv)
     try:
         if args.command == "calibrate":
@@ -182,6 +211,9 @@ def main(argv=None):
             return 0
         if args.command == "ratios":
             ratios(sc, args.build, args.slew, args.load)
+            return 0
+        if args.command == "cost":
+            benchmark(sc, args.build, args.point, args.uniform_mv, args.repeat)
             return 0
         if args.command in ("run", "netlists"):
             fresh_netlists(sc, args.build)

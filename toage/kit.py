@@ -86,7 +86,7 @@ def file_digest(path):
 
 def ngspice_version():
     try:
-        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
     except FileNotFoundError:
         raise KitError("ngspice is not on PATH") from None
     match = re.search(r"ngspice-(\S+)", out)

@@ -1,5 +1,6 @@
 """Running ngspice sessions: rendering decks, one folder and one thread each, reading what they print and write."""
 
+import dataclasses
 import math
 import os
 import re
@@ -13,6 +14,9 @@ from . import kit
 
 DECKS = Path(__file__).parent / "decks"
 RESULT = re.compile(r"^result\s+(\S+)\s*=\s*(\S+)\s*$")
+# A deck's `stop after N` halts a transient at its Nth time point; ngspice reports it as below and goes on.
+LIMIT = re.compile(r"condition met: stop\s+after\s+(\d+)")
+POINT = re.compile(r"^result\s+points:(\S+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 # ngspice goes on after many faults and still exits 0, so its log is read for them.
 FAULTS = re.compile(r"(^error|\berror:|timestep too small|singular matrix|no such vector|"
                     r"could not find|unknown subckt|unknown model|measure.*failed|aborted)", re.IGNORECASE)
@@ -20,6 +24,21 @@ FAULTS = re.compile(r"(^error|\berror:|timestep too small|singular matrix|no suc
 
 class SimulationError(Exception):
     """An ngspice session that failed, or printed something we can't read."""
+
+
+class LimitError(SimulationError):
+    """A transient that reached its deck's time-point limit; points holds each transient's count as printed."""
+
+    def __init__(self, message, limit, points):
+        super().__init__(message)
+        self.limit = limit
+        self.points = points
+
+
+@dataclasses.dataclass
+class Session:
+    log: str
+    cpu_seconds: float  # user and system time of the ngspice process
 
 
 def render(template, values):
@@ -35,28 +54,45 @@ def render(template, values):
     return text
 
 
+def options(template):
+    """The ngspice options that a deck template sets, as written on its .options line."""
+    lines = re.findall(r"^\.options\s+(.+)$", (DECKS / template).read_text(), re.MULTILINE)
+    if len(lines) != 1:
+        raise KeyError(f"{template}: {len(lines)} .options lines where one was expected")
+    return lines[0].strip()
+
+
 def spiceinit():
     return f"osdi {kit.osdi()}\n"
 
 
 def run(deck, folder, name="deck.sp"):
-    """Run one deck in its own folder; return the log. A fault in the log is an error."""
+    """Run one deck in its own folder. A fault in the log is an error, and so is a transient halted at its limit."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / name).write_text(deck)
-    process = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
-                             env={"PATH": os.environ.get("PATH", "/usr/bin:/bin"), "HOME": str(folder), "OMP_NUM_THREADS": "1"})
-    log = process.stdout + process.stderr
-    (folder / "ngspice.log").write_text(log)
-    if process.returncode != 0:
-        raise SimulationError(f"ngspice exited {process.returncode} in {folder}: {_tail(log)}")
+    environment = {"PATH": os.environ.get("PATH", "/usr/bin:/bin"), "HOME": str(folder), "OMP_NUM_THREADS": "1"}
+    with open(folder / "ngspice.log", "w+") as stream:
+        process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                   env=environment)
+        # wait4 gives the process's own CPU time; the Popen object is told the exit code so it never reaps again.
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = code = os.waitstatus_to_exitcode(status)
+        stream.seek(0)
+        log = stream.read()
+    if code != 0:
+        raise SimulationError(f"ngspice exited {code} in {folder}: {_tail(log)}")
+    if match := LIMIT.search(log):
+        limit = int(match.group(1))
+        points = {name: float(value) for name, value in POINT.findall(log)}
+        raise LimitError(f"a transient reached its limit of {limit} time points in {folder}", limit, points)
     for line in log.splitlines():
         if FAULTS.search(line) and not line.startswith("result"):
             raise SimulationError(f"ngspice reported '{line.strip()}' in {folder}")
-    return log
+    return Session(log, usage.ru_utime + usage.ru_stime)
 
 
 def results(log, folder="."):

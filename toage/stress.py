@@ -8,6 +8,7 @@ the simulated waveform.
 """
 
 import dataclasses
+import math
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,9 @@ import pandas as pd
 from . import kit, liberty, netlist, ngspice
 
 EDGE_PS = 20.0  # 0 to 100 % ramp of every stress edge
+# Time points at which ngspice halts the stress transient, per maximum step of its length: about twice the most
+# that a stress session of the sample scenario took.
+POINTS_PER_MAX_STEP = 3.3
 CLOCK = "CLK"
 DATA = "D"
 COLUMNS = ["device", "polarity", "model", "nfin", "drain_net", "gate_net", "source_net",
@@ -126,7 +130,12 @@ def deck(scenario, cell, netlist_path, outputs, stim):
         "SAVES": " ".join(f"v({node})" for node in nodes),
         "STOP": f"{stim.stop:.6e}",
         "MAXSTEP": f"{max_step:.6e}",
+        "POINT_LIMIT": point_limit(stim.stop, max_step),
     })
+
+
+def point_limit(stop, max_step):
+    return math.ceil(POINTS_PER_MAX_STEP * stop / max_step)
 
 
 def _below(values, time, threshold):
@@ -198,7 +207,11 @@ def run(scenario, cell_name, netlist_path, out_csv, folder):
     folder = Path(folder)
     raw = folder / "stress.raw"
     try:
-        ngspice.run(deck(scenario, cell, netlist_path, outputs, stim), folder)
+        try:
+            ngspice.run(deck(scenario, cell, netlist_path, outputs, stim), folder)
+        except ngspice.LimitError as error:
+            raise StressError(f"the stress session of {cell_name} reached the limit of {error.limit} time points "
+                              f"(see {folder})") from None
         columns, time = ngspice.read_raw(raw)
         table = fractions(cell, columns, time, stim.start, stim.stop, scenario.stress_vdd)
     finally:

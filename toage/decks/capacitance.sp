@@ -2,8 +2,8 @@
 .include @MODELS@
 .include @NETLIST@
 .temp @TEMP@
-* The default charge tolerance, 1e-14 C, exceeds the charge of a gate node here.
-.options chgtol=1e-18
+* The charge and current tolerances are the clock-to-Q bench's, for the reasons given there.
+.options chgtol=1e-18 abstol=1e-10
 
 * The pin under test pulses twice; the second pulse is measured, the first sets the cell's state.
 .param vdd=@VDD@ ramp=@RAMP@ side=0
@@ -19,7 +19,11 @@ set num_threads=1
 foreach side 0 1
   alterparam side = $side
   reset
+  * A transient that reaches this many time points is halted, and the session fails. reset clears the limit.
+  stop after @POINT_LIMIT@
   tran @MAX_STEP@ @STOP@ 0 @MAX_STEP@ uic
+  let points = length(time)
+  echo "result points:$side = $&points"
   * All the charge that each edge draws, until the next edge; the source's current is negative while it charges
   * the pin.
   meas tran charge_rise integ i(V@PIN@) from=@T3@ to=@T4@

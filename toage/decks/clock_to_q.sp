@@ -3,8 +3,10 @@
 .include @NETLIST@
 .temp @TEMP@
 * The default charge tolerance, 1e-14 C, exceeds the charge of a gate node here; with it the step control
-* stalls on the extracted gate nets.
-.options chgtol=1e-18 rshunt=1e12
+* stalls on the extracted gate nets. The current through an aged netlist's gate source is a gate's charging
+* current, and Newton's test of it at the default 1e-12 A asks a 0.1 fF gate stepped at 0.3 ps to settle to
+* 1.5 nV; at 1e-10 A it asks 0.15 uV, still below the 1 uV that vntol asks of every node.
+.options chgtol=1e-18 rshunt=1e12 abstol=1e-10
 
 * The first clock edge prepares the cell with the data low. The data then rises and falls, each time followed
 * by a measured clock edge.
@@ -63,8 +65,12 @@ while i < length(slews) - 1
     alterparam t7 = $&t7
     alterparam window = $&window
     reset
+    * A transient that reaches this many time points is halted, and the session fails. reset clears the limit.
+    stop after @POINT_LIMIT@
     save v(@RELATED@) v(@PIN@)
     tran $&step $&stop 0 $&step uic
+    let points = length(time)
+    echo "result points:$&i:$&j = $&points"
     meas tran d1 trig v(@RELATED@) val=$&half rise=1 td=$&t4 targ v(@PIN@) val=$&half @EDGE1@=1 td=$&t4
     meas tran s1 trig v(@PIN@) val=@TRIG1@ @EDGE1@=1 td=$&t4 targ v(@PIN@) val=@TARG1@ @EDGE1@=1 td=$&t4
     meas tran d2 trig v(@RELATED@) val=$&half rise=1 td=$&t7 targ v(@PIN@) val=$&half @EDGE2@=1 td=$&t7

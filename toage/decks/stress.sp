@@ -15,7 +15,10 @@ X1 @PORTS@ @CELL@
 set num_threads=1
 set filetype=binary
 save @SAVES@
+stop after @POINT_LIMIT@
 tran 1p @STOP@ 0 @MAXSTEP@ uic
+let points = length(time)
+echo "result points:0 = $&points"
 write stress.raw
 .endc
 .end

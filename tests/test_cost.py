@@ -1,0 +1,71 @@
+import argparse
+
+import pandas as pd
+import pytest
+
+from conftest import CELL, case, fresh_netlist
+from toage import bench, cli, cost
+
+
+def made_up_table(aged_first, uniform_first):
+    """Two points of one bench; the aged netlist is slowest at the first and the uniform one at the second."""
+    rows = []
+    for point, seconds in (("5 ps, 0.72 fF", {"fresh": 1.0, "zero": 1.1, "aged": aged_first, "uniform": 1.2}),
+                           ("320 ps, 46.08 fF", {"fresh": 2.0, "zero": 2.2, "aged": 2.4, "uniform": uniform_first})):
+        for name, value in seconds.items():
+            rows.append({"cell": CELL, "kind": "clock_to_q", "bench": "QN_CLK_rising_edge", "point": point,
+                         "netlist": name, "cpu_s": value, "points": 3000 if name == "aged" else 2900})
+    return pd.DataFrame(rows)
+
+
+@pytest.mark.parametrize("aged_first, uniform_first, expected", [
+    (1.4, 3.0, (1.5, "uniform", "320 ps, 46.08 fF")),
+    (1.6, 2.5, (1.6, "aged", "5 ps, 0.72 fF")),
+], ids=["uniform worse", "aged worse"])
+def test_worst_ratio_in_both_orders(aged_first, uniform_first, expected):
+    ratio, name, record = cost.worst_ratio(cost.ratios(made_up_table(aged_first, uniform_first)))
+    assert (round(ratio, 6), name, record["point"]) == expected
+
+
+def test_summary_sums_each_session():
+    text = cost.summary(made_up_table(1.4, 3.0))
+    # fresh 1.0 + 2.0 s, aged 1.4 + 2.4 s
+    assert f"| {CELL} | QN_CLK_rising_edge | fresh | 2 | 3.0 |" in text
+    assert f"| {CELL} | QN_CLK_rising_edge | aged | 2 | 3.8 |" in text
+    assert "Worst aged-to-fresh ratio: 1.50, uniform netlist" in text
+    assert "Most time points of one clock_to_q transient: 3000." in text
+
+
+def test_a_missing_run_fails():
+    table = made_up_table(1.4, 3.0)
+    with pytest.raises(cost.CostError, match="lacks"):
+        cost.ratios(table.drop(index=3))
+    with pytest.raises(cost.CostError, match="lacks"):
+        cost.ratios(table[table.netlist != "zero"])
+
+
+def test_missing_aged_netlist_fails(build):
+    fresh_netlist(build)
+    with pytest.raises(cost.CostError, match="tt_10y"):
+        cost.netlists(case("flop.toml", lifetimes=("10y",)), build, CELL, 80.0)
+
+
+def test_no_repeat_fails(build):
+    with pytest.raises(cost.CostError, match="at least once"):
+        cost.measure([], build, repeat=0)
+
+
+def test_failed_session_fails_the_benchmark(build):
+    broken = bench.Job("broken", "* no circuit\n.control\nop\n.endc\n.end\n", ["points:0"])
+    with pytest.raises(cost.CostError, match="broken"):
+        cost.measure([cost.Run(CELL, "clock_to_q", "QN_CLK_rising_edge", "5 ps, 0.72 fF", "fresh", broken)], build)
+
+
+@pytest.mark.parametrize("text", ["320", "320:46.08:1", "slow:46.08", ""])
+def test_garbled_point(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        cli.point(text)
+
+
+def test_point():
+    assert cli.point("320:46.08") == (320.0, 46.08)

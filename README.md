@@ -38,6 +38,7 @@ The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx
 | shifts and aged netlists | `toage age SCENARIO` | `build/stress/CELL.shifts.csv`, `build/netlists/PROCESS_LIFETIME/CELL.sp` |
 | benches and per-cell Liberty | `toage lib SCENARIO` | `build/cells/CORNER/CELL.lib` |
 | merge | `make merge` | `build/lib/CORNER/toage_CORNER.lib` |
+| cost benchmark | `make cost` | a table on the terminal, `build/cost/cost.csv` |
 
 `toage run SCENARIO` does the first four steps and `make lib` adds the merge. Each command is `.venv/bin/python -m toage.cli --build build ...` when the environment is not activated.
 
@@ -64,14 +65,36 @@ The NBTI prefactor belongs to the process, so we calibrate it once, on the sampl
 
 ### Benches
 
-Benches are SPICE deck templates in `toage/decks/`. One ngspice session covers one arc of one cell at one corner and loops over the kit's grid in its `.control` block. A pool of workers, one per core (`TOAGE_WORKERS` sets another count), runs the sessions, each in its own folder with one ngspice thread. Results are cached in `build/cache/` under a hash of the rendered deck, the content of every included file, the OSDI binary and the ngspice version, so an unchanged session never runs twice.
+Benches are SPICE deck templates in `toage/decks/`. A clock-to-Q session covers one slew row of one arc of one cell at one corner and loops over the row's loads in its `.control` block, and a capacitance session covers one input pin. A pool of workers, one per core (`TOAGE_WORKERS` sets another count), runs the sessions, each in its own folder with one ngspice thread, and starts the longest first by an estimate of their time points, so that no core waits alone at the end. `toage lib` prints a line as each session ends, with the count done of the total, the session and its time. Results are cached in `build/cache/` under a hash of the rendered deck, the content of every included file, the OSDI binary and the ngspice version, so an unchanged session never runs twice.
 
 | arc | method |
 |---|---|
 | CLK to Q or QN, rising_edge | a preparing clock edge, then the data rises and falls, each followed by a measured clock edge |
 | input pin capacitance | the pin pulses twice with the other input at each level; the charge that each edge of the second pulse draws, over the swing, gives the rise and fall capacitance |
 
-Inputs are straight ramps whose 10 to 90 % time is the index value. Delays are taken at 50 % and transitions from 10 to 90 %, as the kit's thresholds state. Every transient starts with `uic`, because the kit's flops do not reach a DC operating point in ngspice, and clocks the cell into a known state. Five expected output transitions separate each measured edge from the last preparing edge, with the expected transition bounded by 20 ps plus 11 ps per fF, and a session whose measured transitions break that rule is an error. A breakpoint source holds the time step to a two-hundredth of a window that runs from each measured clock edge until its output transition is over, and elsewhere the step may grow to a twentieth of the expected transition or 10 ps, whichever is less. Without the windows, the solver's own choice of steps moved results by more than the zero-shift bound, as `doc/results.md` records. The charge tolerance is 1e-18 C because the default, 1e-14 C, exceeds the charge of an extracted gate node and stalls the step control, and every node has a 1e12 ohm shunt so that nodes left floating by the latches do not stall it either.
+Inputs are straight ramps whose 10 to 90 % time is the index value. Delays are taken at 50 % and transitions from 10 to 90 %, as the kit's thresholds state. Every transient starts with `uic`, because the kit's flops do not reach a DC operating point in ngspice, and clocks the cell into a known state. Five expected output transitions separate each measured edge from the last preparing edge, with the expected transition bounded by 20 ps plus 11 ps per fF, and a session whose measured transitions break that rule is an error. A breakpoint source holds the time step to a two-hundredth of a window that runs from each measured clock edge until its output transition is over, and elsewhere the step may grow to a twentieth of the expected transition or 10 ps, whichever is less. Without the windows, the solver's own choice of steps moved results by more than the zero-shift bound, as `doc/results.md` records.
+
+Both bench decks set three ngspice options, for fresh and aged netlists alike.
+
+| option | value | reason |
+|---|---|---|
+| chgtol | 1e-18 C | the default, 1e-14 C, exceeds the charge of an extracted gate node and stalls the step control |
+| abstol | 1e-10 A | Newton's test of the current through each gate source, below |
+| rshunt | 1e12 ohm | nodes left floating by the latches would stall the step control (clock-to-Q deck only) |
+
+Newton's iteration tests each node voltage against vntol, 1 µV, and each voltage source's current against abstol. An aged netlist has a voltage source in series with every gate, and its current is only the gate's charging current. At the default abstol of 1e-12 A that test asked a gate to settle to a few nanovolts between iterations, far tighter than any node is asked to settle, so Newton ran out of iterations, the step was cut and tried again, and an aged transient took up to 40 times as long as its fresh twin. At 1e-10 A the test asks no more of a gate than vntol asks of its node, and the aged netlists step as the fresh ones do. `doc/results.md` gives the cost and the moves of every table entry.
+
+Every transient is bounded by a count of time points that ngspice enforces with `stop after`. A transient that reaches it is halted, and its session fails with an error that names the cell, corner, arc and grid point.
+
+| deck | limit | the most measured, run B of `doc/results.md` |
+|---|---|---|
+| clock-to-Q | 12,000 points per transient | 5,892 |
+| capacitance | 1,600 points per transient | 781 |
+| stress | 3.3 points per maximum step of its length | 1.62 |
+
+### Cost
+
+`make cost` runs the cost benchmark on the scenario's cells at tt. Each point of the clock-to-Q grid, and each input pin of the capacitance deck, runs as an ngspice session of its own on four netlists: fresh, every shift zero, the scenario's last lifetime, and 80 mV on every device. It prints each session's CPU time and each aged netlist's ratio to fresh, the cost of each whole 7 × 7 session as the sum over its points, and the most time points of one transient. `COST_ARGS="--point 320:46.08 --repeat 3"` picks the points and runs each session three times, keeping the least time. The stress and ageing steps run first where their outputs are missing.
 
 ### Liberty
 

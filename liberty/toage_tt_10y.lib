@@ -1,5 +1,5 @@
 library (toage_tt_10y) {
-  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit 847dbc4, 2026-12-20. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10ps.";
+  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit 4e83748, 2026-12-20. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10.";
   date : "2026-12-20";
   revision : "1.0";
   delay_model : table_lookup;
@@ -74,52 +74,52 @@ library (toage_tt_10y) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "56.3797, 62.1963, 71.6529, 87.3684, 115.546, 170.332, 279.375", \
-            "57.9538, 63.7705, 73.2266, 88.943, 117.119, 171.904, 280.952", \
-            "61.1339, 66.9506, 76.4068, 92.1231, 120.301, 175.087, 284.122", \
-            "67.3431, 73.1602, 82.6165, 98.3327, 126.51, 181.3, 290.347", \
-            "77.5199, 83.3393, 92.797, 108.513, 136.689, 191.481, 300.522", \
-            "92.3023, 98.1255, 107.581, 123.297, 151.474, 206.262, 315.308", \
-            "113.043, 118.872, 128.332, 144.058, 172.235, 227.028, 336.067" \
+            "56.3794, 62.1963, 71.6523, 87.368, 115.546, 170.328, 279.363", \
+            "57.9537, 63.7704, 73.2266, 88.9432, 117.118, 171.901, 280.959", \
+            "61.1338, 66.9504, 76.4066, 92.1228, 120.3, 175.086, 284.117", \
+            "67.3431, 73.1602, 82.6164, 98.3324, 126.509, 181.298, 290.344", \
+            "77.5199, 83.3393, 92.7968, 108.512, 136.688, 191.48, 300.514", \
+            "92.3023, 98.1252, 107.581, 123.296, 151.474, 206.261, 315.305", \
+            "113.043, 118.872, 128.332, 144.058, 172.235, 227.025, 336.066" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "20.5426, 28.6643, 43.0209, 70.5974, 126.413, 240.357, 471.679", \
-            "20.5319, 28.628, 43.0208, 70.5974, 126.412, 240.357, 471.68", \
-            "20.5228, 28.6242, 43.0217, 70.5975, 126.414, 240.357, 471.68", \
-            "20.4929, 28.6239, 43.0229, 70.6005, 126.414, 240.359, 471.681", \
-            "20.5018, 28.6322, 43.0296, 70.6052, 126.419, 240.361, 471.681", \
-            "20.5244, 28.6411, 43.0368, 70.6143, 126.423, 240.366, 471.687", \
-            "20.5486, 28.6984, 43.0914, 70.6499, 126.445, 240.378, 471.691" \
+            "20.5424, 28.6641, 43.0207, 70.5969, 126.412, 240.355, 471.675", \
+            "20.5317, 28.6278, 43.0205, 70.5969, 126.411, 240.356, 471.676", \
+            "20.5226, 28.624, 43.0215, 70.5971, 126.413, 240.355, 471.675", \
+            "20.4928, 28.6238, 43.0227, 70.6, 126.413, 240.357, 471.678", \
+            "20.5018, 28.6321, 43.0294, 70.6048, 126.418, 240.359, 471.677", \
+            "20.5243, 28.6429, 43.0366, 70.6156, 126.419, 240.364, 471.685", \
+            "20.5485, 28.6983, 43.0978, 70.6497, 126.444, 240.376, 471.688" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "54.9972, 61.192, 70.7794, 84.8049, 108.02, 151.002, 235.474", \
-            "56.5964, 62.7912, 72.377, 86.4054, 109.619, 152.601, 237.09", \
-            "59.8141, 66.0086, 75.5961, 89.6248, 112.84, 155.831, 240.291", \
-            "66.1446, 72.342, 81.9333, 95.9653, 119.184, 162.176, 246.656", \
-            "76.4804, 82.6764, 92.27, 106.308, 129.535, 172.536, 257.014", \
-            "91.6248, 97.8211, 107.426, 121.481, 144.72, 187.727, 272.231", \
-            "113.032, 119.207, 128.796, 142.86, 166.117, 209.145, 293.675" \
+            "54.9973, 61.1919, 70.7782, 84.8022, 108.015, 151.013, 235.475", \
+            "56.5964, 62.7911, 72.3778, 86.4038, 109.616, 152.602, 237.084", \
+            "59.8141, 66.0086, 75.5959, 89.6236, 112.838, 155.83, 240.29", \
+            "66.1447, 72.342, 81.9329, 95.9642, 119.182, 162.176, 246.65", \
+            "76.4805, 82.6764, 92.2695, 106.308, 129.533, 172.534, 257.014", \
+            "91.625, 97.8213, 107.427, 121.48, 144.719, 187.725, 272.228", \
+            "113.033, 119.208, 128.795, 142.86, 166.117, 209.144, 293.668" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "21.8979, 28.7757, 39.735, 59.5462, 98.5838, 179.308, 345.742", \
-            "21.9064, 28.7767, 39.7355, 59.5459, 98.5841, 179.306, 345.742", \
-            "21.8579, 28.7831, 39.742, 59.5487, 98.5866, 179.312, 345.742", \
-            "21.8944, 28.8172, 39.7655, 59.5642, 98.5943, 179.314, 345.747", \
-            "21.925, 28.8461, 39.7954, 59.5806, 98.6033, 179.311, 345.751", \
-            "21.9997, 28.9314, 39.8659, 59.6362, 98.6316, 179.325, 345.749", \
-            "22.0317, 28.9541, 39.8936, 59.658, 98.6514, 179.348, 345.763" \
+            "21.8977, 28.7756, 39.7344, 59.5451, 98.5826, 179.306, 345.745", \
+            "21.9062, 28.7764, 39.7352, 59.545, 98.5829, 179.304, 345.737", \
+            "21.8577, 28.7829, 39.7416, 59.548, 98.5856, 179.31, 345.743", \
+            "21.8943, 28.8171, 39.7652, 59.5635, 98.5913, 179.312, 345.742", \
+            "21.925, 28.846, 39.7951, 59.5801, 98.6021, 179.31, 345.749", \
+            "22.0002, 28.9314, 39.8658, 59.6358, 98.6307, 179.323, 345.745", \
+            "22.0317, 28.9607, 39.894, 59.6616, 98.6507, 179.347, 345.76" \
           );
         }
       }
@@ -132,9 +132,9 @@ library (toage_tt_10y) {
       related_power_pin : VDD;
       max_transition : 320;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.46132;
-      rise_capacitance : 0.46132;
-      fall_capacitance : 0.460667;
+      capacitance : 0.462188;
+      rise_capacitance : 0.462188;
+      fall_capacitance : 0.461409;
     }
     pin (D) {
       direction : input;
@@ -143,9 +143,9 @@ library (toage_tt_10y) {
       related_power_pin : VDD;
       max_transition : 320;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.528854;
-      rise_capacitance : 0.528854;
-      fall_capacitance : 0.526202;
+      capacitance : 0.529253;
+      rise_capacitance : 0.529253;
+      fall_capacitance : 0.526205;
     }
     ff (IQN, IQNN) {
       clocked_on : "CLK";

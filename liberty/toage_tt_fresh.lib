@@ -1,5 +1,5 @@
 library (toage_tt_fresh) {
-  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit 847dbc4, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10ps.";
+  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit 4e83748, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10.";
   date : "2026-12-20";
   revision : "1.0";
   delay_model : table_lookup;
@@ -74,52 +74,52 @@ library (toage_tt_fresh) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.9181, 53.9867, 62.211, 75.867, 100.143, 147.079, 240.413", \
-            "50.3856, 55.4542, 63.6786, 77.3346, 101.611, 148.547, 241.883", \
-            "53.3758, 58.4448, 66.6695, 80.3257, 104.602, 151.541, 244.878", \
-            "59.0205, 64.0905, 72.3159, 85.9719, 110.249, 157.189, 250.528", \
-            "67.7679, 72.8413, 81.0691, 94.7259, 119.003, 165.945, 259.295", \
-            "80.134, 85.2119, 93.4414, 107.099, 131.377, 178.314, 271.662", \
-            "97.2759, 102.357, 110.588, 124.255, 148.538, 195.477, 288.809" \
+            "48.9193, 53.9874, 62.211, 75.8655, 100.141, 147.077, 240.407", \
+            "50.3862, 55.4545, 63.6784, 77.333, 101.61, 148.541, 241.875", \
+            "53.3767, 58.4452, 66.669, 80.3243, 104.6, 151.539, 244.882", \
+            "59.0208, 64.0906, 72.3151, 85.97, 110.248, 157.186, 250.526", \
+            "67.7674, 72.8407, 81.0685, 94.7242, 119.001, 165.943, 259.293", \
+            "80.134, 85.2111, 93.4402, 107.097, 131.373, 178.309, 271.665", \
+            "97.2762, 102.358, 110.588, 124.253, 148.532, 195.474, 288.816" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "18.4333, 25.5237, 38.1108, 62.2011, 110.985, 210.637, 413.06", \
-            "18.4338, 25.5239, 38.1119, 62.2002, 110.983, 210.637, 413.059", \
-            "18.4349, 25.5245, 38.1116, 62.1996, 110.983, 210.636, 413.06", \
-            "18.4381, 25.5259, 38.113, 62.2026, 110.986, 210.638, 413.067", \
-            "18.4511, 25.5377, 38.1244, 62.2138, 110.993, 210.64, 413.063", \
-            "18.4636, 25.553, 38.1355, 62.2224, 110.996, 210.64, 413.063", \
-            "18.5251, 25.5826, 38.1928, 62.2531, 111.026, 210.658, 413.07" \
+            "18.4323, 25.522, 38.1073, 62.1958, 110.978, 210.63, 413.049", \
+            "18.4328, 25.522, 38.1083, 62.1949, 110.976, 210.629, 413.047", \
+            "18.4336, 25.5228, 38.1079, 62.1942, 110.975, 210.627, 413.052", \
+            "18.4364, 25.5244, 38.1092, 62.1967, 110.979, 210.629, 413.054", \
+            "18.4497, 25.5361, 38.1211, 62.2076, 110.983, 210.629, 413.052", \
+            "18.4629, 25.5504, 38.1315, 62.2161, 110.985, 210.627, 413.048", \
+            "18.525, 25.5819, 38.1901, 62.2426, 111.012, 210.642, 413.05" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.2041, 53.7238, 62.4348, 75.3917, 96.9691, 137.017, 215.772", \
-            "49.69, 55.2097, 63.9216, 76.8801, 98.4528, 138.507, 217.255", \
-            "52.6997, 58.2195, 66.9322, 79.8925, 101.47, 141.523, 220.275", \
-            "58.433, 63.9551, 72.6711, 85.6367, 107.218, 147.269, 226.023", \
-            "67.3846, 72.9011, 81.616, 94.5887, 116.18, 156.244, 235.025", \
-            "80.0996, 85.6134, 94.3333, 107.321, 128.933, 169.015, 247.805", \
-            "97.933, 103.425, 112.13, 125.123, 146.745, 186.842, 265.654" \
+            "48.2055, 53.7246, 62.4336, 75.3887, 96.9644, 137.014, 215.754", \
+            "49.6916, 55.2113, 63.9209, 76.8757, 98.4501, 138.494, 217.256", \
+            "52.7009, 58.2201, 66.9308, 79.8892, 101.464, 141.518, 220.254", \
+            "58.4342, 63.9561, 72.67, 85.6322, 107.214, 147.265, 226.016", \
+            "67.3858, 72.9016, 81.6146, 94.5842, 116.175, 156.238, 235.016", \
+            "80.1005, 85.6139, 94.332, 107.318, 128.929, 169.005, 247.799", \
+            "97.9346, 103.427, 112.133, 125.119, 146.741, 186.838, 265.65" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "19.6272, 26.0439, 36.386, 55.1898, 92.3327, 168.871, 326.368", \
-            "19.6282, 26.045, 36.387, 55.191, 92.3329, 168.873, 326.375", \
-            "19.6368, 26.0526, 36.3929, 55.1946, 92.3342, 168.875, 326.369", \
-            "19.6641, 26.0799, 36.4148, 55.2104, 92.3418, 168.875, 326.372", \
-            "19.6792, 26.098, 36.4336, 55.2224, 92.3503, 168.88, 326.373", \
-            "19.7381, 26.1639, 36.5028, 55.2716, 92.3872, 168.904, 326.388", \
-            "19.8144, 26.2158, 36.5374, 55.3053, 92.3938, 168.907, 326.386" \
+            "19.6272, 26.042, 36.3813, 55.183, 92.3226, 168.859, 326.349", \
+            "19.6279, 26.0432, 36.3824, 55.1833, 92.3232, 168.858, 326.352", \
+            "19.6363, 26.0507, 36.388, 55.1883, 92.3216, 168.862, 326.351", \
+            "19.6639, 26.0782, 36.4102, 55.2025, 92.3312, 168.858, 326.352", \
+            "19.6789, 26.0956, 36.4285, 55.2139, 92.3381, 168.859, 326.352", \
+            "19.7381, 26.1617, 36.4972, 55.2647, 92.3754, 168.884, 326.365", \
+            "19.8142, 26.2147, 36.5287, 55.2906, 92.3695, 168.886, 326.357" \
           );
         }
       }
@@ -132,9 +132,9 @@ library (toage_tt_fresh) {
       related_power_pin : VDD;
       max_transition : 320;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.469504;
-      rise_capacitance : 0.469444;
-      fall_capacitance : 0.469504;
+      capacitance : 0.469743;
+      rise_capacitance : 0.469743;
+      fall_capacitance : 0.469501;
     }
     pin (D) {
       direction : input;
@@ -143,9 +143,9 @@ library (toage_tt_fresh) {
       related_power_pin : VDD;
       max_transition : 320;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.547315;
-      rise_capacitance : 0.547315;
-      fall_capacitance : 0.546958;
+      capacitance : 0.552053;
+      rise_capacitance : 0.547321;
+      fall_capacitance : 0.552053;
     }
     ff (IQN, IQNN) {
       clocked_on : "CLK";

@@ -46,7 +46,7 @@ class Job:
     name: str
     deck: str
     expect: list  # result names the session must print
-    points: dict = dataclasses.field(default_factory=dict)  # each transient's marker: the point it simulates
+    labels: dict = dataclasses.field(default_factory=dict)  # each transient's marker: the point it simulates
     cost: float = 0.0  # estimated time points, so that the longest sessions start first
 
 
@@ -82,7 +82,7 @@ def _run_one(job, key, build):
         session = ngspice.run(job.deck, folder)
     except ngspice.LimitError as error:
         halted = [marker for marker, count in error.points.items() if count >= error.limit]
-        where = f"at point {job.points.get(halted[0], halted[0])} " if halted else ""
+        where = f"at point {job.labels.get(halted[0], halted[0])} " if halted else ""
         raise BenchError(f"{where}the transient reached the limit of {error.limit} time points (see {folder})") from None
     results = ngspice.results(session.log, folder)
     if missing := [name for name in job.expect if name not in results]:
@@ -190,11 +190,11 @@ def clock_to_q_job(cell, corner, netlist_path, pin, slews=None, loads=None, sett
     })
     expect = [f"{name}:{i}:{j}" for name in ("delay1", "slew1", "delay2", "slew2", "gap", "points")
               for i in range(len(slews)) for j in range(len(loads))]
-    points = {f"{i}:{j}": f"{slew:g} ps, {load:g} fF" for i, slew in enumerate(slews) for j, load in enumerate(loads)}
+    labels = {f"{i}:{j}": f"{slew:g} ps, {load:g} fF" for i, slew in enumerate(slews) for j, load in enumerate(loads)}
     cost = sum(_estimated_points(slew, load, settling) for slew in slews for load in loads)
     span = f"{slews[0]:g}" if len(slews) == 1 else f"{slews[0]:g}-{slews[-1]:g}"
     meta = {"slews": slews, "loads": loads, "first": first, "second": second, "settling": settling}
-    return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge/{span}ps", deck, expect, points, cost), meta
+    return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge/{span}ps", deck, expect, labels, cost), meta
 
 
 def clock_to_q_rows(cell, corner, netlist_path, pin):
@@ -264,8 +264,8 @@ def capacitance_job(cell, corner, netlist_path, pin):
         **{name: f"{value}p" for name, value in times.items()}, "POINT_LIMIT": CAPACITANCE_POINT_LIMIT,
     })
     expect = [f"{name}:{state}" for name in ("rise", "fall", "points") for state in (0, 1)]
-    points = {"0": f"{side[0]} low", "1": f"{side[0]} high"}
-    return Job(f"{cell}/{corner}/{pin}_capacitance", deck, expect, points, 2 * times["STOP"] / CAPACITANCE_STEP_PS)
+    labels = {"0": f"{side[0]} low", "1": f"{side[0]} high"}
+    return Job(f"{cell}/{corner}/{pin}_capacitance", deck, expect, labels, 2 * times["STOP"] / CAPACITANCE_STEP_PS)
 
 
 def capacitance_values(results):

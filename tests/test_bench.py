@@ -53,6 +53,14 @@ def test_clock_to_q_tables_enforce_settling():
         bench.clock_to_q_tables(clock_to_q_results(20.1e-12), META)
 
 
+@pytest.mark.parametrize("load, worse", [(0, 0.72), (1, 1.44)])
+def test_settling_miss_names_the_worse_point(load, worse):
+    results = clock_to_q_results(19.9e-12)
+    results[f"slew2:0:{load}"] = 22e-12
+    with pytest.raises(bench.BenchError, match=f"missed at 5 ps, {worse:g} fF: 5 measured transitions"):
+        bench.clock_to_q_tables(results, META)
+
+
 def cache_entries(build):
     folder = bench.cache_folder(build)
     return list(folder.iterdir()) if folder.exists() else []

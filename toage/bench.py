@@ -232,10 +232,11 @@ def clock_to_q_tables(results, meta):
 
     gap = grid("gap")
     for name in ("slew1", "slew2"):
-        worst = np.max(meta["settling"] * grid(name) - gap)
-        if worst > 0:
-            raise BenchError(f"settling rule missed: {meta['settling']:g} measured transitions exceed the gap "
-                             f"by {worst * 1e12:.1f} ps")
+        excess = meta["settling"] * grid(name) - gap
+        i, j = np.unravel_index(np.argmax(excess), shape)
+        if excess[i, j] > 0:
+            raise BenchError(f"settling rule missed at {meta['slews'][i]:g} ps, {meta['loads'][j]:g} fF: "
+                             f"{meta['settling']:g} measured transitions exceed the gap by {excess[i, j] * 1e12:.1f} ps")
     tables = {}
     for order, edge in (("1", meta["first"]), ("2", meta["second"])):
         tables[f"cell_{edge}"] = grid(f"delay{order}") * 1e12

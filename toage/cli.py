@@ -68,6 +68,7 @@ def aged_netlists(sc, build, tables):
 
 def characterise(sc, build):
     """Benches of every cell at every corner, then one Liberty file per cell and corner."""
+    label = run_label()
     plan = []
     for corner in sc.corners():
         process_name, _ = scenario.split_corner(corner)
@@ -84,7 +85,6 @@ def characterise(sc, build):
     started = time.monotonic()
     results = bench.run_jobs(jobs, build, report=_say)
     _say(f"benches: {len(jobs)} sessions in {time.monotonic() - started:.0f} s")
-    label = run_label()
     for corner, cell, kit_lib, delay_jobs, cap_jobs in plan:
         timing, indices = {}, None
         for key, rows in delay_jobs:
@@ -170,6 +170,7 @@ def point(text):
 
 def benchmark(sc, build, points, uniform_mv, repeat):
     """The cost benchmark, after the stress and ageing steps where their outputs are missing."""
+    label = run_label()
     if any(not (Path(build) / "stress" / f"{cell}.shifts.csv").is_file() for cell in sc.cells):
         fresh_netlists(sc, build)
         aged_netlists(sc, build, stress_tables(sc, build))
@@ -177,7 +178,7 @@ def benchmark(sc, build, points, uniform_mv, repeat):
     _say(f"cost: {len(runs)} sessions, {repeat} run each")
     table = cost.measure(runs, build, repeat, report=_say)
     netlist.write(Path(build) / "cost" / "cost.csv", table.to_csv(index=False, float_format="%.4g"))
-    print(f"Cost benchmark of scenario {sc.name}, run {run_label()}, {bench.workers()} workers; CPU seconds of "
+    print(f"Cost benchmark of scenario {sc.name}, run {label}, {bench.workers()} workers; CPU seconds of "
           f"one ngspice session per point, the least of {repeat}.\n")
     print(cost.summary(table))
 

@@ -72,9 +72,9 @@ Benches are SPICE deck templates in `toage/decks/`. A clock-to-Q session covers 
 | CLK to Q or QN, rising_edge | a preparing clock edge, then the data rises and falls, each followed by a measured clock edge |
 | input pin capacitance | the pin pulses twice with the other input at each level; the charge that each edge of the second pulse draws, over the swing, gives the rise and fall capacitance |
 
-Inputs are straight ramps whose 10 to 90 % time is the index value. Delays are taken at 50 % and transitions from 10 to 90 %, as the kit's thresholds state. Every transient starts with `uic`, because the kit's flops do not reach a DC operating point in ngspice, and clocks the cell into a known state. Five expected output transitions separate each measured edge from the last preparing edge, with the expected transition bounded by 20 ps plus 11 ps per fF, and a session whose measured transitions break that rule is an error. A breakpoint source holds the time step to a two-hundredth of a window that runs from each measured clock edge until its output transition is over, and elsewhere the step may grow to a twentieth of the expected transition or 10 ps, whichever is less. Without the windows, the solver's own choice of steps moved results by more than the zero-shift bound, as `doc/results.md` records.
+Inputs are straight ramps whose 10 to 90 % time is the index value. Delays are taken at 50 % and transitions from 10 to 90 %, as the kit's thresholds state. Every transient starts with `uic`, because the kit's flops do not reach a DC operating point in ngspice, and clocks the cell into a known state. Five expected output transitions separate each measured edge from the last preparing edge, with the expected transition bounded by 20 ps plus 11 ps per fF, and a session whose measured transitions break that rule is an error. A breakpoint source holds the time step to a two-hundredth of a window after each measured clock edge, as long as the clock ramp and two expected transitions, and elsewhere the step may grow to a twentieth of the expected transition or 10 ps, whichever is less. Steps longer than 10 ps stop the transient at slow clock ramps and large loads, with a time step too small at the clock input's gate. Without the windows, the solver's own choice of steps moved results by more than the zero-shift bound, as `doc/results.md` records.
 
-Both bench decks set three ngspice options, for fresh and aged netlists alike.
+The bench decks set these ngspice options, for fresh and aged netlists alike.
 
 | option | value | reason |
 |---|---|---|
@@ -82,7 +82,7 @@ Both bench decks set three ngspice options, for fresh and aged netlists alike.
 | abstol | 1e-10 A | Newton's test of the current through each gate source, below |
 | rshunt | 1e12 ohm | nodes left floating by the latches would stall the step control (clock-to-Q deck only) |
 
-Newton's iteration tests each node voltage against vntol, 1 µV, and each voltage source's current against abstol. An aged netlist has a voltage source in series with every gate, and its current is only the gate's charging current. At the default abstol of 1e-12 A that test asked a gate to settle to a few nanovolts between iterations, far tighter than any node is asked to settle, so Newton ran out of iterations, the step was cut and tried again, and an aged transient took up to 40 times as long as its fresh twin. At 1e-10 A the test asks no more of a gate than vntol asks of its node, and the aged netlists step as the fresh ones do. `doc/results.md` gives the cost and the moves of every table entry.
+Newton's iteration tests each node voltage against vntol, 1 µV, and each voltage source's current against abstol. An aged netlist has a voltage source in series with every gate, and its current is only the gate's charging current. At the default abstol of 1e-12 A that test asked a gate to settle to a few nanovolts between iterations, far tighter than any node is asked to settle, so Newton ran out of iterations, the step was cut and tried again, and an aged transient took more than 40 times as long as its fresh twin. At 1e-10 A the test asks no more of a gate than vntol asks of its node, and the aged netlists step as the fresh ones do. `doc/results.md` gives the cost and the moves of every table entry.
 
 Every transient is bounded by a count of time points that ngspice enforces with `stop after`. A transient that reaches it is halted, and its session fails with an error that names the cell, corner, arc and grid point.
 

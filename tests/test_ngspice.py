@@ -1,4 +1,5 @@
 import re
+import resource
 
 import numpy as np
 import pytest
@@ -101,18 +102,20 @@ C2 c 0 1f
 tran 0.05p 16n 0 0.05p
 let points = length(time)
 echo "result points:0 = $&points"
-rusage all
 .endc
 .end
 """
 
 
-def test_cpu_time_and_points_agree_with_ngspice_own_count(tmp_path):
+def test_cpu_time_and_points_agree_with_a_second_count(tmp_path):
+    """The session's CPU time against the kernel's count for all reaped children, its points against ngspice's."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     session = ngspice.run(LADDER, tmp_path)
-    analysis = float(re.search(r"Total analysis time \(seconds\) = (\S+)", session.log).group(1))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    assert session.cpu_seconds > 0.3
+    assert session.cpu_seconds == pytest.approx(children, rel=0.02, abs=0.02)
     rows = int(re.search(r"No. of Data Rows : (\d+)", session.log).group(1))
-    assert analysis > 0.3
-    assert 0.9 * analysis <= session.cpu_seconds <= analysis + 0.2
     assert ngspice.results(session.log)["points:0"] == rows
 
 

@@ -1,13 +1,17 @@
 # Results
 
-This page records what the first slice of toage gives: clock-to-QN and pin capacitance of DFFHQNx1 and DFFHQNx3, fresh and after ten years under the sample workload, at the tt corner. Each figure names the run that made it.
+This page records what the first slice of toage gives: clock-to-QN and pin capacitance of DFFHQNx1 and DFFHQNx3, fresh and after ten years under the sample workload, at the tt corner, and what the benches cost. Each figure names the run that made it.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
-| S | `make lib` on `scenarios/sample.toml` at commit b6f21ce, with 8 workers, then `signoff run signoff/toage.toml` | build/ of the development checkout, 2026-12-19 to 20 |
-| C | `make samples` (the CI sample, `scenarios/ci.toml`) at commit b6f21ce, then `signoff run signoff/ci.toml` | the same checkout; the committed `liberty/` files were written again at commit 847dbc4 from the same cached sessions, with a corrected comment and the same numbers |
+| S | `make lib` on `scenarios/sample.toml` at commit 25485fa, with 8 workers, then `signoff run signoff/toage.toml` | build/ of the development checkout, 2026-12-20 |
+| C | `make samples` (the CI sample, `scenarios/ci.toml`) at commit 4e83748, then `signoff run signoff/ci.toml` at commit 25485fa, which adds the samples that C wrote | the same checkout, 2026-12-20 |
+| B | `make cost COST_ARGS="--repeat 3"` on `scenarios/sample.toml` at commit ea6385f, with `TOAGE_WORKERS=2` under `taskset -c 0,1` | a build folder of its own, 2026-12-20 |
+| B0 | the same as B at commit 25485fa, whose decks are those of ea6385f, an hour earlier | the same machine, 2026-12-20 |
+| F | one-point sessions of the clock-to-Q deck on DFFHQNx1 at tt, with the netlist and the deck's options varied, up to eight at once on eight cores, and sessions of the cost benchmark alone and among others | scratch folders on 2026-12-20, not kept |
+| K | `.ci/run` on a clean clone of commit 31ee810, under `taskset -c 0,1` with an empty HOME | a scratch folder, 2026-12-20 |
 | T | trial sessions of the clock-to-Q deck on DFFHQNx1 at tt, full 7 × 7 grid, with the deck's time-step settings varied | scratch folders on 2026-12-19, not kept |
 | Q | one stress session of DFFHQNx1 under the CI workload with a data toggle probability of 0.01 and seed 18, read over the drawn sequence alone and over the whole window | a scratch script on 2026-12-19, not kept |
 
@@ -19,21 +23,21 @@ Both configurations end in SIGNOFF PASS. The arcs check simulates each table aga
 
 | configuration | run | kit median at tt_fresh | cell | corner | worst arc item | table | ngspice | error |
 |---|---|---|---|---|---|---|---|---|
-| ci | C | 3.97 % | DFFHQNx1 | tt_fresh | QN fall transition, between points | 22.86 ps | 23.21 ps | 0.35 ps (1.51 %) |
-| ci | C | | DFFHQNx1 | tt_10y | QN rise transition, 40 ps and 46.08 fF | 240.36 ps | 242.38 ps | 2.02 ps (0.83 %) |
-| toage | S | 3.97 % | DFFHQNx3 | tt_fresh | QN rise transition, between points | 35.00 ps | 35.37 ps | 0.37 ps (1.05 %) |
-| toage | S | | DFFHQNx3 | tt_10y | QN fall transition, between points | 54.24 ps | 54.83 ps | 0.60 ps (1.09 %) |
+| ci | C | 3.96 % | DFFHQNx1 | tt_fresh | QN fall transition, 30 ps and 1.08 fF | 22.86 ps | 23.21 ps | 0.35 ps (1.52 %) |
+| ci | C | | DFFHQNx1 | tt_10y | QN rise transition, 10 ps and 23.04 fF | 240.36 ps | 242.17 ps | 1.81 ps (0.75 %) |
+| toage | S | 3.97 % | DFFHQNx3 | tt_fresh | QN rise transition, 240 ps and 4.32 fF | 35.00 ps | 35.50 ps | 0.50 ps (1.40 %) |
+| toage | S | | DFFHQNx3 | tt_10y | QN fall transition, 240 ps and 8.64 fF | 54.23 ps | 54.81 ps | 0.58 ps (1.05 %) |
 
-The DFFHQNx1 rows of run S equal those of run C. The kit median is not judged at tt_10y, which sets `unlike_kit` (R7). The liberty check notes that setup and hold of D are left out, as `signoff/pending` lists.
+The worst item is the one that uses the largest share of its bound. The DFFHQNx1 rows of run S equal those of run C. The kit median is not judged at tt_10y, which sets `unlike_kit` (R7). The liberty check notes that setup and hold of D are left out, as `signoff/pending` lists.
 
 Pin capacitances of run S, against signoff's charge over the swing:
 
 | cell | corner | pin | ours | signoff's range |
 |---|---|---|---|---|
-| DFFHQNx1 | tt_fresh | CLK | 0.4695 fF | 0.4684 to 0.4694 fF |
-| DFFHQNx1 | tt_fresh | D | 0.5473 fF | 0.4687 to 0.5129 fF |
-| DFFHQNx1 | tt_10y | CLK | 0.4613 fF | 0.4597 to 0.4604 fF |
-| DFFHQNx1 | tt_10y | D | 0.5289 fF | 0.4555 to 0.4967 fF |
+| DFFHQNx1 | tt_fresh | CLK | 0.4697 fF | 0.4684 to 0.4694 fF |
+| DFFHQNx1 | tt_fresh | D | 0.5521 fF | 0.4687 to 0.5129 fF |
+| DFFHQNx1 | tt_10y | CLK | 0.4622 fF | 0.4600 to 0.4605 fF |
+| DFFHQNx1 | tt_10y | D | 0.5293 fF | 0.4555 to 0.4967 fF |
 
 Our D value lies above signoff's range because we integrate each edge's charge until the next edge, and with CLK low the master latch switches behind D and draws charge after the ramp. The kit gives 0.5588 fF for D.
 
@@ -48,9 +52,65 @@ Our D value lies above signoff's range because we integrate each edge's charge u
 | DFFHQNx1 | rise_transition | 38.11 ps | 43.02 ps | 1.129 |
 | DFFHQNx1 | fall_transition | 36.39 ps | 39.74 ps | 1.092 |
 | DFFHQNx3 | cell_rise | 72.06 ps | 82.80 ps | 1.149 |
-| DFFHQNx3 | cell_fall | 79.82 ps | 91.84 ps | 1.150 |
+| DFFHQNx3 | cell_fall | 79.83 ps | 91.84 ps | 1.150 |
 | DFFHQNx3 | rise_transition | 30.00 ps | 33.40 ps | 1.113 |
 | DFFHQNx3 | fall_transition | 33.65 ps | 37.89 ps | 1.126 |
+
+## Gate sources and Newton's current test
+
+The issue that reported the stall measured the clock-to-Q deck of commit 6a11c25 at 320 ps and 46.08 fF: 33 s of one core on the fresh netlist, 1377 s on an aged one, and 396 s on a netlist whose shifts were all zero, which gave the fresh delays within 0.001 ps. Run F found the cause at 5 ps and 46.08 fF, where the same pattern shows in seconds. The time is ngspice's own analysis time, a wall time, from sessions that ran at most eight at once on eight cores. It varies by up to a half with what else the machine runs, while the counts repeat exactly.
+
+| netlist | abstol | analysis time | Newton iterations | time points | rejected points |
+|---|---|---|---|---|---|
+| fresh | 1e-12 A | 6.6 s | 27,962 | 4,630 | 259 |
+| every shift zero | 1e-12 A | 36.0 s | 132,438 | 8,402 | 1,212 |
+| every shift zero, each gate source replaced by a 1 mΩ resistor | 1e-12 A | 4.7 s | 17,049 | 4,296 | 154 |
+| every PMOS +50 mV, every NMOS −25 mV | 1e-12 A | 19.2 s | 79,443 | 6,423 | 714 |
+| fresh | 1e-10 A | 2.8 s | 8,587 | 4,029 | 85 |
+| every shift zero | 1e-10 A | 2.6 s | 8,836 | 4,016 | 82 |
+| every PMOS +50 mV, every NMOS −25 mV | 1e-10 A | 3.4 s | 8,835 | 4,017 | 71 |
+
+A source of zero volts changes nothing in the circuit, yet it took almost five times the Newton iterations, while resistors in the same places did not. A voltage source adds its current to the unknowns of the Newton iteration, and ngspice tests each such current against reltol times its value plus abstol, where it tests each node voltage against reltol times its value plus vntol (NIconvTest in src/maths/ni/niconv.c of the ngspice sources). The current through a gate source is the gate's charging current, which the trapezoidal rule ties to the gate voltage by 2C/h. For a gate of 0.1 fF at a step of 0.3 ps, the smallest that the breakpoint windows take, 1 pA of current is 1.5 nV of gate voltage, so at the default abstol Newton had to settle every gate to nanovolts. It took more iterations at every point, more points were rejected, and the step shrank. At 1e-10 A the same test asks 0.15 µV, still below the 1 µV asked of every node, and aged transients run as fresh ones do. The fresh ones run faster too, because the input sources' currents met the same test.
+
+The other options that were tried do not serve. A shunt of 1e9 ohm on every node, in place of 1e12 ohm, ran the zero-shift point in 3.1 s but the fresh one in 71 s. The issue that reported the stall found that a charge tolerance of 1e-16 C stops the aged transient with a time step too small at a gate node, and that gear integration costs 78 s at 320 ps and 46.08 fF.
+
+At 320 ps and 46.08 fF, with abstol at 1e-10 A, run F took 2.2 s for every PMOS at +50 mV and every NMOS at −25 mV, against the issue's 1377 s, and read 341.39 ps for the second clock-to-QN, as the issue did. The fresh netlist took 2.7 s and read 288.82 ps against the issue's 288.81 ps. Over the whole 7 × 7 grid of DFFHQNx1, the netlist with every shift zero differed from the fresh one by at most 0.028 ps (0.027 %), against the zero-shift bound of 0.1 % or 0.05 ps.
+
+## How far the fix moved the tables
+
+Run C against the samples that commit 6a11c25 held, every entry of the CI sample:
+
+| corner | table | largest move | at slew and load | largest relative move |
+|---|---|---|---|---|
+| tt_fresh | cell_rise | −0.008 ps | 10 ps, 46.08 fF | 0.004 % |
+| tt_fresh | cell_fall | −0.021 ps | 20 ps, 46.08 fF | 0.010 % |
+| tt_fresh | rise_transition | −0.020 ps | 320 ps, 46.08 fF | 0.017 % |
+| tt_fresh | fall_transition | −0.029 ps | 320 ps, 46.08 fF | 0.027 % |
+| tt_10y | cell_rise | −0.012 ps | 5 ps, 46.08 fF | 0.004 % |
+| tt_10y | cell_fall | +0.011 ps | 5 ps, 23.04 fF | 0.007 % |
+| tt_10y | rise_transition | +0.006 ps | 320 ps, 2.88 fF | 0.015 % |
+| tt_10y | fall_transition | +0.007 ps | 320 ps, 1.44 fF | 0.023 % |
+
+The capacitance of D moved most: its fall value at tt_fresh went from 0.5470 to 0.5521 fF (+0.93 %), and so did the pin's capacitance, the larger of rise and fall. Every other capacitance moved by at most 0.19 %. The ratios at 20 ps and 2.88 fF above equal the earlier ones but for DFFHQNx3's cell_fall at tt_fresh, which moved from 79.82 to 79.83 ps.
+
+## Cost of the benches
+
+Run B ran every point of the clock-to-Q grid, and each input pin of the capacitance deck, as a session of its own on four netlists of each cell: fresh, every shift zero, the sample's ten-year netlist, and 80 mV on every device of both polarities. Each session ran three times and the least CPU time counts. The cost of a whole 7 × 7 session is the sum over its 49 one-point sessions, which counts each one's start-up of about 0.03 s.
+
+| cell | session | fresh | every shift zero | ten years | 80 mV on every device |
+|---|---|---|---|---|---|
+| DFFHQNx1 | clock-to-Q, 7 × 7 | 73.9 s | 78.1 s | 80.2 s | 78.9 s |
+| DFFHQNx1 | capacitance of CLK | 0.7 s | 0.7 s | 0.8 s | 0.7 s |
+| DFFHQNx1 | capacitance of D | 0.7 s | 0.7 s | 0.7 s | 0.7 s |
+| DFFHQNx3 | clock-to-Q, 7 × 7 | 79.4 s | 84.2 s | 83.5 s | 85.2 s |
+| DFFHQNx3 | capacitance of CLK | 0.8 s | 0.8 s | 0.8 s | 0.8 s |
+| DFFHQNx3 | capacitance of D | 0.7 s | 0.8 s | 0.8 s | 0.8 s |
+
+The goals are an aged-to-fresh ratio of at most 2 at every point and a whole 7 × 7 clock-to-Q session in at most 120 core-seconds. The worst ratio in run B was 1.86, on the ten-year netlist of DFFHQNx1 at 40 ps and 1.44 fF (2.24 s against 1.20 s). Run B0 measured the same decks with a worst ratio of 1.67, but its clock-to-Q sessions took 88.2 to 94.0 s for DFFHQNx1 and 119.6 to 129.5 s for DFFHQNx3, so the speed of this machine varied by half within an hour. DFFHQNx1 meets both goals in both runs. DFFHQNx3 met the session goal only in run B, and it stands in `signoff/pending` until it holds with a margin. Its sessions cost the most because its load grid reaches 92.16 fF, where the transient is longest and the step outside the measured windows may not exceed 10 ps. In run F, steps of a twentieth of the expected transition without that bound stopped the transient at 160 and 320 ps slews with the largest loads, with a time step too small at the clock input's gate, so the bound stays. The CPU time of one session also depends on what else runs: in run F the largest point of DFFHQNx3 took 2.4 s alone and 4.0 s while seven other sessions ran on the other cores, which is why runs B and B0 kept two workers on two cores, as CI has them.
+
+The most time points that one transient took in run B were 5,892 for the clock-to-Q deck and 781 for the capacitance deck, and the two stress sessions of the sample took 84,271 and 84,259, or 1.62 per maximum step of their length. The limits in the README are about twice these.
+
+The CI sample has 14 clock-to-Q sessions, one per slew row at each corner, and 4 capacitance sessions. In run K the zero-shift test had already left the 7 fresh clock-to-Q sessions in the cache, and the other 11 sessions took 68 s together. Started longest first on two workers, they ended after 35 s, so neither core waited at the end.
 
 ## Stress and shifts
 
@@ -71,9 +131,7 @@ Two hand calculations check these figures. The PMOS gated by CLK with its source
 
 ## Time step of the clock-to-Q bench
 
-Run T compared deck settings on the full grid of DFFHQNx1 at tt. With a 20 ps maximum step, the results moved by up to 2.2 ps when the relative tolerance went from 1e-3 to 1e-4, and an aged netlist with every shift zero missed the fresh tables at 70 of 196 entries, by up to 0.93 ps beyond the zero-shift bound of 0.1 % or 0.05 ps. A step of a twentieth of the expected transition still missed at 13 entries, by up to 1.19 ps beyond the bound. With the breakpoint windows that the deck now has, every entry met the bound, the worst lying 0.035 ps inside it, and each session took about 145 s of one core in that trial. The zero-shift test of the suite checks this on every run.
-
-Some aged sessions still take long. In run S the ten-year sessions took about 14 minutes against about 5 for the fresh ones, because at a few large-load points the solver takes very small steps while floating latch nodes drift. A charge tolerance of 1e-16 or 1e-15 C lets the step collapse altogether at those points, so we keep 1e-18 C.
+Run T compared deck settings on the full grid of DFFHQNx1 at tt. With a 20 ps maximum step, the results moved by up to 2.2 ps when the relative tolerance went from 1e-3 to 1e-4, and an aged netlist with every shift zero missed the fresh tables at 70 of 196 entries, by up to 0.93 ps beyond the zero-shift bound of 0.1 % or 0.05 ps. A step of a twentieth of the expected transition still missed at 13 entries, by up to 1.19 ps beyond the bound. With the breakpoint windows that the deck now has, every entry met the bound, the worst lying 0.035 ps inside it, and each session took about 145 s of one core in that trial. The zero-shift test of the suite checks this on every run. Run T used the default abstol of 1e-12 A, and the section on gate sources gives the zero-shift figure at 1e-10 A.
 
 ## Settling before the measured edge (R15)
 
@@ -85,14 +143,14 @@ Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 25
 
 ## CI time
 
-A clean clone of commit a38ba3b ran `.ci/run` on two cores with an empty HOME and ended in SIGNOFF PASS.
+Run K ended in SIGNOFF PASS after 3 minutes 59 seconds, against the goal of 30 minutes before constraints land.
 
 | step | time |
 |---|---|
 | system packages | 0 s |
-| Python environment | 61 s |
-| tests, 87 passed | 872 s |
-| CI sample | 1360 s |
-| signoff | 9 s |
+| Python environment | 37 s |
+| tests, 112 passed | 113 s |
+| CI sample | 85 s |
+| signoff | 4 s |
 
-The zero-shift test and the settling test take most of the test step, and the ten-year clock-to-Q session most of the CI sample.
+The stress session took 43 s of the CI sample's 85 s, and the benches 35 s.

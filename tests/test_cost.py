@@ -57,7 +57,7 @@ def test_no_repeat_fails(build):
 
 def test_failed_session_fails_the_benchmark(build):
     broken = bench.Job("broken", "* no circuit\n.control\nop\n.endc\n.end\n", ["points:0"])
-    with pytest.raises(cost.CostError, match="broken"):
+    with pytest.raises(cost.CostError, match="5 ps, 0.72 fF fresh: the session printed no points:0"):
         cost.measure([cost.Run(CELL, "clock_to_q", "QN_CLK_rising_edge", "5 ps, 0.72 fF", "fresh", broken)], build)
 
 

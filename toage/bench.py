@@ -20,7 +20,6 @@ from . import kit, liberty, netlist, ngspice, scenario
 
 # Time step: at most a twentieth of the expected transition and 10 ps; larger steps stall on the clock ramp.
 STEPS_PER_TRANSITION = 20
-MAX_STEP = "10p"
 MAX_STEP_PS = 10.0
 # Time points at which ngspice halts a transient: about twice the most that the cost benchmark measured.
 CLOCK_TO_Q_POINT_LIMIT = 12000
@@ -84,11 +83,17 @@ def _run_one(job, key, build):
         halted = [marker for marker, count in error.points.items() if count >= error.limit]
         where = f"at point {job.labels.get(halted[0], halted[0])} " if halted else ""
         raise BenchError(f"{where}the transient reached the limit of {error.limit} time points (see {folder})") from None
-    results = ngspice.results(session.log, folder)
-    if missing := [name for name in job.expect if name not in results]:
-        raise ngspice.SimulationError(f"the session printed no {', '.join(missing[:4])} (see {folder})")
+    results = session_results(job, session.log, folder)
     netlist.write(cached, json.dumps({"job": job.name, "results": results}, indent=0))
     return results, time.monotonic() - started
+
+
+def session_results(job, log, folder):
+    """The results that a session printed; one that the job expects and the log lacks is an error."""
+    results = ngspice.results(log, folder)
+    if missing := [name for name in job.expect if name not in results]:
+        raise ngspice.SimulationError(f"the session printed no {', '.join(missing[:4])} (see {folder})")
+    return results
 
 
 def workers():
@@ -179,7 +184,7 @@ def clock_to_q_job(cell, corner, netlist_path, pin, slews=None, loads=None, sett
         raise BenchError(f"{cell}: the clock-to-Q bench drives CLK and D only, the cell has {parsed.inputs(outputs)}")
     deck = ngspice.render("clock_to_q.sp", fields | {
         "RELATED": CLOCK, "PIN": pin, "DATA": DATA, "DATA_RAMP": DATA_RAMP,
-        "STEPS_PER_TRANSITION": STEPS_PER_TRANSITION, "MAX_STEP": MAX_STEP, "WINDOW_POINTS": WINDOW_POINTS,
+        "STEPS_PER_TRANSITION": STEPS_PER_TRANSITION, "MAX_STEP": f"{MAX_STEP_PS:g}p", "WINDOW_POINTS": WINDOW_POINTS,
         "GRID": _grid_points(),
         "SLEWS": _spice_list(slews + slews[-1:], "p"), "LOADS": _spice_list(loads + loads[-1:], "f"),
         "SETTLING": f"{settling:g}",

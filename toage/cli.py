@@ -97,7 +97,7 @@ def characterise(sc, build):
                    f"10 to 90 % time is the slew. {bench.SETTLING_TRANSITIONS} expected output transitions "
                    f"separate each measured edge from the last preparing edge. Breakpoints divide each measured "
                    f"edge's window into {bench.WINDOW_POINTS} steps; elsewhere the step is at most a "
-                   f"{bench.STEPS_PER_TRANSITION}th of the expected transition and {bench.MAX_STEP}s. The "
+                   f"{bench.STEPS_PER_TRANSITION}th of the expected transition and {bench.MAX_STEP_PS:g} ps. The "
                    f"clock-to-Q deck sets {ngspice.options('clock_to_q.sp')}.")
         liberty.write_cell_library(kit_lib, cell, f"toage_{cell}_{corner}", {
             "index_1": indices[0], "index_2": indices[1], "timing": timing, "capacitance": capacitance,

@@ -75,9 +75,7 @@ def _measure(run, folder, repeat):
     times = []
     for count in range(repeat):
         session = ngspice.run(run.job.deck, Path(folder) / str(count))
-        results = ngspice.results(session.log, folder)
-        if missing := [name for name in run.job.expect if name not in results]:
-            raise CostError(f"{run.job.name}: the session printed no {', '.join(missing[:4])} (see {folder})")
+        results = bench.session_results(run.job, session.log, folder)
         times.append(session.cpu_seconds)
     points = max(value for name, value in results.items() if name.startswith("points:"))
     return min(times), int(points)

@@ -7,7 +7,7 @@ This page records what the first slice of toage gives: clock-to-QN and pin capac
 | run | what was run | where |
 |---|---|---|
 | S | `make lib` on `scenarios/sample.toml` at commit 25485fa, with 8 workers, then `signoff run signoff/toage.toml` | build/ of the development checkout, 2026-12-20 |
-| C | `make samples` (the CI sample, `scenarios/ci.toml`) at commit 4e83748, then `signoff run signoff/ci.toml` at commit 25485fa, which adds the samples that C wrote | the same checkout, 2026-12-20 |
+| C | `make samples` (the CI sample, `scenarios/ci.toml`) at commit 4e83748, then `signoff run signoff/ci.toml` at commit 25485fa, which adds the samples that C wrote | the same checkout, 2026-12-20; the committed `liberty/` files were written again at commit 75bbc7f from the same cached sessions, with the same numbers and the step in the comment written as ps |
 | B | `make cost COST_ARGS="--repeat 3"` on `scenarios/sample.toml` at commit ea6385f, with `TOAGE_WORKERS=2` under `taskset -c 0,1` | a build folder of its own, 2026-12-20 |
 | B0 | the same as B at commit 25485fa, whose decks are those of ea6385f, an hour earlier | the same machine, 2026-12-20 |
 | F | one-point sessions of the clock-to-Q deck on DFFHQNx1 at tt, with the netlist and the deck's options varied, up to eight at once on eight cores, and sessions of the cost benchmark alone and among others | scratch folders on 2026-12-20, not kept |

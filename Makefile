@@ -5,7 +5,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 TOAGE := $(PYTHON) -m toage.cli --build $(BUILD)
 
-.PHONY: all lib merge samples test calibrate cost clean
+.PHONY: all lib merge samples test unseen calibrate cost clean
 
 all: lib
 
@@ -35,6 +35,10 @@ samples:
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
+
+# The accuracy gate on points that no table holds, against the libraries that `make lib` wrote.
+unseen: $(VENV)/installed
+	$(TOAGE) unseen $(SCENARIO) tests/cases/unseen_points.csv
 
 # CPU time of each bench point on fresh, zero-shift and aged netlists, e.g. COST_ARGS="--point 320:46.08".
 cost: $(VENV)/installed

@@ -24,15 +24,15 @@ Findings
        measure finds no crossing. The plan made such a failure fatal, so no constraint table could be written.
      - Each trial is judged by the output level at a fixed time after the clock edge, so a failed trial is an
        outcome and not an error. Only the reference run must measure cleanly.
-     - Not built yet. Setup and hold by bisection will bring a bench test with a bracket end that does not
-       switch.
+     - ``tests/test_constraint.py`` runs a setup trial with the data edge 100 ps after the clock edge, where the
+       flop keeps its old value, and expects a failing outcome, not an error.
    * - R2
      - high
      - 66 of the kit's 196 constraint entries of DFFHQNx1 at ``tt`` are negative, and a bracket confined to one
        side of the clock edge cannot reach them.
      - Constraints are signed offsets, and brackets may lie on either side of the clock edge.
-     - Not built yet. Setup and hold by bisection will bring a hold table with negative entries in the CI
-       sample.
+     - The CI sample's hold tables hold negative entries, and ``tests/test_constraint.py`` searches hold of a
+       rising D at a 320 ps data slew and a 5 ps clock slew and expects a value below −5 ps.
    * - R3
      - high
      - At the latch's falling clock edge nothing switches, so a clock-to-Q pushout has no edge to measure. The
@@ -47,15 +47,16 @@ Findings
        take the CI sample about 170 minutes against a budget of 60.
      - CI characterises constraints on a fixed 3 × 3 sub-grid and refines nothing. Brackets start from the
        neighbouring point, and the zero-shift check covers clock-to-Q and one constraint table.
-     - Partly built. ``.ci/run`` prints the time of each step. Constraints are not built yet.
+     - ``.ci/run`` prints the time of each step, and ``doc/results.md`` records them. CI uses a 4 × 4
+       sub-grid (5, 40, 160 and 320 ps) in place of the 3 × 3 one, which missed the unseen-point gate.
    * - R5
      - medium
      - The midpoint refinement rule was relative only. Near a hold value that crosses zero it asks for less
        than the bisection's resolution, and each added point leaves a new interval that fails the same way.
      - A midpoint joins the grid where the miss exceeds 2.5 % or 1 ps, whichever is larger, with at most two
        added points per axis. A table that still misses is named in pending.
-     - Not built yet. Setup and hold by bisection and the unseen-point sweep will bring a refinement test on a
-       table that crosses zero.
+     - ``tests/test_refine.py`` refines a table that crosses zero until it stops at its cap, and checks that a
+       midpoint miss of 1.01 ps adds a point where one of 0.99 ps does not.
    * - R6
      - medium
      - The JEDEC law needs the threshold voltage for the overdrive, but the BSIM-CMG cards have no threshold

@@ -178,3 +178,56 @@ def test_bad_merge_raises(tmp_path, second_cell, second_kit):
     with pytest.raises(ValueError):
         merge_libraries([first, second], "toage_merged", tmp_path / "merged.lib")
     assert sorted(tmp_path.iterdir()) == [first, second]
+
+
+def with_constraints(tables, rows=(5.0, 40.0, 160.0, 320.0), columns=(5.0, 40.0, 160.0, 320.0)):
+    """Setup and hold tables whose corners all differ, with negative entries, on their own axes."""
+    grid = np.add.outer(np.arange(len(rows)) * 4.3, np.arange(len(columns)) * -2.9) - 3.0
+    for offset, check in enumerate(("setup_rising", "hold_rising")):
+        tables["timing"][("D", "CLK", check)] = {
+            kind: {"index_1": list(rows), "index_2": list(columns), "values": grid + 0.5 * offset + 0.25 * number}
+            for number, kind in enumerate(("rise_constraint", "fall_constraint"))}
+    return tables
+
+
+def test_constraint_tables_take_their_own_axes_and_template(tmp_path):
+    path = tmp_path / "cell.lib"
+    tables = with_constraints(made_up_tables())
+    tables["timing"][("D", "CLK", "hold_rising")]["fall_constraint"]["index_1"] = [5.0, 22.5, 40.0, 320.0]
+    write(path, tables=tables)
+    library = parse_liberty(path.read_text())
+    templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
+    assert templates["constraint_template_4x4"]["variable_1"] == "constrained_pin_transition"
+    assert templates["constraint_template_4x4"]["variable_2"] == "related_pin_transition"
+    (pin,) = [pin for pin in cell_of(path).get_groups("pin") if pin.args[0] == "D"]
+    groups = {timing["timing_type"]: timing for timing in pin.get_groups("timing")}
+    assert set(groups) == {"setup_rising", "hold_rising"}
+    for check, timing in groups.items():
+        for kind in ("rise_constraint", "fall_constraint"):
+            table = timing.get_group(kind)
+            given = tables["timing"][("D", "CLK", check)][kind]
+            assert str(table.args[0]) == "constraint_template_4x4"
+            assert np.allclose(table.get_array("index_1").ravel(), given["index_1"])
+            assert np.allclose(table.get_array("values"), given["values"], rtol=1e-6)
+    assert np.any(groups["hold_rising"].get_group("rise_constraint").get_array("values") < 0)
+    run_sta(tmp_path, path, [CELL])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table.update(values=np.zeros((3, 4))), r"has shape \(3, 4\), not \(4, 4\)"),
+    (lambda table: table.pop("index_2"), "needs index_1, index_2 and values"),
+    (lambda table: table.update(index_1=[5.0, 40.0, 40.0, 320.0]), "increasing"),
+    (lambda table: table["values"].__setitem__((1, 1), np.nan), "NaN"),
+])
+def test_bad_constraint_table_fails(tmp_path, change, message):
+    tables = with_constraints(made_up_tables())
+    change(tables["timing"][("D", "CLK", "setup_rising")]["rise_constraint"])
+    with pytest.raises(ValueError, match=message):
+        write(tmp_path / "cell.lib", tables=tables)
+
+
+def test_constraint_arc_needs_both_data_edges(tmp_path):
+    tables = with_constraints(made_up_tables())
+    del tables["timing"][("D", "CLK", "hold_rising")]["fall_constraint"]
+    with pytest.raises(ValueError, match="needs tables"):
+        write(tmp_path / "cell.lib", tables=tables)

@@ -17,6 +17,8 @@ def test_sample_and_ci_load():
     assert ci.model.prefactor == sample.model.prefactor
     assert ci.model.calibration == sample.model.calibration
     assert set(sample.model.prefactor) == {"rd_h2", "rd_h"}
+    assert sample.constraint_slews == () and sample.refine
+    assert ci.constraint_slews == (5.0, 40.0, 160.0, 320.0) and not ci.refine
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -27,6 +29,11 @@ def test_sample_and_ci_load():
     ("data_toggle = 0.1", "data_toggle = 1.5", "data_toggle"),
     ("seed = 1\n", "seed = 1.5\n", "seed"),
     ("[model]\n", "[workload.inputs]\nSE = { probability = 0.5 }\n\n[model]\n", "SE needs level"),
+    ("[model]\n", "[constraints]\nslews_ps = [40, 5]\n\n[model]\n", "slews_ps must be two or more increasing"),
+    ("[model]\n", "[constraints]\nslews_ps = [40]\n\n[model]\n", "slews_ps must be two or more increasing"),
+    ("[model]\n", "[constraints]\nslews_ps = [5, \"40\"]\n\n[model]\n", "slews_ps must be two or more"),
+    ("[model]\n", "[constraints]\nrefine = 1\n\n[model]\n", "refine must be true or false"),
+    ("[model]\n", "[constraints]\ngrid = 1\n\n[model]\n", "unknown key grid"),
 ])
 def test_bad_scenario(tmp_path, old, new, message):
     text = SAMPLE.read_text()

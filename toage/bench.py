@@ -48,6 +48,9 @@ class Job:
     labels: dict = dataclasses.field(default_factory=dict)  # each transient's marker: the point it simulates
     cost: float = 0.0  # estimated time points, so that the longest sessions start first
 
+    def execute(self, build, version):
+        return run_session(self, build, version)
+
 
 def _includes(deck):
     return [Path(match) for match in re.findall(r"^\.include\s+(\S+)", deck, re.MULTILINE)]
@@ -70,8 +73,9 @@ def cache_folder(build):
     return Path(os.environ.get("TOAGE_CACHE", Path(build) / "cache"))
 
 
-def _run_one(job, key, build):
+def run_session(job, build, version):
     """Results of one session and its wall time in seconds, None where the cache held it."""
+    key = job_key(job, version)
     cached = cache_folder(build) / f"{key}.json"
     if cached.is_file():
         return json.loads(cached.read_text())["results"], None
@@ -102,7 +106,10 @@ def workers():
 
 
 def run_jobs(jobs, build, pool_size=None, report=None):
-    """Run the jobs, longest first, each in its own folder with one ngspice thread; return {name: results}.
+    """Run the jobs, longest first, each session in its own folder with one ngspice thread; return {name: results}.
+
+    A job is a session (Job) or anything else with a name, a cost and execute(build, version), such as the
+    searches of a constraint table.
 
     Every job runs even when another fails, so the cache keeps all that succeeded, and then the failures are
     raised together. report, where given, takes a line as each session ends.
@@ -111,10 +118,9 @@ def run_jobs(jobs, build, pool_size=None, report=None):
     if len(set(names)) != len(names):
         raise BenchError(f"two jobs share a name: {sorted({name for name in names if names.count(name) > 1})}")
     version = kit.ngspice_version()
-    keyed = sorted(((job, job_key(job, version)) for job in jobs), key=lambda pair: -pair[0].cost)
     found, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=pool_size or workers()) as pool:
-        futures = {pool.submit(_run_one, job, key, build): job for job, key in keyed}
+        futures = {pool.submit(job.execute, build, version): job for job in sorted(jobs, key=lambda job: -job.cost)}
         for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
             job = futures[future]
             try:

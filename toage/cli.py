@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
 import datetime
 import subprocess
 import sys
@@ -10,11 +11,13 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 
-from . import bench, cost, kit, liberty, netlist, ngspice, scenario, shift, stress
+from . import bench, constraint, cost, kit, liberty, netlist, ngspice, refine, scenario, shift, stress, unseen
 
 ERRORS = (scenario.ScenarioError, kit.KitError, netlist.NetlistError, stress.StressError, shift.ShiftError,
-          bench.BenchError, cost.CostError, ngspice.SimulationError, ValueError, FileNotFoundError)
+          bench.BenchError, cost.CostError, unseen.UnseenError, ngspice.SimulationError, ValueError,
+          FileNotFoundError)
 
 
 def run_label():
@@ -66,6 +69,81 @@ def aged_netlists(sc, build, tables):
                 netlist.write(Path(build) / "netlists" / f"{process}_{label}" / f"{cell}.sp", text)
 
 
+@dataclasses.dataclass
+class ConstraintTable:
+    """One constraint table of one cell at one corner, its search and, where refined, its refinement."""
+    arc: constraint.Arc
+    key: tuple
+    rows: list  # data slews, ps
+    columns: list  # clock slews, ps
+    job: constraint.TableSearch
+    points: list = dataclasses.field(default_factory=list)  # (data slew, clock slew, value, trials, refinement)
+    refinement: refine.Refinement = None
+
+    def axes_and_values(self):
+        if self.refinement is not None:
+            return self.refinement.axes[0], self.refinement.axes[1], self.refinement.values()
+        known = {(row, column): value for row, column, value, *_ in self.points}
+        return self.rows, self.columns, [[known[(row, column)] for column in self.columns] for row in self.rows]
+
+
+def constraint_grid(sc, kit_arc):
+    """The constraint table's axes: the scenario's sub-grid of the kit's index values, or the kit's own."""
+    data_slews, clock_slews = kit_arc["indices"]
+    if not sc.constraint_slews:
+        return data_slews, clock_slews
+    for values in (data_slews, clock_slews):
+        if missing := [slew for slew in sc.constraint_slews if not np.any(np.isclose(values, slew))]:
+            raise bench.BenchError(f"constraint slews {missing} ps are not index values of the kit's {kit_arc['key']}")
+    return list(sc.constraint_slews), list(sc.constraint_slews)
+
+
+def constraint_comment():
+    return (f"Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the "
+            f"flop captures the right value with clock-to-Q at most {constraint.PUSHOUT * 100:g} % above that of a "
+            f"reference run with the data edge {constraint.REFERENCE_OFFSET_PS:g} ps away, judged by the output's "
+            f"level at that time, with the lightest load of the cell's delay tables on the output. Each search "
+            f"starts from the neighbouring point's value plus and minus {constraint.HALF_WIDTH_PS:g} ps, the first "
+            f"of a table from plus and minus {constraint.FIRST_HALF_WIDTH_PS:g} ps, doubles its bracket at most "
+            f"{constraint.MAX_DOUBLINGS} times and halves it until it is narrower than "
+            f"{constraint.RESOLUTION_PS:g} ps, and the value is interpolated between the last failing and passing "
+            f"trials.")
+
+
+def refine_tables(tables, build):
+    """Midpoint refinement of every constraint table. Each round searches the needed midpoints of all tables, each
+    as a job of its own that starts from the table's interpolation, so that the pool stays full."""
+    for table in tables:
+        table.refinement = refine.Refinement(*table.axes_and_values())
+    round_number = 0
+    while True:
+        for table in tables:
+            while not table.refinement.done and not table.refinement.needed():
+                table.refinement.advance()
+        waiting = [table for table in tables if not table.refinement.done]
+        if not waiting:
+            return
+        round_number += 1
+        jobs = [(table, row, column, constraint.TableSearch(
+                    table.arc, [("0", row, column, table.refinement.estimate((row, column)))],
+                    f"{table.arc.name}/refinement {round_number} at {row:g}:{column:g}"))
+                for table in waiting for row, column in table.refinement.needed()]
+        results = bench.run_jobs([job for *_, job in jobs], build, report=_say)
+        for table, row, column, job in jobs:
+            value = results[job.name]["value:0"]
+            table.refinement.known[(row, column)] = value
+            table.points.append((row, column, value, int(results[job.name]["trials:0"]), True))
+
+
+def constraint_report(tables):
+    """Each searched point of a cell's constraint tables, with its trials, as CSV text."""
+    lines = ["check,table,data_slew_ps,clock_slew_ps,value_ps,trials,refinement"]
+    for table in tables:
+        for row, column, value, trials, refined in table.points:
+            lines.append(f"{table.arc.check},{table.arc.table},{row:g},{column:g},{value:.4f},{trials},{int(refined)}")
+    return "\n".join(lines) + "\n"
+
+
 def characterise(sc, build):
     """Benches of every cell at every corner, then one Liberty file per cell and corner."""
     label = run_label()
@@ -75,21 +153,50 @@ def characterise(sc, build):
         for cell in sc.cells:
             path = Path(build) / "netlists" / corner / f"{cell}.sp"
             kit_lib = kit.liberty_file(cell, process_name)
-            arcs = [arc for arc in liberty.kit_arcs(kit_lib, cell) if arc["key"][2] == "rising_edge"]
+            kit_arcs = liberty.kit_arcs(kit_lib, cell)
             inputs = [pin for pin, direction in liberty.pin_directions(kit_lib, cell).items() if direction == "input"]
-            delay_jobs = [(arc["key"], bench.clock_to_q_rows(cell, corner, path, arc["key"][0])) for arc in arcs]
+            delay_jobs = [(arc["key"], bench.clock_to_q_rows(cell, corner, path, arc["key"][0]))
+                          for arc in kit_arcs if arc["key"][2] == "rising_edge"]
             cap_jobs = {pin: bench.capacitance_job(cell, corner, path, pin) for pin in inputs}
-            plan.append((corner, cell, kit_lib, delay_jobs, cap_jobs))
-    jobs = [job for *_, delay_jobs, cap_jobs in plan for _, rows in delay_jobs for job, _ in rows] + \
-           [job for *_, cap_jobs in plan for job in cap_jobs.values()]
+            tables = []
+            for kit_arc in kit_arcs:
+                if kit_arc["key"][2] in constraint.CHECKS:
+                    rows, columns = constraint_grid(sc, kit_arc)
+                    for kind in kit_arc["tables"]:
+                        arc_ = constraint.arc(cell, corner, path, kit_arc["key"][2], kind)
+                        search = constraint.TableSearch(arc_, constraint.grid_points(rows, columns))
+                        tables.append(ConstraintTable(arc_, kit_arc["key"], rows, columns, search))
+            plan.append((corner, cell, kit_lib, delay_jobs, cap_jobs, tables))
+    jobs = [job for *_, delay_jobs, _, _ in plan for _, rows in delay_jobs for job, _ in rows] + \
+           [job for *_, cap_jobs, _ in plan for job in cap_jobs.values()] + \
+           [table.job for *_, tables in plan for table in tables]
     started = time.monotonic()
     results = bench.run_jobs(jobs, build, report=_say)
-    _say(f"benches: {len(jobs)} sessions in {time.monotonic() - started:.0f} s")
-    for corner, cell, kit_lib, delay_jobs, cap_jobs in plan:
+    _say(f"benches: {len(jobs)} jobs in {time.monotonic() - started:.0f} s")
+    all_tables = [table for *_, tables in plan for table in tables]
+    for table in all_tables:
+        values, trials = constraint.table(results[table.job.name], table.rows, table.columns)
+        table.points = [(row, column, values[i, j], trials[i, j], False) for i, row in enumerate(table.rows)
+                        for j, column in enumerate(table.columns)]
+    if sc.refine:
+        started = time.monotonic()
+        refine_tables(all_tables, build)
+        _say(f"refinement: {time.monotonic() - started:.0f} s")
+    trials = [point[3] for table in all_tables for point in table.points]
+    if trials:
+        _say(f"constraints: {len(trials)} points, {np.mean(trials):.1f} trials a point on average, at most {max(trials)}")
+
+    for corner, cell, kit_lib, delay_jobs, cap_jobs, tables in plan:
         timing, indices = {}, None
         for key, rows in delay_jobs:
             timing[key] = bench.join_rows([bench.clock_to_q_tables(results[job.name], meta) for job, meta in rows])
             indices = ([slew for _, meta in rows for slew in meta["slews"]], rows[0][1]["loads"])
+        for table in tables:
+            for miss in (table.refinement.still_misses() if table.refinement else []):
+                _say(f"{table.arc.name} still misses after refinement: {miss.error:.2f} ps at the midpoint of "
+                     f"{miss.interval[0]:g} and {miss.interval[1]:g} ps on axis {miss.axis + 1}, at {miss.at:g} ps")
+            rows, columns, values = table.axes_and_values()
+            timing.setdefault(table.key, {})[table.arc.table] = {"index_1": rows, "index_2": columns, "values": values}
         capacitance = {pin: bench.capacitance_values(results[job.name]) for pin, job in cap_jobs.items()}
         aged = "" if corner.endswith("_fresh") else " with aged gate sources"
         comment = (f"Written by toage lib from scenario {sc.name}, corner {corner}; run {label}. "
@@ -98,10 +205,11 @@ def characterise(sc, build):
                    f"separate each measured edge from the last preparing edge. Breakpoints divide each measured "
                    f"edge's window into {bench.WINDOW_POINTS} steps; elsewhere the step is at most a "
                    f"{bench.STEPS_PER_TRANSITION}th of the expected transition and {bench.MAX_STEP_PS:g} ps. The "
-                   f"clock-to-Q deck sets {ngspice.options('clock_to_q.sp')}.")
+                   f"clock-to-Q deck sets {ngspice.options('clock_to_q.sp')}. " + constraint_comment())
         liberty.write_cell_library(kit_lib, cell, f"toage_{cell}_{corner}", {
             "index_1": indices[0], "index_2": indices[1], "timing": timing, "capacitance": capacitance,
         }, Path(build) / "cells" / corner / f"{cell}.lib", comment, date=datetime.date.today().isoformat())
+        netlist.write(Path(build) / "cells" / corner / f"{cell}.constraints.csv", constraint_report(tables))
         _say(f"wrote {build}/cells/{corner}/{cell}.lib")
 
 
@@ -133,6 +241,8 @@ def table_at(path, cell, slew, load):
         for pin in group.get_groups("pin"):
             for timing in pin.get_groups("timing"):
                 for table in timing.groups:
+                    if table.group_name not in liberty.DELAY_TABLES:
+                        continue
                     index_1, index_2 = (table.get_array(name).ravel() for name in ("index_1", "index_2"))
                     rows, columns = np.flatnonzero(np.isclose(index_1, slew)), np.flatnonzero(np.isclose(index_2, load))
                     if len(rows) != 1 or len(columns) != 1:
@@ -183,6 +293,55 @@ def benchmark(sc, build, points, uniform_mv, repeat):
     print(cost.summary(table))
 
 
+def arc_text(row):
+    """'CLK to QN rising_edge' for a delay arc, 'D to CLK setup_rising' for a constraint."""
+    if row["timing_type"] in constraint.CHECKS:
+        return f"{row['pin']} to {row['related_pin']} {row['timing_type']}"
+    return f"{row['related_pin']} to {row['pin']} {row['timing_type']}"
+
+
+def unseen_sweep(sc, build, points_path):
+    """The unseen-point gate on every cell and corner of the scenario; True where the worst error is in bounds."""
+    points = unseen.read_points(points_path)
+    plan, jobs = [], []
+    for corner in sc.corners():
+        library = Path(build) / "lib" / corner / f"toage_{corner}.lib"
+        for cell in sc.cells:
+            tables = liberty.cell_tables(library, cell)
+            unseen.check_off_grid(points, tables)
+            sessions, searches = unseen.jobs(cell, corner, Path(build) / "netlists" / corner / f"{cell}.sp",
+                                             points, tables)
+            plan.append((corner, cell, tables, sessions, searches))
+            jobs += [job for job, _ in sessions.values()] + list(searches.values())
+    started = time.monotonic()
+    results = bench.run_jobs(jobs, build, report=_say)
+    _say(f"unseen points: {len(jobs)} jobs in {time.monotonic() - started:.0f} s")
+    rows, trials = [], []
+    for corner, cell, tables, sessions, searches in plan:
+        simulated = unseen.simulated_values(points, sessions, searches, results)
+        rows += [{"corner": corner, "cell": cell} | row for row in unseen.compare(points, tables, simulated)]
+        trials += unseen.trials(points, searches, results)
+    rows.sort(key=lambda row: -row["share"])
+    netlist.write(Path(build) / "unseen" / "unseen.csv", pd.DataFrame(rows).to_csv(index=False, float_format="%.4f"))
+    print(f"Unseen points of scenario {sc.name}, run {run_label()}: {len(rows)} table values at "
+          f"{len(points)} points of {points_path}; the bound is {unseen.RELATIVE_LIMIT * 100:g} % or "
+          f"{unseen.ABSOLUTE_LIMIT_PS:g} ps, whichever is larger.")
+    if trials:
+        print(f"Constraint searches: {len(trials)}, {np.mean(trials):.1f} trials each on average, at most {max(trials)}.")
+    print("\n| corner | cell | arc | table | index_1 | index_2 | table ps | ngspice ps | error ps | share of bound |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
+    for row in rows[:10]:
+        print(f"| {row['corner']} | {row['cell']} | {arc_text(row)} | "
+              f"{row['table']} | {row['index_1']:g} | {row['index_2']:g} | {row['table_ps']:.2f} | "
+              f"{row['simulated_ps']:.2f} | {row['error_ps']:+.2f} | {row['share']:.2f} |")
+    worst = rows[0]
+    verdict = "within" if worst["share"] <= 1 else "beyond"
+    print(f"\nworst unseen-point error: {worst['error_ps']:+.2f} ps, {worst['share']:.2f} of the bound, {verdict} "
+          f"it: {worst['corner']} {worst['cell']} {worst['table']} of {arc_text(worst)} at {worst['index_1']:g}, "
+          f"{worst['index_2']:g}")
+    return worst["share"] <= 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="toage")
     parser.add_argument("--build", default="build")
@@ -198,6 +357,9 @@ def main(argv=None):
     costs.add_argument("--point", type=point, action="append", help="SLEW:LOAD in ps and fF; the kit grid if none")
     costs.add_argument("--uniform-mv", type=float, default=80.0, help="shift of every device in the uniform netlist")
     costs.add_argument("--repeat", type=int, default=1, help="runs of each session; the least CPU time counts")
+    sweep = commands.add_parser("unseen")
+    sweep.add_argument("scenario")
+    sweep.add_argument("points", help="CSV list of off-grid points")
     args = parser.parse_args(argv)
     try:
         if args.command == "calibrate":
@@ -213,6 +375,8 @@ def main(argv=None):
         if args.command == "ratios":
             ratios(sc, args.build, args.slew, args.load)
             return 0
+        if args.command == "unseen":
+            return 0 if unseen_sweep(sc, args.build, args.points) else 1
         if args.command == "cost":
             benchmark(sc, args.build, args.point, args.uniform_mv, args.repeat)
             return 0

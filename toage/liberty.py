@@ -71,6 +71,7 @@ PIN_ATTRIBUTES = {
 }
 TIMING_ATTRIBUTES = {"related_pin", "timing_type", "timing_sense", "when", "sdf_cond"}
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 
@@ -139,6 +140,45 @@ def kit_arcs(kit_lib_path, cell):
     return arcs
 
 
+def cell_tables(path, cell):
+    """Every two-axis table of a cell in a Liberty file we wrote: {(pin, related_pin, timing_type, kind):
+    (index_1, index_2, values)}."""
+    library = read(path)
+    groups = library.get_groups("cell", cell)
+    if not groups:
+        raise ValueError(f"cell {cell} is not in {path}")
+    found = {}
+    for pin in groups[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            for table in timing.groups:
+                if table.get("index_1") is None or table.get("index_2") is None:
+                    continue
+                values = table.get_array("values")
+                index_1, index_2 = (table.get_array(name).ravel() for name in ("index_1", "index_2"))
+                if values.shape != (index_1.size, index_2.size):
+                    raise ValueError(f"{path}: {table.group_name} of {pin.args[0]} has {values.shape} values for "
+                                     f"{index_1.size} x {index_2.size} indices")
+                found[_arc_key(pin, timing) + (table.group_name,)] = (index_1, index_2, values)
+    return found
+
+
+def interpolate(index_1, index_2, values, x1, x2):
+    """A table's value at (x1, x2) as OpenSTA finds it: bilinear in the interval that holds each coordinate,
+    and beyond an axis's ends linear in its first or last interval."""
+
+    def interval(axis, x):
+        axis = np.asarray(axis, dtype=float)
+        if axis.size < 2:
+            raise ValueError("each axis needs two or more index values")
+        lower = int(np.clip(np.searchsorted(axis, x, side="right") - 1, 0, axis.size - 2))
+        return lower, (x - axis[lower]) / (axis[lower + 1] - axis[lower])
+
+    values = np.asarray(values, dtype=float)
+    (i, u), (j, v) = interval(index_1, x1), interval(index_2, x2)
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
 def thresholds(kit_lib_path):
     """Delay and slew thresholds of the kit library, as fractions of the supply."""
     library = _kit_library(os.path.realpath(kit_lib_path))
@@ -176,27 +216,22 @@ def write_cell_library(
 ):
     """Write one cell of one corner with our tables in the structure of the kit cell.
 
-    The tables hold the axes index_1 (input slew in ps) and index_2 (load in
-    fF), the delay tables in ps of each arc (pin, related_pin, timing_type)
-    indexed by slew and then load, and the rise and fall capacitance in fF of
-    every input pin. Kit arcs without tables are left out. The date defaults
-    to today.
+    The tables hold the axes index_1 (input slew in ps) and index_2 (load in fF), the delay tables in ps of
+    each arc (pin, related_pin, timing_type) indexed by slew and then load, and the rise and fall capacitance in
+    fF of every input pin. A constraint table is given with its own axes, as {"index_1": constrained pin slews,
+    "index_2": related pin slews, "values": signed ps}, and takes a constraint template of its size. Kit arcs
+    without tables are left out. The date defaults to today.
     """
     _check_name(library_name)
     index_1 = _axis("index_1", tables["index_1"])
     index_2 = _axis("index_2", tables["index_2"])
     kit_header, kit_cell = kit_structure(kit_lib_path, cell)
     arcs = _select_arcs(kit_cell, tables["timing"])
-    delay_tables = {
-        key: _delay_tables(key, arc_tables, index_1, index_2) for key, arc_tables in tables["timing"].items()
-    }
-    _check_table_kinds(kit_cell, arcs, delay_tables)
+    filled_tables = {key: _arc_tables(key, arc_tables, index_1, index_2)
+                     for key, arc_tables in tables["timing"].items()}
+    _check_table_kinds(kit_cell, arcs, filled_tables)
     capacitances = _capacitances(kit_cell, tables["capacitance"])
-    template = _delay_template(kit_header, index_1, index_2)
-    axes = [
-        Attribute("index_1", [EscapedString(_numbers(index_1))]),
-        Attribute("index_2", [EscapedString(_numbers(index_2))]),
-    ]
+    templates = {}
 
     cell_group = Group("cell", [cell], list(kit_cell.attributes))
     for group in kit_cell.groups:
@@ -217,15 +252,22 @@ def write_cell_library(
                 continue
             filled = Group("timing", [], list(timing.attributes))
             for placeholder in timing.groups:
-                rows = [EscapedString(_numbers(row)) for row in delay_tables[key][placeholder.group_name]]
-                values = Attribute("values", rows)
-                filled.groups.append(Group(placeholder.group_name, list(template.args), axes + [values]))
+                rows, columns, values = filled_tables[key][placeholder.group_name]
+                template = _template(kit_header, placeholder.group_name, rows, columns)
+                templates.setdefault(template.args[0], template)
+                axes = [
+                    Attribute("index_1", [EscapedString(_numbers(rows))]),
+                    Attribute("index_2", [EscapedString(_numbers(columns))]),
+                    Attribute("values", [EscapedString(_numbers(row)) for row in values]),
+                ]
+                filled.groups.append(Group(placeholder.group_name, list(template.args), axes))
             pin.groups.append(filled)
         cell_group.groups.append(pin)
 
     header = _header(kit_header)
     header.attributes.insert(0, Attribute("revision", EscapedString(revision)))
-    netlist.write(out_path, _library_text(library_name, header, [template], [cell_group], comment, date))
+    text = _library_text(library_name, header, list(templates.values()), [cell_group], comment, date)
+    netlist.write(out_path, text)
 
 
 def merge_libraries(paths, library_name, out_path, *, date=None):
@@ -355,31 +397,39 @@ def _axis(name, values):
     return axis
 
 
-def _delay_tables(key, arc_tables, index_1, index_2):
+def _arc_tables(key, arc_tables, index_1, index_2):
+    """Each table of an arc as (index_1, index_2, values): delay tables on the shared axes, constraints on their own."""
     checked = {}
-    for kind, values in arc_tables.items():
-        if kind not in DELAY_TABLES:
-            raise ValueError(f"arc {key} has table {kind}, which is not a delay table")
+    for kind, given in arc_tables.items():
+        if kind in DELAY_TABLES:
+            rows, columns, values = index_1, index_2, given
+        elif kind in CONSTRAINT_TABLES:
+            if not isinstance(given, dict) or set(given) != {"index_1", "index_2", "values"}:
+                raise ValueError(f"{kind} of arc {key} needs index_1, index_2 and values")
+            rows, columns = _axis(f"index_1 of {kind}", given["index_1"]), _axis(f"index_2 of {kind}", given["index_2"])
+            values = given["values"]
+        else:
+            raise ValueError(f"arc {key} has table {kind}, which is neither a delay nor a constraint table")
         table = np.asarray(values, dtype=float)
-        if table.shape != (index_1.size, index_2.size):
-            raise ValueError(f"{kind} of arc {key} has shape {table.shape}, not {(index_1.size, index_2.size)}")
+        if table.shape != (rows.size, columns.size):
+            raise ValueError(f"{kind} of arc {key} has shape {table.shape}, not {(rows.size, columns.size)}")
         if not np.all(np.isfinite(table)):
             raise ValueError(f"{kind} of arc {key} holds NaN or infinite values")
-        if np.any(table <= 0):
+        if kind in DELAY_TABLES and np.any(table <= 0):
             raise ValueError(f"{kind} of arc {key} holds non-positive values")
-        checked[kind] = table
+        checked[kind] = (rows, columns, table)
     return checked
 
 
-def _check_table_kinds(kit_cell, arcs, delay_tables):
+def _check_table_kinds(kit_cell, arcs, filled_tables):
     for pin in kit_cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
             key = arcs.get(id(timing))
             if key is None:
                 continue
             expected = sorted(table.group_name for table in timing.groups)
-            if sorted(delay_tables[key]) != expected:
-                raise ValueError(f"arc {key} needs tables {expected}, not {sorted(delay_tables[key])}")
+            if sorted(filled_tables[key]) != expected:
+                raise ValueError(f"arc {key} needs tables {expected}, not {sorted(filled_tables[key])}")
 
 
 def _capacitances(kit_cell, pin_capacitances):
@@ -399,22 +449,24 @@ def _capacitances(kit_cell, pin_capacitances):
     return checked
 
 
-def _delay_template(kit_header, index_1, index_2):
-    """Return the template for tables of the given indices.
+def _template(kit_header, kind, index_1, index_2):
+    """The template for a table of the given kind and indices.
 
-    A kit template of the same size is taken as it is. Every table states its
-    own indices, so those of the template are only defaults, as in the kit,
-    whose larger cells use other loads under the same template.
+    A kit template of the same name is taken as it is. Every table states its own indices, so those of the
+    template are only defaults, as in the kit, whose larger cells use other loads under the same template.
     """
-    name = f"delay_template_{index_1.size}x{index_2.size}"
+    prefix, variables = (("constraint_template", ("constrained_pin_transition", "related_pin_transition"))
+                         if kind in CONSTRAINT_TABLES else
+                         ("delay_template", ("input_net_transition", "total_output_net_capacitance")))
+    name = f"{prefix}_{index_1.size}x{index_2.size}"
     for group in kit_header.get_groups("lu_table_template", name):
         return group
     return Group(
         "lu_table_template",
         [name],
         [
-            Attribute("variable_1", "input_net_transition"),
-            Attribute("variable_2", "total_output_net_capacitance"),
+            Attribute("variable_1", variables[0]),
+            Attribute("variable_2", variables[1]),
             Attribute("index_1", [EscapedString(_numbers(index_1))]),
             Attribute("index_2", [EscapedString(_numbers(index_2))]),
         ],

@@ -49,6 +49,8 @@ class Scenario:
     settling_cycles: int
     workload: Workload
     model: Model
+    constraint_slews: tuple  # ps, a sub-grid of the kit's constraint index values on both axes; empty for the kit's
+    refine: bool  # midpoint refinement of constraint tables (R5)
 
     def corners(self):
         """Corner names in order: each process fresh, then at each lifetime."""
@@ -134,7 +136,7 @@ def load(path, require_model=True):
     except tomllib.TOMLDecodeError as error:
         raise ScenarioError(f"scenario {path} is not valid TOML: {error}") from None
     where = str(path)
-    _known(data, {"name", "cells", "processes", "lifetimes", "stress", "workload", "model"}, where)
+    _known(data, {"name", "cells", "processes", "lifetimes", "stress", "workload", "model", "constraints"}, where)
     cells = data.get("cells")
     if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
         raise ScenarioError(f"{where}: cells must be a list of kit cell names")
@@ -166,6 +168,17 @@ def load(path, require_model=True):
         _number(workload, "seed", f"{where} [workload]", 0, 2**32 - 1, integer=True),
         dict(inputs))
     model = _model(_table(data, "model", where), path) if require_model else None
+    constraints = data.get("constraints", {})
+    if not isinstance(constraints, dict):
+        raise ScenarioError(f"{where}: constraints must be a table")
+    _known(constraints, {"slews_ps", "refine"}, f"{where} [constraints]")
+    slews = constraints.get("slews_ps", [])
+    if not isinstance(slews, list) or any(isinstance(value, bool) or not isinstance(value, (int, float))
+                                          for value in slews) or sorted(set(slews)) != slews or len(slews) == 1:
+        raise ScenarioError(f"{where} [constraints]: slews_ps must be two or more increasing numbers, not {slews!r}")
+    refine = constraints.get("refine", True)
+    if not isinstance(refine, bool):
+        raise ScenarioError(f"{where} [constraints]: refine must be true or false, not {refine!r}")
     return Scenario(
         name=data.get("name", path.stem), path=path, cells=tuple(cells), processes=tuple(processes),
         lifetimes=tuple(lifetimes),
@@ -174,4 +187,4 @@ def load(path, require_model=True):
         stress_load_ff=_number(stress, "load_ff", f"{where} [stress]", 0.01, 1000, default=2.88),
         max_step_ps=_number(stress, "max_step_ps", f"{where} [stress]", 0.1, 100, default=10),
         settling_cycles=_number(stress, "settling_cycles", f"{where} [stress]", 1, 10000, integer=True, default=8),
-        workload=load_workload, model=model)
+        workload=load_workload, model=model, constraint_slews=tuple(float(value) for value in slews), refine=refine)

@@ -1,0 +1,89 @@
+import pytest
+
+from toage import refine
+
+
+def refined(function, index_1, index_2):
+    """Run a refinement to its end with function(row, column) as the simulation."""
+    table = refine.Refinement(index_1, index_2, [[function(row, column) for column in index_2] for row in index_1])
+    simulated = 0
+    while not table.done:
+        for point in table.needed():
+            table.known[point] = function(*point)
+            simulated += 1
+        table.advance()
+    return table, simulated
+
+
+def test_a_linear_table_gets_no_point():
+    table, simulated = refined(lambda row, column: 3.0 * row - 2.0 * column + 1.0, [5, 40, 320], [5, 40, 320])
+    assert table.axes == [[5, 40, 320], [5, 40, 320]]
+    assert table.still_misses() == []
+    # Two intervals on each axis, each midpoint at the other axis's three index values.
+    assert simulated == 12
+
+
+@pytest.mark.parametrize("bend, added", [(1.01, 1), (0.99, 0)])
+def test_a_miss_just_above_1_ps_adds_a_point_and_one_just_below_does_not(bend, added):
+    """At values of a few ps, 2.5 % is far below 1 ps, so the absolute limit decides (R5)."""
+    middle = 22.5
+
+    def function(row, column):
+        return 2.0 + (bend if row == middle else 0.0)
+
+    table, _ = refined(function, [5, 40], [5, 40])
+    assert table.added[0] == added
+    assert (middle in table.axes[0]) == bool(added)
+    assert table.added[1] == 0
+
+
+@pytest.mark.parametrize("bend, added", [(2.6, 1), (2.4, 0)])
+def test_at_100_ps_a_miss_just_above_2_5_percent_adds_a_point(bend, added):
+    table, _ = refined(lambda row, column: 100.0 + (bend if row == 22.5 else 0.0), [5, 40], [5, 40])
+    assert table.added == [added, 0]
+
+
+def test_refinement_of_a_table_that_crosses_zero_stops_at_its_cap():
+    """A kink between two zero crossings, which no midpoint reaches, keeps a new interval missing (R5)."""
+
+    def function(row, column):
+        return abs(row - 101.0) - 30.0 + 0.1 * column
+
+    table, _ = refined(function, [5, 40, 320], [5, 40, 320])
+    assert table.added == [2, 0]
+    assert len(table.axes[0]) == 5
+    (miss,) = table.still_misses()
+    assert miss.axis == 0 and miss.share > 1
+    values = table.values()
+    assert min(min(row) for row in values) < 0 < max(max(row) for row in values)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worse last", "worse first"])
+def test_the_worse_interval_is_split_first(order):
+    # Midpoint misses of 3 ps and 5 ps on the two intervals of the first axis, in either order.
+    rows = [0.0, 10.0, 20.0]
+    bends = {5.0: 3.0, 15.0: 5.0} if order == 1 else {5.0: 5.0, 15.0: 3.0}
+    worse = max(bends, key=bends.get)
+
+    def function(row, column):
+        return bends.get(row, 0.0)
+
+    table = refine.Refinement(rows, [0.0, 1.0], [[0.0, 0.0]] * 3)
+    for point in table.needed():
+        table.known[point] = function(*point)
+    assert table.misses()[0].interval == ((worse - 5.0), (worse + 5.0))
+    table.advance()
+    assert table.axes[0] == sorted(rows + [worse])
+
+
+def test_misses_need_every_midpoint():
+    table = refine.Refinement([0.0, 10.0], [0.0, 1.0], [[0.0, 0.0], [0.0, 0.0]])
+    with pytest.raises(ValueError, match="no simulated value"):
+        table.misses()
+
+
+def test_estimate_is_the_mean_of_the_two_neighbours():
+    table = refine.Refinement([0.0, 10.0], [0.0, 1.0], [[2.0, 4.0], [6.0, 9.0]])
+    assert table.estimate((5.0, 1.0)) == pytest.approx(6.5)
+    with pytest.raises(ValueError, match="no midpoint"):
+        table.estimate((12.0, 1.0))

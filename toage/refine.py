@@ -1,0 +1,106 @@
+"""Midpoint refinement of a table's axes (R5).
+
+Along each axis in turn, every interval's midpoint is simulated at each index value of the other axis and
+compared with the linear interpolation of its two ends. The interval that misses worst, by more than 2.5 % or
+1 ps whichever is larger, gets its midpoint as a new index value, whose simulations are then the new row or
+column, and its two halves are checked in the next round. An axis takes at most two added points. The worst
+miss left on each axis is kept, so that a table that still misses can be named.
+"""
+
+import dataclasses
+
+RELATIVE_LIMIT = 0.025
+ABSOLUTE_LIMIT_PS = 1.0
+MAX_ADDED = 2
+
+
+def limit(value):
+    return max(RELATIVE_LIMIT * abs(value), ABSOLUTE_LIMIT_PS)
+
+
+@dataclasses.dataclass
+class Miss:
+    axis: int  # 0 for index_1, 1 for index_2
+    interval: tuple  # the two index values
+    at: float  # the other axis's index value
+    interpolated: float
+    simulated: float
+
+    @property
+    def error(self):
+        return abs(self.interpolated - self.simulated)
+
+    @property
+    def share(self):
+        """The miss as a share of its limit; above 1 it misses."""
+        return self.error / limit(self.simulated)
+
+
+class Refinement:
+    """The refinement of one table: ask needed() for points to simulate, give their values, then advance()."""
+
+    def __init__(self, index_1, index_2, values):
+        self.axes = [list(index_1), list(index_2)]
+        self.known = {(row, column): float(values[i][j]) for i, row in enumerate(index_1)
+                      for j, column in enumerate(index_2)}
+        self.axis = 0
+        self.added = [0, 0]
+        self.worst = [None, None]  # the worst miss left on each axis once it is done
+        self.done = False
+
+    def _point(self, along, other):
+        return (along, other) if self.axis == 0 else (other, along)
+
+    def needed(self):
+        """Midpoints of every interval of the current axis, at each index value of the other axis, not yet known."""
+        if self.done:
+            return []
+        points = []
+        for low, high in zip(self.axes[self.axis], self.axes[self.axis][1:]):
+            for other in self.axes[1 - self.axis]:
+                point = self._point((low + high) / 2, other)
+                if point not in self.known:
+                    points.append(point)
+        return points
+
+    def estimate(self, point):
+        """The linear interpolation of a needed midpoint between its two neighbours on the current axis."""
+        along, other = point if self.axis == 0 else (point[1], point[0])
+        axis = self.axes[self.axis]
+        for low, high in zip(axis, axis[1:]):
+            if low < along < high:
+                return (self.known[self._point(low, other)] + self.known[self._point(high, other)]) / 2
+        raise ValueError(f"{point} is no midpoint of axis {self.axis + 1}")
+
+    def misses(self):
+        """Every midpoint's miss on the current axis, worst first; each needed point must be known."""
+        found = []
+        for low, high in zip(self.axes[self.axis], self.axes[self.axis][1:]):
+            for other in self.axes[1 - self.axis]:
+                middle = self._point((low + high) / 2, other)
+                if middle not in self.known:
+                    raise ValueError(f"the midpoint {middle} has no simulated value")
+                interpolated = (self.known[self._point(low, other)] + self.known[self._point(high, other)]) / 2
+                found.append(Miss(self.axis, (low, high), other, interpolated, self.known[middle]))
+        return sorted(found, key=lambda miss: -miss.share)
+
+    def advance(self):
+        """Add the worst missing midpoint to the axis, or close the axis and go to the next."""
+        misses = self.misses()
+        worst = misses[0] if misses else None
+        if worst is not None and worst.share > 1 and self.added[self.axis] < MAX_ADDED:
+            self.axes[self.axis] = sorted(self.axes[self.axis] + [sum(worst.interval) / 2])
+            self.added[self.axis] += 1
+            return
+        self.worst[self.axis] = worst
+        if self.axis == 0:
+            self.axis = 1
+        else:
+            self.done = True
+
+    def values(self):
+        """The table on the refined axes."""
+        return [[self.known[(row, column)] for column in self.axes[1]] for row in self.axes[0]]
+
+    def still_misses(self):
+        return [miss for miss in self.worst if miss is not None and miss.share > 1]

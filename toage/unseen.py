@@ -1,0 +1,115 @@
+"""The unseen-point sweep: points that no table holds, simulated directly and compared with the written tables.
+
+Each point of the list is simulated with the benches that made the tables, and each table is interpolated at
+it as OpenSTA does. The worst error, as a share of max(5 %, 2 ps), must not exceed 1.
+"""
+
+import csv
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, constraint, liberty
+
+RELATIVE_LIMIT = 0.05
+ABSOLUTE_LIMIT_PS = 2.0
+FIELDS = ["pin", "related_pin", "timing_type", "table", "index_1", "index_2"]
+
+
+class UnseenError(Exception):
+    """A list of points that can't be read, or a point that no written table holds."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    key: tuple  # (pin, related_pin, timing_type, table)
+    index_1: float
+    index_2: float
+
+
+def read_points(path):
+    path = Path(path)
+    if not path.is_file():
+        raise UnseenError(f"the list of unseen points {path} is missing")
+    with open(path, newline="") as stream:
+        rows = [row for row in csv.DictReader(line for line in stream if not line.startswith("#"))]
+    if not rows or list(rows[0]) != FIELDS:
+        raise UnseenError(f"{path} must have the columns {', '.join(FIELDS)}")
+    points = []
+    for number, row in enumerate(rows, 2):
+        try:
+            points.append(Point(tuple(row[name] for name in FIELDS[:4]), float(row["index_1"]),
+                                float(row["index_2"])))
+        except (TypeError, ValueError):
+            raise UnseenError(f"{path}: row {number} is not {', '.join(FIELDS)}: {row}") from None
+        if any(not value for value in points[-1].key):
+            raise UnseenError(f"{path}: row {number} leaves a column empty")
+    return points
+
+
+def limit(simulated):
+    return max(RELATIVE_LIMIT * abs(simulated), ABSOLUTE_LIMIT_PS)
+
+
+def check_off_grid(points, tables):
+    """Every point must lie strictly between index values on both axes of its table."""
+    for point in points:
+        if point.key not in tables:
+            raise UnseenError(f"no written table {point.key}")
+        index_1, index_2, _ = tables[point.key]
+        for axis, value in ((index_1, point.index_1), (index_2, point.index_2)):
+            if not axis[0] < value < axis[-1] or np.any(np.isclose(axis, value)):
+                raise UnseenError(f"{point.key} at {point.index_1:g}, {point.index_2:g} is not off the grid "
+                                  f"inside the table")
+
+
+def jobs(cell, corner, netlist_path, points, tables):
+    """One clock-to-Q session per delay point, and one search per constraint point from its table's value."""
+    delay_points = sorted({(point.index_1, point.index_2) for point in points if point.key[2] == "rising_edge"})
+    pins = sorted({point.key[0] for point in points if point.key[2] == "rising_edge"})
+    sessions = {}
+    for pin in pins:
+        for slew, load in delay_points:
+            job, meta = bench.clock_to_q_job(cell, corner, netlist_path, pin, [slew], [load])
+            sessions[(pin, slew, load)] = (job, meta)
+    searches = {}
+    for point in points:
+        pin, related, check, kind = point.key
+        if check not in constraint.CHECKS:
+            continue
+        arc_ = constraint.arc(cell, corner, netlist_path, check, kind)
+        start = liberty.interpolate(*tables[point.key], point.index_1, point.index_2)
+        name = f"{arc_.name}/unseen {point.index_1:g}:{point.index_2:g}"
+        searches[point] = constraint.TableSearch(arc_, [("0", point.index_1, point.index_2, start)], name)
+    return sessions, searches
+
+
+def compare(points, tables, simulated):
+    """Rows of table value, simulated value, error and share of the limit, worst first."""
+    rows = []
+    for point in points:
+        table = liberty.interpolate(*tables[point.key], point.index_1, point.index_2)
+        value = simulated[point]
+        error = table - value
+        rows.append({"pin": point.key[0], "related_pin": point.key[1], "timing_type": point.key[2],
+                     "table": point.key[3], "index_1": point.index_1, "index_2": point.index_2,
+                     "table_ps": table, "simulated_ps": value, "error_ps": error,
+                     "share": abs(error) / limit(value)})
+    return sorted(rows, key=lambda row: -row["share"])
+
+
+def simulated_values(points, sessions, searches, results):
+    values = {}
+    for point in points:
+        pin, _, check, kind = point.key
+        if check in constraint.CHECKS:
+            values[point] = results[searches[point].name]["value:0"]
+        else:
+            job, meta = sessions[(pin, point.index_1, point.index_2)]
+            values[point] = float(bench.clock_to_q_tables(results[job.name], meta)[kind][0, 0])
+    return values
+
+
+def trials(points, searches, results):
+    return [int(results[searches[point].name]["trials:0"]) for point in points if point in searches]

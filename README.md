@@ -2,7 +2,7 @@
 
 toage writes aged timing views of ASAP7 sequential cells. We simulate each cell in ngspice under a stated workload, turn each transistor's stress into a BTI threshold shift, write the shifts into a copy of the cell's netlist as DC gate sources, and characterise the copy like any fresh cell. The result is one Liberty library per corner, fresh and at each lifetime point, that OpenSTA and Yosys read.
 
-A flat derate is wrong for sequential cells because the master and slave latches of a flop see different stress under a given clock and data pattern. The per-device shifts carry that difference into clock-to-Q, and later into setup and hold.
+A flat derate is wrong for sequential cells because the master and slave latches of a flop see different stress under a given clock and data pattern. The per-device shifts carry that difference into clock-to-Q, setup and hold.
 
 ## Set-up and the two commands
 
@@ -27,7 +27,7 @@ Both install the Python packages (numpy, scipy, pandas, matplotlib, liberty-pars
 
 ## Cells
 
-The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx1 and the SL twin of DFFHQNx1. The kit has no cell called ASYNC_DFFHx1. Its only flop with asynchronous inputs is DFFASRHQNx1, so that cell stands in. This release characterises DFFHQNx1_ASAP7_75t_R and DFFHQNx3_ASAP7_75t_R, and `signoff/pending` lists the rest.
+The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx1 and the SL twin of DFFHQNx1. The kit has no cell called ASYNC_DFFHx1. Its only flop with asynchronous inputs is DFFASRHQNx1, so that cell stands in. This release characterises DFFHQNx1_ASAP7_75t_R and DFFHQNx3_ASAP7_75t_R, with clock-to-QN, setup and hold of D and pin capacitance, and `signoff/pending` lists the rest.
 
 ## Flow
 
@@ -36,8 +36,9 @@ The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx
 | netlists | `toage netlists SCENARIO` | `build/netlists/CORNER/CELL.sp` |
 | stress | `toage stress SCENARIO` | `build/stress/CELL.csv` |
 | shifts and aged netlists | `toage age SCENARIO` | `build/stress/CELL.shifts.csv`, `build/netlists/PROCESS_LIFETIME/CELL.sp` |
-| benches and per-cell Liberty | `toage lib SCENARIO` | `build/cells/CORNER/CELL.lib` |
+| benches and per-cell Liberty | `toage lib SCENARIO` | `build/cells/CORNER/CELL.lib`, and `CELL.constraints.csv` with each constraint point's trials |
 | merge | `make merge` | `build/lib/CORNER/toage_CORNER.lib` |
+| unseen-point gate | `make unseen` | a table on the terminal, `build/unseen/unseen.csv` |
 | cost benchmark | `make cost` | a table on the terminal, `build/cost/cost.csv` |
 
 `toage run SCENARIO` does the first four steps and `make lib` adds the merge. Each command is `.venv/bin/python -m toage.cli --build build ...` when the environment is not activated.
@@ -70,6 +71,7 @@ Benches are SPICE deck templates in `toage/decks/`. A clock-to-Q session covers 
 | arc | method |
 |---|---|
 | CLK to Q or QN, rising_edge | a preparing clock edge, then the data rises and falls, each followed by a measured clock edge |
+| D to CLK, setup_rising and hold_rising | a search over the data edge's offset from the clock edge, one short transient a trial, below |
 | input pin capacitance | the pin pulses twice with the other input at each level; the charge that each edge of the second pulse draws, over the swing, gives the rise and fall capacitance |
 
 Inputs are straight ramps whose 10 to 90 % time is the index value. Delays are taken at 50 % and transitions from 10 to 90 %, as the kit's thresholds state. Every transient starts with `uic`, because the kit's flops do not reach a DC operating point in ngspice, and clocks the cell into a known state. Five expected output transitions separate each measured edge from the last preparing edge, with the expected transition bounded by 20 ps plus 11 ps per fF, and a session whose measured transitions break that rule is an error. A breakpoint source holds the time step to a two-hundredth of a window after each measured clock edge, as long as the clock ramp and two expected transitions, and elsewhere the step may grow to a twentieth of the expected transition or 10 ps, whichever is less. Steps longer than 10 ps stop the transient at slow clock ramps and large loads, with a time step too small at the clock input's gate. Without the windows, the solver's own choice of steps moved results by more than the zero-shift bound, as `doc/results.md` records.
@@ -86,11 +88,41 @@ Newton's iteration tests each node voltage against vntol, 1 µV, and each voltag
 
 Every transient is bounded by a count of time points that ngspice enforces with `stop after`. A transient that reaches it is halted, and its session fails with an error that names the cell, corner, arc and grid point.
 
-| deck | limit | the most measured, run B of `doc/results.md` |
+| deck | limit | the most measured, in the run of `doc/results.md` that is named |
 |---|---|---|
-| clock-to-Q | 12,000 points per transient | 5,892 |
-| capacitance | 1,600 points per transient | 781 |
-| stress | 3.3 points per maximum step of its length | 1.62 |
+| clock-to-Q | 12,000 points per transient | 5,892 (run B) |
+| constraint trial | 6,000 points per transient | 1,137 (run C2) |
+| capacitance | 1,600 points per transient | 781 (run B) |
+| stress | 3.3 points per maximum step of its length | 1.62 (run B) |
+
+### Setup and hold
+
+A constraint is the signed offset of the data edge from the clock edge, both at 50 %, positive where the data comes first for setup and where it comes after the clock for hold. Negative values come out as they are. Each trial is one transient. A preparing clock edge stores the value that the measured clock edge must replace. For setup, the data then makes the edge under test at the trial's offset before the measured edge. For hold, the data first moves to the value that the measured edge must capture, well outside the setup window, and makes the edge under test at the offset after it. The output carries the lightest load of the cell's delay tables.
+
+A reference run puts the data edge 200 ps from the clock edge on the safe side and measures clock-to-Q there. Only the reference run measures a crossing, and it must succeed. Every other trial is judged by the output's level at the reference clock-to-Q plus 10 % after the clock edge, and at the end of the transient. It passes when the output lies past half the supply towards the value that the flop must capture at both times, so a trial whose output never switches is a failing outcome and not an error.
+
+| rule | value |
+|---|---|
+| pushout allowed over the reference clock-to-Q | 10 % |
+| data edge of the reference run | 200 ps from the clock edge |
+| first bracket of a table | −200 to +200 ps |
+| first bracket of every other point | the neighbouring point's value ± 10 ps |
+| widening where both ends agree | the bracket moves outwards and doubles, at most four times |
+| resolution | bisection stops once the bracket is narrower than 0.1 ps |
+
+The search visits the grid row by row, every other row backwards, so that each point starts from a neighbour. Where both ends of a bracket pass, the next bracket lies below it and is twice as wide, and where both fail it lies above. A bracket that still agrees after the fourth doubling is an error, and so is a failing trial above a passing one, the reference run included. The value is where the output's level at the judging time crosses half the supply, interpolated between the last failing and the last passing trial. Without it, the value would jump by a step of the bisection whenever a netlist moves the boundary across a trial, and an aged netlist with every shift zero could not reproduce the fresh table within 0.05 ps.
+
+Each trial is an ngspice session of its own, cached like every session, and the search that chooses the next offset runs in Python. The architecture puts the search in the deck's `.control` block. We keep it in Python because its rules are then tested directly, and because an ngspice session starts in about 0.05 s of one core, loading the kit netlist, the model card and the OSDI binary, against about 0.8 s for a whole trial. One job covers one table, and the pool runs the tables of all cells and corners side by side. A point that has a start of its own, a refinement midpoint or an unseen point, is a job by itself. A breakpoint source holds the step to 2 ps from the measured edges to the judging time, so that every trial and every netlist are stepped alike there. Elsewhere the step may grow to 10 ps.
+
+### Grids
+
+Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is searched at each index value of the other axis and compared with the linear interpolation of its ends. Where the worst miss exceeds 2.5 % or 1 ps, whichever is larger, that midpoint joins the axis, its searches become the new row or column, and the two new halves are checked in turn. An axis takes at most two added points, and a refined table gets a template named by its size. `toage lib` names each table that still misses, with its figure.
+
+The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.toml`: a fixed 4 × 4 sub-grid of the kit's index values, 5, 40, 160 and 320 ps on both axes, without refinement. The architecture's 3 × 3 sub-grid of 5, 40 and 320 ps missed the unseen-point gate by up to 5.6 ps, as `doc/results.md` records, because setup and hold bend strongly between clock slews of 40 and 320 ps.
+
+### Unseen points
+
+`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails.
 
 ### Cost
 
@@ -98,7 +130,7 @@ Every transient is bounded by a count of time points that ngspice enforces with 
 
 ### Liberty
 
-The structure of each written cell comes from the kit's sequential Liberty through liberty-parser: header, units, thresholds, templates, pins, pg_pins, the ff group, functions, related_pin, timing_type and timing_sense. No kit table value, capacitance or power group is carried over, and neither is the kit's normalized driver waveform, so the tables stand for straight-ramp inputs. Each library's comment names the run that made it.
+The structure of each written cell comes from the kit's sequential Liberty through liberty-parser: header, units, thresholds, templates, pins, pg_pins, the ff group, functions, related_pin, timing_type and timing_sense. No kit table value, capacitance or power group is carried over, and neither is the kit's normalized driver waveform, so the tables stand for straight-ramp inputs. Each library's comment names the run that made it and states the benches' rules: the time steps, the deck options, the pushout, the bracket rules and the resolution of the constraint search.
 
 ## Scenarios
 
@@ -117,7 +149,9 @@ A scenario is a TOML file. `scenarios/sample.toml` is the default of `make` and 
 | model.pbti_fraction, model.activation_energy_ev | PBTI prefactor as a fraction of the NBTI one, and Ea |
 | model.prefactor, model.calibration | the calibrated NBTI prefactor of each law and its record (sample only) |
 | model.calibrated_in | the scenario whose prefactor this one reuses |
+| constraints.slews_ps | a sub-grid of the kit's constraint index values, used on both axes; the kit's grid if absent |
+| constraints.refine | midpoint refinement of the constraint tables; true if absent |
 
 ## CI
 
-`.ci/run` installs what it needs, runs `make test`, builds the CI sample with `make lib SCENARIO=scenarios/ci.toml`, prints `signoff/pending` and runs `signoff run signoff/ci.toml` whole. It prints the time of each step. The committed samples in `liberty/` are the CI sample's libraries (`make samples`), and signoff's rebuilt check compares them with the ones CI has just built. Results and the runs that made them are in `doc/results.md`, and the design review's findings with what covers each are in `doc/design_review.rst`.
+`.ci/run` installs what it needs, runs `make test`, builds the CI sample with `make lib SCENARIO=scenarios/ci.toml`, runs the unseen-point gate on it, prints `signoff/pending` and runs `signoff run signoff/ci.toml` whole. It prints the time of each step. The committed samples in `liberty/` are the CI sample's libraries (`make samples`), and signoff's rebuilt check compares them with the ones CI has just built. Results and the runs that made them are in `doc/results.md`, and the design review's findings with what covers each are in `doc/design_review.rst`.

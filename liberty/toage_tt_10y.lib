@@ -1,5 +1,5 @@
 library (toage_tt_10y) {
-  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit 75bbc7f, 2026-12-20. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10.";
+  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit fab6729, 2026-12-20. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. Each search starts from the neighbouring point's value plus and minus 10 ps, the first of a table from plus and minus 200 ps, doubles its bracket at most 4 times and halves it until it is narrower than 0.1 ps, and the value is interpolated between the last failing and passing trials.";
   date : "2026-12-20";
   revision : "1.0";
   delay_model : table_lookup;
@@ -35,6 +35,12 @@ library (toage_tt_10y) {
     variable_2 : total_output_net_capacitance;
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (constraint_template_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 40, 160, 320");
+    index_2 ("5, 40, 160, 320");
   }
   input_voltage (default_VDD_VSS_input) {
     vil : 0;
@@ -146,6 +152,54 @@ library (toage_tt_10y) {
       capacitance : 0.529253;
       rise_capacitance : 0.529253;
       fall_capacitance : 0.526205;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("5, 40, 160, 320");
+          index_2 ("5, 40, 160, 320");
+          values ( \
+            "-4.4743, 1.84306, 12.0096, 19.3577", \
+            "-11.9577, -5.69087, 4.77796, 12.3633", \
+            "-25.4559, -18.115, -7.1803, 0.218659", \
+            "-35.1653, -27.4908, -15.793, -7.96025" \
+          );
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("5, 40, 160, 320");
+          index_2 ("5, 40, 160, 320");
+          values ( \
+            "12.8348, 23.6356, 46.9656, 65.5173", \
+            "3.57428, 14.4197, 38.5991, 57.5058", \
+            "-11.813, -2.02264, 24.501, 44.6828", \
+            "-24.8589, -15.9249, 10.2185, 32.4624" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_4x4) {
+          index_1 ("5, 40, 160, 320");
+          index_2 ("5, 40, 160, 320");
+          values ( \
+            "12.2222, 3.85276, -7.92711, -16.0171", \
+            "20.4769, 11.7904, -0.289288, -8.69607", \
+            "37.7555, 27.473, 13.5416, 4.82791", \
+            "51.6267, 40.4654, 24.3109, 14.5917" \
+          );
+        }
+        fall_constraint (constraint_template_4x4) {
+          index_1 ("5, 40, 160, 320");
+          index_2 ("5, 40, 160, 320");
+          values ( \
+            "2.60279, -8.72853, -34.9922, -55.532", \
+            "12.0743, 0.864126, -25.0356, -45.773", \
+            "38.27, 26.1049, -1.0815, -24.087", \
+            "61.8147, 49.4132, 21.5215, -2.24907" \
+          );
+        }
+      }
     }
     ff (IQN, IQNN) {
       clocked_on : "CLK";

@@ -26,8 +26,8 @@ FIRST_HALF_WIDTH_PS = 200.0
 MAX_DOUBLINGS = 4
 RESOLUTION_PS = 0.1
 POINT_LIMIT = 6000
-# Breakpoints every 2 ps from the measured edges to the judging time; elsewhere the step may grow to the
-# benches' 10 ps.
+# Breakpoints every 2 ps from the measured edges to the judging time. Elsewhere the step follows the clock-to-Q
+# bench's rule; a 10 ps step alone stopped a hold trial with a time step too small while the data ramped.
 WINDOW_STEP_PS = 2.0
 
 
@@ -225,12 +225,13 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     stop = max(judge, times["data_end"]) + times["gap"]
     # The window starts at the measured clock edge, or earlier where the data edge comes first and close to it.
     window = min(times["clock_start"], max(times["data_start"], times["clock_start"] - times["expected"]))
+    step = min(times["expected"] / bench.STEPS_PER_TRANSITION, bench.MAX_STEP_PS)
     deck = ngspice.render("constraint.sp", arc_.fields | {
         "RELATED": bench.CLOCK, "DATA": bench.DATA, "PIN": arc_.pin, "CHECK": arc_.check,
         "DATA_EDGE": arc_.data_edge, "OFFSET": f"{offset:.4f} ps",
         "CLOCK_WAVE": _wave(times["clock"], vdd), "DATA_WAVE": _wave(times["data"], vdd),
         "LOAD": f"{arc_.load_ff:g}", "GRID": _grid(window, judge),
-        "POINT_LIMIT": POINT_LIMIT, "STEP": f"{bench.MAX_STEP_PS:.4f}p", "STOP": f"{stop:.4f}p", "JUDGE": f"{judge:.4f}p",
+        "POINT_LIMIT": POINT_LIMIT, "STEP": f"{step:.4f}p", "STOP": f"{stop:.4f}p", "JUDGE": f"{judge:.4f}p",
         "REFERENCE": int(reference), "HALF": f"{vdd / 2:g}", "CLOCK_START": f"{times['clock_start']:.4f}p",
         "OUTPUT_EDGE": arc_.output_edge(times["captured"]),
     })

@@ -1,5 +1,5 @@
 library (toage_tt_10y) {
-  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit fab6729, 2026-12-20. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. Each search starts from the neighbouring point's value plus and minus 10 ps, the first of a table from plus and minus 200 ps, doubles its bracket at most 4 times and halves it until it is narrower than 0.1 ps, and the value is interpolated between the last failing and passing trials.";
+  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit 032b58f, 2026-12-20. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. Each search starts from the neighbouring point's value plus and minus 10 ps, the first of a table from plus and minus 200 ps, doubles its bracket at most 4 times and halves it until it is narrower than 0.1 ps, and the value is interpolated between the last failing and passing trials.";
   date : "2026-12-20";
   revision : "1.0";
   delay_model : table_lookup;
@@ -159,20 +159,20 @@ library (toage_tt_10y) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "-4.4743, 1.84306, 12.0096, 19.3577", \
-            "-11.9577, -5.69087, 4.77796, 12.3633", \
-            "-25.4559, -18.115, -7.1803, 0.218659", \
-            "-35.1653, -27.4908, -15.793, -7.96025" \
+            "-4.47391, 1.84603, 12.0131, 19.362", \
+            "-11.9574, -5.68902, 4.78027, 12.3661", \
+            "-25.5032, -18.1123, -7.17551, 0.222924", \
+            "-35.1644, -27.4865, -15.7817, -7.95594" \
           );
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "12.8348, 23.6356, 46.9656, 65.5173", \
-            "3.57428, 14.4197, 38.5991, 57.5058", \
-            "-11.813, -2.02264, 24.501, 44.6828", \
-            "-24.8589, -15.9249, 10.2185, 32.4624" \
+            "12.8364, 23.6401, 46.9699, 65.5219", \
+            "3.57643, 14.4248, 38.6026, 57.5088", \
+            "-11.8163, -2.01361, 24.5054, 44.6903", \
+            "-24.834, -15.8975, 10.2467, 32.4662" \
           );
         }
       }
@@ -183,20 +183,20 @@ library (toage_tt_10y) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "12.2222, 3.85276, -7.92711, -16.0171", \
-            "20.4769, 11.7904, -0.289288, -8.69607", \
-            "37.7555, 27.473, 13.5416, 4.82791", \
-            "51.6267, 40.4654, 24.3109, 14.5917" \
+            "12.2171, 3.84915, -7.93066, -16.0221", \
+            "20.4775, 11.7889, -0.290433, -8.69738", \
+            "37.823, 27.4813, 13.5402, 4.82722", \
+            "51.7152, 40.4894, 24.3087, 14.5904" \
           );
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "2.60279, -8.72853, -34.9922, -55.532", \
-            "12.0743, 0.864126, -25.0356, -45.773", \
-            "38.27, 26.1049, -1.0815, -24.087", \
-            "61.8147, 49.4132, 21.5215, -2.24907" \
+            "2.60257, -8.72861, -34.9951, -55.534", \
+            "12.0725, 0.865692, -25.0378, -45.7742", \
+            "38.2971, 26.1077, -1.08447, -24.0886", \
+            "61.8816, 49.4125, 21.5205, -2.25045" \
           );
         }
       }

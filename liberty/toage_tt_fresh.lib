@@ -1,5 +1,5 @@
 library (toage_tt_fresh) {
-  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit fab6729, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. Each search starts from the neighbouring point's value plus and minus 10 ps, the first of a table from plus and minus 200 ps, doubles its bracket at most 4 times and halves it until it is narrower than 0.1 ps, and the value is interpolated between the last failing and passing trials.";
+  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit 032b58f, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. Each search starts from the neighbouring point's value plus and minus 10 ps, the first of a table from plus and minus 200 ps, doubles its bracket at most 4 times and halves it until it is narrower than 0.1 ps, and the value is interpolated between the last failing and passing trials.";
   date : "2026-12-20";
   revision : "1.0";
   delay_model : table_lookup;
@@ -159,20 +159,20 @@ library (toage_tt_fresh) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "-3.99174, 1.24218, 9.39821, 15.6378", \
-            "-10.1965, -4.75235, 3.42868, 9.76367", \
-            "-20.2042, -13.678, -4.76629, 1.45696", \
-            "-27.9526, -21.158, -11.7291, -5.00768" \
+            "-3.98986, 1.24455, 9.40128, 15.641", \
+            "-10.1963, -4.74979, 3.43056, 9.76695", \
+            "-20.242, -13.6771, -4.76371, 1.45817", \
+            "-27.9454, -21.1589, -11.7257, -5.0059" \
           );
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "11.5208, 21.4109, 40.726, 55.5844", \
-            "5.65529, 15.6923, 35.5351, 50.6372", \
-            "-2.10695, 8.03064, 30.6334, 46.8044", \
-            "-8.57779, 0.555603, 25.5544, 43.5278" \
+            "11.5233, 21.4142, 40.7286, 55.5874", \
+            "5.65567, 15.6937, 35.537, 50.6413", \
+            "-2.10368, 8.03908, 30.6428, 46.8136", \
+            "-8.5654, 0.562539, 25.5751, 43.5356" \
           );
         }
       }
@@ -183,20 +183,20 @@ library (toage_tt_fresh) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "10.165, 3.14656, -6.18733, -13.1663", \
-            "17.3289, 9.65549, 0.0432312, -7.06361", \
-            "30.8689, 21.4876, 9.74461, 2.20589", \
-            "41.9231, 31.8129, 18.2767, 9.68086" \
+            "10.1647, 3.14504, -6.18941, -13.1693", \
+            "17.3312, 9.65653, 0.041787, -7.06481", \
+            "30.8938, 21.4891, 9.74378, 2.20554", \
+            "41.9874, 31.812, 18.276, 9.67957" \
           );
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "2.40779, -8.54889, -30.7272, -47.3591", \
-            "10.0224, -0.737359, -23.5294, -40.8311", \
-            "27.7654, 16.5, -7.45818, -27.3708", \
-            "42.4113, 30.9198, 6.63442, -14.1813" \
+            "2.40571, -8.5517, -30.73, -47.3625", \
+            "10.0213, -0.738339, -23.5303, -40.8315", \
+            "27.7581, 16.506, -7.45872, -27.3726", \
+            "42.4569, 30.9195, 6.63112, -14.1798" \
           );
         }
       }

@@ -1,11 +1,16 @@
 # Results
 
-This page records what the first slice of toage gives: clock-to-QN and pin capacitance of DFFHQNx1 and DFFHQNx3, fresh and after ten years under the sample workload, at the tt corner, and what the benches cost. Each figure names the run that made it.
+This page records what toage gives so far: clock-to-QN, setup and hold of D and pin capacitance of DFFHQNx1 and DFFHQNx3, fresh and after ten years under the sample workload, at the tt corner, and what the benches cost. Each figure names the run that made it.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
+| C3 | `make samples` at commit 032b58f, with 8 workers, which wrote the committed `liberty/` files | a build folder of its own that shared the bench cache, 2026-12-20 |
+| K3 | `.ci/run` on a clean clone of commit 3cf93b1, under `taskset -c 0,1` with an empty HOME | /work/ci, 2026-12-20 |
+| S3 | `make lib` on `scenarios/sample.toml` at commit 032b58f, with 6 workers under `taskset -c 2-7`, then `signoff run signoff/toage.toml` | build/ of the development checkout, 2026-12-20 |
+| U | `make lib` and `make unseen` on a copy of `scenarios/ci.toml` whose constraint grid is the 3 × 3 one, 5, 40 and 320 ps, at commit fab6729, whose trials bound the step outside the measured window by 10 ps alone | a build folder of its own, 2026-12-20 |
+| P | 24 trial decks of the constraint bench drawn with seed 2 from a build folder, each run again with the step bound set to 10, 5, 2 and 1.4 ps, one core each while other runs used the rest | a scratch script, 2026-12-20, not kept |
 | S | `make lib` on `scenarios/sample.toml` at commit 25485fa, with 8 workers, then `signoff run signoff/toage.toml` | build/ of the development checkout, 2026-12-20 |
 | C | `make samples` (the CI sample, `scenarios/ci.toml`) at commit 4e83748, then `signoff run signoff/ci.toml` at commit 25485fa, which adds the samples that C wrote | the same checkout, 2026-12-20; the committed `liberty/` files were written again at commit 75bbc7f from the same cached sessions, with the same numbers and the step in the comment written as ps |
 | B | `make cost COST_ARGS="--repeat 3"` on `scenarios/sample.toml` at commit ea6385f, with `TOAGE_WORKERS=2` under `taskset -c 0,1` | a build folder of its own, 2026-12-20 |

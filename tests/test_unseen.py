@@ -1,6 +1,9 @@
+import re
+import subprocess
+
 import numpy as np
 import pytest
-from conftest import CASES
+from conftest import CASES, CELL, REPOSITORY
 
 from toage import liberty, unseen
 
@@ -96,3 +99,26 @@ def test_limit_is_five_percent_or_two_ps():
     assert unseen.compare([far], TABLES, {far: table_value / 1.0499})[0]["share"] < 1
     assert unseen.compare([far], TABLES, {far: table_value / 1.0501})[0]["share"] > 1
     assert unseen.compare([near], TABLES, {near: 13.3 + 2.01})[0]["share"] > 1
+
+
+def test_interpolation_agrees_with_opensta(tmp_path):
+    """A second calculation: OpenSTA's own lookups in the committed fresh sample, off the grid in both axes."""
+    library = REPOSITORY / "liberty" / "toage_tt_fresh.lib"
+    (tmp_path / "top.v").write_text(f"module top (CLK, D, Q);\n  input CLK, D;\n  output Q;\n"
+                                    f"  {CELL} u1 (.CLK(CLK), .D(D), .QN(Q));\nendmodule\n")
+    (tmp_path / "run.tcl").write_text(
+        f"read_liberty {library}\nread_verilog top.v\nlink_design top\n"
+        "create_clock -name clk -period 1000 [get_ports CLK]\nset_clock_transition 30 [get_clocks clk]\n"
+        "set_input_transition 12 [get_ports D]\nset_input_delay 0 -clock clk [get_ports D]\n"
+        "set_load 4.3 [get_ports Q]\nreport_dcalc -from u1/CLK -to u1/QN -digits 4\n"
+        "report_dcalc -from u1/CLK -to u1/D -digits 4\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    found = [float(value) for value in re.findall(r"^Table value = (\S+)$", result.stdout, re.MULTILINE)]
+    tables = liberty.cell_tables(library, CELL)
+    expected = [liberty.interpolate(*tables[("QN", "CLK", "rising_edge", kind)], 30.0, 4.3)
+                for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
+    expected += [liberty.interpolate(*tables[("D", "CLK", "setup_rising", kind)], 12.0, 30.0)
+                 for kind in ("rise_constraint", "fall_constraint")]
+    assert found == pytest.approx(expected, abs=1e-3)

@@ -26,6 +26,10 @@ FIRST_HALF_WIDTH_PS = 200.0
 MAX_DOUBLINGS = 4
 RESOLUTION_PS = 0.1
 POINT_LIMIT = 6000
+# Time points of a trial and trials of a point, as run P of doc/results.md measured them; they only order the
+# pool's jobs against the clock-to-Q sessions, whose cost is an estimate of time points too.
+TRIAL_POINTS = 1200
+TRIALS_PER_POINT = 12
 # Breakpoints every 2 ps from the measured edges to the judging time. Elsewhere the step follows the clock-to-Q
 # bench's rule; a 10 ps step alone stopped a hold trial with a time step too small while the data ramped.
 WINDOW_STEP_PS = 2.0
@@ -252,7 +256,7 @@ class TableSearch:
         self.arc = arc_
         self.points = list(points)
         self.name = name or arc_.name
-        self.cost = len(self.points) * 11.0
+        self.cost = float(len(self.points) * TRIALS_PER_POINT * TRIAL_POINTS)
 
     def execute(self, build, version):
         started, counter = time.monotonic(), {"ran": 0}

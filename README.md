@@ -91,7 +91,7 @@ Every transient is bounded by a count of time points that ngspice enforces with 
 | deck | limit | the most measured, in the run of `doc/results.md` that is named |
 |---|---|---|
 | clock-to-Q | 12,000 points per transient | 5,892 (run B) |
-| constraint trial | 6,000 points per transient | 1,137 (run C2) |
+| constraint trial | 6,000 points per transient | 2,276 (run K3) |
 | capacitance | 1,600 points per transient | 781 (run B) |
 | stress | 3.3 points per maximum step of its length | 1.62 (run B) |
 

@@ -6,7 +6,7 @@ This page records what toage gives so far: clock-to-QN, setup and hold of D and 
 
 | run | what was run | where |
 |---|---|---|
-| C3 | `make samples` at commit 032b58f, with 8 workers, which wrote the committed `liberty/` files | a build folder of its own that shared the bench cache, 2026-12-20 |
+| C3 | `make samples` at commit 032b58f, with 8 workers | a build folder of its own that shared the bench cache, 2026-12-20; the committed `liberty/` files were written again at commit 0033d1a from the same cached sessions, with the same numbers and a comment that also names the constraint trials' breakpoints |
 | K3 | `.ci/run` on a clean clone of commit 3cf93b1, under `taskset -c 0,1` with an empty HOME | /work/ci, 2026-12-20 |
 | S3 | `make lib` on `scenarios/sample.toml` at commit 032b58f, with 6 workers under `taskset -c 2-7`, then `signoff run signoff/toage.toml` | build/ of the development checkout, 2026-12-20 |
 | U | `make lib` and `make unseen` on a copy of `scenarios/ci.toml` whose constraint grid is the 3 × 3 one, 5, 40 and 320 ps, at commit fab6729, whose trials bound the step outside the measured window by 10 ps alone | a build folder of its own, 2026-12-20 |
@@ -28,12 +28,14 @@ Both configurations end in SIGNOFF PASS. The arcs check simulates each table aga
 
 | configuration | run | kit median at tt_fresh | cell | corner | worst arc item | table | ngspice | error |
 |---|---|---|---|---|---|---|---|---|
-| ci | C | 3.96 % | DFFHQNx1 | tt_fresh | QN fall transition, 30 ps and 1.08 fF | 22.86 ps | 23.21 ps | 0.35 ps (1.52 %) |
-| ci | C | | DFFHQNx1 | tt_10y | QN rise transition, 10 ps and 23.04 fF | 240.36 ps | 242.17 ps | 1.81 ps (0.75 %) |
+| ci | K3 | 3.96 % | DFFHQNx1 | tt_fresh | QN fall transition, 30 ps and 1.08 fF | 22.86 ps | 23.21 ps | 0.35 ps (1.52 %) |
+| ci | K3 | | DFFHQNx1 | tt_10y | QN rise transition, 10 ps and 23.04 fF | 240.4 ps | 242.2 ps | 1.8 ps (0.75 %) |
 | toage | S | 3.97 % | DFFHQNx3 | tt_fresh | QN rise transition, 240 ps and 4.32 fF | 35.00 ps | 35.50 ps | 0.50 ps (1.40 %) |
 | toage | S | | DFFHQNx3 | tt_10y | QN fall transition, 240 ps and 8.64 fF | 54.23 ps | 54.81 ps | 0.58 ps (1.05 %) |
 
-The worst item is the one that uses the largest share of its bound. The DFFHQNx1 rows of run S equal those of run C. The kit median is not judged at tt_10y, which sets `unlike_kit` (R7). The liberty check notes that setup and hold of D are left out, as `signoff/pending` lists.
+The worst item is the one that uses the largest share of its bound. The rows of run K3 equal those of the earlier run C, and the DFFHQNx1 rows of run S equal them too. The kit median is not judged at tt_10y, which sets `unlike_kit` (R7).
+
+The arcs check also tries each setup and hold table at one grid point. The cell must work 2 ps above the table's value and fail further below it: at tt_fresh, for instance, setup of a rising D reads 30.89 ps at a 160 ps D slew and a 5 ps CLK slew, and signoff found the cell working at 32.89 ps and disturbed at 20.89 ps. All eight such items of run K3 passed. Signoff notes that it compares them only roughly, and the unseen-point gate below is our tighter check. Its reference check found our constraint tables 17 % from the kit's at the median at tt_fresh and does not judge them, since characterisers define setup and hold differently.
 
 Pin capacitances of run S, against signoff's charge over the swing:
 
@@ -45,6 +47,51 @@ Pin capacitances of run S, against signoff's charge over the swing:
 | DFFHQNx1 | tt_10y | D | 0.5293 fF | 0.4555 to 0.4967 fF |
 
 Our D value lies above signoff's range because we integrate each edge's charge until the next edge, and with CLK low the master latch switches behind D and draws charge after the ramp. The kit gives 0.5588 fF for D.
+
+## Setup and hold
+
+Run C3 wrote the CI sample's constraint tables of DFFHQNx1 on the 4 × 4 sub-grid of 5, 40, 160 and 320 ps. The constraint is the least signed offset of the data edge at which the flop captures the right value with clock-to-QN at most 10 % above a reference run's, with 0.72 fF on QN. The index_1 axis is the slew of D and index_2 the slew of CLK.
+
+| check | table | fresh, over the grid | fresh at 40 ps and 40 ps | ten years there | largest fall with age, at D and CLK slews | largest rise with age |
+|---|---|---|---|---|---|---|
+| hold_rising | rise_constraint | −27.95 to 15.64 ps | −4.75 ps | −5.69 ps | −7.22 ps at 320 and 5 ps | +3.72 ps at 5 and 320 ps |
+| hold_rising | fall_constraint | −8.57 to 55.59 ps | 15.69 ps | 14.42 ps | −16.46 ps at 320 and 40 ps | +9.93 ps at 5 and 320 ps |
+| setup_rising | rise_constraint | −13.17 to 41.99 ps | 9.66 ps | 11.79 ps | −2.85 ps at 5 and 320 ps | +9.73 ps at 320 and 5 ps |
+| setup_rising | fall_constraint | −47.36 to 42.46 ps | −0.74 ps | 0.87 ps | −8.17 ps at 5 and 320 ps | +19.42 ps at 320 and 5 ps |
+
+24 of the 64 entries at tt_fresh are negative and 26 at tt_10y, so the signed offsets of R2 are needed. Ageing does not scale these tables alike. With a slow data edge and a fast clock, setup of a falling D grows by 19.42 ps while hold of a falling D falls by up to 16.46 ps, and at a fast data edge and a slow clock both move the other way. No single derate of the fresh library gives these tables.
+
+Each point took 11, 13 or 15 trials, the reference run included: 53 of the 128 points of run C3 took 11, where the bracket from the neighbour's value straddled at once, 67 took 13 after one doubling, and 8 took 15, the first point of each table, whose 400 ps bracket takes twelve halvings. The mean is 12.3. On the 4 × 4 sub-grid neighbouring values often differ by more than the ± 10 ps bracket, which is why most points needed a doubling.
+
+## Unseen points
+
+`make unseen` simulated the 44 points of `tests/cases/unseen_points.csv` at both corners of the CI sample and compared 88 table values with the libraries of run K3, interpolated as OpenSTA does. The bound is 5 % or 2 ps, whichever is larger. The worst values:
+
+| corner | arc | table | D slew | CLK slew | table | ngspice | error | share of the bound |
+|---|---|---|---|---|---|---|---|---|
+| tt_10y | D to CLK hold_rising | fall_constraint | 250 ps | 250 ps | 28.48 ps | 29.51 ps | −1.03 ps | 0.51 |
+| tt_fresh | D to CLK hold_rising | fall_constraint | 250 ps | 250 ps | 37.45 ps | 38.43 ps | −0.98 ps | 0.49 |
+| tt_10y | D to CLK hold_rising | fall_constraint | 12 ps | 25 ps | 17.16 ps | 16.50 ps | +0.67 ps | 0.33 |
+| tt_fresh | D to CLK hold_rising | fall_constraint | 12 ps | 25 ps | 16.02 ps | 15.37 ps | +0.65 ps | 0.32 |
+| tt_fresh | D to CLK setup_rising | rise_constraint | 12 ps | 25 ps | 7.51 ps | 7.00 ps | +0.51 ps | 0.25 |
+
+The delay and transition tables use the kit's 7 × 7 grid. Their worst value in run K3, cell_fall at 60 ps and 8 fF at tt_fresh, was off by −0.67 ps, 0.14 of the bound.
+
+Run U repeated the gate with the architecture's 3 × 3 constraint grid of 5, 40 and 320 ps. Eight of the 88 values missed, the worst by 5.60 ps, 2.80 times the bound:
+
+| corner | arc | table | D slew | CLK slew | table | ngspice | error | share of the bound |
+|---|---|---|---|---|---|---|---|---|
+| tt_10y | D to CLK setup_rising | fall_constraint | 20 ps | 150 ps | −22.98 ps | −28.58 ps | +5.60 ps | 2.80 |
+| tt_fresh | D to CLK setup_rising | fall_constraint | 20 ps | 150 ps | −20.66 ps | −25.92 ps | +5.26 ps | 2.63 |
+| tt_10y | D to CLK hold_rising | fall_constraint | 20 ps | 150 ps | 36.34 ps | 41.11 ps | −4.76 ps | 2.32 |
+| tt_fresh | D to CLK hold_rising | fall_constraint | 20 ps | 150 ps | 32.51 ps | 36.45 ps | −3.93 ps | 1.97 |
+| tt_fresh | D to CLK hold_rising | fall_constraint | 250 ps | 250 ps | 35.06 ps | 38.42 ps | −3.36 ps | 1.68 |
+
+Setup and hold bend strongly with the clock slew between 40 and 320 ps, as the kit's own tables do, so a straight line across that interval misses the middle. The CI sample therefore takes 160 ps as a fourth index value on both axes. Run U's trials bounded the step outside the measured window by 10 ps alone, while K3's follow the clock-to-Q bench's step rule. The two runs' direct simulations of the unseen constraint points differ by at most 0.013 ps, far less than these misses.
+
+## Zero shift of a constraint table
+
+The zero-shift test of `tests/test_constraint.py` searches the CI sample's setup table of a rising D on the fresh netlist and on an aged netlist whose 24 gate sources are all 0 V. In run K3 the two tables differed by at most 0.0018 ps, at a 5 ps D slew and a 160 ps CLK slew, against the bound of 0.1 % or 0.05 ps. Interpolating each value within the last bracket matters here: a value taken at the bracket's passing end would move by up to 0.1 ps whenever a netlist shifted the boundary across a trial.
 
 ## Ageing at 20 ps and 2.88 fF
 
@@ -117,6 +164,10 @@ The most time points that one transient took in run B were 5,892 for the clock-t
 
 The CI sample has 14 clock-to-Q sessions, one per slew row at each corner, and 4 capacitance sessions. In run K the zero-shift test had already left the 7 fresh clock-to-Q sessions in the cache, and the other 11 sessions took 68 s together. Started longest first on two workers, they ended after 35 s, so neither core waited at the end.
 
+### Constraint trials
+
+Run P timed 24 trial decks of the constraint bench again with four bounds on the step outside the measured window. Their mean CPU time of one core was 0.76 s at 10 ps (627 time points), 0.79 s at 5 ps, 1.00 s at 2 ps and 1.16 s at 1.4 ps (1,230 time points), which is the clock-to-Q bench's rule at the 0.72 fF load of DFFHQNx1. None of the 24 failed at any bound, but one hold trial of an earlier sample run stopped with a time step too small at 10 ps and ran at 9, 8, 5, 2 and 1.4 ps, so the trials now take the clock-to-Q bench's rule and cost about half as much again. An ngspice session of the bench starts in about 0.05 s of one core, which is why each trial may be a session of its own.
+
 ## Stress and shifts
 
 Under the sample workload (1 ns period, clock duty 0.3, data toggle 0.1, 256 drawn cycles and their complement, 125 °C, 0.7 V), run S gives these stress fractions and ten-year shifts for DFFHQNx1. The PBTI prefactor is half the NBTI one.
@@ -148,14 +199,15 @@ Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 25
 
 ## CI time
 
-Run K ended in SIGNOFF PASS after 3 minutes 59 seconds, against the goal of 30 minutes before constraints land.
+Run K3 ended in SIGNOFF PASS after 33 minutes 54 seconds on two cores, against the limit of 60 minutes. Run K, before constraints, took 3 minutes 59 seconds.
 
 | step | time |
 |---|---|
-| system packages | 0 s |
-| Python environment | 37 s |
-| tests, 112 passed | 113 s |
-| CI sample | 85 s |
-| signoff | 4 s |
+| system packages | 1 s |
+| Python environment | 52 s |
+| tests, 190 passed | 495 s |
+| CI sample | 1,267 s |
+| unseen points | 205 s |
+| signoff | 15 s |
 
-The stress session took 43 s of the CI sample's 85 s, and the benches 35 s.
+In the CI sample the stress session took 89 s and the benches 1,162 s, of which the constraint searches were nearly all: 8 tables of 16 points at 12.3 trials a point. The fresh clock-to-Q sessions and the fresh setup table of a rising D came from the cache that the tests had filled. Most of the test time is the zero-shift test's two constraint tables. The other six cores of the machine ran the sample scenario throughout, so these times include some contention.

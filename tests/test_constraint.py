@@ -98,11 +98,6 @@ def test_visiting_order_moves_to_a_neighbour_each_time():
     assert order[0] == (0, 0)
 
 
-def half_supply_time(points):
-    (time,) = crossings(points, 0.5)
-    return time
-
-
 @pytest.mark.parametrize("offset", [-30.0, 0.0, 25.0])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_setup_trial_puts_the_data_edge_offset_before_the_clock(offset, edge):

@@ -3,7 +3,7 @@ import subprocess
 
 import numpy as np
 import pytest
-from conftest import CASES, CELL, REPOSITORY
+from conftest import CASES, CELL, REPOSITORY, fresh_netlist
 
 from toage import liberty, unseen
 
@@ -122,3 +122,15 @@ def test_interpolation_agrees_with_opensta(tmp_path):
     expected += [liberty.interpolate(*tables[("D", "CLK", "setup_rising", kind)], 12.0, 30.0)
                  for kind in ("rise_constraint", "fall_constraint")]
     assert found == pytest.approx(expected, abs=1e-3)
+
+
+def test_each_unseen_point_is_a_job_of_its_own(build):
+    points = [unseen.Point(KEY, 12.0, 1.5), unseen.Point(KEY, 12.0, 3.5),
+              unseen.Point(("D", "CLK", "setup_rising", "rise_constraint"), 12.0, 1.5)]
+    tables = TABLES | {points[2].key: (np.array(INDEX_1), np.array(INDEX_2), VALUES)}
+    sessions, searches = unseen.jobs(CELL, "tt_fresh", fresh_netlist(build), points, tables)
+    names = [job.name for job, _ in sessions.values()] + [search.name for search in searches.values()]
+    assert len(names) == len(set(names)) == 3
+    # The search starts from the table's own value there.
+    (search,) = searches.values()
+    assert search.points[0][3] == pytest.approx(13.3)

@@ -72,7 +72,7 @@ def jobs(cell, corner, netlist_path, points, tables):
     for pin in pins:
         for slew, load in delay_points:
             job, meta = bench.clock_to_q_job(cell, corner, netlist_path, pin, [slew], [load])
-            sessions[(pin, slew, load)] = (job, meta)
+            sessions[(pin, slew, load)] = (dataclasses.replace(job, name=f"{job.name}/unseen {slew:g}:{load:g}"), meta)
     searches = {}
     for point in points:
         pin, related, check, kind = point.key

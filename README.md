@@ -112,7 +112,7 @@ A reference run puts the data edge 200 ps from the clock edge on the safe side a
 
 The search visits the grid row by row, every other row backwards, so that each point starts from a neighbour. Where both ends of a bracket pass, the next bracket lies below it and is twice as wide, and where both fail it lies above. A bracket that still agrees after the fourth doubling is an error, and so is a failing trial above a passing one, the reference run included. The value is where the output's level at the judging time crosses half the supply, interpolated between the last failing and the last passing trial. Without it, the value would jump by a step of the bisection whenever a netlist moves the boundary across a trial, and an aged netlist with every shift zero could not reproduce the fresh table within 0.05 ps.
 
-Each trial is an ngspice session of its own, cached like every session, and the search that chooses the next offset runs in Python. The architecture puts the search in the deck's `.control` block. We keep it in Python because its rules are then tested directly, and because an ngspice session starts in about 0.05 s of one core, loading the kit netlist, the model card and the OSDI binary, against about 0.8 s for a whole trial. One job covers one table, and the pool runs the tables of all cells and corners side by side. A point that has a start of its own, a refinement midpoint or an unseen point, is a job by itself. A breakpoint source holds the step to 2 ps from the measured edges to the judging time, so that every trial and every netlist are stepped alike there. Elsewhere the step is at most a twentieth of the expected transition and 10 ps, as in the clock-to-Q bench. With a bound of 10 ps alone, one hold trial of the sample stopped with a time step too small while the data ramped.
+Each trial is an ngspice session of its own, cached like every session, and the search that chooses the next offset runs in Python. The architecture puts the search in the deck's `.control` block. We keep it in Python because its rules are then tested directly, and because an ngspice session starts in about 0.05 s of one core, loading the kit netlist, the model card and the OSDI binary, against about 1.2 s for a whole trial. One job covers one table, and the pool runs the tables of all cells and corners side by side. A point that has a start of its own, a refinement midpoint or an unseen point, is a job by itself. A breakpoint source holds the step to 2 ps from the measured edges to the judging time, so that every trial and every netlist are stepped alike there. Elsewhere the step is at most a twentieth of the expected transition and 10 ps, as in the clock-to-Q bench. With a bound of 10 ps alone, one hold trial of the sample stopped with a time step too small while the data ramped.
 
 ### Grids
 

@@ -30,12 +30,12 @@ Both configurations end in SIGNOFF PASS. The arcs check simulates each table aga
 |---|---|---|---|---|---|---|---|---|
 | ci | K3 | 3.96 % | DFFHQNx1 | tt_fresh | QN fall transition, 30 ps and 1.08 fF | 22.86 ps | 23.21 ps | 0.35 ps (1.52 %) |
 | ci | K3 | | DFFHQNx1 | tt_10y | QN rise transition, 10 ps and 23.04 fF | 240.4 ps | 242.2 ps | 1.8 ps (0.75 %) |
-| toage | S | 3.97 % | DFFHQNx3 | tt_fresh | QN rise transition, 240 ps and 4.32 fF | 35.00 ps | 35.50 ps | 0.50 ps (1.40 %) |
-| toage | S | | DFFHQNx3 | tt_10y | QN fall transition, 240 ps and 8.64 fF | 54.23 ps | 54.81 ps | 0.58 ps (1.05 %) |
+| toage | S3 | 3.97 % | DFFHQNx3 | tt_fresh | QN rise transition, 240 ps and 4.32 fF | 35.00 ps | 35.50 ps | 0.50 ps (1.40 %) |
+| toage | S3 | | DFFHQNx3 | tt_10y | QN fall transition, 240 ps and 8.64 fF | 54.23 ps | 54.81 ps | 0.58 ps (1.05 %) |
 
-The worst item is the one that uses the largest share of its bound. The rows of run K3 equal those of the earlier run C, and the DFFHQNx1 rows of run S equal them too. The kit median is not judged at tt_10y, which sets `unlike_kit` (R7).
+The worst item is the one that uses the largest share of its bound. The rows of runs K3 and S3 equal those of the earlier runs C and S, since the clock-to-Q sessions did not change, and the DFFHQNx1 rows of run S3 equal those of run K3. The kit median is not judged at tt_10y, which sets `unlike_kit` (R7).
 
-The arcs check also tries each setup and hold table at one grid point. The cell must work 2 ps above the table's value and fail further below it: at tt_fresh, for instance, setup of a rising D reads 30.89 ps at a 160 ps D slew and a 5 ps CLK slew, and signoff found the cell working at 32.89 ps and disturbed at 20.89 ps. All eight such items of run K3 passed. Signoff notes that it compares them only roughly, and the unseen-point gate below is our tighter check. Its reference check found our constraint tables 17 % from the kit's at the median at tt_fresh and does not judge them, since characterisers define setup and hold differently.
+The arcs check also tries each setup and hold table at one grid point. The cell must work 2 ps above the table's value and fail further below it: at tt_fresh, for instance, setup of a rising D reads 30.89 ps at a 160 ps D slew and a 5 ps CLK slew, and signoff found the cell working at 32.89 ps and disturbed at 20.89 ps. All eight such items of run K3 passed, and all sixteen of run S3, where the reference check put the constraint tables of both cells 19 % from the kit's at the median. Signoff notes that it compares them only roughly, and the unseen-point gate below is our tighter check. Its reference check found our constraint tables 17 % from the kit's at the median at tt_fresh and does not judge them, since characterisers define setup and hold differently.
 
 Pin capacitances of run S, against signoff's charge over the swing:
 
@@ -88,6 +88,17 @@ Run U repeated the gate with the architecture's 3 × 3 constraint grid of 5, 40 
 | tt_fresh | D to CLK hold_rising | fall_constraint | 250 ps | 250 ps | 35.06 ps | 38.42 ps | −3.36 ps | 1.68 |
 
 Setup and hold bend strongly with the clock slew between 40 and 320 ps, as the kit's own tables do, so a straight line across that interval misses the middle. The CI sample therefore takes 160 ps as a fourth index value on both axes. Run U's trials bounded the step outside the measured window by 10 ps alone, while K3's follow the clock-to-Q bench's step rule. The two runs' direct simulations of the unseen constraint points differ by at most 0.013 ps, far less than these misses.
+
+## Refinement of the sample's constraint tables
+
+Run S3 wrote the kit's 7 × 7 constraint tables of both cells at both corners and refined them by the midpoint rule of R5. Every fall_constraint table, eight of the sixteen, took one added CLK slew of 240 ps, where setup and hold of a falling D bend most. No other index value was added, and no table still misses. The worst midpoint left on any table missed by 0.87 ps, 0.87 of its limit, in setup of a falling D of DFFHQNx1 at tt_10y, between D slews of 160 and 320 ps at a 40 ps CLK slew.
+
+| step of run S3 | time on 6 workers |
+|---|---|
+| the 16 tables of 49 points, with the clock-to-Q and capacitance sessions | 2,071 s |
+| refinement, 3 rounds of midpoints | 3,455 s |
+
+The two steps searched 2,240 points at 11.2 trials a point on average and at most 15. Each midpoint starts from the table's own interpolation there, so most straddled at once.
 
 ## Zero shift of a constraint table
 

@@ -53,6 +53,8 @@ def test_the_committed_list_reads_and_covers_every_table():
     ("pin,related_pin,timing_type,table,index_1,index_2\nQN,CLK,rising_edge,cell_rise,7,fast\n", "row 2 is not"),
     ("pin,related_pin,timing_type,table,index_1,index_2\nQN,,rising_edge,cell_rise,7,1\n", "leaves a column empty"),
     ("", "must have the columns"),
+    ("pin,related_pin,timing_type,table,index_1,index_2\n", "holds no points"),
+    ("pin,related_pin,timing_type,table,index_1,index_2\nQN,CLK,rising_edge,cell_rise,7,1,9\n", "more columns"),
 ])
 def test_garbled_list_fails(tmp_path, text, message):
     with pytest.raises(unseen.UnseenError, match=message):

@@ -33,11 +33,16 @@ def read_points(path):
     if not path.is_file():
         raise UnseenError(f"the list of unseen points {path} is missing")
     with open(path, newline="") as stream:
-        rows = [row for row in csv.DictReader(line for line in stream if not line.startswith("#"))]
-    if not rows or list(rows[0]) != FIELDS:
-        raise UnseenError(f"{path} must have the columns {', '.join(FIELDS)}")
+        reader = csv.DictReader(line for line in stream if not line.startswith("#"))
+        if reader.fieldnames != FIELDS:
+            raise UnseenError(f"{path} must have the columns {', '.join(FIELDS)}")
+        rows = list(reader)
+    if not rows:
+        raise UnseenError(f"{path} holds no points")
     points = []
     for number, row in enumerate(rows, 2):
+        if None in row:
+            raise UnseenError(f"{path}: row {number} has more columns than {', '.join(FIELDS)}")
         try:
             points.append(Point(tuple(row[name] for name in FIELDS[:4]), float(row["index_1"]),
                                 float(row["index_2"])))

@@ -8,6 +8,7 @@ This page records what toage gives so far: clock-to-QN, setup and hold of D and 
 |---|---|---|
 | C3 | `make samples` at commit 032b58f, with 8 workers | a build folder of its own that shared the bench cache, 2026-12-20; the committed `liberty/` files were written again at commit 0033d1a from the same cached sessions, with the same numbers and a comment that also names the constraint trials' breakpoints |
 | K3 | `.ci/run` on a clean clone of commit 3cf93b1, under `taskset -c 0,1` with an empty HOME | /work/ci, 2026-12-20 |
+| K6 | `.ci/run` on a clean clone of commit 10c87ae, under `taskset -c 0,1` with an empty HOME, with the rest of the machine idle | /work/ci, 2026-12-20 |
 | S3 | `make lib` on `scenarios/sample.toml` at commit 032b58f, with 6 workers under `taskset -c 2-7`, then `signoff run signoff/toage.toml` | build/ of the development checkout, 2026-12-20 |
 | U | `make lib` and `make unseen` on a copy of `scenarios/ci.toml` whose constraint grid is the 3 × 3 one, 5, 40 and 320 ps, at commit fab6729, whose trials bound the step outside the measured window by 10 ps alone | a build folder of its own, 2026-12-20 |
 | P | 24 trial decks of the constraint bench drawn with seed 2 from a build folder, each run again with the step bound set to 10, 5, 2 and 1.4 ps, one core each while other runs used the rest | a scratch script, 2026-12-20, not kept |
@@ -210,15 +211,15 @@ Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 25
 
 ## CI time
 
-Run K3 ended in SIGNOFF PASS after 33 minutes 54 seconds on two cores, against the limit of 60 minutes. Run K, before constraints, took 3 minutes 59 seconds.
+Run K6 ended in SIGNOFF PASS after 33 minutes 36 seconds on two cores, against the limit of 60 minutes. Run K, before constraints, took 3 minutes 59 seconds.
 
 | step | time |
 |---|---|
-| system packages | 1 s |
-| Python environment | 52 s |
-| tests, 190 passed | 495 s |
-| CI sample | 1,267 s |
-| unseen points | 205 s |
-| signoff | 15 s |
+| system packages | 0 s |
+| Python environment | 58 s |
+| tests, 194 passed | 587 s |
+| CI sample | 1,127 s |
+| unseen points | 231 s |
+| signoff | 13 s |
 
-In the CI sample the stress session took 89 s and the benches 1,162 s, of which the constraint searches were nearly all: 8 tables of 16 points at 12.3 trials a point. The fresh clock-to-Q sessions and the fresh setup table of a rising D came from the cache that the tests had filled. Most of the test time is the zero-shift test's two constraint tables. The other six cores of the machine ran the sample scenario throughout, so these times include some contention.
+In the CI sample the stress session took 117 s and the benches 992 s, of which the constraint searches were nearly all: 8 tables of 16 points at 12.3 trials a point. The fresh clock-to-Q sessions and the fresh setup table of a rising D came from the cache that the tests had filled. Most of the test time is the zero-shift test's two constraint tables. Run K3, on commit 3cf93b1 while the sample scenario ran on the other six cores, took 33 minutes 54 seconds, with 495 s of tests and 1,267 s for the CI sample.

@@ -9,6 +9,7 @@ This page records what toage gives so far: clock-to-QN, setup and hold of D and 
 | C3 | `make samples` at commit 032b58f, with 8 workers | a build folder of its own that shared the bench cache, 2026-12-20; the committed `liberty/` files were written again at commit 0033d1a from the same cached sessions, with the same numbers and a comment that also names the constraint trials' breakpoints |
 | K3 | `.ci/run` on a clean clone of commit 3cf93b1, under `taskset -c 0,1` with an empty HOME | /work/ci, 2026-12-20 |
 | K6 | `.ci/run` on a clean clone of commit 10c87ae, under `taskset -c 0,1` with an empty HOME, with the rest of the machine idle | /work/ci, 2026-12-20 |
+| D | `pytest --durations=12` on a clean clone of commit 10c87ae with two workers under `taskset -c 2,3`, an empty HOME and its own cache | /work/dur, 2026-12-20 |
 | S3 | `make lib` on `scenarios/sample.toml` at commit 032b58f, with 6 workers under `taskset -c 2-7`, then `signoff run signoff/toage.toml` | build/ of the development checkout, 2026-12-20 |
 | U | `make lib` and `make unseen` on a copy of `scenarios/ci.toml` whose constraint grid is the 3 × 3 one, 5, 40 and 320 ps, at commit fab6729, whose trials bound the step outside the measured window by 10 ps alone | a build folder of its own, 2026-12-20 |
 | P | 24 trial decks of the constraint bench drawn with seed 2 from a build folder, each run again with the step bound set to 10, 5, 2 and 1.4 ps, one core each while other runs used the rest | a scratch script, 2026-12-20, not kept |
@@ -36,7 +37,7 @@ Both configurations end in SIGNOFF PASS. The arcs check simulates each table aga
 
 The worst item is the one that uses the largest share of its bound. The rows of runs K3 and S3 equal those of the earlier runs C and S, since the clock-to-Q sessions did not change, and the DFFHQNx1 rows of run S3 equal those of run K3. The kit median is not judged at tt_10y, which sets `unlike_kit` (R7).
 
-The arcs check also tries each setup and hold table at one grid point. The cell must work 2 ps above the table's value and fail further below it: at tt_fresh, for instance, setup of a rising D reads 30.89 ps at a 160 ps D slew and a 5 ps CLK slew, and signoff found the cell working at 32.89 ps and disturbed at 20.89 ps. All eight such items of run K3 passed, and all sixteen of run S3, where the reference check put the constraint tables of both cells 19 % from the kit's at the median. Signoff notes that it compares them only roughly, and the unseen-point gate below is our tighter check. Its reference check found our constraint tables 17 % from the kit's at the median at tt_fresh and does not judge them, since characterisers define setup and hold differently.
+The arcs check also tries each setup and hold table at one grid point, where the cell must work at the table's value and be disturbed short of it. At tt_fresh, for instance, setup of a rising D reads 30.89 ps at a 160 ps D slew and a 5 ps CLK slew, and signoff found the cell working at 32.89 ps and disturbed at 20.89 ps. All eight such items of run K3 passed, and all sixteen of run S3. Signoff notes that it compares them only roughly, and the unseen-point gate below is our tighter check. Its reference check does not judge constraint tables, since characterisers define setup and hold differently, and it found ours 17 % from the kit's at the median at tt_fresh in run K3 and 19 % in run S3.
 
 Pin capacitances of run S, against signoff's charge over the swing:
 
@@ -103,7 +104,7 @@ The two steps searched 2,240 points at 11.2 trials a point on average and at mos
 
 ## Zero shift of a constraint table
 
-The zero-shift test of `tests/test_constraint.py` searches the CI sample's setup table of a rising D on the fresh netlist and on an aged netlist whose 24 gate sources are all 0 V. In run K3 the two tables differed by at most 0.0018 ps, at a 5 ps D slew and a 160 ps CLK slew, against the bound of 0.1 % or 0.05 ps. Interpolating each value within the last bracket matters here: a value taken at the bracket's passing end would move by up to 0.1 ps whenever a netlist shifted the boundary across a trial.
+The zero-shift test of `tests/test_constraint.py` searches the CI sample's setup table of a rising D on the fresh netlist and on an aged netlist whose 24 gate sources are all 0 V. In run K3 the two tables, read back from its cache, differed by at most 0.0018 ps, at a 5 ps D slew and a 160 ps CLK slew, against the bound of 0.1 % or 0.05 ps. Interpolating each value within the last bracket matters here: a value taken at the bracket's passing end would move by up to 0.1 ps whenever a netlist shifted the boundary across a trial.
 
 ## Ageing at 20 ps and 2.88 fF
 
@@ -222,4 +223,4 @@ Run K6 ended in SIGNOFF PASS after 33 minutes 36 seconds on two cores, against t
 | unseen points | 231 s |
 | signoff | 13 s |
 
-In the CI sample the stress session took 117 s and the benches 992 s, of which the constraint searches were nearly all: 8 tables of 16 points at 12.3 trials a point. The fresh clock-to-Q sessions and the fresh setup table of a rising D came from the cache that the tests had filled. Most of the test time is the zero-shift test's two constraint tables. Run K3, on commit 3cf93b1 while the sample scenario ran on the other six cores, took 33 minutes 54 seconds, with 495 s of tests and 1,267 s for the CI sample.
+In the CI sample the stress session took 117 s and the benches 992 s, of which the constraint searches were nearly all: 8 tables of 16 points at 12.3 trials a point. The fresh clock-to-Q sessions and the fresh setup table of a rising D came from the cache that the tests had filled. Run D timed the suite alone: 541 s, of which the zero-shift tests took 259 s for the two constraint tables and 139 s for the clock-to-Q rows. Run K3, on commit 3cf93b1 while the sample scenario ran on the other six cores, took 33 minutes 54 seconds, with 495 s of tests and 1,267 s for the CI sample.

@@ -215,9 +215,14 @@ def clock_to_q_rows(cell, corner, netlist_path, pin):
     return [clock_to_q_job(cell, corner, netlist_path, pin, [slew], loads) for slew in slews]
 
 
+def expected_transition_ps(load_ff):
+    """The settling rule's bound on an output transition at a load."""
+    return TRANSITION_BASE * 1e12 + TRANSITION_PER_FARAD * 1e-3 * load_ff
+
+
 def _estimated_points(slew_ps, load_ff, settling):
     """Time points of one clock-to-Q transient: its length over the step cap, and the two measured windows."""
-    expected = TRANSITION_BASE * 1e12 + TRANSITION_PER_FARAD * 1e-3 * load_ff
+    expected = expected_transition_ps(load_ff)
     length = 8 * settling * expected + 5 * slew_ps / 0.8 + 2 * float(DATA_RAMP.rstrip("p"))
     return length / min(expected / STEPS_PER_TRANSITION, MAX_STEP_PS) + 2 * WINDOW_POINTS
 

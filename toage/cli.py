@@ -236,21 +236,14 @@ def calibrate(path, build):
 
 def table_at(path, cell, slew, load):
     """Each delay and transition table of a written cell at one grid point: {(pin, related, type, table): ps}."""
-    library = liberty.read(path)
     found = {}
-    for group in library.get_groups("cell", cell):
-        for pin in group.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                for table in timing.groups:
-                    if table.group_name not in liberty.DELAY_TABLES:
-                        continue
-                    index_1, index_2 = (table.get_array(name).ravel() for name in ("index_1", "index_2"))
-                    rows, columns = np.flatnonzero(np.isclose(index_1, slew)), np.flatnonzero(np.isclose(index_2, load))
-                    if len(rows) != 1 or len(columns) != 1:
-                        raise ValueError(f"{path}: {slew} ps, {load} fF is not a grid point of {cell}")
-                    key = (str(pin.args[0]), str(timing["related_pin"]).strip('"'), str(timing["timing_type"]),
-                           table.group_name)
-                    found[key] = float(table.get_array("values")[rows[0], columns[0]])
+    for key, (index_1, index_2, values) in liberty.cell_tables(path, cell).items():
+        if key[3] not in liberty.DELAY_TABLES:
+            continue
+        rows, columns = np.flatnonzero(np.isclose(index_1, slew)), np.flatnonzero(np.isclose(index_2, load))
+        if len(rows) != 1 or len(columns) != 1:
+            raise ValueError(f"{path}: {slew} ps, {load} fF is not a grid point of {cell}")
+        found[key] = float(values[rows[0], columns[0]])
     if not found:
         raise ValueError(f"{path} holds no timing table of {cell}")
     return found

@@ -125,10 +125,6 @@ def visiting_order(rows, columns):
     return order
 
 
-def _expected_ps(load_ff):
-    return bench.TRANSITION_BASE * 1e12 + bench.TRANSITION_PER_FARAD * 1e-3 * load_ff
-
-
 def timeline(check, data_edge, data_slew, clock_slew, load_ff, offset):
     """Edge times in ps of one trial: the clock and data waves as (time, level) pairs and the measured edges.
 
@@ -140,7 +136,7 @@ def timeline(check, data_edge, data_slew, clock_slew, load_ff, offset):
     if check not in CHECKS or data_edge not in ("rise", "fall"):
         raise bench.BenchError(f"no constraint bench for {check} {data_edge}")
     clock_ramp, data_ramp = clock_slew / 0.8, data_slew / 0.8
-    gap = bench.SETTLING_TRANSITIONS * _expected_ps(load_ff)
+    gap = bench.SETTLING_TRANSITIONS * bench.expected_transition_ps(load_ff)
     new = 1 if data_edge == "rise" else 0
     prepare = gap
     clock_low = prepare + clock_ramp + gap + clock_ramp
@@ -162,7 +158,7 @@ def timeline(check, data_edge, data_slew, clock_slew, load_ff, offset):
     clock += [(clock_start, 0), (clock_start + clock_ramp, 1)]
     return {"clock": clock, "data": data, "clock_start": clock_start, "clock_middle": clock_middle,
             "data_start": data_start, "data_end": data_start + data_ramp, "captured": captured, "gap": gap,
-            "expected": _expected_ps(load_ff)}
+            "expected": bench.expected_transition_ps(load_ff)}
 
 
 def _wave(points, vdd):

@@ -5,7 +5,7 @@ VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 TOAGE := $(PYTHON) -m toage.cli --build $(BUILD)
 
-.PHONY: all lib merge samples test unseen calibrate cost clean
+.PHONY: all lib merge samples test unseen calibrate cost margin margin-trial clean
 
 all: lib
 
@@ -43,6 +43,19 @@ unseen: $(VENV)/installed
 # CPU time of each bench point on fresh, zero-shift and aged netlists, e.g. COST_ARGS="--point 320:46.08".
 cost: $(VENV)/installed
 	$(TOAGE) cost $(SCENARIO) $(COST_ARGS)
+
+# Each judged arc's move with age against twice the arcs check's tolerance, e.g. MARGIN_ARGS="--pending signoff/pending".
+margin: $(VENV)/installed
+	$(TOAGE) margin $(SCENARIO) $(MARGIN_ARGS)
+
+# The margin trial over PBTI fraction and workload (R9), each scenario in a build folder of its own.
+MARGIN_TRIALS := $(filter-out %_calibration.toml,$(wildcard scenarios/margin/*.toml))
+margin-trial: $(VENV)/installed
+	@set -e; for trial in $(MARGIN_TRIALS); do \
+	  name=$$(basename $$trial .toml); \
+	  $(MAKE) --no-print-directory lib SCENARIO=$$trial BUILD=build/margin/$$name; \
+	  $(PYTHON) -m toage.cli --build build/margin/$$name margin $$trial; \
+	done
 
 calibrate: $(VENV)/installed
 	$(TOAGE) calibrate scenarios/sample.toml

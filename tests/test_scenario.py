@@ -13,10 +13,11 @@ def test_sample_and_ci_load():
     assert sample.cells == ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R")
     assert ci.cells == ("DFFHQNx1_ASAP7_75t_R",)
     assert ci.corners() == ["tt_fresh", "tt_10y"]
-    assert ci.workload.clock_duty == 0.3
+    assert ci.workload == sample.workload and ci.workload.clock_duty == 0.5
+    assert ci.model.pbti_fraction == sample.model.pbti_fraction == 1.0
     assert ci.model.prefactor == sample.model.prefactor
     assert ci.model.calibration == sample.model.calibration
-    assert set(sample.model.prefactor) == {"rd_h2", "rd_h"}
+    assert set(sample.model.prefactor) == {"rd_h2", "rd_h", "jedec"}
     assert sample.constraint_slews == () and sample.refine
     assert ci.constraint_slews == (5.0, 40.0, 160.0, 320.0) and not ci.refine
 
@@ -26,7 +27,7 @@ def test_sample_and_ci_load():
     ("seed = 1\n", "seed = 1\ncolour = 1\n", "unknown key colour"),
     ('nbti = "rd_h2"', 'nbti = "rd_x"', "nbti"),
     ('lifetimes = ["10y"]', 'lifetimes = ["10 years"]', "10 years"),
-    ("data_toggle = 0.1", "data_toggle = 1.5", "data_toggle"),
+    ("data_toggle = 0.5", "data_toggle = 1.5", "data_toggle"),
     ("seed = 1\n", "seed = 1.5\n", "seed"),
     ("[model]\n", "[workload.inputs]\nSE = { probability = 0.5 }\n\n[model]\n", "SE needs level"),
     ("[model]\n", "[constraints]\nslews_ps = [40, 5]\n\n[model]\n", "slews_ps must be two or more increasing"),

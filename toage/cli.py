@@ -13,11 +13,11 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import bench, constraint, cost, kit, liberty, netlist, ngspice, refine, scenario, shift, stress, unseen
+from . import bench, constraint, cost, kit, liberty, margin, netlist, ngspice, refine, scenario, shift, stress, threshold, unseen
 
 ERRORS = (scenario.ScenarioError, kit.KitError, netlist.NetlistError, stress.StressError, shift.ShiftError,
-          bench.BenchError, cost.CostError, unseen.UnseenError, ngspice.SimulationError, ValueError,
-          FileNotFoundError)
+          threshold.ThresholdError, bench.BenchError, cost.CostError, unseen.UnseenError, ngspice.SimulationError,
+          ValueError, FileNotFoundError)
 
 
 def run_label():
@@ -56,10 +56,22 @@ def stress_tables(sc, build):
         return dict(zip(sc.cells, pool.map(one, sc.cells)))
 
 
+def thresholds(sc, build, flavours):
+    """|Vth| of each flavour ({model: kit netlist}) at the stress temperature and supply, printed as measured."""
+    measured = threshold.measure(flavours, sc.stress_temp, sc.stress_vdd, build)
+    for model, value in sorted(measured.items()):
+        _say(f"|Vth| of {model} at {sc.stress_temp:g} °C and {sc.stress_vdd:g} V: {value * 1e3:.1f} mV")
+    return measured
+
+
 def aged_netlists(sc, build, tables):
+    flavours = {model: kit.netlist_file(cell) for cell, table in tables.items()
+                for model in shift.jedec_flavours(table, sc.model)}
+    measured = thresholds(sc, build, flavours) if flavours else None
     for cell, table in tables.items():
         parsed = netlist.extract(cell)
-        by_lifetime = {label: shift.shifts(table, sc.model, sc.stress_temp, scenario.lifetime_seconds(label))
+        by_lifetime = {label: shift.shifts(table, sc.model, sc.stress_temp, scenario.lifetime_seconds(label),
+                                           thresholds=measured)
                        for label in sc.lifetimes}
         netlist.write(Path(build) / "stress" / f"{cell}.shifts.csv",
                       shift.as_table(by_lifetime, table).to_csv(index=False, float_format="%.6g"))
@@ -228,8 +240,16 @@ def calibrate(path, build):
     for law in shift.EXPONENTS:
         value, device = shift.calibrate(tables, law, energy, temp, seconds)
         lines.append(f"{law} = {value:.6e}")
+    record = []
+    if "jedec" in data:
+        parameters = scenario.jedec_parameters(data["jedec"], f"{path} [model.jedec]")
+        cell, row = shift.most_stressed_pmos(tables)
+        measured = thresholds(sc, build, {row.model: kit.netlist_file(cell)})
+        value, _ = shift.calibrate(tables, "jedec", energy, temp, seconds, parameters=parameters, thresholds=measured)
+        lines.append(f"jedec = {value:.6e}")
+        record = [f"overdrive_V = {shift.device_overdrive(row, measured):.6f}"]
     lines += ["", "[model.calibration]", f'run = "{run_label()}"', f'device = "{device[0]}:{device[1]}"',
-              f"stress_fraction = {device[2]:.6f}", f"target_mV = {shift.CALIBRATION_TARGET_V * 1e3:g}",
+              f"stress_fraction = {device[2]:.6f}", *record, f"target_mV = {shift.CALIBRATION_TARGET_V * 1e3:g}",
               f'lifetime = "{shift.CALIBRATION_LIFETIME}"']
     print("\n".join(lines))
 
@@ -336,6 +356,34 @@ def unseen_sweep(sc, build, points_path):
     return worst["share"] <= 1
 
 
+def margin_report(sc, build, pending=None):
+    """Each judged arc's move with age against twice its tolerance. With a pending list, False where a short arc
+    has no row there or a row names an arc that is not short."""
+    margins = margin.scenario_margins(sc, build)
+    problems = margin.pending_problems(margins, sc.name, pending) if pending else []
+    netlist.write(Path(build) / "margin" / f"{sc.name}.csv", margin.csv_text(margins))
+    print(f"Margin of scenario {sc.name}, run {run_label()}: each arc's move from fresh to aged against twice the "
+          f"arcs check's tolerance, 2 x max({unseen.RELATIVE_LIMIT * 100:g} %, {unseen.ABSOLUTE_LIMIT_PS:g} ps) "
+          f"of the fresh value, at the index points that both tables hold. An arc's margin is the median over its "
+          f"points, and an arc is short where that is at most 1.")
+    print("\n| corner | cell | arc | points | margin | points short | least point | at index_1, index_2 | fresh ps "
+          "| aged ps | move ps |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
+    for arc in margins:
+        point = arc.least_point
+        print(f"| {arc.corner} | {arc.cell} | {arc.name} | {len(arc.points)} | {arc.margin:.3f} | "
+              f"{arc.short_points} | {point.margin:.3f} | {point.index_1:g}, {point.index_2:g} | {point.fresh:.2f} | "
+              f"{point.aged:.2f} | {point.move:+.2f} |")
+    for problem in problems:
+        print(f"toage: {problem}", file=sys.stderr, flush=True)
+    worst = margin.least(margins)
+    point = worst.least_point
+    print(f"\nleast margin: {worst.margin:.3f}, {worst.corner} {worst.cell} {worst.name}, whose least point, "
+          f"{point.margin:.3f} at {point.index_1:g}, {point.index_2:g}, moves {point.move:+.2f} ps from "
+          f"{point.fresh:.2f} ps", flush=True)
+    return not problems
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="toage")
     parser.add_argument("--build", default="build")
@@ -354,6 +402,9 @@ def main(argv=None):
     sweep = commands.add_parser("unseen")
     sweep.add_argument("scenario")
     sweep.add_argument("points", help="CSV list of off-grid points")
+    margins = commands.add_parser("margin")
+    margins.add_argument("scenario")
+    margins.add_argument("--pending", help="the pending list whose margin rows must match the short arcs")
     args = parser.parse_args(argv)
     try:
         if args.command == "calibrate":
@@ -371,6 +422,8 @@ def main(argv=None):
             return 0
         if args.command == "unseen":
             return 0 if unseen_sweep(sc, args.build, args.points) else 1
+        if args.command == "margin":
+            return 0 if margin_report(sc, args.build, args.pending) else 1
         if args.command == "cost":
             benchmark(sc, args.build, args.point, args.uniform_mv, args.repeat)
             return 0
@@ -383,7 +436,7 @@ def main(argv=None):
                 aged_netlists(sc, args.build, tables)
         if args.command in ("run", "lib"):
             characterise(sc, args.build)
-    except ERRORS as error:
+    except (*ERRORS, margin.MarginError) as error:
         print(f"toage: error: {error}", file=sys.stderr)
         return 1
     return 0

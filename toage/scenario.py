@@ -8,7 +8,7 @@ from pathlib import Path
 from . import kit
 
 SECONDS_PER_YEAR = 365.25 * 86400
-LAWS = ("rd_h2", "rd_h")
+LAWS = ("rd_h2", "rd_h", "jedec")
 
 
 class ScenarioError(Exception):
@@ -26,13 +26,20 @@ class Workload:
 
 
 @dataclasses.dataclass(frozen=True)
+class Jedec:
+    time_exponent: float  # n
+    voltage_exponent: float  # m
+
+
+@dataclasses.dataclass(frozen=True)
 class Model:
     nbti: str
     pbti: str
-    prefactor: dict  # law: NBTI prefactor at infinite temperature, V / s^n
+    prefactor: dict  # law: NBTI prefactor at infinite temperature, V / s^n, for jedec V / (V^m s^n)
     pbti_fraction: float
     activation_energy_ev: float
     calibration: dict
+    jedec: Jedec = None  # parameters of the jedec law, where the scenario gives them
 
 
 @dataclasses.dataclass(frozen=True)
@@ -100,12 +107,25 @@ def _known(data, keys, where):
         raise ScenarioError(f"{where}: unknown key {', '.join(sorted(unknown))}")
 
 
+def jedec_parameters(data, where):
+    """The [model.jedec] table: the time exponent n and the overdrive exponent m."""
+    if not isinstance(data, dict):
+        raise ScenarioError(f"{where} must be a table")
+    _known(data, {"time_exponent", "voltage_exponent"}, where)
+    return Jedec(_number(data, "time_exponent", where, 0, 1), _number(data, "voltage_exponent", where, 0))
+
+
 def _model(data, path):
     where = f"{path} [model]"
-    _known(data, {"nbti", "pbti", "prefactor", "pbti_fraction", "activation_energy_ev", "calibration", "calibrated_in"}, where)
+    _known(data, {"nbti", "pbti", "prefactor", "pbti_fraction", "activation_energy_ev", "calibration", "calibrated_in",
+                  "jedec"}, where)
     for key in ("nbti", "pbti"):
         if data.get(key) not in LAWS:
             raise ScenarioError(f"{where}: {key} = {data.get(key)!r} is not one of {', '.join(LAWS)}")
+    uses_jedec = "jedec" in (data["nbti"], data["pbti"])
+    if uses_jedec and "jedec" not in data:
+        raise ScenarioError(f"{where}: the jedec law needs a [model.jedec] table")
+    jedec = jedec_parameters(data["jedec"], f"{path} [model.jedec]") if "jedec" in data else None
     if "calibrated_in" in data:
         if "prefactor" in data or "calibration" in data:
             raise ScenarioError(f"{where}: give either calibrated_in or a prefactor with its calibration, not both")
@@ -122,9 +142,13 @@ def _model(data, path):
         value = prefactor.get(law)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise ScenarioError(f"{where}: no calibrated prefactor for {law}; run 'toage calibrate' on the sample scenario")
+    # The jedec prefactor holds only for the exponents it was calibrated with.
+    if uses_jedec and "calibrated_in" in data and stored.get("jedec") != data["jedec"]:
+        raise ScenarioError(f"{where}: [model.jedec] differs from that of {source}, whose jedec prefactor was "
+                            f"calibrated with {stored.get('jedec')}")
     return Model(data["nbti"], data["pbti"], dict(prefactor),
                  _number(data, "pbti_fraction", where, 0, 10),
-                 _number(data, "activation_energy_ev", where, 0, 2), dict(calibration))
+                 _number(data, "activation_energy_ev", where, 0, 2), dict(calibration), jedec)
 
 
 def load(path, require_model=True):

@@ -198,8 +198,9 @@ def fractions(cell, columns, time, start, stop, vdd):
     return pd.DataFrame(rows, columns=COLUMNS)
 
 
-def run(scenario, cell_name, netlist_path, out_csv, folder):
-    """Run the stress session of one cell and write its stress table; the waveform is deleted afterwards."""
+def run(scenario, cell_name, netlist_path, out_csv, folder, keep_waveform=False):
+    """Run the stress session of one cell and write its stress table. The waveform, the run folder's stress.raw,
+    is deleted afterwards unless keep_waveform is set."""
     cell = netlist.extract(cell_name)
     outputs = liberty.output_pins(kit.liberty_file(cell_name, "tt"), cell_name)
     inputs = cell.inputs(outputs)
@@ -215,6 +216,7 @@ def run(scenario, cell_name, netlist_path, out_csv, folder):
         columns, time = ngspice.read_raw(raw)
         table = fractions(cell, columns, time, stim.start, stim.stop, scenario.stress_vdd)
     finally:
-        raw.unlink(missing_ok=True)
+        if not keep_waveform:
+            raw.unlink(missing_ok=True)
     netlist.write(out_csv, table.to_csv(index=False, float_format="%.6g"))
     return table

@@ -59,10 +59,26 @@ A PMOS is stressed while V(gate) − V(source) < −vdd/2 and an NMOS while V(ga
 |---|---|---|
 | rd_h2 | A · (s·t)^(1/6) | the gate-level comparison paper, Section II-A, eq. (1), molecular hydrogen |
 | rd_h | A · (s·t)^(1/4) | the same, atomic hydrogen |
+| jedec | g0 · Vov^m · (s·t)^n | the NBTI extrapolation paper, Section III-C, eq. (1) |
 
 s is the stress fraction and t the lifetime. The prefactor A holds the time-independent terms of eq. (1) and an Arrhenius factor exp(−Ea/(kB·T)) on the stress temperature, with Ea = 0.14 eV from the NBTI extrapolation paper, Section III-A. NBTI applies to PMOS and PBTI to NMOS, whose prefactor is a stated fraction of the NBTI one. A device never stressed does not shift.
 
-The NBTI prefactor belongs to the process, so we calibrate it once, on the sample scenario, with `make calibrate`: the most-stressed PMOS of the sample's cells shifts 50 mV at ten years. The value and its calibration record are stored in `scenarios/sample.toml`, and every other scenario takes them from there through `calibrated_in`.
+The jedec law takes AC stress as the effective stress time s·t, as its paper does, and its prefactor g0 carries the same Arrhenius factor as A. The paper prints that factor as exp(Ea′/kB·T). With a positive activation energy the shift would then fall as the temperature rises, against the paper's own Arrhenius data in Section III-A, so we use exp(−Ea′/(kB·T)). The overdrive Vov is the device's mean |V(gate) − V(source)| while stressed, from the stress table, less the |Vth| of its flavour. A stressed device whose overdrive is not positive is an error that names it. The exponents are inputs in the scenario's `[model.jedec]` table, which a scenario needs only where nbti or pbti is jedec.
+
+| key | meaning |
+|---|---|
+| time_exponent | n, about 0.2 for all four processes of the paper (Section III-B) |
+| voltage_exponent | m, which the paper gives only in the inset of its Fig. 9, and our text copy of the paper lacks that inset, so we take no value from it |
+
+The BSIM-CMG model cards hold no threshold parameter, so `toage/threshold.py` measures |Vth| of each flavour in ngspice by the paper's constant-current criterion (Section II). One fin of the flavour, with the kit netlist's width per fin and length, sits at |Vds| = 0.1 V under the tt models at the stress temperature, and its gate is swept from 0 to the stress supply in 1 mV steps. |Vth| is the |Vgs| at which |Id| first reaches 500 nA · W/L. The sessions are cached like the benches' ones, and a sweep that never reaches the criterion is an error. The ageing step measures only the flavours that a jedec law needs and prints each value. At the sample's stress condition, 125 °C and 0.7 V, the kit's flavours measure as below. `tests/test_threshold.py` reads rvt again from a plain Id–Vg sweep of its own, and the two readings agree within 0.01 mV.
+
+| flavour | nmos | pmos |
+|---|---|---|
+| rvt | 279.2 mV | 262.7 mV |
+| lvt | 209.8 mV | 200.8 mV |
+| slvt | 146.9 mV | 138.5 mV |
+
+The NBTI prefactor belongs to the process, so we calibrate it once, on the sample scenario, with `make calibrate`: the most-stressed PMOS of the sample's cells shifts 50 mV at ten years. The value and its calibration record are stored in `scenarios/sample.toml`, and every other scenario takes them from there through `calibrated_in`. Where the calibrated scenario has a `[model.jedec]` table, `toage calibrate` also prints g0, calibrated on the same device with its overdrive, which the record keeps as `overdrive_V`. The sample has no such table, so it stores the reaction-diffusion prefactors only. g0 holds only for the exponents it was calibrated with, so a scenario that takes it through `calibrated_in` must have the same `[model.jedec]` table as the scenario it names.
 
 ### Benches
 

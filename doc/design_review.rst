@@ -63,8 +63,10 @@ Findings
        parameter. A device that is never stressed has no mean stress bias, which gives NaN.
      - The threshold voltage is measured once per device flavour by a constant-current criterion and cached.
        A device that is never stressed gets zero shift, and a negative overdrive is an input error.
-     - Partly built. ``tests/test_shift.py`` checks the unstressed device under the reaction-diffusion laws.
-       The JEDEC law and its threshold measurement come with the JEDEC law part.
+     - ``tests/test_threshold.py`` reads |Vth| of nmos_rvt and pmos_rvt again from a plain Id–Vg sweep of its
+       own and requires agreement within 1 mV. ``tests/test_shift.py`` checks that an unstressed device with no
+       mean bias gets zero shift under every law, and that an overdrive of zero or below is an error that names
+       the device.
    * - R7
      - medium
      - Aged corners keep the kit's PVT, so signoff's reference check would compare aged tables with the kit's
@@ -79,17 +81,20 @@ Findings
      - The NBTI prefactor is calibrated once, on the sample scenario, and every other scenario reuses it. A CI
        check runs the product chain at clock duty 0.3 and 0.7 and requires the CLK-gated PMOS shift to fall
        and the NMOS shift to rise.
-     - Partly built. ``toage calibrate scenarios/sample.toml`` stores the prefactor in that file with its
-       calibration record, and ``scenarios/ci.toml`` reuses it through ``calibrated_in``. The duty-trend check
-       comes with the JEDEC law, the independent shift calculator and the four planted faults.
+     - ``toage calibrate scenarios/sample.toml`` stores the prefactor in that file with its calibration record,
+       and ``scenarios/ci.toml`` reuses it through ``calibrated_in``. ``tests/test_duty_trend.py`` runs the
+       product chain at clock duty 0.3 and 0.7 in CI, and the extractor's duty complement is a planted fault
+       that this check must catch.
    * - R9
      - high
      - Even with more shift than the sample gives, QN fall transition and setup moved by less than twice their
        tolerance.
      - The sample is chosen from a trial of every arc over the PBTI fraction and the workload, never by a
        tolerance. An arc still short is named in pending with its move.
-     - Not built yet. The JEDEC law, the independent shift calculator and the planted faults will bring the
-       trial table in the report.
+     - ``make margin-trial`` runs the trial over PBTI fraction and workload, and ``doc/results.md`` gives its
+       table. CI runs ``toage margin`` on the CI sample, and each arc still short must stand in
+       ``signoff/pending``. An arc's margin is the median over its table's points, since every constraint table
+       has points that ageing hardly moves.
    * - R10
      - medium
      - At a 1 ps step the stress session took 25 minutes, 1.2 GB of memory and 0.7 GB of waveform.
@@ -108,8 +113,8 @@ Findings
      - The shift calculator read stress from the product's own waveform, so a duty complement planted in the
        stimulus writer would change both sides equally.
      - The calculator also checks the waveform's CLK-high share and D toggle count against the scenario.
-     - Not built yet. The JEDEC law, the independent shift calculator and the planted faults will bring a
-       fault run with the complement in the stimulus writer.
+     - ``tests/shiftcalc.py`` checks the CLK-high share and the D toggle count, and the planted fault
+       ``duty_complement_stimulus.patch`` must fail the reference test in signoff's fault run.
    * - R13
      - low
      - Copying the kit's normalized driver waveform would make signoff drive the inputs differently from our

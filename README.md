@@ -39,6 +39,7 @@ The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx
 | benches and per-cell Liberty | `toage lib SCENARIO` | `build/cells/CORNER/CELL.lib`, and `CELL.constraints.csv` with each constraint point's trials |
 | merge | `make merge` | `build/lib/CORNER/toage_CORNER.lib` |
 | unseen-point gate | `make unseen` | a table on the terminal, `build/unseen/unseen.csv` |
+| margin of ageing | `make margin` | a table on the terminal, `build/margin/SCENARIO.csv` |
 | cost benchmark | `make cost` | a table on the terminal, `build/cost/cost.csv` |
 
 `toage run SCENARIO` does the first four steps and `make lib` adds the merge. Each command is `.venv/bin/python -m toage.cli --build build ...` when the environment is not activated.
@@ -51,7 +52,7 @@ Each cell's subcircuit and its extracted-net subcircuits come from the kit's `.s
 
 One ngspice session per cell runs the workload at the tt models, the stress temperature and the stress supply, with the cell's output loaded by 2.88 fF. The clock has the stated period and duty. Each random input changes in the middle of the clock's low phase with the stated toggle probability, drawn from the scenario's seed, and the drawn sequence is followed by its complement. The complement makes the long-term level of every random input one half, whatever the seed drew, so a device gated by the data sees the stated workload even at a low toggle probability. Eight settling cycles come first and are not counted, and the maximum time step is 10 ps.
 
-A PMOS is stressed while V(gate) − V(source) < −vdd/2 and an NMOS while V(gate) − V(source) > vdd/2, the source being the higher channel terminal of a PMOS and the lower of an NMOS. The stress table holds each device's stress fraction, gate-high fraction and mean gate-source bias while stressed. The waveform file is deleted once the table is written.
+A PMOS is stressed while V(gate) − V(source) < −vdd/2 and an NMOS while V(gate) − V(source) > vdd/2, the source being the higher channel terminal of a PMOS and the lower of an NMOS. The stress table holds each device's stress fraction, gate-high fraction and mean gate-source bias while stressed. The waveform file is deleted once the table is written, unless the reference test of the shift chain asks to keep it.
 
 ### Shift laws
 
@@ -70,7 +71,7 @@ The jedec law takes AC stress as the effective stress time s·t, as its paper do
 | time_exponent | n, about 0.2 for all four processes of the paper (Section III-B) |
 | voltage_exponent | m, which the paper gives only in the inset of its Fig. 9, and our text copy of the paper lacks that inset, so we take no value from it |
 
-The BSIM-CMG model cards hold no threshold parameter, so `toage/threshold.py` measures |Vth| of each flavour in ngspice by the paper's constant-current criterion (Section II). One fin of the flavour, with the kit netlist's width per fin and length, sits at |Vds| = 0.1 V under the tt models at the stress temperature, and its gate is swept from 0 to the stress supply in 1 mV steps. |Vth| is the |Vgs| at which |Id| first reaches 500 nA · W/L. The sessions are cached like the benches' ones, and a sweep that never reaches the criterion is an error. The ageing step measures only the flavours that a jedec law needs and prints each value. At the sample's stress condition, 125 °C and 0.7 V, the kit's flavours measure as below. `tests/test_threshold.py` reads rvt again from a plain Id–Vg sweep of its own, and the two readings agree within 0.01 mV.
+The BSIM-CMG model cards hold no threshold parameter, so `toage/threshold.py` measures |Vth| of each flavour in ngspice by the paper's constant-current criterion (Section II). One fin of the flavour, with the kit netlist's width per fin and length, sits at |Vds| = 0.1 V under the tt models at the stress temperature, and its gate is swept from 0 to the stress supply in 1 mV steps. |Vth| is the |Vgs| at which |Id| first reaches 500 nA · W/L. The sessions are cached like the benches' ones, and a sweep that never reaches the criterion is an error. The ageing step measures only the flavours that a jedec law needs and prints each value. At the sample's stress condition, 125 °C and 0.7 V, the kit's flavours measured as below in run V of `doc/results.md`. `tests/test_threshold.py` reads rvt again from a plain Id–Vg sweep of its own and requires the two readings to agree within 1 mV. In run V they differed by 0.005 mV.
 
 | flavour | nmos | pmos |
 |---|---|---|
@@ -78,7 +79,7 @@ The BSIM-CMG model cards hold no threshold parameter, so `toage/threshold.py` me
 | lvt | 209.8 mV | 200.8 mV |
 | slvt | 146.9 mV | 138.5 mV |
 
-The NBTI prefactor belongs to the process, so we calibrate it once, on the sample scenario, with `make calibrate`: the most-stressed PMOS of the sample's cells shifts 50 mV at ten years. The value and its calibration record are stored in `scenarios/sample.toml`, and every other scenario takes them from there through `calibrated_in`. Where the calibrated scenario has a `[model.jedec]` table, `toage calibrate` also prints g0, calibrated on the same device with its overdrive, which the record keeps as `overdrive_V`. The sample has no such table, so it stores the reaction-diffusion prefactors only. g0 holds only for the exponents it was calibrated with, so a scenario that takes it through `calibrated_in` must have the same `[model.jedec]` table as the scenario it names.
+The NBTI prefactor belongs to the process, so we calibrate it once, on the sample scenario, with `make calibrate`: the most-stressed PMOS of the sample's cells shifts 50 mV at ten years. The value and its calibration record are stored in `scenarios/sample.toml`, and every other scenario takes them from there through `calibrated_in`. Where the calibrated scenario has a `[model.jedec]` table, as the sample has, `toage calibrate` also prints g0, calibrated on the same device with its overdrive, which the record keeps as `overdrive_V`. g0 holds only for the exponents it was calibrated with, so a scenario that takes it through `calibrated_in` must have the same `[model.jedec]` table as the scenario it names.
 
 ### Benches
 
@@ -148,6 +149,44 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 
 The structure of each written cell comes from the kit's sequential Liberty through liberty-parser: header, units, thresholds, templates, pins, pg_pins, the ff group, functions, related_pin, timing_type and timing_sense. No kit table value, capacitance or power group is carried over, and neither is the kit's normalized driver waveform, so the tables stand for straight-ramp inputs. Each library's comment names the run that made it and states the benches' rules: the time steps, the deck options, the pushout, the bracket rules and the resolution of the constraint search.
 
+## Checks of the shift chain
+
+### Reference test and shift calculator
+
+`tests/test_shift_reference.py` runs the product from workload to aged netlist on a reference case, `tests/cases/reference.toml`: DFFHQNx1 at clock duty 0.3 and data toggle 0.1, with 64 counted cycles and their complement. It keeps the stress session's waveform and compares the DC source of every device in the aged netlists at one and ten years with `tests/shiftcalc.py`, under four pairs of NBTI and PBTI laws: rd_h2 and rd_h2, rd_h2 and rd_h, rd_h and rd_h2, and jedec and jedec. The calculator imports nothing from toage. It reads the waveform file, the scenario and the kit netlist itself, takes each device's stress from the waveform sampled at the middle of every 1 ps step, measures |Vth| with an Id–Vg sweep of its own, and finds each gate source in the netlist by its connections. The PBTI fraction of the case stays 0.5, so that PMOS and NMOS parameters differ.
+
+The tolerance of each device follows from the two methods' resolution. The product integrates the piecewise-linear waveform exactly, while the calculator may misplace each start or end of stress by half a step and miss an interval shorter than a step, and the two |Vth| sweeps may differ by one 1 mV step. Each device's tolerance is the largest change of its law within those bounds, which comes to 0.0005 to 0.44 mV.
+
+The calculator also checks the waveform against the scenario, so that a fault in the stimulus writer shows even though both sides read the same waveform (R12).
+
+| check | bound |
+|---|---|
+| CLK-high share of the counted window | within 0.002 of the clock duty, one grid step per edge |
+| D toggles in the drawn cycles | within the Binomial(cycles, data_toggle) interval that leaves at most 1e-6 on each side |
+| the second half of the window | the complement of the first at the end of every cycle |
+
+`tests/test_duty_trend.py` runs the same chain at clock duty 0.3 and 0.7. The PMOS gated by CLK must shift less at 0.7, where its gate is high for longer, and the NMOS gated by CLK must shift more (R8).
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run signoff/ci.toml` applies to a copy of the project, where the named test must fail with the message given.
+
+| fault | patch | test | message |
+|---|---|---|---|
+| NBTI applied to NMOS and PBTI to PMOS | nbti_on_nmos.patch | reference | out of tolerance |
+| the stress fraction complemented in the extractor | duty_complement_extractor.patch | reference, and the duty trend | out of tolerance, where it should |
+| the clock duty complemented in the stimulus writer | duty_complement_stimulus.patch | reference | out of tolerance |
+| the exponents 1/6 and 1/4 swapped | exponent_swap.patch | reference | out of tolerance |
+| each shift placed on the other transistor of its series stack | stack_swap.patch | reference | out of tolerance |
+
+The reference case holds the stack M16 and M17 of DFFHQNx1, whose stress fractions lie about 0.35 apart, so a swapped stack shows.
+
+### Margin of ageing
+
+An aged library is only worth checking against ngspice if ageing moves each arc by more than the check's tolerance could hide. `toage margin` compares the fresh and aged libraries of a scenario at every index point that both tables hold. A point's margin is its move divided by twice the arcs check's tolerance, 2 × max(5 % of the fresh value, 2 ps), and an arc's margin is the median over its points. The report also gives each arc's least point and how many points are short. We take the median because ageing moves setup and hold one way at some slews and the other way at others, so every constraint table has points that hardly move, whatever the sample. An arc whose margin is at most 1 is short, and `--pending signoff/pending` requires a row `plan:margin:SCENARIO:CORNER:CELL:ARC` for each short arc and no row for any other.
+
+The sample's workload and PBTI fraction were chosen by a trial (R9). `make margin-trial` runs DFFHQNx1 under each scenario of `scenarios/margin/`, at clock duty 0.3 with data toggle 0.1 and at clock duty 0.5 with data toggle 0.5, each with PBTI fractions of 0.5, 0.75 and 1.0, and each with the NBTI prefactor calibrated on its own workload. The trial keeps the 7 × 7 delay grid and takes the CI sample's 4 × 4 constraint grid. The sample takes the trial with the largest least margin, clock duty 0.5, data toggle 0.5 and a PBTI fraction of 1.0. `doc/results.md` gives the trial's table.
+
 ## Scenarios
 
 A scenario is a TOML file. `scenarios/sample.toml` is the default of `make` and `scenarios/ci.toml` is the fixed CI sample.
@@ -163,6 +202,7 @@ A scenario is a TOML file. `scenarios/sample.toml` is the default of `make` and 
 | workload.inputs | a `level` or `toggle` for every other input; an input with neither is an error |
 | model.nbti, model.pbti | law of each polarity |
 | model.pbti_fraction, model.activation_energy_ev | PBTI prefactor as a fraction of the NBTI one, and Ea |
+| model.jedec | time_exponent and voltage_exponent of the jedec law |
 | model.prefactor, model.calibration | the calibrated NBTI prefactor of each law and its record (sample only) |
 | model.calibrated_in | the scenario whose prefactor this one reuses |
 | constraints.slews_ps | a sub-grid of the kit's constraint index values, used on both axes; the kit's grid if absent |
@@ -170,4 +210,4 @@ A scenario is a TOML file. `scenarios/sample.toml` is the default of `make` and 
 
 ## CI
 
-`.ci/run` installs what it needs, runs `make test`, builds the CI sample with `make lib SCENARIO=scenarios/ci.toml`, runs the unseen-point gate on it, prints `signoff/pending` and runs `signoff run signoff/ci.toml` whole. It prints the time of each step. The committed samples in `liberty/` are the CI sample's libraries (`make samples`), and signoff's rebuilt check compares them with the ones CI has just built. Results and the runs that made them are in `doc/results.md`, and the design review's findings with what covers each are in `doc/design_review.rst`.
+`.ci/run` installs what it needs, runs `make test`, builds the CI sample with `make lib SCENARIO=scenarios/ci.toml`, runs the unseen-point gate and the margin report with its pending rows on it, prints `signoff/pending` and runs `signoff run signoff/ci.toml` whole, planted faults included. It prints the time of each step. The committed samples in `liberty/` are the CI sample's libraries (`make samples`), and signoff's rebuilt check compares them with the ones CI has just built. Results and the runs that made them are in `doc/results.md`, and the design review's findings with what covers each are in `doc/design_review.rst`.

@@ -1,5 +1,5 @@
 library (toage_tt_10y) {
-  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit 0033d1a, 2026-12-20. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. Breakpoints every 2 ps run from the measured edges to that time. Each search starts from the neighbouring point's value plus and minus 10 ps, the first of a table from plus and minus 200 ps, doubles its bracket at most 4 times and halves it until it is narrower than 0.1 ps, and the value is interpolated between the last failing and passing trials.";
+  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit da0a250, 2026-12-20. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. Breakpoints every 2 ps run from the measured edges to that time. Each search starts from the neighbouring point's value plus and minus 10 ps, the first of a table from plus and minus 200 ps, doubles its bracket at most 4 times and halves it until it is narrower than 0.1 ps, and the value is interpolated between the last failing and passing trials.";
   date : "2026-12-20";
   revision : "1.0";
   delay_model : table_lookup;
@@ -80,52 +80,52 @@ library (toage_tt_10y) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "56.3794, 62.1963, 71.6523, 87.368, 115.546, 170.328, 279.363", \
-            "57.9537, 63.7704, 73.2266, 88.9432, 117.118, 171.901, 280.959", \
-            "61.1338, 66.9504, 76.4066, 92.1228, 120.3, 175.086, 284.117", \
-            "67.3431, 73.1602, 82.6164, 98.3324, 126.509, 181.298, 290.344", \
-            "77.5199, 83.3393, 92.7968, 108.512, 136.688, 191.48, 300.514", \
-            "92.3023, 98.1252, 107.581, 123.296, 151.474, 206.261, 315.305", \
-            "113.043, 118.872, 128.332, 144.058, 172.235, 227.025, 336.066" \
+            "59.7425, 65.7318, 75.3906, 91.3443, 119.844, 175.19, 285.323", \
+            "61.4294, 67.4185, 77.0775, 93.0315, 121.532, 176.878, 287.023", \
+            "64.8491, 70.8381, 80.4971, 96.4509, 124.952, 180.303, 290.458", \
+            "71.7056, 77.695, 87.3537, 103.308, 131.809, 187.159, 297.294", \
+            "83.7836, 89.7746, 99.4345, 115.387, 143.889, 199.242, 309.395", \
+            "102.514, 108.505, 118.166, 134.12, 162.622, 217.974, 328.137", \
+            "130.836, 136.837, 146.501, 162.463, 190.968, 246.317, 356.463" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "20.5424, 28.6641, 43.0207, 70.5969, 126.412, 240.355, 471.675", \
-            "20.5317, 28.6278, 43.0205, 70.5969, 126.411, 240.356, 471.676", \
-            "20.5226, 28.624, 43.0215, 70.5971, 126.413, 240.355, 471.675", \
-            "20.4928, 28.6238, 43.0227, 70.6, 126.413, 240.357, 471.678", \
-            "20.5018, 28.6321, 43.0294, 70.6048, 126.418, 240.359, 471.677", \
-            "20.5243, 28.6429, 43.0366, 70.6156, 126.419, 240.364, 471.685", \
-            "20.5485, 28.6983, 43.0978, 70.6497, 126.444, 240.376, 471.688" \
+            "21.1948, 29.4596, 43.9411, 71.7002, 127.849, 242.678, 475.927", \
+            "21.2348, 29.4574, 43.9415, 71.7003, 127.848, 242.68, 475.924", \
+            "21.2276, 29.4284, 43.9418, 71.7004, 127.849, 242.679, 475.924", \
+            "21.2116, 29.4125, 43.9414, 71.7021, 127.851, 242.68, 475.925", \
+            "21.1945, 29.4208, 43.9467, 71.7085, 127.855, 242.681, 475.927", \
+            "21.2059, 29.4294, 43.9571, 71.7195, 127.865, 242.687, 475.926", \
+            "21.2589, 29.4757, 44.0034, 71.7488, 127.889, 242.697, 475.933" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "54.9973, 61.1919, 70.7782, 84.8022, 108.015, 151.013, 235.475", \
-            "56.5964, 62.7911, 72.3778, 86.4038, 109.616, 152.602, 237.084", \
-            "59.8141, 66.0086, 75.5959, 89.6236, 112.838, 155.83, 240.29", \
-            "66.1447, 72.342, 81.9329, 95.9642, 119.182, 162.176, 246.65", \
-            "76.4805, 82.6764, 92.2695, 106.308, 129.533, 172.534, 257.014", \
-            "91.625, 97.8213, 107.427, 121.48, 144.719, 187.725, 272.228", \
-            "113.033, 119.208, 128.795, 142.86, 166.117, 209.144, 293.668" \
+            "59.2342, 65.8286, 76.0664, 91.0836, 116.139, 162.904, 255.01", \
+            "60.9489, 67.5432, 77.7819, 92.798, 117.859, 164.615, 256.771", \
+            "64.4047, 70.9986, 81.2375, 96.2543, 121.318, 168.069, 260.202", \
+            "71.3794, 77.9756, 88.217, 103.237, 128.302, 175.058, 267.194", \
+            "83.586, 90.1833, 100.429, 115.456, 140.528, 187.291, 279.439", \
+            "102.64, 109.241, 119.49, 134.527, 159.61, 206.384, 298.528", \
+            "131.547, 138.124, 148.369, 163.42, 188.522, 235.32, 327.5" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "21.8977, 28.7756, 39.7344, 59.5451, 98.5826, 179.306, 345.745", \
-            "21.9062, 28.7764, 39.7352, 59.545, 98.5829, 179.304, 345.737", \
-            "21.8577, 28.7829, 39.7416, 59.548, 98.5856, 179.31, 345.743", \
-            "21.8943, 28.8171, 39.7652, 59.5635, 98.5913, 179.312, 345.742", \
-            "21.925, 28.846, 39.7951, 59.5801, 98.6021, 179.31, 345.749", \
-            "22.0002, 28.9314, 39.8658, 59.6358, 98.6307, 179.323, 345.745", \
-            "22.0317, 28.9607, 39.894, 59.6616, 98.6507, 179.347, 345.76" \
+            "23.0438, 30.4285, 42.1197, 63.3576, 105.321, 192.179, 371.112", \
+            "23.0243, 30.467, 42.1199, 63.3568, 105.321, 192.179, 371.108", \
+            "23.0445, 30.4287, 42.1237, 63.3599, 105.323, 192.178, 371.106", \
+            "23.0375, 30.4406, 42.1454, 63.3714, 105.329, 192.182, 371.111", \
+            "23.0694, 30.4821, 42.1804, 63.3917, 105.339, 192.182, 371.112", \
+            "23.1422, 30.5549, 42.2395, 63.4333, 105.355, 192.19, 371.116", \
+            "23.1741, 30.6083, 42.2839, 63.4656, 105.39, 192.216, 371.138" \
           );
         }
       }
@@ -138,9 +138,9 @@ library (toage_tt_10y) {
       related_power_pin : VDD;
       max_transition : 320;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.462188;
-      rise_capacitance : 0.462188;
-      fall_capacitance : 0.461409;
+      capacitance : 0.458644;
+      rise_capacitance : 0.458644;
+      fall_capacitance : 0.456138;
     }
     pin (D) {
       direction : input;
@@ -149,9 +149,9 @@ library (toage_tt_10y) {
       related_power_pin : VDD;
       max_transition : 320;
       input_voltage : default_VDD_VSS_input;
-      capacitance : 0.529253;
-      rise_capacitance : 0.529253;
-      fall_capacitance : 0.526205;
+      capacitance : 0.521123;
+      rise_capacitance : 0.521123;
+      fall_capacitance : 0.519283;
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
@@ -159,20 +159,20 @@ library (toage_tt_10y) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "-4.47391, 1.84603, 12.0131, 19.362", \
-            "-11.9574, -5.68902, 4.78027, 12.3661", \
-            "-25.5032, -18.1123, -7.17551, 0.222924", \
-            "-35.1644, -27.4865, -15.7817, -7.95594" \
+            "-4.78506, 2.90675, 17.9093, 31.433", \
+            "-13.6848, -6.19066, 9.25949, 23.0643", \
+            "-32.4324, -23.889, -8.15673, 5.45315", \
+            "-48.515, -39.6867, -23.2003, -9.20722" \
           );
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "12.8364, 23.6401, 46.9699, 65.5219", \
-            "3.57643, 14.4248, 38.6026, 57.5088", \
-            "-11.8163, -2.01361, 24.5054, 44.6903", \
-            "-24.834, -15.8975, 10.2467, 32.4662" \
+            "14.2711, 26.0727, 55.2877, 81.3135", \
+            "4.79353, 16.5529, 46.7196, 73.124", \
+            "-10.4118, 0.0859173, 31.7778, 59.4179", \
+            "-22.2188, -12.2496, 18.0096, 47.259" \
           );
         }
       }
@@ -183,20 +183,20 @@ library (toage_tt_10y) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "12.2171, 3.84915, -7.93066, -16.0221", \
-            "20.4775, 11.7889, -0.290433, -8.69738", \
-            "37.823, 27.4813, 13.5402, 4.82722", \
-            "51.7152, 40.4894, 24.3087, 14.5904" \
+            "12.9219, 3.49507, -13.1206, -27.3485", \
+            "22.3649, 12.7967, -4.02897, -18.6278", \
+            "45.0865, 33.8136, 15.3907, 0.520851", \
+            "65.7192, 53.5474, 32.8048, 17.0165" \
           );
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "2.60257, -8.72861, -34.9951, -55.534", \
-            "12.0725, 0.865692, -25.0378, -45.7742", \
-            "38.2971, 26.1077, -1.08447, -24.0886", \
-            "61.8816, 49.4125, 21.5205, -2.25045" \
+            "1.9768, -10.3465, -42.8685, -71.1551", \
+            "11.5367, -0.730119, -32.3667, -60.8415", \
+            "38.2797, 24.9925, -8.09993, -38.5293", \
+            "61.9577, 48.392, 14.2679, -17.0353" \
           );
         }
       }

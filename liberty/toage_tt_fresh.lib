@@ -1,5 +1,5 @@
 library (toage_tt_fresh) {
-  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit 0033d1a, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. Breakpoints every 2 ps run from the measured edges to that time. Each search starts from the neighbouring point's value plus and minus 10 ps, the first of a table from plus and minus 200 ps, doubles its bracket at most 4 times and halves it until it is narrower than 0.1 ps, and the value is interpolated between the last failing and passing trials.";
+  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit da0a250, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. Breakpoints every 2 ps run from the measured edges to that time. Each search starts from the neighbouring point's value plus and minus 10 ps, the first of a table from plus and minus 200 ps, doubles its bracket at most 4 times and halves it until it is narrower than 0.1 ps, and the value is interpolated between the last failing and passing trials.";
   date : "2026-12-20";
   revision : "1.0";
   delay_model : table_lookup;

@@ -13,11 +13,12 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import bench, constraint, cost, kit, liberty, margin, netlist, ngspice, refine, scenario, shift, stress, threshold, unseen
+from . import (bench, constraint, cost, kit, liberty, margin, netlist, ngspice, refine, scenario, shift, stress, threshold,
+               unseen)
 
 ERRORS = (scenario.ScenarioError, kit.KitError, netlist.NetlistError, stress.StressError, shift.ShiftError,
-          threshold.ThresholdError, bench.BenchError, cost.CostError, unseen.UnseenError, ngspice.SimulationError,
-          ValueError, FileNotFoundError)
+          threshold.ThresholdError, bench.BenchError, cost.CostError, unseen.UnseenError, margin.MarginError,
+          ngspice.SimulationError, ValueError, FileNotFoundError)
 
 
 def run_label():
@@ -436,7 +437,7 @@ def main(argv=None):
                 aged_netlists(sc, args.build, tables)
         if args.command in ("run", "lib"):
             characterise(sc, args.build)
-    except (*ERRORS, margin.MarginError) as error:
+    except ERRORS as error:
         print(f"toage: error: {error}", file=sys.stderr)
         return 1
     return 0

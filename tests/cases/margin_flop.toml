@@ -1,4 +1,4 @@
-# The scenario of tests/test_margin.py, which writes its fresh and ten-year libraries by hand.
+# The scenario of tests/test_margin.py, whose fresh and ten-year libraries the test writes from its own tables.
 name = "margin_flop"
 cells = ["DFFHQNx1_ASAP7_75t_R"]
 processes = ["tt"]

@@ -155,7 +155,7 @@ The structure of each written cell comes from the kit's sequential Liberty throu
 
 `tests/test_shift_reference.py` runs the product from workload to aged netlist on a reference case, `tests/cases/reference.toml`: DFFHQNx1 at clock duty 0.3 and data toggle 0.1, with 64 counted cycles and their complement. It keeps the stress session's waveform and compares the DC source of every device in the aged netlists at one and ten years with `tests/shiftcalc.py`, under four pairs of NBTI and PBTI laws: rd_h2 and rd_h2, rd_h2 and rd_h, rd_h and rd_h2, and jedec and jedec. The calculator imports nothing from toage. It reads the waveform file, the scenario and the kit netlist itself, takes each device's stress from the waveform sampled at the middle of every 1 ps step, measures |Vth| with an Id–Vg sweep of its own, and finds each gate source in the netlist by its connections. The PBTI fraction of the case stays 0.5, so that PMOS and NMOS parameters differ.
 
-The tolerance of each device follows from the two methods' resolution. The product integrates the piecewise-linear waveform exactly, while the calculator may misplace each start or end of stress by half a step and miss an interval shorter than a step, and the two |Vth| sweeps may differ by one 1 mV step. Each device's tolerance is the largest change of its law within those bounds, which comes to 0.0005 to 0.44 mV.
+The tolerance of each device follows from the two methods' resolution. The product integrates the piecewise-linear waveform exactly, while the calculator may misplace each start or end of stress by half a step and miss an interval shorter than a step, and the two |Vth| sweeps may differ by one 1 mV step. Each device's tolerance is the largest change of its law within those bounds, which came to 0.0005 to 0.49 mV in run R of `doc/results.md`.
 
 The calculator also checks the waveform against the scenario, so that a fault in the stimulus writer shows even though both sides read the same waveform (R12).
 

@@ -1,11 +1,18 @@
 # Results
 
-This page records what toage gives so far: clock-to-QN, setup and hold of D and pin capacitance of DFFHQNx1 and DFFHQNx3, fresh and after ten years under the sample workload, at the tt corner, and what the benches cost. Each figure names the run that made it.
+This page records what toage gives so far: clock-to-QN, setup and hold of D and pin capacitance of DFFHQNx1 and DFFHQNx3, fresh and after ten years under the sample workload, at the tt corner, the checks of the shift chain, and what the benches cost. Each figure names the run that made it.
+
+The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4 and K7 use the present sample, and every earlier run used the earlier one.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
+| M | `make margin-trial` with 4 workers and the development checkout's bench cache, at commit 92d7b81 with the margin code of commit 8d235c7 not yet committed; the trial scenarios were then named sample_pbti50 to balanced_pbti100 and are now the duty30 and duty50 files of `scenarios/margin/` with the same contents. `toage margin` of commit da96066 read the libraries that it wrote again | build/margin/ of the development checkout, 2026-12-20 |
+| N | `make calibrate` at commit d05746e, with documents and `.ci/run` edited but not committed | the development checkout, 2026-12-20 |
+| V | `threshold.measure` on the kit's R, L and SL netlists at 125 °C and 0.7 V, and the Id–Vg reading of `tests/test_threshold.py` for rvt, at commit da96066 | a scratch script, 2026-12-20, not kept |
+| R | the product chain of `tests/test_shift_reference.py` on its reference case, with every device's gate source and the calculator's value printed, and the chain of `tests/test_duty_trend.py` at both duties, at commit da96066 | scratch scripts, 2026-12-20, not kept |
+| C5 | `make samples` at commit da0a250, whose benches all came from the cache of run M, then `signoff run signoff/ci.toml` at commit da96066, which adds the samples that C5 wrote | the development checkout, 2026-12-20 |
 | C3 | `make samples` at commit 032b58f, with 8 workers | a build folder of its own that shared the bench cache, 2026-12-20; the committed `liberty/` files were written again at commit 0033d1a from the same cached sessions, with the same numbers and a comment that also names the constraint trials' breakpoints |
 | K3 | `.ci/run` on a clean clone of commit 3cf93b1, under `taskset -c 0,1` with an empty HOME | /work/ci, 2026-12-20 |
 | K6 | `.ci/run` on a clean clone of commit 10c87ae, under `taskset -c 0,1` with an empty HOME, with the rest of the machine idle | /work/ci, 2026-12-20 |
@@ -183,7 +190,7 @@ Run P timed 24 trial decks of the constraint bench again with four bounds on the
 
 ## Stress and shifts
 
-Under the sample workload (1 ns period, clock duty 0.3, data toggle 0.1, 256 drawn cycles and their complement, 125 °C, 0.7 V), run S gives these stress fractions and ten-year shifts for DFFHQNx1. The PBTI prefactor is half the NBTI one.
+Under the earlier sample workload (1 ns period, clock duty 0.3, data toggle 0.1, 256 drawn cycles and their complement, 125 °C, 0.7 V), run S gives these stress fractions and ten-year shifts for DFFHQNx1. The PBTI prefactor is half the NBTI one.
 
 | devices | gate net | stress fraction | ΔVth at ten years |
 |---|---|---|---|
@@ -197,6 +204,70 @@ Under the sample workload (1 ns period, clock duty 0.3, data toggle 0.1, 256 dra
 | M4, M7 (NMOS) | internal clock | 0.15 | 19.3 to 19.4 mV |
 
 Two hand calculations check these figures. The PMOS gated by CLK with its source at VDD is stressed while CLK is low, so its fraction should be 1 − 0.3 = 0.7, and it reads 0.7005. The calibration pins the most-stressed PMOS of the sample's cells, M14 of DFFHQNx3 at a fraction of 0.700513, to 50 mV. Under rd_h2 M12 of DFFHQNx1 should then shift 50 mV × (0.700505 / 0.700513)^(1/6) = 49.9999 mV, which is what the shift table holds. The stack M16 and M17 has fractions 0.15 and 0.50, so a shift placed on the wrong device of the stack would show.
+
+## Threshold voltage and the jedec law
+
+Run V measured |Vth| of each device flavour by the constant-current criterion, 500 nA · W/L at |Vds| = 0.1 V, with one fin of 27 nm width per fin and 20 nm length, so a criterion of 675 nA.
+
+| flavour | nmos | pmos |
+|---|---|---|
+| rvt | 279.161 mV | 262.704 mV |
+| lvt | 209.838 mV | 200.784 mV |
+| slvt | 146.911 mV | 138.482 mV |
+
+The Id–Vg reading of `tests/test_threshold.py`, a sweep of its own in 0.5 mV steps read by interpolating log |Id|, gave 279.156 mV for nmos_rvt and 262.701 mV for pmos_rvt, 0.005 and 0.003 mV from the product's values, against the test's bound of 1 mV.
+
+Run N calibrated the sample's prefactors. The most-stressed PMOS of the sample's cells is now M27 of DFFHQNx3, at a stress fraction of 0.503141, and its mean |V(gate) − V(source)| while stressed less |Vth| of pmos_rvt gives an overdrive of 0.426782 V. A hand calculation checks g0: 0.05 V / (exp(−0.14 eV / (kB · 398.15 K)) · 0.426782² · (0.503141 · 10 years)^0.2) = 0.3720, and the stored value is 0.3719785. The reaction-diffusion prefactor moved from 0.1203192 to 0.1271421 with the workload, and 0.1203192 · (0.700513 / 0.503141)^(1/6) = 0.12714 checks it.
+
+## Reference test of the shift chain
+
+Run R compared the gate source of each of the 24 devices at one and ten years, under four pairs of laws, with `tests/shiftcalc.py`. The worst disagreement used 0.70 of its tolerance: M4 at ten years under NBTI rd_h2 and PBTI rd_h, −18.5712 mV in the aged netlist against −18.5603 mV from the calculator, with a tolerance of 0.0157 mV. The largest absolute difference was 0.090 mV, M16 at ten years under jedec, 0.21 of its tolerance of 0.430 mV. The tolerances ran from 0.0005 to 0.49 mV.
+
+| device | gate | stress fraction, product | calculator | ten years, rd_h2 on both polarities |
+|---|---|---|---|---|
+| M12 (PMOS) | CLK | 0.700505 | 0.700539 | +52.8352 mV |
+| M0 (NMOS) | CLK | 0.300356 | 0.300000 | −22.9402 mV |
+| M16 (PMOS) | internal clock | 0.149378 | 0.149133 | +40.8384 mV |
+| M17 (PMOS) | the latch node | 0.494557 | 0.494578 | +49.8568 mV |
+
+The stack M16 and M17 lies 0.345 apart in stress fraction, so a shift on the wrong transistor of the stack shows. The waveform held CLK high for 0.3000 of the counted window, and D toggled 10 times in the 64 drawn cycles, inside the bound of 0 to 20 for a toggle probability of 0.1. The reference case takes the sample's prefactors, calibrated at a clock duty of 0.5, so M12, stressed for 0.70 of the time here, shifts more than the 50 mV of the calibration.
+
+Run R also ran the chain of `tests/test_duty_trend.py`. The PMOS and the NMOS gated by CLK move as R8 requires.
+
+| device | clock duty 0.3 | clock duty 0.7 |
+|---|---|---|
+| M12 (PMOS), stress fraction | 0.700505 | 0.300512 |
+| M12, ten years | +52.8352 mV | +45.8844 mV |
+| M0 (NMOS), stress fraction | 0.300356 | 0.700361 |
+| M0, ten years | −22.9402 mV | −26.4167 mV |
+
+## Planted faults
+
+`signoff run signoff/ci.toml` applies each patch of `tests/faults/` to a copy of the project and runs the named test there. Each fault must fail it with the message named in the configuration, and the clean copy must pass. In run C5 all six entries were caught. The messages below are the first of each failing run.
+
+FAULTS_TABLE
+
+## Margin of ageing
+
+Run M characterised DFFHQNx1 fresh and at ten years under two workloads and three PBTI fractions, with the NBTI prefactor calibrated on each workload, the kit's 7 × 7 delay grid and the CI sample's 4 × 4 constraint grid. Each cell of the table is an arc's margin, the median over its points of the move divided by twice the arcs check's tolerance, 2 × max(5 % of the fresh value, 2 ps). The last row is each trial's least margin.
+
+| arc | duty 0.3, PBTI 0.5 | duty 0.3, PBTI 0.75 | duty 0.3, PBTI 1.0 | duty 0.5, PBTI 0.5 | duty 0.5, PBTI 0.75 | duty 0.5, PBTI 1.0 |
+|---|---|---|---|---|---|---|
+| CLK to QN cell_rise | 1.518 | 1.675 | 1.870 | 1.701 | 1.884 | 2.120 |
+| CLK to QN cell_fall | 1.249 | 1.599 | 1.954 | 1.396 | 1.794 | 2.192 |
+| CLK to QN rise_transition | 1.351 | 1.385 | 1.419 | 1.448 | 1.486 | 1.520 |
+| CLK to QN fall_transition | 0.678 | 0.940 | 1.292 | 0.727 | 1.002 | 1.381 |
+| D setup_rising rise_constraint | 0.750 | 1.268 | 1.864 | 0.816 | 1.291 | 1.784 |
+| D setup_rising fall_constraint | 1.402 | 1.613 | 2.046 | 1.581 | 1.827 | 2.165 |
+| D hold_rising rise_constraint | 0.651 | 1.155 | 1.625 | 0.705 | 1.247 | 1.792 |
+| D hold_rising fall_constraint | 1.533 | 1.881 | 2.019 | 1.799 | 2.098 | 2.033 |
+| least | 0.651 | 0.940 | 1.292 | 0.705 | 1.002 | 1.381 |
+
+The duty of 0.5 with a data toggle of 0.5 and a PBTI fraction of 1.0 gives the largest least margin, 1.381, and is now the sample. Every arc moves by more than twice its tolerance there at the median. The trial changed the clock duty and the data toggle together, so it does not tell their effects apart. A duty of 0.5 stresses the devices gated by the clock and by its inverse alike, so the calibration pins a device at a stress fraction of 0.50 in place of 0.70, and most devices shift more.
+
+The median is the arc's figure because a least over the points cannot rank the samples. Ageing moves setup and hold one way at some slews and the other way at others, so every constraint table has points that hardly move. In run M the least point of every trial lay in a constraint table, between 0.001 and 0.044, for instance setup of a falling D at 40 ps and 40 ps in the chosen trial, which moved from −0.74 to −0.73 ps. The delay and transition tables keep short points too. In the chosen trial 7 of the 49 points of fall_transition and 14 of rise_transition are short, all at the 0.72 fF load, where the transition is about 19 ps and moves about 3 ps against the 4 ps needed. `toage margin` prints each arc's least point and its count of short points beside the median.
+
+CI runs `toage margin` on the CI sample with the pending list. At commit da96066 the CI sample equals the chosen trial, and no arc is short, so `signoff/pending` holds no margin row for it.
 
 ## Time step of the clock-to-Q bench
 

@@ -12,7 +12,7 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 | N | `make calibrate` at commit d05746e, with documents and `.ci/run` edited but not committed | the development checkout, 2026-12-20 |
 | V | `threshold.measure` on the kit's R, L and SL netlists at 125 °C and 0.7 V, and the Id–Vg reading of `tests/test_threshold.py` for rvt, at commit da96066 | a scratch script, 2026-12-20, not kept |
 | R | the product chain of `tests/test_shift_reference.py` on its reference case, with every device's gate source and the calculator's value printed, and the chain of `tests/test_duty_trend.py` at both duties, at commit da96066 | scratch scripts, 2026-12-20, not kept |
-| C5 | `make samples` at commit da0a250, whose benches all came from the cache of run M, then `signoff run signoff/ci.toml` at commit da96066, which adds the samples that C5 wrote | the development checkout, 2026-12-20 |
+| C5 | `make samples` at commit da0a250, whose benches all came from the cache of run M, then `signoff run signoff/ci.toml` and `make unseen` on the CI sample at commit da96066, which adds the samples that C5 wrote, `make unseen` with the edits of commit d06c447 not yet committed | the development checkout, 2026-12-20 |
 | C3 | `make samples` at commit 032b58f, with 8 workers | a build folder of its own that shared the bench cache, 2026-12-20; the committed `liberty/` files were written again at commit 0033d1a from the same cached sessions, with the same numbers and a comment that also names the constraint trials' breakpoints |
 | K3 | `.ci/run` on a clean clone of commit 3cf93b1, under `taskset -c 0,1` with an empty HOME | /work/ci, 2026-12-20 |
 | K6 | `.ci/run` on a clean clone of commit 10c87ae, under `taskset -c 0,1` with an empty HOME, with the rest of the machine idle | /work/ci, 2026-12-20 |
@@ -83,6 +83,8 @@ Each point took 11, 13 or 15 trials, the reference run included: 53 of the 128 p
 | tt_10y | D to CLK hold_rising | fall_constraint | 12 ps | 25 ps | 17.16 ps | 16.50 ps | +0.67 ps | 0.33 |
 | tt_fresh | D to CLK hold_rising | fall_constraint | 12 ps | 25 ps | 16.02 ps | 15.37 ps | +0.65 ps | 0.32 |
 | tt_fresh | D to CLK setup_rising | rise_constraint | 12 ps | 25 ps | 7.51 ps | 7.00 ps | +0.51 ps | 0.25 |
+
+On the present CI sample, in run C5, the worst value was again hold of a falling D at 250 ps and 250 ps, −0.98 ps or 0.49 of the bound at tt_fresh and −0.87 ps or 0.42 at tt_10y, where the aged table reads 40.09 ps against 40.96 ps in ngspice.
 
 The delay and transition tables use the kit's 7 × 7 grid. Their worst value in run K3, cell_fall at 60 ps and 8 fF at tt_fresh, was off by −0.67 ps, 0.14 of the bound.
 

@@ -1,4 +1,4 @@
-# DFFHQNx1 under the sample workload, cut to one settling cycle and eight drawn cycles, so the counted window
+# DFFHQNx1 at clock duty 0.3 and data toggle 0.1, cut to one settling cycle and eight drawn cycles, so the counted window
 # holds 16 cycles with the complement.
 name = "flop"
 cells = ["DFFHQNx1_ASAP7_75t_R"]

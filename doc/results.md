@@ -12,6 +12,8 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 | N | `make calibrate` at commit d05746e, with documents and `.ci/run` edited but not committed | the development checkout, 2026-12-20 |
 | V | `threshold.measure` on the kit's R, L and SL netlists at 125 °C and 0.7 V, and the Id–Vg reading of `tests/test_threshold.py` for rvt, at commit da96066 | a scratch script, 2026-12-20, not kept |
 | R | the product chain of `tests/test_shift_reference.py` on its reference case, with every device's gate source and the calculator's value printed, and the chain of `tests/test_duty_trend.py` at both duties, at commit da96066 | scratch scripts, 2026-12-20, not kept |
+| K7 | `.ci/run` on a clean clone of commit ae7a36f, under `taskset -c 0,1` with an empty HOME, while run S4 used the other six cores | /work/ci, 2026-12-20 |
+| S4 | `make lib` on `scenarios/sample.toml` at commit ae7a36f, with 6 workers under `taskset -c 2-7` and the development checkout's bench cache, then `toage margin` on it and, with its libraries and netlists copied into build/, `signoff run signoff/toage.toml` | build/sample/ of the development checkout, 2026-12-20 |
 | C5 | `make samples` at commit da0a250, whose benches all came from the cache of run M, then `signoff run signoff/ci.toml` and `make unseen` on the CI sample at commit da96066, which adds the samples that C5 wrote, `make unseen` with the edits of commit d06c447 not yet committed | the development checkout, 2026-12-20 |
 | C3 | `make samples` at commit 032b58f, with 8 workers | a build folder of its own that shared the bench cache, 2026-12-20; the committed `liberty/` files were written again at commit 0033d1a from the same cached sessions, with the same numbers and a comment that also names the constraint trials' breakpoints |
 | K3 | `.ci/run` on a clean clone of commit 3cf93b1, under `taskset -c 0,1` with an empty HOME | /work/ci, 2026-12-20 |
@@ -39,12 +41,14 @@ Both configurations end in SIGNOFF PASS. The arcs check simulates each table aga
 |---|---|---|---|---|---|---|---|---|
 | ci | K3 | 3.96 % | DFFHQNx1 | tt_fresh | QN fall transition, 30 ps and 1.08 fF | 22.86 ps | 23.21 ps | 0.35 ps (1.52 %) |
 | ci | K3 | | DFFHQNx1 | tt_10y | QN rise transition, 10 ps and 23.04 fF | 240.4 ps | 242.2 ps | 1.8 ps (0.75 %) |
+| ci | C5 | 3.96 % | DFFHQNx1 | tt_10y | QN rise transition, 10 ps and 23.04 fF | 242.68 ps | 244.35 ps | 1.67 ps (0.69 %) |
 | toage | S3 | 3.97 % | DFFHQNx3 | tt_fresh | QN rise transition, 240 ps and 4.32 fF | 35.00 ps | 35.50 ps | 0.50 ps (1.40 %) |
 | toage | S3 | | DFFHQNx3 | tt_10y | QN fall transition, 240 ps and 8.64 fF | 54.23 ps | 54.81 ps | 0.58 ps (1.05 %) |
+| toage | S4 | 3.97 % | DFFHQNx3 | tt_10y | QN fall transition, 240 ps and 8.64 fF | 57.17 ps | 57.73 ps | 0.56 ps (0.97 %) |
 
-The worst item is the one that uses the largest share of its bound. The rows of runs K3 and S3 equal those of the earlier runs C and S, since the clock-to-Q sessions did not change, and the DFFHQNx1 rows of run S3 equal those of run K3. The kit median is not judged at tt_10y, which sets `unlike_kit` (R7).
+The worst item is the one that uses the largest share of its bound. Runs C5 and S4 use the present sample workload, and their tt_fresh rows equal those of runs K3 and S3, whose fresh netlists are the same. In run K7, the CI run on the final commit, signoff passed too, with six planted faults caught. The rows of runs K3 and S3 equal those of the earlier runs C and S, since the clock-to-Q sessions did not change, and the DFFHQNx1 rows of run S3 equal those of run K3. The kit median is not judged at tt_10y, which sets `unlike_kit` (R7).
 
-The arcs check also tries each setup and hold table at one grid point, where the cell must work at the table's value and be disturbed short of it. At tt_fresh, for instance, setup of a rising D reads 30.89 ps at a 160 ps D slew and a 5 ps CLK slew, and signoff found the cell working at 32.89 ps and disturbed at 20.89 ps. All eight such items of run K3 passed, and all sixteen of run S3. Signoff notes that it compares them only roughly, and the unseen-point gate below is our tighter check. Its reference check does not judge constraint tables, since characterisers define setup and hold differently, and it found ours 17 % from the kit's at the median at tt_fresh in run K3 and 19 % in run S3.
+The arcs check also tries each setup and hold table at one grid point, where the cell must work at the table's value and be disturbed short of it. At tt_fresh, for instance, setup of a rising D reads 30.89 ps at a 160 ps D slew and a 5 ps CLK slew, and signoff found the cell working at 32.89 ps and disturbed at 20.89 ps. All eight such items of run K3 passed, all sixteen of run S3 and all sixteen of run S4. Signoff notes that it compares them only roughly, and the unseen-point gate below is our tighter check. Its reference check does not judge constraint tables, since characterisers define setup and hold differently, and it found ours 17 % from the kit's at the median at tt_fresh in run K3 and 19 % in run S3.
 
 Pin capacitances of run S, against signoff's charge over the swing:
 
@@ -110,6 +114,8 @@ Run S3 wrote the kit's 7 × 7 constraint tables of both cells at both corners an
 | refinement, 3 rounds of midpoints | 3,455 s |
 
 The two steps searched 2,240 points at 11.2 trials a point on average and at most 15. Each midpoint starts from the table's own interpolation there, so most straddled at once.
+
+Run S4 refined the present sample's tables in the same way. Every fall_constraint table again took a CLK slew of 240 ps, no other index value was added, and no table still misses. Its benches took 1,548 s on 6 workers, with the fresh sessions from the cache, and its refinement 1,947 s, over 2,240 points at 11.2 trials a point on average and at most 15.
 
 ## Zero shift of a constraint table
 
@@ -247,7 +253,16 @@ Run R also ran the chain of `tests/test_duty_trend.py`. The PMOS and the NMOS ga
 
 `signoff run signoff/ci.toml` applies each patch of `tests/faults/` to a copy of the project and runs the named test there. Each fault must fail it with the message named in the configuration, and the clean copy must pass. In run C5 all six entries were caught. The messages below are the first of each failing run.
 
-FAULTS_TABLE
+| fault | test | first failing value |
+|---|---|---|
+| nbti_on_nmos | reference | M0 at one year: −31.2580 mV in the aged netlist against −15.6259 mV from the calculator, tolerance ±0.0088 mV |
+| duty_complement_extractor | reference | M0 at one year: −17.9944 mV against −15.6259 mV, tolerance ±0.0088 mV |
+| duty_complement_extractor | duty trend | M0, the NMOS on CLK, at one year: 17.9944 mV at clock duty 0.3 and 15.6228 mV at 0.7, where it should rise |
+| duty_complement_stimulus | reference | CLK high for 0.7000 of the counted window against a clock duty of 0.3, tolerance 0.0020 |
+| exponent_swap | reference | M0 at one year: −59.6109 mV against −15.6259 mV, tolerance ±0.0088 mV |
+| stack_swap | reference | M2 at one year: −16.0625 mV against −17.0436 mV, tolerance ±0.0005 mV, and M16 at ten years +49.8568 mV against +40.8273 mV |
+
+The six fault runs and their clean runs took 722 s together.
 
 ## Margin of ageing
 
@@ -271,6 +286,13 @@ The median is the arc's figure because a least over the points cannot rank the s
 
 CI runs `toage margin` on the CI sample with the pending list. At commit da96066 the CI sample equals the chosen trial, and no arc is short, so `signoff/pending` holds no margin row for it.
 
+Run S4 built the present sample with the kit's 7 × 7 constraint grids and their refinement. Its least margin is 1.048, hold of a rising D of DFFHQNx3, and no arc of either cell is short. On the full grid 19 to 24 of the 49 or 56 points of each constraint table are short.
+
+| cell | least arc margin | arc | transitions at the smallest load |
+|---|---|---|---|
+| DFFHQNx1 | 1.050 | D hold_rising rise_constraint | 7 short points of fall_transition and 14 of rise_transition, as in run M |
+| DFFHQNx3 | 1.048 | D hold_rising rise_constraint | none short, the least point 1.034 at 160 ps and 1.44 fF |
+
 ## Time step of the clock-to-Q bench
 
 Run T compared deck settings on the full grid of DFFHQNx1 at tt. With a 20 ps maximum step, the results moved by up to 2.2 ps when the relative tolerance went from 1e-3 to 1e-4, and an aged netlist with every shift zero missed the fresh tables at 70 of 196 entries, by up to 0.93 ps beyond the zero-shift bound of 0.1 % or 0.05 ps. A step of a twentieth of the expected transition still missed at 13 entries, by up to 1.19 ps beyond the bound. With the breakpoint windows that the deck now has, every entry met the bound, the worst lying 0.035 ps inside it, and each session took about 145 s of one core in that trial. The zero-shift test of the suite checks this on every run. Run T used the default abstol of 1e-12 A, and the section on gate sources gives the zero-shift figure at 1e-10 A.
@@ -285,15 +307,16 @@ Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 25
 
 ## CI time
 
-Run K6 ended in SIGNOFF PASS after 33 minutes 36 seconds on two cores, against the limit of 60 minutes. Run K, before constraints, took 3 minutes 59 seconds.
+Run K7 ended in SIGNOFF PASS after 41 minutes 55 seconds on two cores, against the limit of 60 minutes, while run S4 used the other six cores.
 
 | step | time |
 |---|---|
 | system packages | 0 s |
-| Python environment | 58 s |
-| tests, 194 passed | 587 s |
-| CI sample | 1,127 s |
-| unseen points | 231 s |
-| signoff | 13 s |
+| Python environment | 77 s |
+| tests, 296 passed | 619 s |
+| CI sample | 1,251 s |
+| unseen points | 239 s |
+| margin | 3 s |
+| signoff, six planted faults included | 327 s |
 
-In the CI sample the stress session took 117 s and the benches 992 s, of which the constraint searches were nearly all: 8 tables of 16 points at 12.3 trials a point. The fresh clock-to-Q sessions and the fresh setup table of a rising D came from the cache that the tests had filled. Run D timed the suite alone: 541 s, of which the zero-shift tests took 259 s for the two constraint tables and 139 s for the clock-to-Q rows. Run K3, on commit 3cf93b1 while the sample scenario ran on the other six cores, took 33 minutes 54 seconds, with 495 s of tests and 1,267 s for the CI sample.
+In the CI sample the stress session took 131 s and the benches 1,102 s, nearly all of them the constraint searches of 8 tables of 16 points at 12.5 trials a point. Signoff's faults check took 312 s of its 327 s. Run K6, before the shift checks, took 33 minutes 36 seconds, and run K, before constraints, 3 minutes 59 seconds. Run D timed the suite of commit 10c87ae alone: 541 s, of which the zero-shift tests took 259 s for the two constraint tables and 139 s for the clock-to-Q rows.

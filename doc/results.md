@@ -46,7 +46,7 @@ Both configurations end in SIGNOFF PASS. The arcs check simulates each table aga
 | toage | S3 | | DFFHQNx3 | tt_10y | QN fall transition, 240 ps and 8.64 fF | 54.23 ps | 54.81 ps | 0.58 ps (1.05 %) |
 | toage | S4 | 3.97 % | DFFHQNx3 | tt_10y | QN fall transition, 240 ps and 8.64 fF | 57.17 ps | 57.73 ps | 0.56 ps (0.97 %) |
 
-The worst item is the one that uses the largest share of its bound. Runs C5 and S4 use the present sample workload, and their tt_fresh rows equal those of runs K3 and S3, whose fresh netlists are the same. In run K7, the CI run on the final commit, signoff passed too, with six planted faults caught. The rows of runs K3 and S3 equal those of the earlier runs C and S, since the clock-to-Q sessions did not change, and the DFFHQNx1 rows of run S3 equal those of run K3. The kit median is not judged at tt_10y, which sets `unlike_kit` (R7).
+The worst item is the one that uses the largest share of its bound. Runs C5 and S4 use the present sample workload, and their tt_fresh rows equal those of runs K3 and S3, whose fresh netlists are the same. In run K7, a CI run of commit ae7a36f, signoff passed too, with six planted faults caught. The rows of runs K3 and S3 equal those of the earlier runs C and S, since the clock-to-Q sessions did not change, and the DFFHQNx1 rows of run S3 equal those of run K3. The kit median is not judged at tt_10y, which sets `unlike_kit` (R7).
 
 The arcs check also tries each setup and hold table at one grid point, where the cell must work at the table's value and be disturbed short of it. At tt_fresh, for instance, setup of a rising D reads 30.89 ps at a 160 ps D slew and a 5 ps CLK slew, and signoff found the cell working at 32.89 ps and disturbed at 20.89 ps. All eight such items of run K3 passed, all sixteen of run S3 and all sixteen of run S4. Signoff notes that it compares them only roughly, and the unseen-point gate below is our tighter check. Its reference check does not judge constraint tables, since characterisers define setup and hold differently, and it found ours 17 % from the kit's at the median at tt_fresh in run K3 and 19 % in run S3.
 

@@ -63,8 +63,8 @@ Findings
        parameter. A device that is never stressed has no mean stress bias, which gives NaN.
      - The threshold voltage is measured once per device flavour by a constant-current criterion and cached.
        A device that is never stressed gets zero shift, and a negative overdrive is an input error.
-     - ``tests/test_threshold.py`` reads |Vth| of nmos_rvt and pmos_rvt again from a plain Id–Vg sweep of its
-       own and requires agreement within 1 mV. ``tests/test_shift.py`` checks that an unstressed device with no
+     - ``tests/test_threshold.py`` reads |Vth| of nmos_rvt and pmos_rvt again with the Id–Vg sweep of
+       ``tests/shiftcalc.py`` and requires agreement within 1 mV. ``tests/test_shift.py`` checks that an unstressed device with no
        mean bias gets zero shift under every law, and that an overdrive of zero or below is an error that names
        the device.
    * - R7

@@ -1,50 +1,16 @@
-import os
-import subprocess
-
-import numpy as np
 import pytest
 
+import shiftcalc
 from conftest import CELL
 from toage import bench, kit, ngspice, threshold
 
 TEMP_C, VDD = 125, 0.7
-# 500 nA times W/L, with the kit netlist's width per fin (W = 8.1e-08 at nfin = 3) and length: 27 nm and 20 nm.
-CRITERION_A = 500e-9 * 27e-9 / 20e-9
 # Both readings interpolate within a sweep step of at most 1 mV, far finer than this.
 TOLERANCE_V = 0.001
 
 
 def kit_netlist():
     return kit.netlist_file(CELL)
-
-
-def swept_threshold(folder, model):
-    """|Vth| read from a plain Id-Vg sweep of one fin: where |Id| first reaches the criterion, log-interpolated."""
-    sign = -1 if model.startswith("pmos") else 1
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(f"osdi {kit.osdi()}\n")
-    (folder / "sweep.sp").write_text(f"""* Id-Vg sweep of {model}
-.include {kit.model_card("tt")}
-.temp {TEMP_C}
-Vdrain drain 0 {sign * 0.1}
-Vgate gate 0 0
-Ndevice drain gate 0 0 {model} L=20n nfin=1
-.control
-set num_threads=1
-dc Vgate 0 {sign * VDD} {sign * 0.0005}
-wrdata curve.txt abs(i(Vdrain))
-.endc
-.end
-""")
-    subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, check=True,
-                   env={"PATH": os.environ["PATH"], "HOME": str(folder), "OMP_NUM_THREADS": "1"})
-    gate, current = np.loadtxt(folder / "curve.txt", unpack=True)
-    assert len(gate) == 1401
-    above = int(np.argmax(current >= CRITERION_A))
-    assert above > 0 and current[above] >= CRITERION_A
-    low, high = np.log(current[above - 1]), np.log(current[above])
-    share = (np.log(CRITERION_A) - low) / (high - low)
-    return abs(gate[above - 1] + share * (gate[above] - gate[above - 1]))
 
 
 def test_geometry_of_the_kit_flavours():
@@ -54,8 +20,9 @@ def test_geometry_of_the_kit_flavours():
 
 @pytest.mark.parametrize("model", ["nmos_rvt", "pmos_rvt"])
 def test_threshold_against_an_id_vg_sweep(build, tmp_path, model):
+    """The shift calculator's own Id-Vg sweep, which shares no code with toage, reads |Vth| a second time."""
     measured = threshold.measure({model: kit_netlist()}, TEMP_C, VDD, build)[model]
-    swept = swept_threshold(tmp_path / "sweep", model)
+    swept = shiftcalc.threshold(model, 27e-9, 20e-9, TEMP_C, VDD, tmp_path / "sweep")
     print(f"{model}: product {measured * 1e3:.3f} mV, sweep {swept * 1e3:.3f} mV, "
           f"difference {(measured - swept) * 1e3:+.4f} mV")
     assert measured == pytest.approx(swept, abs=TOLERANCE_V)

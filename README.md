@@ -71,7 +71,7 @@ The jedec law takes AC stress as the effective stress time s·t, as its paper do
 | time_exponent | n, about 0.2 for all four processes of the paper (Section III-B) |
 | voltage_exponent | m, which the paper gives only in the inset of its Fig. 9, and our text copy of the paper lacks that inset, so we take no value from it |
 
-The BSIM-CMG model cards hold no threshold parameter, so `toage/threshold.py` measures |Vth| of each flavour in ngspice by the paper's constant-current criterion (Section II). One fin of the flavour, with the kit netlist's width per fin and length, sits at |Vds| = 0.1 V under the tt models at the stress temperature, and its gate is swept from 0 to the stress supply in 1 mV steps. |Vth| is the |Vgs| at which |Id| first reaches 500 nA · W/L. The sessions are cached like the benches' ones, and a sweep that never reaches the criterion is an error. The ageing step measures only the flavours that a jedec law needs and prints each value. At the sample's stress condition, 125 °C and 0.7 V, the kit's flavours measured as below in run V of `doc/results.md`. `tests/test_threshold.py` reads rvt again from a plain Id–Vg sweep of its own and requires the two readings to agree within 1 mV. In run V they differed by 0.005 mV.
+The BSIM-CMG model cards hold no threshold parameter, so `toage/threshold.py` measures |Vth| of each flavour in ngspice by the paper's constant-current criterion (Section II). One fin of the flavour, with the kit netlist's width per fin and length, sits at |Vds| = 0.1 V under the tt models at the stress temperature, and its gate is swept from 0 to the stress supply in 1 mV steps. |Vth| is the |Vgs| at which |Id| first reaches 500 nA · W/L. The sessions are cached like the benches' ones, and a sweep that never reaches the criterion is an error. The ageing step measures only the flavours that a jedec law needs and prints each value. At the sample's stress condition, 125 °C and 0.7 V, the kit's flavours measured as below in run V of `doc/results.md`. `tests/test_threshold.py` reads rvt again with the Id–Vg sweep of the shift calculator below, which shares no code with toage, and requires the two readings to agree within 1 mV. In run V they differed by 0.0015 mV.
 
 | flavour | nmos | pmos |
 |---|---|---|

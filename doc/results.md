@@ -10,7 +10,7 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 |---|---|---|
 | M | `make margin-trial` with 4 workers and the development checkout's bench cache, at commit 92d7b81 with the margin code of commit 8d235c7 not yet committed; the trial scenarios were then named sample_pbti50 to balanced_pbti100 and are now the duty30 and duty50 files of `scenarios/margin/` with the same contents. `toage margin` of commit da96066 read the libraries that it wrote again | build/margin/ of the development checkout, 2026-12-20 |
 | N | `make calibrate` at commit d05746e, with documents and `.ci/run` edited but not committed | the development checkout, 2026-12-20 |
-| V | `threshold.measure` on the kit's R, L and SL netlists at 125 °C and 0.7 V at commit da96066, and `pytest -s tests/test_threshold.py -k sweep`, whose second reading of rvt is the shift calculator's sweep, at the commit after c2a0f00 | a scratch script, 2026-12-20, not kept |
+| V | `threshold.measure` on the kit's R, L and SL netlists at 125 °C and 0.7 V at commit da96066, and `pytest -s tests/test_threshold.py -k sweep`, whose second reading of rvt is the shift calculator's sweep, on the test that commit d92ca99 holds | a scratch script, 2026-12-20, not kept |
 | R | the product chain of `tests/test_shift_reference.py` on its reference case, with every device's gate source and the calculator's value printed, and the chain of `tests/test_duty_trend.py` at both duties, at commit da96066 | scratch scripts, 2026-12-20, not kept |
 | K7 | `.ci/run` on a clean clone of commit ae7a36f, under `taskset -c 0,1` with an empty HOME, while run S4 used the other six cores | /work/ci, 2026-12-20 |
 | S4 | `make lib` on `scenarios/sample.toml` at commit ae7a36f, with 6 workers under `taskset -c 2-7` and the development checkout's bench cache, then `toage margin` on it and, with its libraries and netlists copied into build/, `signoff run signoff/toage.toml` | build/sample/ of the development checkout, 2026-12-20 |

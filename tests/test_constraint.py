@@ -2,75 +2,156 @@ import numpy as np
 import pytest
 from conftest import CELL, REPOSITORY, crossings, fresh_netlist
 
-from toage import bench, constraint, kit, netlist, scenario
+from toage import bench, constraint, kit, netlist, refine, scenario
 
 
-def threshold_judge(threshold, calls=None):
-    """A judge whose trials pass from the threshold up, with a margin of 10 mV per ps."""
+RAIL = 0.35
+
+
+def step_judge(threshold, calls=None):
+    """A judge whose margin only steps between the rails, passing from the threshold up."""
 
     def judge(offset):
         if calls is not None:
             calls.append(offset)
-        margin = 0.01 * (offset - threshold)
+        passed = offset >= threshold
+        return constraint.Trial(offset, passed, RAIL if passed else -RAIL)
+
+    return judge
+
+
+def smooth_judge(threshold, calls=None, width=1.0):
+    """A judge whose margin leaves the rails smoothly over about a picosecond either side of the threshold."""
+
+    def judge(offset):
+        if calls is not None:
+            calls.append(offset)
+        margin = RAIL * np.tanh((offset - threshold) / width)
         return constraint.Trial(offset, margin > 0, margin)
 
     return judge
 
 
+def narrowest(calls, threshold):
+    return min(offset for offset in calls if offset >= threshold) - max(offset for offset in calls if offset < threshold)
+
+
 @pytest.mark.parametrize("threshold", [-3.21, 0.0, 7.5, 150.0])
-def test_search_finds_the_threshold(threshold):
-    found = constraint.search(threshold_judge(threshold), 0.0, constraint.FIRST_HALF_WIDTH_PS)
-    assert found.value == pytest.approx(threshold, abs=1e-9)
-    assert found.doublings == 0
-
-
-def test_bisection_stops_below_the_resolution():
+@pytest.mark.parametrize("error", [-0.97, -0.3, 0.2, 0.9])
+def test_smooth_margin_takes_at_most_four_trials(threshold, error):
+    """From a start within a picosecond, a margin that leaves the rails smoothly needs at most four trials, so
+    that a point stays within the goal of five with its share of a reference run."""
     calls = []
-    constraint.search(threshold_judge(3.3, calls), 0.0, 10.0)
-    assert calls[:2] == [-10.0, 10.0]
-    # 20 ps halved eight times is 0.078 ps, the first width below 0.1 ps.
-    assert len(calls) == 2 + 8
-    narrowest = min(offset for offset in calls if offset > 3.3) - max(offset for offset in calls if offset < 3.3)
-    assert 0.05 < narrowest < 0.1
+    found = constraint.search(smooth_judge(threshold, calls), threshold + error, 1.0, RAIL)
+    assert found.value == pytest.approx(threshold, abs=0.01)
+    assert found.trials == len(calls) <= 4
+    assert narrowest(calls, threshold) < constraint.RESOLUTION_PS
 
 
-@pytest.mark.parametrize("threshold, doublings", [(-45.3, 1), (-125.3, 2), (-285.3, 3), (-600.3, 4)])
-def test_bracket_doubles_until_it_straddles(threshold, doublings):
-    found = constraint.search(threshold_judge(threshold), 0.0, 10.0)
-    assert found.doublings == doublings
-    assert found.value == pytest.approx(threshold, abs=1e-9)
+@pytest.mark.parametrize("threshold", [-3.21, 0.0, 3.3, 9.99])
+def test_margin_on_the_rails_takes_no_more_trials_than_halving(threshold):
+    """From a start of 0 and a spread of 10 ps, halving needs the two ends of the bracket of 0 +- 10 ps and eight
+    halvings of its 20 ps; on the rails the search halves too, and its first trial is one end."""
+    calls = []
+    found = constraint.search(step_judge(threshold, calls), 0.0, 10.0, RAIL)
+    assert abs(found.value - threshold) < constraint.RESOLUTION_PS
+    assert found.trials <= 2 + 8
+    assert 0.05 < narrowest(calls, threshold) < constraint.RESOLUTION_PS
 
 
-def test_bracket_that_agrees_after_four_doublings_is_an_error():
-    # From -10 to 10 ps, the fourth doubling reaches -610 ps; a threshold just below it is never straddled.
-    with pytest.raises(constraint.SearchError, match="still passed at both ends after 4 doublings"):
-        constraint.search(threshold_judge(-611.0), 0.0, 10.0)
-    assert constraint.search(threshold_judge(-609.0), 0.0, 10.0).doublings == 4
+@pytest.mark.parametrize("judge", [step_judge, smooth_judge])
+@pytest.mark.parametrize("start", [-42.0, 30.0])
+def test_start_outside_the_bracket_still_finds_the_value(judge, start):
+    """An aged point whose fresh start lies far more than its 2 ps spread from its value."""
+    found = constraint.search(judge(-12.3), start, constraint.BASE_SPREAD_PS, RAIL)
+    assert found.value == pytest.approx(-12.3, abs=constraint.RESOLUTION_PS)
+    assert found.widenings >= 1
 
 
-def test_bracket_that_fails_at_both_ends_widens_upwards():
-    found = constraint.search(threshold_judge(31.0), 0.0, 10.0)
-    assert found.doublings == 1
-    assert found.value == pytest.approx(31.0)
+def test_slope_from_a_neighbour_aims_the_second_trial():
+    calls = []
+    slope = RAIL / 1.0  # the smooth judge's slope at its threshold, V per ps
+    found = constraint.search(smooth_judge(4.0, calls), 4.4, 1.0, RAIL, slope=slope)
+    assert found.value == pytest.approx(4.0, abs=0.01)
+    assert len(calls) == 3
+    assert found.slope == pytest.approx(slope, rel=0.01)
 
 
-def test_inverted_bracket_is_an_error():
+def test_known_trials_are_not_run_again():
+    calls = []
+    known = (constraint.Trial(1.0, False, -RAIL), constraint.Trial(3.0, True, RAIL))
+    found = constraint.search(step_judge(2.2, calls), 2.0, 1.0, RAIL, known=known)
+    assert 1.0 not in calls and 3.0 not in calls
+    assert found.trials == len(calls)
+    assert found.value == pytest.approx(2.2, abs=constraint.RESOLUTION_PS)
+
+
+@pytest.mark.parametrize("threshold, fails", [(-511.0, False), (-512.0, True)])
+def test_widening_stops_after_ten_doublings(threshold, fails):
+    """From 0 ps with a 0.5 ps spread, ten widenings reach -0.5 x (2^10 - 1) = -511.5 ps."""
+    if fails:
+        with pytest.raises(constraint.SearchError, match="every trial passed out to -511.5 ps after 10 widenings"):
+            constraint.search(step_judge(threshold), 0.0, 0.5, RAIL)
+    else:
+        assert constraint.search(step_judge(threshold), 0.0, 0.5, RAIL).widenings == 10
+
+
+def test_trial_count_just_past_its_limit_fails(monkeypatch):
+    calls = []
+    constraint.search(step_judge(3.3, calls), 0.0, 10.0, RAIL)
+    monkeypatch.setattr(constraint, "MAX_TRIALS", len(calls))
+    constraint.search(step_judge(3.3), 0.0, 10.0, RAIL)
+    monkeypatch.setattr(constraint, "MAX_TRIALS", len(calls) - 1)
+    with pytest.raises(constraint.SearchError, match=f"after {len(calls) - 1} trials"):
+        constraint.search(step_judge(3.3), 0.0, 10.0, RAIL)
+
+
+def test_inverted_outcome_is_an_error():
+    """Trials pass below 0 ps and fail above it: widening upwards meets a failure above the reference run."""
+
     def judge(offset):
         return constraint.Trial(offset, offset < 0, -offset)
 
-    with pytest.raises(constraint.SearchError, match="non-monotone outcome: the trial at -10 ps passed and the one "
-                                                     "at 10 ps failed"):
-        constraint.search(judge, 0.0, 10.0)
+    with pytest.raises(constraint.SearchError, match="^non-monotone outcome: the trial at 200 ps passed"):
+        constraint.search(judge, 1.0, 10.0, RAIL)
 
 
 def test_a_failure_above_the_reference_is_non_monotone():
-    # Trials pass only between -5 and 3 ps; the bracket widens upwards past the reference run at 200 ps.
-    def judge(offset):
-        passed = -5 <= offset <= 3
-        return constraint.Trial(offset, passed, 0.01 if passed else -0.01)
+    """Trials fail only between 100 and 300 ps, so the first, at 250 ps, fails above the passing reference run."""
 
-    with pytest.raises(constraint.SearchError, match="non-monotone|still failed"):
-        constraint.search(judge, 20.0, 10.0)
+    def judge(offset):
+        passed = not 100 <= offset <= 300
+        return constraint.Trial(offset, passed, RAIL if passed else -RAIL)
+
+    with pytest.raises(constraint.SearchError, match="^non-monotone outcome"):
+        constraint.search(judge, 250.0, 10.0, RAIL)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["low first", "high first"])
+@pytest.mark.parametrize("check", constraint.CHECKS)
+@pytest.mark.parametrize("end, inside", [(0, 0.02), (0, -0.02), (1, -0.02), (1, 0.02)])
+def test_midpoint_decision_at_the_ends_of_its_band(order, check, end, inside):
+    """The check passes when the data edge lies at least the constraint before the clock edge for setup, or after
+    it for hold, measured on the timeline's own waves. A constraint just inside either end of the band around the
+    estimate is decided within, and one just past it is a miss."""
+    estimate = 12.0
+    band = refine.band(estimate)
+    value = band[end] + (inside if end == 0 else -inside)
+
+    def judge(offset):
+        times = constraint.timeline(check, "rise", 40.0, 40.0, 0.72, offset)
+        edge = crossings(times["data"], 0.5)[-1]
+        distance = times["clock_middle"] - edge if check == "setup_rising" else edge - times["clock_middle"]
+        passed = distance >= value
+        return constraint.Trial(offset, passed, RAIL if passed else -RAIL)
+
+    trials = [judge(band[0]), judge(band[1])][::order]
+    assert constraint.decision(*trials) == (inside > 0)
+
+
+def test_decision_with_a_pass_below_a_fail_is_an_error():
+    with pytest.raises(constraint.SearchError, match="non-monotone"):
+        constraint.decision(constraint.Trial(4.0, False, -RAIL), constraint.Trial(2.0, True, RAIL))
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
@@ -89,6 +170,70 @@ def test_crossing_is_interpolated_by_hand():
     assert constraint.crossing(lower, upper) == pytest.approx(1.02)
     # A trial that failed on its final level, not its judged level, leaves the passing end.
     assert constraint.crossing(constraint.Trial(1.0, False, 0.02), upper) == 1.08
+
+
+def log_quadratic(rows, columns):
+    """A table quadratic in the logarithm of each slew, with a cross term, whose values all differ."""
+    r, c = np.log(np.array(rows))[:, None], np.log(np.array(columns))[None, :]
+    return 3.0 + 2.0 * r - 0.7 * r**2 - 1.5 * c + 0.4 * c**2 + 0.3 * r * c
+
+
+def test_prediction_is_exact_on_a_table_quadratic_in_log_slews():
+    """Along the first row from its fourth point, and below the third row, three points fix a quadratic."""
+    slews = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+    values = log_quadratic(slews, slews)
+    order = constraint.visiting_order(7, 7)
+    for previous, (i, j) in zip(order, order[1:]):
+        predicted = constraint.predict(values, slews, slews, i, j, previous)
+        if (i == 0 and j >= 3) or i >= 3:
+            assert predicted == pytest.approx(values[i, j], abs=1e-9), (i, j)
+    # Second point of the first row: the first point's value, for want of a slope.
+    assert constraint.predict(values, slews, slews, 0, 1, (0, 0)) == values[0, 0]
+
+
+@pytest.mark.parametrize("distance, spread", [(0.1, 0.5), (0.26, 0.52), (4.0, 8.0), (9.9, 19.8), (10.1, 20.0)])
+def test_spread_is_twice_the_last_distance_within_its_bounds(distance, spread):
+    assert constraint.spread_after(distance) == pytest.approx(spread)
+
+
+class FakeSessions:
+    """Trials of a table whose constraint is a given function of the slews, with a smooth margin."""
+
+    def __init__(self, truth):
+        self.truth = truth
+        self.sessions = self.time_points = 0
+        self.seconds, self.ran = 0.0, False
+
+    def __call__(self, arc_, build, version):
+        return self
+
+    def reference(self, clock_slew):
+        self.sessions += 1
+        return 50.0
+
+    def trial(self, data_slew, clock_slew, offset, reference):
+        self.sessions += 1
+        margin = RAIL * np.tanh(offset - self.truth(data_slew, clock_slew))
+        return constraint.Trial(offset, margin > 0, margin)
+
+    def counts(self):
+        return self.sessions, self.time_points, self.seconds
+
+
+def test_aged_table_from_a_base_ten_picoseconds_away(monkeypatch):
+    """Every start from the base lies 10 ps from the value, five times the spread of an aged table's first point."""
+    slews = [5.0, 40.0, 160.0, 320.0]
+    values = log_quadratic(slews, slews)
+    truth = {(row, column): values[i, j] for i, row in enumerate(slews) for j, column in enumerate(slews)}
+    monkeypatch.setattr(constraint, "Sessions", FakeSessions(lambda d, c: truth[(d, c)]))
+    arc_ = constraint.Arc("cell", "tt_10y", "setup_rising", "rise_constraint", "QN", "fall", 0.72, {"VDD": 0.7})
+    base = {f"{kind}:{i}:{j}": (values[i, j] - 10.0 if kind == "value" else np.nan)
+            for kind in ("value", "slope") for i in range(4) for j in range(4)}
+    results, _ = constraint.TableSearch(arc_, slews, slews, base=base).execute(None, None)
+    found, trials = constraint.table(results, slews, slews)
+    assert np.all(np.abs(found - values) < constraint.RESOLUTION_PS)
+    # The four reference runs, one a clock slew, count at the first row's points.
+    assert sum(results[f"references:0:{j}"] for j in range(4)) == 4
 
 
 def test_visiting_order_moves_to_a_neighbour_each_time():
@@ -154,14 +299,13 @@ def run_trial(arc_, build, offset, reference=None):
 
 def test_trial_whose_output_does_not_switch_is_a_failing_outcome(setup_arc, build):
     """R1: with the data edge 100 ps after the clock edge the flop keeps its old value, and that is an outcome."""
-    reference, _ = run_trial(setup_arc, build, constraint.REFERENCE_OFFSET_PS)
-    assert reference["delay"] > 0
-    search = constraint.TableSearch(setup_arc, [])
-    trial = search._trial(build, kit.ngspice_version(), 40.0, 40.0, -100.0, reference["delay"] * 1e12, {"ran": 0})
+    sessions = constraint.Sessions(setup_arc, build, kit.ngspice_version())
+    reference = sessions.reference(40.0)
+    assert reference > 0
+    trial = sessions.trial(40.0, 40.0, -100.0, reference)
     assert not trial.passed
     assert trial.margin < -0.3
-    passing = search._trial(build, kit.ngspice_version(), 40.0, 40.0, 100.0, reference["delay"] * 1e12, {"ran": 0})
-    assert passing.passed
+    assert sessions.trial(40.0, 40.0, 100.0, reference).passed
 
 
 def test_judging_time_is_the_pushout_past_the_reference(setup_arc):
@@ -176,10 +320,10 @@ def test_judging_time_is_the_pushout_past_the_reference(setup_arc):
 def test_hold_table_has_negative_entries(build):
     """R2: hold of a rising D at a 320 ps data slew and a 5 ps clock slew lies before the clock edge."""
     arc_ = constraint.arc(CELL, "tt_fresh", fresh_netlist(build), "hold_rising", "rise_constraint")
-    job = constraint.TableSearch(arc_, [("0", 320.0, 5.0, None)])
+    job = constraint.PointSearch(arc_, 320.0, 5.0, 0.0, constraint.FIRST_SPREAD_PS, "hold")
     results, _ = job.execute(build, kit.ngspice_version())
     assert results["value:0"] < -5.0
-    assert results["trials:0"] == 15
+    assert results["references:0"] == 1
     assert np.isfinite(results["reference:0"])
 
 
@@ -191,12 +335,13 @@ def test_zero_shift_reproduces_a_fresh_constraint_table(tmp_path, monkeypatch):
     parsed = netlist.extract(CELL)
     aged = tmp_path / "netlists" / "tt_10y" / f"{CELL}.sp"
     netlist.write(aged, netlist.aged_text(parsed, {device.name: 0.0 for device in parsed.devices}))
-    jobs = [constraint.TableSearch(constraint.arc(CELL, corner, path, "setup_rising", "rise_constraint"),
-                                   constraint.grid_points(slews, slews))
-            for corner, path in (("tt_fresh", fresh_netlist(tmp_path)), ("tt_10y", aged))]
-    results = bench.run_jobs(jobs, tmp_path)
-    fresh, _ = constraint.table(results[jobs[0].name], slews, slews)
-    zero, _ = constraint.table(results[jobs[1].name], slews, slews)
+    fresh_job = constraint.TableSearch(constraint.arc(CELL, "tt_fresh", fresh_netlist(tmp_path), "setup_rising",
+                                                      "rise_constraint"), slews, slews)
+    fresh_results = bench.run_jobs([fresh_job], tmp_path)[fresh_job.name]
+    zero_job = constraint.TableSearch(constraint.arc(CELL, "tt_10y", aged, "setup_rising", "rise_constraint"),
+                                      slews, slews, base=fresh_results)
+    fresh, _ = constraint.table(fresh_results, slews, slews)
+    zero, _ = constraint.table(bench.run_jobs([zero_job], tmp_path)[zero_job.name], slews, slews)
     assert np.all(np.abs(zero - fresh) <= np.maximum(0.001 * np.abs(fresh), 0.05)), zero - fresh
 
 
@@ -204,7 +349,8 @@ def test_setup_value_agrees_with_a_measured_pushout(setup_arc, build):
     """A second simulation of the definition: clock-to-QN measured by its crossing, 0.3 ps on either side of the
     searched setup, lies on either side of the reference plus 10 %."""
     version = kit.ngspice_version()
-    results, _ = constraint.TableSearch(setup_arc, [("0", 40.0, 40.0, None)]).execute(build, version)
+    results, _ = constraint.PointSearch(setup_arc, 40.0, 40.0, 0.0, constraint.FIRST_SPREAD_PS, "setup").execute(
+        build, version)
     value, reference = results["value:0"], results["reference:0"]
     delays = {}
     for offset in (value - 0.3, value + 0.3):

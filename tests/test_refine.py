@@ -3,15 +3,22 @@ import pytest
 from toage import refine
 
 
+def check(table, point, kind, value):
+    """A decision that finds the value within its band records it as decided, as PointSearch does."""
+    low, high = refine.band(table.estimate(point))
+    table.record(point, value, kind == "decide" and low < value < high)
+
+
 def refined(function, index_1, index_2):
     """Run a refinement to its end with function(row, column) as the simulation."""
     table = refine.Refinement(index_1, index_2, [[function(row, column) for column in index_2] for row in index_1])
     simulated = 0
     while not table.done:
-        for point in table.needed():
-            table.known[point] = function(*point)
+        for point, kind in table.needed():
+            check(table, point, kind, function(*point))
             simulated += 1
-        table.advance()
+        if not table.needed():
+            table.advance()
     return table, simulated
 
 
@@ -69,8 +76,8 @@ def test_the_worse_interval_is_split_first(order):
         return bends.get(row, 0.0)
 
     table = refine.Refinement(rows, [0.0, 1.0], [[0.0, 0.0]] * 3)
-    for point in table.needed():
-        table.known[point] = function(*point)
+    for point, kind in table.needed():
+        check(table, point, kind, function(*point))
     assert table.misses()[0].interval == ((worse - 5.0), (worse + 5.0))
     table.advance()
     assert table.axes[0] == sorted(rows + [worse])
@@ -87,3 +94,33 @@ def test_estimate_is_the_mean_of_the_two_neighbours():
     assert table.estimate((5.0, 1.0)) == pytest.approx(6.5)
     with pytest.raises(ValueError, match="no midpoint"):
         table.estimate((12.0, 1.0))
+
+
+@pytest.mark.parametrize("estimate", [0.0, 10.0, 40.0, -60.0, 100.0])
+def test_band_ends_miss_by_exactly_the_limit(estimate):
+    low, high = refine.band(estimate)
+    for end in (low, high):
+        assert abs(estimate - end) / refine.limit(end) == pytest.approx(1.0)
+    assert low < estimate < high
+
+
+def test_decided_point_on_an_added_line_is_searched():
+    """The midpoint at column 0 misses by 3 ps and joins the axis; the one at column 1 was only decided, within its
+    band, so it is searched before the new halves are checked."""
+    bends = {(5.0, 0.0): 3.0, (5.0, 1.0): 0.5}
+
+    def function(row, column):
+        return bends.get((row, column), 0.0)
+
+    table = refine.Refinement([0.0, 10.0], [0.0, 1.0], [[0.0, 0.0], [0.0, 0.0]])
+    for point, kind in table.needed():
+        assert kind == "decide"
+        check(table, point, kind, function(*point))
+    assert table.decided == {(5.0, 1.0)}
+    table.advance()
+    assert table.axes[0] == [0.0, 5.0, 10.0]
+    assert table.needed() == [((5.0, 1.0), "search")]
+    assert table.estimate((5.0, 1.0)) == 0.5
+    check(table, (5.0, 1.0), "search", 0.5)
+    assert not table.decided
+    assert all(kind == "decide" for _, kind in table.needed())

@@ -135,4 +135,5 @@ def test_each_unseen_point_is_a_job_of_its_own(build):
     assert len(names) == len(set(names)) == 3
     # The search starts from the table's own value there.
     (search,) = searches.values()
-    assert search.points[0][3] == pytest.approx(13.3)
+    assert search.start == pytest.approx(13.3)
+    assert search.spread == pytest.approx(unseen.limit(13.3))

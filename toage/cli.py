@@ -89,15 +89,35 @@ class ConstraintTable:
     key: tuple
     rows: list  # data slews, ps
     columns: list  # clock slews, ps
-    job: constraint.TableSearch
-    points: list = dataclasses.field(default_factory=list)  # (data slew, clock slew, value, trials, refinement)
+    job: constraint.TableSearch = None
+    points: list = dataclasses.field(default_factory=list)  # Point of each grid search and refinement check
     refinement: refine.Refinement = None
 
     def axes_and_values(self):
         if self.refinement is not None:
             return self.refinement.axes[0], self.refinement.axes[1], self.refinement.values()
-        known = {(row, column): value for row, column, value, *_ in self.points}
+        known = {(point.data_slew, point.clock_slew): point.value for point in self.points}
         return self.rows, self.columns, [[known[(row, column)] for column in self.columns] for row in self.rows]
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    """A searched or decided constraint point and what it cost."""
+    data_slew: float
+    clock_slew: float
+    value: float
+    trials: int  # sessions, the reference runs that the point counts included
+    references: int
+    time_points: int
+    seconds: float  # of the sessions that ran, not those from the cache
+    first: bool  # the first point of a table's search
+    refinement: str  # '' for a grid point, else 'decided' or 'searched'
+
+    @classmethod
+    def of(cls, results, key, data_slew, clock_slew, first=False, refinement=""):
+        return cls(data_slew, clock_slew, results[f"value:{key}"], int(results[f"trials:{key}"]),
+                   int(results[f"references:{key}"]), int(results[f"time_points:{key}"]),
+                   results[f"seconds:{key}"], first, refinement)
 
 
 def constraint_grid(sc, kit_arc):
@@ -115,20 +135,30 @@ def constraint_comment():
     return (f"Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the "
             f"flop captures the right value with clock-to-Q at most {constraint.PUSHOUT * 100:g} % above that of a "
             f"reference run with the data edge {constraint.REFERENCE_OFFSET_PS:g} ps away, judged by the output's "
-            f"level at that time, with the lightest load of the cell's delay tables on the output. Breakpoints "
-            f"every {constraint.WINDOW_STEP_PS:g} ps run from the measured edges to that time. Each search "
-            f"starts from the neighbouring point's value plus and minus {constraint.HALF_WIDTH_PS:g} ps, the first "
-            f"of a table from plus and minus {constraint.FIRST_HALF_WIDTH_PS:g} ps, doubles its bracket at most "
-            f"{constraint.MAX_DOUBLINGS} times and halves it until it is narrower than "
-            f"{constraint.RESOLUTION_PS:g} ps, and the value is interpolated between the last failing and passing "
-            f"trials.")
+            f"level at that time, with the lightest load of the cell's delay tables on the output. One reference "
+            f"run at a {constraint.REFERENCE_DATA_SLEW_PS:g} ps data slew serves each clock slew. Breakpoints "
+            f"every {constraint.WINDOW_STEP_PS:g} ps run from the measured edges to that time and every "
+            f"{constraint.RAMP_STEP_PS:g} ps along the rest of the data edge under test, and elsewhere the step "
+            f"may grow to {bench.MAX_STEP_PS:g} ps. Each search aims its trials where the margins of the judged "
+            f"level place the crossing, starting from a prediction off the points searched before it, or for an "
+            f"aged table from the fresh value plus the predicted shift. It ends when a failing and a passing "
+            f"trial lie less than {constraint.RESOLUTION_PS:g} ps apart, and the value is interpolated between "
+            f"them.")
+
+
+def reference_jobs(arc_, clock_slews):
+    return [constraint.trial_job(arc_, constraint.REFERENCE_DATA_SLEW_PS, slew, constraint.REFERENCE_OFFSET_PS)[0]
+            for slew in clock_slews]
 
 
 def refine_tables(tables, build):
-    """Midpoint refinement of every constraint table. Each round searches the needed midpoints of all tables, each
-    as a job of its own that starts from the table's interpolation, so that the pool stays full."""
+    """Midpoint refinement of every constraint table. Each round checks the needed points of all tables, each as
+    a job of its own, so that the pool stays full: a midpoint by the decision of two trials at the ends of its
+    band, searched in full only where they show a miss, and a grid point that holds only a decision by a search
+    from its decided value. Reference runs at a new clock slew run first, one for the column."""
     for table in tables:
         table.refinement = refine.Refinement(*table.axes_and_values())
+    referenced = {id(table): set(table.columns) for table in tables}
     round_number = 0
     while True:
         for table in tables:
@@ -138,28 +168,61 @@ def refine_tables(tables, build):
         if not waiting:
             return
         round_number += 1
-        jobs = [(table, row, column, constraint.TableSearch(
-                    table.arc, [("0", row, column, table.refinement.estimate((row, column)))],
-                    f"{table.arc.name}/refinement {round_number} at {row:g}:{column:g}"))
-                for table in waiting for row, column in table.refinement.needed()]
+        jobs, references = [], []
+        for table in waiting:
+            for (row, column), kind in table.refinement.needed():
+                start = table.refinement.estimate((row, column))
+                owns = column not in referenced[id(table)]
+                if owns:
+                    referenced[id(table)].add(column)
+                    references += reference_jobs(table.arc, [column])
+                band = refine.band(start) if kind == "decide" else None
+                spread = refine.limit(start) if kind == "decide" else constraint.SPREAD_BOUNDS_PS[0]
+                jobs.append((table, row, column, constraint.PointSearch(
+                    table.arc, row, column, start, spread,
+                    f"{table.arc.name}/refinement {round_number} at {row:g}:{column:g}", band, owns)))
+        bench.run_jobs(references, build)
         results = bench.run_jobs([job for *_, job in jobs], build, report=_say)
         for table, row, column, job in jobs:
-            value = results[job.name]["value:0"]
-            table.refinement.known[(row, column)] = value
-            table.points.append((row, column, value, int(results[job.name]["trials:0"]), True))
+            decided = bool(results[job.name]["decided:0"])
+            point = Point.of(results[job.name], "0", row, column, refinement="decided" if decided else "searched")
+            table.refinement.record((row, column), point.value, decided)
+            table.points.append(point)
 
 
 def constraint_report(tables):
-    """Each searched point of a cell's constraint tables, with its trials, as CSV text."""
-    lines = ["check,table,data_slew_ps,clock_slew_ps,value_ps,trials,refinement"]
+    """Each searched or decided point of a cell's constraint tables, with its cost, as CSV text."""
+    lines = ["check,table,data_slew_ps,clock_slew_ps,value_ps,trials,references,time_points,refinement"]
     for table in tables:
-        for row, column, value, trials, refined in table.points:
-            lines.append(f"{table.arc.check},{table.arc.table},{row:g},{column:g},{value:.4f},{trials},{int(refined)}")
+        for point in table.points:
+            lines.append(f"{table.arc.check},{table.arc.table},{point.data_slew:g},{point.clock_slew:g},"
+                         f"{point.value:.4f},{point.trials},{point.references},{point.time_points},"
+                         f"{point.refinement or 'grid'}")
     return "\n".join(lines) + "\n"
 
 
+def cost_line(name, points):
+    """Trials a point, reference runs included, time points a trial and session seconds a point."""
+    trials = np.array([point.trials for point in points])
+    later = [point.trials for point in points if not point.first]
+    seconds = sum(point.seconds for point in points)
+    return (f"{name}: {len(points)} points, {trials.mean():.2f} trials a point on average and at most {trials.max()}"
+            f"{f' ({max(later)} after the first of each table)' if later and len(later) < len(points) else ''}, "
+            f"{sum(point.time_points for point in points) / trials.sum():.0f} time points a trial, "
+            f"{seconds / len(points):.2f} s of simulation a point")
+
+
+def take_points(table, results):
+    """A table's grid points from its search's results, in visiting order."""
+    order = constraint.visiting_order(len(table.rows), len(table.columns))
+    table.points = [Point.of(results, f"{i}:{j}", table.rows[i], table.columns[j], first=(i, j) == order[0])
+                    for i, j in order]
+
+
 def characterise(sc, build):
-    """Benches of every cell at every corner, then one Liberty file per cell and corner."""
+    """Benches of every cell at every corner, then one Liberty file per cell and corner. Fresh constraint tables
+    are searched with the clock-to-Q and capacitance sessions, and each aged table after them, from its fresh
+    table's values."""
     label = run_label()
     plan = []
     for corner in sc.corners():
@@ -178,27 +241,51 @@ def characterise(sc, build):
                     rows, columns = constraint_grid(sc, kit_arc)
                     for kind in kit_arc["tables"]:
                         arc_ = constraint.arc(cell, corner, path, kit_arc["key"][2], kind)
-                        search = constraint.TableSearch(arc_, constraint.grid_points(rows, columns))
-                        tables.append(ConstraintTable(arc_, kit_arc["key"], rows, columns, search))
+                        tables.append(ConstraintTable(arc_, kit_arc["key"], rows, columns))
             plan.append((corner, cell, kit_lib, delay_jobs, cap_jobs, tables))
+    by_name = {(table.arc.cell, table.arc.corner, table.arc.check, table.arc.table): table
+               for *_, tables in plan for table in tables}
+
+    def fresh_of(table):
+        process_name, _ = scenario.split_corner(table.arc.corner)
+        base = by_name.get((table.arc.cell, f"{process_name}_fresh", table.arc.check, table.arc.table))
+        return None if base is table else base
+
+    all_tables = [table for *_, tables in plan for table in tables]
+    first = [table for table in all_tables if fresh_of(table) is None]
+    for table in first:
+        table.job = constraint.TableSearch(table.arc, table.rows, table.columns, report=_say)
     jobs = [job for *_, delay_jobs, _, _ in plan for _, rows in delay_jobs for job, _ in rows] + \
-           [job for *_, cap_jobs, _ in plan for job in cap_jobs.values()] + \
-           [table.job for *_, tables in plan for table in tables]
+           [job for *_, cap_jobs, _ in plan for job in cap_jobs.values()] + [table.job for table in first]
     started = time.monotonic()
     results = bench.run_jobs(jobs, build, report=_say)
     _say(f"benches: {len(jobs)} jobs in {time.monotonic() - started:.0f} s")
-    all_tables = [table for *_, tables in plan for table in tables]
-    for table in all_tables:
-        values, trials = constraint.table(results[table.job.name], table.rows, table.columns)
-        table.points = [(row, column, values[i, j], trials[i, j], False) for i, row in enumerate(table.rows)
-                        for j, column in enumerate(table.columns)]
+    for table in first:
+        take_points(table, results[table.job.name])
+    aged = [table for table in all_tables if fresh_of(table) is not None]
+    for table in aged:
+        base = fresh_of(table)
+        if (base.rows, base.columns) != (table.rows, table.columns):
+            raise bench.BenchError(f"{table.arc.name}: its grid differs from that of {base.arc.name}")
+        table.job = constraint.TableSearch(table.arc, table.rows, table.columns, base=results[base.job.name],
+                                           report=_say)
+    if aged:
+        started = time.monotonic()
+        found = bench.run_jobs([table.job for table in aged], build, report=_say)
+        for table in aged:
+            take_points(table, found[table.job.name])
+        _say(f"aged constraint tables: {len(aged)} in {time.monotonic() - started:.0f} s")
+    grid_points = [point for table in all_tables for point in table.points]
     if sc.refine:
         started = time.monotonic()
         refine_tables(all_tables, build)
         _say(f"refinement: {time.monotonic() - started:.0f} s")
-    trials = [point[3] for table in all_tables for point in table.points]
-    if trials:
-        _say(f"constraints: {len(trials)} points, {np.mean(trials):.1f} trials a point on average, at most {max(trials)}")
+    if grid_points:
+        _say(cost_line("constraint grids", grid_points))
+        checked = [point for table in all_tables for point in table.points if point.refinement]
+        if checked:
+            decided = sum(point.refinement == "decided" for point in checked)
+            _say(cost_line(f"refinement checks ({decided} decided by two trials)", checked))
 
     for corner, cell, kit_lib, delay_jobs, cap_jobs, tables in plan:
         timing, indices = {}, None
@@ -212,9 +299,9 @@ def characterise(sc, build):
             rows, columns, values = table.axes_and_values()
             timing.setdefault(table.key, {})[table.arc.table] = {"index_1": rows, "index_2": columns, "values": values}
         capacitance = {pin: bench.capacitance_values(results[job.name]) for pin, job in cap_jobs.items()}
-        aged = "" if corner.endswith("_fresh") else " with aged gate sources"
+        aged_text = "" if corner.endswith("_fresh") else " with aged gate sources"
         comment = (f"Written by toage lib from scenario {sc.name}, corner {corner}; run {label}. "
-                   f"ngspice {kit.ngspice_version()} on the kit netlist{aged}. Inputs are straight ramps whose "
+                   f"ngspice {kit.ngspice_version()} on the kit netlist{aged_text}. Inputs are straight ramps whose "
                    f"10 to 90 % time is the slew. {bench.SETTLING_TRANSITIONS} expected output transitions "
                    f"separate each measured edge from the last preparing edge. Breakpoints divide each measured "
                    f"edge's window into {bench.WINDOW_POINTS} steps; elsewhere the step is at most a "

@@ -1,15 +1,14 @@
-"""Setup and hold of a flop's data pin against its clock, by bisection over the data edge's offset.
+"""Setup and hold of a flop's data pin against its clock, found from the margins of short trials.
 
 A trial is one short transient, judged by the output's level at a fixed time after the measured clock edge and
-at the end, so a trial whose output never switches is an outcome and not an error (R1). The search of one table
-point brackets the constraint from its neighbour's result, widens the bracket while both ends agree, and halves
-it until it is narrower than the resolution. Offsets are signed, so negative constraints come out as they are
-(R2). The points of a table are searched in one job, so that each can start from the one before it, and a point
-given a start of its own, such as a refinement midpoint or an unseen point, can be a job by itself.
+at the end, so a trial whose output never switches is an outcome and not an error (R1). Near the constraint the
+judged level moves smoothly with the offset, so each search aims its trials where the margins say the crossing
+lies and closes a bracket narrower than the resolution around it, and halves the bracket where the margins sit
+on a rail. Offsets are signed, so negative constraints come out as they are (R2). A table is searched in one job,
+each point starting from the values around it, and an aged table starts from the fresh table's values.
 """
 
 import dataclasses
-import time
 
 import numpy as np
 
@@ -21,22 +20,34 @@ TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 PUSHOUT = 0.10
 # The reference run puts the data edge this far from the clock edge, on the safe side.
 REFERENCE_OFFSET_PS = 200.0
-HALF_WIDTH_PS = 10.0
-FIRST_HALF_WIDTH_PS = 200.0
-MAX_DOUBLINGS = 4
+# One reference run serves every data slew at a clock slew. Its clock-to-Q moved by at most 0.112 ps over data
+# slews of 5 to 320 ps in run S5 of doc/results.md, which ran it at each.
+REFERENCE_DATA_SLEW_PS = 5.0
 RESOLUTION_PS = 0.1
+# The two trials that close a bracket lie this far apart, inside the resolution.
+CLOSING_PS = 0.09
+# A margin this close to a rail, as a share of half the supply, carries no slope to aim by.
+RAIL_SHARE = 0.9
+# First step outwards from a point's start: from 0 ps for a table's first point, from the other table's value
+# for an aged table's first point, and otherwise twice the previous point's distance from its start, bounded.
+FIRST_SPREAD_PS = 20.0
+BASE_SPREAD_PS = 2.0
+SPREAD_BOUNDS_PS = (0.5, 20.0)
+MAX_WIDENINGS = 10
+MAX_TRIALS = 40
 POINT_LIMIT = 6000
-# Time points of a trial and trials of a point, as run P of doc/results.md measured them; they only order the
-# pool's jobs against the clock-to-Q sessions, whose cost is an estimate of time points too.
-TRIAL_POINTS = 1200
-TRIALS_PER_POINT = 12
-# Breakpoints every 2 ps from the measured edges to the judging time. Elsewhere the step follows the clock-to-Q
-# bench's rule; a 10 ps step alone stopped a hold trial with a time step too small while the data ramped.
+# Time points of a trial and trials of a point, about what a CI sample build of this method measures; they only
+# order the pool's jobs against the clock-to-Q sessions, whose cost is an estimate of time points too.
+TRIAL_POINTS = 700
+TRIALS_PER_POINT = 5
+# Breakpoints every 2 ps from the measured edges to the judging time, and every 4 ps along the rest of the data
+# edge under test. Elsewhere the step may grow to the clock-to-Q bench's 10 ps.
 WINDOW_STEP_PS = 2.0
+RAMP_STEP_PS = 4.0
 
 
 class SearchError(bench.BenchError):
-    """A search that broke a rule of the method: a bracket that never straddles, or a non-monotone outcome."""
+    """A search that broke a rule of the method: no bracket within its limits, or a non-monotone outcome."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -49,52 +60,106 @@ class Trial:
 @dataclasses.dataclass(frozen=True)
 class Found:
     value: float  # ps
-    trials: int
-    doublings: int
+    trials: int  # run by this search, not counting those it was given
+    widenings: int
+    slope: float  # V/ps of the margin across the last bracket, or nan where an end sat on a rail
 
 
-def search(judge, start, half_width):
-    """The least offset at which judge(offset) passes, from a bracket of start ± half_width.
+def _live(trial, rail):
+    """A trial whose margin agrees with its outcome and is off the rails, so that it tells how far the crossing is."""
+    return trial.passed == (trial.margin > 0) and abs(trial.margin) < RAIL_SHARE * rail
 
-    The reference run counts as a passing trial at REFERENCE_OFFSET_PS in the monotonicity check.
+
+def estimate(live, slope=None):
+    """Where the margin crosses zero: inverse quadratic through the three live trials nearest to it, else a secant
+    through two, else a step from one along the given slope; None where none of these is sound."""
+    if len(live) >= 3:
+        (x0, m0), (x1, m1), (x2, m2) = ((trial.offset, trial.margin) for trial in live[:3])
+        if len({m0, m1, m2}) == 3:
+            value = (x0 * m1 * m2 / ((m0 - m1) * (m0 - m2)) + x1 * m0 * m2 / ((m1 - m0) * (m1 - m2))
+                     + x2 * m0 * m1 / ((m2 - m0) * (m2 - m1)))
+            if min(x0, x1, x2) - 1.0 < value < max(x0, x1, x2) + 1.0:
+                return value
+    if len(live) >= 2:
+        first, second = live[:2]
+        rise = (second.margin - first.margin) / (second.offset - first.offset)
+        if rise > 0:
+            return first.offset - first.margin / rise
+    if len(live) == 1 and slope is not None and slope > 0:
+        return live[0].offset - live[0].margin / slope
+    return None
+
+
+def search(judge, start, spread, rail, slope=None, known=()):
+    """The least offset at which judge(offset) passes, from a first trial at start, or from the known trials.
+
+    rail is half the supply. Where no bracket exists yet, a trial goes to the estimated crossing, or steps
+    outwards from the nearest trial by spread, doubling each time. Inside a bracket, trials go either side of
+    the estimate until a failing and a passing trial lie closer than RESOLUTION_PS, and a bracket that has not
+    halved in two trials is halved. The reference run counts as a passing trial at REFERENCE_OFFSET_PS in the
+    monotonicity check, which every trial must pass.
     """
-    trials = {}
+    trials = {round(trial.offset, 4): trial for trial in known}
+    reference = Trial(REFERENCE_OFFSET_PS, True, np.inf)
+    ran = 0
 
     def run(offset):
+        nonlocal ran
         offset = round(offset, 4)
         if offset not in trials:
+            if ran == MAX_TRIALS:
+                raise SearchError(f"no bracket narrower than {RESOLUTION_PS:g} ps after {MAX_TRIALS} trials")
             trials[offset] = judge(offset)
-        return trials[offset]
+            ran += 1
+            check_monotone(list(trials.values()) + [reference])
 
-    low, high = start - half_width, start + half_width
-    lower, upper = run(low), run(high)
-    doublings = 0
-    while lower.passed == upper.passed:
-        if doublings == MAX_DOUBLINGS:
-            outcome = "passed" if lower.passed else "failed"
-            raise SearchError(f"the bracket {lower.offset:g} to {upper.offset:g} ps still {outcome} at both ends "
-                              f"after {MAX_DOUBLINGS} doublings")
-        width = 2 * (high - low)
-        if lower.passed:
-            high, upper = low, lower
-            low = high - width
-            lower = run(low)
-        else:
-            low, lower = high, upper
-            high = low + width
-            upper = run(high)
-        doublings += 1
-    if lower.passed:
-        raise SearchError(f"non-monotone outcome: the trial at {lower.offset:g} ps passed and the one at "
-                          f"{upper.offset:g} ps failed")
-    while upper.offset - lower.offset >= RESOLUTION_PS:
-        middle = run((lower.offset + upper.offset) / 2)
-        if middle.passed:
-            upper = middle
-        else:
-            lower = middle
-    check_monotone(list(trials.values()) + [Trial(REFERENCE_OFFSET_PS, True, np.inf)])
-    return Found(crossing(lower, upper), len(trials), doublings)
+    if not trials:
+        run(start)
+    check_monotone(list(trials.values()) + [reference])
+    step, widenings, widths = spread, 0, []
+    while True:
+        lower = max((trial for trial in trials.values() if not trial.passed), key=lambda t: t.offset, default=None)
+        upper = min((trial for trial in trials.values() if trial.passed), key=lambda t: t.offset, default=None)
+        if lower and upper and upper.offset - lower.offset < RESOLUTION_PS:
+            slope = (upper.margin - lower.margin) / (upper.offset - lower.offset)
+            sound = _live(lower, rail) and _live(upper, rail)
+            return Found(crossing(lower, upper), ran, widenings, slope if sound else float("nan"))
+        live = sorted((trial for trial in trials.values() if _live(trial, rail)), key=lambda t: abs(t.margin))
+        aim = estimate(live, slope)
+        if lower and upper:
+            run(_inside(lower, upper, aim, live, widths, rail))
+            continue
+        direction, nearest = (1, lower) if lower else (-1, upper)
+        if aim is not None and direction * (aim - nearest.offset) > -CLOSING_PS:
+            ahead = direction * (aim - nearest.offset) + CLOSING_PS / 2
+            run(nearest.offset + direction * min(max(ahead, CLOSING_PS), 4 * spread))
+            continue
+        if widenings == MAX_WIDENINGS:
+            outcome = "failed" if lower else "passed"
+            raise SearchError(f"every trial {outcome} out to {nearest.offset:g} ps after {MAX_WIDENINGS} widenings")
+        run(nearest.offset + direction * step)
+        step, widenings = 2 * step, widenings + 1
+
+
+def _inside(lower, upper, aim, live, widths, rail):
+    """The next trial inside the bracket: beside the estimate so as to close it, or by regula falsi."""
+    widths.append(upper.offset - lower.offset)
+    stalled = len(widths) >= 3 and widths[-1] > widths[-3] / 2
+    if stalled:
+        widths.clear()
+    sides = {trial.passed for trial in live}
+    if stalled or aim is None or sides != {True, False} or not lower.offset < aim < upper.offset:
+        # Kept off the ends, so that margins on both rails halve the bracket.
+        falling = lower.margin if lower.margin <= 0 else -rail
+        share = 0.5 if stalled else min(max(-falling / (upper.margin - falling), 0.25), 0.75)
+        return lower.offset + share * (upper.offset - lower.offset)
+    if upper.offset - aim < CLOSING_PS:
+        return upper.offset - CLOSING_PS
+    if aim - lower.offset < CLOSING_PS:
+        return lower.offset + CLOSING_PS
+    if aim - lower.offset > upper.offset - aim:
+        return aim - CLOSING_PS / 2
+    return aim + CLOSING_PS / 2
 
 
 def check_monotone(trials):
@@ -165,9 +230,13 @@ def _wave(points, vdd):
     return " ".join(f"{time:.4f}p {level * vdd:g}" for time, level in points)
 
 
-def _grid(start, stop):
-    steps = max(1, int(np.ceil((stop - start) / WINDOW_STEP_PS)))
-    pairs = ["0 0"] + [f"{start + (stop - start) * step / steps:.4f}p {step % 2}u" for step in range(steps + 1)]
+def _grid(segments):
+    """PWL corners of the breakpoint source over consecutive (start, stop, spacing) segments, in ps."""
+    times = []
+    for start, stop, spacing in segments:
+        steps = max(1, int(np.ceil((stop - start) / spacing)))
+        times += [start + (stop - start) * step / steps for step in range(steps + 1)][1 if times else 0:]
+    pairs = ["0 0"] + [f"{time:.4f}p {number % 2}u" for number, time in enumerate(times)]
     return "\n".join("+ " + " ".join(pairs[first:first + 8]) for first in range(0, len(pairs), 8))
 
 
@@ -225,13 +294,16 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     stop = max(judge, times["data_end"]) + times["gap"]
     # The window starts at the measured clock edge, or earlier where the data edge comes first and close to it.
     window = min(times["clock_start"], max(times["data_start"], times["clock_start"] - times["expected"]))
+    segments = [(window, judge, WINDOW_STEP_PS)]
+    if times["data_start"] < window:
+        segments.insert(0, (times["data_start"], window, RAMP_STEP_PS))
     step = min(times["expected"] / bench.STEPS_PER_TRANSITION, bench.MAX_STEP_PS)
     deck = ngspice.render("constraint.sp", arc_.fields | {
         "RELATED": bench.CLOCK, "DATA": bench.DATA, "PIN": arc_.pin, "CHECK": arc_.check,
         "DATA_EDGE": arc_.data_edge, "OFFSET": f"{offset:.4f} ps",
         "CLOCK_WAVE": _wave(times["clock"], vdd), "DATA_WAVE": _wave(times["data"], vdd),
-        "LOAD": f"{arc_.load_ff:g}", "GRID": _grid(window, judge),
-        "POINT_LIMIT": POINT_LIMIT, "STEP": f"{step:.4f}p", "STOP": f"{stop:.4f}p", "JUDGE": f"{judge:.4f}p",
+        "LOAD": f"{arc_.load_ff:g}", "GRID": _grid(segments),
+        "POINT_LIMIT": POINT_LIMIT, "STEP": f"{step:.4f}p", "MAX_STEP": f"{bench.MAX_STEP_PS:g}p", "STOP": f"{stop:.4f}p", "JUDGE": f"{judge:.4f}p",
         "REFERENCE": int(reference), "HALF": f"{vdd / 2:g}", "CLOCK_START": f"{times['clock_start']:.4f}p",
         "OUTPUT_EDGE": arc_.output_edge(times["captured"]),
     })
@@ -241,61 +313,190 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     return job, times
 
 
-class TableSearch:
-    """The searches of one constraint table, point after point, each trial a cached session.
+class Sessions:
+    """The trials of one arc in one job, each a cached session, with their count, time points and seconds."""
 
-    points holds (key, data slew, clock slew, start) in visiting order. A point without a start takes its
-    bracket from the point before it, and the first such point of a job from ± FIRST_HALF_WIDTH_PS.
-    """
+    def __init__(self, arc_, build, version):
+        self.arc, self.build, self.version = arc_, build, version
+        self.references = {}  # clock slew: clock-to-Q in ps
+        self.sessions = self.time_points = 0
+        self.seconds = 0.0
+        self.ran = False
 
-    def __init__(self, arc_, points, name=None):
-        self.arc = arc_
-        self.points = list(points)
-        self.name = name or arc_.name
-        self.cost = float(len(self.points) * TRIALS_PER_POINT * TRIAL_POINTS)
-
-    def execute(self, build, version):
-        started, counter = time.monotonic(), {"ran": 0}
-        results, previous = {}, None
-        for key, data_slew, clock_slew, start in self.points:
-            label = f"{data_slew:g} ps on {bench.DATA}, {clock_slew:g} ps on {bench.CLOCK}"
-            try:
-                reference = self._reference(build, version, data_slew, clock_slew, counter)
-
-                def judge(offset):
-                    return self._trial(build, version, data_slew, clock_slew, offset, reference, counter)
-
-                if start is not None:
-                    found = search(judge, start, HALF_WIDTH_PS)
-                elif previous is None:
-                    found = search(judge, 0.0, FIRST_HALF_WIDTH_PS)
-                else:
-                    found = search(judge, previous, HALF_WIDTH_PS)
-            except (bench.BenchError, ngspice.SimulationError) as error:
-                raise type(error)(f"at {label}: {error}") from None
-            previous = found.value
-            results |= {f"value:{key}": found.value, f"trials:{key}": found.trials + 1,
-                        f"doublings:{key}": found.doublings, f"reference:{key}": reference}
-        return results, (time.monotonic() - started if counter["ran"] else None)
-
-    def _session(self, build, version, job, counter):
-        results, seconds = bench.run_session(job, build, version)
-        counter["ran"] += seconds is not None
+    def _run(self, job):
+        results, seconds = bench.run_session(job, self.build, self.version)
+        self.sessions += 1
+        self.time_points += int(results["points:trial"])
+        if seconds is not None:
+            self.seconds += seconds
+            self.ran = True
         return results
 
-    def _reference(self, build, version, data_slew, clock_slew, counter):
-        job, times = trial_job(self.arc, data_slew, clock_slew, REFERENCE_OFFSET_PS)
-        results = self._session(build, version, job, counter)
-        if not _past_half(results["final"], self.arc, times):
-            raise SearchError(f"the reference run with the data edge {REFERENCE_OFFSET_PS:g} ps from the clock edge "
-                              f"did not capture the expected value")
-        return results["delay"] * 1e12
+    def reference(self, clock_slew):
+        """Clock-to-Q with the data edge REFERENCE_OFFSET_PS away, run once per clock slew."""
+        if clock_slew not in self.references:
+            job, times = trial_job(self.arc, REFERENCE_DATA_SLEW_PS, clock_slew, REFERENCE_OFFSET_PS)
+            results = self._run(job)
+            if not _past_half(results["final"], self.arc, times):
+                raise SearchError(f"the reference run with the data edge {REFERENCE_OFFSET_PS:g} ps from the clock "
+                                  f"edge did not capture the expected value")
+            self.references[clock_slew] = results["delay"] * 1e12
+        return self.references[clock_slew]
 
-    def _trial(self, build, version, data_slew, clock_slew, offset, reference, counter):
+    def trial(self, data_slew, clock_slew, offset, reference):
         job, times = trial_job(self.arc, data_slew, clock_slew, offset, reference)
-        results = self._session(build, version, job, counter)
+        results = self._run(job)
         margin = _margin(results["judged"], self.arc, times)
         return Trial(offset, margin > 0 and _past_half(results["final"], self.arc, times), margin)
+
+    def counts(self):
+        return self.sessions, self.time_points, self.seconds
+
+
+def predict(values, rows, columns, i, j, previous):
+    """A point's start from the points searched before it in visiting order, on log slews: along the first row
+    from the row's last three points, and below it from the last three of its column, shifted by how far that
+    extrapolation missed at the previous point of the row. Fewer points give a line or a constant."""
+    if i == 0:
+        step = 1 if previous[1] < j else -1
+        near = [k for k in range(j - step, j - 4 * step, -step) if 0 <= k < len(columns)]
+        return _extrapolate([np.log(columns[k]) for k in near], [values[0, k] for k in near], np.log(columns[j]))
+
+    def down(column):
+        near = list(range(i - 1, max(-1, i - 4), -1))
+        return _extrapolate([np.log(rows[k]) for k in near], [values[k, column] for k in near], np.log(rows[i]))
+
+    if previous[0] != i:
+        return down(j)
+    return down(j) + values[i, previous[1]] - down(previous[1])
+
+
+def _extrapolate(xs, ys, x):
+    """The Lagrange polynomial through the points (xs, ys) at x."""
+    total = 0.0
+    for k, (xk, yk) in enumerate(zip(xs, ys)):
+        term = yk
+        for m, xm in enumerate(xs):
+            if m != k:
+                term *= (x - xm) / (xk - xm)
+        total += term
+    return total
+
+
+def spread_after(distance):
+    """The first step of a point's search: twice the previous point's distance from its start, bounded."""
+    low, high = SPREAD_BOUNDS_PS
+    return min(max(2 * distance, low), high)
+
+
+class TableSearch:
+    """The search of one constraint table, point after point in visiting order, each trial a cached session.
+
+    Without a base, each point starts where predict() puts it. With a base, the fresh table's search results,
+    each point starts from the base's value plus the shift that predict() gives from the shifts found so far,
+    and aims by the base's slope there.
+    """
+
+    def __init__(self, arc_, rows, columns, name=None, base=None, report=None):
+        self.arc = arc_
+        self.rows, self.columns = list(rows), list(columns)
+        self.name = name or arc_.name
+        self.base = base
+        self.report = report
+        self.cost = float(len(self.rows) * len(self.columns) * TRIALS_PER_POINT * TRIAL_POINTS)
+
+    def execute(self, build, version):
+        sessions = Sessions(self.arc, build, version)
+        order = visiting_order(len(self.rows), len(self.columns))
+        values = np.full((len(self.rows), len(self.columns)), np.nan)
+        base = None if self.base is None else np.array([[self.base[f"value:{i}:{j}"] for j in range(len(self.columns))]
+                                                         for i in range(len(self.rows))])
+        results, previous, slope, distance = {}, None, None, None
+        for number, (i, j) in enumerate(order, 1):
+            data_slew, clock_slew = self.rows[i], self.columns[j]
+            if base is None:
+                start = 0.0 if previous is None else predict(values, self.rows, self.columns, i, j, previous)
+                spread = FIRST_SPREAD_PS if previous is None else spread_after(distance)
+            else:
+                shift = 0.0 if previous is None else predict(values - base, self.rows, self.columns, i, j, previous)
+                start = base[i, j] + shift
+                spread = BASE_SPREAD_PS if previous is None else spread_after(distance)
+                slope = self.base[f"slope:{i}:{j}"]
+            before = sessions.counts()
+            try:
+                reference = sessions.reference(clock_slew)
+                references = sessions.counts()[0] - before[0]
+                found = search(lambda offset: sessions.trial(data_slew, clock_slew, offset, reference), start, spread,
+                               self.arc.fields["VDD"] / 2, slope if slope is not None and np.isfinite(slope) else None)
+            except (bench.BenchError, ngspice.SimulationError) as error:
+                raise type(error)(f"at {data_slew:g} ps on {bench.DATA}, {clock_slew:g} ps on {bench.CLOCK}: "
+                                  f"{error}") from None
+            values[i, j] = found.value
+            previous, slope, distance = (i, j), found.slope, abs(found.value - start)
+            results |= point_results(f"{i}:{j}", found, reference, references, before, sessions.counts())
+            if self.report and number * 10 // len(order) > (number - 1) * 10 // len(order):
+                self.report(f"{self.name}: {number} of {len(order)} points")
+        return results, (sessions.seconds if sessions.ran else None)
+
+
+def point_results(key, found, reference, references, before, after):
+    """The results of one point: its value, its sessions (trials and the reference runs it counts) between the
+    counts before and after, their time points and seconds, and the margin's slope across its last bracket."""
+    return {f"value:{key}": found.value, f"trials:{key}": after[0] - before[0], f"references:{key}": references,
+            f"widenings:{key}": found.widenings, f"slope:{key}": found.slope, f"reference:{key}": reference,
+            f"time_points:{key}": after[1] - before[1], f"seconds:{key}": after[2] - before[2]}
+
+
+def decision(first, second):
+    """Whether the crossing lies between two trials, given in either order: the lower failed and the higher
+    passed. Two trials on one side show a miss; a passing trial below a failing one is an error."""
+    check_monotone([first, second])
+    low, high = sorted((first, second), key=lambda trial: trial.offset)
+    return not low.passed and high.passed
+
+
+class PointSearch:
+    """The search of one point from a start of its own, such as an unseen point, or the check of a refinement
+    midpoint: with a band, the two trials at its ends decide whether the value lies inside, and only a miss is
+    searched in full. A point that shares its reference run with others, as a refinement midpoint shares the
+    grid's or its column's, does not count it among its trials."""
+
+    def __init__(self, arc_, data_slew, clock_slew, start, spread, name, band=None, owns_reference=True):
+        self.arc = arc_
+        self.data_slew, self.clock_slew = data_slew, clock_slew
+        self.start, self.spread, self.band = start, spread, band
+        self.name = name
+        self.owns_reference = owns_reference
+        self.cost = float(TRIALS_PER_POINT * TRIAL_POINTS)
+
+    def execute(self, build, version):
+        sessions = Sessions(self.arc, build, version)
+        rail = self.arc.fields["VDD"] / 2
+        try:
+            before = sessions.counts()
+            reference = sessions.reference(self.clock_slew)
+            if not self.owns_reference:
+                before = sessions.counts()
+
+            def judge(offset):
+                return sessions.trial(self.data_slew, self.clock_slew, offset, reference)
+
+            decided = False
+            if self.band is None:
+                found = search(judge, self.start, self.spread, rail)
+            else:
+                ends = judge(self.band[0]), judge(self.band[1])
+                decided = decision(*ends)
+                if decided:
+                    found = Found(crossing(*ends), 2, 0, float("nan"))
+                else:
+                    found = search(judge, self.start, self.spread, rail, known=ends)
+        except (bench.BenchError, ngspice.SimulationError) as error:
+            raise type(error)(f"at {self.data_slew:g} ps on {bench.DATA}, {self.clock_slew:g} ps on "
+                              f"{bench.CLOCK}: {error}") from None
+        results = point_results("0", found, reference, int(self.owns_reference), before, sessions.counts())
+        results["decided:0"] = int(decided)
+        return results, (sessions.seconds if sessions.ran else None)
 
 
 def _margin(level, arc_, times):
@@ -308,14 +509,8 @@ def _past_half(level, arc_, times):
     return _margin(level, arc_, times) > 0
 
 
-def grid_points(data_slews, clock_slews):
-    """The points of a table search over a grid, in visiting order, keyed 'i:j'."""
-    return [(f"{i}:{j}", data_slews[i], clock_slews[j], None)
-            for i, j in visiting_order(len(data_slews), len(clock_slews))]
-
-
 def table(results, data_slews, clock_slews):
-    """Values and trial counts of a grid's search as arrays indexed [data slew][clock slew]."""
+    """Values and trial counts, reference runs included, of a grid's search as arrays [data slew][clock slew]."""
     shape = (len(data_slews), len(clock_slews))
     values, trials = np.empty(shape), np.zeros(shape, dtype=int)
     for i in range(shape[0]):

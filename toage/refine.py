@@ -1,10 +1,12 @@
 """Midpoint refinement of a table's axes (R5).
 
-Along each axis in turn, every interval's midpoint is simulated at each index value of the other axis and
-compared with the linear interpolation of its two ends. The interval that misses worst, by more than 2.5 % or
-1 ps whichever is larger, gets its midpoint as a new index value, whose simulations are then the new row or
-column, and its two halves are checked in the next round. An axis takes at most two added points. The worst
-miss left on each axis is kept, so that a table that still misses can be named.
+Along each axis in turn, every interval's midpoint is checked at each index value of the other axis against
+the linear interpolation of its two ends. A check can be a decision, which only shows whether the value lies
+within the limit of the interpolation, or a full simulation, which the caller runs where a decision shows a
+miss. The interval that misses worst, by more than 2.5 % or 1 ps whichever is larger, gets its midpoint as a
+new index value, whose points are then simulated in full as the new row or column, and its two halves are
+checked in the next round. An axis takes at most two added points. The worst miss left on each axis is kept,
+so that a table that still misses can be named.
 """
 
 import dataclasses
@@ -16,6 +18,13 @@ MAX_ADDED = 2
 
 def limit(value):
     return max(RELATIVE_LIMIT * abs(value), ABSOLUTE_LIMIT_PS)
+
+
+def band(estimate):
+    """The values v whose miss against the estimate, |estimate - v|, is at most limit(v), as (low, high)."""
+    low = estimate / (1 + RELATIVE_LIMIT) if estimate > 0 else estimate / (1 - RELATIVE_LIMIT)
+    high = estimate / (1 - RELATIVE_LIMIT) if estimate > 0 else estimate / (1 + RELATIVE_LIMIT)
+    return min(low, estimate - ABSOLUTE_LIMIT_PS), max(high, estimate + ABSOLUTE_LIMIT_PS)
 
 
 @dataclasses.dataclass
@@ -37,12 +46,13 @@ class Miss:
 
 
 class Refinement:
-    """The refinement of one table: ask needed() for points to simulate, give their values, then advance()."""
+    """The refinement of one table: ask needed() for points to check, record() their values, then advance()."""
 
     def __init__(self, index_1, index_2, values):
         self.axes = [list(index_1), list(index_2)]
         self.known = {(row, column): float(values[i][j]) for i, row in enumerate(index_1)
                       for j, column in enumerate(index_2)}
+        self.decided = set()  # points whose value only came with a decision
         self.axis = 0
         self.added = [0, 0]
         self.worst = [None, None]  # the worst miss left on each axis once it is done
@@ -52,19 +62,34 @@ class Refinement:
         return (along, other) if self.axis == 0 else (other, along)
 
     def needed(self):
-        """Midpoints of every interval of the current axis, at each index value of the other axis, not yet known."""
+        """Points to check next, each as (point, kind). Grid points that hold only a decision come first, as
+        'search'; then the midpoints of every interval of the current axis, at each index value of the other
+        axis, that are not yet known, as 'decide'."""
         if self.done:
             return []
+        line = sorted(point for point in self.decided if point[0] in self.axes[0] and point[1] in self.axes[1])
+        if line:
+            return [(point, "search") for point in line]
         points = []
         for low, high in zip(self.axes[self.axis], self.axes[self.axis][1:]):
             for other in self.axes[1 - self.axis]:
                 point = self._point((low + high) / 2, other)
                 if point not in self.known:
-                    points.append(point)
+                    points.append((point, "decide"))
         return points
 
+    def record(self, point, value, decided):
+        self.known[point] = value
+        if decided:
+            self.decided.add(point)
+        else:
+            self.decided.discard(point)
+
     def estimate(self, point):
-        """The linear interpolation of a needed midpoint between its two neighbours on the current axis."""
+        """The value that a needed point starts from: a decided point's value, or for a midpoint the linear
+        interpolation between its two neighbours on the current axis."""
+        if point in self.decided:
+            return self.known[point]
         along, other = point if self.axis == 0 else (point[1], point[0])
         axis = self.axes[self.axis]
         for low, high in zip(axis, axis[1:]):

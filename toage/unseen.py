@@ -86,7 +86,7 @@ def jobs(cell, corner, netlist_path, points, tables):
         arc_ = constraint.arc(cell, corner, netlist_path, check, kind)
         start = liberty.interpolate(*tables[point.key], point.index_1, point.index_2)
         name = f"{arc_.name}/unseen {point.index_1:g}:{point.index_2:g}"
-        searches[point] = constraint.TableSearch(arc_, [("0", point.index_1, point.index_2, start)], name)
+        searches[point] = constraint.PointSearch(arc_, point.index_1, point.index_2, start, limit(start), name)
     return sessions, searches
 
 

@@ -15,7 +15,8 @@ V@DATA@ @DATA@ 0 PWL(@DATA_WAVE@)
 X1 @PORTS@ @CELL@
 CLOAD @PIN@ 0 @LOAD@f
 
-* Breakpoints from the measured edges to the judging time, so that every trial is stepped alike there.
+* Breakpoints along the data edge under test and from the measured edges to the judging time, so that every
+* trial is stepped alike there. Elsewhere the circuit rests or follows a preparing edge, and the step may grow.
 VGRID GRID 0 PWL(
 @GRID@
 + )
@@ -26,7 +27,7 @@ set num_threads=1
 * A transient that reaches this many time points is halted, and the session fails.
 stop after @POINT_LIMIT@
 save v(@RELATED@) v(@PIN@)
-tran @STEP@ @STOP@ 0 @STEP@ uic
+tran @STEP@ @STOP@ 0 @MAX_STEP@ uic
 let points = length(time)
 echo "result points:trial = $&points"
 * The output's level at the judging time and at the end decides the trial, so a trial whose output never

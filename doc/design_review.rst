@@ -45,10 +45,13 @@ Findings
      - high
      - At the measured cost of a transient, full constraint tables, a zero-shift library and refinement would
        take the CI sample about 170 minutes against a budget of 60.
-     - CI characterises constraints on a fixed 3 × 3 sub-grid and refines nothing. Brackets start from the
-       neighbouring point, and the zero-shift check covers clock-to-Q and one constraint table.
+     - CI characterises constraints on a fixed 3 × 3 sub-grid and refines nothing. Searches start from the
+       neighbouring points, and the zero-shift check covers clock-to-Q and one constraint table.
      - ``.ci/run`` prints the time of each step, and ``doc/results.md`` records them. CI uses a 4 × 4
-       sub-grid (5, 40, 160 and 320 ps) in place of the 3 × 3 one, which missed the unseen-point gate.
+       sub-grid (5, 40, 160 and 320 ps) in place of the 3 × 3 one, which missed the unseen-point gate. The
+       search aims its trials by their margins, each aged table starts from its fresh table, and a trial
+       steps finely only where its outcome is decided, which together cut the CI sample's constraint work
+       by a factor given in ``doc/results.md``.
    * - R5
      - medium
      - The midpoint refinement rule was relative only. Near a hold value that crosses zero it asks for less

@@ -373,3 +373,16 @@ def test_trial_just_past_its_point_limit_fails(setup_arc, build, monkeypatch):
     monkeypatch.setattr(constraint, "POINT_LIMIT", needed + 1)
     job, _ = constraint.trial_job(setup_arc, 40.0, 40.0, 20.0, 60.0)
     assert int(bench.run_session(job, build, version)[0]["points:trial"]) == needed
+
+
+@pytest.mark.parametrize("size, counts", [(2, [1, 2, 3, 4]), (4, [2, 4, 5, 7, 8, 10, 12, 13, 15, 16]),
+                                          (7, [5, 10, 15, 20, 25, 30, 35, 40, 45, 49])])
+def test_table_search_reports_each_tenth_of_its_points(monkeypatch, size, counts):
+    slews = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0][:size]
+    values = log_quadratic(slews, slews)
+    truth = {(row, column): values[i, j] for i, row in enumerate(slews) for j, column in enumerate(slews)}
+    monkeypatch.setattr(constraint, "Sessions", FakeSessions(lambda d, c: truth[(d, c)]))
+    arc_ = constraint.Arc("cell", "tt_fresh", "hold_rising", "fall_constraint", "QN", "fall", 0.72, {"VDD": 0.7})
+    lines = []
+    constraint.TableSearch(arc_, slews, slews, name="table", report=lines.append).execute(None, None)
+    assert lines == [f"table: {count} of {size * size} points" for count in counts]

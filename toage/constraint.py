@@ -40,9 +40,9 @@ POINT_LIMIT = 6000
 # order the pool's jobs against the clock-to-Q sessions, whose cost is an estimate of time points too.
 TRIAL_POINTS = 700
 TRIALS_PER_POINT = 5
-# Breakpoints every 2 ps from the measured edges to the judging time, and every 4 ps along the rest of the data
+# Breakpoints every 3 ps from the measured edges to the judging time, and every 4 ps along the rest of the data
 # edge under test. Elsewhere the step may grow to the clock-to-Q bench's 10 ps.
-WINDOW_STEP_PS = 2.0
+WINDOW_STEP_PS = 3.0
 RAMP_STEP_PS = 4.0
 
 

@@ -108,7 +108,7 @@ Every transient is bounded by a count of time points that ngspice enforces with 
 | deck | limit | the most measured, in the run of `doc/results.md` that is named |
 |---|---|---|
 | clock-to-Q | 12,000 points per transient | 5,892 (run B) |
-| constraint trial | 6,000 points per transient | 2,276 (run K3) |
+| constraint trial | 6,000 points per transient | see `doc/results.md`, Cost of the constraint tables |
 | capacitance | 1,600 points per transient | 781 (run B) |
 | stress | 3.3 points per maximum step of its length | 1.62 (run B) |
 
@@ -121,19 +121,25 @@ A reference run puts the data edge 200 ps from the clock edge on the safe side a
 | rule | value |
 |---|---|
 | pushout allowed over the reference clock-to-Q | 10 % |
-| data edge of the reference run | 200 ps from the clock edge |
-| first bracket of a table | −200 to +200 ps |
-| first bracket of every other point | the neighbouring point's value ± 10 ps |
-| widening where both ends agree | the bracket moves outwards and doubles, at most four times |
-| resolution | bisection stops once the bracket is narrower than 0.1 ps |
+| data edge of the reference run | 200 ps from the clock edge, with a 5 ps data slew |
+| reference runs | one for each clock slew of a table |
+| start of a table's first point | 0 ps, first step 20 ps |
+| start of every other fresh point | extrapolated from the points searched before it |
+| start of an aged point | the fresh value plus the extrapolated shift |
+| first step outwards | twice the previous point's distance from its start, 0.5 to 20 ps |
+| widening where every trial agrees | the step doubles, at most ten times |
+| resolution | a failing and a passing trial less than 0.1 ps apart |
+| trials of one point | at most 40 |
 
-The search visits the grid row by row, every other row backwards, so that each point starts from a neighbour. Where both ends of a bracket pass, the next bracket lies below it and is twice as wide, and where both fail it lies above. A bracket that still agrees after the fourth doubling is an error, and so is a failing trial above a passing one, the reference run included. The value is where the output's level at the judging time crosses half the supply, interpolated between the last failing and the last passing trial. Without it, the value would jump by a step of the bisection whenever a netlist moves the boundary across a trial, and an aged netlist with every shift zero could not reproduce the fresh table within 0.05 ps.
+Each trial's margin is the output's level at the judging time, less half the supply, taken towards the value that the flop must capture. Near the constraint the margin moves smoothly with the offset over a picosecond or two, and beyond that it sits on a rail: on the failing side the output has not moved, and on the passing side it has settled. The search uses the margins to aim its trials. From the three trials nearest the crossing it takes the inverse quadratic, from two the secant, and from one a step along the slope that the neighbouring point's search ended with. Where no bracket exists yet, the next trial goes just past that estimate, or steps outwards by the first step, which doubles each time. Inside a bracket the next two trials sit 0.09 ps apart around the estimate, so that where the estimate is right they close the bracket. Where the margins on one side sit on a rail, or the bracket has not halved in two trials, the search falls back to regula falsi kept off the ends, which halves a bracket whose ends sit on opposite rails. A failing trial above a passing one is an error, the reference run included, and so is a point that exhausts its widenings or its trials. The value is where the margin crosses zero, interpolated between the last failing and the last passing trial. Without that interpolation the value would jump by up to the resolution whenever a netlist moves the boundary across a trial, and an aged netlist with every shift zero could not reproduce the fresh table within 0.05 ps.
 
-Each trial is an ngspice session of its own, cached like every session, and the search that chooses the next offset runs in Python. The architecture puts the search in the deck's `.control` block. We keep it in Python because its rules are then tested directly, and because an ngspice session starts in about 0.05 s of one core, loading the kit netlist, the model card and the OSDI binary, against about 1.2 s for a whole trial. One job covers one table, and the pool runs the tables of all cells and corners side by side. A point that has a start of its own, a refinement midpoint or an unseen point, is a job by itself. A breakpoint source holds the step to 2 ps from the measured edges to the judging time, so that every trial and every netlist are stepped alike there. Elsewhere the step is at most a twentieth of the expected transition and 10 ps, as in the clock-to-Q bench. With a bound of 10 ps alone, one hold trial of the sample stopped with a time step too small while the data ramped.
+The search visits the grid row by row, every other row backwards, so that each point neighbours the one before it. Its start extrapolates on logarithmic slews, along the first row from the last three points of the row and below it from the last three points of its column, corrected by how far that extrapolation missed at the previous point of the row. The fresh tables are searched first, beside the clock-to-Q and capacitance sessions, and each aged table afterwards from its fresh table, because ageing moves a constraint by up to 26 ps on the CI sample's grid while the shift from ageing varies smoothly over the table. One reference run at a 5 ps data slew serves every point of a clock slew. Run S5 ran the reference at every data slew of the sample's tables, and at each clock slew the reference clock-to-Q varied by at most 0.112 ps, which moves the judging time by 0.123 ps.
+
+Each trial is an ngspice session of its own, cached like every session, and the search that chooses the next offset runs in Python. The architecture puts the search in the deck's `.control` block. We keep it in Python because its rules are then tested directly, and because an ngspice session starts in about 0.05 s of one core, loading the kit netlist, the model card and the OSDI binary. One job covers one table and prints a line at each tenth of its points. A point that has a start of its own, a refinement midpoint or an unseen point, is a job by itself. A breakpoint source holds the step to 3 ps from the measured edges to the judging time and to 4 ps along the rest of the data edge under test, so that every trial and every netlist are stepped alike where the outcome is decided. Elsewhere the circuit rests or follows a preparing edge, and the step may grow to 10 ps, the clock-to-Q bench's bound. That halves the time points of a trial against a step held to a twentieth of the expected transition throughout, and moved the CI sample's constraint values by at most 0.136 ps (run C7).
 
 ### Grids
 
-Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is searched at each index value of the other axis and compared with the linear interpolation of its ends. Where the worst miss exceeds 2.5 % or 1 ps, whichever is larger, that midpoint joins the axis, its searches become the new row or column, and the two new halves are checked in turn. An axis takes at most two added points, and a refined table gets a template named by its size. `toage lib` names each table that still misses, with its figure.
+Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. A check runs two trials, at the ends of the band of values that lie within that limit of the interpolation. Where the lower fails and the upper passes, the midpoint lies within the limit and is decided. Otherwise the midpoint is searched in full from those two trials. Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most two added points, and a refined table gets a template named by its size. `toage lib` names each table that still misses, with its figure.
 
 The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.toml`: a fixed 4 × 4 sub-grid of the kit's index values, 5, 40, 160 and 320 ps on both axes, without refinement. The architecture's 3 × 3 sub-grid of 5, 40 and 320 ps missed the unseen-point gate by up to 5.6 ps, as `doc/results.md` records, because setup and hold bend strongly between clock slews of 40 and 320 ps.
 

@@ -1,5 +1,5 @@
 library (toage_tt_10y) {
-  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit da0a250, 2026-12-20. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. Breakpoints every 2 ps run from the measured edges to that time. Each search starts from the neighbouring point's value plus and minus 10 ps, the first of a table from plus and minus 200 ps, doubles its bracket at most 4 times and halves it until it is narrower than 0.1 ps, and the value is interpolated between the last failing and passing trials.";
+  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit ed524f7, 2026-12-20. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along the rest of the data edge under test, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them.";
   date : "2026-12-20";
   revision : "1.0";
   delay_model : table_lookup;
@@ -159,20 +159,20 @@ library (toage_tt_10y) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "-4.78506, 2.90675, 17.9093, 31.433", \
-            "-13.6848, -6.19066, 9.25949, 23.0643", \
-            "-32.4324, -23.889, -8.15673, 5.45315", \
-            "-48.515, -39.6867, -23.2003, -9.20722" \
+            "-4.79166, 2.91246, 17.9068, 31.431", \
+            "-13.6818, -6.20207, 9.24804, 23.0556", \
+            "-32.4666, -23.9012, -8.1824, 5.43528", \
+            "-48.5609, -39.7172, -23.2082, -9.20702" \
           );
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "14.2711, 26.0727, 55.2877, 81.3135", \
-            "4.79353, 16.5529, 46.7196, 73.124", \
-            "-10.4118, 0.0859173, 31.7778, 59.4179", \
-            "-22.2188, -12.2496, 18.0096, 47.259" \
+            "14.2754, 26.0679, 55.2889, 81.3106", \
+            "4.81696, 16.5602, 46.713, 73.1129", \
+            "-10.3854, 0.0613637, 31.7613, 59.3952", \
+            "-22.2945, -12.3735, 17.8684, 47.1381" \
           );
         }
       }
@@ -183,20 +183,20 @@ library (toage_tt_10y) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "12.9219, 3.49507, -13.1206, -27.3485", \
-            "22.3649, 12.7967, -4.02897, -18.6278", \
-            "45.0865, 33.8136, 15.3907, 0.520851", \
-            "65.7192, 53.5474, 32.8048, 17.0165" \
+            "12.9215, 3.49078, -13.1226, -27.3427", \
+            "22.3603, 12.7897, -4.02202, -18.6213", \
+            "45.0707, 33.8106, 15.3943, 0.523973", \
+            "65.7243, 53.5454, 32.8084, 17.0225" \
           );
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "1.9768, -10.3465, -42.8685, -71.1551", \
-            "11.5367, -0.730119, -32.3667, -60.8415", \
-            "38.2797, 24.9925, -8.09993, -38.5293", \
-            "61.9577, 48.392, 14.2679, -17.0353" \
+            "1.98508, -10.3454, -42.8669, -71.1495", \
+            "11.5348, -0.735016, -32.3638, -60.8347", \
+            "38.2858, 24.9949, -8.09345, -38.5199", \
+            "61.9659, 48.397, 14.2803, -17.0238" \
           );
         }
       }

@@ -1,5 +1,5 @@
 library (toage_tt_fresh) {
-  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit da0a250, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. Breakpoints every 2 ps run from the measured edges to that time. Each search starts from the neighbouring point's value plus and minus 10 ps, the first of a table from plus and minus 200 ps, doubles its bracket at most 4 times and halves it until it is narrower than 0.1 ps, and the value is interpolated between the last failing and passing trials.";
+  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit ed524f7, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along the rest of the data edge under test, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them.";
   date : "2026-12-20";
   revision : "1.0";
   delay_model : table_lookup;
@@ -159,20 +159,20 @@ library (toage_tt_fresh) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "-3.98986, 1.24455, 9.40128, 15.641", \
-            "-10.1963, -4.74979, 3.43056, 9.76695", \
-            "-20.242, -13.6771, -4.76371, 1.45817", \
-            "-27.9454, -21.1589, -11.7257, -5.0059" \
+            "-3.99522, 1.24562, 9.39998, 15.643", \
+            "-10.1993, -4.75863, 3.42312, 9.76434", \
+            "-20.2514, -13.6869, -4.77396, 1.44889", \
+            "-27.9621, -21.1742, -11.7327, -5.00819" \
           );
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "11.5233, 21.4142, 40.7286, 55.5874", \
-            "5.65567, 15.6937, 35.537, 50.6413", \
-            "-2.10368, 8.03908, 30.6428, 46.8136", \
-            "-8.5654, 0.562539, 25.5751, 43.5356" \
+            "11.5213, 21.4249, 40.7267, 55.5837", \
+            "5.65474, 15.6973, 35.523, 50.6269", \
+            "-2.10273, 8.01185, 30.6163, 46.7897", \
+            "-8.6233, 0.462833, 25.4658, 43.4428" \
           );
         }
       }
@@ -183,20 +183,20 @@ library (toage_tt_fresh) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "10.1647, 3.14504, -6.18941, -13.1693", \
-            "17.3312, 9.65653, 0.041787, -7.06481", \
-            "30.8938, 21.4891, 9.74378, 2.20554", \
-            "41.9874, 31.812, 18.276, 9.67957" \
+            "10.1568, 3.13374, -6.1886, -13.171", \
+            "17.3325, 9.66084, 0.0440676, -7.06462", \
+            "30.8891, 21.492, 9.74819, 2.20907", \
+            "41.9878, 31.8164, 18.2791, 9.68321" \
           );
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "2.40571, -8.5517, -30.73, -47.3625", \
-            "10.0213, -0.738339, -23.5303, -40.8315", \
-            "27.7581, 16.506, -7.45872, -27.3726", \
-            "42.4569, 30.9195, 6.63112, -14.1798" \
+            "2.41201, -8.56025, -30.7231, -47.3554", \
+            "10.0259, -0.740746, -23.5258, -40.8264", \
+            "27.7657, 16.5019, -7.45097, -27.3622", \
+            "42.4676, 30.9187, 6.63552, -14.1789" \
           );
         }
       }

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 from conftest import CELL, REPOSITORY, crossings, fresh_netlist
@@ -386,3 +388,17 @@ def test_table_search_reports_each_tenth_of_its_points(monkeypatch, size, counts
     lines = []
     constraint.TableSearch(arc_, slews, slews, name="table", report=lines.append).execute(None, None)
     assert lines == [f"table: {count} of {size * size} points" for count in counts]
+
+
+def test_slow_preparing_data_move_is_stepped_by_breakpoints(build):
+    """This hold trial of the sample stopped with a time step too small while D made its preparing move over
+    400 ps, when only the edge under test carried breakpoints. Every data ramp now carries them."""
+    arc_ = constraint.arc(CELL, "tt_fresh", fresh_netlist(build), "hold_rising", "fall_constraint")
+    job, times = constraint.trial_job(arc_, 320.0, 20.0, -5.2281, 50.0)
+    grid = [float(time) for time in re.findall(r"([\d.]+)p [01]u", job.deck)]
+    (start, level), (stop, _) = times["data"][1:3]
+    inside = [time for time in grid if start <= time <= stop]
+    assert stop - start == pytest.approx(400.0)
+    assert len(inside) >= 100 and max(np.diff(inside)) <= constraint.RAMP_STEP_PS + 1e-9
+    results, _ = bench.run_session(job, build, kit.ngspice_version())
+    assert results["points:trial"] < constraint.POINT_LIMIT

@@ -40,8 +40,10 @@ POINT_LIMIT = 6000
 # order the pool's jobs against the clock-to-Q sessions, whose cost is an estimate of time points too.
 TRIAL_POINTS = 700
 TRIALS_PER_POINT = 5
-# Breakpoints every 3 ps from the measured edges to the judging time, and every 4 ps along the rest of the data
-# edge under test. Elsewhere the step may grow to the clock-to-Q bench's 10 ps.
+# Breakpoints every 3 ps from the measured edges to the judging time, and every 4 ps along each data ramp
+# outside that window. Elsewhere the step may grow to the clock-to-Q bench's 10 ps. Without the ramp's
+# breakpoints a hold trial of the sample stopped with a time step too small while its data made the preparing
+# move over 400 ps.
 WINDOW_STEP_PS = 3.0
 RAMP_STEP_PS = 4.0
 
@@ -230,13 +232,16 @@ def _wave(points, vdd):
     return " ".join(f"{time:.4f}p {level * vdd:g}" for time, level in points)
 
 
-def _grid(segments):
-    """PWL corners of the breakpoint source over consecutive (start, stop, spacing) segments, in ps."""
-    times = []
-    for start, stop, spacing in segments:
-        steps = max(1, int(np.ceil((stop - start) / spacing)))
-        times += [start + (stop - start) * step / steps for step in range(steps + 1)][1 if times else 0:]
-    pairs = ["0 0"] + [f"{time:.4f}p {number % 2}u" for number, time in enumerate(times)]
+def _grid(window, ramps):
+    """PWL corners of the breakpoint source: every WINDOW_STEP_PS over the window (start, stop) in ps, and every
+    RAMP_STEP_PS along each (start, stop) ramp where it lies outside the window."""
+    start, stop = window
+    times = list(np.linspace(start, stop, max(1, int(np.ceil((stop - start) / WINDOW_STEP_PS))) + 1))
+    for ramp_start, ramp_stop in ramps:
+        steps = max(1, int(np.ceil((ramp_stop - ramp_start) / RAMP_STEP_PS)))
+        times += [time for time in np.linspace(ramp_start, ramp_stop, steps + 1)
+                  if not start - RAMP_STEP_PS / 2 < time < stop + RAMP_STEP_PS / 2]
+    pairs = ["0 0"] + [f"{time:.4f}p {number % 2}u" for number, time in enumerate(sorted(times))]
     return "\n".join("+ " + " ".join(pairs[first:first + 8]) for first in range(0, len(pairs), 8))
 
 
@@ -294,15 +299,13 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     stop = max(judge, times["data_end"]) + times["gap"]
     # The window starts at the measured clock edge, or earlier where the data edge comes first and close to it.
     window = min(times["clock_start"], max(times["data_start"], times["clock_start"] - times["expected"]))
-    segments = [(window, judge, WINDOW_STEP_PS)]
-    if times["data_start"] < window:
-        segments.insert(0, (times["data_start"], window, RAMP_STEP_PS))
+    ramps = [(first[0], second[0]) for first, second in zip(times["data"], times["data"][1:]) if first[1] != second[1]]
     step = min(times["expected"] / bench.STEPS_PER_TRANSITION, bench.MAX_STEP_PS)
     deck = ngspice.render("constraint.sp", arc_.fields | {
         "RELATED": bench.CLOCK, "DATA": bench.DATA, "PIN": arc_.pin, "CHECK": arc_.check,
         "DATA_EDGE": arc_.data_edge, "OFFSET": f"{offset:.4f} ps",
         "CLOCK_WAVE": _wave(times["clock"], vdd), "DATA_WAVE": _wave(times["data"], vdd),
-        "LOAD": f"{arc_.load_ff:g}", "GRID": _grid(segments),
+        "LOAD": f"{arc_.load_ff:g}", "GRID": _grid((window, judge), ramps),
         "POINT_LIMIT": POINT_LIMIT, "STEP": f"{step:.4f}p", "MAX_STEP": f"{bench.MAX_STEP_PS:g}p", "STOP": f"{stop:.4f}p", "JUDGE": f"{judge:.4f}p",
         "REFERENCE": int(reference), "HALF": f"{vdd / 2:g}", "CLOCK_START": f"{times['clock_start']:.4f}p",
         "OUTPUT_EDGE": arc_.output_edge(times["captured"]),

@@ -15,8 +15,8 @@ V@DATA@ @DATA@ 0 PWL(@DATA_WAVE@)
 X1 @PORTS@ @CELL@
 CLOAD @PIN@ 0 @LOAD@f
 
-* Breakpoints along the data edge under test and from the measured edges to the judging time, so that every
-* trial is stepped alike there. Elsewhere the circuit rests or follows a preparing edge, and the step may grow.
+* Breakpoints along each data ramp and from the measured edges to the judging time, so that every trial is
+* stepped alike there. Elsewhere the circuit rests or follows a clock edge, and the step may grow.
 VGRID GRID 0 PWL(
 @GRID@
 + )

@@ -105,14 +105,15 @@ def workers():
     return int(os.environ.get("TOAGE_WORKERS", len(os.sched_getaffinity(0))))
 
 
-def run_jobs(jobs, build, pool_size=None, report=None):
+def run_jobs(jobs, build, pool_size=None, report=None, seconds=None):
     """Run the jobs, longest first, each session in its own folder with one ngspice thread; return {name: results}.
 
     A job is a session (Job) or anything else with a name, a cost and execute(build, version), such as the
     searches of a constraint table.
 
     Every job runs even when another fails, so the cache keeps all that succeeded, and then the failures are
-    raised together. report, where given, takes a line as each session ends.
+    raised together. report, where given, takes a line as each session ends, and seconds, where given, takes
+    each job's seconds, or None where the cache held it.
     """
     names = [job.name for job in jobs]
     if len(set(names)) != len(names):
@@ -124,8 +125,10 @@ def run_jobs(jobs, build, pool_size=None, report=None):
         for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
             job = futures[future]
             try:
-                found[job.name], seconds = future.result()
-                outcome = "cached" if seconds is None else f"{seconds:.0f} s"
+                found[job.name], spent = future.result()
+                outcome = "cached" if spent is None else f"{spent:.0f} s"
+                if seconds is not None:
+                    seconds[job.name] = spent
             except (ngspice.SimulationError, BenchError, OSError) as error:
                 failures.append(f"{job.name}: {error}")
                 outcome = "failed"

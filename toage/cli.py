@@ -168,7 +168,7 @@ def refine_tables(tables, build):
         if not waiting:
             return
         round_number += 1
-        jobs, references = [], []
+        jobs, references, owners = [], [], {}
         for table in waiting:
             for (row, column), kind in table.refinement.needed():
                 start = table.refinement.estimate((row, column))
@@ -176,16 +176,20 @@ def refine_tables(tables, build):
                 if owns:
                     referenced[id(table)].add(column)
                     references += reference_jobs(table.arc, [column])
+                    owners[(id(table), row, column)] = references[-1].name
                 band = refine.band(start) if kind == "decide" else None
                 spread = refine.limit(start) if kind == "decide" else constraint.SPREAD_BOUNDS_PS[0]
                 jobs.append((table, row, column, constraint.PointSearch(
                     table.arc, row, column, start, spread,
                     f"{table.arc.name}/refinement {round_number} at {row:g}:{column:g}", band, owns)))
-        bench.run_jobs(references, build)
+        spent = {}
+        bench.run_jobs(references, build, seconds=spent)
         results = bench.run_jobs([job for *_, job in jobs], build, report=_say)
         for table, row, column, job in jobs:
             decided = bool(results[job.name]["decided:0"])
             point = Point.of(results[job.name], "0", row, column, refinement="decided" if decided else "searched")
+            if (reference := owners.get((id(table), row, column))) and spent[reference] is not None:
+                point = dataclasses.replace(point, seconds=point.seconds + spent[reference])
             table.refinement.record((row, column), point.value, decided)
             table.points.append(point)
 

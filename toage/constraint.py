@@ -28,8 +28,9 @@ RESOLUTION_PS = 0.1
 CLOSING_PS = 0.09
 # A margin this close to a rail, as a share of half the supply, carries no slope to aim by.
 RAIL_SHARE = 0.9
-# First step outwards from a point's start: from 0 ps for a table's first point, from the other table's value
-# for an aged table's first point, and otherwise twice the previous point's distance from its start, bounded.
+# First step outwards from a point's start: from 0 ps for a table's first point, and from a start that no
+# search has yet tried, an aged table's first point or a fresh table's second, 2 ps. Otherwise it is twice the
+# previous point's distance from its start, bounded.
 FIRST_SPREAD_PS = 20.0
 BASE_SPREAD_PS = 2.0
 SPREAD_BOUNDS_PS = (0.5, 20.0)
@@ -419,7 +420,7 @@ class TableSearch:
             data_slew, clock_slew = self.rows[i], self.columns[j]
             if base is None:
                 start = 0.0 if previous is None else predict(values, self.rows, self.columns, i, j, previous)
-                spread = FIRST_SPREAD_PS if previous is None else spread_after(distance)
+                spread = {1: FIRST_SPREAD_PS, 2: BASE_SPREAD_PS}.get(number) or spread_after(distance)
             else:
                 shift = 0.0 if previous is None else predict(values - base, self.rows, self.columns, i, j, previous)
                 start = base[i, j] + shift

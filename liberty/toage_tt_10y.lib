@@ -1,5 +1,5 @@
 library (toage_tt_10y) {
-  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit f425a3b, 2026-12-20. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along the rest of the data edge under test, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them.";
+  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit 9e977b9, 2026-12-20. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along the rest of the data edge under test, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them.";
   date : "2026-12-20";
   revision : "1.0";
   delay_model : table_lookup;
@@ -159,20 +159,20 @@ library (toage_tt_10y) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "-4.79396, 2.90867, 17.9064, 31.4312", \
-            "-13.68, -6.20292, 9.24836, 23.0547", \
-            "-32.4536, -23.899, -8.16695, 5.4444", \
-            "-48.549, -39.7063, -23.2065, -9.20539" \
+            "-4.79396, 2.91263, 17.9067, 31.431", \
+            "-13.68, -6.20294, 9.24828, 23.0552", \
+            "-32.4535, -23.899, -8.16736, 5.44335", \
+            "-48.5491, -39.7063, -23.2066, -9.20412" \
           );
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "14.2752, 26.0639, 55.2863, 81.3102", \
-            "4.81818, 16.5589, 46.7109, 73.1126", \
-            "-10.3871, 0.0834312, 31.7599, 59.4007", \
-            "-22.248, -12.3455, 17.8832, 47.1255" \
+            "14.2752, 26.0634, 55.2872, 81.3141", \
+            "4.81894, 16.5582, 46.7109, 73.1127", \
+            "-10.3871, 0.0834315, 31.7607, 59.4031", \
+            "-22.2481, -12.3454, 17.8835, 47.1219" \
           );
         }
       }
@@ -193,10 +193,10 @@ library (toage_tt_10y) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "1.98565, -10.345, -42.8681, -71.1491", \
-            "11.5351, -0.734669, -32.3641, -60.8358", \
-            "38.2862, 24.9952, -8.09266, -38.5192", \
-            "61.9661, 48.3977, 14.2807, -17.0252" \
+            "1.98565, -10.345, -42.8661, -71.1502", \
+            "11.5352, -0.734589, -32.3655, -60.8347", \
+            "38.2862, 24.9949, -8.0921, -38.5185", \
+            "61.966, 48.3978, 14.2807, -17.0253" \
           );
         }
       }

@@ -1,5 +1,5 @@
 library (toage_tt_fresh) {
-  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit f425a3b, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along the rest of the data edge under test, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them.";
+  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit 9e977b9, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along the rest of the data edge under test, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them.";
   date : "2026-12-20";
   revision : "1.0";
   delay_model : table_lookup;
@@ -159,20 +159,20 @@ library (toage_tt_fresh) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "-3.99735, 1.24669, 9.39996, 15.6424", \
-            "-10.2001, -4.75812, 3.42119, 9.76575", \
-            "-20.2506, -13.6846, -4.77222, 1.44915", \
-            "-27.962, -21.1726, -11.7325, -5.009" \
+            "-3.99735, 1.24876, 9.40058, 15.6423", \
+            "-10.2, -4.75814, 3.42125, 9.76463", \
+            "-20.2505, -13.6846, -4.77317, 1.44823", \
+            "-27.962, -21.1725, -11.7325, -5.00845" \
           );
         }
         fall_constraint (constraint_template_4x4) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "11.5213, 21.4269, 40.7261, 55.5836", \
-            "5.65435, 15.6964, 35.5222, 50.6281", \
-            "-2.08483, 8.0251, 30.6227, 46.7947", \
-            "-8.59942, 0.461498, 25.4617, 43.4329" \
+            "11.5213, 21.4282, 40.7261, 55.5836", \
+            "5.65489, 15.6966, 35.5222, 50.6281", \
+            "-2.0848, 8.02239, 30.6216, 46.795", \
+            "-8.59941, 0.461548, 25.4787, 43.437" \
           );
         }
       }
@@ -193,10 +193,10 @@ library (toage_tt_fresh) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 160, 320");
           values ( \
-            "2.41241, -8.56005, -30.7215, -47.3568", \
-            "10.0297, -0.740628, -23.5261, -40.8274", \
-            "27.766, 16.5034, -7.44958, -27.3621", \
-            "42.4672, 30.9196, 6.63577, -14.1789" \
+            "2.41241, -8.56012, -30.7236, -47.3571", \
+            "10.0295, -0.740367, -23.5258, -40.8267", \
+            "27.766, 16.5034, -7.44989, -27.3621", \
+            "42.4671, 30.9196, 6.63625, -14.1781" \
           );
         }
       }

@@ -50,8 +50,8 @@ Findings
      - ``.ci/run`` prints the time of each step, and ``doc/results.md`` records them. CI uses a 4 × 4
        sub-grid (5, 40, 160 and 320 ps) in place of the 3 × 3 one, which missed the unseen-point gate. The
        search aims its trials by their margins, each aged table starts from its fresh table, and a trial
-       steps finely only where its outcome is decided, which together cut the CI sample's constraint work
-       by a factor given in ``doc/results.md``.
+       steps finely only where its outcome is decided. Together they took the CI sample's constraint
+       searches from 10.73 to 1.95 core-seconds a point (runs C6 and C7 of ``doc/results.md``).
    * - R5
      - medium
      - The midpoint refinement rule was relative only. Near a hold value that crosses zero it asks for less
@@ -149,7 +149,8 @@ Findings
        the full library would take about 160 core-hours.
      - Those arcs stand in pending until built, and the full library's cost is a measured performance goal.
      - Not built yet. The part that adds min_pulse_width and the non_seq arcs of DFFASRHQNx1 will bring them,
-       and the performance benchmark measures the cost.
+       and the performance benchmark measures the cost. From run S6, ``doc/results.md`` estimates the seven
+       seed cells' constraint tables at nine corners at 39.2 core-hours, and that goal stands in pending.
 
 Cases from the second review
 ----------------------------

@@ -20,7 +20,7 @@ TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 PUSHOUT = 0.10
 # The reference run puts the data edge this far from the clock edge, on the safe side.
 REFERENCE_OFFSET_PS = 200.0
-# One reference run serves every data slew at a clock slew. Its clock-to-Q moved by at most 0.112 ps over data
+# One reference run serves every data slew at a clock slew. Its clock-to-Q moved by at most 0.204 ps over data
 # slews of 5 to 320 ps in run S5 of doc/results.md, which ran it at each.
 REFERENCE_DATA_SLEW_PS = 5.0
 RESOLUTION_PS = 0.1

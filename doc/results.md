@@ -2,12 +2,18 @@
 
 This page records what toage gives so far: clock-to-QN, setup and hold of D and pin capacitance of DFFHQNx1 and DFFHQNx3, fresh and after ten years under the sample workload, at the tt corner, the checks of the shift chain, and what the benches cost. Each figure names the run that made it.
 
-The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4 and K7 use the present sample, and every earlier run used the earlier one.
+The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6 and K9 use the present sample, and every earlier run used the earlier one. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6 and K9 the search by margins.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
+| K9 | `.ci/run` on a clean clone of commit 83796d9, under `taskset -c 0,1` with an empty HOME, with the other six cores mostly idle | a clean clone, 2026-12-20 |
+| S6 | `make lib` on `scenarios/sample.toml` at commit 9e977b9, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, then `toage margin` and, with its libraries and netlists copied into build/, `signoff run signoff/toage.toml` | a clean clone, 2026-12-20 |
+| C7 | `make lib SCENARIO=scenarios/ci.toml` at commit 9e977b9, with 2 workers under `taskset -c 0,1` and an empty bench cache of its own, while run S6 used the other six cores; the committed `liberty/` files are its libraries | the development checkout, 2026-12-20 |
+| W | twenty trial decks of DFFHQNx1 at tt_fresh, rendered by commits 83858b2 and f425a3b: the four CI tables at D and CLK slews of 5 and 5, 40 and 40, 320 and 5, 5 and 320, and 320 and 320 ps, at an offset of 20 ps for setup and 0 ps for hold and a reference clock-to-Q of 45 ps, each run with its time points written out and counted by part of the trial | scratch folders, 2026-12-20 |
+| S5 | `make lib` on `scenarios/sample.toml` at commit 83858b2, whose product code is that of run S4, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, then `toage margin` | a clean clone, 2026-12-20; its cache also took the trials of a probe of DFFHQNx1's margins at tt_fresh |
+| C6 | `toage run scenarios/ci.toml` at commit 83858b2, with 2 workers under `taskset -c 0,1` and an empty bench cache of its own, while run S5 used the other six cores | a clean clone, 2026-12-20 |
 | M | `make margin-trial` with 4 workers and the development checkout's bench cache, at commit 92d7b81 with the margin code of commit 8d235c7 not yet committed; the trial scenarios were then named sample_pbti50 to balanced_pbti100 and are now the duty30 and duty50 files of `scenarios/margin/` with the same contents. `toage margin` of commit da96066 read the libraries that it wrote again | build/margin/ of the development checkout, 2026-12-20 |
 | N | `make calibrate` at commit d05746e, with documents and `.ci/run` edited but not committed | the development checkout, 2026-12-20 |
 | V | `threshold.measure` on the kit's R, L and SL netlists at 125 °C and 0.7 V at commit da96066, and `pytest -s tests/test_threshold.py -k sweep`, whose second reading of rvt is the shift calculator's sweep, on the test that commit d92ca99 holds | a scratch script, 2026-12-20, not kept |
@@ -74,7 +80,7 @@ Run C3 wrote the CI sample's constraint tables of DFFHQNx1 on the 4 × 4 sub-gri
 
 24 of the 64 entries at tt_fresh are negative and 26 at tt_10y, so the signed offsets of R2 are needed. Ageing does not scale these tables alike. With a slow data edge and a fast clock, setup of a falling D grows by 19.42 ps while hold of a falling D falls by up to 16.46 ps, and at a fast data edge and a slow clock both move the other way. No single derate of the fresh library gives these tables.
 
-Each point took 11, 13 or 15 trials, the reference run included: 53 of the 128 points of run C3 took 11, where the bracket from the neighbour's value straddled at once, 67 took 13 after one doubling, and 8 took 15, the first point of each table, whose 400 ps bracket takes twelve halvings. The mean is 12.3. On the 4 × 4 sub-grid neighbouring values often differ by more than the ± 10 ps bracket, which is why most points needed a doubling.
+Run C7 searched the same tables by their margins, at commit 9e977b9. A point took 5.33 trials on average, its share of the reference runs included, and at most 13. The tables' first points took 4 to 10 trials, the other points of the first row and the first point of each later row took up to 13, and the rest mostly 2 to 5. Against the samples that run C5 wrote and commit 83858b2 held, under the present workload, no value moved by more than 0.137 ps, hold of a falling D at tt_10y at 320 ps on both axes, from 47.259 to 47.122 ps.
 
 ## Unseen points
 
@@ -116,6 +122,38 @@ Run S3 wrote the kit's 7 × 7 constraint tables of both cells at both corners an
 The two steps searched 2,240 points at 11.2 trials a point on average and at most 15. Each midpoint starts from the table's own interpolation there, so most straddled at once.
 
 Run S4 refined the present sample's tables in the same way. Every fall_constraint table again took a CLK slew of 240 ps, no other index value was added, and no table still misses. Its benches took 1,548 s on 6 workers, with the fresh sessions from the cache, and its refinement 1,947 s, over 2,240 points at 11.2 trials a point on average and at most 15.
+
+Run S6 refined the present sample's tables with checks by decision. Of its 1,498 midpoint checks, 1,442 were decided within their limit by the two trials at the ends of their band, and 56 showed a miss and were searched in full. Every fall_constraint table again took a CLK slew of 240 ps, no other index value was added, and no table still misses, as in runs S4 and S5. The refinement took 236 s on 6 workers, against 2,028 s in run S5.
+
+| step on 6 workers | run S5 | run S6 |
+|---|---|---|
+| fresh tables, with the clock-to-Q and capacitance sessions | 1,218 s, the aged tables included | 161 s |
+| aged tables, from the fresh ones | | 149 s |
+| refinement | 2,028 s | 236 s |
+| `make lib` whole, stress included | 55 min 49 s | 11 min 26 s |
+
+## Cost of the constraint tables
+
+Runs C6 and S5 searched the constraint tables with the bisection of commit 83858b2, and runs C7 and S6 with the search by margins, the shared reference runs, the aged tables' starts and the shorter trials of commit 9e977b9. Each ran on an empty bench cache. A point's trials are all its sessions, with the reference runs counted at the point that first needs them, and its core-seconds are those of its sessions, each on one core.
+
+| figure | CI sample, run C6 | CI sample, run C7 | sample, run S5 | sample, run S6 |
+|---|---|---|---|---|
+| grid points | 128 | 128 | 784 | 784 |
+| trials a grid point, on average | 12.48 | 5.33 | 11.58 | 3.27 |
+| trials a grid point, most | 15 | 13 | 15 | 10 |
+| trials a grid point after a table's first, most | 15 | 13 | 15 | 9 |
+| time points a trial | 1,233 | 627 | 1,063 | 596 |
+| core-seconds a grid point | 10.73 | 2.20 | 8.01 | 1.53 |
+| refinement checks | | | 1,456 at 11.00 trials and 8.26 core-seconds | 1,498 at 2.13 trials and 0.92 core-seconds |
+| largest move of a table value against run C6's or S5's | | 0.137 ps | | 0.133 ps |
+
+Run S5's time points are those of DFFHQNx3 alone, and so are run S6's in this table, since S5's cache also took the trials of a probe of DFFHQNx1. Run C6's and S5's core-seconds are the times of each table's job, which runs its sessions one after another. Run S5's product code is that of run S4, and its least margin, 1.048 on hold of a rising D of DFFHQNx3 at tt_10y, is run S4's, so its tables stand for run S4's, which are no longer on the machine. The largest moves were both hold of a falling D of DFFHQNx1 at tt_10y with a 320 ps D slew: 47.259 to 47.122 ps at a 320 ps CLK slew in the CI sample, and 33.891 to 33.758 ps at 240 ps in the sample.
+
+The goal of at most 5 trials a point on average is met on the sample's 7 × 7 grids and missed on the CI sample's 4 × 4 sub-grid, whose slews lie two or three octaves apart. There the start of each point along the first row and of each row's first point is extrapolated from too few or too distant points and lies up to 15 ps from the value at tt_fresh, so those points take up to 13 trials. The goal of at most 8 trials at any point after a table's first is missed at three of the sample's 768 such points by one trial, and at 18 of the CI sample's 120. The trials took 56 % of their former time points in the sample and 51 % in the CI sample, against the goal of half. Most of the remaining time points lie in the window from the measured edges to the judging time, whose breakpoints every 3 ps keep every trial stepped alike there, and along the data ramps, whose breakpoints stop a slow data move from halting a trial. `signoff/pending` holds the three misses.
+
+### Cost of the seven seed cells at nine corners
+
+The seven seed cells have 96 constraint tables of 7 × 7 points at a corner: 92 of the six R cells and 4 of the SL twin. At three fresh and six aged corners, with run S6's 1.39 core-seconds a fresh grid point, 1.67 an aged one and 86.1 core-seconds of refinement a table, the tables would take 39.2 core-hours, 18.6 for the grids and 20.7 for the refinement. By the same reckoning run S5's method would take about 275 core-hours, with 8.01 core-seconds a grid point and 751 core-seconds of refinement a table. The design's goal for the whole library is 20 core-hours (R16), and the constraint tables alone exceed it, so `signoff/pending` holds it. The clock-to-Q sessions add to this. Run S5's took 86 core-seconds for each 7 × 7 delay group of the sample's cells, and the seven cells have 26 delay groups in the kit's Liberty, which at nine corners and that rate would take 5.6 core-hours. The other cells' delay benches are not built, so that figure assumes their groups cost what the flop's does.
 
 ## Zero shift of a constraint table
 
@@ -194,7 +232,19 @@ The CI sample has 14 clock-to-Q sessions, one per slew row at each corner, and 4
 
 ### Constraint trials
 
-Run P timed 24 trial decks of the constraint bench again with four bounds on the step outside the measured window. Their mean CPU time of one core was 0.76 s at 10 ps (627 time points), 0.79 s at 5 ps, 1.00 s at 2 ps and 1.16 s at 1.4 ps (1,230 time points), which is the clock-to-Q bench's rule at the 0.72 fF load of DFFHQNx1. None of the 24 failed at any bound, but one hold trial of an earlier sample run stopped with a time step too small at 10 ps and ran at 9, 8, 5, 2 and 1.4 ps, so the trials now take the clock-to-Q bench's rule and cost about half as much again. An ngspice session of the bench starts in about 0.05 s of one core, which is why each trial may be a session of its own.
+Run P timed 24 trial decks of the constraint bench again with four bounds on the step outside the measured window. Their mean CPU time of one core was 0.76 s at 10 ps (627 time points), 0.79 s at 5 ps, 1.00 s at 2 ps and 1.16 s at 1.4 ps (1,230 time points), which is the clock-to-Q bench's rule at the 0.72 fF load of DFFHQNx1. None of the 24 failed at any bound, but one hold trial of an earlier sample run stopped with a time step too small at 10 ps and ran at 9, 8, 5, 2 and 1.4 ps, so the trials took the clock-to-Q bench's rule throughout until commit 7ba369a.
+
+Run W counted where the time points of a trial go, on twenty trial decks rendered by commit 83858b2 and by commit f425a3b. Now the step may grow to 10 ps wherever the outcome is not decided, while breakpoints hold it to 3 ps in the judged window and to 4 ps along each data ramp outside it. The mean over the twenty trials:
+
+| part of the trial | 83858b2 | f425a3b |
+|---|---|---|
+| settling gaps before the measured window | 331 | 109 |
+| preparing edges and data ramps before the measured window | 352 | 195 |
+| measured window, to the judging time | 352 | 240 |
+| tail after the judging time | 145 | 87 |
+| whole trial | 1,181 | 632 |
+
+No trial of runs C7 and S6 stopped with a time step too small. An ngspice session of the bench starts in about 0.05 s of one core, which is why each trial may be a session of its own.
 
 ## Stress and shifts
 
@@ -307,16 +357,16 @@ Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 25
 
 ## CI time
 
-Run K7 ended in SIGNOFF PASS after 41 minutes 55 seconds on two cores, against the limit of 60 minutes, while run S4 used the other six cores.
+Run K9 ended in SIGNOFF PASS after 13 minutes 50 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K7, with the bisection, took 41 minutes 55 seconds.
 
-| step | time |
-|---|---|
-| system packages | 0 s |
-| Python environment | 77 s |
-| tests, 296 passed | 619 s |
-| CI sample | 1,251 s |
-| unseen points | 239 s |
-| margin | 3 s |
-| signoff, six planted faults included | 327 s |
+| step | run K7 | run K9 |
+|---|---|---|
+| system packages | 0 s | 0 s |
+| Python environment | 77 s | 44 s |
+| tests | 619 s, 296 passed | 260 s, 348 passed |
+| CI sample | 1,251 s | 315 s |
+| unseen points | 239 s | 56 s |
+| margin | 3 s | 2 s |
+| signoff, six planted faults included | 327 s | 153 s |
 
-In the CI sample the stress session took 131 s and the benches 1,102 s, nearly all of them the constraint searches of 8 tables of 16 points at 12.5 trials a point. Signoff's faults check took 312 s of its 327 s. Run K6, before the shift checks, took 33 minutes 36 seconds, and run K, before constraints, 3 minutes 59 seconds. Run D timed the suite of commit 10c87ae alone: 541 s, of which the zero-shift tests took 259 s for the two constraint tables and 139 s for the clock-to-Q rows.
+In run K9's CI sample the stress session took 67 s, the fresh tables with the clock-to-Q and capacitance sessions 134 s, and the aged tables 102 s, at 5.33 trials a point. Signoff's faults check took 145 s of its 153 s. In run K7 the benches took 1,102 s, nearly all of them the constraint searches at 12.5 trials a point, and the faults check 312 s. Run K6, before the shift checks, took 33 minutes 36 seconds, and run K, before constraints, 3 minutes 59 seconds. Run D timed the suite of commit 10c87ae alone: 541 s, of which the zero-shift tests took 259 s for the two constraint tables and 139 s for the clock-to-Q rows.

@@ -138,17 +138,12 @@ def constraint_comment():
             f"level at that time, with the lightest load of the cell's delay tables on the output. One reference "
             f"run at a {constraint.REFERENCE_DATA_SLEW_PS:g} ps data slew serves each clock slew. Breakpoints "
             f"every {constraint.WINDOW_STEP_PS:g} ps run from the measured edges to that time and every "
-            f"{constraint.RAMP_STEP_PS:g} ps along the rest of the data edge under test, and elsewhere the step "
+            f"{constraint.RAMP_STEP_PS:g} ps along each data ramp outside that window, and elsewhere the step "
             f"may grow to {bench.MAX_STEP_PS:g} ps. Each search aims its trials where the margins of the judged "
             f"level place the crossing, starting from a prediction off the points searched before it, or for an "
             f"aged table from the fresh value plus the predicted shift. It ends when a failing and a passing "
             f"trial lie less than {constraint.RESOLUTION_PS:g} ps apart, and the value is interpolated between "
             f"them.")
-
-
-def reference_jobs(arc_, clock_slews):
-    return [constraint.trial_job(arc_, constraint.REFERENCE_DATA_SLEW_PS, slew, constraint.REFERENCE_OFFSET_PS)[0]
-            for slew in clock_slews]
 
 
 def refine_tables(tables, build):
@@ -175,7 +170,7 @@ def refine_tables(tables, build):
                 owns = column not in referenced[id(table)]
                 if owns:
                     referenced[id(table)].add(column)
-                    references += reference_jobs(table.arc, [column])
+                    references.append(constraint.reference_job(table.arc, column)[0])
                     owners[(id(table), row, column)] = references[-1].name
                 band = refine.band(start) if kind == "decide" else None
                 spread = refine.limit(start) if kind == "decide" else constraint.SPREAD_BOUNDS_PS[0]

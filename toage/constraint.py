@@ -124,9 +124,9 @@ def search(judge, start, spread, rail, slope=None, known=()):
         lower = max((trial for trial in trials.values() if not trial.passed), key=lambda t: t.offset, default=None)
         upper = min((trial for trial in trials.values() if trial.passed), key=lambda t: t.offset, default=None)
         if lower and upper and upper.offset - lower.offset < RESOLUTION_PS:
-            slope = (upper.margin - lower.margin) / (upper.offset - lower.offset)
             sound = _live(lower, rail) and _live(upper, rail)
-            return Found(crossing(lower, upper), ran, widenings, slope if sound else float("nan"))
+            last = (upper.margin - lower.margin) / (upper.offset - lower.offset) if sound else float("nan")
+            return Found(crossing(lower, upper), ran, widenings, last)
         live = sorted((trial for trial in trials.values() if _live(trial, rail)), key=lambda t: abs(t.margin))
         aim = estimate(live, slope)
         if lower and upper:
@@ -307,7 +307,8 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
         "DATA_EDGE": arc_.data_edge, "OFFSET": f"{offset:.4f} ps",
         "CLOCK_WAVE": _wave(times["clock"], vdd), "DATA_WAVE": _wave(times["data"], vdd),
         "LOAD": f"{arc_.load_ff:g}", "GRID": _grid((window, judge), ramps),
-        "POINT_LIMIT": POINT_LIMIT, "STEP": f"{step:.4f}p", "MAX_STEP": f"{bench.MAX_STEP_PS:g}p", "STOP": f"{stop:.4f}p", "JUDGE": f"{judge:.4f}p",
+        "POINT_LIMIT": POINT_LIMIT, "STEP": f"{step:.4f}p", "MAX_STEP": f"{bench.MAX_STEP_PS:g}p",
+        "STOP": f"{stop:.4f}p", "JUDGE": f"{judge:.4f}p",
         "REFERENCE": int(reference), "HALF": f"{vdd / 2:g}", "CLOCK_START": f"{times['clock_start']:.4f}p",
         "OUTPUT_EDGE": arc_.output_edge(times["captured"]),
     })
@@ -315,6 +316,11 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     label = f"{data_slew:g} ps on {bench.DATA}, {clock_slew:g} ps on {bench.CLOCK}, offset {offset:.4f} ps"
     job = bench.Job(f"{arc_.name} {label}", deck, expect, {"trial": f"offset {offset:.4f} ps"})
     return job, times
+
+
+def reference_job(arc_, clock_slew):
+    """The reference run of a clock slew, with the data edge REFERENCE_OFFSET_PS away, and its timeline."""
+    return trial_job(arc_, REFERENCE_DATA_SLEW_PS, clock_slew, REFERENCE_OFFSET_PS)
 
 
 class Sessions:
@@ -339,7 +345,7 @@ class Sessions:
     def reference(self, clock_slew):
         """Clock-to-Q with the data edge REFERENCE_OFFSET_PS away, run once per clock slew."""
         if clock_slew not in self.references:
-            job, times = trial_job(self.arc, REFERENCE_DATA_SLEW_PS, clock_slew, REFERENCE_OFFSET_PS)
+            job, times = reference_job(self.arc, clock_slew)
             results = self._run(job)
             if not _past_half(results["final"], self.arc, times):
                 raise SearchError(f"the reference run with the data edge {REFERENCE_OFFSET_PS:g} ps from the clock "
@@ -413,8 +419,10 @@ class TableSearch:
         sessions = Sessions(self.arc, build, version)
         order = visiting_order(len(self.rows), len(self.columns))
         values = np.full((len(self.rows), len(self.columns)), np.nan)
-        base = None if self.base is None else np.array([[self.base[f"value:{i}:{j}"] for j in range(len(self.columns))]
-                                                         for i in range(len(self.rows))])
+        base = None
+        if self.base is not None:
+            base = np.array([[self.base[f"value:{i}:{j}"] for j in range(len(self.columns))]
+                             for i in range(len(self.rows))])
         results, previous, slope, distance = {}, None, None, None
         for number, (i, j) in enumerate(order, 1):
             data_slew, clock_slew = self.rows[i], self.columns[j]

@@ -10,7 +10,7 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 |---|---|---|
 | K9 | `.ci/run` on a clean clone of commit 83796d9, under `taskset -c 0,1` with an empty HOME, with the other six cores mostly idle | a clean clone, 2026-12-20 |
 | S6 | `make lib` on `scenarios/sample.toml` at commit 9e977b9, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, then `toage margin` and, with its libraries and netlists copied into build/, `signoff run signoff/toage.toml` | a clean clone, 2026-12-20 |
-| C7 | `make lib SCENARIO=scenarios/ci.toml` at commit 9e977b9, with 2 workers under `taskset -c 0,1` and an empty bench cache of its own, while run S6 used the other six cores; the committed `liberty/` files are its libraries | the development checkout, 2026-12-20 |
+| C7 | `make lib SCENARIO=scenarios/ci.toml` at commit 9e977b9, with 2 workers under `taskset -c 0,1` and an empty bench cache of its own, while run S6 used the other six cores; the committed `liberty/` files were written again by `make samples` at commit 7cf0941 from its cached sessions, with the same numbers and a comment that names the breakpoints along each data ramp | the development checkout, 2026-12-20 |
 | W | twenty trial decks of DFFHQNx1 at tt_fresh, rendered by commits 83858b2 and f425a3b: the four CI tables at D and CLK slews of 5 and 5, 40 and 40, 320 and 5, 5 and 320, and 320 and 320 ps, at an offset of 20 ps for setup and 0 ps for hold and a reference clock-to-Q of 45 ps, each run with its time points written out and counted by part of the trial | scratch folders, 2026-12-20 |
 | S5 | `make lib` on `scenarios/sample.toml` at commit 83858b2, whose product code is that of run S4, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, then `toage margin` | a clean clone, 2026-12-20; its cache also took the trials of a probe of DFFHQNx1's margins at tt_fresh |
 | C6 | `toage run scenarios/ci.toml` at commit 83858b2, with 2 workers under `taskset -c 0,1` and an empty bench cache of its own, while run S5 used the other six cores | a clean clone, 2026-12-20 |

@@ -2,6 +2,7 @@
 SCENARIO ?= scenarios/sample.toml
 BUILD ?= build
 VENV ?= .venv
+PENDING ?= signoff/pending
 PYTHON := $(VENV)/bin/python
 TOAGE := $(PYTHON) -m toage.cli --build $(BUILD)
 
@@ -15,7 +16,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 lib: $(VENV)/installed
-	$(TOAGE) run $(SCENARIO)
+	$(TOAGE) run $(SCENARIO) --pending $(PENDING)
 	$(MAKE) --no-print-directory merge
 
 # One library per corner, from the scenario's cells.

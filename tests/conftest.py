@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from toage import kit, netlist, scenario
+from toage import kitcell, netlist, scenario
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -33,8 +33,8 @@ def fresh_netlist(build):
     return path
 
 
-def kit_liberty():
-    return kit.liberty_file(CELL, "tt")
+def kit_cell():
+    return kitcell.read(CELL, "tt")
 
 
 def crossings(points, level):

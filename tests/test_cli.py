@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from conftest import CASES, CELL, REPOSITORY
-from toage import bench, cli, kit, liberty, scenario
+from toage import bench, cli, constraint, kitcell, pending, refine, scenario
 
 
 def toage(build, *arguments):
@@ -31,10 +31,10 @@ def test_corners_of_the_ci_scenario(build):
 
 
 def test_constraint_grid_must_be_kit_index_values():
-    (arc,) = [arc for arc in liberty.kit_arcs(kit.liberty_file(CELL, "tt"), CELL) if arc["key"][2] == "setup_rising"]
+    (arc,) = [arc for arc in kitcell.read(CELL, "tt").arcs if arc.key[2] == "setup_rising"]
     ci = scenario.load(REPOSITORY / "scenarios" / "ci.toml")
     assert cli.constraint_grid(ci, arc) == ([5.0, 40.0, 160.0, 320.0], [5.0, 40.0, 160.0, 320.0])
-    assert cli.constraint_grid(dataclasses.replace(ci, constraint_slews=()), arc) == tuple(arc["indices"])
+    assert cli.constraint_grid(dataclasses.replace(ci, constraint_slews=()), arc) == tuple(list(values) for values in arc.indices)
     with pytest.raises(bench.BenchError, match=r"constraint slews \[30.0\] ps are not index values"):
         cli.constraint_grid(dataclasses.replace(ci, constraint_slews=(5.0, 30.0, 320.0)), arc)
 
@@ -43,3 +43,85 @@ def test_unseen_gate_without_libraries_fails(build):
     result = toage(build, "unseen", REPOSITORY / "scenarios" / "ci.toml", CASES / "unseen_points.csv")
     assert result.returncode == 1
     assert result.stderr.startswith("toage: error: Liberty file") and "is missing" in result.stderr
+
+
+def refined_table(function, corner="tt_10y", index_1=(5.0, 40.0, 320.0), index_2=(5.0, 40.0, 320.0)):
+    """A constraint table refined to its end with function(row, column) as every simulation."""
+    arc_ = constraint.Arc(CELL, corner, "hold_rising", "fall_constraint", "QN", "fall", 0.72, {"VDD": 0.7})
+    table = cli.ConstraintTable(arc_, ("D", "CLK", "hold_rising"), list(index_1), list(index_2))
+    table.refinement = refine.Refinement(index_1, index_2, [[function(row, column) for column in index_2]
+                                                           for row in index_1])
+    while not table.refinement.done:
+        for point, _ in table.refinement.needed():
+            table.refinement.record(point, function(*point), False)
+        if not table.refinement.needed():
+            table.refinement.advance()
+    return table
+
+
+def kinked(row, column):
+    """A kink between two zero crossings, which no midpoint reaches: refinement stops at its cap still missing."""
+    return abs(row - 101.0) - 30.0 + 0.1 * column
+
+
+ROW = f"plan:refinement:ci:tt_10y:{CELL}:D_hold_rising_fall_constraint"
+
+
+def pending_list(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("# open items\nplan:cell:DHLx2_ASAP7_75t_R  not built yet\n" + "".join(
+        f"{row}  still misses after refinement\n" for row in rows))
+    return path
+
+
+def test_a_table_stopped_at_its_cap_needs_its_row(tmp_path):
+    table = refined_table(kinked)
+    assert table.refinement.added == [2, 0] and table.refinement.still_misses()
+    with pytest.raises(bench.BenchError, match=f"{ROW} is missing from .*still misses after refinement by"):
+        cli.unrefined([table], "ci", pending_list(tmp_path))
+    with pytest.raises(bench.BenchError, match="the pending list, which was not given"):
+        cli.unrefined([table], "ci")
+    assert cli.unrefined([table], "ci", pending_list(tmp_path, ROW)) == [table]
+
+
+def test_a_row_of_a_table_that_no_longer_misses_is_stale(tmp_path):
+    table = refined_table(lambda row, column: 3.0 * row - 2.0 * column)
+    assert not table.refinement.still_misses()
+    assert cli.unrefined([table], "ci", pending_list(tmp_path)) == []
+    with pytest.raises(bench.BenchError, match=f"pending:3: {ROW} is stale"):
+        cli.unrefined([table], "ci", pending_list(tmp_path, ROW))
+    # Rows of other scenarios are theirs.
+    assert cli.unrefined([table], "ci", pending_list(tmp_path, ROW.replace(":ci:", ":sample:"))) == []
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([ROW + ":extra"], "SCENARIO:CORNER:CELL:ARC"),
+    ([ROW, ROW], "also on line 3"),
+])
+def test_a_garbled_pending_list_fails_the_refinement_rows(tmp_path, rows, message):
+    with pytest.raises(pending.PendingError, match=message):
+        cli.unrefined([refined_table(kinked)], "ci", pending_list(tmp_path, *rows))
+
+
+def test_a_missing_pending_list_fails_the_refinement_rows(tmp_path):
+    with pytest.raises(pending.PendingError, match="missing"):
+        cli.unrefined([refined_table(kinked)], "ci", tmp_path / "pending")
+
+
+def point(most):
+    return cli.Point(5.0, 5.0, 1.0, 4, 1, 2000, most, 0.0, False, "")
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["most last", "most first"])
+def test_table_line_and_summary_by_hand(order):
+    """Midpoints 0.5 ps off on index_1 and 0.8 ps off on index_2, each a share of its 1 ps limit."""
+    bends = {(5.0, 0.0): 0.5, (10.0, 0.5): 0.8}
+    table = refined_table(lambda row, column: bends.get((row, column), 0.0), index_1=(0.0, 10.0), index_2=(0.0, 1.0))
+    table.points = [point(600), point(900)][::order]
+    assert cli.table_line(table).endswith(
+        "D_hold_rising_fall_constraint: at most 900 time points a trial; worst midpoint on index_1 0.50 ps, 0.50 of "
+        "its limit, between 0 and 10 ps at 0 ps; worst midpoint on index_2 0.80 ps, 0.80 of its limit, between 0 "
+        "and 1 ps at 10 ps")
+    assert cli.table_summary([table]).splitlines()[1:] == [
+        "hold_rising,fall_constraint,2,900,index_1,0,10,0,0.5000,0.5000",
+        "hold_rising,fall_constraint,2,900,index_2,0,1,10,0.8000,0.8000"]

@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 import pytest
-from conftest import CELL, REPOSITORY, crossings, fresh_netlist
+from conftest import CELL, REPOSITORY, crossings, fresh_netlist, kit_cell
 
 from toage import bench, constraint, kit, netlist, refine, scenario
 
@@ -221,6 +221,9 @@ class FakeSessions:
     def counts(self):
         return self.sessions, self.time_points, self.seconds
 
+    def most_time_points(self, since):
+        return 0
+
 
 def test_aged_table_from_a_base_ten_picoseconds_away(monkeypatch):
     """Every start from the base lies 10 ps from the value, five times the spread of an aged table's first point."""
@@ -279,7 +282,7 @@ def test_timeline_of_an_unknown_check_fails():
 
 @pytest.fixture
 def setup_arc(build):
-    return constraint.arc(CELL, "tt_fresh", fresh_netlist(build), "setup_rising", "rise_constraint")
+    return constraint.arc(kit_cell(), "tt_fresh", fresh_netlist(build), "setup_rising", "rise_constraint")
 
 
 def test_arc_takes_its_output_and_load_from_the_kit(setup_arc):
@@ -290,7 +293,7 @@ def test_arc_takes_its_output_and_load_from_the_kit(setup_arc):
 
 def test_unknown_table_kind_fails(build):
     with pytest.raises(bench.BenchError, match="no constraint bench for setup_rising min_pulse_width"):
-        constraint.arc(CELL, "tt_fresh", fresh_netlist(build), "setup_rising", "min_pulse_width")
+        constraint.arc(kit_cell(), "tt_fresh", fresh_netlist(build), "setup_rising", "min_pulse_width")
 
 
 def run_trial(arc_, build, offset, reference=None):
@@ -321,7 +324,7 @@ def test_judging_time_is_the_pushout_past_the_reference(setup_arc):
 
 def test_hold_table_has_negative_entries(build):
     """R2: hold of a rising D at a 320 ps data slew and a 5 ps clock slew lies before the clock edge."""
-    arc_ = constraint.arc(CELL, "tt_fresh", fresh_netlist(build), "hold_rising", "rise_constraint")
+    arc_ = constraint.arc(kit_cell(), "tt_fresh", fresh_netlist(build), "hold_rising", "rise_constraint")
     job = constraint.PointSearch(arc_, 320.0, 5.0, 0.0, constraint.FIRST_SPREAD_PS, "hold")
     results, _ = job.execute(build, kit.ngspice_version())
     assert results["value:0"] < -5.0
@@ -337,10 +340,10 @@ def test_zero_shift_reproduces_a_fresh_constraint_table(tmp_path, monkeypatch):
     parsed = netlist.extract(CELL)
     aged = tmp_path / "netlists" / "tt_10y" / f"{CELL}.sp"
     netlist.write(aged, netlist.aged_text(parsed, {device.name: 0.0 for device in parsed.devices}))
-    fresh_job = constraint.TableSearch(constraint.arc(CELL, "tt_fresh", fresh_netlist(tmp_path), "setup_rising",
+    fresh_job = constraint.TableSearch(constraint.arc(kit_cell(), "tt_fresh", fresh_netlist(tmp_path), "setup_rising",
                                                       "rise_constraint"), slews, slews)
     fresh_results = bench.run_jobs([fresh_job], tmp_path)[fresh_job.name]
-    zero_job = constraint.TableSearch(constraint.arc(CELL, "tt_10y", aged, "setup_rising", "rise_constraint"),
+    zero_job = constraint.TableSearch(constraint.arc(kit_cell(), "tt_10y", aged, "setup_rising", "rise_constraint"),
                                       slews, slews, base=fresh_results)
     fresh, _ = constraint.table(fresh_results, slews, slews)
     zero, _ = constraint.table(bench.run_jobs([zero_job], tmp_path)[zero_job.name], slews, slews)
@@ -393,7 +396,7 @@ def test_table_search_reports_each_tenth_of_its_points(monkeypatch, size, counts
 def test_slow_preparing_data_move_is_stepped_by_breakpoints(build):
     """This hold trial of the sample stopped with a time step too small while D made its preparing move over
     400 ps, when only the edge under test carried breakpoints. Every data ramp now carries them."""
-    arc_ = constraint.arc(CELL, "tt_fresh", fresh_netlist(build), "hold_rising", "fall_constraint")
+    arc_ = constraint.arc(kit_cell(), "tt_fresh", fresh_netlist(build), "hold_rising", "fall_constraint")
     job, times = constraint.trial_job(arc_, 320.0, 20.0, -5.2281, 50.0)
     grid = [float(time) for time in re.findall(r"([\d.]+)p [01]u", job.deck)]
     (start, level), (stop, _) = times["data"][1:3]
@@ -402,3 +405,18 @@ def test_slow_preparing_data_move_is_stepped_by_breakpoints(build):
     assert len(inside) >= 100 and max(np.diff(inside)) <= constraint.RAMP_STEP_PS + 1e-9
     results, _ = bench.run_session(job, build, kit.ngspice_version())
     assert results["points:trial"] < constraint.POINT_LIMIT
+
+
+@pytest.mark.parametrize("points", [[300, 500, 400, 200], [500, 300, 200, 400]])
+def test_sessions_count_the_most_time_points_since_a_count(monkeypatch, points):
+    """The reference run and three trials of given time points; the most since the first trial leaves the
+    reference run out."""
+    sizes = iter(points)
+    monkeypatch.setattr(bench, "run_session", lambda job, build, version: ({"points:trial": next(sizes)}, 1.5))
+    sessions = constraint.Sessions(None, None, None)
+    for _ in points:
+        sessions._run(None)
+    assert sessions.counts() == (4, 1400, 6.0)
+    assert sessions.most_time_points(0) == 500
+    assert sessions.most_time_points(1) == max(points[1:])
+    assert sessions.most_time_points(4) == 0

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from toage import kitcell
 from toage.liberty import DELAY_TABLES, merge_libraries, write_cell_library
 
 KIT_DIRECTORY = Path("/opt/orfs/flow/platforms/asap7/lib/NLDM")
@@ -29,8 +30,9 @@ def made_up_tables(loads=7):
     }
 
 
-def write(path, cell=CELL, tables=None, kit=KIT):
-    write_cell_library(kit, cell, "toage_test", tables or made_up_tables(), path, "made-up tables", date="test")
+def write(path, cell=CELL, tables=None, kit=KIT, process="tt"):
+    write_cell_library(kitcell.load(cell, process, kit), "toage_test", tables or made_up_tables(), path,
+                       "made-up tables", date="test")
 
 
 def cell_of(path, cell=CELL):
@@ -169,12 +171,12 @@ def test_bad_kit_raises(tmp_path):
     assert list(tmp_path.iterdir()) == [garbled]
 
 
-@pytest.mark.parametrize("second_cell, second_kit", [(CELL, KIT), (OTHER_CELL, SLOW_KIT)])
-def test_bad_merge_raises(tmp_path, second_cell, second_kit):
+@pytest.mark.parametrize("second_cell, second_kit, process", [(CELL, KIT, "tt"), (OTHER_CELL, SLOW_KIT, "ss")])
+def test_bad_merge_raises(tmp_path, second_cell, second_kit, process):
     first = tmp_path / "first.lib"
     second = tmp_path / "second.lib"
     write(first)
-    write(second, cell=second_cell, kit=second_kit)
+    write(second, cell=second_cell, kit=second_kit, process=process)
     with pytest.raises(ValueError):
         merge_libraries([first, second], "toage_merged", tmp_path / "merged.lib")
     assert sorted(tmp_path.iterdir()) == [first, second]

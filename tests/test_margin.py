@@ -2,9 +2,9 @@ import csv
 
 import numpy as np
 import pytest
-from conftest import CASES, CELL, kit_liberty
+from conftest import CASES, CELL
 
-from toage import cli, liberty, margin, scenario
+from toage import cli, kitcell, liberty, margin, scenario
 
 SCENARIO = CASES / "margin_flop.toml"
 ARC = ("QN", "CLK", "rising_edge")
@@ -36,7 +36,7 @@ def write_library(build, corner, delays, setup=None):
     if setup is not None:
         tables["timing"][SETUP] = setup
     path = margin.library(build, corner)
-    liberty.write_cell_library(kit_liberty(), CELL, f"toage_{corner}", tables, path, "margin test", date="test")
+    liberty.write_cell_library(kitcell.read(CELL, "tt"), f"toage_{corner}", tables, path, "margin test", date="test")
     return path
 
 

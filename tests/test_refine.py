@@ -13,13 +13,25 @@ def refined(function, index_1, index_2):
     """Run a refinement to its end with function(row, column) as the simulation."""
     table = refine.Refinement(index_1, index_2, [[function(row, column) for column in index_2] for row in index_1])
     simulated = 0
+    rounds = 0
     while not table.done:
+        # Each axis takes at most five rounds, three of midpoints and a search after each added point.
+        rounds += 1
+        assert rounds <= 10, "the refinement does not end"
         for point, kind in table.needed():
             check(table, point, kind, function(*point))
             simulated += 1
         if not table.needed():
             table.advance()
     return table, simulated
+
+
+def reach(table, axis, function):
+    """Check and close the axes before the given one."""
+    while table.axis < axis:
+        for point, kind in table.needed():
+            check(table, point, kind, function(*point))
+        table.advance()
 
 
 def test_a_linear_table_gets_no_point():
@@ -30,18 +42,20 @@ def test_a_linear_table_gets_no_point():
     assert simulated == 12
 
 
+@pytest.mark.parametrize("axis", [0, 1], ids=["index_1", "index_2"])
 @pytest.mark.parametrize("bend, added", [(1.01, 1), (0.99, 0)])
-def test_a_miss_just_above_1_ps_adds_a_point_and_one_just_below_does_not(bend, added):
+def test_a_miss_just_above_1_ps_adds_a_point_and_one_just_below_does_not(bend, added, axis):
     """At values of a few ps, 2.5 % is far below 1 ps, so the absolute limit decides (R5)."""
     middle = 22.5
 
     def function(row, column):
-        return 2.0 + (bend if row == middle else 0.0)
+        return 2.0 + 0.01 * row + 0.02 * column + (bend if (row, column)[axis] == middle else 0.0)
 
     table, _ = refined(function, [5, 40], [5, 40])
-    assert table.added[0] == added
-    assert (middle in table.axes[0]) == bool(added)
-    assert table.added[1] == 0
+    assert table.added[axis] == added
+    assert (middle in table.axes[axis]) == bool(added)
+    assert table.added[1 - axis] == 0
+    assert table.axes[1 - axis] == [5, 40]
 
 
 @pytest.mark.parametrize("bend, added", [(2.6, 1), (2.4, 0)])
@@ -65,22 +79,29 @@ def test_refinement_of_a_table_that_crosses_zero_stops_at_its_cap():
     assert min(min(row) for row in values) < 0 < max(max(row) for row in values)
 
 
+@pytest.mark.parametrize("axis", [0, 1], ids=["index_1", "index_2"])
 @pytest.mark.parametrize("order", [1, -1], ids=["worse last", "worse first"])
-def test_the_worse_interval_is_split_first(order):
-    # Midpoint misses of 3 ps and 5 ps on the two intervals of the first axis, in either order.
-    rows = [0.0, 10.0, 20.0]
+def test_the_worse_interval_is_split_first(order, axis):
+    # Midpoint misses of 3 ps and 5 ps on the two intervals of the bent axis, in either order.
+    line = [0.0, 10.0, 20.0]
+    other = [0.0, 1.0]
     bends = {5.0: 3.0, 15.0: 5.0} if order == 1 else {5.0: 5.0, 15.0: 3.0}
     worse = max(bends, key=bends.get)
 
     def function(row, column):
-        return bends.get(row, 0.0)
+        return 50.0 + 0.5 * row + 2.0 * column + bends.get((row, column)[axis], 0.0)
 
-    table = refine.Refinement(rows, [0.0, 1.0], [[0.0, 0.0]] * 3)
+    index_1, index_2 = (line, other) if axis == 0 else (other, line)
+    table = refine.Refinement(index_1, index_2, [[function(row, column) for column in index_2] for row in index_1])
+    reach(table, axis, function)
+    assert table.axis == axis
     for point, kind in table.needed():
         check(table, point, kind, function(*point))
     assert table.misses()[0].interval == ((worse - 5.0), (worse + 5.0))
     table.advance()
-    assert table.axes[0] == sorted(rows + [worse])
+    assert table.axes[axis] == sorted(line + [worse])
+    assert table.axes[1 - axis] == other
+    assert table.added == [1 - axis, axis]
 
 
 def test_misses_need_every_midpoint():
@@ -89,11 +110,20 @@ def test_misses_need_every_midpoint():
         table.misses()
 
 
-def test_estimate_is_the_mean_of_the_two_neighbours():
-    table = refine.Refinement([0.0, 10.0], [0.0, 1.0], [[2.0, 4.0], [6.0, 9.0]])
-    assert table.estimate((5.0, 1.0)) == pytest.approx(6.5)
+@pytest.mark.parametrize(
+    "axis, point, mean, outside", [(0, (5.0, 3.0), 6.5, (12.0, 3.0)), (1, (10.0, 2.0), 7.5, (10.0, 5.0))],
+    ids=["index_1", "index_2"])
+def test_estimate_is_the_mean_of_the_two_neighbours(axis, point, mean, outside):
+    table = refine.Refinement([0.0, 10.0], [1.0, 3.0], [[2.0, 4.0], [6.0, 9.0]])
+    # Close index_1 without a miss.
+    while table.axis < axis:
+        for needed, _ in table.needed():
+            table.record(needed, table.estimate(needed), False)
+        table.advance()
+    assert table.axes == [[0.0, 10.0], [1.0, 3.0]]
+    assert table.estimate(point) == pytest.approx(mean)
     with pytest.raises(ValueError, match="no midpoint"):
-        table.estimate((12.0, 1.0))
+        table.estimate(outside)
 
 
 @pytest.mark.parametrize("estimate", [0.0, 10.0, 40.0, -60.0, 100.0])

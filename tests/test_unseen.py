@@ -1,11 +1,10 @@
-import re
 import subprocess
 
 import numpy as np
 import pytest
-from conftest import CASES, CELL, REPOSITORY, fresh_netlist
+from conftest import CASES, CELL, REPOSITORY, fresh_netlist, kit_cell
 
-from toage import liberty, unseen
+from toage import liberty, scenario, unseen
 
 INDEX_1 = [5.0, 40.0, 320.0]
 INDEX_2 = [1.0, 2.0, 4.0]
@@ -48,16 +47,33 @@ def test_the_committed_list_reads_and_covers_every_table():
     assert {point.key[2] for point in points} == {"rising_edge", "setup_rising", "hold_rising"}
 
 
+def test_the_constraint_points_cover_every_interval_of_the_ci_grid():
+    slews = scenario.load(REPOSITORY / "scenarios" / "ci.toml").constraint_slews
+    points = [point for point in unseen.read_points(CASES / "unseen_points.csv") if point.key[3].endswith("constraint")]
+    for key in {point.key for point in points}:
+        for axis in (0, 1):
+            values = [(point.index_1, point.index_2)[axis] for point in points if point.key == key]
+            for low, high in zip(slews, slews[1:]):
+                assert any(low < value < high for value in values), (key, axis, low, high)
+
+
 @pytest.mark.parametrize("text, message", [
     ("pin,related_pin,timing_type,table,index_1\nQN,CLK,rising_edge,cell_rise,7\n", "must have the columns"),
-    ("pin,related_pin,timing_type,table,index_1,index_2\nQN,CLK,rising_edge,cell_rise,7,fast\n", "row 2 is not"),
-    ("pin,related_pin,timing_type,table,index_1,index_2\nQN,,rising_edge,cell_rise,7,1\n", "leaves a column empty"),
+    ("pin,related_pin,timing_type,table,index_1,index_2\nQN,CLK,rising_edge,cell_rise,7,fast\n", "line 2 is not"),
+    ("pin,related_pin,timing_type,table,index_1,index_2\nQN,,rising_edge,cell_rise,7,1\n", "line 2 leaves a column empty"),
     ("", "must have the columns"),
     ("pin,related_pin,timing_type,table,index_1,index_2\n", "holds no points"),
-    ("pin,related_pin,timing_type,table,index_1,index_2\nQN,CLK,rising_edge,cell_rise,7,1,9\n", "more columns"),
+    ("pin,related_pin,timing_type,table,index_1,index_2\nQN,CLK,rising_edge,cell_rise,7,1,9\n", "line 2 has more columns"),
 ])
 def test_garbled_list_fails(tmp_path, text, message):
     with pytest.raises(unseen.UnseenError, match=message):
+        unseen.read_points(points_file(tmp_path, text))
+
+
+def test_a_garbled_line_is_named_as_the_file_counts_it(tmp_path):
+    text = ("# Off-grid points.\n# Comment lines count.\npin,related_pin,timing_type,table,index_1,index_2\n"
+            "QN,CLK,rising_edge,cell_rise,7,1\n# Between points too.\nQN,CLK,rising_edge,cell_rise,fast,4.3\n")
+    with pytest.raises(unseen.UnseenError, match="line 6 is not"):
         unseen.read_points(points_file(tmp_path, text))
 
 
@@ -95,12 +111,56 @@ def test_compare_puts_the_worse_point_first(order):
 def test_limit_is_five_percent_or_two_ps():
     assert unseen.limit(39.9) == 2.0
     assert unseen.limit(-60.0) == pytest.approx(3.0)
-    # Just past the bound at 100 ps, and just inside it.
+    # Just inside the bound at 100 ps and just past it, then the same at the 2 ps floor.
     near, far = unseen.Point(KEY, 12.0, 1.5), unseen.Point(KEY, 250.0, 3.5)
     table_value = liberty.interpolate(INDEX_1, INDEX_2, VALUES, 250.0, 3.5)
     assert unseen.compare([far], TABLES, {far: table_value / 1.0499})[0]["share"] < 1
     assert unseen.compare([far], TABLES, {far: table_value / 1.0501})[0]["share"] > 1
+    assert unseen.compare([near], TABLES, {near: 13.3 + 1.99})[0]["share"] < 1
     assert unseen.compare([near], TABLES, {near: 13.3 + 2.01})[0]["share"] > 1
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worse last", "worse first"])
+@pytest.mark.parametrize("share, within", [(1.0, True), (1.0001, False), (3.0, False)])
+def test_the_gate_judges_the_worst_row_of_all_corners(order, share, within):
+    rows = [{"corner": "tt_fresh", "cell": CELL, "share": 0.4}, {"corner": "tt_aged", "cell": CELL, "share": share}]
+    rows = rows[::order]
+    assert unseen.worst(rows)["corner"] == "tt_aged"
+    assert unseen.within(rows) is within
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["unknown last", "unknown first"])
+def test_a_share_that_is_not_a_number_fails_the_gate(order):
+    rows = [{"corner": "tt_fresh", "share": 0.4}, {"corner": "tt_aged", "share": float("nan")}][::order]
+    assert unseen.worst(rows)["corner"] == "tt_aged"
+    assert not unseen.within(rows)
+
+
+@pytest.mark.parametrize("rows", [[], None], ids=["empty", "missing"])
+def test_the_gate_fails_without_rows(rows):
+    with pytest.raises(unseen.UnseenError, match="no unseen-point errors"):
+        unseen.within(rows)
+
+
+def opensta_lookups(text):
+    """Each table lookup that report_dcalc prints, as (arc type, arc, quantity, table value) in its order."""
+    lookups, value = [], None
+    for line in text.splitlines():
+        if line.startswith("Arc type: "):
+            arc_type = line.removeprefix("Arc type: ")
+        elif " -> " in line:
+            arc = line
+        elif line.startswith("Table value = "):
+            value = float(line.removeprefix("Table value = "))
+        elif line.startswith(("Delay = ", "Slew = ", "Check = ")):
+            lookups.append((arc_type, arc, line.partition(" = ")[0], value))
+            value = None
+    return lookups
+
+
+# A CLK slew, a load and a D slew. The first point lies in a first or inner interval, the second in the last
+# interval of both axes.
+OPENSTA_POINTS = [(30.0, 4.3, 12.0), (280.0, 35.0, 200.0)]
 
 
 def test_interpolation_agrees_with_opensta(tmp_path):
@@ -108,29 +168,45 @@ def test_interpolation_agrees_with_opensta(tmp_path):
     library = REPOSITORY / "liberty" / "toage_tt_fresh.lib"
     (tmp_path / "top.v").write_text(f"module top (CLK, D, Q);\n  input CLK, D;\n  output Q;\n"
                                     f"  {CELL} u1 (.CLK(CLK), .D(D), .QN(Q));\nendmodule\n")
-    (tmp_path / "run.tcl").write_text(
-        f"read_liberty {library}\nread_verilog top.v\nlink_design top\n"
-        "create_clock -name clk -period 1000 [get_ports CLK]\nset_clock_transition 30 [get_clocks clk]\n"
-        "set_input_transition 12 [get_ports D]\nset_input_delay 0 -clock clk [get_ports D]\n"
-        "set_load 4.3 [get_ports Q]\nreport_dcalc -from u1/CLK -to u1/QN -digits 4\n"
-        "report_dcalc -from u1/CLK -to u1/D -digits 4\n")
+    # With -max report_dcalc prints the setup arcs of D, and with -min its hold arcs.
+    script = (f"read_liberty {library}\nread_verilog top.v\nlink_design top\n"
+              "create_clock -name clk -period 1000 [get_ports CLK]\nset_input_delay 0 -clock clk [get_ports D]\n")
+    for clock_slew, load, data_slew in OPENSTA_POINTS:
+        script += (f"set_clock_transition {clock_slew} [get_clocks clk]\n"
+                   f"set_input_transition {data_slew} [get_ports D]\nset_load {load} [get_ports Q]\n"
+                   "report_dcalc -from u1/CLK -to u1/QN -digits 4\n"
+                   "report_dcalc -from u1/CLK -to u1/D -max -digits 4\n"
+                   "report_dcalc -from u1/CLK -to u1/D -min -digits 4\n")
+    (tmp_path / "run.tcl").write_text(script)
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    found = [float(value) for value in re.findall(r"^Table value = (\S+)$", result.stdout, re.MULTILINE)]
     tables = liberty.cell_tables(library, CELL)
-    expected = [liberty.interpolate(*tables[("QN", "CLK", "rising_edge", kind)], 30.0, 4.3)
-                for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
-    expected += [liberty.interpolate(*tables[("D", "CLK", "setup_rising", kind)], 12.0, 30.0)
-                 for kind in ("rise_constraint", "fall_constraint")]
-    assert found == pytest.approx(expected, abs=1e-3)
+    expected = []
+    for clock_slew, load, data_slew in OPENSTA_POINTS:
+        for edge, delay, slew in (("^", "cell_rise", "rise_transition"), ("v", "cell_fall", "fall_transition")):
+            for quantity, kind in (("Delay", delay), ("Slew", slew)):
+                expected.append(("Reg Clk to Q", f"CLK ^ -> QN {edge}", quantity,
+                                 ("QN", "CLK", "rising_edge", kind), clock_slew, load))
+        for arc_type, check in (("setup", "setup_rising"), ("hold", "hold_rising")):
+            for edge, kind in (("^", "rise_constraint"), ("v", "fall_constraint")):
+                expected.append((arc_type, f"CLK ^ -> D {edge}", "Check", ("D", "CLK", check, kind), data_slew,
+                                 clock_slew))
+    # Every table kind is looked up once more inside the last interval of both its axes.
+    for *_, key, index_1, index_2 in expected[len(expected) // 2:]:
+        axis_1, axis_2, _ = tables[key]
+        assert axis_1[-2] < index_1 < axis_1[-1] and axis_2[-2] < index_2 < axis_2[-1]
+    found = opensta_lookups(result.stdout)
+    assert [lookup[:3] for lookup in found] == [item[:3] for item in expected]
+    assert [lookup[3] for lookup in found] == pytest.approx(
+        [liberty.interpolate(*tables[key], index_1, index_2) for *_, key, index_1, index_2 in expected], abs=1e-3)
 
 
 def test_each_unseen_point_is_a_job_of_its_own(build):
     points = [unseen.Point(KEY, 12.0, 1.5), unseen.Point(KEY, 12.0, 3.5),
               unseen.Point(("D", "CLK", "setup_rising", "rise_constraint"), 12.0, 1.5)]
     tables = TABLES | {points[2].key: (np.array(INDEX_1), np.array(INDEX_2), VALUES)}
-    sessions, searches = unseen.jobs(CELL, "tt_fresh", fresh_netlist(build), points, tables)
+    sessions, searches = unseen.jobs(kit_cell(), "tt_fresh", fresh_netlist(build), points, tables)
     names = [job.name for job, _ in sessions.values()] + [search.name for search in searches.values()]
     assert len(names) == len(set(names)) == 3
     # The search starts from the table's own value there.

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, liberty, netlist, ngspice, scenario
+from . import kit, netlist, ngspice, scenario
 
 # Time step: at most a twentieth of the expected transition and 10 ps; larger steps stall on the clock ramp.
 STEPS_PER_TRANSITION = 20
@@ -139,12 +139,14 @@ def run_jobs(jobs, build, pool_size=None, report=None, seconds=None):
     return found
 
 
-def _common(cell, corner, netlist_path):
+def _common(kit_cell, corner, netlist_path):
     process_name, _ = scenario.split_corner(corner)
-    process = kit.process(process_name)
-    parsed = netlist.extract(cell)
+    if process_name != kit_cell.process.name:
+        raise BenchError(f"{kit_cell.name}: corner {corner} is not at the process of its kit structure, "
+                         f"{kit_cell.process.name}")
+    process, parsed = kit_cell.process, kit_cell.netlist
     return process, parsed, {
-        "CELL": cell, "CORNER": corner, "MODELS": kit.model_card(process_name),
+        "CELL": kit_cell.name, "CORNER": corner, "MODELS": kit.model_card(process_name),
         "NETLIST": Path(netlist_path).resolve(), "TEMP": process.temp, "VDD": process.vdd,
         "PORTS": " ".join(parsed.ports),
     }
@@ -154,14 +156,18 @@ def _spice_list(values, unit):
     return " ".join(f"{value:g}{unit}" for value in values)
 
 
-def captured_edge(kit_lib, cell, pin):
+def captured_edge(kit_cell, pin):
     """The output edge after the flop captures a 1 on D: 'rise' or 'fall'."""
-    ff = liberty.ff_group(kit_lib, cell)
-    function = liberty.pin_functions(kit_lib, cell).get(pin)
-    if ff["clocked_on"] != CLOCK or ff["next_state"] not in (DATA, f"!{DATA}"):
-        raise BenchError(f"{cell}: ff group clocked_on {ff['clocked_on']!r}, next_state {ff['next_state']!r} is not a plain D flop")
+    cell, ff, function = kit_cell.name, kit_cell.state or {}, kit_cell.functions.get(pin)
+    if ff.get("kind") != "ff":
+        raise BenchError(f"{cell}: the flop benches need an ff group, the kit cell has {ff.get('kind', 'none')}")
+    if function is None:
+        raise BenchError(f"{cell}: output {pin} has no function")
+    if ff.get("clocked_on") != CLOCK or ff.get("next_state") not in (DATA, f"!{DATA}"):
+        raise BenchError(f"{cell}: ff group clocked_on {ff.get('clocked_on')!r}, next_state {ff.get('next_state')!r} "
+                         f"is not a plain D flop")
     state_after_one = 1 if ff["next_state"] == DATA else 0
-    values = {ff["states"][0]: state_after_one, ff["states"][1]: 1 - state_after_one}
+    values = {ff["variables"][0]: state_after_one, ff["variables"][1]: 1 - state_after_one}
     negated = function.startswith("!")
     name = function.lstrip("!").strip("()")
     if name not in values:
@@ -170,15 +176,15 @@ def captured_edge(kit_lib, cell, pin):
     return "rise" if level else "fall"
 
 
-def clock_to_q_job(cell, corner, netlist_path, pin, slews=None, loads=None, settling=SETTLING_TRANSITIONS):
+def clock_to_q_job(kit_cell, corner, netlist_path, pin, slews=None, loads=None, settling=SETTLING_TRANSITIONS):
     """The clock-to-Q session of one output on the kit's grid, or on the slews (ps) and loads (fF) given."""
-    process, parsed, fields = _common(cell, corner, netlist_path)
-    kit_lib = kit.liberty_file(cell, scenario.split_corner(corner)[0])
-    arc = _arc(kit_lib, cell, (pin, CLOCK, "rising_edge"))
-    slews = list(slews) if slews is not None else arc["indices"][0]
-    loads = list(loads) if loads is not None else arc["indices"][1]
-    levels = liberty.thresholds(kit_lib)
-    first = captured_edge(kit_lib, cell, pin)
+    process, parsed, fields = _common(kit_cell, corner, netlist_path)
+    cell = kit_cell.name
+    arc = kit_cell.arc((pin, CLOCK, "rising_edge"))
+    slews = list(slews) if slews is not None else list(arc.indices[0])
+    loads = list(loads) if loads is not None else list(arc.indices[1])
+    levels = kit_cell.thresholds
+    first = captured_edge(kit_cell, pin)
     second = "rise" if first == "fall" else "fall"
 
     def slew_points(edge):
@@ -188,7 +194,7 @@ def clock_to_q_job(cell, corner, netlist_path, pin, slews=None, loads=None, sett
 
     trig1, targ1 = slew_points(first)
     trig2, targ2 = slew_points(second)
-    outputs = liberty.output_pins(kit_lib, cell)
+    outputs = kit_cell.outputs
     if set(parsed.inputs(outputs)) != {CLOCK, DATA}:
         raise BenchError(f"{cell}: the clock-to-Q bench drives CLK and D only, the cell has {parsed.inputs(outputs)}")
     deck = ngspice.render("clock_to_q.sp", fields | {
@@ -211,11 +217,10 @@ def clock_to_q_job(cell, corner, netlist_path, pin, slews=None, loads=None, sett
     return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge/{span}ps", deck, expect, labels, cost), meta
 
 
-def clock_to_q_rows(cell, corner, netlist_path, pin):
+def clock_to_q_rows(kit_cell, corner, netlist_path, pin):
     """The clock-to-Q sessions of one output on the kit's grid, one per slew row."""
-    kit_lib = kit.liberty_file(cell, scenario.split_corner(corner)[0])
-    slews, loads = _arc(kit_lib, cell, (pin, CLOCK, "rising_edge"))["indices"]
-    return [clock_to_q_job(cell, corner, netlist_path, pin, [slew], loads) for slew in slews]
+    slews, loads = kit_cell.arc((pin, CLOCK, "rising_edge")).indices
+    return [clock_to_q_job(kit_cell, corner, netlist_path, pin, [slew], loads) for slew in slews]
 
 
 def expected_transition_ps(load_ff):
@@ -268,10 +273,9 @@ def join_rows(parts):
     return {name: np.vstack([part[name] for part in parts]) for name in parts[0]}
 
 
-def capacitance_job(cell, corner, netlist_path, pin):
-    process, parsed, fields = _common(cell, corner, netlist_path)
-    kit_lib = kit.liberty_file(cell, scenario.split_corner(corner)[0])
-    outputs = liberty.output_pins(kit_lib, cell)
+def capacitance_job(kit_cell, corner, netlist_path, pin):
+    process, parsed, fields = _common(kit_cell, corner, netlist_path)
+    cell, outputs = kit_cell.name, kit_cell.outputs
     inputs = parsed.inputs(outputs)
     side = [other for other in inputs if other != pin]
     if pin not in inputs or len(side) != 1:
@@ -280,7 +284,7 @@ def capacitance_job(cell, corner, netlist_path, pin):
     times = {"T1": 200, "T2": 500, "T3": 800, "T4": 1100, "STOP": 1400}
     deck = ngspice.render("capacitance.sp", fields | {
         "PIN": pin, "SIDE_PIN": side[0], "RAMP": f"{ramp:g}p", "MAX_STEP": f"{CAPACITANCE_STEP_PS:g}p",
-        "LOADS": "\n".join(f"CLOAD{output} {output} 0 {_first_load(kit_lib, cell):g}f" for output in outputs),
+        "LOADS": "\n".join(f"CLOAD{output} {output} 0 {kit_cell.first_load():g}f" for output in outputs),
         **{name: f"{value}p" for name, value in times.items()}, "POINT_LIMIT": CAPACITANCE_POINT_LIMIT,
     })
     expect = [f"{name}:{state}" for name in ("rise", "fall", "points") for state in (0, 1)]
@@ -294,17 +298,3 @@ def capacitance_values(results):
         if not name.startswith("points") and not value > 0:
             raise BenchError(f"capacitance {name} came out {value * 1e15:g} fF")
     return {edge: max(results[f"{edge}:0"], results[f"{edge}:1"]) * 1e15 for edge in ("rise", "fall")}
-
-
-def _first_load(kit_lib, cell):
-    for arc in liberty.kit_arcs(kit_lib, cell):
-        if arc["key"][2] in ("rising_edge", "falling_edge", "combinational") and len(arc["indices"]) == 2:
-            return arc["indices"][1][0]
-    raise BenchError(f"{cell}: no delay arc to take a load from")
-
-
-def _arc(kit_lib, cell, key):
-    for arc in liberty.kit_arcs(kit_lib, cell):
-        if arc["key"] == key:
-            return arc
-    raise BenchError(f"{cell}: the kit has no arc {key}")

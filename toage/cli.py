@@ -13,12 +13,14 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import (bench, constraint, cost, kit, liberty, margin, netlist, ngspice, refine, scenario, shift, stress, threshold,
-               unseen)
+from . import (bench, constraint, cost, kit, kitcell, liberty, margin, netlist, ngspice, pending, refine, scenario,
+               shift, stress, threshold, unseen)
 
 ERRORS = (scenario.ScenarioError, kit.KitError, netlist.NetlistError, stress.StressError, shift.ShiftError,
           threshold.ThresholdError, bench.BenchError, cost.CostError, unseen.UnseenError, margin.MarginError,
-          ngspice.SimulationError, ValueError, FileNotFoundError)
+          ngspice.SimulationError, pending.PendingError, ValueError, FileNotFoundError)
+
+REFINEMENT_PREFIX = "plan:refinement:"
 
 
 def run_label():
@@ -93,6 +95,9 @@ class ConstraintTable:
     points: list = dataclasses.field(default_factory=list)  # Point of each grid search and refinement check
     refinement: refine.Refinement = None
 
+    def most_time_points(self):
+        return max((point.most_time_points for point in self.points), default=0)
+
     def axes_and_values(self):
         if self.refinement is not None:
             return self.refinement.axes[0], self.refinement.axes[1], self.refinement.values()
@@ -109,6 +114,7 @@ class Point:
     trials: int  # sessions, the reference runs that the point counts included
     references: int
     time_points: int
+    most_time_points: int  # of one session
     seconds: float  # of the sessions that ran, not those from the cache
     first: bool  # the first point of a table's search
     refinement: str  # '' for a grid point, else 'decided' or 'searched'
@@ -117,17 +123,17 @@ class Point:
     def of(cls, results, key, data_slew, clock_slew, first=False, refinement=""):
         return cls(data_slew, clock_slew, results[f"value:{key}"], int(results[f"trials:{key}"]),
                    int(results[f"references:{key}"]), int(results[f"time_points:{key}"]),
-                   results[f"seconds:{key}"], first, refinement)
+                   int(results[f"most_time_points:{key}"]), results[f"seconds:{key}"], first, refinement)
 
 
 def constraint_grid(sc, kit_arc):
     """The constraint table's axes: the scenario's sub-grid of the kit's index values, or the kit's own."""
-    data_slews, clock_slews = kit_arc["indices"]
+    data_slews, clock_slews = (list(values) for values in kit_arc.indices)
     if not sc.constraint_slews:
         return data_slews, clock_slews
     for values in (data_slews, clock_slews):
         if missing := [slew for slew in sc.constraint_slews if not np.any(np.isclose(values, slew))]:
-            raise bench.BenchError(f"constraint slews {missing} ps are not index values of the kit's {kit_arc['key']}")
+            raise bench.BenchError(f"constraint slews {missing} ps are not index values of the kit's {kit_arc.key}")
     return list(sc.constraint_slews), list(sc.constraint_slews)
 
 
@@ -191,13 +197,67 @@ def refine_tables(tables, build):
 
 def constraint_report(tables):
     """Each searched or decided point of a cell's constraint tables, with its cost, as CSV text."""
-    lines = ["check,table,data_slew_ps,clock_slew_ps,value_ps,trials,references,time_points,refinement"]
+    lines = ["check,table,data_slew_ps,clock_slew_ps,value_ps,trials,references,time_points,most_time_points,"
+             "refinement"]
     for table in tables:
         for point in table.points:
             lines.append(f"{table.arc.check},{table.arc.table},{point.data_slew:g},{point.clock_slew:g},"
                          f"{point.value:.4f},{point.trials},{point.references},{point.time_points},"
-                         f"{point.refinement or 'grid'}")
+                         f"{point.most_time_points},{point.refinement or 'grid'}")
     return "\n".join(lines) + "\n"
+
+
+def table_summary(tables):
+    """Each constraint table's most time points of one trial and, where refined, the worst midpoint miss left
+    on each axis, as CSV text."""
+    lines = ["check,table,points,most_time_points,axis,interval_low_ps,interval_high_ps,at_ps,miss_ps,share"]
+    for table in tables:
+        head = f"{table.arc.check},{table.arc.table},{len(table.points)},{table.most_time_points()}"
+        misses = [miss for miss in (table.refinement.worst if table.refinement else []) if miss is not None]
+        lines += [f"{head},index_{miss.axis + 1},{miss.interval[0]:g},{miss.interval[1]:g},{miss.at:g},"
+                  f"{miss.error:.4f},{miss.share:.4f}" for miss in misses] or [f"{head},,,,,,"]
+    return "\n".join(lines) + "\n"
+
+
+def table_line(table):
+    """A table's most time points of one trial and its worst midpoint miss on each refined axis."""
+    text = f"{table.arc.name}: at most {table.most_time_points()} time points a trial"
+    for miss in (table.refinement.worst if table.refinement else []):
+        if miss is not None:
+            text += (f"; worst midpoint on index_{miss.axis + 1} {miss.error:.2f} ps, {miss.share:.2f} of its limit, "
+                     f"between {miss.interval[0]:g} and {miss.interval[1]:g} ps at {miss.at:g} ps")
+    return text
+
+
+def row_name(scenario_name, arc_):
+    return f"{REFINEMENT_PREFIX}{scenario_name}:{arc_.corner}:{arc_.cell}:{bench.DATA}_{arc_.check}_{arc_.table}"
+
+
+def unrefined(tables, scenario_name, pending_path=None):
+    """The tables that still miss after refinement, which are left out of the libraries. Each must stand in the
+    pending list under its row_name(); a table that misses without a row, or a row of the scenario that names
+    no table that misses, is an error."""
+    missing = {row_name(scenario_name, table.arc): table for table in tables
+               if table.refinement is not None and table.refinement.still_misses()}
+    if not missing and pending_path is None:
+        return []
+    rows = {REFINEMENT_PREFIX + ":".join(name): number
+            for name, number in pending.read(pending_path, REFINEMENT_PREFIX).items()
+            if name[0] == scenario_name} if pending_path is not None else {}
+    problems = []
+    for name, table in missing.items():
+        if name not in rows:
+            worst = max(table.refinement.still_misses(), key=lambda miss: miss.share)
+            problems.append(f"{name} is missing from {pending_path or 'the pending list, which was not given'}: the "
+                            f"table still misses after refinement by {worst.error:.2f} ps at the midpoint of "
+                            f"{worst.interval[0]:g} and {worst.interval[1]:g} ps on index_{worst.axis + 1}, at "
+                            f"{worst.at:g} ps")
+    for name, number in rows.items():
+        if name not in missing:
+            problems.append(f"{pending_path}:{number}: {name} is stale: that table no longer misses, or is not built")
+    if problems:
+        raise bench.BenchError("; ".join(problems))
+    return list(missing.values())
 
 
 def cost_line(name, points):
@@ -218,30 +278,29 @@ def take_points(table, results):
                     for i, j in order]
 
 
-def characterise(sc, build):
+def characterise(sc, build, pending_path=None):
     """Benches of every cell at every corner, then one Liberty file per cell and corner. Fresh constraint tables
     are searched with the clock-to-Q and capacitance sessions, and each aged table after them, from its fresh
-    table's values."""
+    table's values. An arc with a table that still misses after refinement is left out of its library, and must
+    stand in the pending list."""
     label = run_label()
     plan = []
     for corner in sc.corners():
         process_name, _ = scenario.split_corner(corner)
         for cell in sc.cells:
             path = Path(build) / "netlists" / corner / f"{cell}.sp"
-            kit_lib = kit.liberty_file(cell, process_name)
-            kit_arcs = liberty.kit_arcs(kit_lib, cell)
-            inputs = [pin for pin, direction in liberty.pin_directions(kit_lib, cell).items() if direction == "input"]
-            delay_jobs = [(arc["key"], bench.clock_to_q_rows(cell, corner, path, arc["key"][0]))
-                          for arc in kit_arcs if arc["key"][2] == "rising_edge"]
-            cap_jobs = {pin: bench.capacitance_job(cell, corner, path, pin) for pin in inputs}
+            kit_cell = kitcell.read(cell, process_name)
+            delay_jobs = [(arc.key, bench.clock_to_q_rows(kit_cell, corner, path, arc.key[0]))
+                          for arc in kit_cell.arcs if arc.key[2] == "rising_edge"]
+            cap_jobs = {pin: bench.capacitance_job(kit_cell, corner, path, pin) for pin in kit_cell.inputs}
             tables = []
-            for kit_arc in kit_arcs:
-                if kit_arc["key"][2] in constraint.CHECKS:
+            for kit_arc in kit_cell.arcs:
+                if kit_arc.key[2] in constraint.CHECKS:
                     rows, columns = constraint_grid(sc, kit_arc)
-                    for kind in kit_arc["tables"]:
-                        arc_ = constraint.arc(cell, corner, path, kit_arc["key"][2], kind)
-                        tables.append(ConstraintTable(arc_, kit_arc["key"], rows, columns))
-            plan.append((corner, cell, kit_lib, delay_jobs, cap_jobs, tables))
+                    for kind in kit_arc.tables:
+                        arc_ = constraint.arc(kit_cell, corner, path, kit_arc.key[2], kind)
+                        tables.append(ConstraintTable(arc_, kit_arc.key, rows, columns))
+            plan.append((corner, kit_cell, delay_jobs, cap_jobs, tables))
     by_name = {(table.arc.cell, table.arc.corner, table.arc.check, table.arc.table): table
                for *_, tables in plan for table in tables}
 
@@ -285,16 +344,21 @@ def characterise(sc, build):
         if checked:
             decided = sum(point.refinement == "decided" for point in checked)
             _say(cost_line(f"refinement checks ({decided} decided by two trials)", checked))
+    for table in all_tables:
+        _say(table_line(table))
+    left_out = {(table.arc.cell, table.arc.corner, table.key)
+                for table in unrefined(all_tables, sc.name, pending_path)}
 
-    for corner, cell, kit_lib, delay_jobs, cap_jobs, tables in plan:
+    for corner, kit_cell, delay_jobs, cap_jobs, tables in plan:
+        cell = kit_cell.name
         timing, indices = {}, None
         for key, rows in delay_jobs:
             timing[key] = bench.join_rows([bench.clock_to_q_tables(results[job.name], meta) for job, meta in rows])
             indices = ([slew for _, meta in rows for slew in meta["slews"]], rows[0][1]["loads"])
         for table in tables:
-            for miss in (table.refinement.still_misses() if table.refinement else []):
-                _say(f"{table.arc.name} still misses after refinement: {miss.error:.2f} ps at the midpoint of "
-                     f"{miss.interval[0]:g} and {miss.interval[1]:g} ps on axis {miss.axis + 1}, at {miss.at:g} ps")
+            if (cell, corner, table.key) in left_out:
+                _say(f"{table.arc.name} left out of the library with its arc: it still misses after refinement")
+                continue
             rows, columns, values = table.axes_and_values()
             timing.setdefault(table.key, {})[table.arc.table] = {"index_1": rows, "index_2": columns, "values": values}
         capacitance = {pin: bench.capacitance_values(results[job.name]) for pin, job in cap_jobs.items()}
@@ -306,10 +370,11 @@ def characterise(sc, build):
                    f"edge's window into {bench.WINDOW_POINTS} steps; elsewhere the step is at most a "
                    f"{bench.STEPS_PER_TRANSITION}th of the expected transition and {bench.MAX_STEP_PS:g} ps. The "
                    f"clock-to-Q deck sets {ngspice.options('clock_to_q.sp')}. " + constraint_comment())
-        liberty.write_cell_library(kit_lib, cell, f"toage_{cell}_{corner}", {
+        liberty.write_cell_library(kit_cell, f"toage_{cell}_{corner}", {
             "index_1": indices[0], "index_2": indices[1], "timing": timing, "capacitance": capacitance,
         }, Path(build) / "cells" / corner / f"{cell}.lib", comment, date=datetime.date.today().isoformat())
         netlist.write(Path(build) / "cells" / corner / f"{cell}.constraints.csv", constraint_report(tables))
+        netlist.write(Path(build) / "cells" / corner / f"{cell}.constraint_tables.csv", table_summary(tables))
         _say(f"wrote {build}/cells/{corner}/{cell}.lib")
 
 
@@ -410,7 +475,8 @@ def unseen_sweep(sc, build, points_path):
         for cell in sc.cells:
             tables = liberty.cell_tables(library, cell)
             unseen.check_off_grid(points, tables)
-            sessions, searches = unseen.jobs(cell, corner, Path(build) / "netlists" / corner / f"{cell}.sp",
+            kit_cell = kitcell.read(cell, scenario.split_corner(corner)[0])
+            sessions, searches = unseen.jobs(kit_cell, corner, Path(build) / "netlists" / corner / f"{cell}.sp",
                                              points, tables)
             plan.append((corner, cell, tables, sessions, searches))
             jobs += [job for job, _ in sessions.values()] + list(searches.values())
@@ -435,12 +501,11 @@ def unseen_sweep(sc, build, points_path):
         print(f"| {row['corner']} | {row['cell']} | {arc_text(row)} | "
               f"{row['table']} | {row['index_1']:g} | {row['index_2']:g} | {row['table_ps']:.2f} | "
               f"{row['simulated_ps']:.2f} | {row['error_ps']:+.2f} | {row['share']:.2f} |")
-    worst = rows[0]
-    verdict = "within" if worst["share"] <= 1 else "beyond"
-    print(f"\nworst unseen-point error: {worst['error_ps']:+.2f} ps, {worst['share']:.2f} of the bound, {verdict} "
-          f"it: {worst['corner']} {worst['cell']} {worst['table']} of {arc_text(worst)} at {worst['index_1']:g}, "
-          f"{worst['index_2']:g}")
-    return worst["share"] <= 1
+    worst, within = unseen.worst(rows), unseen.within(rows)
+    print(f"\nworst unseen-point error: {worst['error_ps']:+.2f} ps, {worst['share']:.2f} of the bound, "
+          f"{'within' if within else 'beyond'} it: {worst['corner']} {worst['cell']} {worst['table']} of "
+          f"{arc_text(worst)} at {worst['index_1']:g}, {worst['index_2']:g}")
+    return within
 
 
 def margin_report(sc, build, pending=None):
@@ -476,7 +541,11 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("run", "netlists", "stress", "age", "lib", "calibrate", "corners", "cells"):
-        commands.add_parser(name).add_argument("scenario")
+        command = commands.add_parser(name)
+        command.add_argument("scenario")
+        if name in ("run", "lib"):
+            command.add_argument("--pending", help="the pending list, whose rows name the constraint tables that "
+                                 "still miss after refinement")
     ratio = commands.add_parser("ratios")
     ratio.add_argument("scenario")
     ratio.add_argument("--slew", type=float, default=20.0, help="input slew, ps (a grid point)")
@@ -522,7 +591,7 @@ def main(argv=None):
             if args.command != "stress":
                 aged_netlists(sc, args.build, tables)
         if args.command in ("run", "lib"):
-            characterise(sc, args.build)
+            characterise(sc, args.build, args.pending)
     except ERRORS as error:
         print(f"toage: error: {error}", file=sys.stderr)
         return 1

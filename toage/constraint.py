@@ -12,7 +12,7 @@ import dataclasses
 
 import numpy as np
 
-from . import bench, kit, liberty, ngspice, scenario
+from . import bench, ngspice
 
 CHECKS = ("setup_rising", "hold_rising")
 TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
@@ -272,18 +272,18 @@ class Arc:
         return "rise" if self.output_edge_after_one == "fall" else "fall"
 
 
-def arc(cell, corner, netlist_path, check, table):
-    process, parsed, fields = bench._common(cell, corner, netlist_path)
-    kit_lib = kit.liberty_file(cell, scenario.split_corner(corner)[0])
+def arc(kit_cell, corner, netlist_path, check, table):
+    process, parsed, fields = bench._common(kit_cell, corner, netlist_path)
+    cell = kit_cell.name
     if check not in CHECKS or table not in TABLES:
         raise bench.BenchError(f"no constraint bench for {check} {table}")
-    bench._arc(kit_lib, cell, (bench.DATA, bench.CLOCK, check))
-    outputs = liberty.output_pins(kit_lib, cell)
+    kit_cell.arc((bench.DATA, bench.CLOCK, check))
+    outputs = kit_cell.outputs
     if len(outputs) != 1 or set(parsed.inputs(outputs)) != {bench.CLOCK, bench.DATA}:
         raise bench.BenchError(f"{cell}: the constraint bench drives CLK and D and judges one output, the cell has "
                                f"inputs {parsed.inputs(outputs)} and outputs {outputs}")
     return Arc(cell, corner, check, table, outputs[0],
-               bench.captured_edge(kit_lib, cell, outputs[0]), bench._first_load(kit_lib, cell),
+               bench.captured_edge(kit_cell, outputs[0]), kit_cell.first_load(),
                fields | {"VDD": process.vdd})
 
 
@@ -329,14 +329,13 @@ class Sessions:
     def __init__(self, arc_, build, version):
         self.arc, self.build, self.version = arc_, build, version
         self.references = {}  # clock slew: clock-to-Q in ps
-        self.sessions = self.time_points = 0
+        self.time_points = []  # of each session in order
         self.seconds = 0.0
         self.ran = False
 
     def _run(self, job):
         results, seconds = bench.run_session(job, self.build, self.version)
-        self.sessions += 1
-        self.time_points += int(results["points:trial"])
+        self.time_points.append(int(results["points:trial"]))
         if seconds is not None:
             self.seconds += seconds
             self.ran = True
@@ -360,7 +359,11 @@ class Sessions:
         return Trial(offset, margin > 0 and _past_half(results["final"], self.arc, times), margin)
 
     def counts(self):
-        return self.sessions, self.time_points, self.seconds
+        return len(self.time_points), sum(self.time_points), self.seconds
+
+    def most_time_points(self, since):
+        """The most time points of one session since the count of sessions given."""
+        return max(self.time_points[since:], default=0)
 
 
 def predict(values, rows, columns, i, j, previous):
@@ -445,18 +448,21 @@ class TableSearch:
                                   f"{error}") from None
             values[i, j] = found.value
             previous, slope, distance = (i, j), found.slope, abs(found.value - start)
-            results |= point_results(f"{i}:{j}", found, reference, references, before, sessions.counts())
+            results |= point_results(f"{i}:{j}", found, reference, references, before, sessions)
             if self.report and number * 10 // len(order) > (number - 1) * 10 // len(order):
                 self.report(f"{self.name}: {number} of {len(order)} points")
         return results, (sessions.seconds if sessions.ran else None)
 
 
-def point_results(key, found, reference, references, before, after):
-    """The results of one point: its value, its sessions (trials and the reference runs it counts) between the
-    counts before and after, their time points and seconds, and the margin's slope across its last bracket."""
+def point_results(key, found, reference, references, before, sessions):
+    """The results of one point: its value, its sessions (trials and the reference runs it counts) since the
+    counts before, their time points, the most of one session, and seconds, and the margin's slope across its
+    last bracket."""
+    after = sessions.counts()
     return {f"value:{key}": found.value, f"trials:{key}": after[0] - before[0], f"references:{key}": references,
             f"widenings:{key}": found.widenings, f"slope:{key}": found.slope, f"reference:{key}": reference,
-            f"time_points:{key}": after[1] - before[1], f"seconds:{key}": after[2] - before[2]}
+            f"time_points:{key}": after[1] - before[1], f"most_time_points:{key}": sessions.most_time_points(before[0]),
+            f"seconds:{key}": after[2] - before[2]}
 
 
 def decision(first, second):
@@ -506,7 +512,7 @@ class PointSearch:
         except (bench.BenchError, ngspice.SimulationError) as error:
             raise type(error)(f"at {self.data_slew:g} ps on {bench.DATA}, {self.clock_slew:g} ps on "
                               f"{bench.CLOCK}: {error}") from None
-        results = point_results("0", found, reference, int(self.owns_reference), before, sessions.counts())
+        results = point_results("0", found, reference, int(self.owns_reference), before, sessions)
         results["decided:0"] = int(decided)
         return results, (sessions.seconds if sessions.ran else None)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pandas as pd
 
-from . import bench, kit, liberty, netlist, ngspice, scenario
+from . import bench, kitcell, netlist, ngspice
 
 NETLISTS = ("fresh", "zero", "aged", "uniform")
 AGED = NETLISTS[1:]
@@ -50,22 +50,20 @@ def plan(sc, build, points=None, uniform_mv=80.0):
     runs = []
     for cell in sc.cells:
         paths, aged_corner = netlists(sc, build, cell, uniform_mv)
-        kit_lib = kit.liberty_file(cell, "tt")
-        arcs = [arc for arc in liberty.kit_arcs(kit_lib, cell) if arc["key"][2] == "rising_edge"]
-        pins = [pin for pin, direction in liberty.pin_directions(kit_lib, cell).items() if direction == "input"]
-        for arc in arcs:
-            pin = arc["key"][0]
-            grid = points or [(slew, load) for slew in arc["indices"][0] for load in arc["indices"][1]]
+        kit_cell = kitcell.read(cell, "tt")
+        for arc in [arc for arc in kit_cell.arcs if arc.key[2] == "rising_edge"]:
+            pin = arc.key[0]
+            grid = points or [(slew, load) for slew in arc.indices[0] for load in arc.indices[1]]
             for slew, load in grid:
                 for name in NETLISTS:
                     corner = "tt_fresh" if name == "fresh" else aged_corner
-                    job, _ = bench.clock_to_q_job(cell, corner, paths[name], pin, [slew], [load])
+                    job, _ = bench.clock_to_q_job(kit_cell, corner, paths[name], pin, [slew], [load])
                     arc = f"{pin}_{bench.CLOCK}_rising_edge"
                     runs.append(Run(cell, "clock_to_q", arc, f"{slew:g} ps, {load:g} fF", name, job))
-        for pin in pins:
+        for pin in kit_cell.inputs:
             for name in NETLISTS:
                 corner = "tt_fresh" if name == "fresh" else aged_corner
-                job = bench.capacitance_job(cell, corner, paths[name], pin)
+                job = bench.capacitance_job(kit_cell, corner, paths[name], pin)
                 runs.append(Run(cell, "capacitance", f"{pin}_capacitance", "both side levels", name, job))
     return runs
 

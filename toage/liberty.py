@@ -8,6 +8,7 @@ corner are then merged into one library that OpenSTA and Yosys read.
 
 import argparse
 import copy
+import dataclasses
 import datetime
 import functools
 import math
@@ -108,14 +109,25 @@ def read(path):
     return _read_library(path)
 
 
-def pin_directions(kit_lib_path, cell):
-    """Each signal pin of the kit cell and its direction."""
-    _, structure = kit_structure(kit_lib_path, cell)
+def pin_directions(structure):
+    """Each signal pin of a cell group and its direction."""
     return {str(pin.args[0]): str(pin["direction"]) for pin in structure.get_groups("pin")}
 
 
-def output_pins(kit_lib_path, cell):
-    return [pin for pin, direction in pin_directions(kit_lib_path, cell).items() if direction == "output"]
+def pin_functions(structure):
+    return {str(pin.args[0]): _text(pin.get("function")) for pin in structure.get_groups("pin")
+            if pin.get("function") is not None}
+
+
+@dataclasses.dataclass(frozen=True)
+class KitArc:
+    """One timing group of a kit cell: its key (pin, related_pin, timing_type), table kinds, index values of its
+    first table, sense and when condition."""
+    key: tuple
+    tables: tuple
+    indices: tuple
+    timing_sense: str = None
+    when: str = None
 
 
 def kit_arcs(kit_lib_path, cell):
@@ -130,13 +142,9 @@ def kit_arcs(kit_lib_path, cell):
             tables = [table for table in timing.groups if table.get("index_1") is not None]
             indices = [[float(value) for value in tables[0].get_array(name).ravel()]
                        for name in ("index_1", "index_2") if tables[0].get(name) is not None] if tables else []
-            arcs.append({
-                "key": _arc_key(pin, timing),
-                "tables": [table.group_name for table in timing.groups],
-                "indices": indices,
-                "timing_sense": timing.get("timing_sense"),
-                "when": _text(timing.get("when")) if timing.get("when") is not None else None,
-            })
+            arcs.append(KitArc(_arc_key(pin, timing), tuple(table.group_name for table in timing.groups),
+                               tuple(indices), timing.get("timing_sense"),
+                               _text(timing.get("when")) if timing.get("when") is not None else None))
     return arcs
 
 
@@ -194,27 +202,21 @@ def thresholds(kit_lib_path):
     return found
 
 
-def ff_group(kit_lib_path, cell):
-    """The kit cell's ff group: its two state variables, clocked_on and next_state."""
-    _, structure = kit_structure(kit_lib_path, cell)
-    groups = structure.get_groups("ff")
-    if len(groups) != 1:
-        raise ValueError(f"{cell} has {len(groups)} ff groups, not one")
+def state_group(structure):
+    """A cell group's ff, latch or statetable group as text: kind, variables and attributes; None for a
+    combinational cell."""
+    groups = [group for group in structure.groups if group.group_name in ("ff", "latch", "statetable")]
+    if len(groups) > 1:
+        raise ValueError(f"{structure.args[0]} has {len(groups)} state groups, not one")
+    if not groups:
+        return None
     group = groups[0]
-    return {"states": [str(arg) for arg in group.args], "clocked_on": _text(group.get("clocked_on")),
-            "next_state": _text(group.get("next_state"))}
+    return {"kind": group.group_name, "variables": [_text(arg) for arg in group.args]} | {
+        attribute.name: _text(attribute.value) for attribute in group.attributes}
 
 
-def pin_functions(kit_lib_path, cell):
-    _, structure = kit_structure(kit_lib_path, cell)
-    return {str(pin.args[0]): _text(pin.get("function")) for pin in structure.get_groups("pin")
-            if pin.get("function") is not None}
-
-
-def write_cell_library(
-    kit_lib_path, cell, library_name, tables, out_path, comment, *, date=None, revision="1.0"
-):
-    """Write one cell of one corner with our tables in the structure of the kit cell.
+def write_cell_library(kit, library_name, tables, out_path, comment, *, date=None, revision="1.0"):
+    """Write one cell of one corner with our tables in the structure of the kit cell (a kitcell.KitCell).
 
     The tables hold the axes index_1 (input slew in ps) and index_2 (load in fF), the delay tables in ps of
     each arc (pin, related_pin, timing_type) indexed by slew and then load, and the rise and fall capacitance in
@@ -225,7 +227,7 @@ def write_cell_library(
     _check_name(library_name)
     index_1 = _axis("index_1", tables["index_1"])
     index_2 = _axis("index_2", tables["index_2"])
-    kit_header, kit_cell = kit_structure(kit_lib_path, cell)
+    kit_header, kit_cell = kit.header, kit.structure
     arcs = _select_arcs(kit_cell, tables["timing"])
     filled_tables = {key: _arc_tables(key, arc_tables, index_1, index_2)
                      for key, arc_tables in tables["timing"].items()}
@@ -233,7 +235,7 @@ def write_cell_library(
     capacitances = _capacitances(kit_cell, tables["capacitance"])
     templates = {}
 
-    cell_group = Group("cell", [cell], list(kit_cell.attributes))
+    cell_group = Group("cell", [kit.name], list(kit_cell.attributes))
     for group in kit_cell.groups:
         if group.group_name != "pin":
             cell_group.groups.append(group)

@@ -9,12 +9,11 @@ move, and a least over the points would call every such arc short under any samp
 """
 
 import dataclasses
-import re
 from pathlib import Path
 
 import numpy as np
 
-from . import liberty, unseen
+from . import liberty, pending, unseen
 
 JUDGED_TABLES = liberty.DELAY_TABLES + liberty.CONSTRAINT_TABLES
 PENDING_PREFIX = "plan:margin:"
@@ -142,21 +141,10 @@ def csv_text(margins):
 
 def read_pending(path):
     """The margin rows of a pending list: {(scenario, corner, cell, arc): line number}."""
-    path = Path(path)
-    if not path.is_file():
-        raise MarginError(f"the pending list {path} is missing")
-    rows = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.startswith(PENDING_PREFIX):
-            continue
-        fields = line.split()[0][len(PENDING_PREFIX):].split(":")
-        if len(fields) != 4 or not all(re.fullmatch(r"[A-Za-z0-9_.]+", field) for field in fields):
-            raise MarginError(f"{path}:{number}: a margin row is {PENDING_PREFIX}SCENARIO:CORNER:CELL:ARC, not "
-                              f"{line.split()[0]!r}")
-        if tuple(fields) in rows:
-            raise MarginError(f"{path}:{number}: {line.split()[0]} is also on line {rows[tuple(fields)]}")
-        rows[tuple(fields)] = number
-    return rows
+    try:
+        return pending.read(path, PENDING_PREFIX)
+    except pending.PendingError as error:
+        raise MarginError(str(error)) from None
 
 
 def pending_problems(margins, scenario_name, path):

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import kit, liberty, netlist, ngspice
+from . import kit, kitcell, netlist, ngspice
 
 EDGE_PS = 20.0  # 0 to 100 % ramp of every stress edge
 # Time points at which ngspice halts the stress transient, per maximum step of its length: about twice the most
@@ -201,8 +201,8 @@ def fractions(cell, columns, time, start, stop, vdd):
 def run(scenario, cell_name, netlist_path, out_csv, folder, keep_waveform=False):
     """Run the stress session of one cell and write its stress table. The waveform, the run folder's stress.raw,
     is deleted afterwards unless keep_waveform is set."""
-    cell = netlist.extract(cell_name)
-    outputs = liberty.output_pins(kit.liberty_file(cell_name, "tt"), cell_name)
+    kit_cell = kitcell.read(cell_name, "tt")
+    cell, outputs = kit_cell.netlist, kit_cell.outputs
     inputs = cell.inputs(outputs)
     stim = stimulus(scenario, inputs)
     folder = Path(folder)

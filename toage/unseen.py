@@ -33,23 +33,25 @@ def read_points(path):
     if not path.is_file():
         raise UnseenError(f"the list of unseen points {path} is missing")
     with open(path, newline="") as stream:
-        reader = csv.DictReader(line for line in stream if not line.startswith("#"))
-        if reader.fieldnames != FIELDS:
-            raise UnseenError(f"{path} must have the columns {', '.join(FIELDS)}")
-        rows = list(reader)
+        lines = [(number, line) for number, line in enumerate(stream, 1) if not line.startswith("#")]
+    reader = csv.DictReader(line for _, line in lines)
+    if reader.fieldnames != FIELDS:
+        raise UnseenError(f"{path} must have the columns {', '.join(FIELDS)}")
+    # Messages name the line of the file, comment lines included.
+    rows = [(lines[reader.line_num - 1][0], row) for row in reader]
     if not rows:
         raise UnseenError(f"{path} holds no points")
     points = []
-    for number, row in enumerate(rows, 2):
+    for number, row in rows:
         if None in row:
-            raise UnseenError(f"{path}: row {number} has more columns than {', '.join(FIELDS)}")
+            raise UnseenError(f"{path}: line {number} has more columns than {', '.join(FIELDS)}")
         try:
             points.append(Point(tuple(row[name] for name in FIELDS[:4]), float(row["index_1"]),
                                 float(row["index_2"])))
         except (TypeError, ValueError):
-            raise UnseenError(f"{path}: row {number} is not {', '.join(FIELDS)}: {row}") from None
+            raise UnseenError(f"{path}: line {number} is not {', '.join(FIELDS)}: {row}") from None
         if any(not value for value in points[-1].key):
-            raise UnseenError(f"{path}: row {number} leaves a column empty")
+            raise UnseenError(f"{path}: line {number} leaves a column empty")
     return points
 
 
@@ -69,21 +71,21 @@ def check_off_grid(points, tables):
                                   f"inside the table")
 
 
-def jobs(cell, corner, netlist_path, points, tables):
+def jobs(kit_cell, corner, netlist_path, points, tables):
     """One clock-to-Q session per delay point, and one search per constraint point from its table's value."""
     delay_points = sorted({(point.index_1, point.index_2) for point in points if point.key[2] == "rising_edge"})
     pins = sorted({point.key[0] for point in points if point.key[2] == "rising_edge"})
     sessions = {}
     for pin in pins:
         for slew, load in delay_points:
-            job, meta = bench.clock_to_q_job(cell, corner, netlist_path, pin, [slew], [load])
+            job, meta = bench.clock_to_q_job(kit_cell, corner, netlist_path, pin, [slew], [load])
             sessions[(pin, slew, load)] = (dataclasses.replace(job, name=f"{job.name}/unseen {slew:g}:{load:g}"), meta)
     searches = {}
     for point in points:
         pin, related, check, kind = point.key
         if check not in constraint.CHECKS:
             continue
-        arc_ = constraint.arc(cell, corner, netlist_path, check, kind)
+        arc_ = constraint.arc(kit_cell, corner, netlist_path, check, kind)
         start = liberty.interpolate(*tables[point.key], point.index_1, point.index_2)
         name = f"{arc_.name}/unseen {point.index_1:g}:{point.index_2:g}"
         searches[point] = constraint.PointSearch(arc_, point.index_1, point.index_2, start, limit(start), name)
@@ -102,6 +104,18 @@ def compare(points, tables, simulated):
                      "table_ps": table, "simulated_ps": value, "error_ps": error,
                      "share": abs(error) / limit(value)})
     return sorted(rows, key=lambda row: -row["share"])
+
+
+def worst(rows):
+    """The row of the largest share, the first of equal ones. A share that is not a number counts as the largest."""
+    if not rows:
+        raise UnseenError("there are no unseen-point errors to judge")
+    return max(rows, key=lambda row: np.inf if np.isnan(row["share"]) else row["share"])
+
+
+def within(rows):
+    """True where the worst share is at most 1."""
+    return worst(rows)["share"] <= 1
 
 
 def simulated_values(points, sessions, searches, results):

@@ -14,21 +14,21 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 | W | twenty trial decks of DFFHQNx1 at tt_fresh, rendered by commits 83858b2 and f425a3b: the four CI tables at D and CLK slews of 5 and 5, 40 and 40, 320 and 5, 5 and 320, and 320 and 320 ps, at an offset of 20 ps for setup and 0 ps for hold and a reference clock-to-Q of 45 ps, each run with its time points written out and counted by part of the trial | scratch folders, 2026-12-20 |
 | S5 | `make lib` on `scenarios/sample.toml` at commit 83858b2, whose product code is that of run S4, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, then `toage margin` | a clean clone, 2026-12-20; its cache also took the trials of a probe of DFFHQNx1's margins at tt_fresh |
 | C6 | `toage run scenarios/ci.toml` at commit 83858b2, with 2 workers under `taskset -c 0,1` and an empty bench cache of its own, while run S5 used the other six cores | a clean clone, 2026-12-20 |
-| M | `make margin-trial` with 4 workers and the development checkout's bench cache, at commit 92d7b81 with the margin code of commit 8d235c7 not yet committed; the trial scenarios were then named sample_pbti50 to balanced_pbti100 and are now the duty30 and duty50 files of `scenarios/margin/` with the same contents. `toage margin` of commit da96066 read the libraries that it wrote again | build/margin/ of the development checkout, 2026-12-20 |
+| M | `make margin-trial` with 4 workers and the development checkout's bench cache, at commit 92d7b81 with the margin code of commit 8d235c7 not yet committed; the trial scenarios were then named sample_pbti50 to balanced_pbti100 and are now the duty30 and duty50 files of `scenarios/margin/` with the same contents. `toage margin` of commit da96066 read the libraries that it wrote again | the development checkout, 2026-12-20 |
 | N | `make calibrate` at commit d05746e, with documents and `.ci/run` edited but not committed | the development checkout, 2026-12-20 |
 | V | `threshold.measure` on the kit's R, L and SL netlists at 125 °C and 0.7 V at commit da96066, and `pytest -s tests/test_threshold.py -k sweep`, whose second reading of rvt is the shift calculator's sweep, on the test that commit d92ca99 holds | a scratch script, 2026-12-20, not kept |
 | R | the product chain of `tests/test_shift_reference.py` on its reference case, with every device's gate source and the calculator's value printed, and the chain of `tests/test_duty_trend.py` at both duties, at commit da96066 | scratch scripts, 2026-12-20, not kept |
-| K7 | `.ci/run` on a clean clone of commit ae7a36f, under `taskset -c 0,1` with an empty HOME, while run S4 used the other six cores | /work/ci, 2026-12-20 |
-| S4 | `make lib` on `scenarios/sample.toml` at commit ae7a36f, with 6 workers under `taskset -c 2-7` and the development checkout's bench cache, then `toage margin` on it and, with its libraries and netlists copied into build/, `signoff run signoff/toage.toml` | build/sample/ of the development checkout, 2026-12-20 |
+| K7 | `.ci/run` on a clean clone of commit ae7a36f, under `taskset -c 0,1` with an empty HOME, while run S4 used the other six cores | a clean clone, 2026-12-20 |
+| S4 | `make lib` on `scenarios/sample.toml` at commit ae7a36f, with 6 workers under `taskset -c 2-7` and the development checkout's bench cache, then `toage margin` on it and, with its libraries and netlists copied into build/, `signoff run signoff/toage.toml` | the development checkout, 2026-12-20 |
 | C5 | `make samples` at commit da0a250, whose benches all came from the cache of run M, then `signoff run signoff/ci.toml` and `make unseen` on the CI sample at commit da96066, which adds the samples that C5 wrote, `make unseen` with the edits of commit d06c447 not yet committed | the development checkout, 2026-12-20 |
 | C3 | `make samples` at commit 032b58f, with 8 workers | a build folder of its own that shared the bench cache, 2026-12-20; the committed `liberty/` files were written again at commit 0033d1a from the same cached sessions, with the same numbers and a comment that also names the constraint trials' breakpoints |
-| K3 | `.ci/run` on a clean clone of commit 3cf93b1, under `taskset -c 0,1` with an empty HOME | /work/ci, 2026-12-20 |
-| K6 | `.ci/run` on a clean clone of commit 10c87ae, under `taskset -c 0,1` with an empty HOME, with the rest of the machine idle | /work/ci, 2026-12-20 |
-| D | `pytest --durations=12` on a clean clone of commit 10c87ae with two workers under `taskset -c 2,3`, an empty HOME and its own cache | /work/dur, 2026-12-20 |
-| S3 | `make lib` on `scenarios/sample.toml` at commit 032b58f, with 6 workers under `taskset -c 2-7`, then `signoff run signoff/toage.toml` | build/ of the development checkout, 2026-12-20 |
+| K3 | `.ci/run` on a clean clone of commit 3cf93b1, under `taskset -c 0,1` with an empty HOME | a clean clone, 2026-12-20 |
+| K6 | `.ci/run` on a clean clone of commit 10c87ae, under `taskset -c 0,1` with an empty HOME, with the rest of the machine idle | a clean clone, 2026-12-20 |
+| D | `pytest --durations=12` on a clean clone of commit 10c87ae with two workers under `taskset -c 2,3`, an empty HOME and its own cache | a clean clone, 2026-12-20 |
+| S3 | `make lib` on `scenarios/sample.toml` at commit 032b58f, with 6 workers under `taskset -c 2-7`, then `signoff run signoff/toage.toml` | the development checkout, 2026-12-20 |
 | U | `make lib` and `make unseen` on a copy of `scenarios/ci.toml` whose constraint grid is the 3 × 3 one, 5, 40 and 320 ps, at commit fab6729, whose trials bound the step outside the measured window by 10 ps alone | a build folder of its own, 2026-12-20 |
 | P | 24 trial decks of the constraint bench drawn with seed 2 from a build folder, each run again with the step bound set to 10, 5, 2 and 1.4 ps, one core each while other runs used the rest | a scratch script, 2026-12-20, not kept |
-| S | `make lib` on `scenarios/sample.toml` at commit 25485fa, with 8 workers, then `signoff run signoff/toage.toml` | build/ of the development checkout, 2026-12-20 |
+| S | `make lib` on `scenarios/sample.toml` at commit 25485fa, with 8 workers, then `signoff run signoff/toage.toml` | the development checkout, 2026-12-20 |
 | C | `make samples` (the CI sample, `scenarios/ci.toml`) at commit 4e83748, then `signoff run signoff/ci.toml` at commit 25485fa, which adds the samples that C wrote | the same checkout, 2026-12-20; the committed `liberty/` files were written again at commit 75bbc7f from the same cached sessions, with the same numbers and the step in the comment written as ps |
 | B | `make cost COST_ARGS="--repeat 3"` on `scenarios/sample.toml` at commit ea6385f, with `TOAGE_WORKERS=2` under `taskset -c 0,1` | a build folder of its own, 2026-12-20 |
 | B0 | the same as B at commit 25485fa, whose decks are those of ea6385f, an hour earlier | the same machine, 2026-12-20 |

@@ -36,7 +36,7 @@ The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx
 | netlists | `toage netlists SCENARIO` | `build/netlists/CORNER/CELL.sp` |
 | stress | `toage stress SCENARIO` | `build/stress/CELL.csv` |
 | shifts and aged netlists | `toage age SCENARIO` | `build/stress/CELL.shifts.csv`, `build/netlists/PROCESS_LIFETIME/CELL.sp` |
-| benches and per-cell Liberty | `toage lib SCENARIO` | `build/cells/CORNER/CELL.lib`, and `CELL.constraints.csv` with each constraint point's trials |
+| benches and per-cell Liberty | `toage lib SCENARIO` | `build/cells/CORNER/CELL.lib`, `CELL.constraints.csv` with each constraint point's trials, and `CELL.constraint_tables.csv` with each table's most time points of a trial and worst midpoints |
 | merge | `make merge` | `build/lib/CORNER/toage_CORNER.lib` |
 | unseen-point gate | `make unseen` | a table on the terminal, `build/unseen/unseen.csv` |
 | margin of ageing | `make margin` | a table on the terminal, `build/margin/SCENARIO.csv` |
@@ -83,7 +83,7 @@ The NBTI prefactor belongs to the process, so we calibrate it once, on the sampl
 
 ### Benches
 
-Benches are SPICE deck templates in `toage/decks/`. A clock-to-Q session covers one slew row of one arc of one cell at one corner and loops over the row's loads in its `.control` block, and a capacitance session covers one input pin. A pool of workers, one per core (`TOAGE_WORKERS` sets another count), runs the sessions, each in its own folder with one ngspice thread, and starts the longest first by an estimate of their time points, so that no core waits alone at the end. `toage lib` prints a line as each session ends, with the count done of the total, the session and its time. Results are cached in `build/cache/` under a hash of the rendered deck, the content of every included file, the OSDI binary and the ngspice version, so an unchanged session never runs twice.
+Benches are SPICE deck templates in `toage/decks/`. The benches and the Liberty writer take each cell's kit structure from one object, read once per cell and process corner (`toage/kitcell.py`): its pins and their directions and functions, its arcs with their `when` conditions and index grids, its ff, latch or statetable group, the thresholds and templates, and the kit netlist's subcircuit. A clock-to-Q session covers one slew row of one arc of one cell at one corner and loops over the row's loads in its `.control` block, and a capacitance session covers one input pin. A pool of workers, one per core (`TOAGE_WORKERS` sets another count), runs the sessions, each in its own folder with one ngspice thread, and starts the longest first by an estimate of their time points, so that no core waits alone at the end. `toage lib` prints a line as each session ends, with the count done of the total, the session and its time. Results are cached in `build/cache/` under a hash of the rendered deck, the content of every included file, the OSDI binary and the ngspice version, so an unchanged session never runs twice.
 
 | arc | method |
 |---|---|
@@ -139,13 +139,15 @@ Each trial is an ngspice session of its own, cached like every session, and the 
 
 ### Grids
 
-Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. A check runs two trials, at the ends of the band of values that lie within that limit of the interpolation. Where the lower fails and the upper passes, the midpoint lies within the limit and is decided. Otherwise the midpoint is searched in full from those two trials. Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most two added points, and a refined table gets a template named by its size. `toage lib` names each table that still misses, with its figure.
+Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. A check runs two trials, at the ends of the band of values that lie within that limit of the interpolation. Where the lower fails and the upper passes, the midpoint lies within the limit and is decided. Otherwise the midpoint is searched in full from those two trials. Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most two added points, and a refined table gets a template named by its size.
+
+`toage lib` prints a line for each constraint table with the most time points of one trial and, where refined, the worst midpoint miss left on each axis, and each cell's `constraint_tables.csv` holds the same figures. A table that still misses after its two added points is left out of its library together with the rest of its arc, and it must stand in the pending list as `plan:refinement:SCENARIO:CORNER:CELL:ARC`, for instance `plan:refinement:sample:tt_10y:DFFHQNx3_ASAP7_75t_R:D_hold_rising_fall_constraint`, with its miss as the reason. `make lib` passes `--pending signoff/pending`. `toage lib` fails where such a table has no row, where a row of the scenario names a table that no longer misses, and where a table misses and no pending list was given.
 
 The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.toml`: a fixed 4 × 4 sub-grid of the kit's index values, 5, 40, 160 and 320 ps on both axes, without refinement. The architecture's 3 × 3 sub-grid of 5, 40 and 320 ps missed the unseen-point gate by up to 5.6 ps, as `doc/results.md` records, because setup and hold bend strongly between clock slews of 40 and 320 ps.
 
 ### Unseen points
 
-`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails.
+`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. The constraint points of each table cover every interval of both axes, and four of the seven chose nothing about the grid or the method. A point that misses fails CI, and then the grid or the method changes, never the list. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails.
 
 ### Cost
 

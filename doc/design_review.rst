@@ -66,7 +66,7 @@ Findings
        parameter. A device that is never stressed has no mean stress bias, which gives NaN.
      - The threshold voltage is measured once per device flavour by a constant-current criterion and cached.
        A device that is never stressed gets zero shift, and a negative overdrive is an input error.
-     - ``tests/test_threshold.py`` reads |Vth| of nmos_rvt and pmos_rvt again with the Id–Vg sweep of
+     - ``tests/test_threshold.py`` reads ``|Vth|`` of nmos_rvt and pmos_rvt again with the Id–Vg sweep of
        ``tests/shiftcalc.py`` and requires agreement within 1 mV. ``tests/test_shift.py`` checks that an unstressed device with no
        mean bias gets zero shift under every law, and that an overdrive of zero or below is an error that names
        the device.
@@ -190,3 +190,76 @@ must follow when it is built.
        the counted window at each level, to within one clock period, whatever the seed draws. This is in
        ``toage/stress.py`` and is tested in ``tests/test_stress.py``. ``doc/results.md`` gives the run that shows
        the case and the fix.
+
+Checks that were weaker than they looked
+----------------------------------------
+
+A review of the code and tests added since commit 6a11c25 (constraint search, refinement, unseen points, margin,
+threshold and the jedec law) found checks that let a wrong case through, and one cost of planning. Each row gives
+the case that slipped through and the test that now fails on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Item
+     - Case that slipped through
+     - Test that now catches it
+   * - 1
+     - A constraint table that still missed after its two added points was printed by ``toage lib``, which
+       exited 0, so the table passed ``make``, CI and signoff.
+     - ``tests/test_cli.py::test_a_table_stopped_at_its_cap_needs_its_row`` fails such a table without its
+       ``plan:refinement:`` row in the pending list, or without a pending list, and accepts it with the row.
+       ``test_a_row_of_a_table_that_no_longer_misses_is_stale`` fails a row that names no missing table. The
+       table's arc is left out of its library.
+   * - 2
+     - The test of a failure above the reference run ended in the widening limit, which its pattern accepted,
+       so it passed with the reference run removed from the monotonicity check.
+     - ``tests/test_constraint.py::test_a_failure_above_the_reference_is_non_monotone`` reaches the check and
+       matches the non-monotone message alone. With the reference run removed from both monotonicity checks of
+       ``search`` in a copy of ``toage/constraint.py``, it and ``test_inverted_outcome_is_an_error`` fail.
+   * - 3
+     - Every refinement test bent its table along index_1, so swapping the axes of an added point, or adding
+       every point to the first axis, passed them all.
+     - ``tests/test_refine.py`` runs the 1.01 and 0.99 ps case, the worse-interval-first case and the
+       midpoint estimate along index_1 and along index_2. Adding every point to the first axis in a copy fails
+       the index_2 cases of the first two.
+   * - 4
+     - The unseen gate's verdict sat in ``cli.unseen_sweep``, untested, so a reversed sort let a point at three
+       times its bound pass.
+     - ``tests/test_unseen.py::test_the_gate_judges_the_worst_row_of_all_corners`` judges rows of two corners
+       in both orders with shares of 1.0, 1.0001 and 3.0, through ``unseen.worst`` and ``unseen.within``, and
+       fails on a copy whose worst row is the least. ``test_limit_is_five_percent_or_two_ps`` has the
+       just-inside case of the 2 ps floor beside the just-past one.
+   * - 5
+     - The CI grid's 160 ps index value was chosen from misses at the list's own points (20, 150) and
+       (250, 250), which then passed, and no constraint point lay between D slews of 40 and 160 ps.
+     - Four points of each constraint table that chose nothing, at (9, 290), (75, 200), (110, 75) and
+       (290, 9) ps, with the older ones cover every interval of both axes, and
+       ``tests/test_unseen.py::test_the_constraint_points_cover_every_interval_of_the_ci_grid`` checks that.
+       A point that misses fails CI.
+   * - 6
+     - The comparison with OpenSTA read setup alone, since ``report_dcalc`` prints the setup arcs unless asked
+       for the hold ones, and every point lay in a first or inner interval.
+     - ``tests/test_unseen.py::test_interpolation_agrees_with_opensta`` reads the hold arcs with ``-min`` and
+       adds a point in the last interval of both axes of every table kind, with each lookup matched to its arc
+       and quantity in OpenSTA's order.
+   * - 7
+     - The README's time points of a constraint trial and the worst remaining midpoint of the results came
+       from no output of the product, and the unseen list's error messages counted rows without the comment
+       lines.
+     - ``toage lib`` prints each table's most time points of a trial and its worst midpoint on each axis, and
+       ``constraint_tables.csv`` holds them; ``tests/test_cli.py::test_table_line_and_summary_by_hand`` checks
+       both against a hand calculation, and ``tests/test_constraint.py::test_sessions_count_the_most_time_points_since_a_count``
+       the count. ``tests/test_unseen.py::test_a_garbled_line_is_named_as_the_file_counts_it`` expects the
+       file's own line number.
+   * - 8
+     - Every job parsed the kit netlist and looked up the kit Liberty again, so planning the cost benchmark's
+       408 sessions took about a minute of CPU.
+     - ``toage/kitcell.py`` reads each cell's kit structure once per cell and corner.
+       ``tests/test_kitcell.py::test_planning_a_cell_reads_the_kit_once`` counts one parse of each while the
+       cost benchmark plans a cell. ``doc/results.md`` gives the planning time before and after.
+   * - 9
+     - ``doc/results.md`` named folders of the machine that ran each run, and its ageing table at 20 ps and
+       2.88 fF came from the earlier sample workload.
+     - The runs table says what was run and where in words, and the ageing table is run S7's.

@@ -125,3 +125,21 @@ def test_table_line_and_summary_by_hand(order):
     assert cli.table_summary([table]).splitlines()[1:] == [
         "hold_rising,fall_constraint,2,900,index_1,0,10,0,0.5000,0.5000",
         "hold_rising,fall_constraint,2,900,index_2,0,1,10,0.8000,0.8000"]
+
+
+@pytest.mark.parametrize("transposed, worse_axis", [(False, 2), (True, 1)])
+def test_the_missing_row_names_the_worse_axis(tmp_path, transposed, worse_axis):
+    """Kinks on both axes, five times steeper along index_2 or, transposed, along index_1."""
+
+    def function(row, column):
+        if transposed:
+            row, column = column, row
+        return abs(row - 101.0) + 5.0 * abs(column - 101.0) - 30.0
+
+    table = refined_table(function)
+    misses = table.refinement.still_misses()
+    assert len(misses) == 2 and misses[0].error != misses[1].error
+    worst = max(misses, key=lambda miss: miss.share)
+    assert worst.axis + 1 == worse_axis
+    with pytest.raises(bench.BenchError, match=f"by {worst.error:.2f} ps .* on index_{worse_axis},"):
+        cli.unrefined([table], "ci", pending_list(tmp_path))

@@ -143,7 +143,7 @@ def kit_arcs(kit_lib_path, cell):
             indices = [[float(value) for value in tables[0].get_array(name).ravel()]
                        for name in ("index_1", "index_2") if tables[0].get(name) is not None] if tables else []
             arcs.append(KitArc(_arc_key(pin, timing), tuple(table.group_name for table in timing.groups),
-                               tuple(indices), timing.get("timing_sense"),
+                               tuple(tuple(values) for values in indices), timing.get("timing_sense"),
                                _text(timing.get("when")) if timing.get("when") is not None else None))
     return arcs
 

@@ -2,12 +2,14 @@
 
 This page records what toage gives so far: clock-to-QN, setup and hold of D and pin capacitance of DFFHQNx1 and DFFHQNx3, fresh and after ten years under the sample workload, at the tt corner, the checks of the shift chain, and what the benches cost. Each figure names the run that made it.
 
-The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6 and K9 use the present sample, and every earlier run used the earlier one. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6 and K9 the search by margins.
+The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6, K9, S7, L and K10 use the present sample, and every earlier run used the earlier one. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6 and K9 the search by margins.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
+| L | `cost.plan` on `scenarios/sample.toml` in one process under `taskset`, on the netlists and shifts of run S7, twice at commit 6b91ef8 and twice at commit cba0a59, with the decks of the two compared, and cProfile on 49 clock-to-Q jobs of DFFHQNx1 at commit 6b91ef8 | scratch scripts, 2026-12-20, not kept |
+| S7 | `make lib` on `scenarios/sample.toml` at commit 6b91ef8, with 4 workers under `taskset -c 4-7` and an empty bench cache of its own, then `toage lib` and `make merge` at commit cba0a59 from that cache, which printed each table's line, `toage ratios`, `toage margin` with the pending list, and, with its libraries and netlists copied into build/, `signoff run signoff/toage.toml` | a scratch folder, 2026-12-20 |
 | K9 | `.ci/run` on a clean clone of commit 83796d9, under `taskset -c 0,1` with an empty HOME, with the other six cores mostly idle | a clean clone, 2026-12-20 |
 | S6 | `make lib` on `scenarios/sample.toml` at commit 9e977b9, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, then `toage margin` and, with its libraries and netlists copied into build/, `signoff run signoff/toage.toml` | a clean clone, 2026-12-20 |
 | C7 | `make lib SCENARIO=scenarios/ci.toml` at commit 9e977b9, with 2 workers under `taskset -c 0,1` and an empty bench cache of its own, while run S6 used the other six cores; the committed `liberty/` files were written again by `make samples` at commit 7cf0941 from its cached sessions, with the same numbers and a comment that names the breakpoints along each data ramp | the development checkout, 2026-12-20 |
@@ -112,7 +114,7 @@ Setup and hold bend strongly with the clock slew between 40 and 320 ps, as the k
 
 ## Refinement of the sample's constraint tables
 
-Run S3 wrote the kit's 7 × 7 constraint tables of both cells at both corners and refined them by the midpoint rule of R5. Every fall_constraint table, eight of the sixteen, took one added CLK slew of 240 ps, where setup and hold of a falling D bend most. No other index value was added, and no table still misses. The worst midpoint left on any table missed by 0.87 ps, 0.87 of its limit, in setup of a falling D of DFFHQNx1 at tt_10y, between D slews of 160 and 320 ps at a 40 ps CLK slew.
+Run S3 wrote the kit's 7 × 7 constraint tables of both cells at both corners and refined them by the midpoint rule of R5. Every fall_constraint table, eight of the sixteen, took one added CLK slew of 240 ps, where setup and hold of a falling D bend most. No other index value was added, and no table still misses.
 
 | step of run S3 | time on 6 workers |
 |---|---|
@@ -122,6 +124,8 @@ Run S3 wrote the kit's 7 × 7 constraint tables of both cells at both corners an
 The two steps searched 2,240 points at 11.2 trials a point on average and at most 15. Each midpoint starts from the table's own interpolation there, so most straddled at once.
 
 Run S4 refined the present sample's tables in the same way. Every fall_constraint table again took a CLK slew of 240 ps, no other index value was added, and no table still misses. Its benches took 1,548 s on 6 workers, with the fresh sessions from the cache, and its refinement 1,947 s, over 2,240 points at 11.2 trials a point on average and at most 15.
+
+Run S7 added the same index values with the search by margins. `toage lib` now prints each table's worst midpoint left on each axis, and `constraint_tables.csv` holds it. The worst on index_1 is 0.978 ps, 0.978 of its limit, in setup of a falling D at tt_10y, between D slews of 160 and 320 ps at a 40 ps CLK slew, in DFFHQNx1 and DFFHQNx3 alike. The worst on index_2 is 0.884 ps, 0.884 of its limit, in hold of a falling D of DFFHQNx3 at tt_fresh, between CLK slews of 80 and 160 ps at a 320 ps D slew. Its least margin of ageing was 1.047, hold of a rising D of DFFHQNx3 at tt_10y, with no arc short, and `signoff run signoff/toage.toml` passed on its libraries.
 
 Run S6 refined the present sample's tables with checks by decision. Of its 1,498 midpoint checks, 1,442 were decided within their limit by the two trials at the ends of their band, and 56 showed a miss and were searched in full. Every fall_constraint table again took a CLK slew of 240 ps, no other index value was added, and no table still misses, as in runs S4 and S5. The refinement took 236 s on 6 workers, against 2,028 s in run S5.
 
@@ -147,7 +151,7 @@ Runs C6 and S5 searched the constraint tables with the bisection of commit 83858
 | refinement checks | | | 1,456 at 11.00 trials and 8.26 core-seconds | 1,498 at 2.13 trials and 0.92 core-seconds |
 | largest move of a table value against run C6's or S5's | | 0.137 ps | | 0.133 ps |
 
-Run S5's time points are those of DFFHQNx3 alone, and so are run S6's in this table, since S5's cache also took the trials of a probe of DFFHQNx1. Run C6's and S5's core-seconds are the times of each table's job, which runs its sessions one after another. Run S5's product code is that of run S4, and its least margin, 1.048 on hold of a rising D of DFFHQNx3 at tt_10y, is run S4's, so its tables stand for run S4's, which are no longer on the machine. The largest moves were both hold of a falling D of DFFHQNx1 at tt_10y with a 320 ps D slew: 47.259 to 47.122 ps at a 320 ps CLK slew in the CI sample, and 33.891 to 33.758 ps at 240 ps in the sample.
+Run S7 printed the most time points of one trial of each table: 775 to 845 in the setup tables and 1,234 to 1,330 in the hold tables. Run S5's time points are those of DFFHQNx3 alone, and so are run S6's in this table, since S5's cache also took the trials of a probe of DFFHQNx1. Run C6's and S5's core-seconds are the times of each table's job, which runs its sessions one after another. Run S5's product code is that of run S4, and its least margin, 1.048 on hold of a rising D of DFFHQNx3 at tt_10y, is run S4's, so its tables stand for run S4's, which are no longer on the machine. The largest moves were both hold of a falling D of DFFHQNx1 at tt_10y with a 320 ps D slew: 47.259 to 47.122 ps at a 320 ps CLK slew in the CI sample, and 33.891 to 33.758 ps at 240 ps in the sample.
 
 The goal of at most 5 trials a point on average is met on the sample's 7 × 7 grids and missed on the CI sample's 4 × 4 sub-grid, whose slews lie two or three octaves apart. There the start of each point along the first row and of each row's first point is extrapolated from too few or too distant points and lies up to 15 ps from the value at tt_fresh, so those points take up to 13 trials. The goal of at most 8 trials at any point after a table's first is missed at three of the sample's 768 such points by one trial, and at 18 of the CI sample's 120. The trials took 56 % of their former time points in the sample and 51 % in the CI sample, against the goal of half. Most of the remaining time points lie in the window from the measured edges to the judging time, whose breakpoints every 3 ps keep every trial stepped alike there, and along the data ramps, whose breakpoints stop a slow data move from halting a trial. `signoff/pending` holds the three misses.
 
@@ -155,24 +159,30 @@ The goal of at most 5 trials a point on average is met on the sample's 7 × 7 gr
 
 The seven seed cells have 96 constraint tables of 7 × 7 points at a corner: 92 of the six R cells and 4 of the SL twin. At three fresh and six aged corners, with run S6's 1.39 core-seconds a fresh grid point, 1.67 an aged one and 86.1 core-seconds of refinement a table, the tables would take 39.2 core-hours, 18.6 for the grids and 20.7 for the refinement. By the same reckoning run S5's method would take about 275 core-hours, with 8.01 core-seconds a grid point and 751 core-seconds of refinement a table. The design's goal for the whole library is 20 core-hours (R16), and the constraint tables alone exceed it, so `signoff/pending` holds it. The clock-to-Q sessions add to this. Run S5's took 86 core-seconds for each 7 × 7 delay group of the sample's cells, and the seven cells have 26 delay groups in the kit's Liberty, which at nine corners and that rate would take 5.6 core-hours. The other cells' delay benches are not built, so that figure assumes their groups cost what the flop's does.
 
+## Planning a library
+
+Planning turns a scenario into its job list, and before commit 32c9dd0 every job parsed the kit netlist again and looked up its arcs in the kit Liberty. Run L timed `cost.plan` on the sample scenario, the cost benchmark's 408 sessions of DFFHQNx1 and DFFHQNx3 on four netlists each, in one process on one core, twice at each commit. At commit 6b91ef8 it took 61.4 and 64.2 s of CPU, and a profile of 49 of its jobs put 70 % of their time in the netlist extraction. At commit cba0a59, which reads each cell's kit structure once per cell and corner, it took 1.8 and 2.1 s, most of it the one parse of the kit Liberty. The two commits planned the same 408 decks, compared session by session with the build folder's path set aside.
+
 ## Zero shift of a constraint table
 
 The zero-shift test of `tests/test_constraint.py` searches the CI sample's setup table of a rising D on the fresh netlist and on an aged netlist whose 24 gate sources are all 0 V. In run K3 the two tables, read back from its cache, differed by at most 0.0018 ps, at a 5 ps D slew and a 160 ps CLK slew, against the bound of 0.1 % or 0.05 ps. Interpolating each value within the last bracket matters here: a value taken at the bracket's passing end would move by up to 0.1 ps whenever a netlist shifted the boundary across a trial.
 
 ## Ageing at 20 ps and 2.88 fF
 
-`toage ratios scenarios/sample.toml` on run S:
+`toage ratios scenarios/sample.toml` on run S7, under the present sample workload:
 
 | cell | table | fresh | ten years | aged / fresh |
 |---|---|---|---|---|
-| DFFHQNx1 | cell_rise | 66.67 ps | 76.41 ps | 1.146 |
-| DFFHQNx1 | cell_fall | 66.93 ps | 75.60 ps | 1.129 |
-| DFFHQNx1 | rise_transition | 38.11 ps | 43.02 ps | 1.129 |
-| DFFHQNx1 | fall_transition | 36.39 ps | 39.74 ps | 1.092 |
-| DFFHQNx3 | cell_rise | 72.06 ps | 82.80 ps | 1.149 |
-| DFFHQNx3 | cell_fall | 79.83 ps | 91.84 ps | 1.150 |
-| DFFHQNx3 | rise_transition | 30.00 ps | 33.40 ps | 1.113 |
-| DFFHQNx3 | fall_transition | 33.65 ps | 37.89 ps | 1.126 |
+| DFFHQNx1 | cell_rise | 66.67 ps | 80.50 ps | 1.207 |
+| DFFHQNx1 | cell_fall | 66.93 ps | 81.24 ps | 1.214 |
+| DFFHQNx1 | rise_transition | 38.11 ps | 43.94 ps | 1.153 |
+| DFFHQNx1 | fall_transition | 36.39 ps | 42.12 ps | 1.158 |
+| DFFHQNx3 | cell_rise | 72.06 ps | 87.84 ps | 1.219 |
+| DFFHQNx3 | cell_fall | 79.83 ps | 99.70 ps | 1.249 |
+| DFFHQNx3 | rise_transition | 30.00 ps | 34.91 ps | 1.164 |
+| DFFHQNx3 | fall_transition | 33.65 ps | 39.71 ps | 1.180 |
+
+Run S, under the earlier workload and PBTI fraction, gave ratios of 1.092 to 1.150 at the same point.
 
 ## Gate sources and Newton's current test
 
@@ -209,7 +219,7 @@ Run C against the samples that commit 6a11c25 held, every entry of the CI sample
 | tt_10y | rise_transition | +0.006 ps | 320 ps, 2.88 fF | 0.015 % |
 | tt_10y | fall_transition | +0.007 ps | 320 ps, 1.44 fF | 0.023 % |
 
-The capacitance of D moved most: its fall value at tt_fresh went from 0.5470 to 0.5521 fF (+0.93 %), and so did the pin's capacitance, the larger of rise and fall. Every other capacitance moved by at most 0.19 %. The ratios at 20 ps and 2.88 fF above equal the earlier ones but for DFFHQNx3's cell_fall at tt_fresh, which moved from 79.82 to 79.83 ps.
+The capacitance of D moved most: its fall value at tt_fresh went from 0.5470 to 0.5521 fF (+0.93 %), and so did the pin's capacitance, the larger of rise and fall. Every other capacitance moved by at most 0.19 %. Run S's ratios at 20 ps and 2.88 fF equalled those before the fix but for DFFHQNx3's cell_fall at tt_fresh, which moved from 79.82 to 79.83 ps.
 
 ## Cost of the benches
 

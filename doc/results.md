@@ -2,12 +2,13 @@
 
 This page records what toage gives so far: clock-to-QN, setup and hold of D and pin capacitance of DFFHQNx1 and DFFHQNx3, fresh and after ten years under the sample workload, at the tt corner, the checks of the shift chain, and what the benches cost. Each figure names the run that made it.
 
-The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6, K9, S7, L and K10 use the present sample, and every earlier run used the earlier one. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6 and K9 the search by margins.
+The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6, K9, S7, L and K10 use the present sample, and every earlier run used the earlier one. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6, K9, S7 and K10 the search by margins.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
+| K10 | `.ci/run` on a clean clone of commit 32c9dd0, under `taskset -c 0,1` with an empty HOME, with the other six cores mostly idle | a clean clone, 2026-12-20 |
 | L | `cost.plan` on `scenarios/sample.toml` in one process under `taskset`, on the netlists and shifts of run S7, twice at commit 6b91ef8 and twice at commit cba0a59, with the decks of the two compared, and cProfile on 49 clock-to-Q jobs of DFFHQNx1 at commit 6b91ef8 | scratch scripts, 2026-12-20, not kept |
 | S7 | `make lib` on `scenarios/sample.toml` at commit 6b91ef8, with 4 workers under `taskset -c 4-7` and an empty bench cache of its own, then `toage lib` and `make merge` at commit cba0a59 from that cache, which printed each table's line, `toage ratios`, `toage margin` with the pending list, and, with its libraries and netlists copied into build/, `signoff run signoff/toage.toml` | a scratch folder, 2026-12-20 |
 | K9 | `.ci/run` on a clean clone of commit 83796d9, under `taskset -c 0,1` with an empty HOME, with the other six cores mostly idle | a clean clone, 2026-12-20 |
@@ -112,6 +113,18 @@ Run U repeated the gate with the architecture's 3 × 3 constraint grid of 5, 40 
 
 Setup and hold bend strongly with the clock slew between 40 and 320 ps, as the kit's own tables do, so a straight line across that interval misses the middle. The CI sample therefore takes 160 ps as a fourth index value on both axes. Run U's trials bounded the step outside the measured window by 10 ps alone, while K3's follow the clock-to-Q bench's step rule. The two runs' direct simulations of the unseen constraint points differ by at most 0.013 ps, far less than these misses.
 
+Two constraint points of the list chose the CI sample's grid. Run U missed at D and CLK slews of (20, 150) and (250, 250) ps, so we added 160 ps as a fourth index value, and passing at those points shows only that the value mended what it was chosen for. The list now also holds four points of each constraint table that chose nothing, at (9, 290), (75, 200), (110, 75) and (290, 9) ps, and with the older points they cover every interval of both axes. Run K10 passed at all 120 values of the 60 points, with 5.6 trials a constraint search on average and at most 7:
+
+| corner | arc | table | D slew | CLK slew | table | ngspice | error | share of the bound |
+|---|---|---|---|---|---|---|---|---|
+| tt_fresh | D to CLK hold_rising | fall_constraint | 110 ps | 75 ps | 17.47 ps | 19.08 ps | −1.61 ps | 0.80 |
+| tt_fresh | D to CLK hold_rising | fall_constraint | 250 ps | 250 ps | 37.39 ps | 38.39 ps | −1.00 ps | 0.50 |
+| tt_10y | D to CLK hold_rising | fall_constraint | 110 ps | 75 ps | 16.00 ps | 16.88 ps | −0.87 ps | 0.44 |
+| tt_10y | D to CLK hold_rising | fall_constraint | 250 ps | 250 ps | 40.01 ps | 40.88 ps | −0.87 ps | 0.42 |
+| tt_10y | D to CLK hold_rising | rise_constraint | 75 ps | 200 ps | 7.61 ps | 6.76 ps | +0.84 ps | 0.42 |
+
+The worst value lies at a point that chose nothing, between D slews of 40 and 160 ps, where no point lay before.
+
 ## Refinement of the sample's constraint tables
 
 Run S3 wrote the kit's 7 × 7 constraint tables of both cells at both corners and refined them by the midpoint rule of R5. Every fall_constraint table, eight of the sixteen, took one added CLK slew of 240 ps, where setup and hold of a falling D bend most. No other index value was added, and no table still misses.
@@ -151,7 +164,7 @@ Runs C6 and S5 searched the constraint tables with the bisection of commit 83858
 | refinement checks | | | 1,456 at 11.00 trials and 8.26 core-seconds | 1,498 at 2.13 trials and 0.92 core-seconds |
 | largest move of a table value against run C6's or S5's | | 0.137 ps | | 0.133 ps |
 
-Run S7 printed the most time points of one trial of each table: 775 to 845 in the setup tables and 1,234 to 1,330 in the hold tables. Run S5's time points are those of DFFHQNx3 alone, and so are run S6's in this table, since S5's cache also took the trials of a probe of DFFHQNx1. Run C6's and S5's core-seconds are the times of each table's job, which runs its sessions one after another. Run S5's product code is that of run S4, and its least margin, 1.048 on hold of a rising D of DFFHQNx3 at tt_10y, is run S4's, so its tables stand for run S4's, which are no longer on the machine. The largest moves were both hold of a falling D of DFFHQNx1 at tt_10y with a 320 ps D slew: 47.259 to 47.122 ps at a 320 ps CLK slew in the CI sample, and 33.891 to 33.758 ps at 240 ps in the sample.
+Run S7 printed the most time points of one trial of each table: 775 to 845 in the setup tables and 1,234 to 1,330 in the hold tables. Run K10 printed 777 to 835 and 1,235 to 1,288 for the CI sample's tables. Run S5's time points are those of DFFHQNx3 alone, and so are run S6's in this table, since S5's cache also took the trials of a probe of DFFHQNx1. Run C6's and S5's core-seconds are the times of each table's job, which runs its sessions one after another. Run S5's product code is that of run S4, and its least margin, 1.048 on hold of a rising D of DFFHQNx3 at tt_10y, is run S4's, so its tables stand for run S4's, which are no longer on the machine. The largest moves were both hold of a falling D of DFFHQNx1 at tt_10y with a 320 ps D slew: 47.259 to 47.122 ps at a 320 ps CLK slew in the CI sample, and 33.891 to 33.758 ps at 240 ps in the sample.
 
 The goal of at most 5 trials a point on average is met on the sample's 7 × 7 grids and missed on the CI sample's 4 × 4 sub-grid, whose slews lie two or three octaves apart. There the start of each point along the first row and of each row's first point is extrapolated from too few or too distant points and lies up to 15 ps from the value at tt_fresh, so those points take up to 13 trials. The goal of at most 8 trials at any point after a table's first is missed at three of the sample's 768 such points by one trial, and at 18 of the CI sample's 120. The trials took 56 % of their former time points in the sample and 51 % in the CI sample, against the goal of half. Most of the remaining time points lie in the window from the measured edges to the judging time, whose breakpoints every 3 ps keep every trial stepped alike there, and along the data ramps, whose breakpoints stop a slow data move from halting a trial. `signoff/pending` holds the three misses.
 
@@ -367,16 +380,16 @@ Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 25
 
 ## CI time
 
-Run K9 ended in SIGNOFF PASS after 13 minutes 50 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K7, with the bisection, took 41 minutes 55 seconds.
+Run K10 ended in SIGNOFF PASS after 12 minutes 54 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K9 took 13 minutes 50 seconds, and run K7, with the bisection, 41 minutes 55 seconds.
 
-| step | run K7 | run K9 |
-|---|---|---|
-| system packages | 0 s | 0 s |
-| Python environment | 77 s | 44 s |
-| tests | 619 s, 296 passed | 260 s, 348 passed |
-| CI sample | 1,251 s | 315 s |
-| unseen points | 239 s | 56 s |
-| margin | 3 s | 2 s |
-| signoff, six planted faults included | 327 s | 153 s |
+| step | run K7 | run K9 | run K10 |
+|---|---|---|---|
+| system packages | 0 s | 0 s | 1 s |
+| Python environment | 77 s | 44 s | 37 s |
+| tests | 619 s, 296 passed | 260 s, 348 passed | 251 s, 374 passed |
+| CI sample | 1,251 s | 315 s | 215 s |
+| unseen points | 239 s, 44 points | 56 s, 44 points | 96 s, 60 points |
+| margin | 3 s | 2 s | 2 s |
+| signoff, six planted faults included | 327 s | 153 s | 172 s |
 
 In run K9's CI sample the stress session took 67 s, the fresh tables with the clock-to-Q and capacitance sessions 134 s, and the aged tables 102 s, at 5.33 trials a point. Signoff's faults check took 145 s of its 153 s. In run K7 the benches took 1,102 s, nearly all of them the constraint searches at 12.5 trials a point, and the faults check 312 s. Run K6, before the shift checks, took 33 minutes 36 seconds, and run K, before constraints, 3 minutes 59 seconds. Run D timed the suite of commit 10c87ae alone: 541 s, of which the zero-shift tests took 259 s for the two constraint tables and 139 s for the clock-to-Q rows.

@@ -58,8 +58,8 @@ def plan(sc, build, points=None, uniform_mv=80.0):
                 for name in NETLISTS:
                     corner = "tt_fresh" if name == "fresh" else aged_corner
                     job, _ = bench.clock_to_q_job(kit_cell, corner, paths[name], pin, [slew], [load])
-                    arc = f"{pin}_{bench.CLOCK}_rising_edge"
-                    runs.append(Run(cell, "clock_to_q", arc, f"{slew:g} ps, {load:g} fF", name, job))
+                    runs.append(Run(cell, "clock_to_q", f"{pin}_{bench.CLOCK}_rising_edge", f"{slew:g} ps, {load:g} fF",
+                                    name, job))
         for pin in kit_cell.inputs:
             for name in NETLISTS:
                 corner = "tt_fresh" if name == "fresh" else aged_corner

@@ -219,11 +219,12 @@ the case that slipped through and the test that now fails on it.
        matches the non-monotone message alone. With the reference run removed from both monotonicity checks of
        ``search`` in a copy of ``toage/constraint.py``, it and ``test_inverted_outcome_is_an_error`` fail.
    * - 3
-     - Every refinement test bent its table along index_1, so swapping the axes of an added point, or adding
-       every point to the first axis, passed them all.
+     - Every refinement test bent its table along index_1, so adding every point to the first axis passed
+       them all.
      - ``tests/test_refine.py`` runs the 1.01 and 0.99 ps case, the worse-interval-first case and the
        midpoint estimate along index_1 and along index_2. Adding every point to the first axis in a copy fails
-       the index_2 cases of the first two.
+       the index_2 cases of the first two. Five ways of swapping the axes at the midpoint's start, each in a
+       copy, failed the earlier tests already and fail the index_2 estimate and worse-interval cases now.
    * - 4
      - The unseen gate's verdict sat in ``cli.unseen_sweep``, untested, so a reversed sort let a point at three
        times its bound pass.

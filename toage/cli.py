@@ -98,6 +98,10 @@ class ConstraintTable:
     def most_time_points(self):
         return max((point.most_time_points for point in self.points), default=0)
 
+    def midpoint_misses(self):
+        """The worst midpoint miss left on each refined axis."""
+        return [miss for miss in (self.refinement.worst if self.refinement else []) if miss is not None]
+
     def axes_and_values(self):
         if self.refinement is not None:
             return self.refinement.axes[0], self.refinement.axes[1], self.refinement.values()
@@ -213,19 +217,17 @@ def table_summary(tables):
     lines = ["check,table,points,most_time_points,axis,interval_low_ps,interval_high_ps,at_ps,miss_ps,share"]
     for table in tables:
         head = f"{table.arc.check},{table.arc.table},{len(table.points)},{table.most_time_points()}"
-        misses = [miss for miss in (table.refinement.worst if table.refinement else []) if miss is not None]
         lines += [f"{head},index_{miss.axis + 1},{miss.interval[0]:g},{miss.interval[1]:g},{miss.at:g},"
-                  f"{miss.error:.4f},{miss.share:.4f}" for miss in misses] or [f"{head},,,,,,"]
+                  f"{miss.error:.4f},{miss.share:.4f}" for miss in table.midpoint_misses()] or [f"{head},,,,,,"]
     return "\n".join(lines) + "\n"
 
 
 def table_line(table):
     """A table's most time points of one trial and its worst midpoint miss on each refined axis."""
     text = f"{table.arc.name}: at most {table.most_time_points()} time points a trial"
-    for miss in (table.refinement.worst if table.refinement else []):
-        if miss is not None:
-            text += (f"; worst midpoint on index_{miss.axis + 1} {miss.error:.2f} ps, {miss.share:.2f} of its limit, "
-                     f"between {miss.interval[0]:g} and {miss.interval[1]:g} ps at {miss.at:g} ps")
+    for miss in table.midpoint_misses():
+        text += (f"; worst midpoint on index_{miss.axis + 1} {miss.error:.2f} ps, {miss.share:.2f} of its limit, "
+                 f"between {miss.interval[0]:g} and {miss.interval[1]:g} ps at {miss.at:g} ps")
     return text
 
 
@@ -357,7 +359,7 @@ def characterise(sc, build, pending_path=None):
             indices = ([slew for _, meta in rows for slew in meta["slews"]], rows[0][1]["loads"])
         for table in tables:
             if (cell, corner, table.key) in left_out:
-                _say(f"{table.arc.name} left out of the library with its arc: it still misses after refinement")
+                _say(f"{table.arc.name} left out of the library: a table of its arc still misses after refinement")
                 continue
             rows, columns, values = table.axes_and_values()
             timing.setdefault(table.key, {})[table.arc.table] = {"index_1": rows, "index_2": columns, "values": values}

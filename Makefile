@@ -59,7 +59,7 @@ margin-trial: $(VENV)/installed
 	done
 
 calibrate: $(VENV)/installed
-	$(TOAGE) calibrate scenarios/sample.toml
+	$(TOAGE) calibrate scenarios/calibration.toml
 
 clean:
 	rm -rf $(BUILD)

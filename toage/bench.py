@@ -8,6 +8,7 @@ the kit's Liberty.
 import concurrent.futures
 import dataclasses
 import hashlib
+import itertools
 import json
 import os
 import re
@@ -16,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, netlist, ngspice, scenario
+from . import kit, netlist, ngspice, scenario, states
 
 # Time step: at most a twentieth of the expected transition and 10 ps; larger steps stall on the clock ramp.
 STEPS_PER_TRANSITION = 20
@@ -156,35 +157,41 @@ def _spice_list(values, unit):
     return " ".join(f"{value:g}{unit}" for value in values)
 
 
-def captured_edge(kit_cell, pin):
-    """The output edge after the flop captures a 1 on D: 'rise' or 'fall'."""
-    cell, ff, function = kit_cell.name, kit_cell.state or {}, kit_cell.functions.get(pin)
-    if ff.get("kind") != "ff":
-        raise BenchError(f"{cell}: the flop benches need an ff group, the kit cell has {ff.get('kind', 'none')}")
-    if function is None:
-        raise BenchError(f"{cell}: output {pin} has no function")
-    if ff.get("clocked_on") != CLOCK or ff.get("next_state") not in (DATA, f"!{DATA}"):
-        raise BenchError(f"{cell}: ff group clocked_on {ff.get('clocked_on')!r}, next_state {ff.get('next_state')!r} "
-                         f"is not a plain D flop")
-    state_after_one = 1 if ff["next_state"] == DATA else 0
-    values = {ff["variables"][0]: state_after_one, ff["variables"][1]: 1 - state_after_one}
-    negated = function.startswith("!")
-    name = function.lstrip("!").strip("()")
-    if name not in values:
-        raise BenchError(f"{cell}: output {pin} function {function!r} is not one of the ff states")
-    level = values[name] ^ negated
+def captured_edge(kit_cell, pin, state):
+    """The output edge after the flop captures a 1 on the state's pin: 'rise' or 'fall'."""
+    try:
+        level = states.output_level(kit_cell, pin, state.levels | {state.pin: 1})
+        if level == states.output_level(kit_cell, pin, state.levels | {state.pin: 0}):
+            raise BenchError(f"{kit_cell.name}: {state.pin} does not move {pin} with {state.label or 'no side input'}")
+    except states.StateError as error:
+        raise BenchError(str(error)) from None
     return "rise" if level else "fall"
 
 
-def clock_to_q_job(kit_cell, corner, netlist_path, pin, slews=None, loads=None, settling=SETTLING_TRANSITIONS):
-    """The clock-to-Q session of one output on the kit's grid, or on the slews (ps) and loads (fF) given."""
+def side_sources(state, vdd):
+    """A DC source for each side input, those at the high level ramped up with the supply."""
+    return "\n".join(f"V{pin} {pin} 0 PWL(0 0 20p {vdd:g})" if level else f"V{pin} {pin} 0 0"
+                      for pin, level in state.sides)
+
+
+def _check_inputs(kit_cell, parsed, state, bench_name):
+    driven = {CLOCK, state.pin} | set(state.levels)
+    if set(parsed.inputs(kit_cell.outputs)) != driven:
+        raise BenchError(f"{kit_cell.name}: the {bench_name} bench drives {', '.join(sorted(driven))}, the cell has "
+                         f"{parsed.inputs(kit_cell.outputs)}")
+
+
+def clock_to_q_job(kit_cell, corner, netlist_path, pin, state, slews=None, loads=None,
+                   settling=SETTLING_TRANSITIONS):
+    """The clock-to-Q session of one output and side state on the kit's grid, or on the slews (ps) and loads (fF)
+    given. The state's pin rises and then falls, each time followed by a measured clock edge."""
     process, parsed, fields = _common(kit_cell, corner, netlist_path)
     cell = kit_cell.name
     arc = kit_cell.arc((pin, CLOCK, "rising_edge"))
     slews = list(slews) if slews is not None else list(arc.indices[0])
     loads = list(loads) if loads is not None else list(arc.indices[1])
     levels = kit_cell.thresholds
-    first = captured_edge(kit_cell, pin)
+    first = captured_edge(kit_cell, pin, state)
     second = "rise" if first == "fall" else "fall"
 
     def slew_points(edge):
@@ -194,11 +201,10 @@ def clock_to_q_job(kit_cell, corner, netlist_path, pin, slews=None, loads=None, 
 
     trig1, targ1 = slew_points(first)
     trig2, targ2 = slew_points(second)
-    outputs = kit_cell.outputs
-    if set(parsed.inputs(outputs)) != {CLOCK, DATA}:
-        raise BenchError(f"{cell}: the clock-to-Q bench drives CLK and D only, the cell has {parsed.inputs(outputs)}")
+    _check_inputs(kit_cell, parsed, state, "clock-to-Q")
     deck = ngspice.render("clock_to_q.sp", fields | {
-        "RELATED": CLOCK, "PIN": pin, "DATA": DATA, "DATA_RAMP": DATA_RAMP,
+        "RELATED": CLOCK, "PIN": pin, "DATA": state.pin, "DATA_RAMP": DATA_RAMP,
+        "SIDES": side_sources(state, process.vdd), "STATE": state.label or "no side input",
         "STEPS_PER_TRANSITION": STEPS_PER_TRANSITION, "MAX_STEP": f"{MAX_STEP_PS:g}p", "WINDOW_POINTS": WINDOW_POINTS,
         "GRID": _grid_points(),
         "SLEWS": _spice_list(slews + slews[-1:], "p"), "LOADS": _spice_list(loads + loads[-1:], "f"),
@@ -213,14 +219,24 @@ def clock_to_q_job(kit_cell, corner, netlist_path, pin, slews=None, loads=None, 
     labels = {f"{i}:{j}": f"{slew:g} ps, {load:g} fF" for i, slew in enumerate(slews) for j, load in enumerate(loads)}
     cost = sum(_estimated_points(slew, load, settling) for slew in slews for load in loads)
     span = f"{slews[0]:g}" if len(slews) == 1 else f"{slews[0]:g}-{slews[-1]:g}"
-    meta = {"slews": slews, "loads": loads, "first": first, "second": second, "settling": settling}
-    return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge/{span}ps", deck, expect, labels, cost), meta
+    where = f"/{state.pin} with {state.label}" if state.label else ""
+    meta = {"slews": slews, "loads": loads, "first": first, "second": second, "settling": settling, "state": state}
+    return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge{where}/{span}ps", deck, expect, labels, cost), meta
+
+
+def clock_to_q_states(kit_cell, pin):
+    """The side states whose sessions between them clock the flop at every level of its data inputs."""
+    try:
+        return states.clock_to_q_states(kit_cell, pin, kit_cell.arc((pin, CLOCK, "rising_edge")).when)
+    except states.StateError as error:
+        raise BenchError(str(error)) from None
 
 
 def clock_to_q_rows(kit_cell, corner, netlist_path, pin):
-    """The clock-to-Q sessions of one output on the kit's grid, one per slew row."""
+    """The clock-to-Q sessions of one output on the kit's grid: for each side state, one per slew row."""
     slews, loads = kit_cell.arc((pin, CLOCK, "rising_edge")).indices
-    return [clock_to_q_job(kit_cell, corner, netlist_path, pin, [slew], loads) for slew in slews]
+    return [[clock_to_q_job(kit_cell, corner, netlist_path, pin, state, [slew], loads) for slew in slews]
+            for state in clock_to_q_states(kit_cell, pin)]
 
 
 def expected_transition_ps(load_ff):
@@ -273,28 +289,54 @@ def join_rows(parts):
     return {name: np.vstack([part[name] for part in parts]) for name in parts[0]}
 
 
+def slowest(by_state):
+    """The tables of the slowest side state at each point and output edge, and the index of that state in the
+    list given: each edge's transition is taken from the state whose delay is taken. The first of equal delays
+    counts."""
+    tables, chosen = {}, {}
+    for edge in ("rise", "fall"):
+        delays = np.stack([tables_[f"cell_{edge}"] for tables_ in by_state])
+        transitions = np.stack([tables_[f"{edge}_transition"] for tables_ in by_state])
+        chosen[edge] = np.argmax(delays, axis=0)
+        tables[f"cell_{edge}"] = np.take_along_axis(delays, chosen[edge][None], axis=0)[0]
+        tables[f"{edge}_transition"] = np.take_along_axis(transitions, chosen[edge][None], axis=0)[0]
+    return tables, chosen
+
+
 def capacitance_job(kit_cell, corner, netlist_path, pin):
+    """The capacitance session of an input pin, which pulses it at every level of the other inputs."""
     process, parsed, fields = _common(kit_cell, corner, netlist_path)
     cell, outputs = kit_cell.name, kit_cell.outputs
     inputs = parsed.inputs(outputs)
     side = [other for other in inputs if other != pin]
-    if pin not in inputs or len(side) != 1:
-        raise BenchError(f"{cell}: the capacitance bench needs {pin} and one other input, the cell has {inputs}")
+    if pin not in inputs or not side:
+        raise BenchError(f"{cell}: the capacitance bench needs {pin} and another input, the cell has {inputs}")
     ramp = CAPACITANCE_SLEW_PS / 0.8
     times = {"T1": 200, "T2": 500, "T3": 800, "T4": 1100, "STOP": 1400}
+    levels = list(itertools.product((0, 1), repeat=len(side)))
     deck = ngspice.render("capacitance.sp", fields | {
-        "PIN": pin, "SIDE_PIN": side[0], "RAMP": f"{ramp:g}p", "MAX_STEP": f"{CAPACITANCE_STEP_PS:g}p",
+        "PIN": pin, "RAMP": f"{ramp:g}p", "MAX_STEP": f"{CAPACITANCE_STEP_PS:g}p",
+        "SIDE_PARAMETERS": " ".join(f"side_{other}=0" for other in side),
+        "SIDES": "\n".join(f"V{other} {other} 0 {{side_{other}*vdd}}" for other in side),
         "LOADS": "\n".join(f"CLOAD{output} {output} 0 {kit_cell.first_load():g}f" for output in outputs),
+        "STATES": " ".join(str(number) for number in range(len(levels))),
+        "SIDE_LEVELS": "\n".join(f"compose levels_{other} values {' '.join(str(values[place]) for values in levels)}"
+                                 for place, other in enumerate(side)),
+        "SET_SIDES": "\n".join(f"  let level = levels_{other}[$state]\n  alterparam side_{other} = $&level"
+                               for other in side),
         **{name: f"{value}p" for name, value in times.items()}, "POINT_LIMIT": CAPACITANCE_POINT_LIMIT,
     })
-    expect = [f"{name}:{state}" for name in ("rise", "fall", "points") for state in (0, 1)]
-    labels = {"0": f"{side[0]} low", "1": f"{side[0]} high"}
-    return Job(f"{cell}/{corner}/{pin}_capacitance", deck, expect, labels, 2 * times["STOP"] / CAPACITANCE_STEP_PS)
+    expect = [f"{name}:{state}" for name in ("rise", "fall", "points") for state in range(len(levels))]
+    labels = {str(number): ", ".join(f"{other} {'high' if level else 'low'}" for other, level in zip(side, values))
+              for number, values in enumerate(levels)}
+    return Job(f"{cell}/{corner}/{pin}_capacitance", deck, expect, labels,
+               len(levels) * times["STOP"] / CAPACITANCE_STEP_PS)
 
 
 def capacitance_values(results):
-    """Rise and fall capacitance in fF: the larger over the side input's two levels."""
+    """Rise and fall capacitance in fF: the largest over the levels of the other inputs."""
     for name, value in results.items():
         if not name.startswith("points") and not value > 0:
             raise BenchError(f"capacitance {name} came out {value * 1e15:g} fF")
-    return {edge: max(results[f"{edge}:0"], results[f"{edge}:1"]) * 1e15 for edge in ("rise", "fall")}
+    return {edge: max(value for name, value in results.items() if name.startswith(f"{edge}:")) * 1e15
+            for edge in ("rise", "fall")}

@@ -46,6 +46,7 @@ def fresh_netlists(sc, build):
 
 def stress_tables(sc, build):
     """Stress runs at the tt models on the fresh netlist, whatever corners the scenario writes; one cell a worker."""
+    stress.check_workload(sc)
 
     def one(cell):
         started = time.monotonic()
@@ -86,14 +87,29 @@ def aged_netlists(sc, build, tables):
 
 @dataclasses.dataclass
 class ConstraintTable:
-    """One constraint table of one cell at one corner, its search and, where refined, its refinement."""
-    arc: constraint.Arc
-    key: tuple
+    """One constraint table of one timing group of a cell at one corner: the largest value over the side states
+    that the group's when allows, each state searched on its own, and, where refined, the refinement."""
+    arcs: list  # constraint.Arc of each side state
+    key: tuple  # the kit timing group (pin, related_pin, timing_type, when)
     rows: list  # data slews, ps
     columns: list  # clock slews, ps
-    job: constraint.TableSearch = None
+    searches: list = dataclasses.field(default_factory=list)  # TableSearch of each state, shared among groups
+    grid: np.ndarray = None  # the largest value over the states at each grid point
     points: list = dataclasses.field(default_factory=list)  # Point of each grid search and refinement check
     refinement: refine.Refinement = None
+
+    @property
+    def arc(self):
+        """The first state's bench, which names the cell, corner, check and table."""
+        return self.arcs[0]
+
+    @property
+    def table_name(self):
+        return liberty.table_name(self.key + (self.arc.table,))
+
+    @property
+    def name(self):
+        return f"{self.arc.cell}/{self.arc.corner}/{self.table_name}"
 
     def most_time_points(self):
         return max((point.most_time_points for point in self.points), default=0)
@@ -105,8 +121,7 @@ class ConstraintTable:
     def axes_and_values(self):
         if self.refinement is not None:
             return self.refinement.axes[0], self.refinement.axes[1], self.refinement.values()
-        known = {(point.data_slew, point.clock_slew): point.value for point in self.points}
-        return self.rows, self.columns, [[known[(row, column)] for column in self.columns] for row in self.rows]
+        return self.rows, self.columns, self.grid.tolist()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -122,12 +137,13 @@ class Point:
     seconds: float  # of the sessions that ran, not those from the cache
     first: bool  # the first point of a table's search
     refinement: str  # '' for a grid point, else 'decided' or 'searched'
+    state: str = ""  # the side state of a grid point, such as 'SE=0,SI=1'; '' for a check of all states
 
     @classmethod
-    def of(cls, results, key, data_slew, clock_slew, first=False, refinement=""):
+    def of(cls, results, key, data_slew, clock_slew, first=False, refinement="", state=""):
         return cls(data_slew, clock_slew, results[f"value:{key}"], int(results[f"trials:{key}"]),
                    int(results[f"references:{key}"]), int(results[f"time_points:{key}"]),
-                   int(results[f"most_time_points:{key}"]), results[f"seconds:{key}"], first, refinement)
+                   int(results[f"most_time_points:{key}"]), results[f"seconds:{key}"], first, refinement, state)
 
 
 def constraint_grid(sc, kit_arc):
@@ -159,11 +175,15 @@ def constraint_comment():
 def refine_tables(tables, build):
     """Midpoint refinement of every constraint table. Each round checks the needed points of all tables, each as
     a job of its own, so that the pool stays full: a midpoint by the decision of two trials at the ends of its
-    band, searched in full only where they show a miss, and a grid point that holds only a decision by a search
-    from its decided value. Reference runs at a new clock slew run first, one for the column."""
+    band in each side state, searched in full only where they show a miss, and a grid point that holds only a
+    decision by a search from its decided value. Reference runs at a new clock slew run first, one for each
+    state's column, and the first point that needs one counts it."""
     for table in tables:
         table.refinement = refine.Refinement(*table.axes_and_values())
-    referenced = {id(table): set(table.columns) for table in tables}
+    referenced = {}
+    for table in tables:
+        for arc_ in table.arcs:
+            referenced.setdefault(arc_.name, set()).update(table.columns)
     round_number = 0
     while True:
         for table in tables:
@@ -177,46 +197,49 @@ def refine_tables(tables, build):
         for table in waiting:
             for (row, column), kind in table.refinement.needed():
                 start = table.refinement.estimate((row, column))
-                owns = column not in referenced[id(table)]
-                if owns:
-                    referenced[id(table)].add(column)
-                    references.append(constraint.reference_job(table.arc, column)[0])
-                    owners[(id(table), row, column)] = references[-1].name
+                owned = [arc_ for arc_ in table.arcs if column not in referenced[arc_.name]]
+                for arc_ in owned:
+                    referenced[arc_.name].add(column)
+                    references.append(constraint.reference_job(arc_, column)[0])
+                    owners.setdefault((id(table), row, column), []).append(references[-1].name)
                 band = refine.band(start) if kind == "decide" else None
                 spread = refine.limit(start) if kind == "decide" else constraint.SPREAD_BOUNDS_PS[0]
                 jobs.append((table, row, column, constraint.PointSearch(
-                    table.arc, row, column, start, spread,
-                    f"{table.arc.name}/refinement {round_number} at {row:g}:{column:g}", band, owns)))
+                    table.arcs, row, column, start, spread,
+                    f"{table.name}/refinement {round_number} at {row:g}:{column:g}", band,
+                    [arc_.name for arc_ in owned])))
         spent = {}
         bench.run_jobs(references, build, seconds=spent)
         results = bench.run_jobs([job for *_, job in jobs], build, report=_say)
         for table, row, column, job in jobs:
             decided = bool(results[job.name]["decided:0"])
             point = Point.of(results[job.name], "0", row, column, refinement="decided" if decided else "searched")
-            if (reference := owners.get((id(table), row, column))) and spent[reference] is not None:
-                point = dataclasses.replace(point, seconds=point.seconds + spent[reference])
+            extra = sum(spent[name] or 0.0 for name in owners.get((id(table), row, column), []))
+            point = dataclasses.replace(point, seconds=point.seconds + extra)
             table.refinement.record((row, column), point.value, decided)
             table.points.append(point)
 
 
 def constraint_report(tables):
-    """Each searched or decided point of a cell's constraint tables, with its cost, as CSV text."""
-    lines = ["check,table,data_slew_ps,clock_slew_ps,value_ps,trials,references,time_points,most_time_points,"
-             "refinement"]
+    """Each searched or decided point of a cell's constraint tables, with its cost, as CSV text. A grid point
+    names its side state, and a point that several groups share stands under each."""
+    lines = ["pin,check,table,when,state,data_slew_ps,clock_slew_ps,value_ps,trials,references,time_points,"
+             "most_time_points,refinement"]
     for table in tables:
         for point in table.points:
-            lines.append(f"{table.arc.check},{table.arc.table},{point.data_slew:g},{point.clock_slew:g},"
-                         f"{point.value:.4f},{point.trials},{point.references},{point.time_points},"
-                         f"{point.most_time_points},{point.refinement or 'grid'}")
+            lines.append(f"{table.key[0]},{table.arc.check},{table.arc.table},{table.key[3]},{point.state},"
+                         f"{point.data_slew:g},{point.clock_slew:g},{point.value:.4f},{point.trials},"
+                         f"{point.references},{point.time_points},{point.most_time_points},"
+                         f"{point.refinement or 'grid'}")
     return "\n".join(lines) + "\n"
 
 
 def table_summary(tables):
     """Each constraint table's most time points of one trial and, where refined, the worst midpoint miss left
     on each axis, as CSV text."""
-    lines = ["check,table,points,most_time_points,axis,interval_low_ps,interval_high_ps,at_ps,miss_ps,share"]
+    lines = ["table,points,most_time_points,axis,interval_low_ps,interval_high_ps,at_ps,miss_ps,share"]
     for table in tables:
-        head = f"{table.arc.check},{table.arc.table},{len(table.points)},{table.most_time_points()}"
+        head = f"{table.table_name},{len(table.points)},{table.most_time_points()}"
         lines += [f"{head},index_{miss.axis + 1},{miss.interval[0]:g},{miss.interval[1]:g},{miss.at:g},"
                   f"{miss.error:.4f},{miss.share:.4f}" for miss in table.midpoint_misses()] or [f"{head},,,,,,"]
     return "\n".join(lines) + "\n"
@@ -224,22 +247,22 @@ def table_summary(tables):
 
 def table_line(table):
     """A table's most time points of one trial and its worst midpoint miss on each refined axis."""
-    text = f"{table.arc.name}: at most {table.most_time_points()} time points a trial"
+    text = f"{table.name}: at most {table.most_time_points()} time points a trial"
     for miss in table.midpoint_misses():
         text += (f"; worst midpoint on index_{miss.axis + 1} {miss.error:.2f} ps, {miss.share:.2f} of its limit, "
                  f"between {miss.interval[0]:g} and {miss.interval[1]:g} ps at {miss.at:g} ps")
     return text
 
 
-def row_name(scenario_name, arc_):
-    return f"{REFINEMENT_PREFIX}{scenario_name}:{arc_.corner}:{arc_.cell}:{bench.DATA}_{arc_.check}_{arc_.table}"
+def row_name(scenario_name, table):
+    return f"{REFINEMENT_PREFIX}{scenario_name}:{table.arc.corner}:{table.arc.cell}:{table.table_name}"
 
 
 def unrefined(tables, scenario_name, pending_path=None):
     """The tables that still miss after refinement, which are left out of the libraries. Each must stand in the
     pending list under its row_name(); a table that misses without a row, or a row of the scenario that names
     no table that misses, is an error."""
-    missing = {row_name(scenario_name, table.arc): table for table in tables
+    missing = {row_name(scenario_name, table): table for table in tables
                if table.refinement is not None and table.refinement.still_misses()}
     if not missing and pending_path is None:
         return []
@@ -273,69 +296,89 @@ def cost_line(name, points):
             f"{seconds / len(points):.2f} s of simulation a point")
 
 
-def take_points(table, results):
-    """A table's grid points from its search's results, in visiting order."""
-    order = constraint.visiting_order(len(table.rows), len(table.columns))
-    table.points = [Point.of(results, f"{i}:{j}", table.rows[i], table.columns[j], first=(i, j) == order[0])
-                    for i, j in order]
+def search_points(search, results):
+    """A state's grid points from its search's results, in visiting order."""
+    order = constraint.visiting_order(len(search.rows), len(search.columns))
+    return [Point.of(results, f"{i}:{j}", search.rows[i], search.columns[j], first=(i, j) == order[0],
+                     state=search.arc.state.label) for i, j in order]
+
+
+def take_grid(table, results):
+    """A table's grid from its states' searches: the largest value at each point, and every state's points."""
+    values = [constraint.table(results[search.name], table.rows, table.columns)[0] for search in table.searches]
+    table.grid = np.max(values, axis=0)
+    table.points = [point for search in table.searches for point in search_points(search, results[search.name])]
+
+
+def search_key(arc_, rows, columns, corner=None):
+    return (arc_.cell, corner or arc_.corner, arc_.check, arc_.table, arc_.state, tuple(rows), tuple(columns))
+
+
+def slowest_line(kit_cell, corner, key, states_, chosen):
+    """How many points of each output edge took each side state as the slowest."""
+    parts = []
+    for edge, picks in chosen.items():
+        counts = np.bincount(picks.ravel(), minlength=len(states_))
+        parts.append(f"{edge} " + ", ".join(f"{state.pin} with {state.label} at {count}"
+                                            for state, count in zip(states_, counts) if count))
+    return f"{kit_cell.name}/{corner}/{key[1]}_{key[0]}_{key[2]}: slowest side state of {picks.size} points: " + \
+        "; ".join(parts)
 
 
 def characterise(sc, build, pending_path=None):
     """Benches of every cell at every corner, then one Liberty file per cell and corner. Fresh constraint tables
     are searched with the clock-to-Q and capacitance sessions, and each aged table after them, from its fresh
-    table's values. An arc with a table that still misses after refinement is left out of its library, and must
-    stand in the pending list."""
+    table's values. Each side state of a table is searched once, and groups that share a state share its
+    search. An arc with a table that still misses after refinement is left out of its library, and must stand
+    in the pending list."""
     label = run_label()
-    plan = []
+    plan, searches = [], {}
     for corner in sc.corners():
         process_name, _ = scenario.split_corner(corner)
         for cell in sc.cells:
             path = Path(build) / "netlists" / corner / f"{cell}.sp"
             kit_cell = kitcell.read(cell, process_name)
-            delay_jobs = [(arc.key, bench.clock_to_q_rows(kit_cell, corner, path, arc.key[0]))
+            delay_jobs = [(arc.group, bench.clock_to_q_rows(kit_cell, corner, path, arc.key[0]))
                           for arc in kit_cell.arcs if arc.key[2] == "rising_edge"]
             cap_jobs = {pin: bench.capacitance_job(kit_cell, corner, path, pin) for pin in kit_cell.inputs}
             tables = []
             for kit_arc in kit_cell.arcs:
                 if kit_arc.key[2] in constraint.CHECKS:
                     rows, columns = constraint_grid(sc, kit_arc)
+                    group = constraint.group_states(kit_cell, kit_arc)
                     for kind in kit_arc.tables:
-                        arc_ = constraint.arc(kit_cell, corner, path, kit_arc.key[2], kind)
-                        tables.append(ConstraintTable(arc_, kit_arc.key, rows, columns))
+                        table = ConstraintTable([constraint.arc(kit_cell, corner, path, kit_arc.key[2], kind, state)
+                                                 for state in group], kit_arc.group, rows, columns)
+                        for arc_ in table.arcs:
+                            key = search_key(arc_, rows, columns)
+                            if key not in searches:
+                                searches[key] = constraint.TableSearch(arc_, rows, columns, report=_say)
+                            table.searches.append(searches[key])
+                        tables.append(table)
             plan.append((corner, kit_cell, delay_jobs, cap_jobs, tables))
-    by_name = {(table.arc.cell, table.arc.corner, table.arc.check, table.arc.table): table
-               for *_, tables in plan for table in tables}
 
-    def fresh_of(table):
-        process_name, _ = scenario.split_corner(table.arc.corner)
-        base = by_name.get((table.arc.cell, f"{process_name}_fresh", table.arc.check, table.arc.table))
-        return None if base is table else base
+    def fresh_of(search):
+        process_name, _ = scenario.split_corner(search.arc.corner)
+        base = searches.get(search_key(search.arc, search.rows, search.columns, f"{process_name}_fresh"))
+        return None if base is search else base
 
     all_tables = [table for *_, tables in plan for table in tables]
-    first = [table for table in all_tables if fresh_of(table) is None]
-    for table in first:
-        table.job = constraint.TableSearch(table.arc, table.rows, table.columns, report=_say)
-    jobs = [job for *_, delay_jobs, _, _ in plan for _, rows in delay_jobs for job, _ in rows] + \
-           [job for *_, cap_jobs, _ in plan for job in cap_jobs.values()] + [table.job for table in first]
+    first = [search for search in searches.values() if fresh_of(search) is None]
+    jobs = [job for *_, delay_jobs, _, _ in plan for _, by_state in delay_jobs for rows in by_state
+            for job, _ in rows] + [job for *_, cap_jobs, _ in plan for job in cap_jobs.values()] + first
     started = time.monotonic()
     results = bench.run_jobs(jobs, build, report=_say)
     _say(f"benches: {len(jobs)} jobs in {time.monotonic() - started:.0f} s")
-    for table in first:
-        take_points(table, results[table.job.name])
-    aged = [table for table in all_tables if fresh_of(table) is not None]
-    for table in aged:
-        base = fresh_of(table)
-        if (base.rows, base.columns) != (table.rows, table.columns):
-            raise bench.BenchError(f"{table.arc.name}: its grid differs from that of {base.arc.name}")
-        table.job = constraint.TableSearch(table.arc, table.rows, table.columns, base=results[base.job.name],
-                                           report=_say)
+    aged = [search for search in searches.values() if fresh_of(search) is not None]
+    for search in aged:
+        search.base = results[fresh_of(search).name]
     if aged:
         started = time.monotonic()
-        found = bench.run_jobs([table.job for table in aged], build, report=_say)
-        for table in aged:
-            take_points(table, found[table.job.name])
-        _say(f"aged constraint tables: {len(aged)} in {time.monotonic() - started:.0f} s")
-    grid_points = [point for table in all_tables for point in table.points]
+        results |= bench.run_jobs(aged, build, report=_say)
+        _say(f"aged constraint searches: {len(aged)} in {time.monotonic() - started:.0f} s")
+    for table in all_tables:
+        take_grid(table, results)
+    grid_points = [point for search in searches.values() for point in search_points(search, results[search.name])]
     if sc.refine:
         started = time.monotonic()
         refine_tables(all_tables, build)
@@ -354,12 +397,18 @@ def characterise(sc, build, pending_path=None):
     for corner, kit_cell, delay_jobs, cap_jobs, tables in plan:
         cell = kit_cell.name
         timing, indices = {}, None
-        for key, rows in delay_jobs:
-            timing[key] = bench.join_rows([bench.clock_to_q_tables(results[job.name], meta) for job, meta in rows])
+        for key, by_state in delay_jobs:
+            joined = [bench.join_rows([bench.clock_to_q_tables(results[job.name], meta) for job, meta in rows])
+                      for rows in by_state]
+            timing[key], chosen = bench.slowest(joined)
+            if len(by_state) > 1:
+                _say(slowest_line(kit_cell, corner, key, [rows[0][1]["state"] for rows in by_state], chosen))
+            rows = by_state[0]
             indices = ([slew for _, meta in rows for slew in meta["slews"]], rows[0][1]["loads"])
         for table in tables:
             if (cell, corner, table.key) in left_out:
-                _say(f"{table.arc.name} left out of the library: a table of its arc still misses after refinement")
+                _say(f"{table.name} left out of the library: a table of its timing group still misses after "
+                     f"refinement")
                 continue
             rows, columns, values = table.axes_and_values()
             timing.setdefault(table.key, {})[table.arc.table] = {"index_1": rows, "index_2": columns, "values": values}
@@ -409,14 +458,15 @@ def calibrate(path, build):
 
 
 def table_at(path, cell, slew, load):
-    """Each delay and transition table of a written cell at one grid point: {(pin, related, type, table): ps}."""
+    """Each table of a written cell at one grid point, {(pin, related, type, when, table): ps}: a delay or
+    transition table at the slew and load, a constraint table with the slew on both pins."""
     found = {}
     for key, (index_1, index_2, values) in liberty.cell_tables(path, cell).items():
-        if key[3] not in liberty.DELAY_TABLES:
-            continue
-        rows, columns = np.flatnonzero(np.isclose(index_1, slew)), np.flatnonzero(np.isclose(index_2, load))
+        second, unit = (load, "fF") if key[4] in liberty.DELAY_TABLES else (slew, "ps")
+        rows, columns = np.flatnonzero(np.isclose(index_1, slew)), np.flatnonzero(np.isclose(index_2, second))
         if len(rows) != 1 or len(columns) != 1:
-            raise ValueError(f"{path}: {slew} ps, {load} fF is not a grid point of {cell}")
+            raise ValueError(f"{path}: {slew:g} ps, {second:g} {unit} is not a grid point of "
+                             f"{liberty.table_name(key)} of {cell}")
         found[key] = float(values[rows[0], columns[0]])
     if not found:
         raise ValueError(f"{path} holds no timing table of {cell}")
@@ -424,16 +474,17 @@ def table_at(path, cell, slew, load):
 
 
 def ratios(sc, build, slew, load):
-    """Aged-to-fresh ratio of every delay and transition at one grid point, per cell and aged corner."""
-    lines = ["| cell | corner | arc | table | fresh ps | aged ps | aged / fresh |", "|---|---|---|---|---|---|---|"]
+    """Aged-to-fresh ratio of every table at one grid point, per cell and aged corner: delays and transitions at
+    the slew and load, constraints with the slew on both pins, where the move tells more than the ratio."""
+    lines = ["| cell | corner | table | fresh ps | aged ps | move ps | aged / fresh |", "|---|---|---|---|---|---|---|"]
     for process in sc.processes:
         for cell in sc.cells:
             fresh = table_at(Path(build) / "cells" / f"{process}_fresh" / f"{cell}.lib", cell, slew, load)
             for label in sc.lifetimes:
                 aged = table_at(Path(build) / "cells" / f"{process}_{label}" / f"{cell}.lib", cell, slew, load)
                 for key, value in fresh.items():
-                    lines.append(f"| {cell} | {process}_{label} | {key[1]} to {key[0]} {key[2]} | {key[3]} | "
-                                 f"{value:.2f} | {aged[key]:.2f} | {aged[key] / value:.3f} |")
+                    lines.append(f"| {cell} | {process}_{label} | {liberty.table_name(key)} | {value:.2f} | "
+                                 f"{aged[key]:.2f} | {aged[key] - value:+.2f} | {aged[key] / value:.3f} |")
     print("\n".join(lines))
 
 
@@ -481,7 +532,7 @@ def unseen_sweep(sc, build, points_path):
             sessions, searches = unseen.jobs(kit_cell, corner, Path(build) / "netlists" / corner / f"{cell}.sp",
                                              points, tables)
             plan.append((corner, cell, tables, sessions, searches))
-            jobs += [job for job, _ in sessions.values()] + list(searches.values())
+            jobs += [job for by_state in sessions.values() for job, _ in by_state] + list(searches.values())
     started = time.monotonic()
     results = bench.run_jobs(jobs, build, report=_say)
     _say(f"unseen points: {len(jobs)} jobs in {time.monotonic() - started:.0f} s")

@@ -12,7 +12,7 @@ import dataclasses
 
 import numpy as np
 
-from . import bench, ngspice
+from . import bench, ngspice, states
 
 CHECKS = ("setup_rising", "hold_rising")
 TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
@@ -248,23 +248,29 @@ def _grid(window, ramps):
 
 @dataclasses.dataclass
 class Arc:
-    """One constraint table of one cell at one corner, and what its trials need."""
+    """One constraint table of one cell at one corner in one side state, and what its trials need."""
     cell: str
     corner: str
     check: str
     table: str  # rise_constraint or fall_constraint
     pin: str  # the output whose level judges each trial
-    output_edge_after_one: str  # the output's edge after the flop captures a 1
+    output_edge_after_one: str  # the output's edge after the flop captures a 1 on the constrained pin
     load_ff: float
     fields: dict
+    state: states.State  # the constrained pin and the levels of the other data inputs
 
     @property
     def data_edge(self):
         return TABLES[self.table]
 
     @property
+    def data(self):
+        return self.state.pin
+
+    @property
     def name(self):
-        return f"{self.cell}/{self.corner}/{bench.DATA}_{self.check}_{self.table}"
+        where = f"/{self.state.label}" if self.state.label else ""
+        return f"{self.cell}/{self.corner}/{self.data}_{self.check}_{self.table}{where}"
 
     def output_edge(self, captured):
         if captured:
@@ -272,19 +278,39 @@ class Arc:
         return "rise" if self.output_edge_after_one == "fall" else "fall"
 
 
-def arc(kit_cell, corner, netlist_path, check, table):
+def group_states(kit_cell, kit_arc):
+    """The side states of a kit setup or hold group, which its `when` allows."""
+    outputs = kit_cell.outputs
+    if len(outputs) != 1:
+        raise bench.BenchError(f"{kit_cell.name}: the constraint bench judges one output, the cell has {outputs}")
+    try:
+        return states.constraint_states(kit_cell, outputs[0], kit_arc.key[0], kit_arc.when)
+    except states.StateError as error:
+        raise bench.BenchError(str(error)) from None
+
+
+def arc(kit_cell, corner, netlist_path, check, table, state=None):
+    """The bench of one constraint table in one side state; without a state, that of D on a cell whose D setup
+    group allows one state only."""
     process, parsed, fields = bench._common(kit_cell, corner, netlist_path)
-    cell = kit_cell.name
     if check not in CHECKS or table not in TABLES:
         raise bench.BenchError(f"no constraint bench for {check} {table}")
-    kit_cell.arc((bench.DATA, bench.CLOCK, check))
+    if state is None:
+        unconditional = [kit_arc for kit_arc in kit_cell.arcs
+                         if kit_arc.key == (bench.DATA, bench.CLOCK, check) and kit_arc.when is None]
+        if not unconditional:
+            raise bench.BenchError(f"{kit_cell.name}: the kit has no unconditional {bench.DATA} {check} group")
+        found = group_states(kit_cell, unconditional[0])
+        if len(found) != 1:
+            raise bench.BenchError(f"{kit_cell.name}: {bench.DATA} {check} has {len(found)} side states; name one")
+        state = found[0]
+    kit_cell.arc((state.pin, bench.CLOCK, check))
     outputs = kit_cell.outputs
-    if len(outputs) != 1 or set(parsed.inputs(outputs)) != {bench.CLOCK, bench.DATA}:
-        raise bench.BenchError(f"{cell}: the constraint bench drives CLK and D and judges one output, the cell has "
-                               f"inputs {parsed.inputs(outputs)} and outputs {outputs}")
-    return Arc(cell, corner, check, table, outputs[0],
-               bench.captured_edge(kit_cell, outputs[0]), kit_cell.first_load(),
-               fields | {"VDD": process.vdd})
+    if len(outputs) != 1:
+        raise bench.BenchError(f"{kit_cell.name}: the constraint bench judges one output, the cell has {outputs}")
+    bench._check_inputs(kit_cell, parsed, state, "constraint")
+    return Arc(kit_cell.name, corner, check, table, outputs[0], bench.captured_edge(kit_cell, outputs[0], state),
+               kit_cell.first_load(), fields | {"VDD": process.vdd}, state)
 
 
 def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
@@ -303,7 +329,8 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     ramps = [(first[0], second[0]) for first, second in zip(times["data"], times["data"][1:]) if first[1] != second[1]]
     step = min(times["expected"] / bench.STEPS_PER_TRANSITION, bench.MAX_STEP_PS)
     deck = ngspice.render("constraint.sp", arc_.fields | {
-        "RELATED": bench.CLOCK, "DATA": bench.DATA, "PIN": arc_.pin, "CHECK": arc_.check,
+        "RELATED": bench.CLOCK, "DATA": arc_.data, "PIN": arc_.pin, "CHECK": arc_.check,
+        "SIDES": bench.side_sources(arc_.state, vdd), "STATE": arc_.state.label or "no side input",
         "DATA_EDGE": arc_.data_edge, "OFFSET": f"{offset:.4f} ps",
         "CLOCK_WAVE": _wave(times["clock"], vdd), "DATA_WAVE": _wave(times["data"], vdd),
         "LOAD": f"{arc_.load_ff:g}", "GRID": _grid((window, judge), ramps),
@@ -313,7 +340,7 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
         "OUTPUT_EDGE": arc_.output_edge(times["captured"]),
     })
     expect = ["points:trial", "judged", "final"] + (["delay"] if reference else [])
-    label = f"{data_slew:g} ps on {bench.DATA}, {clock_slew:g} ps on {bench.CLOCK}, offset {offset:.4f} ps"
+    label = f"{data_slew:g} ps on {arc_.data}, {clock_slew:g} ps on {bench.CLOCK}, offset {offset:.4f} ps"
     job = bench.Job(f"{arc_.name} {label}", deck, expect, {"trial": f"offset {offset:.4f} ps"})
     return job, times
 
@@ -324,11 +351,11 @@ def reference_job(arc_, clock_slew):
 
 
 class Sessions:
-    """The trials of one arc in one job, each a cached session, with their count, time points and seconds."""
+    """The trials of one job, each a cached session, with their count, time points and seconds."""
 
-    def __init__(self, arc_, build, version):
-        self.arc, self.build, self.version = arc_, build, version
-        self.references = {}  # clock slew: clock-to-Q in ps
+    def __init__(self, build, version):
+        self.build, self.version = build, version
+        self.references = {}  # (arc name, clock slew): clock-to-Q in ps
         self.time_points = []  # of each session in order
         self.seconds = 0.0
         self.ran = False
@@ -341,22 +368,22 @@ class Sessions:
             self.ran = True
         return results
 
-    def reference(self, clock_slew):
-        """Clock-to-Q with the data edge REFERENCE_OFFSET_PS away, run once per clock slew."""
-        if clock_slew not in self.references:
-            job, times = reference_job(self.arc, clock_slew)
+    def reference(self, arc_, clock_slew):
+        """Clock-to-Q with the data edge REFERENCE_OFFSET_PS away, run once per arc and clock slew."""
+        if (arc_.name, clock_slew) not in self.references:
+            job, times = reference_job(arc_, clock_slew)
             results = self._run(job)
-            if not _past_half(results["final"], self.arc, times):
+            if not _past_half(results["final"], arc_, times):
                 raise SearchError(f"the reference run with the data edge {REFERENCE_OFFSET_PS:g} ps from the clock "
                                   f"edge did not capture the expected value")
-            self.references[clock_slew] = results["delay"] * 1e12
-        return self.references[clock_slew]
+            self.references[(arc_.name, clock_slew)] = results["delay"] * 1e12
+        return self.references[(arc_.name, clock_slew)]
 
-    def trial(self, data_slew, clock_slew, offset, reference):
-        job, times = trial_job(self.arc, data_slew, clock_slew, offset, reference)
+    def trial(self, arc_, data_slew, clock_slew, offset, reference):
+        job, times = trial_job(arc_, data_slew, clock_slew, offset, reference)
         results = self._run(job)
-        margin = _margin(results["judged"], self.arc, times)
-        return Trial(offset, margin > 0 and _past_half(results["final"], self.arc, times), margin)
+        margin = _margin(results["judged"], arc_, times)
+        return Trial(offset, margin > 0 and _past_half(results["final"], arc_, times), margin)
 
     def counts(self):
         return len(self.time_points), sum(self.time_points), self.seconds
@@ -419,7 +446,7 @@ class TableSearch:
         self.cost = float(len(self.rows) * len(self.columns) * TRIALS_PER_POINT * TRIAL_POINTS)
 
     def execute(self, build, version):
-        sessions = Sessions(self.arc, build, version)
+        sessions = Sessions(build, version)
         order = visiting_order(len(self.rows), len(self.columns))
         values = np.full((len(self.rows), len(self.columns)), np.nan)
         base = None
@@ -439,12 +466,13 @@ class TableSearch:
                 slope = self.base[f"slope:{i}:{j}"]
             before = sessions.counts()
             try:
-                reference = sessions.reference(clock_slew)
+                reference = sessions.reference(self.arc, clock_slew)
                 references = sessions.counts()[0] - before[0]
-                found = search(lambda offset: sessions.trial(data_slew, clock_slew, offset, reference), start, spread,
+                found = search(lambda offset: sessions.trial(self.arc, data_slew, clock_slew, offset, reference),
+                               start, spread,
                                self.arc.fields["VDD"] / 2, slope if slope is not None and np.isfinite(slope) else None)
             except (bench.BenchError, ngspice.SimulationError) as error:
-                raise type(error)(f"at {data_slew:g} ps on {bench.DATA}, {clock_slew:g} ps on {bench.CLOCK}: "
+                raise type(error)(f"at {data_slew:g} ps on {self.arc.data}, {clock_slew:g} ps on {bench.CLOCK}: "
                                   f"{error}") from None
             values[i, j] = found.value
             previous, slope, distance = (i, j), found.slope, abs(found.value - start)
@@ -474,47 +502,64 @@ def decision(first, second):
 
 
 class PointSearch:
-    """The search of one point from a start of its own, such as an unseen point, or the check of a refinement
-    midpoint: with a band, the two trials at its ends decide whether the value lies inside, and only a miss is
-    searched in full. A point that shares its reference run with others, as a refinement midpoint shares the
-    grid's or its column's, does not count it among its trials."""
+    """The search of one point of a table from a start of its own, such as an unseen point, or the check of a
+    refinement midpoint. A table of several side states takes the largest value of its states. With a band,
+    the two trials at its ends in each state decide whether the table's value lies inside, and only the states
+    that can hold a value beyond the band are searched in full. A point that shares a state's reference run with
+    others, as a refinement midpoint shares the grid's or its column's, does not count it among its trials."""
 
-    def __init__(self, arc_, data_slew, clock_slew, start, spread, name, band=None, owns_reference=True):
-        self.arc = arc_
+    def __init__(self, arcs, data_slew, clock_slew, start, spread, name, band=None, owned=None):
+        self.arcs = list(arcs)
         self.data_slew, self.clock_slew = data_slew, clock_slew
         self.start, self.spread, self.band = start, spread, band
         self.name = name
-        self.owns_reference = owns_reference
-        self.cost = float(TRIALS_PER_POINT * TRIAL_POINTS)
+        # the names of the arcs whose reference run this point counts; all where None
+        self.owned = {arc_.name for arc_ in self.arcs} if owned is None else set(owned)
+        self.cost = float(len(self.arcs) * TRIALS_PER_POINT * TRIAL_POINTS)
 
     def execute(self, build, version):
-        sessions = Sessions(self.arc, build, version)
-        rail = self.arc.fields["VDD"] / 2
+        sessions = Sessions(build, version)
+        rail = self.arcs[0].fields["VDD"] / 2
         try:
+            shared = [arc_ for arc_ in self.arcs if arc_.name not in self.owned]
+            for arc_ in shared:
+                sessions.reference(arc_, self.clock_slew)
             before = sessions.counts()
-            reference = sessions.reference(self.clock_slew)
-            if not self.owns_reference:
-                before = sessions.counts()
+            references = {arc_.name: sessions.reference(arc_, self.clock_slew) for arc_ in self.arcs}
+            owned = sessions.counts()[0] - before[0]
 
-            def judge(offset):
-                return sessions.trial(self.data_slew, self.clock_slew, offset, reference)
+            def judge(arc_):
+                return lambda offset: sessions.trial(arc_, self.data_slew, self.clock_slew, offset,
+                                                     references[arc_.name])
 
             decided = False
             if self.band is None:
-                found = search(judge, self.start, self.spread, rail)
+                found = worst_found([search(judge(arc_), self.start, self.spread, rail) for arc_ in self.arcs])
             else:
-                ends = judge(self.band[0]), judge(self.band[1])
-                decided = decision(*ends)
-                if decided:
-                    found = Found(crossing(*ends), 2, 0, float("nan"))
+                ends = {arc_.name: (judge(arc_)(self.band[0]), judge(arc_)(self.band[1])) for arc_ in self.arcs}
+                above = [arc_ for arc_ in self.arcs if not ends[arc_.name][1].passed]
+                inside = [arc_ for arc_ in self.arcs if decision(*ends[arc_.name])]
+                if not above and inside:
+                    decided = True
+                    found = worst_found([Found(crossing(*ends[arc_.name]), 2, 0, float("nan")) for arc_ in inside])
                 else:
-                    found = search(judge, self.start, self.spread, rail, known=ends)
+                    # Only a state above the band can hold the largest value; with none, every state lies below.
+                    full = above or self.arcs
+                    found = worst_found([search(judge(arc_), self.start, self.spread, rail, known=ends[arc_.name])
+                                         for arc_ in full])
         except (bench.BenchError, ngspice.SimulationError) as error:
-            raise type(error)(f"at {self.data_slew:g} ps on {bench.DATA}, {self.clock_slew:g} ps on "
+            raise type(error)(f"at {self.data_slew:g} ps on {self.arcs[0].data}, {self.clock_slew:g} ps on "
                               f"{bench.CLOCK}: {error}") from None
-        results = point_results("0", found, reference, int(self.owns_reference), before, sessions)
+        results = point_results("0", found, max(references.values()), owned, before, sessions)
         results["decided:0"] = int(decided)
         return results, (sessions.seconds if sessions.ran else None)
+
+
+def worst_found(founds):
+    """The search result of the largest value, the first of equal ones, with the trials and widenings of all."""
+    largest = max(founds, key=lambda found: found.value)
+    return dataclasses.replace(largest, trials=sum(found.trials for found in founds),
+                               widenings=sum(found.widenings for found in founds))
 
 
 def _margin(level, arc_, times):

@@ -54,17 +54,19 @@ def plan(sc, build, points=None, uniform_mv=80.0):
         for arc in [arc for arc in kit_cell.arcs if arc.key[2] == "rising_edge"]:
             pin = arc.key[0]
             grid = points or [(slew, load) for slew in arc.indices[0] for load in arc.indices[1]]
-            for slew, load in grid:
-                for name in NETLISTS:
-                    corner = "tt_fresh" if name == "fresh" else aged_corner
-                    job, _ = bench.clock_to_q_job(kit_cell, corner, paths[name], pin, [slew], [load])
-                    runs.append(Run(cell, "clock_to_q", f"{pin}_{bench.CLOCK}_rising_edge", f"{slew:g} ps, {load:g} fF",
-                                    name, job))
+            for state in bench.clock_to_q_states(kit_cell, pin):
+                where = f" with {state.label}" if state.label else ""
+                for slew, load in grid:
+                    for name in NETLISTS:
+                        corner = "tt_fresh" if name == "fresh" else aged_corner
+                        job, _ = bench.clock_to_q_job(kit_cell, corner, paths[name], pin, state, [slew], [load])
+                        runs.append(Run(cell, "clock_to_q", f"{pin}_{bench.CLOCK}_rising_edge{where}",
+                                        f"{slew:g} ps, {load:g} fF", name, job))
         for pin in kit_cell.inputs:
             for name in NETLISTS:
                 corner = "tt_fresh" if name == "fresh" else aged_corner
                 job = bench.capacitance_job(kit_cell, corner, paths[name], pin)
-                runs.append(Run(cell, "capacitance", f"{pin}_capacitance", "both side levels", name, job))
+                runs.append(Run(cell, "capacitance", f"{pin}_capacitance", "every side level", name, job))
     return runs
 
 

@@ -129,6 +129,11 @@ class KitArc:
     timing_sense: str = None
     when: str = None
 
+    @property
+    def group(self):
+        """The key of this timing group among the arc's groups: the arc's key and its when, '' for none."""
+        return self.key + (self.when or "",)
+
 
 def kit_arcs(kit_lib_path, cell):
     """The kit cell's timing arcs: key (pin, related_pin, timing_type), table kinds, index grids, sense and when."""
@@ -148,9 +153,23 @@ def kit_arcs(kit_lib_path, cell):
     return arcs
 
 
+def table_name(key):
+    """A table's name for reports and pending rows, from (pin, related_pin, timing_type, when, kind):
+    D_setup_rising_rise_constraint for a constraint table, CLK_QN_cell_fall for a delay table, and a group's
+    when spelt out in words after it, as in SE_setup_rising_rise_constraint_when_D_and_not_SI."""
+    pin, related, timing_type, when, kind = key
+    name = f"{pin}_{timing_type}_{kind}" if kind in CONSTRAINT_TABLES else f"{related}_{pin}_{kind}"
+    if when:
+        words = {"!": " not ", "*": " and ", "&": " and ", "+": " or ", "|": " or ", "^": " xor ",
+                 "(": " ", ")": " "}
+        spelt = "".join(words.get(character, character) for character in when)
+        name += "_when_" + "_".join(spelt.split())
+    return name
+
+
 def cell_tables(path, cell):
-    """Every two-axis table of a cell in a Liberty file we wrote: {(pin, related_pin, timing_type, kind):
-    (index_1, index_2, values)}."""
+    """Every two-axis table of a cell in a Liberty file we wrote: {(pin, related_pin, timing_type, when, kind):
+    (index_1, index_2, values)}, with when '' for an unconditional group."""
     library = read(path)
     groups = library.get_groups("cell", cell)
     if not groups:
@@ -166,7 +185,10 @@ def cell_tables(path, cell):
                 if values.shape != (index_1.size, index_2.size):
                     raise ValueError(f"{path}: {table.group_name} of {pin.args[0]} has {values.shape} values for "
                                      f"{index_1.size} x {index_2.size} indices")
-                found[_arc_key(pin, timing) + (table.group_name,)] = (index_1, index_2, values)
+                key = _group_key(pin, timing) + (table.group_name,)
+                if key in found:
+                    raise ValueError(f"{path}: {cell} has two timing groups {key[:4]}")
+                found[key] = (index_1, index_2, values)
     return found
 
 
@@ -219,7 +241,8 @@ def write_cell_library(kit, library_name, tables, out_path, comment, *, date=Non
     """Write one cell of one corner with our tables in the structure of the kit cell (a kitcell.KitCell).
 
     The tables hold the axes index_1 (input slew in ps) and index_2 (load in fF), the delay tables in ps of
-    each arc (pin, related_pin, timing_type) indexed by slew and then load, and the rise and fall capacitance in
+    each timing group (pin, related_pin, timing_type, when) indexed by slew and then load, with when '' for an
+    unconditional group, and the rise and fall capacitance in
     fF of every input pin. A constraint table is given with its own axes, as {"index_1": constrained pin slews,
     "index_2": related pin slews, "values": signed ps}, and takes a constraint template of its size. Kit arcs
     without tables are left out. The date defaults to today.
@@ -367,26 +390,24 @@ def _arc_key(pin, timing):
     return (pin.args[0], _text(timing.get("related_pin")), timing.get("timing_type", "combinational"))
 
 
-def _select_arcs(kit_cell, timing_tables):
-    """Map the kit timing groups that we fill to their keys in the tables.
+def _group_key(pin, timing):
+    when = timing.get("when")
+    return _arc_key(pin, timing) + (_text(when) if when is not None else "",)
 
-    Where the kit splits one arc into several state-dependent groups we fill
-    the unconditional one and leave the others out.
-    """
+
+def _select_arcs(kit_cell, timing_tables):
+    """Map the kit timing groups that we fill to their keys (pin, related_pin, timing_type, when) in the tables."""
     candidates = {}
     for pin in kit_cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
-            candidates.setdefault(_arc_key(pin, timing), []).append(timing)
+            candidates.setdefault(_group_key(pin, timing), []).append(timing)
     selected = {}
     for key in timing_tables:
         if key not in candidates:
-            raise ValueError(f"cell {kit_cell.args[0]} has no timing arc {key}")
-        groups = candidates[key]
-        if len(groups) > 1:
-            groups = [group for group in groups if "when" not in group and "sdf_cond" not in group]
-        if len(groups) != 1:
-            raise ValueError(f"cell {kit_cell.args[0]} has several conditional arcs {key} and no unconditional one")
-        selected[id(groups[0])] = key
+            raise ValueError(f"cell {kit_cell.args[0]} has no timing group {key}")
+        if len(candidates[key]) != 1:
+            raise ValueError(f"cell {kit_cell.args[0]} has {len(candidates[key])} timing groups {key}")
+        selected[id(candidates[key][0])] = key
     return selected
 
 

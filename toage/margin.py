@@ -47,16 +47,13 @@ class Point:
 class ArcMargin:
     corner: str  # the aged corner
     cell: str
-    key: tuple  # (pin, related_pin, timing_type, table)
+    key: tuple  # (pin, related_pin, timing_type, when, table)
     points: tuple  # Point at each index point that both tables hold
 
     @property
     def name(self):
         """CLK_QN_cell_fall for a delay table, D_setup_rising_rise_constraint for a constraint table."""
-        pin, related, timing_type, table = self.key
-        if table in liberty.CONSTRAINT_TABLES:
-            return f"{pin}_{timing_type}_{table}"
-        return f"{related}_{pin}_{table}"
+        return liberty.table_name(self.key)
 
     @property
     def least_point(self):
@@ -92,17 +89,21 @@ def common_points(fresh, aged, where):
                  for i, j in pairs[0] for k, m in pairs[1])
 
 
+def _words(key):
+    return " ".join(part for part in key if part)
+
+
 def compare(fresh_path, aged_path, cell, corner):
     """The margin of every judged table of a cell between a fresh and an aged library."""
     fresh, aged = liberty.cell_tables(fresh_path, cell), liberty.cell_tables(aged_path, cell)
-    judged = sorted(key for key in fresh if key[3] in JUDGED_TABLES)
+    judged = sorted(key for key in fresh if key[4] in JUDGED_TABLES)
     if not judged:
         raise MarginError(f"{fresh_path} holds no delay or constraint table of {cell}")
     if missing := [key for key in judged if key not in aged]:
-        raise MarginError(f"{aged_path} lacks {', '.join(' '.join(key) for key in missing)} of {cell}")
-    if extra := sorted(key for key in aged if key[3] in JUDGED_TABLES and key not in fresh):
-        raise MarginError(f"{fresh_path} lacks {', '.join(' '.join(key) for key in extra)} of {cell}")
-    return [ArcMargin(corner, cell, key, common_points(fresh[key], aged[key], f"{cell} {' '.join(key)}"))
+        raise MarginError(f"{aged_path} lacks {', '.join(_words(key) for key in missing)} of {cell}")
+    if extra := sorted(key for key in aged if key[4] in JUDGED_TABLES and key not in fresh):
+        raise MarginError(f"{fresh_path} lacks {', '.join(_words(key) for key in extra)} of {cell}")
+    return [ArcMargin(corner, cell, key, common_points(fresh[key], aged[key], f"{cell} {_words(key)}"))
             for key in judged]
 
 
@@ -129,7 +130,7 @@ def least(margins):
 
 
 def csv_text(margins):
-    lines = ["corner,cell,arc,pin,related_pin,timing_type,table,points,margin,short_points,index_1,index_2,fresh_ps,"
+    lines = ["corner,cell,arc,pin,related_pin,timing_type,when,table,points,margin,short_points,index_1,index_2,fresh_ps,"
              "aged_ps,move_ps,tolerance_ps,least_point_margin"]
     for arc in margins:
         point = arc.least_point

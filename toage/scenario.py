@@ -142,7 +142,11 @@ def _model(data, path):
         value = prefactor.get(law)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise ScenarioError(f"{where}: no calibrated prefactor for {law}; run 'toage calibrate' on the sample scenario")
-    # The jedec prefactor holds only for the exponents it was calibrated with.
+    # A prefactor holds only for the activation energy it was calibrated with, and the jedec one only for its
+    # exponents.
+    if "calibrated_in" in data and stored.get("activation_energy_ev") != data.get("activation_energy_ev"):
+        raise ScenarioError(f"{where}: activation_energy_ev differs from that of {source}, whose prefactor was "
+                            f"calibrated with {stored.get('activation_energy_ev')}")
     if uses_jedec and "calibrated_in" in data and stored.get("jedec") != data["jedec"]:
         raise ScenarioError(f"{where}: [model.jedec] differs from that of {source}, whose jedec prefactor was "
                             f"calibrated with {stored.get('jedec')}")

@@ -47,6 +47,21 @@ def _random_levels(probability, count, rng):
     return np.array(levels)
 
 
+def check_workload(scenario):
+    """Before any session runs: each data input of each cell has a level or a toggle probability, D from the data
+    toggle where the workload names it not, and each input that the workload names belongs to a cell."""
+    inputs = {cell: kitcell.read(cell, "tt").inputs for cell in scenario.cells}
+    settings = {DATA: {"toggle": scenario.workload.data_toggle}} | scenario.workload.inputs
+    for cell, pins in inputs.items():
+        if missing := [pin for pin in pins if pin != CLOCK and pin not in settings]:
+            raise StressError(f"{cell}: the workload gives no level or toggle probability for {', '.join(missing)}; "
+                              f"set it in [workload.inputs]")
+    if unknown := set(scenario.workload.inputs) - {pin for pins in inputs.values() for pin in pins}:
+        raise StressError(f"the workload sets {', '.join(sorted(unknown))}, which no cell of the scenario has")
+    if CLOCK in scenario.workload.inputs:
+        raise StressError(f"the workload sets {CLOCK}, which follows clock_period_ns and clock_duty")
+
+
 def stimulus(scenario, inputs):
     """PWL sources for each input pin of a cell under the scenario's workload."""
     workload = scenario.workload
@@ -55,8 +70,6 @@ def stimulus(scenario, inputs):
     settings = {DATA: {"toggle": workload.data_toggle}} | workload.inputs
     if missing := [pin for pin in inputs if pin != CLOCK and pin not in settings]:
         raise StressError(f"the workload gives no level or toggle probability for {', '.join(missing)}")
-    if unknown := set(workload.inputs) - set(inputs):
-        raise StressError(f"the workload sets {', '.join(sorted(unknown))}, which the cell lacks")
     period = workload.clock_period_ns * 1e-9
     edge = EDGE_PS * 1e-12
     high = workload.clock_duty * period

@@ -23,7 +23,8 @@ class UnseenError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Point:
-    key: tuple  # (pin, related_pin, timing_type, table)
+    key: tuple  # (pin, related_pin, timing_type, when, table), the unconditional group's with when ''
+
     index_1: float
     index_2: float
 
@@ -46,11 +47,11 @@ def read_points(path):
         if None in row:
             raise UnseenError(f"{path}: line {number} has more columns than {', '.join(FIELDS)}")
         try:
-            points.append(Point(tuple(row[name] for name in FIELDS[:4]), float(row["index_1"]),
-                                float(row["index_2"])))
+            points.append(Point((row["pin"], row["related_pin"], row["timing_type"], "", row["table"]),
+                                float(row["index_1"]), float(row["index_2"])))
         except (TypeError, ValueError):
             raise UnseenError(f"{path}: line {number} is not {', '.join(FIELDS)}: {row}") from None
-        if any(not value for value in points[-1].key):
+        if any(not row[name] for name in FIELDS[:4]):
             raise UnseenError(f"{path}: line {number} leaves a column empty")
     return points
 
@@ -72,23 +73,31 @@ def check_off_grid(points, tables):
 
 
 def jobs(kit_cell, corner, netlist_path, points, tables):
-    """One clock-to-Q session per delay point, and one search per constraint point from its table's value."""
+    """Clock-to-Q sessions of each side state per delay point, and one search per constraint point from its
+    table's value, over the side states of the unconditional group."""
     delay_points = sorted({(point.index_1, point.index_2) for point in points if point.key[2] == "rising_edge"})
     pins = sorted({point.key[0] for point in points if point.key[2] == "rising_edge"})
     sessions = {}
     for pin in pins:
         for slew, load in delay_points:
-            job, meta = bench.clock_to_q_job(kit_cell, corner, netlist_path, pin, [slew], [load])
-            sessions[(pin, slew, load)] = (dataclasses.replace(job, name=f"{job.name}/unseen {slew:g}:{load:g}"), meta)
+            sessions[(pin, slew, load)] = []
+            for state in bench.clock_to_q_states(kit_cell, pin):
+                job, meta = bench.clock_to_q_job(kit_cell, corner, netlist_path, pin, state, [slew], [load])
+                sessions[(pin, slew, load)].append((dataclasses.replace(job, name=f"{job.name}/unseen {slew:g}:{load:g}"),
+                                                    meta))
     searches = {}
     for point in points:
-        pin, related, check, kind = point.key
+        pin, related, check, when, kind = point.key
         if check not in constraint.CHECKS:
             continue
-        arc_ = constraint.arc(kit_cell, corner, netlist_path, check, kind)
+        group = [kit_arc for kit_arc in kit_cell.arcs if kit_arc.group == (pin, related, check, when)]
+        if not group:
+            raise UnseenError(f"{kit_cell.name} has no timing group {point.key[:4]}")
+        arcs = [constraint.arc(kit_cell, corner, netlist_path, check, kind, state)
+                for state in constraint.group_states(kit_cell, group[0])]
         start = liberty.interpolate(*tables[point.key], point.index_1, point.index_2)
-        name = f"{arc_.name}/unseen {point.index_1:g}:{point.index_2:g}"
-        searches[point] = constraint.PointSearch(arc_, point.index_1, point.index_2, start, limit(start), name)
+        name = f"{kit_cell.name}/{corner}/{liberty.table_name(point.key)}/unseen {point.index_1:g}:{point.index_2:g}"
+        searches[point] = constraint.PointSearch(arcs, point.index_1, point.index_2, start, limit(start), name)
     return sessions, searches
 
 
@@ -100,7 +109,7 @@ def compare(points, tables, simulated):
         value = simulated[point]
         error = table - value
         rows.append({"pin": point.key[0], "related_pin": point.key[1], "timing_type": point.key[2],
-                     "table": point.key[3], "index_1": point.index_1, "index_2": point.index_2,
+                     "when": point.key[3], "table": point.key[4], "index_1": point.index_1, "index_2": point.index_2,
                      "table_ps": table, "simulated_ps": value, "error_ps": error,
                      "share": abs(error) / limit(value)})
     return sorted(rows, key=lambda row: -row["share"])
@@ -121,12 +130,13 @@ def within(rows):
 def simulated_values(points, sessions, searches, results):
     values = {}
     for point in points:
-        pin, _, check, kind = point.key
+        pin, _, check, _, kind = point.key
         if check in constraint.CHECKS:
             values[point] = results[searches[point].name]["value:0"]
         else:
-            job, meta = sessions[(pin, point.index_1, point.index_2)]
-            values[point] = float(bench.clock_to_q_tables(results[job.name], meta)[kind][0, 0])
+            by_state = [bench.clock_to_q_tables(results[job.name], meta)
+                        for job, meta in sessions[(pin, point.index_1, point.index_2)]]
+            values[point] = float(bench.slowest(by_state)[0][kind][0, 0])
     return values
 
 

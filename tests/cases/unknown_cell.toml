@@ -19,4 +19,4 @@ nbti = "rd_h2"
 pbti = "rd_h2"
 pbti_fraction = 0.5
 activation_energy_ev = 0.14
-calibrated_in = "../../scenarios/sample.toml"
+calibrated_in = "../../scenarios/calibration.toml"

@@ -1,4 +1,4 @@
-* toage bench: @CELL@ @RELATED@ to @PIN@ rising_edge, @CORNER@
+* toage bench: @CELL@ @RELATED@ to @PIN@ rising_edge, @DATA@ moving with @STATE@, @CORNER@
 .include @MODELS@
 .include @NETLIST@
 .temp @TEMP@
@@ -8,14 +8,15 @@
 * 1.5 nV; at 1e-10 A it asks 0.15 uV, still below the 1 uV that vntol asks of every node.
 .options chgtol=1e-18 rshunt=1e12 abstol=1e-10
 
-* The first clock edge prepares the cell with the data low. The data then rises and falls, each time followed
-* by a measured clock edge.
+* The first clock edge prepares the cell with the data pin low. It then rises and falls, each time followed by
+* a measured clock edge, while every other input holds the level of the side state.
 .param vdd=@VDD@ ramp=10p dramp=@DATA_RAMP@ load=1f
 .param t1=1n t2=2n t3=3n t4=4n t5=5n t6=6n t7=7n
 VVDD VDD 0 PWL(0 0 20p {vdd})
 VVSS VSS 0 0
 V@RELATED@ @RELATED@ 0 PWL(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0 {t4} 0 {t4+ramp} {vdd} {t5} {vdd} {t5+ramp} 0 {t7} 0 {t7+ramp} {vdd})
 V@DATA@ @DATA@ 0 PWL(0 0 {t3} 0 {t3+dramp} {vdd} {t6} {vdd} {t6+dramp} 0)
+@SIDES@
 X1 @PORTS@ @CELL@
 CLOAD @PIN@ 0 {load}
 

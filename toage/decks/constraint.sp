@@ -1,4 +1,4 @@
-* toage bench: @CELL@ @DATA@ to @RELATED@ @CHECK@ @DATA_EDGE@ trial at @OFFSET@, @CORNER@
+* toage bench: @CELL@ @DATA@ to @RELATED@ @CHECK@ @DATA_EDGE@ trial at @OFFSET@ with @STATE@, @CORNER@
 .include @MODELS@
 .include @NETLIST@
 .temp @TEMP@
@@ -6,12 +6,14 @@
 .options chgtol=1e-18 rshunt=1e12 abstol=1e-10
 
 * A preparing clock edge stores the value that the measured edge must replace. The data edge under test lies
-* @OFFSET@ from the measured clock edge, on the side that the check names.
+* @OFFSET@ from the measured clock edge, on the side that the check names. Every other input holds the level of
+* the side state.
 .param vdd=@VDD@
 VVDD VDD 0 PWL(0 0 20p {vdd})
 VVSS VSS 0 0
 V@RELATED@ @RELATED@ 0 PWL(@CLOCK_WAVE@)
 V@DATA@ @DATA@ 0 PWL(@DATA_WAVE@)
+@SIDES@
 X1 @PORTS@ @CELL@
 CLOAD @PIN@ 0 @LOAD@f
 

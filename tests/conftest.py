@@ -4,11 +4,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from toage import kitcell, netlist, scenario
+from toage import kitcell, netlist, scenario, states
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 CELL = "DFFHQNx1_ASAP7_75t_R"
+# The base flop's only side state: D moves, and no other data input exists.
+D_STATE = states.State("D", ())
 
 
 @pytest.fixture

@@ -3,14 +3,14 @@ import dataclasses
 import numpy as np
 import pytest
 
-from conftest import CELL, REPOSITORY, fresh_netlist, kit_cell
+from conftest import CELL, D_STATE, REPOSITORY, fresh_netlist, kit_cell
 from toage import bench, kit, netlist
 
 
 def test_captured_edge_of_qn():
     assert kit_cell().state["next_state"] == "!D"
     assert kit_cell().functions["QN"] == "IQN"
-    assert bench.captured_edge(kit_cell(), "QN") == "fall"
+    assert bench.captured_edge(kit_cell(), "QN", D_STATE) == "fall"
 
 
 def test_capacitance_takes_the_larger_side_state():
@@ -68,7 +68,7 @@ def cache_entries(build):
 
 def test_missing_include_writes_no_cache(build):
     path = fresh_netlist(build)
-    job, _ = bench.clock_to_q_job(kit_cell(), "tt_fresh", path, "QN", slews=[5], loads=[0.72])
+    job, _ = bench.clock_to_q_job(kit_cell(), "tt_fresh", path, "QN", D_STATE, slews=[5], loads=[0.72])
     path.unlink()
     with pytest.raises(bench.BenchError, match="missing"):
         bench.run_jobs([job], build)
@@ -79,7 +79,7 @@ def test_failed_sessions_write_no_cache(build):
     garbled = build / "garbled.sp"
     text = netlist.extract(CELL).text
     netlist.write(garbled, text[:text.rindex(".ends")])
-    broken, _ = bench.clock_to_q_job(kit_cell(), "tt_fresh", garbled, "QN", slews=[5], loads=[0.72])
+    broken, _ = bench.clock_to_q_job(kit_cell(), "tt_fresh", garbled, "QN", D_STATE, slews=[5], loads=[0.72])
     quiet = bench.Job("quiet", "* prints no result\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n", ["gap:0:0"])
     with pytest.raises(bench.BenchError) as error:
         bench.run_jobs([broken, quiet], build)
@@ -94,8 +94,8 @@ def test_zero_shift_reproduces_fresh_tables(tmp_path, monkeypatch):
     parsed = netlist.extract(CELL)
     aged = tmp_path / "netlists" / "tt_10y" / f"{CELL}.sp"
     netlist.write(aged, netlist.aged_text(parsed, {device.name: 0.0 for device in parsed.devices}))
-    fresh_rows = bench.clock_to_q_rows(kit_cell(), "tt_fresh", fresh_netlist(tmp_path), "QN")
-    aged_rows = bench.clock_to_q_rows(kit_cell(), "tt_10y", aged, "QN")
+    (fresh_rows,) = bench.clock_to_q_rows(kit_cell(), "tt_fresh", fresh_netlist(tmp_path), "QN")
+    (aged_rows,) = bench.clock_to_q_rows(kit_cell(), "tt_10y", aged, "QN")
     results = bench.run_jobs([job for job, _ in fresh_rows + aged_rows], tmp_path)
 
     def tables(rows):
@@ -113,7 +113,8 @@ def test_settling_rule_at_the_largest_corner(build):
     path = fresh_netlist(build)
 
     def session(settling):
-        job, meta = bench.clock_to_q_job(kit_cell(), "tt_fresh", path, "QN", slews=[320], loads=[46.08], settling=settling)
+        job, meta = bench.clock_to_q_job(kit_cell(), "tt_fresh", path, "QN", D_STATE, slews=[320], loads=[46.08],
+                                         settling=settling)
         return dataclasses.replace(job, name=f"{job.name} settling {settling:g}"), meta
 
     transition = bench.TRANSITION_BASE + bench.TRANSITION_PER_FARAD * 46.08e-15
@@ -140,7 +141,7 @@ def test_join_rows_keeps_row_order():
 
 
 def test_rows_cover_the_kit_grid_and_cost_more_at_larger_slews(build):
-    rows = bench.clock_to_q_rows(kit_cell(), "tt_fresh", fresh_netlist(build), "QN")
+    (rows,) = bench.clock_to_q_rows(kit_cell(), "tt_fresh", fresh_netlist(build), "QN")
     assert [meta["slews"] for _, meta in rows] == [[5.0], [10.0], [20.0], [40.0], [80.0], [160.0], [320.0]]
     assert all(meta["loads"] == rows[0][1]["loads"] for _, meta in rows)
     assert len({job.name for job, _ in rows}) == 7
@@ -153,7 +154,7 @@ def test_key_follows_includes_and_options(build, monkeypatch):
     version = kit.ngspice_version()
 
     def key(netlist_path=path):
-        job, _ = bench.clock_to_q_job(kit_cell(), "tt_fresh", netlist_path, "QN", slews=[5], loads=[0.72])
+        job, _ = bench.clock_to_q_job(kit_cell(), "tt_fresh", netlist_path, "QN", D_STATE, slews=[5], loads=[0.72])
         return bench.job_key(job, version)
 
     original = key()
@@ -165,7 +166,7 @@ def test_key_follows_includes_and_options(build, monkeypatch):
     monkeypatch.setattr(bench, "CLOCK_TO_Q_POINT_LIMIT", bench.CLOCK_TO_Q_POINT_LIMIT + 1)
     assert key() != original
     monkeypatch.undo()
-    job, _ = bench.clock_to_q_job(kit_cell(), "tt_fresh", path, "QN", slews=[5], loads=[0.72])
+    job, _ = bench.clock_to_q_job(kit_cell(), "tt_fresh", path, "QN", D_STATE, slews=[5], loads=[0.72])
     changed = dataclasses.replace(job, deck=job.deck.replace("abstol=1e-10", "abstol=1e-11"))
     assert changed.deck != job.deck
     assert bench.job_key(changed, version) != original
@@ -194,7 +195,7 @@ def test_transient_just_past_its_limit_fails(build, monkeypatch):
     path = fresh_netlist(build)
 
     def session():
-        return bench.clock_to_q_job(kit_cell(), "tt_fresh", path, "QN", slews=[5], loads=[0.72])
+        return bench.clock_to_q_job(kit_cell(), "tt_fresh", path, "QN", D_STATE, slews=[5], loads=[0.72])
 
     job, meta = session()
     first = bench.run_jobs([job], build)[job.name]

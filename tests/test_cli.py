@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, CELL, REPOSITORY
+from conftest import CASES, CELL, D_STATE, REPOSITORY
 from toage import bench, cli, constraint, kitcell, pending, refine, scenario
 
 
@@ -47,8 +47,8 @@ def test_unseen_gate_without_libraries_fails(build):
 
 def refined_table(function, corner="tt_10y", index_1=(5.0, 40.0, 320.0), index_2=(5.0, 40.0, 320.0)):
     """A constraint table refined to its end with function(row, column) as every simulation."""
-    arc_ = constraint.Arc(CELL, corner, "hold_rising", "fall_constraint", "QN", "fall", 0.72, {"VDD": 0.7})
-    table = cli.ConstraintTable(arc_, ("D", "CLK", "hold_rising"), list(index_1), list(index_2))
+    arc_ = constraint.Arc(CELL, corner, "hold_rising", "fall_constraint", "QN", "fall", 0.72, {"VDD": 0.7}, D_STATE)
+    table = cli.ConstraintTable([arc_], ("D", "CLK", "hold_rising", ""), list(index_1), list(index_2))
     table.refinement = refine.Refinement(index_1, index_2, [[function(row, column) for column in index_2]
                                                            for row in index_1])
     while not table.refinement.done:
@@ -123,8 +123,8 @@ def test_table_line_and_summary_by_hand(order):
         "its limit, between 0 and 10 ps at 0 ps; worst midpoint on index_2 0.80 ps, 0.80 of its limit, between 0 "
         "and 1 ps at 10 ps")
     assert cli.table_summary([table]).splitlines()[1:] == [
-        "hold_rising,fall_constraint,2,900,index_1,0,10,0,0.5000,0.5000",
-        "hold_rising,fall_constraint,2,900,index_2,0,1,10,0.8000,0.8000"]
+        "D_hold_rising_fall_constraint,2,900,index_1,0,10,0,0.5000,0.5000",
+        "D_hold_rising_fall_constraint,2,900,index_2,0,1,10,0.8000,0.8000"]
 
 
 @pytest.mark.parametrize("transposed, worse_axis", [(False, 2), (True, 1)])
@@ -143,3 +143,40 @@ def test_the_missing_row_names_the_worse_axis(tmp_path, transposed, worse_axis):
     assert worst.axis + 1 == worse_axis
     with pytest.raises(bench.BenchError, match=f"by {worst.error:.2f} ps .* on index_{worse_axis},"):
         cli.unrefined([table], "ci", pending_list(tmp_path))
+
+
+def test_the_row_of_a_when_group_spells_out_its_when(tmp_path):
+    table = refined_table(kinked)
+    table.key = ("SE", "CLK", "hold_rising", "(D * !SI)")
+    row = f"plan:refinement:ci:tt_10y:{CELL}:SE_hold_rising_fall_constraint_when_D_and_not_SI"
+    assert cli.row_name("ci", table) == row
+    with pytest.raises(bench.BenchError, match=f"{row} is missing"):
+        cli.unrefined([table], "ci", pending_list(tmp_path))
+    assert cli.unrefined([table], "ci", pending_list(tmp_path, row)) == [table]
+
+
+class Search:
+    """A state's grid search as take_grid() reads it: a name, the axes and its arc's state."""
+
+    def __init__(self, name, label):
+        self.name, self.rows, self.columns = name, [5.0, 40.0], [5.0, 40.0]
+        self.arc = constraint.Arc(CELL, "tt_fresh", "setup_rising", "rise_constraint", "QN", "fall", 0.72,
+                                  {"VDD": 0.7}, dataclasses.replace(D_STATE, sides=(("SE", 0), ("SI", label))))
+
+
+def search_results(values):
+    return {f"{kind}:{i}:{j}": (values[i][j] if kind == "value" else 1)
+            for kind in ("value", "trials", "references", "time_points", "most_time_points", "seconds")
+            for i in range(2) for j in range(2)}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_group_of_two_states_takes_the_larger_value_at_each_point(order):
+    searches = [Search("low", 0), Search("high", 1)]
+    results = {"low": search_results([[1.0, 5.0], [-3.0, 2.0]]), "high": search_results([[2.0, 4.0], [-4.0, 2.5]])}
+    table = cli.ConstraintTable([searches[index].arc for index in order], ("D", "CLK", "setup_rising", ""),
+                                [5.0, 40.0], [5.0, 40.0], [searches[index] for index in order])
+    cli.take_grid(table, results)
+    assert table.grid.tolist() == [[2.0, 5.0], [-3.0, 2.5]]
+    assert sorted({point.state for point in table.points}) == ["SE=0,SI=0", "SE=0,SI=1"]
+    assert len(table.points) == 8

@@ -1,10 +1,11 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
-from conftest import CELL, REPOSITORY, crossings, fresh_netlist, kit_cell
+from conftest import CELL, D_STATE, REPOSITORY, crossings, fresh_netlist, kit_cell
 
-from toage import bench, constraint, kit, netlist, refine, scenario
+from toage import bench, constraint, kit, kitcell, netlist, refine, scenario, states
 
 
 RAIL = 0.35
@@ -206,14 +207,14 @@ class FakeSessions:
         self.sessions = self.time_points = 0
         self.seconds, self.ran = 0.0, False
 
-    def __call__(self, arc_, build, version):
+    def __call__(self, build, version):
         return self
 
-    def reference(self, clock_slew):
+    def reference(self, arc_, clock_slew):
         self.sessions += 1
         return 50.0
 
-    def trial(self, data_slew, clock_slew, offset, reference):
+    def trial(self, arc_, data_slew, clock_slew, offset, reference):
         self.sessions += 1
         margin = RAIL * np.tanh(offset - self.truth(data_slew, clock_slew))
         return constraint.Trial(offset, margin > 0, margin)
@@ -231,7 +232,8 @@ def test_aged_table_from_a_base_ten_picoseconds_away(monkeypatch):
     values = log_quadratic(slews, slews)
     truth = {(row, column): values[i, j] for i, row in enumerate(slews) for j, column in enumerate(slews)}
     monkeypatch.setattr(constraint, "Sessions", FakeSessions(lambda d, c: truth[(d, c)]))
-    arc_ = constraint.Arc("cell", "tt_10y", "setup_rising", "rise_constraint", "QN", "fall", 0.72, {"VDD": 0.7})
+    arc_ = constraint.Arc("cell", "tt_10y", "setup_rising", "rise_constraint", "QN", "fall", 0.72, {"VDD": 0.7},
+                          D_STATE)
     base = {f"{kind}:{i}:{j}": (values[i, j] - 10.0 if kind == "value" else np.nan)
             for kind in ("value", "slope") for i in range(4) for j in range(4)}
     results, _ = constraint.TableSearch(arc_, slews, slews, base=base).execute(None, None)
@@ -304,13 +306,13 @@ def run_trial(arc_, build, offset, reference=None):
 
 def test_trial_whose_output_does_not_switch_is_a_failing_outcome(setup_arc, build):
     """R1: with the data edge 100 ps after the clock edge the flop keeps its old value, and that is an outcome."""
-    sessions = constraint.Sessions(setup_arc, build, kit.ngspice_version())
-    reference = sessions.reference(40.0)
+    sessions = constraint.Sessions(build, kit.ngspice_version())
+    reference = sessions.reference(setup_arc, 40.0)
     assert reference > 0
-    trial = sessions.trial(40.0, 40.0, -100.0, reference)
+    trial = sessions.trial(setup_arc, 40.0, 40.0, -100.0, reference)
     assert not trial.passed
     assert trial.margin < -0.3
-    assert sessions.trial(40.0, 40.0, 100.0, reference).passed
+    assert sessions.trial(setup_arc, 40.0, 40.0, 100.0, reference).passed
 
 
 def test_judging_time_is_the_pushout_past_the_reference(setup_arc):
@@ -325,7 +327,7 @@ def test_judging_time_is_the_pushout_past_the_reference(setup_arc):
 def test_hold_table_has_negative_entries(build):
     """R2: hold of a rising D at a 320 ps data slew and a 5 ps clock slew lies before the clock edge."""
     arc_ = constraint.arc(kit_cell(), "tt_fresh", fresh_netlist(build), "hold_rising", "rise_constraint")
-    job = constraint.PointSearch(arc_, 320.0, 5.0, 0.0, constraint.FIRST_SPREAD_PS, "hold")
+    job = constraint.PointSearch([arc_], 320.0, 5.0, 0.0, constraint.FIRST_SPREAD_PS, "hold")
     results, _ = job.execute(build, kit.ngspice_version())
     assert results["value:0"] < -5.0
     assert results["references:0"] == 1
@@ -354,7 +356,7 @@ def test_setup_value_agrees_with_a_measured_pushout(setup_arc, build):
     """A second simulation of the definition: clock-to-QN measured by its crossing, 0.3 ps on either side of the
     searched setup, lies on either side of the reference plus 10 %."""
     version = kit.ngspice_version()
-    results, _ = constraint.PointSearch(setup_arc, 40.0, 40.0, 0.0, constraint.FIRST_SPREAD_PS, "setup").execute(
+    results, _ = constraint.PointSearch([setup_arc], 40.0, 40.0, 0.0, constraint.FIRST_SPREAD_PS, "setup").execute(
         build, version)
     value, reference = results["value:0"], results["reference:0"]
     delays = {}
@@ -387,7 +389,8 @@ def test_table_search_reports_each_tenth_of_its_points(monkeypatch, size, counts
     values = log_quadratic(slews, slews)
     truth = {(row, column): values[i, j] for i, row in enumerate(slews) for j, column in enumerate(slews)}
     monkeypatch.setattr(constraint, "Sessions", FakeSessions(lambda d, c: truth[(d, c)]))
-    arc_ = constraint.Arc("cell", "tt_fresh", "hold_rising", "fall_constraint", "QN", "fall", 0.72, {"VDD": 0.7})
+    arc_ = constraint.Arc("cell", "tt_fresh", "hold_rising", "fall_constraint", "QN", "fall", 0.72, {"VDD": 0.7},
+                          D_STATE)
     lines = []
     constraint.TableSearch(arc_, slews, slews, name="table", report=lines.append).execute(None, None)
     assert lines == [f"table: {count} of {size * size} points" for count in counts]
@@ -413,10 +416,101 @@ def test_sessions_count_the_most_time_points_since_a_count(monkeypatch, points):
     reference run out."""
     sizes = iter(points)
     monkeypatch.setattr(bench, "run_session", lambda job, build, version: ({"points:trial": next(sizes)}, 1.5))
-    sessions = constraint.Sessions(None, None, None)
+    sessions = constraint.Sessions(None, None)
     for _ in points:
         sessions._run(None)
     assert sessions.counts() == (4, 1400, 6.0)
     assert sessions.most_time_points(0) == 500
     assert sessions.most_time_points(1) == max(points[1:])
     assert sessions.most_time_points(4) == 0
+
+
+class StateSessions(FakeSessions):
+    """Trials of two side states whose constraints differ, counted by state."""
+
+    def __init__(self, values):
+        super().__init__(None)
+        self.values = values
+        self.by_state = {name: 0 for name in values}
+
+    def trial(self, arc_, data_slew, clock_slew, offset, reference):
+        self.sessions += 1
+        self.by_state[arc_.state.label] += 1
+        margin = RAIL * np.tanh(offset - self.values[arc_.state.label])
+        return constraint.Trial(offset, margin > 0, margin)
+
+
+def state_arcs(order):
+    states_ = [states.State("SE", (("D", 0), ("SI", 1))), states.State("SE", (("D", 1), ("SI", 0)))]
+    return [constraint.Arc("cell", "tt_fresh", "setup_rising", "rise_constraint", "QN", "fall", 0.72, {"VDD": 0.7},
+                           states_[index]) for index in order]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("values, band, decided, searched", [
+    # both states inside the band: the larger is decided by two trials each
+    ({"D=0,SI=1": 10.2, "D=1,SI=0": 10.6}, (10.0, 11.0), True, set()),
+    # one state above the band: only it is searched in full
+    ({"D=0,SI=1": 10.5, "D=1,SI=0": 14.0}, (10.0, 11.0), False, {"D=1,SI=0"}),
+    # one inside and one below: the one inside decides
+    ({"D=0,SI=1": 3.0, "D=1,SI=0": 10.4}, (10.0, 11.0), True, set()),
+    # both below the band: both are searched
+    ({"D=0,SI=1": 3.0, "D=1,SI=0": 6.0}, (10.0, 11.0), False, {"D=0,SI=1", "D=1,SI=0"}),
+    # no band: both are searched
+    ({"D=0,SI=1": 3.0, "D=1,SI=0": 6.0}, None, False, {"D=0,SI=1", "D=1,SI=0"}),
+])
+def test_a_table_of_two_side_states_takes_the_larger_value(monkeypatch, order, values, band, decided, searched):
+    fake = StateSessions(values)
+    monkeypatch.setattr(constraint, "Sessions", fake)
+    arcs = state_arcs(order)
+    results, _ = constraint.PointSearch(arcs, 40.0, 40.0, 10.5, 1.0, "point", band).execute(None, None)
+    largest = max(values.values())
+    tolerance = 0.3 if decided else constraint.RESOLUTION_PS
+    assert abs(results["value:0"] - largest) < tolerance
+    assert results["decided:0"] == int(decided)
+    ends = 2 if band else 0
+    assert {name for name, count in fake.by_state.items() if count > ends} == searched
+    assert results["references:0"] == 2
+    assert results["trials:0"] == fake.sessions
+
+
+def test_a_shared_reference_is_not_counted():
+    arcs = state_arcs((0, 1))
+    job = constraint.PointSearch(arcs, 40.0, 40.0, 0.0, 1.0, "point", owned=[arcs[1].name])
+    assert job.owned == {arcs[1].name}
+    assert constraint.PointSearch(arcs, 40.0, 40.0, 0.0, 1.0, "point").owned == {arc_.name for arc_ in arcs}
+
+
+def test_the_bench_holds_each_side_input_at_its_state(build):
+    cell = kitcell.read("SDFHx1_ASAP7_75t_R", "tt")
+    path = Path(build) / "netlists" / "tt_fresh" / "SDFHx1_ASAP7_75t_R.sp"
+    netlist.write(path, netlist.extract(cell.name).text)
+    group = [arc for arc in cell.arcs if arc.group == ("SE", "CLK", "setup_rising", "(D * !SI)")][0]
+    (state,) = constraint.group_states(cell, group)
+    arc_ = constraint.arc(cell, "tt_fresh", path, "setup_rising", "rise_constraint", state)
+    job, _ = constraint.trial_job(arc_, 40.0, 40.0, 20.0, 60.0)
+    assert "VD D 0 PWL(0 0 20p 0.7)" in job.deck and "VSI SI 0 0\n" in job.deck
+    assert re.search(r"^VSE SE 0 PWL\(", job.deck, re.MULTILINE)
+    assert arc_.name == "SDFHx1_ASAP7_75t_R/tt_fresh/SE_setup_rising_rise_constraint/D=1,SI=0"
+
+
+@pytest.mark.parametrize("table", ["rise_constraint", "fall_constraint"])
+def test_scan_enable_setup_agrees_with_a_measured_pushout(build, table):
+    """A second simulation in a side state: SE setup with D high and SI low, where a rising SE makes the flop
+    capture SI's 0 and a falling one D's 1. Clock-to-QN, 0.3 ps on either side of the searched value, lies on
+    either side of the reference plus 10 %."""
+    cell = kitcell.read("SDFHx1_ASAP7_75t_R", "tt")
+    path = Path(build) / "netlists" / "tt_fresh" / f"{cell.name}.sp"
+    netlist.write(path, netlist.extract(cell.name).text)
+    arc_ = constraint.arc(cell, "tt_fresh", path, "setup_rising", table, states.State("SE", (("D", 1), ("SI", 0))))
+    version = kit.ngspice_version()
+    results, _ = constraint.PointSearch([arc_], 40.0, 40.0, 0.0, constraint.FIRST_SPREAD_PS, "setup").execute(
+        build, version)
+    value, reference = results["value:0"], results["reference:0"]
+    delays = {}
+    for offset in (value - 0.3, value + 0.3):
+        job, times = constraint.trial_job(arc_, 40.0, 40.0, offset)
+        # Capturing SI's 0 raises QN, since QN is the inverse of what the multiplexer passes.
+        assert f"targ v(QN) val=0.35 {'rise' if table == 'rise_constraint' else 'fall'}=1 td=" in job.deck
+        delays[offset] = bench.run_session(job, build, version)[0]["delay"] * 1e12
+    assert delays[value + 0.3] < 1.1 * reference < delays[value - 0.3]

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from toage import kitcell
+from toage import kitcell, liberty
 from toage.liberty import DELAY_TABLES, merge_libraries, write_cell_library
 
 KIT_DIRECTORY = Path("/opt/orfs/flow/platforms/asap7/lib/NLDM")
@@ -14,7 +14,7 @@ KIT = KIT_DIRECTORY / "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
 SLOW_KIT = KIT_DIRECTORY / "asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib"
 CELL = "DFFHQNx1_ASAP7_75t_R"
 OTHER_CELL = "DFFHQNx2_ASAP7_75t_R"
-ARC = ("QN", "CLK", "rising_edge")
+ARC = ("QN", "CLK", "rising_edge", "")
 REPOSITORY = Path(__file__).resolve().parents[1]
 
 
@@ -133,7 +133,7 @@ def test_tools_read_written_and_merged(tmp_path):
 
 
 def unknown_arc(tables):
-    tables["timing"][("QN", "D", "rising_edge")] = tables["timing"][ARC]
+    tables["timing"][("QN", "D", "rising_edge", "")] = tables["timing"][ARC]
 
 
 def nan_value(tables):
@@ -186,7 +186,7 @@ def with_constraints(tables, rows=(5.0, 40.0, 160.0, 320.0), columns=(5.0, 40.0,
     """Setup and hold tables whose corners all differ, with negative entries, on their own axes."""
     grid = np.add.outer(np.arange(len(rows)) * 4.3, np.arange(len(columns)) * -2.9) - 3.0
     for offset, check in enumerate(("setup_rising", "hold_rising")):
-        tables["timing"][("D", "CLK", check)] = {
+        tables["timing"][("D", "CLK", check, "")] = {
             kind: {"index_1": list(rows), "index_2": list(columns), "values": grid + 0.5 * offset + 0.25 * number}
             for number, kind in enumerate(("rise_constraint", "fall_constraint"))}
     return tables
@@ -195,7 +195,7 @@ def with_constraints(tables, rows=(5.0, 40.0, 160.0, 320.0), columns=(5.0, 40.0,
 def test_constraint_tables_take_their_own_axes_and_template(tmp_path):
     path = tmp_path / "cell.lib"
     tables = with_constraints(made_up_tables())
-    tables["timing"][("D", "CLK", "hold_rising")]["fall_constraint"]["index_1"] = [5.0, 22.5, 40.0, 320.0]
+    tables["timing"][("D", "CLK", "hold_rising", "")]["fall_constraint"]["index_1"] = [5.0, 22.5, 40.0, 320.0]
     write(path, tables=tables)
     library = parse_liberty(path.read_text())
     templates = {group.args[0]: group for group in library.get_groups("lu_table_template")}
@@ -207,7 +207,7 @@ def test_constraint_tables_take_their_own_axes_and_template(tmp_path):
     for check, timing in groups.items():
         for kind in ("rise_constraint", "fall_constraint"):
             table = timing.get_group(kind)
-            given = tables["timing"][("D", "CLK", check)][kind]
+            given = tables["timing"][("D", "CLK", check, "")][kind]
             assert str(table.args[0]) == "constraint_template_4x4"
             assert np.allclose(table.get_array("index_1").ravel(), given["index_1"])
             assert np.allclose(table.get_array("values"), given["values"], rtol=1e-6)
@@ -223,13 +223,57 @@ def test_constraint_tables_take_their_own_axes_and_template(tmp_path):
 ])
 def test_bad_constraint_table_fails(tmp_path, change, message):
     tables = with_constraints(made_up_tables())
-    change(tables["timing"][("D", "CLK", "setup_rising")]["rise_constraint"])
+    change(tables["timing"][("D", "CLK", "setup_rising", "")]["rise_constraint"])
     with pytest.raises(ValueError, match=message):
         write(tmp_path / "cell.lib", tables=tables)
 
 
 def test_constraint_arc_needs_both_data_edges(tmp_path):
     tables = with_constraints(made_up_tables())
-    del tables["timing"][("D", "CLK", "hold_rising")]["fall_constraint"]
+    del tables["timing"][("D", "CLK", "hold_rising", "")]["fall_constraint"]
     with pytest.raises(ValueError, match="needs tables"):
         write(tmp_path / "cell.lib", tables=tables)
+
+
+SCAN = "SDFHx1_ASAP7_75t_R"
+
+
+def scan_tables():
+    """Every setup and hold group of the scan flop, each table with values of its own."""
+    tables = made_up_tables()
+    tables["capacitance"] |= {"SE": {"rise": 1.0, "fall": 1.1}, "SI": {"rise": 0.55, "fall": 0.56}}
+    slews = [5.0, 40.0, 160.0, 320.0]
+    groups = [arc for arc in kitcell.read(SCAN, "tt").arcs if arc.key[2] in ("setup_rising", "hold_rising")]
+    for number, arc in enumerate(groups):
+        tables["timing"][arc.group] = {
+            kind: {"index_1": slews, "index_2": slews,
+                   "values": np.add.outer(np.arange(4) * 1.3, np.arange(4) * 0.4) + number + 0.5 * side}
+            for side, kind in enumerate(("rise_constraint", "fall_constraint"))}
+    return tables
+
+
+def test_each_when_group_is_written_with_its_own_tables(tmp_path):
+    path = tmp_path / "scan.lib"
+    tables = scan_tables()
+    write(path, cell=SCAN, tables=tables)
+    read = liberty.cell_tables(path, SCAN)
+    for group, kinds in tables["timing"].items():
+        for kind, given in kinds.items():
+            values = given if kind in DELAY_TABLES else given["values"]
+            assert np.allclose(read[group + (kind,)][2], values, rtol=1e-6)
+    whens = {key[3] for key in read if key[:3] == ("SE", "CLK", "setup_rising")}
+    assert whens == {"(D * !SI)", "(!D * SI)", ""}
+    run_sta(tmp_path, path, [SCAN])
+
+
+def test_a_group_whose_when_the_kit_lacks_fails(tmp_path):
+    tables = scan_tables()
+    tables["timing"][("D", "CLK", "setup_rising", "(SE * SI)")] = tables["timing"][("D", "CLK", "setup_rising", "")]
+    with pytest.raises(ValueError, match=r"no timing group \('D', 'CLK', 'setup_rising', '\(SE \* SI\)'\)"):
+        write(tmp_path / "scan.lib", cell=SCAN, tables=tables)
+
+
+def test_table_names_spell_out_the_when():
+    assert liberty.table_name(("SE", "CLK", "hold_rising", "(!D * SI)", "fall_constraint")) == \
+        "SE_hold_rising_fall_constraint_when_not_D_and_SI"
+    assert liberty.table_name(("QN", "CLK", "rising_edge", "", "cell_rise")) == "CLK_QN_cell_rise"

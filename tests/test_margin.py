@@ -7,8 +7,8 @@ from conftest import CASES, CELL
 from toage import cli, kitcell, liberty, margin, scenario
 
 SCENARIO = CASES / "margin_flop.toml"
-ARC = ("QN", "CLK", "rising_edge")
-SETUP = ("D", "CLK", "setup_rising")
+ARC = ("QN", "CLK", "rising_edge", "")
+SETUP = ("D", "CLK", "setup_rising", "")
 SLEWS = [5.0, 40.0]
 LOADS = [0.72, 2.88]
 CONSTRAINT_SLEWS = [5.0, 40.0, 160.0]

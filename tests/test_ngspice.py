@@ -81,8 +81,8 @@ def test_render_fills_every_field():
 
 
 def test_render_rejects_a_missing_field():
-    values = {name: "1" for name in capacitance_fields() if name != "SIDE_PIN"}
-    with pytest.raises(KeyError, match="no value for SIDE_PIN"):
+    values = {name: "1" for name in capacitance_fields() if name != "SIDES"}
+    with pytest.raises(KeyError, match="no value for SIDES"):
         ngspice.render("capacitance.sp", values)
 
 

@@ -1,22 +1,31 @@
+import dataclasses
+
 import pytest
 
 from conftest import REPOSITORY
 from toage import scenario
 
 SAMPLE = REPOSITORY / "scenarios" / "sample.toml"
+CALIBRATION = REPOSITORY / "scenarios" / "calibration.toml"
 CI = REPOSITORY / "scenarios" / "ci.toml"
 
 
 def test_sample_and_ci_load():
     sample = scenario.load(SAMPLE)
     ci = scenario.load(CI)
-    assert sample.cells == ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R")
+    calibration = scenario.load(CALIBRATION)
+    assert sample.cells == ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R",
+                            "DFFHQNx1_ASAP7_75t_SL")
+    assert calibration.cells == sample.cells[:2]
     assert ci.cells == ("DFFHQNx1_ASAP7_75t_R",)
     assert ci.corners() == ["tt_fresh", "tt_10y"]
-    assert ci.workload == sample.workload and ci.workload.clock_duty == 0.5
+    assert sample.workload.inputs == {"SE": {"level": 0}, "SI": {"toggle": 0.5}}
+    for other in (ci, calibration):
+        assert dataclasses.replace(other.workload, inputs=sample.workload.inputs) == sample.workload
+        assert other.model.prefactor == sample.model.prefactor
+        assert other.model.calibration == sample.model.calibration
+    assert ci.workload.clock_duty == 0.5
     assert ci.model.pbti_fraction == sample.model.pbti_fraction == 1.0
-    assert ci.model.prefactor == sample.model.prefactor
-    assert ci.model.calibration == sample.model.calibration
     assert set(sample.model.prefactor) == {"rd_h2", "rd_h", "jedec"}
     assert sample.constraint_slews == () and sample.refine
     assert ci.constraint_slews == (5.0, 40.0, 160.0, 320.0) and not ci.refine
@@ -29,15 +38,17 @@ def test_sample_and_ci_load():
     ('lifetimes = ["10y"]', 'lifetimes = ["10 years"]', "10 years"),
     ("data_toggle = 0.5", "data_toggle = 1.5", "data_toggle"),
     ("seed = 1\n", "seed = 1.5\n", "seed"),
-    ("[model]\n", "[workload.inputs]\nSE = { probability = 0.5 }\n\n[model]\n", "SE needs level"),
+    ("SE = {level = 0}", "SE = { probability = 0.5 }", "SE needs level"),
     ("[model]\n", "[constraints]\nslews_ps = [40, 5]\n\n[model]\n", "slews_ps must be two or more increasing"),
     ("[model]\n", "[constraints]\nslews_ps = [40]\n\n[model]\n", "slews_ps must be two or more increasing"),
     ("[model]\n", "[constraints]\nslews_ps = [5, \"40\"]\n\n[model]\n", "slews_ps must be two or more"),
     ("[model]\n", "[constraints]\nrefine = 1\n\n[model]\n", "refine must be true or false"),
     ("[model]\n", "[constraints]\ngrid = 1\n\n[model]\n", "unknown key grid"),
+    ("activation_energy_ev = 0.14", "activation_energy_ev = 0.15", "activation_energy_ev differs from that of"),
 ])
 def test_bad_scenario(tmp_path, old, new, message):
     text = SAMPLE.read_text()
+    (tmp_path / "calibration.toml").write_text(CALIBRATION.read_text())
     assert text.count(old) == 1
     path = tmp_path / "bad.toml"
     path.write_text(text.replace(old, new))

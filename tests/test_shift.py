@@ -191,7 +191,7 @@ def test_jedec_scenario_loads():
     assert (model.nbti, model.pbti) == ("jedec", "jedec")
     assert model.jedec == scenario.Jedec(time_exponent=0.2, voltage_exponent=2)
     assert model.prefactor == {"jedec": 3.392687e-01}
-    assert scenario.load(REPOSITORY / "scenarios" / "sample.toml").model.jedec == model.jedec
+    assert scenario.load(REPOSITORY / "scenarios" / "calibration.toml").model.jedec == model.jedec
 
 
 @pytest.mark.parametrize("old, new, message", [

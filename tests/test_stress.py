@@ -1,4 +1,5 @@
 import concurrent.futures
+import dataclasses
 import math
 
 import numpy as np
@@ -166,3 +167,31 @@ def test_stress_transient_just_past_its_limit_fails(build, monkeypatch):
     assert not (build / "stress" / "halted.csv").exists()
     monkeypatch.setattr(stress, "POINTS_PER_MAX_STEP", (needed + 0.5) / steps)
     assert run_session(sc, build, path, "inside").equals(first)
+
+
+SCAN = "SDFHx1_ASAP7_75t_R"
+
+
+def scan_case(inputs):
+    return with_workload(dataclasses.replace(case("flop.toml"), cells=(CELL, SCAN)), inputs=inputs)
+
+
+@pytest.mark.parametrize("inputs, message", [
+    ({"SE": {"level": 0}}, f"{SCAN}: the workload gives no level or toggle probability for SI"),
+    ({"SI": {"toggle": 0.5}}, f"{SCAN}: the workload gives no level or toggle probability for SE"),
+    ({"SE": {"level": 0}, "SI": {"toggle": 0.5}, "RESET": {"level": 1}}, "sets RESET, which no cell"),
+    ({"SE": {"level": 0}, "SI": {"toggle": 0.5}, "CLK": {"level": 1}}, "sets CLK, which follows"),
+])
+def test_a_workload_that_misses_or_names_a_wrong_input_fails(inputs, message):
+    with pytest.raises(stress.StressError, match=message):
+        stress.check_workload(scan_case(inputs))
+
+
+def test_the_scan_inputs_follow_their_own_settings():
+    sc = scan_case({"SE": {"level": 0}, "SI": {"toggle": 0.5}})
+    stress.check_workload(sc)
+    stim = stress.stimulus(sc, ["CLK", "D", "SE", "SI"])
+    assert set(stim.levels) == {"D", "SI"}
+    assert all(volts == 0.0 for _, volts in stim.sources["SE"])
+    # The base flop ignores the scan flop's settings.
+    assert set(stress.stimulus(sc, INPUTS).sources) == set(INPUTS)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from conftest import CASES, CELL, REPOSITORY, fresh_netlist, kit_cell
 
-from toage import liberty, scenario, unseen
+from toage import kitcell, liberty, netlist, scenario, unseen
 
 INDEX_1 = [5.0, 40.0, 320.0]
 INDEX_2 = [1.0, 2.0, 4.0]
@@ -41,7 +41,8 @@ def points_file(tmp_path, text):
 
 def test_the_committed_list_reads_and_covers_every_table():
     points = unseen.read_points(CASES / "unseen_points.csv")
-    tables = {point.key[3] for point in points}
+    tables = {point.key[4] for point in points}
+    assert {point.key[3] for point in points} == {""}
     assert tables == {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
                       "fall_constraint"}
     assert {point.key[2] for point in points} == {"rising_edge", "setup_rising", "hold_rising"}
@@ -49,7 +50,7 @@ def test_the_committed_list_reads_and_covers_every_table():
 
 def test_the_constraint_points_cover_every_interval_of_the_ci_grid():
     slews = scenario.load(REPOSITORY / "scenarios" / "ci.toml").constraint_slews
-    points = [point for point in unseen.read_points(CASES / "unseen_points.csv") if point.key[3].endswith("constraint")]
+    points = [point for point in unseen.read_points(CASES / "unseen_points.csv") if point.key[4].endswith("constraint")]
     for key in {point.key for point in points}:
         for axis in (0, 1):
             values = [(point.index_1, point.index_2)[axis] for point in points if point.key == key]
@@ -82,7 +83,7 @@ def test_missing_list_fails(tmp_path):
         unseen.read_points(tmp_path / "none.csv")
 
 
-KEY = ("QN", "CLK", "rising_edge", "cell_rise")
+KEY = ("QN", "CLK", "rising_edge", "", "cell_rise")
 TABLES = {KEY: (np.array(INDEX_1), np.array(INDEX_2), VALUES)}
 
 
@@ -94,7 +95,7 @@ def test_a_point_on_the_grid_or_outside_it_is_refused(index_1, index_2):
 
 def test_a_point_of_a_table_not_written_is_refused():
     with pytest.raises(unseen.UnseenError, match="no written table"):
-        unseen.check_off_grid([unseen.Point(("QN", "CLK", "rising_edge", "cell_fall"), 12.0, 1.5)], TABLES)
+        unseen.check_off_grid([unseen.Point(("QN", "CLK", "rising_edge", "", "cell_fall"), 12.0, 1.5)], TABLES)
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["worse last", "worse first"])
@@ -187,10 +188,10 @@ def test_interpolation_agrees_with_opensta(tmp_path):
         for edge, delay, slew in (("^", "cell_rise", "rise_transition"), ("v", "cell_fall", "fall_transition")):
             for quantity, kind in (("Delay", delay), ("Slew", slew)):
                 expected.append(("Reg Clk to Q", f"CLK ^ -> QN {edge}", quantity,
-                                 ("QN", "CLK", "rising_edge", kind), clock_slew, load))
+                                 ("QN", "CLK", "rising_edge", "", kind), clock_slew, load))
         for arc_type, check in (("setup", "setup_rising"), ("hold", "hold_rising")):
             for edge, kind in (("^", "rise_constraint"), ("v", "fall_constraint")):
-                expected.append((arc_type, f"CLK ^ -> D {edge}", "Check", ("D", "CLK", check, kind), data_slew,
+                expected.append((arc_type, f"CLK ^ -> D {edge}", "Check", ("D", "CLK", check, "", kind), data_slew,
                                  clock_slew))
     # Every table kind is looked up once more inside the last interval of both its axes.
     for *_, key, index_1, index_2 in expected[len(expected) // 2:]:
@@ -204,12 +205,27 @@ def test_interpolation_agrees_with_opensta(tmp_path):
 
 def test_each_unseen_point_is_a_job_of_its_own(build):
     points = [unseen.Point(KEY, 12.0, 1.5), unseen.Point(KEY, 12.0, 3.5),
-              unseen.Point(("D", "CLK", "setup_rising", "rise_constraint"), 12.0, 1.5)]
+              unseen.Point(("D", "CLK", "setup_rising", "", "rise_constraint"), 12.0, 1.5)]
     tables = TABLES | {points[2].key: (np.array(INDEX_1), np.array(INDEX_2), VALUES)}
     sessions, searches = unseen.jobs(kit_cell(), "tt_fresh", fresh_netlist(build), points, tables)
-    names = [job.name for job, _ in sessions.values()] + [search.name for search in searches.values()]
+    names = [job.name for by_state in sessions.values() for job, _ in by_state] + [
+        search.name for search in searches.values()]
     assert len(names) == len(set(names)) == 3
     # The search starts from the table's own value there.
     (search,) = searches.values()
     assert search.start == pytest.approx(13.3)
     assert search.spread == pytest.approx(unseen.limit(13.3))
+
+
+def test_the_scan_flop_is_checked_in_every_side_state(build):
+    """A delay point runs each of the four clock-to-QN states, and a point of the D setup group without a when
+    searches both of its states."""
+    cell = kitcell.read("SDFHx1_ASAP7_75t_R", "tt")
+    path = build / "netlists" / "tt_fresh" / f"{cell.name}.sp"
+    netlist.write(path, netlist.extract(cell.name).text)
+    points = [unseen.Point(KEY, 12.0, 1.5), unseen.Point(("D", "CLK", "setup_rising", "", "rise_constraint"), 12.0, 1.5)]
+    tables = TABLES | {points[1].key: (np.array(INDEX_1), np.array(INDEX_2), VALUES)}
+    sessions, searches = unseen.jobs(cell, "tt_fresh", path, points, tables)
+    assert [meta["state"].label for _, meta in sessions[("QN", 12.0, 1.5)]] == [
+        "SE=0,SI=0", "SE=0,SI=1", "D=0,SE=1", "D=1,SE=1"]
+    assert [arc_.state.label for arc_ in searches[points[1]].arcs] == ["SE=0,SI=0", "SE=0,SI=1"]

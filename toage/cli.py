@@ -158,8 +158,8 @@ def constraint_grid(sc, kit_arc):
 
 
 def constraint_comment():
-    return (f"Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the "
-            f"flop captures the right value with clock-to-Q at most {constraint.PUSHOUT * 100:g} % above that of a "
+    return (f"Setup and hold of a data input are the least signed offsets of its edge from the clock edge at "
+            f"which the flop captures the right value with clock-to-Q at most {constraint.PUSHOUT * 100:g} % above that of a "
             f"reference run with the data edge {constraint.REFERENCE_OFFSET_PS:g} ps away, judged by the output's "
             f"level at that time, with the lightest load of the cell's delay tables on the output. One reference "
             f"run at a {constraint.REFERENCE_DATA_SLEW_PS:g} ps data slew serves each clock slew. Breakpoints "
@@ -169,7 +169,9 @@ def constraint_comment():
             f"level place the crossing, starting from a prediction off the points searched before it, or for an "
             f"aged table from the fresh value plus the predicted shift. It ends when a failing and a passing "
             f"trial lie less than {constraint.RESOLUTION_PS:g} ps apart, and the value is interpolated between "
-            f"them.")
+            f"them. The other data inputs hold the levels that a timing group's when states, and a group without "
+            f"one takes the largest value of the side states in which its pin decides what the flop captures. "
+            f"Clock-to-Q is that of the slowest side state at each point and output edge.")
 
 
 def refine_tables(tables, build):

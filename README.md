@@ -27,7 +27,7 @@ Both install the Python packages (numpy, scipy, pandas, matplotlib, liberty-pars
 
 ## Cells
 
-The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx1 and the SL twin of DFFHQNx1. The kit has no cell called ASYNC_DFFHx1. Its only flop with asynchronous inputs is DFFASRHQNx1, so that cell stands in. This release characterises DFFHQNx1_ASAP7_75t_R and DFFHQNx3_ASAP7_75t_R, with clock-to-QN, setup and hold of D and pin capacitance, and `signoff/pending` lists the rest.
+The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx1 and the SL twin of DFFHQNx1. The kit has no cell called ASYNC_DFFHx1. Its only flop with asynchronous inputs is DFFASRHQNx1, so that cell stands in. This release characterises DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_R, the scan flop SDFHx1_ASAP7_75t_R and the super-low-Vt twin DFFHQNx1_ASAP7_75t_SL, with clock-to-QN, setup and hold of every data input and pin capacitance, and `signoff/pending` lists the rest.
 
 ## Flow
 
@@ -50,7 +50,7 @@ Each cell's subcircuit and its extracted-net subcircuits come from the kit's `.s
 
 ### Stress
 
-One ngspice session per cell runs the workload at the tt models, the stress temperature and the stress supply, with the cell's output loaded by 2.88 fF. The clock has the stated period and duty. Each random input changes in the middle of the clock's low phase with the stated toggle probability, drawn from the scenario's seed, and the drawn sequence is followed by its complement. The complement makes the long-term level of every random input one half, whatever the seed drew, so a device gated by the data sees the stated workload even at a low toggle probability. Eight settling cycles come first and are not counted, and the maximum time step is 10 ps.
+One ngspice session per cell runs the workload at the tt models, the stress temperature and the stress supply, with the cell's output loaded by 2.88 fF. The clock has the stated period and duty. D toggles with the data toggle probability, and every other input holds the level or toggles with the probability that `[workload.inputs]` gives it. The sample holds the scan flop in mission mode, with SE low and SI toggling as the data does. Each random input changes in the middle of the clock's low phase with the stated toggle probability, drawn from the scenario's seed, and the drawn sequence is followed by its complement. The complement makes the long-term level of every random input one half, whatever the seed drew, so a device gated by the data sees the stated workload even at a low toggle probability. Eight settling cycles come first and are not counted, and the maximum time step is 10 ps.
 
 A PMOS is stressed while V(gate) − V(source) < −vdd/2 and an NMOS while V(gate) − V(source) > vdd/2, the source being the higher channel terminal of a PMOS and the lower of an NMOS. The stress table holds each device's stress fraction, gate-high fraction and mean gate-source bias while stressed. The waveform file is deleted once the table is written, unless the reference test of the shift chain asks to keep it.
 
@@ -79,7 +79,7 @@ The BSIM-CMG model cards hold no threshold parameter, so `toage/threshold.py` me
 | lvt | 209.8 mV | 200.8 mV |
 | slvt | 146.9 mV | 138.5 mV |
 
-The NBTI prefactor belongs to the process, so we calibrate it once, on the sample scenario, with `make calibrate`: the most-stressed PMOS of the sample's cells shifts 50 mV at ten years. The value and its calibration record are stored in `scenarios/sample.toml`, and every other scenario takes them from there through `calibrated_in`. Where the calibrated scenario has a `[model.jedec]` table, as the sample has, `toage calibrate` also prints g0, calibrated on the same device with its overdrive, which the record keeps as `overdrive_V`. g0 holds only for the exponents it was calibrated with, so a scenario that takes it through `calibrated_in` must have the same `[model.jedec]` table as the scenario it names.
+The NBTI prefactor belongs to the process, so we calibrate it once, with `make calibrate` on `scenarios/calibration.toml`: the most-stressed PMOS of DFFHQNx1 and DFFHQNx3 under the sample workload shifts 50 mV at ten years. The value and its calibration record are stored in that file, and every other scenario takes them from there through `calibrated_in`, so adding a cell to the sample does not move the model. A scenario that takes the prefactor must have the activation energy it was calibrated with. Where the calibrated scenario has a `[model.jedec]` table, as the sample has, `toage calibrate` also prints g0, calibrated on the same device with its overdrive, which the record keeps as `overdrive_V`. g0 holds only for the exponents it was calibrated with, so a scenario that takes it through `calibrated_in` must have the same `[model.jedec]` table as the scenario it names.
 
 ### Benches
 
@@ -87,9 +87,11 @@ Benches are SPICE deck templates in `toage/decks/`. The benches and the Liberty 
 
 | arc | method |
 |---|---|
-| CLK to Q or QN, rising_edge | a preparing clock edge, then the data rises and falls, each followed by a measured clock edge |
-| D to CLK, setup_rising and hold_rising | a search over the data edge's offset from the clock edge, one short transient a trial, below |
-| input pin capacitance | the pin pulses twice with the other input at each level; the charge that each edge of the second pulse draws, over the swing, gives the rise and fall capacitance |
+| CLK to Q or QN, rising_edge | a preparing clock edge, then the data pin rises and falls, each followed by a measured clock edge, in every side state, and the slowest state taken at each point |
+| D, SE or SI to CLK, setup_rising and hold_rising | a search over the data edge's offset from the clock edge, one short transient a trial, below |
+| input pin capacitance | the pin pulses twice with the other inputs at every combination of levels; the charge that each edge of the second pulse draws, over the swing, gives the rise and fall capacitance, the largest over the combinations |
+
+A cell with more data inputs than D, such as the scan flop with SE and SI, is benched in side states (`toage/states.py`). A side state names the input that the bench moves and the level at which it holds each other data input. We evaluate the ff group's `next_state` and the output's `function` for each state, so the captured value and the output's edge follow from the kit's own Liberty. A setup or hold group of the kit takes the states that its `when` allows and in which its pin decides what the clock edge captures. SE setup `when (D * !SI)`, for instance, holds D high and SI low, and the SE group without a `when` covers both states in which D and SI differ. Each state's table is searched on its own, a group without a `when` takes the larger value of its states at each point, and groups that share a state share its search. The clock-to-QN arc has no `when`, so its sessions cover every level of D, SE and SI between them, four for the scan flop, and at each point and output edge its delay is that of the slowest state, with the transition of the same state. `toage lib` prints how many points each state won.
 
 Inputs are straight ramps whose 10 to 90 % time is the index value. Delays are taken at 50 % and transitions from 10 to 90 %, as the kit's thresholds state. Every transient starts with `uic`, because the kit's flops do not reach a DC operating point in ngspice, and clocks the cell into a known state. Five expected output transitions separate each measured edge from the last preparing edge, with the expected transition bounded by 20 ps plus 11 ps per fF, and a session whose measured transitions break that rule is an error. A breakpoint source holds the time step to a two-hundredth of a window after each measured clock edge, as long as the clock ramp and two expected transitions, and elsewhere the step may grow to a twentieth of the expected transition or 10 ps, whichever is less. Steps longer than 10 ps stop the transient at slow clock ramps and large loads, with a time step too small at the clock input's gate. Without the windows, the solver's own choice of steps moved results by more than the zero-shift bound, as `doc/results.md` records.
 
@@ -141,7 +143,7 @@ Each trial is an ngspice session of its own, cached like every session, and the 
 
 Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. A check runs two trials, at the ends of the band of values that lie within that limit of the interpolation. Where the lower fails and the upper passes, the midpoint lies within the limit and is decided. Otherwise the midpoint is searched in full from those two trials. Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most two added points, and a refined table gets a template named by its size.
 
-`toage lib` prints a line for each constraint table with the most time points of one trial and, where refined, the worst midpoint miss left on each axis, and each cell's `constraint_tables.csv` holds the same figures. A table that still misses after its two added points is left out of its library together with the rest of its arc, and it must stand in the pending list as `plan:refinement:SCENARIO:CORNER:CELL:ARC`, for instance `plan:refinement:sample:tt_10y:DFFHQNx3_ASAP7_75t_R:D_hold_rising_fall_constraint`, with its miss as the reason. `make lib` passes `--pending signoff/pending`. `toage lib` fails where such a table has no row, where a row of the scenario names a table that no longer misses, and where a table misses and no pending list was given.
+`toage lib` prints a line for each constraint table with the most time points of one trial and, where refined, the worst midpoint miss left on each axis, and each cell's `constraint_tables.csv` holds the same figures. A table that still misses after its two added points is left out of its library together with the rest of its timing group, and it must stand in the pending list as `plan:refinement:SCENARIO:CORNER:CELL:TABLE`, for instance `plan:refinement:sample:tt_10y:DFFHQNx3_ASAP7_75t_R:D_hold_rising_fall_constraint`, with its miss as the reason. A group's `when` is spelt out after the table's name, as in `SE_setup_rising_rise_constraint_when_D_and_not_SI`. `make lib` passes `--pending signoff/pending`. `toage lib` fails where such a table has no row, where a row of the scenario names a table that no longer misses, and where a table misses and no pending list was given.
 
 The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.toml`: a fixed 4 × 4 sub-grid of the kit's index values, 5, 40, 160 and 320 ps on both axes, without refinement. The architecture's 3 × 3 sub-grid of 5, 40 and 320 ps missed the unseen-point gate by up to 5.6 ps, as `doc/results.md` records, because setup and hold bend strongly between clock slews of 40 and 320 ps.
 
@@ -157,7 +159,7 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 
 ### Liberty
 
-The structure of each written cell comes from the kit's sequential Liberty through liberty-parser: header, units, thresholds, templates, pins, pg_pins, the ff group, functions, related_pin, timing_type and timing_sense. No kit table value, capacitance or power group is carried over, and neither is the kit's normalized driver waveform, so the tables stand for straight-ramp inputs. Each library's comment names the run that made it and states the benches' rules: the time steps, the deck options, the pushout, the bracket rules and the resolution of the constraint search.
+The structure of each written cell comes from the kit's sequential Liberty through liberty-parser: header, units, thresholds, templates, pins, pg_pins, the ff group, functions, related_pin, timing_type, timing_sense and `when`. Each timing group of the kit that we bench is written with tables of its own, so the scan flop keeps its three setup groups of each data input. No kit table value, capacitance or power group is carried over, and neither is the kit's normalized driver waveform, so the tables stand for straight-ramp inputs. Each library's comment names the run that made it and states the benches' rules: the time steps, the deck options, the pushout, the bracket rules and the resolution of the constraint search.
 
 ## Checks of the shift chain
 
@@ -209,11 +211,11 @@ A scenario is a TOML file. `scenarios/sample.toml` is the default of `make` and 
 | stress.max_step_ps, stress.settling_cycles | time step and uncounted cycles of the stress session |
 | workload.clock_period_ns, workload.clock_duty | the stress clock |
 | workload.data_toggle, workload.cycles, workload.seed | probability that D changes in a cycle, cycles drawn, and the seed |
-| workload.inputs | a `level` or `toggle` for every other input; an input with neither is an error |
+| workload.inputs | a `level` or `toggle` for each input other than CLK and D; a cell's input with neither, or an input that no cell has, is an error before any session runs |
 | model.nbti, model.pbti | law of each polarity |
 | model.pbti_fraction, model.activation_energy_ev | PBTI prefactor as a fraction of the NBTI one, and Ea |
 | model.jedec | time_exponent and voltage_exponent of the jedec law |
-| model.prefactor, model.calibration | the calibrated NBTI prefactor of each law and its record (sample only) |
+| model.prefactor, model.calibration | the calibrated NBTI prefactor of each law and its record (`scenarios/calibration.toml` only) |
 | model.calibrated_in | the scenario whose prefactor this one reuses |
 | constraints.slews_ps | a sub-grid of the kit's constraint index values, used on both axes; the kit's grid if absent |
 | constraints.refine | midpoint refinement of the constraint tables; true if absent |

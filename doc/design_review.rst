@@ -131,7 +131,10 @@ Findings
      - The plan gave the clock gate a rising and a falling combinational arc with ENA high. The kit has one
        plain combinational arc and two combinational_fall arcs with ``when`` conditions.
      - Arcs follow the kit's timing groups, and each bench sets the side inputs to the arc's ``when`` state.
-     - Not built yet. The clock gate will bring its Liberty check in signoff.
+     - The rule is built for the scan flop, whose setup and hold groups carry ``when`` conditions.
+       ``toage/states.py`` reads each group's side states from its ``when`` and the kit's functions, and
+       ``tests/test_states.py`` checks one group of each kind of condition, and ``tests/test_constraint.py`` a bench
+       deck that holds the side inputs of an SE group at its state. The clock gate is not built yet and will bring its Liberty check in signoff.
    * - R15
      - medium
      - With 300 ps of settling before the measured edge, clock-to-QN at the largest grid corner read 5.2 %

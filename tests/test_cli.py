@@ -180,3 +180,10 @@ def test_a_group_of_two_states_takes_the_larger_value_at_each_point(order):
     assert table.grid.tolist() == [[2.0, 5.0], [-3.0, 2.5]]
     assert sorted({point.state for point in table.points}) == ["SE=0,SI=0", "SE=0,SI=1"]
     assert len(table.points) == 8
+
+
+def test_the_unseen_gate_of_a_cell_the_scenario_lacks_fails(build):
+    result = toage(build, "unseen", REPOSITORY / "scenarios" / "ci.toml", CASES / "unseen_points.csv",
+                   "--cell", "SDFHx1_ASAP7_75t_R")
+    assert result.returncode == 1
+    assert result.stderr.startswith("toage: error: scenario ci has no cell SDFHx1_ASAP7_75t_R")

@@ -229,3 +229,22 @@ def test_the_scan_flop_is_checked_in_every_side_state(build):
     assert [meta["state"].label for _, meta in sessions[("QN", 12.0, 1.5)]] == [
         "SE=0,SI=0", "SE=0,SI=1", "D=0,SE=1", "D=1,SE=1"]
     assert [arc_.state.label for arc_ in searches[points[1]].arcs] == ["SE=0,SI=0", "SE=0,SI=1"]
+
+
+def test_a_list_with_a_when_column_names_each_group(tmp_path):
+    text = ("pin,related_pin,timing_type,when,table,index_1,index_2\n"
+            "SE,CLK,setup_rising,(D * !SI),rise_constraint,12,25\nSE,CLK,setup_rising,,fall_constraint,12,25\n")
+    first, second = unseen.read_points(points_file(tmp_path, text))
+    assert first.key == ("SE", "CLK", "setup_rising", "(D * !SI)", "rise_constraint")
+    assert second.key == ("SE", "CLK", "setup_rising", "", "fall_constraint")
+    with pytest.raises(unseen.UnseenError, match="must have the columns"):
+        unseen.read_points(points_file(tmp_path, text.replace(",when,", ",condition,")))
+
+
+def test_the_scan_list_covers_every_group_of_the_scan_flop_but_those_of_the_main_list():
+    groups = {arc.group for arc in kitcell.read("SDFHx1_ASAP7_75t_R", "tt").arcs
+              if arc.key[2] in ("setup_rising", "hold_rising")}
+    scan = {point.key for point in unseen.read_points(CASES / "unseen_scan_points.csv")}
+    main = {point.key for point in unseen.read_points(CASES / "unseen_points.csv")}
+    assert {key[:4] for key in scan | main if key[2] != "rising_edge"} == groups
+    assert all(len({key[4] for key in scan if key[:4] == group}) == 2 for group in groups - {key[:4] for key in main})

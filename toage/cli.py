@@ -521,13 +521,16 @@ def arc_text(row):
     return f"{row['related_pin']} to {row['pin']} {row['timing_type']}"
 
 
-def unseen_sweep(sc, build, points_path):
-    """The unseen-point gate on every cell and corner of the scenario; True where the worst error is in bounds."""
+def unseen_sweep(sc, build, points_path, cells=None):
+    """The unseen-point gate on every cell, or the cells given, and every corner of the scenario; True where the
+    worst error is in bounds."""
     points = unseen.read_points(points_path)
+    if unknown := set(cells or ()) - set(sc.cells):
+        raise unseen.UnseenError(f"scenario {sc.name} has no cell {', '.join(sorted(unknown))}")
     plan, jobs = [], []
     for corner in sc.corners():
         library = Path(build) / "lib" / corner / f"toage_{corner}.lib"
-        for cell in sc.cells:
+        for cell in cells or sc.cells:
             tables = liberty.cell_tables(library, cell)
             unseen.check_off_grid(points, tables)
             kit_cell = kitcell.read(cell, scenario.split_corner(corner)[0])
@@ -613,6 +616,7 @@ def main(argv=None):
     sweep = commands.add_parser("unseen")
     sweep.add_argument("scenario")
     sweep.add_argument("points", help="CSV list of off-grid points")
+    sweep.add_argument("--cell", action="append", help="a cell of the scenario to judge; all of them if none")
     margins = commands.add_parser("margin")
     margins.add_argument("scenario")
     margins.add_argument("--pending", help="the pending list whose margin rows must match the short arcs")
@@ -632,7 +636,7 @@ def main(argv=None):
             ratios(sc, args.build, args.slew, args.load)
             return 0
         if args.command == "unseen":
-            return 0 if unseen_sweep(sc, args.build, args.points) else 1
+            return 0 if unseen_sweep(sc, args.build, args.points, args.cell) else 1
         if args.command == "margin":
             return 0 if margin_report(sc, args.build, args.pending) else 1
         if args.command == "cost":

@@ -15,6 +15,9 @@ from . import bench, constraint, liberty
 RELATIVE_LIMIT = 0.05
 ABSOLUTE_LIMIT_PS = 2.0
 FIELDS = ["pin", "related_pin", "timing_type", "table", "index_1", "index_2"]
+# A list of a cell with conditional groups names each point's group by its when, left empty for the
+# unconditional group.
+WHEN_FIELDS = FIELDS[:3] + ["when"] + FIELDS[3:]
 
 
 class UnseenError(Exception):
@@ -24,7 +27,6 @@ class UnseenError(Exception):
 @dataclasses.dataclass(frozen=True)
 class Point:
     key: tuple  # (pin, related_pin, timing_type, when, table), the unconditional group's with when ''
-
     index_1: float
     index_2: float
 
@@ -36,8 +38,9 @@ def read_points(path):
     with open(path, newline="") as stream:
         lines = [(number, line) for number, line in enumerate(stream, 1) if not line.startswith("#")]
     reader = csv.DictReader(line for _, line in lines)
-    if reader.fieldnames != FIELDS:
-        raise UnseenError(f"{path} must have the columns {', '.join(FIELDS)}")
+    if reader.fieldnames not in (FIELDS, WHEN_FIELDS):
+        raise UnseenError(f"{path} must have the columns {', '.join(FIELDS)}, or {', '.join(WHEN_FIELDS)}")
+    fields = reader.fieldnames
     # Messages name the line of the file, comment lines included.
     rows = [(lines[reader.line_num - 1][0], row) for row in reader]
     if not rows:
@@ -45,12 +48,12 @@ def read_points(path):
     points = []
     for number, row in rows:
         if None in row:
-            raise UnseenError(f"{path}: line {number} has more columns than {', '.join(FIELDS)}")
+            raise UnseenError(f"{path}: line {number} has more columns than {', '.join(fields)}")
         try:
-            points.append(Point((row["pin"], row["related_pin"], row["timing_type"], "", row["table"]),
-                                float(row["index_1"]), float(row["index_2"])))
+            points.append(Point((row["pin"], row["related_pin"], row["timing_type"], row.get("when", ""),
+                                 row["table"]), float(row["index_1"]), float(row["index_2"])))
         except (TypeError, ValueError):
-            raise UnseenError(f"{path}: line {number} is not {', '.join(FIELDS)}: {row}") from None
+            raise UnseenError(f"{path}: line {number} is not {', '.join(fields)}: {row}") from None
         if any(not row[name] for name in FIELDS[:4]):
             raise UnseenError(f"{path}: line {number} leaves a column empty")
     return points

@@ -2,8 +2,9 @@ import re
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 import pytest
-from conftest import CELL, D_STATE, REPOSITORY, crossings, fresh_netlist, kit_cell
+from conftest import CASES, CELL, D_STATE, REPOSITORY, crossings, fresh_netlist, kit_cell
 
 from toage import bench, constraint, kit, kitcell, netlist, refine, scenario, states
 
@@ -514,3 +515,20 @@ def test_scan_enable_setup_agrees_with_a_measured_pushout(build, table):
         assert f"targ v(QN) val=0.35 {'rise' if table == 'rise_constraint' else 'fall'}=1 td=" in job.deck
         delays[offset] = bench.run_session(job, build, version)[0]["delay"] * 1e12
     assert delays[value + 0.3] < 1.1 * reference < delays[value - 0.3]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="a listed miss, plan:method:pushout_plateau in signoff/pending")
+def test_the_aged_sl_twins_setup_is_one_value_from_any_start(build):
+    """Setup of a falling D of the SL twin at ten years, at a 5 ps D slew and a 320 ps CLK slew. Clock-to-QN sits
+    near the reference plus 10 % from about -20 to -6 ps, so trials there pass and fail by a few millivolts, and
+    the search from -5 ps ends at one crossing and the search from -15 ps at another."""
+    cell = kitcell.read("DFFHQNx1_ASAP7_75t_SL", "tt")
+    shifts = pd.read_csv(CASES / "sl_shifts_10y.csv", comment="#")
+    path = Path(build) / "netlists" / "tt_10y" / f"{cell.name}.sp"
+    netlist.write(path, netlist.aged_text(cell.netlist, dict(zip(shifts.device, shifts.dvth_mV_10y * 1e-3))))
+    arc_ = constraint.arc(cell, "tt_10y", path, "setup_rising", "fall_constraint")
+    jobs = [constraint.PointSearch([arc_], 5.0, 320.0, start, 2.0, f"from {start:g} ps") for start in (-5.0, -15.0)]
+    results = bench.run_jobs(jobs, build)
+    first, second = (results[job.name]["value:0"] for job in jobs)
+    assert abs(first - second) < constraint.RESOLUTION_PS

@@ -1,5 +1,5 @@
 library (toage_tt_fresh) {
-  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit 7cf0941, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of D are the least signed offsets of the data edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them.";
+  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit 330798e, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of a data input are the least signed offsets of its edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them. The other data inputs hold the levels that a timing group's when states, and a group without one takes the largest value of the side states in which its pin decides what the flop captures. Clock-to-Q is that of the slowest side state at each point and output edge.";
   date : "2026-12-20";
   revision : "1.0";
   delay_model : table_lookup;

@@ -353,19 +353,27 @@ def test_zero_shift_reproduces_a_fresh_constraint_table(tmp_path, monkeypatch):
     assert np.all(np.abs(zero - fresh) <= np.maximum(0.001 * np.abs(fresh), 0.05)), zero - fresh
 
 
+def measured_pushouts(arc_, build):
+    """The searched setup at 40 ps on both pins, its reference clock-to-Q, and clock-to-Q measured by its crossing
+    0.3 ps below and above the setup, with the deck of each."""
+    version = kit.ngspice_version()
+    results, _ = constraint.PointSearch([arc_], 40.0, 40.0, 0.0, constraint.FIRST_SPREAD_PS, "setup").execute(
+        build, version)
+    value = results["value:0"]
+    delays, decks = [], []
+    for offset in (value - 0.3, value + 0.3):
+        job, _ = constraint.trial_job(arc_, 40.0, 40.0, offset)
+        delays.append(bench.run_session(job, build, version)[0]["delay"] * 1e12)
+        decks.append(job.deck)
+    return results["reference:0"], delays, decks
+
+
 def test_setup_value_agrees_with_a_measured_pushout(setup_arc, build):
     """A second simulation of the definition: clock-to-QN measured by its crossing, 0.3 ps on either side of the
     searched setup, lies on either side of the reference plus 10 %."""
-    version = kit.ngspice_version()
-    results, _ = constraint.PointSearch([setup_arc], 40.0, 40.0, 0.0, constraint.FIRST_SPREAD_PS, "setup").execute(
-        build, version)
-    value, reference = results["value:0"], results["reference:0"]
-    delays = {}
-    for offset in (value - 0.3, value + 0.3):
-        job, _ = constraint.trial_job(setup_arc, 40.0, 40.0, offset)
-        delays[offset] = bench.run_session(job, build, version)[0]["delay"] * 1e12
-    assert delays[value + 0.3] < 1.1 * reference < delays[value - 0.3]
-    assert delays[value - 0.3] < 1.2 * reference
+    reference, (early, late), _ = measured_pushouts(setup_arc, build)
+    assert late < 1.1 * reference < early
+    assert early < 1.2 * reference
 
 
 def test_trial_just_past_its_point_limit_fails(setup_arc, build, monkeypatch):
@@ -504,17 +512,11 @@ def test_scan_enable_setup_agrees_with_a_measured_pushout(build, table):
     path = Path(build) / "netlists" / "tt_fresh" / f"{cell.name}.sp"
     netlist.write(path, netlist.extract(cell.name).text)
     arc_ = constraint.arc(cell, "tt_fresh", path, "setup_rising", table, states.State("SE", (("D", 1), ("SI", 0))))
-    version = kit.ngspice_version()
-    results, _ = constraint.PointSearch([arc_], 40.0, 40.0, 0.0, constraint.FIRST_SPREAD_PS, "setup").execute(
-        build, version)
-    value, reference = results["value:0"], results["reference:0"]
-    delays = {}
-    for offset in (value - 0.3, value + 0.3):
-        job, times = constraint.trial_job(arc_, 40.0, 40.0, offset)
-        # Capturing SI's 0 raises QN, since QN is the inverse of what the multiplexer passes.
-        assert f"targ v(QN) val=0.35 {'rise' if table == 'rise_constraint' else 'fall'}=1 td=" in job.deck
-        delays[offset] = bench.run_session(job, build, version)[0]["delay"] * 1e12
-    assert delays[value + 0.3] < 1.1 * reference < delays[value - 0.3]
+    reference, (early, late), decks = measured_pushouts(arc_, build)
+    # Capturing SI's 0 raises QN, since QN is the inverse of what the multiplexer passes.
+    edge = "rise" if table == "rise_constraint" else "fall"
+    assert all(f"targ v(QN) val=0.35 {edge}=1 td=" in deck for deck in decks)
+    assert late < 1.1 * reference < early
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,

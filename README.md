@@ -149,7 +149,7 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 
 ### Unseen points
 
-`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. The constraint points of each table cover every interval of both axes, and four of the seven chose nothing about the grid or the method. A point that misses fails CI, and then the grid or the method changes, never the list. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails.
+`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. The constraint points of each table cover every interval of both axes, and four of the seven chose nothing about the grid or the method. A point that misses fails CI, and then the grid or the method changes, never the list. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails. `tests/cases/unseen_scan_points.csv` adds points of every setup and hold group of the scan flop that the first list does not reach, each group named by its `when` in a column of its own. `toage unseen scenarios/sample.toml tests/cases/unseen_scan_points.csv --cell SDFHx1_ASAP7_75t_R` runs it on the sample, outside CI, and `--cell` in general judges only the cells named.
 
 ### Cost
 

@@ -8,6 +8,9 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 
 | run | what was run | where |
 |---|---|---|
+| K12 | `.ci/run` on a clean clone of commit 03b7db1, under `taskset -c 0,1` with an empty HOME, while run S8 used the other six cores | a clean clone, 2026-12-20 |
+| P2 | the SL twin's setup of a falling D on run C8's netlists at commit 5d8ab12: searches at a 9 ps D slew and CLK slews of 160 to 320 ps at both corners, trials every 2 ps of offset from −30 to +14 ps at a 5 ps D slew and a 320 ps CLK slew at tt_10y, and two searches there from −5 and −15 ps | scratch scripts, 2026-12-20, not kept |
+| C8 | `make samples` on `scenarios/ci.toml` with the SL twin added, at commit add190d, with 2 workers under `taskset -c 0,1` and an empty bench cache, while run S8 used the other six cores; then `toage lib` from that cache at commit 5d8ab12, `toage margin` with the pending list and `make unseen` | the development checkout, 2026-12-20 |
 | K10 | `.ci/run` on a clean clone of commit 32c9dd0, under `taskset -c 0,1` with an empty HOME, with the other six cores mostly idle | a clean clone, 2026-12-20 |
 | L | `cost.plan` on `scenarios/sample.toml` in one process under `taskset`, on the netlists and shifts of run S7, twice at commit 6b91ef8 and twice at commit cba0a59, with the decks of the two compared, and cProfile on 49 clock-to-Q jobs of DFFHQNx1 at commit 6b91ef8 | scratch scripts, 2026-12-20, not kept |
 | S7 | `make lib` on `scenarios/sample.toml` at commit 6b91ef8, with 4 workers under `taskset -c 4-7` and an empty bench cache of its own, then `toage lib` and `make merge` at commit cba0a59 from that cache, which printed each table's line, `toage ratios`, `toage margin` with the pending list, and, with its libraries and netlists copied into build/, `signoff run signoff/toage.toml` | a scratch folder, 2026-12-20 |
@@ -124,6 +127,19 @@ Two constraint points of the list chose the CI sample's grid. Run U missed at D 
 | tt_10y | D to CLK hold_rising | rise_constraint | 75 ps | 200 ps | 7.61 ps | 6.76 ps | +0.84 ps | 0.42 |
 
 The worst value lies at a point that chose nothing, between D slews of 40 and 160 ps, where no point lay before.
+
+### The SL twin in the CI sample
+
+Run C8 built the CI sample with the SL twin beside DFFHQNx1, on the same 4 × 4 constraint grid. Its benches took 356 s and its aged tables 182 s on two workers, and `make unseen` 213 s, so CI would have grown by about eight minutes. The unseen-point gate missed, on the twin alone:
+
+| corner | arc | table | D slew | CLK slew | table | ngspice | error | share of the bound |
+|---|---|---|---|---|---|---|---|---|
+| tt_10y | D to CLK setup_rising | fall_constraint | 9 ps | 290 ps | −8.84 ps | −19.97 ps | +11.13 ps | 5.56 |
+| tt_fresh | D to CLK setup_rising | fall_constraint | 75 ps | 200 ps | −0.58 ps | −3.53 ps | +2.95 ps | 1.47 |
+
+The miss is not the grid's. Run P2 ran the twin's aged setup of a falling D at a 5 ps D slew and a 320 ps CLK slew at every 2 ps of offset. The trials pass from −20 to −12 ps, fail at −10 and −8 ps, and pass again from −6 ps on, with margins within 0.013 V of the half supply from −22 to −4 ps. With a CLK slew this slow, QN follows the clock ramp, clock-to-QN hardly depends on when D arrives in that range, and it sits close to the reference plus 10 %. The 10 % criterion then has two crossings. A search from −5 ps ends at −6.11 ps, as the table's did, and one from −15 ps at −21.12 ps. The unseen point's search started from the table's interpolation of −8.84 ps and found the lower crossing. A finer grid would not mend this, so the twin stays out of the CI sample, and `tests/test_constraint.py` keeps the two searches as a listed miss under `plan:method:pushout_plateau`.
+
+In run C8 five of the twin's eight arcs also moved by less than twice the arcs check's tolerance with age: both QN transitions, at all 49 points, with margins of 0.715 and 0.845, and three of its four constraint tables, with margins of 0.482 to 0.550. The SL devices have more overdrive, so the same threshold shifts slow them less. At 20 ps and 46.08 fF its cell_fall grew from 155.06 to 173.02 ps, by 11.6 %, where that of DFFHQNx1 grew from 220.25 to 260.20 ps, by 18.1 %.
 
 ## Refinement of the sample's constraint tables
 
@@ -380,16 +396,18 @@ Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 25
 
 ## CI time
 
-Run K10 ended in SIGNOFF PASS after 12 minutes 54 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K9 took 13 minutes 50 seconds, and run K7, with the bisection, 41 minutes 55 seconds.
+Run K12 ended in SIGNOFF PASS after 15 minutes 29 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K10 took 12 minutes 54 seconds, run K9 13 minutes 50 seconds, and run K7, with the bisection, 41 minutes 55 seconds.
 
-| step | run K7 | run K9 | run K10 |
-|---|---|---|---|
-| system packages | 0 s | 0 s | 1 s |
-| Python environment | 77 s | 44 s | 37 s |
-| tests | 619 s, 296 passed | 260 s, 348 passed | 251 s, 374 passed |
-| CI sample | 1,251 s | 315 s | 215 s |
-| unseen points | 239 s, 44 points | 56 s, 44 points | 96 s, 60 points |
-| margin | 3 s | 2 s | 2 s |
-| signoff, six planted faults included | 327 s | 153 s | 172 s |
+| step | run K7 | run K9 | run K10 | run K12 |
+|---|---|---|---|---|
+| system packages | 0 s | 0 s | 1 s | 0 s |
+| Python environment | 77 s | 44 s | 37 s | 46 s |
+| tests | 619 s, 296 passed | 260 s, 348 passed | 251 s, 374 passed | 330 s, 440 passed and 1 listed miss |
+| CI sample | 1,251 s | 315 s | 215 s | 270 s |
+| unseen points | 239 s, 44 points | 56 s, 44 points | 96 s, 60 points | 94 s, 60 points |
+| margin | 3 s | 2 s | 2 s | 1 s |
+| signoff, six planted faults included | 327 s | 153 s | 172 s | 189 s |
+
+Run K12 ran while run S8 kept the other six cores busy, and K10 on an otherwise idle machine.
 
 In run K9's CI sample the stress session took 67 s, the fresh tables with the clock-to-Q and capacitance sessions 134 s, and the aged tables 102 s, at 5.33 trials a point. Signoff's faults check took 145 s of its 153 s. In run K7 the benches took 1,102 s, nearly all of them the constraint searches at 12.5 trials a point, and the faults check 312 s. Run K6, before the shift checks, took 33 minutes 36 seconds, and run K, before constraints, 3 minutes 59 seconds. Run D timed the suite of commit 10c87ae alone: 541 s, of which the zero-shift tests took 259 s for the two constraint tables and 139 s for the clock-to-Q rows.

@@ -227,3 +227,23 @@ def test_tables_with_no_index_value_in_common_fail(build):
                                   "fall_constraint": constraint(SETUP_FRESH + 6)})
     with pytest.raises(margin.MarginError, match="no index value in common"):
         by_name(build)
+
+
+def test_a_group_left_out_of_one_library_is_not_compared(tmp_path):
+    """Hold of D stands only in the fresh library, as where refinement leaves its aged table out."""
+    build = tmp_path / "build"
+    hold = {"rise_constraint": constraint(SETUP_FRESH), "fall_constraint": constraint(SETUP_FRESH + 1)}
+    write_pair(build)
+    fresh = margin.library(build, "tt_fresh")
+    tables = {"index_1": SLEWS, "index_2": LOADS,
+              "timing": {ARC: {kind: np.asarray(values, dtype=float) for kind, values in FRESH.items()},
+                         SETUP: {"rise_constraint": constraint(SETUP_FRESH), "fall_constraint": constraint(SETUP_FRESH)},
+                         ("D", "CLK", "hold_rising", ""): hold},
+              "capacitance": {"CLK": {"rise": 0.47, "fall": 0.47}, "D": {"rise": 0.55, "fall": 0.55}}}
+    liberty.write_cell_library(kitcell.read(CELL, "tt"), "toage_tt_fresh", tables, fresh, "margin test", date="test")
+    aged = margin.library(build, "tt_10y")
+    with pytest.raises(margin.MarginError, match="tt_10y.lib lacks D CLK hold_rising"):
+        margin.compare(fresh, aged, CELL, "tt_10y")
+    names = {arc.name for arc in margin.compare(fresh, aged, CELL, "tt_10y", {"D_hold_rising_fall_constraint"})}
+    assert names == {arc.name for arc in margin.compare(margin.library(build, "tt_10y"), aged, CELL, "tt_10y")}
+    assert not any("hold" in name for name in names)

@@ -566,11 +566,14 @@ def unseen_sweep(sc, build, points_path, cells=None):
     return within
 
 
-def margin_report(sc, build, pending=None):
+def margin_report(sc, build, pending_path=None):
     """Each judged arc's move with age against twice its tolerance. With a pending list, False where a short arc
-    has no row there or a row names an arc that is not short."""
-    margins = margin.scenario_margins(sc, build)
-    problems = margin.pending_problems(margins, sc.name, pending) if pending else []
+    has no row there or a row names an arc that is not short. The groups of tables that refinement rows leave
+    out of either library are not compared."""
+    left_out = {(corner, cell, table) for (scenario_name, corner, cell, table) in
+                pending.read(pending_path, REFINEMENT_PREFIX) if scenario_name == sc.name} if pending_path else set()
+    margins = margin.scenario_margins(sc, build, left_out)
+    problems = margin.pending_problems(margins, sc.name, pending_path) if pending_path else []
     netlist.write(Path(build) / "margin" / f"{sc.name}.csv", margin.csv_text(margins))
     print(f"Margin of scenario {sc.name}, run {run_label()}: each arc's move from fresh to aged against twice the "
           f"arcs check's tolerance, 2 x max({unseen.RELATIVE_LIMIT * 100:g} %, {unseen.ABSOLUTE_LIMIT_PS:g} ps) "
@@ -584,6 +587,9 @@ def margin_report(sc, build, pending=None):
         print(f"| {arc.corner} | {arc.cell} | {arc.name} | {len(arc.points)} | {arc.margin:.3f} | "
               f"{arc.short_points} | {point.margin:.3f} | {point.index_1:g}, {point.index_2:g} | {point.fresh:.2f} | "
               f"{point.aged:.2f} | {point.move:+.2f} |")
+    for corner, cell, table in sorted(left_out):
+        print(f"\nnot compared: the timing group of {table} of {cell}, which its refinement row leaves out of the "
+              f"library of {corner}")
     for problem in problems:
         print(f"toage: {problem}", file=sys.stderr, flush=True)
     worst = margin.least(margins)

@@ -93,9 +93,13 @@ def _words(key):
     return " ".join(part for part in key if part)
 
 
-def compare(fresh_path, aged_path, cell, corner):
-    """The margin of every judged table of a cell between a fresh and an aged library."""
+def compare(fresh_path, aged_path, cell, corner, left_out=frozenset()):
+    """The margin of every judged table of a cell between a fresh and an aged library. left_out names tables
+    (liberty.table_name) whose timing groups either library leaves out, and those groups are not compared."""
     fresh, aged = liberty.cell_tables(fresh_path, cell), liberty.cell_tables(aged_path, cell)
+    groups = {key[:4] for key in fresh.keys() | aged.keys() if liberty.table_name(key) in left_out}
+    fresh = {key: table for key, table in fresh.items() if key[:4] not in groups}
+    aged = {key: table for key, table in aged.items() if key[:4] not in groups}
     judged = sorted(key for key in fresh if key[4] in JUDGED_TABLES)
     if not judged:
         raise MarginError(f"{fresh_path} holds no delay or constraint table of {cell}")
@@ -111,16 +115,20 @@ def library(build, corner):
     return Path(build) / "lib" / corner / f"toage_{corner}.lib"
 
 
-def scenario_margins(sc, build):
-    """Every arc of every cell at every aged corner of a scenario, against the fresh corner of its process."""
+def scenario_margins(sc, build, left_out=frozenset()):
+    """Every arc of every cell at every aged corner of a scenario, against the fresh corner of its process.
+    left_out holds (corner, cell, table name) of the tables that the libraries leave out, whose groups are not
+    compared at either corner."""
     if not sc.lifetimes:
         raise MarginError(f"scenario {sc.name} has no lifetime to compare with fresh")
     margins = []
     for process in sc.processes:
         for label in sc.lifetimes:
+            corners = {f"{process}_fresh", f"{process}_{label}"}
             for cell in sc.cells:
+                names = {name for corner, other, name in left_out if corner in corners and other == cell}
                 margins += compare(library(build, f"{process}_fresh"), library(build, f"{process}_{label}"), cell,
-                                   f"{process}_{label}")
+                                   f"{process}_{label}", names)
     return margins
 
 

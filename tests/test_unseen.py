@@ -248,3 +248,9 @@ def test_the_scan_list_covers_every_group_of_the_scan_flop_but_those_of_the_main
     main = {point.key for point in unseen.read_points(CASES / "unseen_points.csv")}
     assert {key[:4] for key in scan | main if key[2] != "rising_edge"} == groups
     assert all(len({key[4] for key in scan if key[:4] == group}) == 2 for group in groups - {key[:4] for key in main})
+
+
+def test_the_group_of_a_point_names_both_of_its_tables():
+    assert unseen.group_names(("D", "CLK", "setup_rising", "", "rise_constraint")) == {
+        "D_setup_rising_rise_constraint", "D_setup_rising_fall_constraint"}
+    assert "CLK_QN_fall_transition" in unseen.group_names(KEY)

@@ -484,9 +484,15 @@ def ratios(sc, build, slew, load):
             fresh = table_at(Path(build) / "cells" / f"{process}_fresh" / f"{cell}.lib", cell, slew, load)
             for label in sc.lifetimes:
                 aged = table_at(Path(build) / "cells" / f"{process}_{label}" / f"{cell}.lib", cell, slew, load)
-                for key, value in fresh.items():
-                    lines.append(f"| {cell} | {process}_{label} | {liberty.table_name(key)} | {value:.2f} | "
-                                 f"{aged[key]:.2f} | {aged[key] - value:+.2f} | {aged[key] / value:.3f} |")
+                for key in sorted(fresh.keys() | aged.keys()):
+                    name = liberty.table_name(key)
+                    if key not in fresh or key not in aged:
+                        where = f"{process}_fresh" if key not in fresh else f"{process}_{label}"
+                        lines.append(f"| {cell} | {process}_{label} | {name} | not in the library of {where} | | | |")
+                        continue
+                    value = fresh[key]
+                    lines.append(f"| {cell} | {process}_{label} | {name} | {value:.2f} | {aged[key]:.2f} | "
+                                 f"{aged[key] - value:+.2f} | {aged[key] / value:.3f} |")
     print("\n".join(lines))
 
 
@@ -521,31 +527,44 @@ def arc_text(row):
     return f"{row['related_pin']} to {row['pin']} {row['timing_type']}"
 
 
-def unseen_sweep(sc, build, points_path, cells=None):
+def left_out_tables(sc, pending_path):
+    """(corner, cell, table name) of each table that a refinement row of the scenario leaves out of a library."""
+    if pending_path is None:
+        return set()
+    return {(corner, cell, table) for (scenario_name, corner, cell, table) in
+            pending.read(pending_path, REFINEMENT_PREFIX) if scenario_name == sc.name}
+
+
+def unseen_sweep(sc, build, points_path, cells=None, pending_path=None):
     """The unseen-point gate on every cell, or the cells given, and every corner of the scenario; True where the
-    worst error is in bounds."""
+    worst error is in bounds. With a pending list, the points of a group that a refinement row leaves out of a
+    library are not judged, and the command names them."""
     points = unseen.read_points(points_path)
     if unknown := set(cells or ()) - set(sc.cells):
         raise unseen.UnseenError(f"scenario {sc.name} has no cell {', '.join(sorted(unknown))}")
-    plan, jobs = [], []
+    left_out = left_out_tables(sc, pending_path)
+    plan, jobs, not_judged = [], [], []
     for corner in sc.corners():
         library = Path(build) / "lib" / corner / f"toage_{corner}.lib"
         for cell in cells or sc.cells:
             tables = liberty.cell_tables(library, cell)
-            unseen.check_off_grid(points, tables)
+            names = {table for other_corner, other_cell, table in left_out if (other_corner, other_cell) == (corner, cell)}
+            judged = [point for point in points if not unseen.group_names(point.key) & names]
+            not_judged += [(corner, cell, point) for point in points if point not in judged]
+            unseen.check_off_grid(judged, tables)
             kit_cell = kitcell.read(cell, scenario.split_corner(corner)[0])
             sessions, searches = unseen.jobs(kit_cell, corner, Path(build) / "netlists" / corner / f"{cell}.sp",
-                                             points, tables)
-            plan.append((corner, cell, tables, sessions, searches))
+                                             judged, tables)
+            plan.append((corner, cell, judged, tables, sessions, searches))
             jobs += [job for by_state in sessions.values() for job, _ in by_state] + list(searches.values())
     started = time.monotonic()
     results = bench.run_jobs(jobs, build, report=_say)
     _say(f"unseen points: {len(jobs)} jobs in {time.monotonic() - started:.0f} s")
     rows, trials = [], []
-    for corner, cell, tables, sessions, searches in plan:
-        simulated = unseen.simulated_values(points, sessions, searches, results)
-        rows += [{"corner": corner, "cell": cell} | row for row in unseen.compare(points, tables, simulated)]
-        trials += unseen.trials(points, searches, results)
+    for corner, cell, judged, tables, sessions, searches in plan:
+        simulated = unseen.simulated_values(judged, sessions, searches, results)
+        rows += [{"corner": corner, "cell": cell} | row for row in unseen.compare(judged, tables, simulated)]
+        trials += unseen.trials(judged, searches, results)
     rows.sort(key=lambda row: -row["share"])
     netlist.write(Path(build) / "unseen" / "unseen.csv", pd.DataFrame(rows).to_csv(index=False, float_format="%.4f"))
     print(f"Unseen points of scenario {sc.name}, run {run_label()}: {len(rows)} table values at "
@@ -559,6 +578,9 @@ def unseen_sweep(sc, build, points_path, cells=None):
         print(f"| {row['corner']} | {row['cell']} | {arc_text(row)} | "
               f"{row['table']} | {row['index_1']:g} | {row['index_2']:g} | {row['table_ps']:.2f} | "
               f"{row['simulated_ps']:.2f} | {row['error_ps']:+.2f} | {row['share']:.2f} |")
+    for corner, cell, point in not_judged:
+        print(f"not judged: {cell} {liberty.table_name(point.key)} at {point.index_1:g}, {point.index_2:g} at "
+              f"{corner}, whose group its refinement row leaves out of the library")
     worst, within = unseen.worst(rows), unseen.within(rows)
     print(f"\nworst unseen-point error: {worst['error_ps']:+.2f} ps, {worst['share']:.2f} of the bound, "
           f"{'within' if within else 'beyond'} it: {worst['corner']} {worst['cell']} {worst['table']} of "
@@ -570,8 +592,7 @@ def margin_report(sc, build, pending_path=None):
     """Each judged arc's move with age against twice its tolerance. With a pending list, False where a short arc
     has no row there or a row names an arc that is not short. The groups of tables that refinement rows leave
     out of either library are not compared."""
-    left_out = {(corner, cell, table) for (scenario_name, corner, cell, table) in
-                pending.read(pending_path, REFINEMENT_PREFIX) if scenario_name == sc.name} if pending_path else set()
+    left_out = left_out_tables(sc, pending_path)
     margins = margin.scenario_margins(sc, build, left_out)
     problems = margin.pending_problems(margins, sc.name, pending_path) if pending_path else []
     netlist.write(Path(build) / "margin" / f"{sc.name}.csv", margin.csv_text(margins))
@@ -623,6 +644,7 @@ def main(argv=None):
     sweep.add_argument("scenario")
     sweep.add_argument("points", help="CSV list of off-grid points")
     sweep.add_argument("--cell", action="append", help="a cell of the scenario to judge; all of them if none")
+    sweep.add_argument("--pending", help="the pending list, whose refinement rows name the tables left out")
     margins = commands.add_parser("margin")
     margins.add_argument("scenario")
     margins.add_argument("--pending", help="the pending list whose margin rows must match the short arcs")
@@ -642,7 +664,7 @@ def main(argv=None):
             ratios(sc, args.build, args.slew, args.load)
             return 0
         if args.command == "unseen":
-            return 0 if unseen_sweep(sc, args.build, args.points, args.cell) else 1
+            return 0 if unseen_sweep(sc, args.build, args.points, args.cell, args.pending) else 1
         if args.command == "margin":
             return 0 if margin_report(sc, args.build, args.pending) else 1
         if args.command == "cost":

@@ -59,6 +59,12 @@ def read_points(path):
     return points
 
 
+def group_names(key):
+    """The names of every table of a point's timing group, as refinement rows name them."""
+    kinds = liberty.CONSTRAINT_TABLES if key[2] in constraint.CHECKS else liberty.DELAY_TABLES
+    return {liberty.table_name(key[:4] + (kind,)) for kind in kinds}
+
+
 def limit(simulated):
     return max(RELATIVE_LIMIT * abs(simulated), ABSOLUTE_LIMIT_PS)
 

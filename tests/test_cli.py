@@ -187,3 +187,11 @@ def test_the_unseen_gate_of_a_cell_the_scenario_lacks_fails(build):
                    "--cell", "SDFHx1_ASAP7_75t_R")
     assert result.returncode == 1
     assert result.stderr.startswith("toage: error: scenario ci has no cell SDFHx1_ASAP7_75t_R")
+
+
+def test_an_arc_names_its_when():
+    row = {"pin": "SE", "related_pin": "CLK", "timing_type": "setup_rising", "when": "(D * !SI)"}
+    assert cli.arc_text(row) == "SE to CLK setup_rising when (D * !SI)"
+    assert cli.arc_text(row | {"when": ""}) == "SE to CLK setup_rising"
+    assert cli.arc_text({"pin": "QN", "related_pin": "CLK", "timing_type": "rising_edge", "when": ""}) == \
+        "CLK to QN rising_edge"

@@ -521,10 +521,13 @@ def benchmark(sc, build, points, uniform_mv, repeat):
 
 
 def arc_text(row):
-    """'CLK to QN rising_edge' for a delay arc, 'D to CLK setup_rising' for a constraint."""
+    """'CLK to QN rising_edge' for a delay arc, 'D to CLK setup_rising' for a constraint, and a conditional
+    group's when after it, as in 'SE to CLK setup_rising when (D * !SI)'."""
     if row["timing_type"] in constraint.CHECKS:
-        return f"{row['pin']} to {row['related_pin']} {row['timing_type']}"
-    return f"{row['related_pin']} to {row['pin']} {row['timing_type']}"
+        text = f"{row['pin']} to {row['related_pin']} {row['timing_type']}"
+    else:
+        text = f"{row['related_pin']} to {row['pin']} {row['timing_type']}"
+    return f"{text} when {row['when']}" if row.get("when") else text
 
 
 def left_out_tables(sc, pending_path):

@@ -195,7 +195,7 @@ The reference case holds the stack M16 and M17 of DFFHQNx1, whose stress fractio
 
 ### Margin of ageing
 
-An aged library is only worth checking against ngspice if ageing moves each arc by more than the check's tolerance could hide. `toage margin` compares the fresh and aged libraries of a scenario at every index point that both tables hold. A point's margin is its move divided by twice the arcs check's tolerance, 2 × max(5 % of the fresh value, 2 ps), and an arc's margin is the median over its points. The report also gives each arc's least point and how many points are short. We take the median because ageing moves setup and hold one way at some slews and the other way at others, so every constraint table has points that hardly move, whatever the sample. An arc whose margin is at most 1 is short, and `--pending signoff/pending` requires a row `plan:margin:SCENARIO:CORNER:CELL:ARC` for each short arc and no row for any other.
+An aged library is only worth checking against ngspice if ageing moves each arc by more than the check's tolerance could hide. `toage margin` compares the fresh and aged libraries of a scenario at every index point that both tables hold. A point's margin is its move divided by twice the arcs check's tolerance, 2 × max(5 % of the fresh value, 2 ps), and an arc's margin is the median over its points. The report also gives each arc's least point and how many points are short. We take the median because ageing moves setup and hold one way at some slews and the other way at others, so every constraint table has points that hardly move, whatever the sample. An arc whose margin is at most 1 is short, and `--pending signoff/pending` requires a row `plan:margin:SCENARIO:CORNER:CELL:ARC` for each short arc and no row for any other. With the pending list, a timing group that a refinement row leaves out of either library is not compared, and the report names it. `toage unseen --pending` judges none of their points and names each, and `toage ratios` marks a table that one of the two libraries lacks.
 
 The sample's workload and PBTI fraction were chosen by a trial (R9). `make margin-trial` runs DFFHQNx1 under each scenario of `scenarios/margin/`, at clock duty 0.3 with data toggle 0.1 and at clock duty 0.5 with data toggle 0.5, each with PBTI fractions of 0.5, 0.75 and 1.0, and each with the NBTI prefactor calibrated on its own workload. The trial keeps the 7 × 7 delay grid and takes the CI sample's 4 × 4 constraint grid. The sample takes the trial with the largest least margin, clock duty 0.5, data toggle 0.5 and a PBTI fraction of 1.0. `doc/results.md` gives the trial's table.
 

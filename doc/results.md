@@ -1,13 +1,14 @@
 # Results
 
-This page records what toage gives so far: clock-to-QN, setup and hold of D and pin capacitance of DFFHQNx1 and DFFHQNx3, fresh and after ten years under the sample workload, at the tt corner, the checks of the shift chain, and what the benches cost. Each figure names the run that made it.
+This page records what toage gives so far: clock-to-QN, setup and hold of every data input and pin capacitance of DFFHQNx1, DFFHQNx3, the scan flop SDFHx1 and the SL twin of DFFHQNx1, fresh and after ten years under the sample workload, at the tt corner, the checks of the shift chain, and what the benches cost. Each figure names the run that made it.
 
-The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6, K9, S7, L and K10 use the present sample, and every earlier run used the earlier one. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6, K9, S7 and K10 the search by margins.
+The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6, K9, S7, L, K10, C8, P2, K12 and S8 use the present sample workload, and every earlier run used the earlier one. Run S8's sample also holds the scan flop, with SE low and SI toggling as D does, and the SL twin. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6, K9, S7 and K10 the search by margins.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
+| S8 | `toage run` on `scenarios/sample.toml` with the scan flop and the SL twin at commit 54b3843, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, which stopped at five tables that still missed after refinement; then, from that cache at commit 7f78d17 with their rows in the pending list, `toage lib`, `make merge`, `toage ratios`, `toage margin` with the pending list, `toage unseen` with `tests/cases/unseen_sample_points.csv` and, for the scan flop, `tests/cases/unseen_scan_points.csv`, and `signoff run signoff/toage.toml` | a clean clone, 2026-12-20 |
 | K12 | `.ci/run` on a clean clone of commit 03b7db1, under `taskset -c 0,1` with an empty HOME, while run S8 used the other six cores | a clean clone, 2026-12-20 |
 | P2 | the SL twin's setup of a falling D on run C8's netlists at commit 5d8ab12: searches at a 9 ps D slew and CLK slews of 160 to 320 ps at both corners, trials every 2 ps of offset from −30 to +14 ps at a 5 ps D slew and a 320 ps CLK slew at tt_10y, and two searches there from −5 and −15 ps | scratch scripts, 2026-12-20, not kept |
 | C8 | `make samples` on `scenarios/ci.toml` with the SL twin added, at commit add190d, with 2 workers under `taskset -c 0,1` and an empty bench cache, while run S8 used the other six cores; then `toage lib` from that cache at commit 5d8ab12, `toage margin` with the pending list and `make unseen` | the development checkout, 2026-12-20 |
@@ -57,8 +58,12 @@ Both configurations end in SIGNOFF PASS. The arcs check simulates each table aga
 | toage | S3 | 3.97 % | DFFHQNx3 | tt_fresh | QN rise transition, 240 ps and 4.32 fF | 35.00 ps | 35.50 ps | 0.50 ps (1.40 %) |
 | toage | S3 | | DFFHQNx3 | tt_10y | QN fall transition, 240 ps and 8.64 fF | 54.23 ps | 54.81 ps | 0.58 ps (1.05 %) |
 | toage | S4 | 3.97 % | DFFHQNx3 | tt_10y | QN fall transition, 240 ps and 8.64 fF | 57.17 ps | 57.73 ps | 0.56 ps (0.97 %) |
+| toage | S8 | 4.02 % | SDFHx1 | tt_fresh | QN fall delay, 240 ps and 4.32 fF | 112.3 ps | 113.4 ps | 1.08 ps (0.95 %) |
+| toage | S8 | | SDFHx1 | tt_10y | QN fall transition, 120 ps and 2.16 fF | 36.49 ps | 36.86 to 36.92 ps | 0.42 ps (1.15 %) |
+| toage | S8 | 2.24 % | DFFHQNx1 (SL) | tt_fresh | QN fall delay, 60 ps and 17.28 fF | 86.15 ps | 86.62 ps | 0.47 ps (0.55 %) |
+| toage | S8 | | DFFHQNx1 (SL) | tt_10y | QN fall delay, 15 ps and 8.64 fF | 66.72 ps | 67.07 ps | 0.35 ps (0.52 %) |
 
-The worst item is the one that uses the largest share of its bound. Runs C5 and S4 use the present sample workload, and their tt_fresh rows equal those of runs K3 and S3, whose fresh netlists are the same. In run K7, a CI run of commit ae7a36f, signoff passed too, with six planted faults caught. The rows of runs K3 and S3 equal those of the earlier runs C and S, since the clock-to-Q sessions did not change, and the DFFHQNx1 rows of run S3 equal those of run K3. The kit median is not judged at tt_10y, which sets `unlike_kit` (R7).
+The worst item is the one that uses the largest share of its bound. Where signoff simulates several side states of the scan flop, the range gives the states' values and the error is taken from the slowest. In run S8 the rows of DFFHQNx1 and DFFHQNx3 equal those of runs C5 and S4, the four cells' 170 arcs items all passed, and the kit median of the four cells together was 3.88 %. Its liberty check noted that the SL twin's library leaves out setup of D, whose tables still miss after refinement (below). Our aged tables lie 22.59 % from the kit's fresh ones at the median for SDFHx1 and 12.60 % for the SL twin, where signoff does not judge them. Runs C5 and S4 use the present sample workload, and their tt_fresh rows equal those of runs K3 and S3, whose fresh netlists are the same. In run K7, a CI run of commit ae7a36f, signoff passed too, with six planted faults caught. The rows of runs K3 and S3 equal those of the earlier runs C and S, since the clock-to-Q sessions did not change, and the DFFHQNx1 rows of run S3 equal those of run K3. The kit median is not judged at tt_10y, which sets `unlike_kit` (R7).
 
 The arcs check also tries each setup and hold table at one grid point, where the cell must work at the table's value and be disturbed short of it. At tt_fresh, for instance, setup of a rising D reads 30.89 ps at a 160 ps D slew and a 5 ps CLK slew, and signoff found the cell working at 32.89 ps and disturbed at 20.89 ps. All eight such items of run K3 passed, all sixteen of run S3 and all sixteen of run S4. Signoff notes that it compares them only roughly, and the unseen-point gate below is our tighter check. Its reference check does not judge constraint tables, since characterisers define setup and hold differently, and it found ours 17 % from the kit's at the median at tt_fresh in run K3 and 19 % in run S3.
 
@@ -87,6 +92,37 @@ Run C3 wrote the CI sample's constraint tables of DFFHQNx1 on the 4 × 4 sub-gri
 24 of the 64 entries at tt_fresh are negative and 26 at tt_10y, so the signed offsets of R2 are needed. Ageing does not scale these tables alike. With a slow data edge and a fast clock, setup of a falling D grows by 19.42 ps while hold of a falling D falls by up to 16.46 ps, and at a fast data edge and a slow clock both move the other way. No single derate of the fresh library gives these tables.
 
 Run C7 searched the same tables by their margins, at commit 9e977b9. A point took 5.33 trials on average, its share of the reference runs included, and at most 13. The tables' first points took 4 to 10 trials, the other points of the first row and the first point of each later row took up to 13, and the rest mostly 2 to 5. Against the samples that run C5 wrote and commit 83858b2 held, under the present workload, no value moved by more than 0.137 ps, hold of a falling D at tt_10y at 320 ps on both axes, from 47.259 to 47.122 ps.
+
+## The scan flop's side states
+
+Run S8 benched SDFHx1 in the side states of `toage/states.py`. Clock-to-QN took four sessions per slew row, D moving with SE low and SI at each level, and SI moving with SE high and D at each level. The states differ little. Over the 7 × 7 grid the slowest and the fastest state lay at most 0.136 ps apart in delay and 0.025 ps in transition, and 0.022 to 0.044 ps at the median. `toage lib` printed which state was slowest at each point:
+
+| corner | QN rising | QN falling |
+|---|---|---|
+| tt_fresh | SI moving with D high at 39 points, D moving with SI high at 7, with SI low at 3 | D moving with SI high at 28, with SI low at 15, SI moving with D high at 4, with D low at 2 |
+| tt_10y | SI moving with D high at 39, D moving with SI high at 10 | D moving with SI high at 21, SI moving with D high at 14, D moving with SI low at 8, SI moving with D low at 6 |
+
+The `when` groups of the constraints differ far more. At 40 ps on both pins at tt_fresh, in ps:
+
+| pin | check | table | first group | second group | group without a when |
+|---|---|---|---|---|---|
+| D | setup_rising | fall_constraint | 11.44 with SI high | 7.51 with SI low | 11.44 |
+| SE | setup_rising | fall_constraint | 39.50 with D high, SI low | 7.91 with D low, SI high | left out |
+| SE | hold_rising | fall_constraint | −32.97 with D high, SI low | 9.31 with D low, SI high | 9.31 |
+| SI | setup_rising | fall_constraint | 10.82 with D high | 5.15 with D low | 10.82 |
+
+A group without a `when` takes the larger value of its states at each point, so it stands for the state that needs the data soonest. Ageing moves the states apart too. SE setup of a rising SE with D high and SI low fell from 26.96 to 25.83 ps at 20 ps on both pins, while with D low and SI high it grew from 16.00 to 18.28 ps.
+
+Pin capacitances of run S8, against signoff's charge over the swing:
+
+| corner | pin | ours | signoff's range |
+|---|---|---|---|
+| tt_fresh | D | 0.5301 fF | 0.4729 to 0.5112 fF |
+| tt_fresh | SE | 1.048 fF | 0.7928 to 1.028 fF |
+| tt_fresh | SI | 0.5653 fF | 0.3936 to 0.5349 fF |
+| tt_10y | SE | 1.030 fF | 0.9578 to 1.020 fF |
+
+Each value is the largest over the eight levels of the other three inputs. These four lie above signoff's range, as DFFHQNx1's D does. We integrate each edge's charge until the next edge, and the sign-off section gives what that adds for D of DFFHQNx1. We have not traced it for SE and SI, and `plan:check:capacitance_definition` stands in the pending list.
 
 ## Unseen points
 
@@ -128,6 +164,17 @@ Two constraint points of the list chose the CI sample's grid. Run U missed at D 
 
 The worst value lies at a point that chose nothing, between D slews of 40 and 160 ps, where no point lay before.
 
+### Unseen points of the sample
+
+The CI sample's list holds constraint points on the sample's grid, so run S8 judged the sample with `tests/cases/unseen_sample_points.csv`: four points of each delay and transition table, and five of each constraint table of D, none of them chosen by a grid or the method. The scan flop's other groups took `tests/cases/unseen_scan_points.csv`, four points each. Both lists passed:
+
+| list | values judged | constraint searches | worst error | share of the bound | where |
+|---|---|---|---|---|---|
+| sample, four cells | 268 | 140, 7.6 trials on average | −0.53 ps | 0.27 | SDFHx1 hold of a falling D at 75 and 200 ps, tt_fresh |
+| scan flop's groups | 116 | 116, 7.2 trials on average | +0.70 ps | 0.35 | SDFHx1 setup of a falling D when (!SE * !SI) at 75 and 200 ps, tt_fresh |
+
+A point of D without a `when` on the scan flop is searched in both side states, and the larger value is the simulated one. The points of the five groups that refinement left out were not judged, and each run named them: 20 points of the SL twin's setup at each corner, and 12 of the scan flop's SE groups.
+
 ### The SL twin in the CI sample
 
 Run C8 built the CI sample with the SL twin beside DFFHQNx1, on the same 4 × 4 constraint grid. Its benches took 356 s and its aged tables 182 s on two workers, and `make unseen` 213 s, so CI would have grown by about eight minutes. The unseen-point gate missed, on the twin alone:
@@ -164,6 +211,18 @@ Run S6 refined the present sample's tables with checks by decision. Of its 1,498
 | aged tables, from the fresh ones | | 149 s |
 | refinement | 2,028 s | 236 s |
 | `make lib` whole, stress included | 55 min 49 s | 11 min 26 s |
+
+Run S8 refined the 96 constraint tables of the four cells at both corners, 72 of them the scan flop's. Its grids searched 3,528 points at 3.15 trials a point on average and at most 18, and its refinement checked 9,270 points, 8,821 of them decided by two trials, at 2.78 trials a point. On 6 workers the fresh tables with the clock-to-Q and capacitance sessions took 899 s, the aged tables 672 s and the refinement 2,202 s. A scan-flop group without a `when` checks each midpoint in both its states, on top of the checks of the two `when` groups that hold the same states. The tables of DFFHQNx1 and DFFHQNx3 took the same index values as in run S7. Of the scan flop's tables, 14 added a CLK slew of 240 ps, 8 a D slew of 240 ps and a CLK slew of 240 ps, and one D slews of 120 and 240 ps. Five tables still missed after their two added values on an axis:
+
+| corner | cell | table | miss | between | at |
+|---|---|---|---|---|---|
+| tt_fresh | SDFHx1 | SE setup_rising rise_constraint, no `when` | 1.30 ps | CLK slews 160 and 240 ps | 80 ps of SE |
+| tt_10y | SDFHx1 | SE setup_rising rise_constraint, no `when` | 1.95 ps | CLK slews 160 and 240 ps | 160 ps of SE |
+| tt_10y | SDFHx1 | SE hold_rising rise_constraint, no `when` | 1.17 ps | SE slews 40 and 80 ps | 20 ps of CLK |
+| tt_fresh | DFFHQNx1 (SL) | D setup_rising fall_constraint | 3.74 ps | CLK slews 240 and 320 ps | 80 ps of D |
+| tt_10y | DFFHQNx1 (SL) | D setup_rising fall_constraint | 7.55 ps | CLK slews 280 and 320 ps | 5 ps of D |
+
+Their groups are left out of the libraries, each stands in the pending list, and the margin and unseen-point reports name them. The scan flop's three lie in groups without a `when`, where the larger of two states changes from one state to the other between index values, so the table bends at the change. The SL twin's lie where its setup criterion has two crossings (run P2).
 
 ## Cost of the constraint tables
 
@@ -212,6 +271,21 @@ The zero-shift test of `tests/test_constraint.py` searches the CI sample's setup
 | DFFHQNx3 | fall_transition | 33.65 ps | 39.71 ps | 1.180 |
 
 Run S, under the earlier workload and PBTI fraction, gave ratios of 1.092 to 1.150 at the same point.
+
+### Drive and threshold-voltage trends
+
+`toage ratios scenarios/sample.toml` on run S8 gives each table's aged-to-fresh ratio at 20 ps and 2.88 fF, and each constraint table's with 20 ps on both pins. The move in brackets is the aged value less the fresh one. The SL twin's setup tables are left out of its libraries, and their values here are the grid points of the search in its `constraints.csv`.
+
+| quantity | DFFHQNx1 | DFFHQNx3 | DFFHQNx1 (SL) | SDFHx1 |
+|---|---|---|---|---|
+| clock-to-QN, QN rising | 1.207 (+13.83 ps) | 1.219 (+15.78 ps) | 1.146 (+6.31 ps) | 1.209 (+14.27 ps) |
+| clock-to-QN, QN falling | 1.214 (+14.31 ps) | 1.249 (+19.87 ps) | 1.166 (+6.93 ps) | 1.217 (+14.94 ps) |
+| setup of a rising D | 1.303 (+2.90 ps) | 1.292 (+2.68 ps) | 1.219 (+1.07 ps) | 1.239 (+5.04 ps) |
+| setup of a falling D | 0.892 (−0.12 ps) | 0.919 (−0.10 ps) | 0.781 (−0.43 ps) | 1.167 (+2.34 ps) |
+| hold of a rising D | 1.228 (−1.01 ps) | 1.240 (−1.00 ps) | 1.515 (−0.82 ps) | 1.176 (−2.22 ps) |
+| hold of a falling D | 1.153 (+1.89 ps) | 1.141 (+1.76 ps) | 1.014 (+0.15 ps) | 1.367 (+1.59 ps) |
+
+The x3 flop's clock-to-QN ages a little more than the x1's, and their constraints move alike. The SL twin's clock-to-QN ages about a third less. The shifts of its devices are those of the R flop within 0.07 mV, because the stress is the same and the sample's law does not depend on the threshold, but its threshold is about 130 mV lower (run V), so the same shift takes a smaller share of its overdrive. Its constraint moves are a third to a tenth of the R flop's. Where a constraint lies near zero its ratio says little, and the move is the figure to read.
 
 ## Gate sources and Newton's current test
 
@@ -381,6 +455,20 @@ Run S4 built the present sample with the kit's 7 × 7 constraint grids and their
 |---|---|---|---|
 | DFFHQNx1 | 1.050 | D hold_rising rise_constraint | 7 short points of fall_transition and 14 of rise_transition, as in run M |
 | DFFHQNx3 | 1.048 | D hold_rising rise_constraint | none short, the least point 1.034 at 160 ps and 1.44 fF |
+
+Run S8 compared 58 arcs of the four cells, leaving out the groups that refinement left out of either library. Seven arcs are short, and each stands in the pending list under `plan:margin:sample:`:
+
+| cell | arc | margin |
+|---|---|---|
+| DFFHQNx1 (SL) | D hold_rising rise_constraint | 0.383 |
+| SDFHx1 | SE setup_rising rise_constraint when (!D * SI) | 0.646 |
+| DFFHQNx1 (SL) | CLK to QN fall_transition | 0.715 |
+| DFFHQNx1 (SL) | CLK to QN rise_transition | 0.845 |
+| DFFHQNx1 (SL) | D hold_rising fall_constraint | 0.862 |
+| SDFHx1 | SI hold_rising rise_constraint when (D * SE) | 0.974 |
+| SDFHx1 | SE hold_rising rise_constraint when (!D * SI) | 0.986 |
+
+The arcs of DFFHQNx1 and DFFHQNx3 kept their margins of run S7, the least 1.047. The SL twin ages too little for the arcs check to tell its aged transitions and hold tables from the fresh ones, as the trends above show, and so do three of the scan flop's `when` groups.
 
 ## Time step of the clock-to-Q bench
 

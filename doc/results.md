@@ -376,6 +376,8 @@ Under the earlier sample workload (1 ns period, clock duty 0.3, data toggle 0.1,
 
 Two hand calculations check these figures. The PMOS gated by CLK with its source at VDD is stressed while CLK is low, so its fraction should be 1 − 0.3 = 0.7, and it reads 0.7005. The calibration pins the most-stressed PMOS of the sample's cells, M14 of DFFHQNx3 at a fraction of 0.700513, to 50 mV. Under rd_h2 M12 of DFFHQNx1 should then shift 50 mV × (0.700505 / 0.700513)^(1/6) = 49.9999 mV, which is what the shift table holds. The stack M16 and M17 has fractions 0.15 and 0.50, so a shift placed on the wrong device of the stack would show.
 
+In run S8 the scan flop holds SE low, so the devices on SE and its inverted node take the whole lifetime's stress or none. The PMOS M30, gated by SE with its source at VDD, and the NMOS M3, gated by the inverted SE, read a stress fraction of 1 and shift 56.06 mV at ten years. The NMOS M2 and M14, gated by SE, and the PMOS M19, gated by the inverted SE, read 0 and shift nothing (R6). By hand, under rd_h2 against the calibration device's 50 mV at a fraction of 0.503141, a fraction of 1 gives 50 mV × (1 / 0.503141)^(1/6) = 56.06 mV. Their shifts exceed the calibration's 50 mV because the calibration scenario holds only the two base flops, whose most-stressed PMOS is stressed half the time. The devices on SI, which toggles as D does, read 0.24, against 0.50 for M4 and M20 on D. The NMOS M5 on SI sits in series with M2, which SE holds off.
+
 ## Threshold voltage and the jedec law
 
 Run V measured |Vth| of each device flavour by the constant-current criterion, 500 nA · W/L at |Vds| = 0.1 V, with one fin of 27 nm width per fin and 20 nm length, so a criterion of 675 nA.
@@ -424,6 +426,7 @@ Run R also ran the chain of `tests/test_duty_trend.py`. The PMOS and the NMOS ga
 | duty_complement_stimulus | reference | CLK high for 0.7000 of the counted window against a clock duty of 0.3, tolerance 0.0020 |
 | exponent_swap | reference | M0 at one year: −59.6109 mV against −15.6259 mV, tolerance ±0.0088 mV |
 | stack_swap | reference | M2 at one year: −16.0625 mV against −17.0436 mV, tolerance ±0.0005 mV, and M16 at ten years +49.8568 mV against +40.8273 mV |
+| when_ignored | side states | D setup `when (!SE * SI)` benched in the states SE=0,SI=0 and SE=0,SI=1 in place of SE=0,SI=1 alone (a copy of commit 8b3d591 with the patch, by hand) |
 
 The six fault runs and their clean runs took 722 s together.
 

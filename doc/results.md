@@ -426,7 +426,7 @@ Run R also ran the chain of `tests/test_duty_trend.py`. The PMOS and the NMOS ga
 | duty_complement_stimulus | reference | CLK high for 0.7000 of the counted window against a clock duty of 0.3, tolerance 0.0020 |
 | exponent_swap | reference | M0 at one year: −59.6109 mV against −15.6259 mV, tolerance ±0.0088 mV |
 | stack_swap | reference | M2 at one year: −16.0625 mV against −17.0436 mV, tolerance ±0.0005 mV, and M16 at ten years +49.8568 mV against +40.8273 mV |
-| when_ignored | side states | D setup `when (!SE * SI)` benched in the states SE=0,SI=0 and SE=0,SI=1 in place of SE=0,SI=1 alone (a copy of commit 8b3d591 with the patch, by hand) |
+| when_ignored | side states | D setup `when (!SE * SI)` benched in the states SE=0,SI=0 and SE=0,SI=1 in place of SE=0,SI=1 alone, in a copy of commit 8b3d591 with the patch applied, before the fault joined `signoff/ci.toml` |
 
 The six fault runs and their clean runs took 722 s together.
 

@@ -247,6 +247,8 @@ The goal of at most 5 trials a point on average is met on the sample's 7 × 7 gr
 
 The seven seed cells have 96 constraint tables of 7 × 7 points at a corner: 92 of the six R cells and 4 of the SL twin. At three fresh and six aged corners, with run S6's 1.39 core-seconds a fresh grid point, 1.67 an aged one and 86.1 core-seconds of refinement a table, the tables would take 39.2 core-hours, 18.6 for the grids and 20.7 for the refinement. By the same reckoning run S5's method would take about 275 core-hours, with 8.01 core-seconds a grid point and 751 core-seconds of refinement a table. The design's goal for the whole library is 20 core-hours (R16), and the constraint tables alone exceed it, so `signoff/pending` holds it. The clock-to-Q sessions add to this. Run S5's took 86 core-seconds for each 7 × 7 delay group of the sample's cells, and the seven cells have 26 delay groups in the kit's Liberty, which at nine corners and that rate would take 5.6 core-hours. The other cells' delay benches are not built, so that figure assumes their groups cost what the flop's does.
 
+Run S8 measured the constraint searches of its 96 tables at 20,316 core-seconds, 7,338 for the grids and 12,978 for the refinement, or 212 a table, where run S6 took 2,578 for 16 tables, or 161 a table. The scan flop's groups without a `when` check each midpoint in both their states, and its tables took more added index values. At run S8's rate a table, the seven cells' 96 tables at nine corners would take 50.8 core-hours.
+
 ## Planning a library
 
 Planning turns a scenario into its job list, and before commit 32c9dd0 every job parsed the kit netlist again and looked up its arcs in the kit Liberty. Run L timed `cost.plan` on the sample scenario, the cost benchmark's 408 sessions of DFFHQNx1 and DFFHQNx3 on four netlists each, in one process on one core, twice at each commit. At commit 6b91ef8 it took 61.4 and 64.2 s of CPU, and a profile of 49 of its jobs put 70 % of their time in the netlist extraction. At commit cba0a59, which reads each cell's kit structure once per cell and corner, it took 1.8 and 2.1 s, most of it the one parse of the kit Liberty. The two commits planned the same 408 decks, compared session by session with the build folder's path set aside.

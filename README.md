@@ -190,7 +190,7 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/ci.toml` appl
 | the clock duty complemented in the stimulus writer | duty_complement_stimulus.patch | reference | out of tolerance |
 | the exponents 1/6 and 1/4 swapped | exponent_swap.patch | reference | out of tolerance |
 | each shift placed on the other transistor of its series stack | stack_swap.patch | reference | out of tolerance |
-| a setup or hold group's side states that ignore its `when` | when_ignored.patch | side states | FAILED on test_a_when_sets_the_side_inputs_as_it_states |
+| a setup or hold group's side states that ignore its `when` | when_ignored.patch | side states | `FAILED tests/test_states.py::test_a_when_sets_the_side_inputs_as_it_states` |
 
 The reference case holds the stack M16 and M17 of DFFHQNx1, whose stress fractions lie about 0.35 apart, so a swapped stack shows.
 

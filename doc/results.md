@@ -8,7 +8,7 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 
 | run | what was run | where |
 |---|---|---|
-| S8 | `toage run` on `scenarios/sample.toml` with the scan flop and the SL twin at commit 54b3843, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, which stopped at five tables that still missed after refinement; then, from that cache at commit 7f78d17 with their rows in the pending list, `toage lib`, `make merge`, `toage ratios`, `toage margin` with the pending list, `toage unseen` with `tests/cases/unseen_sample_points.csv` and, for the scan flop, `tests/cases/unseen_scan_points.csv`, and `signoff run signoff/toage.toml` | a clean clone, 2026-12-20 |
+| S8 | `toage run` on `scenarios/sample.toml` with the scan flop and the SL twin at commit 54b3843, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, which stopped at five tables that still missed after refinement. From that cache, `toage lib` at commit 8078c18 with their rows in the pending list, and with the code of commit 7f78d17 `make merge`, `toage ratios`, `toage margin` with the pending list, `toage unseen` with `tests/cases/unseen_sample_points.csv` and, for the scan flop, `tests/cases/unseen_scan_points.csv`, and `signoff run signoff/toage.toml` on its libraries and netlists | a clean clone, 2026-12-20 |
 | K12 | `.ci/run` on a clean clone of commit 03b7db1, under `taskset -c 0,1` with an empty HOME, while run S8 used the other six cores | a clean clone, 2026-12-20 |
 | P2 | the SL twin's setup of a falling D on run C8's netlists at commit 5d8ab12: searches at a 9 ps D slew and CLK slews of 160 to 320 ps at both corners, trials every 2 ps of offset from −30 to +14 ps at a 5 ps D slew and a 320 ps CLK slew at tt_10y, and two searches there from −5 and −15 ps | scratch scripts, 2026-12-20, not kept |
 | C8 | `make samples` on `scenarios/ci.toml` with the SL twin added, at commit add190d, with 2 workers under `taskset -c 0,1` and an empty bench cache, while run S8 used the other six cores; then `toage lib` from that cache at commit 5d8ab12, `toage margin` with the pending list and `make unseen` | the development checkout, 2026-12-20 |

@@ -95,7 +95,7 @@ Run C7 searched the same tables by their margins, at commit 9e977b9. A point too
 
 ## The scan flop's side states
 
-Run S8 benched SDFHx1 in the side states of `toage/states.py`. Clock-to-QN took four sessions per slew row, D moving with SE low and SI at each level, and SI moving with SE high and D at each level. The states differ little. Over the 7 × 7 grid the slowest and the fastest state lay at most 0.136 ps apart in delay and 0.025 ps in transition, and 0.022 to 0.044 ps at the median. `toage lib` printed which state was slowest at each point:
+Run S8 benched SDFHx1 in the side states of `toage/states.py`. Clock-to-QN took four sessions per slew row, D moving with SE low and SI at each level, and SI moving with SE high and D at each level. The states differ little. Over the 7 × 7 grid the slowest and the fastest state lay at most 0.136 ps apart in delay and 0.025 ps in transition, and 0.022 to 0.044 ps apart in delay at the median. `toage lib` printed which state was slowest at each point:
 
 | corner | QN rising | QN falling |
 |---|---|---|
@@ -111,7 +111,7 @@ The `when` groups of the constraints differ far more. At 40 ps on both pins at t
 | SE | hold_rising | fall_constraint | −32.97 with D high, SI low | 9.31 with D low, SI high | 9.31 |
 | SI | setup_rising | fall_constraint | 10.82 with D high | 5.15 with D low | 10.82 |
 
-A group without a `when` takes the larger value of its states at each point, so it stands for the state that needs the data soonest. Ageing moves the states apart too. SE setup of a rising SE with D high and SI low fell from 26.96 to 25.83 ps at 20 ps on both pins, while with D low and SI high it grew from 16.00 to 18.28 ps.
+A group without a `when` takes the larger value of its states at each point, so it stands for the state with the stricter constraint. Ageing moves the states apart too. SE setup of a rising SE with D high and SI low fell from 26.96 to 25.83 ps at 20 ps on both pins, while with D low and SI high it grew from 16.00 to 18.28 ps.
 
 Pin capacitances of run S8, against signoff's charge over the swing:
 
@@ -173,7 +173,7 @@ The CI sample's list holds constraint points on the sample's grid, so run S8 jud
 | sample, four cells | 268 | 140, 7.6 trials on average | −0.53 ps | 0.27 | SDFHx1 hold of a falling D at 75 and 200 ps, tt_fresh |
 | scan flop's groups | 116 | 116, 7.2 trials on average | +0.70 ps | 0.35 | SDFHx1 setup of a falling D when (!SE * !SI) at 75 and 200 ps, tt_fresh |
 
-A point of D without a `when` on the scan flop is searched in both side states, and the larger value is the simulated one. The points of the five groups that refinement left out were not judged, and each run named them: 20 points of the SL twin's setup at each corner, and 12 of the scan flop's SE groups.
+A point of D without a `when` on the scan flop is searched in both side states, and the larger value is the simulated one. The points of the five groups that refinement left out were not judged, and each run named them: 10 points of the SL twin's setup at each corner, and 12 of the scan flop's SE groups in all.
 
 ### The SL twin in the CI sample
 
@@ -184,7 +184,7 @@ Run C8 built the CI sample with the SL twin beside DFFHQNx1, on the same 4 × 4 
 | tt_10y | D to CLK setup_rising | fall_constraint | 9 ps | 290 ps | −8.84 ps | −19.97 ps | +11.13 ps | 5.56 |
 | tt_fresh | D to CLK setup_rising | fall_constraint | 75 ps | 200 ps | −0.58 ps | −3.53 ps | +2.95 ps | 1.47 |
 
-The miss is not the grid's. Run P2 ran the twin's aged setup of a falling D at a 5 ps D slew and a 320 ps CLK slew at every 2 ps of offset. The trials pass from −20 to −12 ps, fail at −10 and −8 ps, and pass again from −6 ps on, with margins within 0.013 V of the half supply from −22 to −4 ps. With a CLK slew this slow, QN follows the clock ramp, clock-to-QN hardly depends on when D arrives in that range, and it sits close to the reference plus 10 %. The 10 % criterion then has two crossings. A search from −5 ps ends at −6.11 ps, as the table's did, and one from −15 ps at −21.12 ps. The unseen point's search started from the table's interpolation of −8.84 ps and found the lower crossing. A finer grid would not mend this, so the twin stays out of the CI sample, and `tests/test_constraint.py` keeps the two searches as a listed miss under `plan:method:pushout_plateau`.
+The miss is not the grid's. Run P2 ran the twin's aged setup of a falling D at a 5 ps D slew and a 320 ps CLK slew at every 2 ps of offset. The trials pass from −20 to −12 ps, fail at −10 and −8 ps, and pass again from −6 ps on, with margins within 0.013 V of the half supply from −20 to −4 ps. With a CLK slew this slow, clock-to-QN hardly depends on when D arrives in that range, and it sits close to the reference plus 10 %. The 10 % criterion then has two crossings. A search from −5 ps ends at −6.11 ps, as the table's did, and one from −15 ps at −21.12 ps. The unseen point's search started from the table's interpolation of −8.84 ps and found the lower crossing. A finer grid would not mend this, so the twin stays out of the CI sample, and `tests/test_constraint.py` keeps the two searches as a listed miss under `plan:method:pushout_plateau`.
 
 In run C8 five of the twin's eight arcs also moved by less than twice the arcs check's tolerance with age: both QN transitions, at all 49 points, with margins of 0.715 and 0.845, and three of its four constraint tables, with margins of 0.482 to 0.550. The SL devices have more overdrive, so the same threshold shifts slow them less. At 20 ps and 46.08 fF its cell_fall grew from 155.06 to 173.02 ps, by 11.6 %, where that of DFFHQNx1 grew from 220.25 to 260.20 ps, by 18.1 %.
 
@@ -212,7 +212,7 @@ Run S6 refined the present sample's tables with checks by decision. Of its 1,498
 | refinement | 2,028 s | 236 s |
 | `make lib` whole, stress included | 55 min 49 s | 11 min 26 s |
 
-Run S8 refined the 96 constraint tables of the four cells at both corners, 72 of them the scan flop's. Its grids searched 3,528 points at 3.15 trials a point on average and at most 18, and its refinement checked 9,270 points, 8,821 of them decided by two trials, at 2.78 trials a point. On 6 workers the fresh tables with the clock-to-Q and capacitance sessions took 899 s, the aged tables 672 s and the refinement 2,202 s. A scan-flop group without a `when` checks each midpoint in both its states, on top of the checks of the two `when` groups that hold the same states. The tables of DFFHQNx1 and DFFHQNx3 took the same index values as in run S7. Of the scan flop's tables, 14 added a CLK slew of 240 ps, 8 a D slew of 240 ps and a CLK slew of 240 ps, and one D slews of 120 and 240 ps. Five tables still missed after their two added values on an axis:
+Run S8 refined the 96 constraint tables of the four cells at both corners, 72 of them the scan flop's. Its grids searched 3,528 points at 3.15 trials a point on average and at most 18, and its refinement checked 9,270 points, 8,821 of them decided by two trials, at 2.78 trials a point. On 6 workers the fresh tables with the clock-to-Q and capacitance sessions took 899 s, the aged tables 672 s and the refinement 2,202 s. A scan-flop group without a `when` checks each midpoint in both its states, on top of the checks of the two `when` groups that hold the same states. The tables of DFFHQNx1 and DFFHQNx3 took the same index values as in run S7. Of the scan flop's 66 written tables, 14 added a CLK slew of 240 ps, 8 a D slew of 240 ps and a CLK slew of 240 ps, and one D slews of 120 and 240 ps. Five tables still missed after their two added values on an axis:
 
 | corner | cell | table | miss | between | at |
 |---|---|---|---|---|---|

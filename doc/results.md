@@ -378,7 +378,7 @@ Under the earlier sample workload (1 ns period, clock duty 0.3, data toggle 0.1,
 
 Two hand calculations check these figures. The PMOS gated by CLK with its source at VDD is stressed while CLK is low, so its fraction should be 1 − 0.3 = 0.7, and it reads 0.7005. The calibration pins the most-stressed PMOS of the sample's cells, M14 of DFFHQNx3 at a fraction of 0.700513, to 50 mV. Under rd_h2 M12 of DFFHQNx1 should then shift 50 mV × (0.700505 / 0.700513)^(1/6) = 49.9999 mV, which is what the shift table holds. The stack M16 and M17 has fractions 0.15 and 0.50, so a shift placed on the wrong device of the stack would show.
 
-In run S8 the scan flop holds SE low, so the devices on SE and its inverted node take the whole lifetime's stress or none. The PMOS M30, gated by SE with its source at VDD, and the NMOS M3, gated by the inverted SE, read a stress fraction of 1 and shift 56.06 mV at ten years. The NMOS M2 and M14, gated by SE, and the PMOS M19, gated by the inverted SE, read 0 and shift nothing (R6). By hand, under rd_h2 against the calibration device's 50 mV at a fraction of 0.503141, a fraction of 1 gives 50 mV × (1 / 0.503141)^(1/6) = 56.06 mV. Their shifts exceed the calibration's 50 mV because the calibration scenario holds only the two base flops, whose most-stressed PMOS is stressed half the time. The devices on SI, which toggles as D does, read 0.24, against 0.50 for M4 and M20 on D. The NMOS M5 on SI sits in series with M2, which SE holds off.
+In run S8 the scan flop holds SE low, so the devices on SE and its inverted node take the whole lifetime's stress or none. The PMOS M30, gated by SE with its source at VDD, and the NMOS M3, gated by the inverted SE, read a stress fraction of 1 and shift 56.06 mV at ten years. The NMOS M2 and M14, gated by SE, and the PMOS M19, gated by the inverted SE, read 0 and shift nothing (R6). Under rd_h2, against the calibration device's 50 mV at a fraction of 0.503141, a fraction of 1 gives 50 mV × (1 / 0.503141)^(1/6) = 56.06 mV, the value that the shift table holds. Their shifts exceed the calibration's 50 mV because the calibration scenario holds only the two base flops, whose most-stressed PMOS is stressed half the time. The devices on SI, which toggles as D does, read 0.24, against 0.50 for M4 and M20 on D. The NMOS M5 on SI sits in series with M2, which SE holds off.
 
 ## Threshold voltage and the jedec law
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import CELL, D_STATE, REPOSITORY, fresh_netlist, kit_cell
-from toage import bench, kit, netlist
+from toage import bench, kit, kitcell, netlist
 
 
 def test_captured_edge_of_qn():
@@ -218,3 +218,18 @@ def test_capacitance_transient_past_its_limit_fails(build, monkeypatch):
     with pytest.raises(bench.BenchError, match=f"{CELL}/tt_fresh/D_capacitance: at point CLK low the transient "
                                                "reached the limit of 50 time points"):
         bench.run_jobs([job], build)
+
+
+def test_the_scan_flops_capacitance_runs_every_level_of_the_other_inputs(build):
+    cell = kitcell.read("SDFHx1_ASAP7_75t_R", "tt")
+    path = build / "netlists" / "tt_fresh" / f"{cell.name}.sp"
+    netlist.write(path, netlist.extract(cell.name).text)
+    job = bench.capacitance_job(cell, "tt_fresh", path, "SE")
+    assert "compose levels_CLK values 0 0 0 0 1 1 1 1" in job.deck
+    assert "compose levels_SI values 0 1 0 1 0 1 0 1" in job.deck
+    assert "foreach state 0 1 2 3 4 5 6 7" in job.deck
+    assert job.labels["5"] == "CLK high, D low, SI high"
+    assert len(job.expect) == 24
+    assert bench.capacitance_values({f"{edge}:{state}": (1.0 + 0.01 * state + 0.1 * (edge == "fall")) * 1e-15
+                                     for edge in ("rise", "fall") for state in range(8)}) == pytest.approx(
+        {"rise": 1.07, "fall": 1.17})

@@ -9,6 +9,7 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 | run | what was run | where |
 |---|---|---|
 | S8 | `toage run` on `scenarios/sample.toml` with the scan flop and the SL twin at commit 54b3843, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, which stopped at five tables that still missed after refinement. From that cache, `toage lib` at commit 8078c18 with their rows in the pending list, and with the code of commit 7f78d17 `make merge`, `toage ratios`, `toage margin` with the pending list, `toage unseen` with `tests/cases/unseen_sample_points.csv` and, for the scan flop, `tests/cases/unseen_scan_points.csv`, and `signoff run signoff/toage.toml` on its libraries and netlists | a clean clone, 2026-12-20 |
+| K14 | `.ci/run` on a clean clone of commit 8f03733, under `taskset -c 0,1` with an empty HOME, with the other six cores mostly idle | a clean clone, 2026-12-20 |
 | K12 | `.ci/run` on a clean clone of commit 03b7db1, under `taskset -c 0,1` with an empty HOME, while run S8 used the other six cores | a clean clone, 2026-12-20 |
 | P2 | the SL twin's setup of a falling D on run C8's netlists at commit 5d8ab12: searches at a 9 ps D slew and CLK slews of 160 to 320 ps at both corners, trials every 2 ps of offset from −30 to +14 ps at a 5 ps D slew and a 320 ps CLK slew at tt_10y, and two searches there from −5 and −15 ps | scratch scripts, 2026-12-20, not kept |
 | C8 | `make samples` on `scenarios/ci.toml` with the SL twin added, at commit add190d, with 2 workers under `taskset -c 0,1` and an empty bench cache, while run S8 used the other six cores; then `toage lib` from that cache at commit 5d8ab12, `toage margin` with the pending list and `make unseen` | the development checkout, 2026-12-20 |
@@ -430,7 +431,7 @@ Run R also ran the chain of `tests/test_duty_trend.py`. The PMOS and the NMOS ga
 | stack_swap | reference | M2 at one year: −16.0625 mV against −17.0436 mV, tolerance ±0.0005 mV, and M16 at ten years +49.8568 mV against +40.8273 mV |
 | when_ignored | side states | D setup `when (!SE * SI)` benched in the states SE=0,SI=0 and SE=0,SI=1 in place of SE=0,SI=1 alone, in a copy of commit 8b3d591 with the patch applied, before the fault joined `signoff/ci.toml` |
 
-The six fault runs and their clean runs took 722 s together.
+The six fault runs and their clean runs took 722 s together. In run K14 all seven faults were caught, the side-state fault among them, and the faults check took 137 s.
 
 ## Margin of ageing
 
@@ -489,18 +490,18 @@ Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 25
 
 ## CI time
 
-Run K12 ended in SIGNOFF PASS after 15 minutes 29 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K10 took 12 minutes 54 seconds, run K9 13 minutes 50 seconds, and run K7, with the bisection, 41 minutes 55 seconds.
+Run K14 ended in SIGNOFF PASS after 13 minutes 35 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K12 took 15 minutes 29 seconds, run K10 12 minutes 54 seconds, run K9 13 minutes 50 seconds, and run K7, with the bisection, 41 minutes 55 seconds.
 
-| step | run K7 | run K9 | run K10 | run K12 |
-|---|---|---|---|---|
-| system packages | 0 s | 0 s | 1 s | 0 s |
-| Python environment | 77 s | 44 s | 37 s | 46 s |
-| tests | 619 s, 296 passed | 260 s, 348 passed | 251 s, 374 passed | 330 s, 440 passed and 1 listed miss |
-| CI sample | 1,251 s | 315 s | 215 s | 270 s |
-| unseen points | 239 s, 44 points | 56 s, 44 points | 96 s, 60 points | 94 s, 60 points |
-| margin | 3 s | 2 s | 2 s | 1 s |
-| signoff, six planted faults included | 327 s | 153 s | 172 s | 189 s |
+| step | run K7 | run K9 | run K10 | run K12 | run K14 |
+|---|---|---|---|---|---|
+| system packages | 0 s | 0 s | 1 s | 0 s | 0 s |
+| Python environment | 77 s | 44 s | 37 s | 46 s | 44 s |
+| tests | 619 s, 296 passed | 260 s, 348 passed | 251 s, 374 passed | 330 s, 440 passed and 1 listed miss | 280 s, 443 passed and 1 listed miss |
+| CI sample | 1,251 s | 315 s | 215 s | 270 s | 243 s |
+| unseen points | 239 s, 44 points | 56 s, 44 points | 96 s, 60 points | 94 s, 60 points | 101 s, 60 points |
+| margin | 3 s | 2 s | 2 s | 1 s | 1 s |
+| signoff, planted faults included | 327 s, six | 153 s, six | 172 s, six | 189 s, six | 146 s, seven |
 
-Run K12 ran while run S8 kept the other six cores busy, and K10 on an otherwise idle machine.
+Run K12 ran while run S8 kept the other six cores busy, and K10 and K14 on an otherwise idle machine.
 
 In run K9's CI sample the stress session took 67 s, the fresh tables with the clock-to-Q and capacitance sessions 134 s, and the aged tables 102 s, at 5.33 trials a point. Signoff's faults check took 145 s of its 153 s. In run K7 the benches took 1,102 s, nearly all of them the constraint searches at 12.5 trials a point, and the faults check 312 s. Run K6, before the shift checks, took 33 minutes 36 seconds, and run K, before constraints, 3 minutes 59 seconds. Run D timed the suite of commit 10c87ae alone: 541 s, of which the zero-shift tests took 259 s for the two constraint tables and 139 s for the clock-to-Q rows.

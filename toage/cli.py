@@ -159,8 +159,8 @@ def constraint_grid(sc, kit_arc):
 
 def constraint_comment():
     return (f"Setup and hold of a data input are the least signed offsets of its edge from the clock edge at "
-            f"which the flop captures the right value with clock-to-Q at most {constraint.PUSHOUT * 100:g} % above that of a "
-            f"reference run with the data edge {constraint.REFERENCE_OFFSET_PS:g} ps away, judged by the output's "
+            f"which the flop captures the right value with clock-to-Q at most {constraint.PUSHOUT * 100:g} % "
+            f"above that of a reference run with the data edge {constraint.REFERENCE_OFFSET_PS:g} ps away, judged by the output's "
             f"level at that time, with the lightest load of the cell's delay tables on the output. One reference "
             f"run at a {constraint.REFERENCE_DATA_SLEW_PS:g} ps data slew serves each clock slew. Breakpoints "
             f"every {constraint.WINDOW_STEP_PS:g} ps run from the measured edges to that time and every "
@@ -551,7 +551,7 @@ def unseen_sweep(sc, build, points_path, cells=None, pending_path=None):
         library = Path(build) / "lib" / corner / f"toage_{corner}.lib"
         for cell in cells or sc.cells:
             tables = liberty.cell_tables(library, cell)
-            names = {table for other_corner, other_cell, table in left_out if (other_corner, other_cell) == (corner, cell)}
+            names = {table for where, other, table in left_out if (where, other) == (corner, cell)}
             judged = [point for point in points if not unseen.group_names(point.key) & names]
             not_judged += [(corner, cell, point) for point in points if point not in judged]
             unseen.check_off_grid(judged, tables)

@@ -138,8 +138,8 @@ def least(margins):
 
 
 def csv_text(margins):
-    lines = ["corner,cell,arc,pin,related_pin,timing_type,when,table,points,margin,short_points,index_1,index_2,fresh_ps,"
-             "aged_ps,move_ps,tolerance_ps,least_point_margin"]
+    lines = ["corner,cell,arc,pin,related_pin,timing_type,when,table,points,margin,short_points,index_1,index_2,"
+             "fresh_ps,aged_ps,move_ps,tolerance_ps,least_point_margin"]
     for arc in margins:
         point = arc.least_point
         lines.append(f"{arc.corner},{arc.cell},{arc.name},{','.join(arc.key)},{len(arc.points)},{arc.margin:.4f},"

@@ -251,6 +251,6 @@ def test_the_scan_list_covers_every_group_of_the_scan_flop_but_those_of_the_main
 
 
 def test_the_group_of_a_point_names_both_of_its_tables():
-    assert unseen.group_names(("D", "CLK", "setup_rising", "", "rise_constraint")) == {
+    assert liberty.group_table_names(("D", "CLK", "setup_rising", "", "rise_constraint")) == {
         "D_setup_rising_rise_constraint", "D_setup_rising_fall_constraint"}
-    assert "CLK_QN_fall_transition" in unseen.group_names(KEY)
+    assert "CLK_QN_fall_transition" in liberty.group_table_names(KEY)

@@ -552,7 +552,7 @@ def unseen_sweep(sc, build, points_path, cells=None, pending_path=None):
         for cell in cells or sc.cells:
             tables = liberty.cell_tables(library, cell)
             names = {table for where, other, table in left_out if (where, other) == (corner, cell)}
-            judged = [point for point in points if not unseen.group_names(point.key) & names]
+            judged = [point for point in points if not liberty.group_table_names(point.key) & names]
             not_judged += [(corner, cell, point) for point in points if point not in judged]
             unseen.check_off_grid(judged, tables)
             kit_cell = kitcell.read(cell, scenario.split_corner(corner)[0])

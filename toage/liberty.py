@@ -167,6 +167,12 @@ def table_name(key):
     return name
 
 
+def group_table_names(key):
+    """The names of every table of a timing group, from the key of any one table, as pending rows name them."""
+    kinds = CONSTRAINT_TABLES if key[4] in CONSTRAINT_TABLES else DELAY_TABLES
+    return {table_name(key[:4] + (kind,)) for kind in kinds}
+
+
 def cell_tables(path, cell):
     """Every two-axis table of a cell in a Liberty file we wrote: {(pin, related_pin, timing_type, when, kind):
     (index_1, index_2, values)}, with when '' for an unconditional group."""

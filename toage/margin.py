@@ -97,9 +97,8 @@ def compare(fresh_path, aged_path, cell, corner, left_out=frozenset()):
     """The margin of every judged table of a cell between a fresh and an aged library. left_out names tables
     (liberty.table_name) whose timing groups either library leaves out, and those groups are not compared."""
     fresh, aged = liberty.cell_tables(fresh_path, cell), liberty.cell_tables(aged_path, cell)
-    groups = {key[:4] for key in fresh.keys() | aged.keys() if liberty.table_name(key) in left_out}
-    fresh = {key: table for key, table in fresh.items() if key[:4] not in groups}
-    aged = {key: table for key, table in aged.items() if key[:4] not in groups}
+    fresh = {key: table for key, table in fresh.items() if not liberty.group_table_names(key) & left_out}
+    aged = {key: table for key, table in aged.items() if not liberty.group_table_names(key) & left_out}
     judged = sorted(key for key in fresh if key[4] in JUDGED_TABLES)
     if not judged:
         raise MarginError(f"{fresh_path} holds no delay or constraint table of {cell}")

@@ -59,12 +59,6 @@ def read_points(path):
     return points
 
 
-def group_names(key):
-    """The names of every table of a point's timing group, as refinement rows name them."""
-    kinds = liberty.CONSTRAINT_TABLES if key[2] in constraint.CHECKS else liberty.DELAY_TABLES
-    return {liberty.table_name(key[:4] + (kind,)) for kind in kinds}
-
-
 def limit(simulated):
     return max(RELATIVE_LIMIT * abs(simulated), ABSOLUTE_LIMIT_PS)
 
@@ -83,7 +77,7 @@ def check_off_grid(points, tables):
 
 def jobs(kit_cell, corner, netlist_path, points, tables):
     """Clock-to-Q sessions of each side state per delay point, and one search per constraint point from its
-    table's value, over the side states of the unconditional group."""
+    table's value, over the side states of the point's timing group."""
     delay_points = sorted({(point.index_1, point.index_2) for point in points if point.key[2] == "rising_edge"})
     pins = sorted({point.key[0] for point in points if point.key[2] == "rising_edge"})
     sessions = {}
@@ -92,8 +86,8 @@ def jobs(kit_cell, corner, netlist_path, points, tables):
             sessions[(pin, slew, load)] = []
             for state in bench.clock_to_q_states(kit_cell, pin):
                 job, meta = bench.clock_to_q_job(kit_cell, corner, netlist_path, pin, state, [slew], [load])
-                sessions[(pin, slew, load)].append((dataclasses.replace(job, name=f"{job.name}/unseen {slew:g}:{load:g}"),
-                                                    meta))
+                name = f"{job.name}/unseen {slew:g}:{load:g}"
+                sessions[(pin, slew, load)].append((dataclasses.replace(job, name=name), meta))
     searches = {}
     for point in points:
         pin, related, check, when, kind = point.key

@@ -59,7 +59,9 @@ Findings
      - A midpoint joins the grid where the miss exceeds 2.5 % or 1 ps, whichever is larger, with at most two
        added points per axis. A table that still misses is named in pending.
      - ``tests/test_refine.py`` refines a table that crosses zero until it stops at its cap, and checks that a
-       midpoint miss of 1.01 ps adds a point where one of 0.99 ps does not.
+       midpoint miss of 1.01 ps adds a point where one of 0.99 ps does not. The cap is now four added points
+       per axis, for tables that bend where their slowest side state changes, and the same file refines a
+       kinked axis that needs three, four and five.
    * - R6
      - medium
      - The JEDEC law needs the threshold voltage for the overdrive, but the BSIM-CMG cards have no threshold
@@ -154,6 +156,62 @@ Findings
      - Not built yet. The part that adds min_pulse_width and the non_seq arcs of DFFASRHQNx1 will bring them,
        and the performance benchmark measures the cost. From run S6, ``doc/results.md`` estimates the seven
        seed cells' constraint tables at nine corners at 39.2 core-hours, and that goal stands in pending.
+
+Findings of the review of the gates, the constraint rule and the small design
+-----------------------------------------------------------------------------
+
+A later review of the plan covered the logic gates, the constraint rule, the small design and the timed paths,
+and found five more problems, G1 to G5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - G1
+     - high
+     - With the seed cells and the six logic gates only, Yosys's ``abc -liberty`` stops on a 4-bit counter
+       because ABC finds no buffer gate.
+     - BUFx2 joins the characterised gates.
+     - Not built yet. The logic-gate issue brings BUFx2, and the small-design issue a test that maps the
+       design with our library alone. ``signoff/pending`` holds ``plan:design:counter``.
+   * - G2
+     - high
+     - With the CI sample, which holds DFFHQNx1 only, Yosys cannot find SDFHx1 and OpenSTA finds no path.
+       Building every seed cell and gate in CI at two corners would not fit CI's 60 minutes.
+     - CI maps and times a smaller design of DFFHQNx1 and the gates, and the full counter is judged in the
+       full library's run.
+     - Not built yet. The small-design issue brings CI's timed-path step and its time.
+       ``signoff/pending`` holds ``plan:study:timed_paths``.
+   * - G3
+     - high
+     - At DHLx2's hold_falling with a 320 ps CLK slew, the level past half the supply crosses zero at the flip
+       boundary, 10.4 ps on the optimistic side of the glitch limit.
+     - The margin of every glitch-judged check is 0.1 · vdd minus the output's peak excursion.
+     - Not built yet. The latch and clock-gate issue and the set/reset flop issue bring the glitch-judged
+       checks, with a latch hold test whose value lies at the glitch limit.
+   * - G4
+     - medium
+     - In OpenSTA's default ideal clock mode every register CLK pin sees a 0 ps slew, and the clock gate's
+       delay is left out of the path.
+     - ``set_propagated_clock`` in the timed-path and SDF scripts, and ngspice measures from the clock port.
+     - Not built yet. The small-design issue brings the SDF and timed-path scripts and the comparison at a
+       slow clock.
+   * - G5
+     - medium
+     - The SL twin's aged setup of a falling D at a 5 ps D slew and a 320 ps CLK slew moves from −6.13 ps to
+       −21.4 or −1.3 ps with the shared reference run 0.204 ps higher or lower, because its failing trials
+       fail by 1.1 and 1.4 mV.
+     - A plateau, margins within a stated band over more than 2 ps, takes its passing-side edge and a
+       reference run of its own, and is counted and marked.
+     - ``tests/test_constraint.py`` runs synthetic margins, among them run P3's margins at that point, from
+       starts on either side and with the shared reference moved by ± 0.2 ps, for setup and for hold, and
+       ``test_the_aged_sl_twins_setup_is_one_value_from_any_start`` runs the point itself in ngspice from two
+       starts. Run S9 of ``doc/results.md`` counts the sample's plateau points.
 
 Cases from the second review
 ----------------------------

@@ -76,7 +76,7 @@ def pending_list(tmp_path, *rows):
 
 def test_a_table_stopped_at_its_cap_needs_its_row(tmp_path):
     table = refined_table(kinked)
-    assert table.refinement.added == [2, 0] and table.refinement.still_misses()
+    assert table.refinement.added == [refine.MAX_ADDED, 0] and table.refinement.still_misses()
     with pytest.raises(bench.BenchError, match=f"{ROW} is missing from .*still misses after refinement by"):
         cli.unrefined([table], "ci", pending_list(tmp_path))
     with pytest.raises(bench.BenchError, match="the pending list, which was not given"):
@@ -165,8 +165,8 @@ class Search:
 
 
 def search_results(values):
-    return {f"{kind}:{i}:{j}": (values[i][j] if kind == "value" else 1)
-            for kind in ("value", "trials", "references", "time_points", "most_time_points", "seconds")
+    return {f"{kind}:{i}:{j}": (values[i][j] if kind == "value" else 0 if kind == "plateau" else 1)
+            for kind in ("value", "trials", "references", "time_points", "most_time_points", "seconds", "plateau")
             for i in range(2) for j in range(2)}
 
 

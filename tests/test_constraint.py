@@ -131,6 +131,166 @@ def test_a_failure_above_the_reference_is_non_monotone():
         constraint.search(judge, 250.0, 10.0, RAIL)
 
 
+BAND = constraint.PLATEAU_BAND * RAIL
+# Run P3 moved the margins of the P2 point by 10.2 to 10.6 mV with the reference 0.204 ps longer or shorter.
+LEVEL_RATE = 0.05
+
+
+def lead(check, offset):
+    """How far the data edge lies on the check's passing side of the clock edge, ps: before it for setup and
+    after it for hold, from the trial's own timeline."""
+    times = constraint.timeline(check, "rise", 5.0, 320.0, 0.72, offset)
+    after = times["data_start"] + 2.5 / 0.8 - times["clock_middle"]
+    return -after if check == "setup_rising" else after
+
+
+P2 = pd.read_csv(CASES / "p2_margins.csv", comment="#")
+
+
+def p2_margin(x):
+    """Run P3's margins of the P2 point, joined by straight lines, running down to the rail 1 ps below the
+    lowest trial and up at the last interval's slope above the highest."""
+    offsets = [P2.offset_ps.iloc[0] - 1.0] + list(P2.offset_ps)
+    margins = [-RAIL] + list(P2.margin_mV * 1e-3)
+    if x > offsets[-1]:
+        rise = (margins[-1] - margins[-2]) / (offsets[-1] - offsets[-2])
+        return min(margins[-1] + rise * (x - offsets[-1]), RAIL)
+    return float(np.interp(x, offsets, margins))
+
+
+def shaped_judge(check, shape, shift_ps=0.0, calls=None):
+    """A judge of the given margin shape over the lead, on a reference run shift_ps longer than the true one."""
+
+    def judge(offset):
+        if calls is not None:
+            calls.append(offset)
+        margin = shape(lead(check, offset)) + LEVEL_RATE * shift_ps
+        return constraint.Trial(offset, margin > 0, margin)
+
+    return judge
+
+
+def p2_edge():
+    """Where the P2 margins leave the band, by hand: between the trials at -0.115 ps (14.48 mV) and 0.883 ps
+    (18.48 mV)."""
+    return -0.115 + (BAND * 1e3 - 14.48) / (18.48 - 14.48) * (0.883 + 0.115)
+
+
+@pytest.mark.parametrize("check", constraint.CHECKS)
+@pytest.mark.parametrize("start", [-5.0, -15.0, -30.0, 10.0])
+@pytest.mark.parametrize("shift_ps", [-0.2, 0.0, 0.2])
+def test_a_plateau_takes_its_passing_side_edge_from_any_start(check, start, shift_ps):
+    """The shared reference run moved by 0.2 ps either way raises or lowers every margin by 10 mV, which lifts
+    the hump at -19 ps out of the band and the failing island around -9 ps above zero, or makes the island
+    wider; the plateau's edge on the point's own reference does not move."""
+    found = constraint.search(shaped_judge(check, p2_margin, shift_ps), start, constraint.BASE_SPREAD_PS, RAIL,
+                              own=lambda: shaped_judge(check, p2_margin))
+    assert found.plateau
+    assert found.value == pytest.approx(p2_edge(), abs=constraint.RESOLUTION_PS)
+
+
+def stretch(width, wall):
+    """Margins within the band over exactly width ps from 0 ps, rising by 0.5 V/ps outside it. With a wall,
+    the margin jumps from the rail to +1 mV at 0 ps, so the crossing lies at the stretch's lower end; without
+    one, it rises from -band at 0 ps to +band at width ps, crossing in the middle."""
+
+    def shape(x):
+        if x < 0:
+            return -RAIL if wall else max(-BAND + 0.5 * x, -RAIL)
+        if x <= width:
+            low = 0.001 if wall else -BAND
+            return low + (BAND - low) * x / width
+        return min(BAND + 0.5 * (x - width), RAIL)
+
+    return shape
+
+
+@pytest.mark.parametrize("check", constraint.CHECKS)
+@pytest.mark.parametrize("wall", [False, True], ids=["sloped", "wall"])
+@pytest.mark.parametrize("width, is_plateau", [(1.9, False), (2.1, True)])
+def test_a_stretch_within_the_band_is_a_plateau_only_past_two_picoseconds(check, wall, width, is_plateau):
+    shape = stretch(width, wall)
+    found = constraint.search(shaped_judge(check, shape), 5.0, constraint.BASE_SPREAD_PS, RAIL,
+                              own=lambda: shaped_judge(check, shape))
+    crossing = 0.0 if wall else width / 2
+    assert found.plateau == is_plateau
+    assert found.value == pytest.approx(width if is_plateau else crossing, abs=constraint.RESOLUTION_PS)
+
+
+@pytest.mark.parametrize("check", constraint.CHECKS)
+@pytest.mark.parametrize("threshold, start", [(-3.21, -2.5), (7.5, 8.4), (150.0, 149.1)])
+def test_a_smooth_margin_takes_no_more_trials_than_the_crossing_alone(check, threshold, start):
+    """The plateau rule adds no trial where the margin leaves the band within 2 ps, and never asks for the own
+    reference."""
+
+    def shape(x):
+        return RAIL * np.tanh((x - threshold) / 1.0)
+
+    def no_reference():
+        raise AssertionError("a smooth margin asked for its own reference")
+
+    alone, _ = constraint.close(shaped_judge(check, shape), start, 1.0, RAIL)
+    calls = []
+    found = constraint.search(shaped_judge(check, shape, calls=calls), start, 1.0, RAIL, own=no_reference)
+    assert not found.plateau
+    assert found.trials == len(calls) == alone.trials
+    assert found.value == alone.value
+
+
+@pytest.mark.parametrize("check", constraint.CHECKS)
+@pytest.mark.parametrize("steps, fails", [(constraint.PLATEAU_STEPS - 1, False), (constraint.PLATEAU_STEPS, True)])
+def test_the_plateau_steps_stop_at_their_count(check, steps, fails):
+    """A plateau from 0 ps that the margin leaves between the anchor's steps; the steps start at the crossing,
+    0 ps, and the one at steps x 2 ps is the first beyond the band."""
+    width = constraint.PLATEAU_WIDTH_PS * steps - 0.5
+
+    def shape(x):
+        if x < 0:
+            return -RAIL
+        return 0.001 if x <= width else min(BAND + 0.5 * (x - width), RAIL)
+
+    def run():
+        return constraint.search(shaped_judge(check, shape), 0.5, constraint.BASE_SPREAD_PS, RAIL,
+                                 own=lambda: shaped_judge(check, shape))
+
+    if fails:
+        with pytest.raises(constraint.SearchError, match=f"^plateau: the margin stayed within {BAND * 1e3:.1f} mV "
+                                                         f"of the half supply over {steps} steps of 2 ps"):
+            run()
+    else:
+        assert run().value == pytest.approx(width, abs=constraint.RESOLUTION_PS)
+
+
+def test_a_plateau_without_its_own_reference_is_an_error():
+    with pytest.raises(constraint.SearchError, match="stay within the plateau band"):
+        constraint.search(shaped_judge("setup_rising", p2_margin), -5.0, 2.0, RAIL)
+
+
+@pytest.mark.parametrize("margin, plateau", [(0.2, False), (BAND * 0.9, True)])
+def test_a_pass_below_a_fail_is_a_plateau_only_within_the_band(margin, plateau):
+    """Trials fail from 0 to 4 ps and pass around them, by the margin given; a search that knows a pass at -3 ps
+    and a failure at 2 ps meets the non-monotone outcome at once."""
+
+    def shape(x):
+        if x < -10:
+            return -RAIL
+        if 0 <= x <= 4:
+            return -margin
+        return margin if x < 6 else min(margin + 0.5 * (x - 6), RAIL)
+
+    def run():
+        return constraint.search(shaped_judge("setup_rising", shape), 2.0, 2.0, RAIL,
+                                 known=[constraint.Trial(-3.0, True, margin), constraint.Trial(2.0, False, -margin)],
+                                 own=lambda: shaped_judge("setup_rising", shape))
+
+    if plateau:
+        found = run()
+        assert found.plateau and found.value == pytest.approx(6.0 + (BAND - margin) / 0.5, abs=0.1)
+    else:
+        with pytest.raises(constraint.SearchError, match="^non-monotone outcome: the trial at -3 ps passed"):
+            run()
+
+
 @pytest.mark.parametrize("order", [1, -1], ids=["low first", "high first"])
 @pytest.mark.parametrize("check", constraint.CHECKS)
 @pytest.mark.parametrize("end, inside", [(0, 0.02), (0, -0.02), (1, -0.02), (1, 0.02)])
@@ -203,16 +363,20 @@ def test_spread_is_twice_the_last_distance_within_its_bounds(distance, spread):
 class FakeSessions:
     """Trials of a table whose constraint is a given function of the slews, with a smooth margin."""
 
+    judge = constraint.Sessions.judge
+    own = constraint.Sessions.own
+
     def __init__(self, truth):
         self.truth = truth
-        self.sessions = self.time_points = 0
+        self.sessions = self.time_points = self.reference_runs = 0
         self.seconds, self.ran = 0.0, False
 
     def __call__(self, build, version):
         return self
 
-    def reference(self, arc_, clock_slew):
+    def reference(self, arc_, clock_slew, data_slew=constraint.REFERENCE_DATA_SLEW_PS):
         self.sessions += 1
+        self.reference_runs += 1
         return 50.0
 
     def trial(self, arc_, data_slew, clock_slew, offset, reference):
@@ -463,6 +627,8 @@ def state_arcs(order):
     ({"D=0,SI=1": 10.5, "D=1,SI=0": 14.0}, (10.0, 11.0), False, {"D=1,SI=0"}),
     # one inside and one below: the one inside decides
     ({"D=0,SI=1": 3.0, "D=1,SI=0": 10.4}, (10.0, 11.0), True, set()),
+    # one passes at the upper end within the plateau band: searched in full, it ends inside, so both are
+    ({"D=0,SI=1": 10.5, "D=1,SI=0": 10.97}, (10.0, 11.0), False, {"D=0,SI=1", "D=1,SI=0"}),
     # both below the band: both are searched
     ({"D=0,SI=1": 3.0, "D=1,SI=0": 6.0}, (10.0, 11.0), False, {"D=0,SI=1", "D=1,SI=0"}),
     # no band: both are searched
@@ -481,6 +647,37 @@ def test_a_table_of_two_side_states_takes_the_larger_value(monkeypatch, order, v
     assert {name for name, count in fake.by_state.items() if count > ends} == searched
     assert results["references:0"] == 2
     assert results["trials:0"] == fake.sessions
+
+
+class PlateauSessions(FakeSessions):
+    """Trials with run P3's margins at the P2 point, which record the reference runs asked for."""
+
+    def __init__(self):
+        super().__init__(None)
+        self.asked = []
+
+    def reference(self, arc_, clock_slew, data_slew=constraint.REFERENCE_DATA_SLEW_PS):
+        self.asked.append((clock_slew, data_slew))
+        return super().reference(arc_, clock_slew, data_slew)
+
+    def trial(self, arc_, data_slew, clock_slew, offset, reference):
+        self.sessions += 1
+        margin = p2_margin(offset)
+        return constraint.Trial(offset, margin > 0, margin)
+
+
+def test_a_midpoint_whose_upper_trial_passes_within_the_band_is_searched(monkeypatch):
+    """At -8 and -4 ps the trials fail and pass, which once decided the point, but the upper one passes within
+    the plateau band. The point is searched in full on a reference of its own at 40 ps of D and takes the
+    plateau's edge, above the band."""
+    fake = PlateauSessions()
+    monkeypatch.setattr(constraint, "Sessions", fake)
+    results, _ = constraint.PointSearch(state_arcs((0,)), 40.0, 320.0, -6.0, 1.0, "point", (-8.0, -4.0)).execute(
+        None, None)
+    assert results["decided:0"] == 0 and results["plateau:0"] == 1
+    assert results["value:0"] == pytest.approx(p2_edge(), abs=constraint.RESOLUTION_PS)
+    assert fake.asked == [(320.0, constraint.REFERENCE_DATA_SLEW_PS), (320.0, 40.0)]
+    assert results["references:0"] == 2
 
 
 def test_a_shared_reference_is_not_counted():
@@ -519,12 +716,10 @@ def test_scan_enable_setup_agrees_with_a_measured_pushout(build, table):
     assert late < 1.1 * reference < early
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="a listed miss, plan:method:pushout_plateau in signoff/pending")
 def test_the_aged_sl_twins_setup_is_one_value_from_any_start(build):
     """Setup of a falling D of the SL twin at ten years, at a 5 ps D slew and a 320 ps CLK slew. Clock-to-QN sits
-    near the reference plus 10 % from about -20 to -6 ps, so trials there pass and fail by a few millivolts, and
-    the search from -5 ps ends at one crossing and the search from -15 ps at another."""
+    near the reference plus 10 % from about -21 to -1 ps, so trials there pass and fail by a few millivolts, and
+    without the plateau rule the search from -5 ps ended at -6.11 ps and the search from -15 ps at -21.12 ps."""
     cell = kitcell.read("DFFHQNx1_ASAP7_75t_SL", "tt")
     shifts = pd.read_csv(CASES / "sl_shifts_10y.csv", comment="#")
     path = Path(build) / "netlists" / "tt_10y" / f"{cell.name}.sp"
@@ -534,3 +729,4 @@ def test_the_aged_sl_twins_setup_is_one_value_from_any_start(build):
     results = bench.run_jobs(jobs, build)
     first, second = (results[job.name]["value:0"] for job in jobs)
     assert abs(first - second) < constraint.RESOLUTION_PS
+    assert all(results[job.name]["plateau:0"] for job in jobs)

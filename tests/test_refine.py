@@ -15,9 +15,9 @@ def refined(function, index_1, index_2):
     simulated = 0
     rounds = 0
     while not table.done:
-        # Each axis takes at most five rounds, three of midpoints and a search after each added point.
+        # Each axis takes at most a round of midpoints before and after each added point, and a search after it.
         rounds += 1
-        assert rounds <= 10, "the refinement does not end"
+        assert rounds <= 2 * (2 * refine.MAX_ADDED + 1), "the refinement does not end"
         for point, kind in table.needed():
             check(table, point, kind, function(*point))
             simulated += 1
@@ -71,12 +71,32 @@ def test_refinement_of_a_table_that_crosses_zero_stops_at_its_cap():
         return abs(row - 101.0) - 30.0 + 0.1 * column
 
     table, _ = refined(function, [5, 40, 320], [5, 40, 320])
-    assert table.added == [2, 0]
-    assert len(table.axes[0]) == 5
+    assert table.added == [refine.MAX_ADDED, 0]
+    assert len(table.axes[0]) == 3 + refine.MAX_ADDED
     (miss,) = table.still_misses()
     assert miss.axis == 0 and miss.share > 1
     values = table.values()
     assert min(min(row) for row in values) < 0 < max(max(row) for row in values)
+
+
+@pytest.mark.parametrize("axis", [0, 1], ids=["index_1", "index_2"])
+@pytest.mark.parametrize("slope, added, misses", [(0.28, 3, False), (0.5, 4, False), (1.0, 4, True)])
+def test_an_axis_takes_four_added_values_and_a_fifth_miss_stays(axis, slope, added, misses):
+    """A kink at 21.3 ps on an axis of 0 and 64 ps. Each added midpoint halves the interval that holds the kink,
+    and the midpoint misses of the halving intervals are 21.3, 10.7, 5.3, 2.7, 1.3 and 0.7 ps times the slope.
+    Values stay below 40 ps at the checked midpoints, so the 1 ps limit decides. A slope of 0.28 needs three
+    added values, 0.5 four, and 1.0 a fifth, which the cap refuses, so the table still misses by 1.3 ps."""
+
+    def function(row, column):
+        along, other = (row, column) if axis == 0 else (column, row)
+        return 10.0 + slope * abs(along - 21.3) + 0.1 * other
+
+    table, _ = refined(function, [0, 64] if axis == 0 else [0, 10], [0, 10] if axis == 0 else [0, 64])
+    assert table.added[axis] == added and table.added[1 - axis] == 0
+    assert bool(table.still_misses()) == misses
+    if misses:
+        (miss,) = table.still_misses()
+        assert miss.interval == (20, 24) and miss.error == pytest.approx(1.3, abs=1e-9)
 
 
 @pytest.mark.parametrize("axis", [0, 1], ids=["index_1", "index_2"])

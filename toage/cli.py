@@ -138,12 +138,14 @@ class Point:
     first: bool  # the first point of a table's search
     refinement: str  # '' for a grid point, else 'decided' or 'searched'
     state: str = ""  # the side state of a grid point, such as 'SE=0,SI=1'; '' for a check of all states
+    plateau: bool = False  # the value is a plateau's passing-side edge
 
     @classmethod
     def of(cls, results, key, data_slew, clock_slew, first=False, refinement="", state=""):
         return cls(data_slew, clock_slew, results[f"value:{key}"], int(results[f"trials:{key}"]),
                    int(results[f"references:{key}"]), int(results[f"time_points:{key}"]),
-                   int(results[f"most_time_points:{key}"]), results[f"seconds:{key}"], first, refinement, state)
+                   int(results[f"most_time_points:{key}"]), results[f"seconds:{key}"], first, refinement, state,
+                   bool(results[f"plateau:{key}"]))
 
 
 def constraint_grid(sc, kit_arc):
@@ -169,9 +171,25 @@ def constraint_comment():
             f"level place the crossing, starting from a prediction off the points searched before it, or for an "
             f"aged table from the fresh value plus the predicted shift. It ends when a failing and a passing "
             f"trial lie less than {constraint.RESOLUTION_PS:g} ps apart, and the value is interpolated between "
-            f"them. The other data inputs hold the levels that a timing group's when states, and a group without "
+            f"them. Where the margins stay within {constraint.PLATEAU_BAND * 100:g} % of the half supply of it "
+            f"over more than {constraint.PLATEAU_WIDTH_PS:g} ps of offset, the point is a plateau, which runs a "
+            f"reference of its own at its own data slew and takes the passing-side edge of that stretch, where "
+            f"the margin leaves the band. The other data inputs hold the levels that a timing group's when states, and a group without "
             f"one takes the largest value of the side states in which its pin decides what the flop captures. "
             f"Clock-to-Q is that of the slowest side state at each point and output edge.")
+
+
+def plateau_text(tables):
+    """The library comment's sentence that names each plateau point of the written tables."""
+    named = []
+    for table in tables:
+        rows, columns, _ = table.axes_and_values()
+        named += [f"{table.table_name} at {point.data_slew:g} and {point.clock_slew:g} ps"
+                  + (f" in state {point.state}" if point.state else "")
+                  for point in table.points if point.plateau and point.data_slew in rows and point.clock_slew in columns]
+    if not named:
+        return "No constraint point of this library is a plateau."
+    return f"Plateau points, whose value is the plateau's passing-side edge: {'; '.join(named)}."
 
 
 def refine_tables(tables, build):
@@ -226,13 +244,13 @@ def constraint_report(tables):
     """Each searched or decided point of a cell's constraint tables, with its cost, as CSV text. A grid point
     names its side state, and a point that several groups share stands under each."""
     lines = ["pin,check,table,when,state,data_slew_ps,clock_slew_ps,value_ps,trials,references,time_points,"
-             "most_time_points,refinement"]
+             "most_time_points,refinement,plateau"]
     for table in tables:
         for point in table.points:
             lines.append(f"{table.key[0]},{table.arc.check},{table.arc.table},{table.key[3]},{point.state},"
                          f"{point.data_slew:g},{point.clock_slew:g},{point.value:.4f},{point.trials},"
                          f"{point.references},{point.time_points},{point.most_time_points},"
-                         f"{point.refinement or 'grid'}")
+                         f"{point.refinement or 'grid'},{int(point.plateau)}")
     return "\n".join(lines) + "\n"
 
 
@@ -391,6 +409,8 @@ def characterise(sc, build, pending_path=None):
         if checked:
             decided = sum(point.refinement == "decided" for point in checked)
             _say(cost_line(f"refinement checks ({decided} decided by two trials)", checked))
+        _say(f"plateau points: {sum(point.plateau for point in grid_points)} of {len(grid_points)} grid points and "
+             f"{sum(point.plateau for point in checked)} of {len(checked)} refinement checks")
     for table in all_tables:
         _say(table_line(table))
     left_out = {(table.arc.cell, table.arc.corner, table.key)
@@ -422,7 +442,8 @@ def characterise(sc, build, pending_path=None):
                    f"separate each measured edge from the last preparing edge. Breakpoints divide each measured "
                    f"edge's window into {bench.WINDOW_POINTS} steps; elsewhere the step is at most a "
                    f"{bench.STEPS_PER_TRANSITION}th of the expected transition and {bench.MAX_STEP_PS:g} ps. The "
-                   f"clock-to-Q deck sets {ngspice.options('clock_to_q.sp')}. " + constraint_comment())
+                   f"clock-to-Q deck sets {ngspice.options('clock_to_q.sp')}. " + constraint_comment() + " " +
+                   plateau_text([table for table in tables if (cell, corner, table.key) not in left_out]))
         liberty.write_cell_library(kit_cell, f"toage_{cell}_{corner}", {
             "index_1": indices[0], "index_2": indices[1], "timing": timing, "capacitance": capacitance,
         }, Path(build) / "cells" / corner / f"{cell}.lib", comment, date=datetime.date.today().isoformat())

@@ -35,6 +35,17 @@ FIRST_SPREAD_PS = 20.0
 BASE_SPREAD_PS = 2.0
 SPREAD_BOUNDS_PS = (0.5, 20.0)
 MAX_WIDENINGS = 10
+# A plateau: margins within this share of the half supply of it over more than PLATEAU_WIDTH_PS of offset,
+# on the point's own reference. Run P3's margins at run P2's point rise to 12.9 mV at -19.1 ps and fall to
+# -1.4 mV around -9 ps before they leave for good above -0.8 ps. A band narrower than that hump would split
+# the plateau there, and a search that met the hump's lower side would end at the crossing of -21.1 ps.
+PLATEAU_BAND = 0.05
+# The trials of a point's search run on the shared reference, which may be 0.204 ps off its own, and in run
+# P3 that moved every margin of the plateau by 10.2 to 10.6 mV. A search looks for a plateau within the band
+# widened by this share of the half supply, so that a hump lifted out of the band is not taken for its edge.
+SHARED_REFERENCE_SHARE = 0.03
+PLATEAU_WIDTH_PS = 2.0
+PLATEAU_STEPS = 16
 MAX_TRIALS = 40
 POINT_LIMIT = 6000
 # Time points of a trial and trials of a point, about what a CI sample build of this method measures; they only
@@ -66,6 +77,7 @@ class Found:
     trials: int  # run by this search, not counting those it was given
     widenings: int
     slope: float  # V/ps of the margin across the last bracket, or nan where an end sat on a rail
+    plateau: bool = False  # the value is a plateau's passing-side edge
 
 
 def _live(trial, rail):
@@ -93,18 +105,154 @@ def estimate(live, slope=None):
     return None
 
 
-def search(judge, start, spread, rail, slope=None, known=()):
-    """The least offset at which judge(offset) passes, from a first trial at start, or from the known trials.
+def search(judge, start, spread, rail, slope=None, known=(), own=None):
+    """The least offset at which judge(offset) passes, from a first trial at start, or from the known trials,
+    with the plateau rule.
 
-    rail is half the supply. Where no bracket exists yet, a trial goes to the estimated crossing, or steps
-    outwards from the nearest trial by spread, doubling each time. Inside a bracket, trials go either side of
-    the estimate until a failing and a passing trial lie closer than RESOLUTION_PS, and a bracket that has not
-    halved in two trials is halved. The reference run counts as a passing trial at REFERENCE_OFFSET_PS in the
-    monotonicity check, which every trial must pass.
+    rail is half the supply. The crossing comes from close(). Where the margins around it may stay within
+    the detection band over more than PLATEAU_WIDTH_PS, own() runs the point's own reference and gives a judge
+    that uses it, and plateau() decides on the plateau band. Without own, such a point is an error.
+    """
+    band = detection_band(rail)
+    try:
+        found, trials = close(judge, start, spread, rail, slope, known)
+    except NonMonotone as error:
+        if not (abs(error.below.margin) <= band and abs(error.above.margin) <= band):
+            raise SearchError(str(error)) from None
+        return _plateau_or_crossing(own, None, error.below.offset, spread, rail, error.ran)
+    if smooth(found, trials.values(), band):
+        return found
+    return _plateau_or_crossing(own, found, found.value, spread, rail, found.trials)
+
+
+def detection_band(rail):
+    """The band within which the trials on the shared reference may show a plateau, V."""
+    return (PLATEAU_BAND + SHARED_REFERENCE_SHARE) * rail
+
+
+def smooth(found, trials, band):
+    """Whether the margins around a crossing stay within the plateau band over PLATEAU_WIDTH_PS of offset or
+    less, so that the crossing stands.
+
+    On each side of the crossing the stretch ends at the nearest trial beyond the band, or where the margin's
+    slope across the last bracket carries it out of the band, or at the farthest trial within it, whichever
+    the trials allow. A trial within the band farther than PLATEAU_WIDTH_PS from the crossing, or farther than
+    a trial beyond the band, is a plateau's sign.
+    """
+    reach = band / found.slope if np.isfinite(found.slope) and found.slope > 0 else np.inf
+    width = 0.0
+    for direction in (1, -1):
+        side = sorted(((direction * (trial.offset - found.value), trial) for trial in trials
+                       if direction * (trial.offset - found.value) > 0), key=lambda pair: pair[0])
+        extent, left = reach, False
+        for distance, trial in side:
+            if (trial.passed and trial.margin > band) if direction > 0 else trial.margin < -band:
+                extent = distance if not left and not np.isfinite(reach) else min(extent, distance)
+                left = True
+            elif left or distance > PLATEAU_WIDTH_PS:
+                return False
+            elif np.isfinite(reach):
+                extent = max(extent, distance)
+        width += extent
+    return width <= PLATEAU_WIDTH_PS
+
+
+def _plateau_or_crossing(own, found, anchor, spread, rail, ran):
+    if own is None:
+        raise SearchError(f"the margins near {anchor:g} ps stay within the plateau band, and this search has no "
+                          f"reference of its own to decide the plateau")
+    edge = plateau(own(), anchor, spread, rail)
+    if edge.plateau or found is None:
+        return dataclasses.replace(edge, trials=edge.trials + ran)
+    return dataclasses.replace(found, trials=found.trials + edge.trials)
+
+
+def plateau(judge, anchor, spread, rail):
+    """The passing-side edge of the margins' stretch within the plateau band, stepping from the anchor towards
+    the passing side, with judge on the point's own reference.
+
+    The steps of PLATEAU_WIDTH_PS go on until a trial passes beyond the band, at most PLATEAU_STEPS of them, and
+    the edge is then closed as a crossing of the margin less the band. Where the trials within the band below
+    the edge span PLATEAU_WIDTH_PS or less, the stretch's lower edge, where the margin falls below the band, is
+    closed too. A stretch wider than PLATEAU_WIDTH_PS makes the point a plateau, whose value is the edge;
+    otherwise the value is the crossing of close() on the own reference, found from the same trials.
+    """
+    band = PLATEAU_BAND * rail
+    trials = {}
+
+    def run(offset):
+        offset = round(offset, 4)
+        if offset not in trials:
+            trials[offset] = judge(offset)
+        return trials[offset]
+
+    for step in range(PLATEAU_STEPS + 1):
+        if step == PLATEAU_STEPS:
+            raise SearchError(f"plateau: the margin stayed within {band * 1e3:.1f} mV of the half supply over "
+                              f"{PLATEAU_STEPS} steps of {PLATEAU_WIDTH_PS:g} ps from {anchor:g} ps")
+        trial = run(anchor + step * PLATEAU_WIDTH_PS)
+        if trial.passed and trial.margin > band:
+            break
+
+    def shifted(by, passing):
+        def judge_shifted(offset):
+            trial = run(offset)
+            return Trial(offset, passing(trial), trial.margin - by)
+        return judge_shifted
+
+    def upper_passes(trial):
+        return trial.passed and trial.margin > band
+
+    def lower_passes(trial):
+        return trial.margin >= -band
+
+    upper = shifted(band, upper_passes)
+    edge, _ = close(upper, anchor, PLATEAU_WIDTH_PS, rail, known=[upper(offset) for offset in list(trials)])
+    within = sorted(offset for offset, trial in trials.items() if offset < edge.value and abs(trial.margin) <= band)
+    lowest = edge.value
+    for offset in reversed(within):
+        if any(offset < other < lowest and abs(trials[other].margin) > band for other in trials):
+            break
+        lowest = offset
+    if edge.value - lowest <= PLATEAU_WIDTH_PS:
+        lower = shifted(-band, lower_passes)
+        bottom, _ = close(lower, lowest, PLATEAU_WIDTH_PS, rail, known=[lower(offset) for offset in list(trials)])
+        lowest = bottom.value
+    if edge.value - lowest > PLATEAU_WIDTH_PS:
+        return Found(edge.value, len(trials), edge.widenings, float("nan"), plateau=True)
+    passing = shifted(0.0, lambda trial: trial.passed)
+    found, _ = close(passing, anchor, spread, rail, known=[passing(offset) for offset in list(trials)])
+    return dataclasses.replace(found, trials=len(trials))
+
+
+class NonMonotone(SearchError):
+    """A passing trial below a failing one."""
+
+    def __init__(self, below, above, ran=0):
+        super().__init__(f"non-monotone outcome: the trial at {below.offset:g} ps passed and the one at "
+                         f"{above.offset:g} ps failed")
+        self.below, self.above, self.ran = below, above, ran
+
+
+def close(judge, start, spread, rail, slope=None, known=()):
+    """The crossing of judge's outcome, from a first trial at start, or from the known trials, and every trial.
+
+    Where no bracket exists yet, a trial goes to the estimated crossing, or steps outwards from the nearest
+    trial by spread, doubling each time. Inside a bracket, trials go either side of the estimate until a
+    failing and a passing trial lie closer than RESOLUTION_PS, and a bracket that has not halved in two trials
+    is halved. The reference run counts as a passing trial at REFERENCE_OFFSET_PS in the monotonicity check,
+    which every trial must pass.
     """
     trials = {round(trial.offset, 4): trial for trial in known}
     reference = Trial(REFERENCE_OFFSET_PS, True, np.inf)
     ran = 0
+
+    def monotone():
+        try:
+            check_monotone(list(trials.values()) + [reference])
+        except NonMonotone as error:
+            error.ran = ran
+            raise
 
     def run(offset):
         nonlocal ran
@@ -114,11 +262,11 @@ def search(judge, start, spread, rail, slope=None, known=()):
                 raise SearchError(f"no bracket narrower than {RESOLUTION_PS:g} ps after {MAX_TRIALS} trials")
             trials[offset] = judge(offset)
             ran += 1
-            check_monotone(list(trials.values()) + [reference])
+            monotone()
 
     if not trials:
         run(start)
-    check_monotone(list(trials.values()) + [reference])
+    monotone()
     step, widenings, widths = spread, 0, []
     while True:
         lower = max((trial for trial in trials.values() if not trial.passed), key=lambda t: t.offset, default=None)
@@ -126,7 +274,7 @@ def search(judge, start, spread, rail, slope=None, known=()):
         if lower and upper and upper.offset - lower.offset < RESOLUTION_PS:
             sound = _live(lower, rail) and _live(upper, rail)
             last = (upper.margin - lower.margin) / (upper.offset - lower.offset) if sound else float("nan")
-            return Found(crossing(lower, upper), ran, widenings, last)
+            return Found(crossing(lower, upper), ran, widenings, last), trials
         live = sorted((trial for trial in trials.values() if _live(trial, rail)), key=lambda t: abs(t.margin))
         aim = estimate(live, slope)
         if lower and upper:
@@ -170,8 +318,7 @@ def check_monotone(trials):
     ordered = sorted(trials, key=lambda trial: trial.offset)
     for below, above in zip(ordered, ordered[1:]):
         if below.passed and not above.passed:
-            raise SearchError(f"non-monotone outcome: the trial at {below.offset:g} ps passed and the one at "
-                              f"{above.offset:g} ps failed")
+            raise NonMonotone(below, above)
 
 
 def crossing(lower, upper):
@@ -345,9 +492,10 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     return job, times
 
 
-def reference_job(arc_, clock_slew):
-    """The reference run of a clock slew, with the data edge REFERENCE_OFFSET_PS away, and its timeline."""
-    return trial_job(arc_, REFERENCE_DATA_SLEW_PS, clock_slew, REFERENCE_OFFSET_PS)
+def reference_job(arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS):
+    """The reference run of a clock slew, with the data edge REFERENCE_OFFSET_PS away, and its timeline; at
+    REFERENCE_DATA_SLEW_PS unless a plateau point asks for its own."""
+    return trial_job(arc_, data_slew, clock_slew, REFERENCE_OFFSET_PS)
 
 
 class Sessions:
@@ -355,7 +503,8 @@ class Sessions:
 
     def __init__(self, build, version):
         self.build, self.version = build, version
-        self.references = {}  # (arc name, clock slew): clock-to-Q in ps
+        self.references = {}  # (arc name, clock slew, data slew): clock-to-Q in ps
+        self.reference_runs = 0
         self.time_points = []  # of each session in order
         self.seconds = 0.0
         self.ran = False
@@ -368,16 +517,25 @@ class Sessions:
             self.ran = True
         return results
 
-    def reference(self, arc_, clock_slew):
-        """Clock-to-Q with the data edge REFERENCE_OFFSET_PS away, run once per arc and clock slew."""
-        if (arc_.name, clock_slew) not in self.references:
-            job, times = reference_job(arc_, clock_slew)
+    def reference(self, arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS):
+        """Clock-to-Q with the data edge REFERENCE_OFFSET_PS away, run once per arc, clock slew and data slew."""
+        key = (arc_.name, clock_slew, data_slew)
+        if key not in self.references:
+            job, times = reference_job(arc_, clock_slew, data_slew)
             results = self._run(job)
+            self.reference_runs += 1
             if not _past_half(results["final"], arc_, times):
                 raise SearchError(f"the reference run with the data edge {REFERENCE_OFFSET_PS:g} ps from the clock "
                                   f"edge did not capture the expected value")
-            self.references[(arc_.name, clock_slew)] = results["delay"] * 1e12
-        return self.references[(arc_.name, clock_slew)]
+            self.references[key] = results["delay"] * 1e12
+        return self.references[key]
+
+    def judge(self, arc_, data_slew, clock_slew, reference):
+        return lambda offset: self.trial(arc_, data_slew, clock_slew, offset, reference)
+
+    def own(self, arc_, data_slew, clock_slew):
+        """The judge of a plateau point, on a reference run at the point's own data slew."""
+        return lambda: self.judge(arc_, data_slew, clock_slew, self.reference(arc_, clock_slew, data_slew))
 
     def trial(self, arc_, data_slew, clock_slew, offset, reference):
         job, times = trial_job(arc_, data_slew, clock_slew, offset, reference)
@@ -465,18 +623,19 @@ class TableSearch:
                 spread = BASE_SPREAD_PS if previous is None else spread_after(distance)
                 slope = self.base[f"slope:{i}:{j}"]
             before = sessions.counts()
+            before_references = sessions.reference_runs
             try:
                 reference = sessions.reference(self.arc, clock_slew)
-                references = sessions.counts()[0] - before[0]
-                found = search(lambda offset: sessions.trial(self.arc, data_slew, clock_slew, offset, reference),
-                               start, spread,
-                               self.arc.fields["VDD"] / 2, slope if slope is not None and np.isfinite(slope) else None)
+                found = search(sessions.judge(self.arc, data_slew, clock_slew, reference), start, spread,
+                               self.arc.fields["VDD"] / 2, slope if slope is not None and np.isfinite(slope) else None,
+                               own=sessions.own(self.arc, data_slew, clock_slew))
             except (bench.BenchError, ngspice.SimulationError) as error:
                 raise type(error)(f"at {data_slew:g} ps on {self.arc.data}, {clock_slew:g} ps on {bench.CLOCK}: "
                                   f"{error}") from None
             values[i, j] = found.value
             previous, slope, distance = (i, j), found.slope, abs(found.value - start)
-            results |= point_results(f"{i}:{j}", found, reference, references, before, sessions)
+            results |= point_results(f"{i}:{j}", found, reference, sessions.reference_runs - before_references,
+                                     before, sessions)
             if self.report and number * 10 // len(order) > (number - 1) * 10 // len(order):
                 self.report(f"{self.name}: {number} of {len(order)} points")
         return results, (sessions.seconds if sessions.ran else None)
@@ -484,10 +643,11 @@ class TableSearch:
 
 def point_results(key, found, reference, references, before, sessions):
     """The results of one point: its value, its sessions (trials and the reference runs it counts) since the
-    counts before, their time points, the most of one session, and seconds, and the margin's slope across its
-    last bracket."""
+    counts before, their time points, the most of one session, and seconds, the margin's slope across its
+    last bracket, and whether it is a plateau."""
     after = sessions.counts()
     return {f"value:{key}": found.value, f"trials:{key}": after[0] - before[0], f"references:{key}": references,
+            f"plateau:{key}": int(found.plateau),
             f"widenings:{key}": found.widenings, f"slope:{key}": found.slope, f"reference:{key}": reference,
             f"time_points:{key}": after[1] - before[1], f"most_time_points:{key}": sessions.most_time_points(before[0]),
             f"seconds:{key}": after[2] - before[2]}
@@ -524,35 +684,52 @@ class PointSearch:
             shared = [arc_ for arc_ in self.arcs if arc_.name not in self.owned]
             for arc_ in shared:
                 sessions.reference(arc_, self.clock_slew)
-            before = sessions.counts()
+            before, before_references = sessions.counts(), sessions.reference_runs
             references = {arc_.name: sessions.reference(arc_, self.clock_slew) for arc_ in self.arcs}
-            owned = sessions.counts()[0] - before[0]
 
             def judge(arc_):
-                return lambda offset: sessions.trial(arc_, self.data_slew, self.clock_slew, offset,
-                                                     references[arc_.name])
+                return sessions.judge(arc_, self.data_slew, self.clock_slew, references[arc_.name])
+
+            def full(arcs, known):
+                return [search(judge(arc_), self.start, self.spread, rail, known=known.get(arc_.name, ()),
+                               own=sessions.own(arc_, self.data_slew, self.clock_slew)) for arc_ in arcs]
 
             decided = False
             if self.band is None:
-                found = worst_found([search(judge(arc_), self.start, self.spread, rail) for arc_ in self.arcs])
+                found = worst_found(full(self.arcs, {}))
             else:
-                ends = {arc_.name: (judge(arc_)(self.band[0]), judge(arc_)(self.band[1])) for arc_ in self.arcs}
-                above = [arc_ for arc_ in self.arcs if not ends[arc_.name][1].passed]
-                inside = [arc_ for arc_ in self.arcs if decision(*ends[arc_.name])]
-                if not above and inside:
-                    decided = True
-                    found = worst_found([Found(crossing(*ends[arc_.name]), 2, 0, float("nan")) for arc_ in inside])
-                else:
-                    # Only a state above the band can hold the largest value; with none, every state lies below.
-                    full = above or self.arcs
-                    found = worst_found([search(judge(arc_), self.start, self.spread, rail, known=ends[arc_.name])
-                                         for arc_ in full])
+                found, decided = self._decide(judge, full, detection_band(rail))
         except (bench.BenchError, ngspice.SimulationError) as error:
             raise type(error)(f"at {self.data_slew:g} ps on {self.arcs[0].data}, {self.clock_slew:g} ps on "
                               f"{bench.CLOCK}: {error}") from None
-        results = point_results("0", found, max(references.values()), owned, before, sessions)
+        results = point_results("0", found, max(references.values()), sessions.reference_runs - before_references,
+                                before, sessions)
         results["decided:0"] = int(decided)
         return results, (sessions.seconds if sessions.ran else None)
+
+    def _decide(self, judge, full, plateau_band):
+        """The point's value from the two trials at the band's ends in each state where they suffice.
+
+        A state whose trial at the upper end passes beyond the detection band has its value at or below that end
+        under either rule, and one whose lower trial also fails has it inside. Any other state may hold a value
+        above the band and is searched in full. Where no state is known to lie inside, or the states searched
+        end at or below the band's upper end, every state is searched.
+        """
+        ends = {arc_.name: (judge(arc_)(self.band[0]), judge(arc_)(self.band[1])) for arc_ in self.arcs}
+
+        def clears(trial):
+            return trial.passed and trial.margin > plateau_band
+
+        unsure = [arc_ for arc_ in self.arcs if not clears(ends[arc_.name][1])]
+        inside = [arc_ for arc_ in self.arcs if arc_ not in unsure and decision(*ends[arc_.name])]
+        if not unsure and inside:
+            return worst_found([Found(crossing(*ends[arc_.name]), 2, 0, float("nan")) for arc_ in inside]), True
+        searched = unsure or self.arcs
+        found = worst_found(full(searched, ends))
+        rest = [arc_ for arc_ in self.arcs if arc_ not in searched]
+        if rest and found.value <= self.band[1]:
+            found = worst_found([found] + full(rest, ends))
+        return found, False
 
 
 def worst_found(founds):

@@ -5,7 +5,7 @@ the linear interpolation of its two ends. A check can be a decision, which only 
 within the limit of the interpolation, or a full simulation, which the caller runs where a decision shows a
 miss. The interval that misses worst, by more than 2.5 % or 1 ps whichever is larger, gets its midpoint as a
 new index value, whose points are then simulated in full as the new row or column, and its two halves are
-checked in the next round. An axis takes at most two added points. The worst miss left on each axis is kept,
+checked in the next round. An axis takes at most four added points. The worst miss left on each axis is kept,
 so that a table that still misses can be named.
 """
 
@@ -13,7 +13,7 @@ import dataclasses
 
 RELATIVE_LIMIT = 0.025
 ABSOLUTE_LIMIT_PS = 1.0
-MAX_ADDED = 2
+MAX_ADDED = 4
 
 
 def limit(value):

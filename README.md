@@ -133,17 +133,29 @@ A reference run puts the data edge 200 ps from the clock edge on the safe side a
 | resolution | a failing and a passing trial less than 0.1 ps apart |
 | trials of one point | at most 40 |
 
-Each trial's margin is the output's level at the judging time, less half the supply, taken towards the value that the flop must capture. Near the constraint the margin moves smoothly with the offset over a picosecond or two, and beyond that it sits on a rail: on the failing side the output has not moved, and on the passing side it has settled. The search uses the margins to aim its trials. From the three trials nearest the crossing it takes the inverse quadratic, from two the secant, and from one a step along the slope that the neighbouring point's search ended with. Where no bracket exists yet, the next trial goes just past that estimate, or steps outwards by the first step, which doubles each time. Inside a bracket the next two trials sit 0.09 ps apart around the estimate, so that where the estimate is right they close the bracket. Where the margins on one side sit on a rail, or the bracket has not halved in two trials, the search falls back to regula falsi kept off the ends, which halves a bracket whose ends sit on opposite rails. A failing trial above a passing one is an error, the reference run included, and so is a point that exhausts its widenings or its trials. The value is where the margin crosses zero, interpolated between the last failing and the last passing trial. Without that interpolation the value would jump by up to the resolution whenever a netlist moves the boundary across a trial, and an aged netlist with every shift zero could not reproduce the fresh table within 0.05 ps.
+Each trial's margin is the output's level at the judging time, less half the supply, taken towards the value that the flop must capture. Near the constraint the margin moves smoothly with the offset over a picosecond or two, and beyond that it sits on a rail: on the failing side the output has not moved, and on the passing side it has settled. The search uses the margins to aim its trials. From the three trials nearest the crossing it takes the inverse quadratic, from two the secant, and from one a step along the slope that the neighbouring point's search ended with. Where no bracket exists yet, the next trial goes just past that estimate, or steps outwards by the first step, which doubles each time. Inside a bracket the next two trials sit 0.09 ps apart around the estimate, so that where the estimate is right they close the bracket. Where the margins on one side sit on a rail, or the bracket has not halved in two trials, the search falls back to regula falsi kept off the ends, which halves a bracket whose ends sit on opposite rails. A point that exhausts its widenings or its trials is an error. The value is where the margin crosses zero, interpolated between the last failing and the last passing trial. Without that interpolation the value would jump by up to the resolution whenever a netlist moves the boundary across a trial, and an aged netlist with every shift zero could not reproduce the fresh table within 0.05 ps.
 
 The search visits the grid row by row, every other row backwards, so that each point neighbours the one before it. Its start extrapolates on logarithmic slews, along the first row from the last three points of the row and below it from the last three points of its column, corrected by how far that extrapolation missed at the previous point of the row. The fresh tables are searched first, beside the clock-to-Q and capacitance sessions, and each aged table afterwards from its fresh table, because ageing moves a constraint by up to 26 ps on the CI sample's grid while the shift from ageing varies smoothly over the table. The architecture starts each point from a bracket of ± 10 ps around its neighbour's value, widened at most four times, and an aged point from its fresh value alone. We start from one trial at the extrapolated value instead. On the fresh tables of run S6 it lay within 1 ps of the value at 355 of the 384 points after each table's first, and within 0.1 ps at 191 of them, and from there the margins close the bracket in two or three more trials. The first step of at least 0.5 ps, doubled ten times, reaches 511 ps, farther than the architecture's four doublings of ± 10 ps. One reference run at a 5 ps data slew serves every point of a clock slew. Run S5 ran the reference at every data slew of the sample's tables and their refinement midpoints, and at each clock slew the reference clock-to-Q varied by at most 0.204 ps, which moves the judging time by 0.224 ps.
+
+#### Plateaus
+
+Where clock-to-Q hardly depends on when the data arrives, and sits close to the reference plus 10 % over a range of offsets, the margins stay within a few millivolts of zero there, and the criterion can have several crossings. At run P2's point, the SL twin's ten-year setup of a falling D at a 5 ps D slew and a 320 ps CLK slew, trials pass from −21 to −12 ps, fail by up to 1.4 mV around −9 ps and pass again from −6 ps, and the margins leave the band only above −0.8 ps (run P3 in `doc/results.md`). Two starts gave −6.11 and −21.12 ps, and a reference 0.2 ps longer or shorter moved the value to −21.4 or −1.3 ps. We call a point a plateau when its margins stay within a band around zero over more than 2 ps of offset, and take the stretch's passing-side edge, where the margin leaves the band. That value is pessimistic, and it does not depend on which side of zero a few millivolts fall.
+
+| rule | value |
+|---|---|
+| plateau band | 5 % of half the supply, 17.5 mV at 0.7 V |
+| stretch that makes a plateau | more than 2 ps of offset |
+| steps towards the passing side | 2 ps each, at most 16 |
+
+The band holds run P3's plateau, whose margins rise to 12.9 mV at −19.1 ps before the failing island. A narrower band would split the plateau at that hump, and a search that met the hump's lower side would end at the lower crossing again. After the search closes its bracket, the trials around the crossing say whether the margin leaves the band within 2 ps on both sides together: the nearest trial beyond the band on each side, or else the margin's slope across the last bracket, bounds the stretch. A smooth crossing settles this from its own trials, so it costs no more trials than before. Where it is not settled, the point runs a reference of its own at its own data slew, since the shared reference may be off by 0.2 ps, and steps from the crossing towards the passing side on it until a trial passes beyond the band. The edge is then closed to the resolution as the crossing of the margin less the band. Where the trials within the band below the edge do not already span more than 2 ps, the stretch's lower end, where the margin falls below the band, is closed in the same way. A stretch of more than 2 ps makes the point a plateau and its value the edge, and otherwise the first crossing stands. A failing trial above a passing one is taken as a plateau where both margins lie within the band, and is an error otherwise, the reference run included. A plateau whose margins stay within the band over all 16 steps is an error. `toage lib` counts the plateau points of the grids and of the refinement checks, each cell's `constraints.csv` marks them in its `plateau` column, and each library's comment names the plateau points of its tables.
 
 Each trial is an ngspice session of its own, cached like every session, and the search that chooses the next offset runs in Python. The architecture puts the search in the deck's `.control` block. We keep it in Python because its rules are then tested directly, and because an ngspice session starts in about 0.05 s of one core, loading the kit netlist, the model card and the OSDI binary. One job covers one table and prints a line at each tenth of its points. A point that has a start of its own, a refinement midpoint or an unseen point, is a job by itself. A breakpoint source holds the step to 3 ps from the measured edges to the judging time, so that every trial and every netlist are stepped alike where the outcome is decided, and to 4 ps along each data ramp outside that window. Elsewhere the circuit rests or follows a clock edge, and the step may grow to 10 ps, the clock-to-Q bench's bound. Without the data ramps' breakpoints, a hold trial of the sample stopped with a time step too small while D made its 400 ps preparing move, and `tests/test_constraint.py` runs that trial. That took the CI sample's trials from 1,233 time points on average to 627 (runs C6 and C7), against a step held to a twentieth of the expected transition throughout.
 
 ### Grids
 
-Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. A check runs two trials, at the ends of the band of values that lie within that limit of the interpolation. Where the lower fails and the upper passes, the midpoint lies within the limit and is decided. Otherwise the midpoint is searched in full from those two trials. Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most two added points, and a refined table gets a template named by its size.
+Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. A check runs two trials, at the ends of the band of values that lie within that limit of the interpolation. Where the lower fails and the upper passes beyond the plateau band, the midpoint lies within the limit under either rule and is decided. Otherwise the midpoint is searched in full from those two trials, with the plateau rule. Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most four added points, and a refined table gets a template named by its size.
 
-`toage lib` prints a line for each constraint table with the most time points of one trial and, where refined, the worst midpoint miss left on each axis, and each cell's `constraint_tables.csv` holds the same figures. A table that still misses after its two added points is left out of its library together with the rest of its timing group, and it must stand in the pending list as `plan:refinement:SCENARIO:CORNER:CELL:TABLE`, for instance `plan:refinement:sample:tt_10y:DFFHQNx3_ASAP7_75t_R:D_hold_rising_fall_constraint`, with its miss as the reason. A group's `when` is spelt out after the table's name, as in `SE_setup_rising_rise_constraint_when_D_and_not_SI`. `make lib` passes `--pending signoff/pending`. `toage lib` fails where such a table has no row, where a row of the scenario names a table that no longer misses, and where a table misses and no pending list was given.
+`toage lib` prints a line for each constraint table with the most time points of one trial and, where refined, the worst midpoint miss left on each axis, and each cell's `constraint_tables.csv` holds the same figures. A table that still misses after its four added points is left out of its library together with the rest of its timing group, and it must stand in the pending list as `plan:refinement:SCENARIO:CORNER:CELL:TABLE`, for instance `plan:refinement:sample:tt_10y:DFFHQNx3_ASAP7_75t_R:D_hold_rising_fall_constraint`, with its miss as the reason. A group's `when` is spelt out after the table's name, as in `SE_setup_rising_rise_constraint_when_D_and_not_SI`. `make lib` passes `--pending signoff/pending`. `toage lib` fails where such a table has no row, where a row of the scenario names a table that no longer misses, and where a table misses and no pending list was given.
 
 The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.toml`: a fixed 4 × 4 sub-grid of the kit's index values, 5, 40, 160 and 320 ps on both axes, without refinement. The architecture's 3 × 3 sub-grid of 5, 40 and 320 ps missed the unseen-point gate by up to 5.6 ps, as `doc/results.md` records, because setup and hold bend strongly between clock slews of 40 and 320 ps.
 
@@ -191,6 +203,7 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/ci.toml` appl
 | the exponents 1/6 and 1/4 swapped | exponent_swap.patch | reference | out of tolerance |
 | each shift placed on the other transistor of its series stack | stack_swap.patch | reference | out of tolerance |
 | a setup or hold group's side states that ignore its `when` | when_ignored.patch | side states | `FAILED tests/test_states.py::test_a_when_sets_the_side_inputs_as_it_states` |
+| a search that takes its first crossing and ignores plateaus | plateau_ignored.patch | synthetic plateau margins | `FAILED tests/test_constraint.py::test_a_plateau_takes_its_passing_side_edge_from_any_start` |
 
 The reference case holds the stack M16 and M17 of DFFHQNx1, whose stress fractions lie about 0.35 apart, so a swapped stack shows.
 

@@ -1,4 +1,5 @@
 import dataclasses
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -233,3 +234,12 @@ def test_the_scan_flops_capacitance_runs_every_level_of_the_other_inputs(build):
     assert bench.capacitance_values({f"{edge}:{state}": (1.0 + 0.01 * state + 0.1 * (edge == "fall")) * 1e-15
                                      for edge in ("rise", "fall") for state in range(8)}) == pytest.approx(
         {"rise": 1.07, "fall": 1.17})
+
+
+@pytest.mark.parametrize("setting, folder", [(None, "build/cache"), ("", "build/cache"), ("/shared", "/shared")])
+def test_the_cache_folder_ignores_an_empty_setting(monkeypatch, setting, folder):
+    if setting is None:
+        monkeypatch.delenv("TOAGE_CACHE", raising=False)
+    else:
+        monkeypatch.setenv("TOAGE_CACHE", setting)
+    assert bench.cache_folder(Path("build")) == Path(folder)

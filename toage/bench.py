@@ -71,7 +71,9 @@ def job_key(job, ngspice_version):
 
 
 def cache_folder(build):
-    return Path(os.environ.get("TOAGE_CACHE", Path(build) / "cache"))
+    """TOAGE_CACHE, or the build folder's cache where it is unset or empty, so that an empty setting never
+    scatters sessions into the working directory."""
+    return Path(os.environ.get("TOAGE_CACHE") or Path(build) / "cache")
 
 
 def run_session(job, build, version):

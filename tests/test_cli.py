@@ -108,6 +108,52 @@ def test_a_missing_pending_list_fails_the_refinement_rows(tmp_path):
         cli.unrefined([refined_table(kinked)], "ci", tmp_path / "pending")
 
 
+UNSEEN_ROW = f"plan:unseen:ci:tt_fresh:{CELL}:D_hold_rising_fall_constraint"
+
+
+def test_an_unseen_point_row_leaves_its_tables_group_out(tmp_path):
+    ci = scenario.load(REPOSITORY / "scenarios" / "ci.toml")
+    table = ("tt_fresh", CELL, "D_hold_rising_fall_constraint")
+    # Rows of other scenarios are theirs.
+    path = pending_list(tmp_path, UNSEEN_ROW, UNSEEN_ROW.replace(":ci:", ":sample:").replace("D_hold", "SE_hold"))
+    assert cli.unseen_rows(ci, path) == {table: ("D", "CLK", "hold_rising", "")}
+    assert cli.left_out_tables(ci, path) == {table: "unseen-point"}
+    assert cli.left_out_tables(ci, pending_list(tmp_path, ROW, UNSEEN_ROW)) == {
+        table: "unseen-point", ("tt_10y", CELL, "D_hold_rising_fall_constraint"): "refinement"}
+    assert cli.unseen_rows(ci, None) == cli.left_out_tables(ci, None) == {}
+
+
+@pytest.mark.parametrize("row", [
+    UNSEEN_ROW.replace("tt_fresh", "tt_1y"),
+    UNSEEN_ROW.replace(CELL, "DFFHQNx3_ASAP7_75t_R"),
+    UNSEEN_ROW + "_when_D",
+    f"plan:unseen:ci:tt_fresh:{CELL}:CLK_min_pulse_width_rise_constraint",
+])
+def test_an_unseen_point_row_of_a_table_the_scenario_does_not_build_fails(tmp_path, row):
+    with pytest.raises(pending.PendingError, match=f"pending:3: {row} names no table that scenario ci builds"):
+        cli.left_out_tables(scenario.load(REPOSITORY / "scenarios" / "ci.toml"), pending_list(tmp_path, row))
+
+
+def test_lib_and_unseen_fail_before_any_session_on_a_row_of_a_table_not_built(build, tmp_path):
+    ci = REPOSITORY / "scenarios" / "ci.toml"
+    path = pending_list(tmp_path, UNSEEN_ROW + "_when_D")
+    for command in (["lib", ci], ["unseen", ci, CASES / "unseen_points.csv"]):
+        result = toage(build, *command, "--pending", path)
+        assert result.returncode == 1 and "names no table that scenario ci builds" in result.stderr, result.stderr
+    assert not build.exists()
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([UNSEEN_ROW + ":extra"], "SCENARIO:CORNER:CELL:ARC"),
+    ([f"plan:unseen:ci:tt_fresh:{CELL}"], "SCENARIO:CORNER:CELL:ARC"),
+    ([UNSEEN_ROW.replace("tt_fresh", "tt-fresh")], "SCENARIO:CORNER:CELL:ARC"),
+    ([UNSEEN_ROW, UNSEEN_ROW], "also on line 3"),
+])
+def test_a_garbled_unseen_point_row_fails(tmp_path, rows, message):
+    with pytest.raises(pending.PendingError, match=message):
+        cli.left_out_tables(scenario.load(REPOSITORY / "scenarios" / "ci.toml"), pending_list(tmp_path, *rows))
+
+
 def point(most):
     return cli.Point(5.0, 5.0, 1.0, 4, 1, 2000, most, 0.0, False, "")
 

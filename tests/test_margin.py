@@ -174,6 +174,16 @@ def test_the_command_reports_writes_and_judges_the_pending_list(build, tmp_path,
     assert "CLK_QN_cell_fall is stale: its margin is 1.905" in capsys.readouterr().err
 
 
+def test_the_command_leaves_out_the_group_of_an_unseen_point_row(build, tmp_path, capsys):
+    write_pair(build)
+    row = f"plan:unseen:margin_flop:tt_fresh:{CELL}:D_setup_rising_fall_constraint"
+    assert run(build, "--pending", str(pending(tmp_path, ROW, row))) == 0
+    out = capsys.readouterr().out
+    assert "| D_setup_rising" not in out
+    assert (f"not compared: the timing group of D_setup_rising_fall_constraint of {CELL}, which its unseen-point "
+            f"row leaves out of the library of tt_fresh") in out
+
+
 @pytest.mark.parametrize("spoil, message", [
     (lambda path: path.unlink(), "is missing"),
     (lambda path: path.write_text("library (toage_tt_10y) {\n  cell (DFFHQNx1_ASAP7_75t_R) {\n"), "cannot parse"),

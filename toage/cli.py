@@ -21,6 +21,7 @@ ERRORS = (scenario.ScenarioError, kit.KitError, netlist.NetlistError, stress.Str
           ngspice.SimulationError, pending.PendingError, ValueError, FileNotFoundError)
 
 REFINEMENT_PREFIX = "plan:refinement:"
+UNSEEN_PREFIX = "plan:unseen:"
 
 
 def run_label():
@@ -332,8 +333,9 @@ def characterise(sc, build, pending_path=None):
     are searched with the clock-to-Q and capacitance sessions, and each aged table after them, from its fresh
     table's values. Each side state of a table is searched once, and groups that share a state share its
     search. An arc with a table that still misses after refinement is left out of its library, and must stand
-    in the pending list."""
+    in the pending list. So is an arc whose table an unseen-point row of the pending list names."""
     label = run_label()
+    missed = unseen_rows(sc, pending_path)
     plan, searches = [], {}
     for corner in sc.corners():
         process_name, _ = scenario.split_corner(corner)
@@ -393,8 +395,10 @@ def characterise(sc, build, pending_path=None):
             _say(cost_line(f"refinement checks ({decided} decided by two trials)", checked))
     for table in all_tables:
         _say(table_line(table))
-    left_out = {(table.arc.cell, table.arc.corner, table.key)
-                for table in unrefined(all_tables, sc.name, pending_path)}
+    left_out = {(table.arc.corner, table.arc.cell, table.key): "a table of its timing group still misses after "
+                "refinement" for table in unrefined(all_tables, sc.name, pending_path)}
+    left_out |= {(corner, cell, key): f"a table of its timing group, {name}, misses an unseen point, as its "
+                 f"unseen-point row says" for (corner, cell, name), key in missed.items()}
 
     for corner, kit_cell, delay_jobs, cap_jobs, tables in plan:
         cell = kit_cell.name
@@ -408,12 +412,12 @@ def characterise(sc, build, pending_path=None):
             rows = by_state[0]
             indices = ([slew for _, meta in rows for slew in meta["slews"]], rows[0][1]["loads"])
         for table in tables:
-            if (cell, corner, table.key) in left_out:
-                _say(f"{table.name} left out of the library: a table of its timing group still misses after "
-                     f"refinement")
-                continue
             rows, columns, values = table.axes_and_values()
             timing.setdefault(table.key, {})[table.arc.table] = {"index_1": rows, "index_2": columns, "values": values}
+        for key in [key for key in timing if (corner, cell, key) in left_out]:
+            for kind in timing.pop(key):
+                _say(f"{cell}/{corner}/{liberty.table_name(key + (kind,))} left out of the library: "
+                     f"{left_out[(corner, cell, key)]}")
         capacitance = {pin: bench.capacitance_values(results[job.name]) for pin, job in cap_jobs.items()}
         aged_text = "" if corner.endswith("_fresh") else " with aged gate sources"
         comment = (f"Written by toage lib from scenario {sc.name}, corner {corner}; run {label}. "
@@ -530,18 +534,42 @@ def arc_text(row):
     return f"{text} when {row['when']}" if row.get("when") else text
 
 
-def left_out_tables(sc, pending_path):
-    """(corner, cell, table name) of each table that a refinement row of the scenario leaves out of a library."""
+def built_tables(sc):
+    """{(corner, cell, table name): timing group key} of every delay and constraint table that the scenario
+    builds."""
+    built = {}
+    for corner in sc.corners():
+        for cell in sc.cells:
+            for arc in kitcell.read(cell, scenario.split_corner(corner)[0]).arcs:
+                if arc.key[2] == "rising_edge" or arc.key[2] in constraint.CHECKS:
+                    built |= {(corner, cell, liberty.table_name(arc.group + (kind,))): arc.group
+                              for kind in arc.tables}
+    return built
+
+
+def unseen_rows(sc, pending_path):
+    """{(corner, cell, table name): timing group key} of each table that an unseen-point row of the scenario
+    names. The row leaves the table's group out of the libraries until the table passes its point."""
     if pending_path is None:
-        return set()
-    return {(corner, cell, table) for (scenario_name, corner, cell, table) in
-            pending.read(pending_path, REFINEMENT_PREFIX) if scenario_name == sc.name}
+        return {}
+    built = built_tables(sc)
+    return {name: built[name] for name in pending.named_tables(pending_path, UNSEEN_PREFIX, sc.name, built)}
+
+
+def left_out_tables(sc, pending_path):
+    """{(corner, cell, table name): the kind of its row} of each table whose timing group a refinement or
+    unseen-point row of the scenario leaves out of a library."""
+    if pending_path is None:
+        return {}
+    left_out = {(corner, cell, table): "refinement" for (scenario_name, corner, cell, table) in
+                pending.read(pending_path, REFINEMENT_PREFIX) if scenario_name == sc.name}
+    return left_out | dict.fromkeys(unseen_rows(sc, pending_path), "unseen-point")
 
 
 def unseen_sweep(sc, build, points_path, cells=None, pending_path=None):
     """The unseen-point gate on every cell, or the cells given, and every corner of the scenario; True where the
-    worst error is in bounds. With a pending list, the points of a group that a refinement row leaves out of a
-    library are not judged, and the command names them."""
+    worst error is in bounds. With a pending list, the points of a group that a refinement or unseen-point row
+    leaves out of a library are not judged, and the command names them."""
     points = unseen.read_points(points_path)
     if unknown := set(cells or ()) - set(sc.cells):
         raise unseen.UnseenError(f"scenario {sc.name} has no cell {', '.join(sorted(unknown))}")
@@ -551,9 +579,11 @@ def unseen_sweep(sc, build, points_path, cells=None, pending_path=None):
         library = Path(build) / "lib" / corner / f"toage_{corner}.lib"
         for cell in cells or sc.cells:
             tables = liberty.cell_tables(library, cell)
-            names = {table for where, other, table in left_out if (where, other) == (corner, cell)}
-            judged = [point for point in points if not liberty.group_table_names(point.key) & names]
-            not_judged += [(corner, cell, point) for point in points if point not in judged]
+            names = {table: kind for (where, other, table), kind in left_out.items()
+                     if (where, other) == (corner, cell)}
+            judged = [point for point in points if not liberty.group_table_names(point.key) & names.keys()]
+            not_judged += [(corner, cell, point, names[min(liberty.group_table_names(point.key) & names.keys())])
+                           for point in points if point not in judged]
             unseen.check_off_grid(judged, tables)
             kit_cell = kitcell.read(cell, scenario.split_corner(corner)[0])
             sessions, searches = unseen.jobs(kit_cell, corner, Path(build) / "netlists" / corner / f"{cell}.sp",
@@ -581,9 +611,9 @@ def unseen_sweep(sc, build, points_path, cells=None, pending_path=None):
         print(f"| {row['corner']} | {row['cell']} | {arc_text(row)} | "
               f"{row['table']} | {row['index_1']:g} | {row['index_2']:g} | {row['table_ps']:.2f} | "
               f"{row['simulated_ps']:.2f} | {row['error_ps']:+.2f} | {row['share']:.2f} |")
-    for corner, cell, point in not_judged:
+    for corner, cell, point, kind in not_judged:
         print(f"not judged: {cell} {liberty.table_name(point.key)} at {point.index_1:g}, {point.index_2:g} at "
-              f"{corner}, whose group its refinement row leaves out of the library")
+              f"{corner}, whose group its {kind} row leaves out of the library")
     worst, within = unseen.worst(rows), unseen.within(rows)
     print(f"\nworst unseen-point error: {worst['error_ps']:+.2f} ps, {worst['share']:.2f} of the bound, "
           f"{'within' if within else 'beyond'} it: {worst['corner']} {worst['cell']} {worst['table']} of "
@@ -593,8 +623,8 @@ def unseen_sweep(sc, build, points_path, cells=None, pending_path=None):
 
 def margin_report(sc, build, pending_path=None):
     """Each judged arc's move with age against twice its tolerance. With a pending list, False where a short arc
-    has no row there or a row names an arc that is not short. The groups of tables that refinement rows leave
-    out of either library are not compared."""
+    has no row there or a row names an arc that is not short. The groups of tables that refinement or
+    unseen-point rows leave out of either library are not compared."""
     left_out = left_out_tables(sc, pending_path)
     margins = margin.scenario_margins(sc, build, left_out)
     problems = margin.pending_problems(margins, sc.name, pending_path) if pending_path else []
@@ -611,8 +641,8 @@ def margin_report(sc, build, pending_path=None):
         print(f"| {arc.corner} | {arc.cell} | {arc.name} | {len(arc.points)} | {arc.margin:.3f} | "
               f"{arc.short_points} | {point.margin:.3f} | {point.index_1:g}, {point.index_2:g} | {point.fresh:.2f} | "
               f"{point.aged:.2f} | {point.move:+.2f} |")
-    for corner, cell, table in sorted(left_out):
-        print(f"\nnot compared: the timing group of {table} of {cell}, which its refinement row leaves out of the "
+    for (corner, cell, table), kind in sorted(left_out.items()):
+        print(f"\nnot compared: the timing group of {table} of {cell}, which its {kind} row leaves out of the "
               f"library of {corner}")
     for problem in problems:
         print(f"toage: {problem}", file=sys.stderr, flush=True)
@@ -632,8 +662,8 @@ def main(argv=None):
         command = commands.add_parser(name)
         command.add_argument("scenario")
         if name in ("run", "lib"):
-            command.add_argument("--pending", help="the pending list, whose rows name the constraint tables that "
-                                 "still miss after refinement")
+            command.add_argument("--pending", help="the pending list, whose refinement and unseen-point rows name "
+                                 "the tables left out")
     ratio = commands.add_parser("ratios")
     ratio.add_argument("scenario")
     ratio.add_argument("--slew", type=float, default=20.0, help="input slew, ps (a grid point)")
@@ -647,7 +677,8 @@ def main(argv=None):
     sweep.add_argument("scenario")
     sweep.add_argument("points", help="CSV list of off-grid points")
     sweep.add_argument("--cell", action="append", help="a cell of the scenario to judge; all of them if none")
-    sweep.add_argument("--pending", help="the pending list, whose refinement rows name the tables left out")
+    sweep.add_argument("--pending", help="the pending list, whose refinement and unseen-point rows name the "
+                       "tables left out")
     margins = commands.add_parser("margin")
     margins.add_argument("scenario")
     margins.add_argument("--pending", help="the pending list whose margin rows must match the short arcs")

@@ -24,3 +24,15 @@ def read(path, prefix):
             raise PendingError(f"{path}:{number}: {line.split()[0]} is also on line {rows[tuple(fields)]}")
         rows[tuple(fields)] = number
     return rows
+
+
+def named_tables(path, prefix, scenario_name, built):
+    """The rows of one scenario under a prefix whose last field names a table, {(corner, cell, table): line
+    number}. built holds (corner, cell, table) of every table that the scenario builds, and a row that names
+    another is an error."""
+    rows = {fields[1:]: number for fields, number in read(path, prefix).items() if fields[0] == scenario_name}
+    for (corner, cell, table), number in rows.items():
+        if (corner, cell, table) not in built:
+            raise PendingError(f"{path}:{number}: {prefix}{scenario_name}:{corner}:{cell}:{table} names no table "
+                               f"that scenario {scenario_name} builds")
+    return rows

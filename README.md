@@ -149,7 +149,7 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 
 ### Unseen points
 
-`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. The constraint points of each table cover every interval of both axes, and four of the seven chose nothing about the grid or the method. A point that misses fails CI, and then the grid or the method changes, never the list. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails. `tests/cases/unseen_scan_points.csv` adds points of every setup and hold group of the scan flop that the first list does not reach, each group named by its `when` in a column of its own. `toage unseen scenarios/sample.toml tests/cases/unseen_scan_points.csv --cell SDFHx1_ASAP7_75t_R` runs it on the sample, outside CI, and `--cell` in general judges only the cells named.
+`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. The constraint points of each table cover every interval of both axes, and four of the seven chose nothing about the grid or the method. A point that misses fails CI, and then the grid or the method changes, never the list. Until the table passes, the point's miss stands in the pending list as `plan:unseen:SCENARIO:CORNER:CELL:TABLE`, with the table named as for a refinement row, and `toage lib --pending` leaves that table's timing group out of the library and says so. A row that names a table the scenario does not build is an error. Once the table passes, the point joins the list and the row goes. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails. `tests/cases/unseen_scan_points.csv` adds points of every setup and hold group of the scan flop that the first list does not reach, each group named by its `when` in a column of its own. `toage unseen scenarios/sample.toml tests/cases/unseen_scan_points.csv --cell SDFHx1_ASAP7_75t_R` runs it on the sample, outside CI, and `--cell` in general judges only the cells named.
 
 ### Cost
 
@@ -196,7 +196,7 @@ The reference case holds the stack M16 and M17 of DFFHQNx1, whose stress fractio
 
 ### Margin of ageing
 
-An aged library is only worth checking against ngspice if ageing moves each arc by more than the check's tolerance could hide. `toage margin` compares the fresh and aged libraries of a scenario at every index point that both tables hold. A point's margin is its move divided by twice the arcs check's tolerance, 2 × max(5 % of the fresh value, 2 ps), and an arc's margin is the median over its points. The report also gives each arc's least point and how many points are short. We take the median because ageing moves setup and hold one way at some slews and the other way at others, so every constraint table has points that hardly move, whatever the sample. An arc whose margin is at most 1 is short, and `--pending signoff/pending` requires a row `plan:margin:SCENARIO:CORNER:CELL:ARC` for each short arc and no row for any other. With the pending list, a timing group that a refinement row leaves out of either library is not compared, and the report names it. `toage unseen --pending` judges none of their points and names each, and `toage ratios` marks a table that one of the two libraries lacks.
+An aged library is only worth checking against ngspice if ageing moves each arc by more than the check's tolerance could hide. `toage margin` compares the fresh and aged libraries of a scenario at every index point that both tables hold. A point's margin is its move divided by twice the arcs check's tolerance, 2 × max(5 % of the fresh value, 2 ps), and an arc's margin is the median over its points. The report also gives each arc's least point and how many points are short. We take the median because ageing moves setup and hold one way at some slews and the other way at others, so every constraint table has points that hardly move, whatever the sample. An arc whose margin is at most 1 is short, and `--pending signoff/pending` requires a row `plan:margin:SCENARIO:CORNER:CELL:ARC` for each short arc and no row for any other. With the pending list, a timing group that a refinement or unseen-point row leaves out of either library is not compared, and the report names it. `toage unseen --pending` judges none of their points and names each, and `toage ratios` marks a table that one of the two libraries lacks.
 
 The sample's workload and PBTI fraction were chosen by a trial (R9). `make margin-trial` runs DFFHQNx1 under each scenario of `scenarios/margin/`, at clock duty 0.3 with data toggle 0.1 and at clock duty 0.5 with data toggle 0.5, each with PBTI fractions of 0.5, 0.75 and 1.0, and each with the NBTI prefactor calibrated on its own workload. The trial keeps the 7 × 7 delay grid and takes the CI sample's 4 × 4 constraint grid. The sample takes the trial with the largest least margin, clock duty 0.5, data toggle 0.5 and a PBTI fraction of 1.0. `doc/results.md` gives the trial's table.
 

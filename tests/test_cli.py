@@ -39,6 +39,21 @@ def test_constraint_grid_must_be_kit_index_values():
         cli.constraint_grid(dataclasses.replace(ci, constraint_slews=(5.0, 30.0, 320.0)), arc)
 
 
+def test_the_related_pin_axis_takes_its_own_kit_index_values():
+    (arc,) = [arc for arc in kitcell.read(CELL, "tt").arcs if arc.key[2] == "hold_rising"]
+    ci = scenario.load(REPOSITORY / "scenarios" / "ci.toml")
+    related = dataclasses.replace(ci, constraint_slews=(5.0, 40.0, 160.0, 320.0),
+                                  constraint_related_slews=(5.0, 40.0, 80.0, 160.0, 320.0))
+    assert cli.constraint_grid(related, arc) == ([5.0, 40.0, 160.0, 320.0], [5.0, 40.0, 80.0, 160.0, 320.0])
+    assert cli.constraint_grid(dataclasses.replace(related, constraint_slews=()), arc) == (
+        list(arc.indices[0]), [5.0, 40.0, 80.0, 160.0, 320.0])
+    # Just past the kit's 80 ps, on either axis.
+    with pytest.raises(bench.BenchError, match=r"related pin slews \[80.001\] ps are not index values"):
+        cli.constraint_grid(dataclasses.replace(related, constraint_related_slews=(5.0, 80.001, 320.0)), arc)
+    with pytest.raises(bench.BenchError, match=r"constraint slews \[80.001\] ps are not index values"):
+        cli.constraint_grid(dataclasses.replace(related, constraint_slews=(5.0, 80.001, 320.0)), arc)
+
+
 def test_unseen_gate_without_libraries_fails(build):
     result = toage(build, "unseen", REPOSITORY / "scenarios" / "ci.toml", CASES / "unseen_points.csv")
     assert result.returncode == 1

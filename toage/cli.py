@@ -148,14 +148,15 @@ class Point:
 
 
 def constraint_grid(sc, kit_arc):
-    """The constraint table's axes: the scenario's sub-grid of the kit's index values, or the kit's own."""
-    data_slews, clock_slews = (list(values) for values in kit_arc.indices)
-    if not sc.constraint_slews:
-        return data_slews, clock_slews
-    for values in (data_slews, clock_slews):
-        if missing := [slew for slew in sc.constraint_slews if not np.any(np.isclose(values, slew))]:
-            raise bench.BenchError(f"constraint slews {missing} ps are not index values of the kit's {kit_arc.key}")
-    return list(sc.constraint_slews), list(sc.constraint_slews)
+    """The constraint table's axes: on each, the scenario's sub-grid of the kit's index values or the kit's own.
+    The related pin's axis (index_2) takes the scenario's related pin slews where it gives them."""
+    axes = []
+    for values, slews, name in zip(kit_arc.indices, (sc.constraint_slews, sc.constraint_related_slews or
+                                                     sc.constraint_slews), ("constraint", "related pin")):
+        if missing := [slew for slew in slews if not np.any(np.isclose(values, slew))]:
+            raise bench.BenchError(f"{name} slews {missing} ps are not index values of the kit's {kit_arc.key}")
+        axes.append(list(slews or values))
+    return tuple(axes)
 
 
 def constraint_comment():

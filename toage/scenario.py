@@ -57,6 +57,7 @@ class Scenario:
     workload: Workload
     model: Model
     constraint_slews: tuple  # ps, a sub-grid of the kit's constraint index values on both axes; empty for the kit's
+    constraint_related_slews: tuple  # ps, the related pin's own sub-grid (index_2); empty for constraint_slews
     refine: bool  # midpoint refinement of constraint tables (R5)
 
     def corners(self):
@@ -105,6 +106,14 @@ def _number(data, key, where, low=None, high=None, integer=False, default=None):
 def _known(data, keys, where):
     if unknown := set(data) - set(keys):
         raise ScenarioError(f"{where}: unknown key {', '.join(sorted(unknown))}")
+
+
+def _slews(data, key, where):
+    slews = data.get(key, [])
+    if not isinstance(slews, list) or any(isinstance(value, bool) or not isinstance(value, (int, float))
+                                          for value in slews) or sorted(set(slews)) != slews or len(slews) == 1:
+        raise ScenarioError(f"{where}: {key} must be two or more increasing numbers, not {slews!r}")
+    return tuple(float(value) for value in slews)
 
 
 def jedec_parameters(data, where):
@@ -199,11 +208,9 @@ def load(path, require_model=True):
     constraints = data.get("constraints", {})
     if not isinstance(constraints, dict):
         raise ScenarioError(f"{where}: constraints must be a table")
-    _known(constraints, {"slews_ps", "refine"}, f"{where} [constraints]")
-    slews = constraints.get("slews_ps", [])
-    if not isinstance(slews, list) or any(isinstance(value, bool) or not isinstance(value, (int, float))
-                                          for value in slews) or sorted(set(slews)) != slews or len(slews) == 1:
-        raise ScenarioError(f"{where} [constraints]: slews_ps must be two or more increasing numbers, not {slews!r}")
+    _known(constraints, {"slews_ps", "related_pin_slews_ps", "refine"}, f"{where} [constraints]")
+    slews, related_slews = (_slews(constraints, key, f"{where} [constraints]")
+                            for key in ("slews_ps", "related_pin_slews_ps"))
     refine = constraints.get("refine", True)
     if not isinstance(refine, bool):
         raise ScenarioError(f"{where} [constraints]: refine must be true or false, not {refine!r}")
@@ -215,4 +222,5 @@ def load(path, require_model=True):
         stress_load_ff=_number(stress, "load_ff", f"{where} [stress]", 0.01, 1000, default=2.88),
         max_step_ps=_number(stress, "max_step_ps", f"{where} [stress]", 0.1, 100, default=10),
         settling_cycles=_number(stress, "settling_cycles", f"{where} [stress]", 1, 10000, integer=True, default=8),
-        workload=load_workload, model=model, constraint_slews=tuple(float(value) for value in slews), refine=refine)
+        workload=load_workload, model=model, constraint_slews=slews, constraint_related_slews=related_slews,
+        refine=refine)

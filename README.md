@@ -218,7 +218,8 @@ A scenario is a TOML file. `scenarios/sample.toml` is the default of `make` and 
 | model.jedec | time_exponent and voltage_exponent of the jedec law |
 | model.prefactor, model.calibration | the calibrated NBTI prefactor of each law and its record (`scenarios/calibration.toml` only) |
 | model.calibrated_in | the scenario whose prefactor this one reuses |
-| constraints.slews_ps | a sub-grid of the kit's constraint index values, used on both axes; the kit's grid if absent |
+| constraints.slews_ps | a sub-grid of the kit's constraint index values, used on both axes unless the next key gives index_2 its own; the kit's grid if absent |
+| constraints.related_pin_slews_ps | the related pin's own sub-grid (index_2), in place of slews_ps on that axis |
 | constraints.refine | midpoint refinement of the constraint tables; true if absent |
 
 ## CI

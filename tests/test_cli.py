@@ -33,8 +33,9 @@ def test_corners_of_the_ci_scenario(build):
 def test_constraint_grid_must_be_kit_index_values():
     (arc,) = [arc for arc in kitcell.read(CELL, "tt").arcs if arc.key[2] == "setup_rising"]
     ci = scenario.load(REPOSITORY / "scenarios" / "ci.toml")
-    assert cli.constraint_grid(ci, arc) == ([5.0, 40.0, 160.0, 320.0], [5.0, 40.0, 160.0, 320.0])
-    assert cli.constraint_grid(dataclasses.replace(ci, constraint_slews=()), arc) == tuple(list(values) for values in arc.indices)
+    assert cli.constraint_grid(ci, arc) == ([5.0, 40.0, 160.0, 320.0], [5.0, 40.0, 80.0, 160.0, 320.0])
+    kit_grid = dataclasses.replace(ci, constraint_slews=(), constraint_related_slews=())
+    assert cli.constraint_grid(kit_grid, arc) == tuple(list(values) for values in arc.indices)
     with pytest.raises(bench.BenchError, match=r"constraint slews \[30.0\] ps are not index values"):
         cli.constraint_grid(dataclasses.replace(ci, constraint_slews=(5.0, 30.0, 320.0)), arc)
 

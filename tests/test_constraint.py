@@ -6,7 +6,7 @@ import pandas as pd
 import pytest
 from conftest import CASES, CELL, D_STATE, REPOSITORY, crossings, fresh_netlist, kit_cell
 
-from toage import bench, constraint, kit, kitcell, netlist, refine, scenario, states
+from toage import bench, cli, constraint, kit, kitcell, netlist, refine, scenario, states
 
 
 RAIL = 0.35
@@ -337,19 +337,20 @@ def test_hold_table_has_negative_entries(build):
 
 def test_zero_shift_reproduces_a_fresh_constraint_table(tmp_path, monkeypatch):
     """An aged netlist whose shifts are all zero against the fresh one, on the CI sample's setup table of a rising D."""
-    slews = list(scenario.load(REPOSITORY / "scenarios" / "ci.toml").constraint_slews)
+    (kit_arc,) = [arc for arc in kit_cell().arcs if arc.key[2] == "setup_rising"]
+    rows, columns = cli.constraint_grid(scenario.load(REPOSITORY / "scenarios" / "ci.toml"), kit_arc)
     # The fresh searches land in the repository's cache, where the CI sample's build finds them.
     monkeypatch.setenv("TOAGE_CACHE", str(REPOSITORY / "build" / "cache"))
     parsed = netlist.extract(CELL)
     aged = tmp_path / "netlists" / "tt_10y" / f"{CELL}.sp"
     netlist.write(aged, netlist.aged_text(parsed, {device.name: 0.0 for device in parsed.devices}))
     fresh_job = constraint.TableSearch(constraint.arc(kit_cell(), "tt_fresh", fresh_netlist(tmp_path), "setup_rising",
-                                                      "rise_constraint"), slews, slews)
+                                                      "rise_constraint"), rows, columns)
     fresh_results = bench.run_jobs([fresh_job], tmp_path)[fresh_job.name]
     zero_job = constraint.TableSearch(constraint.arc(kit_cell(), "tt_10y", aged, "setup_rising", "rise_constraint"),
-                                      slews, slews, base=fresh_results)
-    fresh, _ = constraint.table(fresh_results, slews, slews)
-    zero, _ = constraint.table(bench.run_jobs([zero_job], tmp_path)[zero_job.name], slews, slews)
+                                      rows, columns, base=fresh_results)
+    fresh, _ = constraint.table(fresh_results, rows, columns)
+    zero, _ = constraint.table(bench.run_jobs([zero_job], tmp_path)[zero_job.name], rows, columns)
     assert np.all(np.abs(zero - fresh) <= np.maximum(0.001 * np.abs(fresh), 0.05)), zero - fresh
 
 

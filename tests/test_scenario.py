@@ -29,16 +29,8 @@ def test_sample_and_ci_load():
     assert set(sample.model.prefactor) == {"rd_h2", "rd_h", "jedec"}
     assert sample.constraint_slews == () and sample.refine
     assert ci.constraint_slews == (5.0, 40.0, 160.0, 320.0) and not ci.refine
-    assert sample.constraint_related_slews == ci.constraint_related_slews == ()
-
-
-def test_the_related_pin_axis_takes_its_own_slews(tmp_path):
-    path = tmp_path / "ci.toml"
-    (tmp_path / "calibration.toml").write_text(CALIBRATION.read_text())
-    path.write_text(CI.read_text().replace("[constraints]\n", "[constraints]\nrelated_pin_slews_ps = [5, 40, 80.0]\n"))
-    loaded = scenario.load(path)
-    assert loaded.constraint_related_slews == (5.0, 40.0, 80.0)
-    assert loaded.constraint_slews == scenario.load(CI).constraint_slews
+    assert sample.constraint_related_slews == ()
+    assert ci.constraint_related_slews == (5.0, 40.0, 80.0, 160.0, 320.0)
 
 
 @pytest.mark.parametrize("old, new, message", [

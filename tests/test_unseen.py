@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from conftest import CASES, CELL, REPOSITORY, fresh_netlist, kit_cell
 
-from toage import kitcell, liberty, netlist, scenario, unseen
+from toage import cli, kitcell, liberty, netlist, scenario, unseen
 
 INDEX_1 = [5.0, 40.0, 320.0]
 INDEX_2 = [1.0, 2.0, 4.0]
@@ -49,10 +49,11 @@ def test_the_committed_list_reads_and_covers_every_table():
 
 
 def test_the_constraint_points_cover_every_interval_of_the_ci_grid():
-    slews = scenario.load(REPOSITORY / "scenarios" / "ci.toml").constraint_slews
+    ci = scenario.load(REPOSITORY / "scenarios" / "ci.toml")
+    arcs = {arc.key[2]: arc for arc in kit_cell().arcs}
     points = [point for point in unseen.read_points(CASES / "unseen_points.csv") if point.key[4].endswith("constraint")]
     for key in {point.key for point in points}:
-        for axis in (0, 1):
+        for axis, slews in enumerate(cli.constraint_grid(ci, arcs[key[2]])):
             values = [(point.index_1, point.index_2)[axis] for point in points if point.key == key]
             for low, high in zip(slews, slews[1:]):
                 assert any(low < value < high for value in values), (key, axis, low, high)

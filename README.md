@@ -145,11 +145,11 @@ Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scen
 
 `toage lib` prints a line for each constraint table with the most time points of one trial and, where refined, the worst midpoint miss left on each axis, and each cell's `constraint_tables.csv` holds the same figures. A table that still misses after its two added points is left out of its library together with the rest of its timing group, and it must stand in the pending list as `plan:refinement:SCENARIO:CORNER:CELL:TABLE`, for instance `plan:refinement:sample:tt_10y:DFFHQNx3_ASAP7_75t_R:D_hold_rising_fall_constraint`, with its miss as the reason. A group's `when` is spelt out after the table's name, as in `SE_setup_rising_rise_constraint_when_D_and_not_SI`. `make lib` passes `--pending signoff/pending`. `toage lib` fails where such a table has no row, where a row of the scenario names a table that no longer misses, and where a table misses and no pending list was given.
 
-The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.toml`: a fixed 4 × 4 sub-grid of the kit's index values, 5, 40, 160 and 320 ps on both axes, without refinement. The architecture's 3 × 3 sub-grid of 5, 40 and 320 ps missed the unseen-point gate by up to 5.6 ps, as `doc/results.md` records, because setup and hold bend strongly between clock slews of 40 and 320 ps.
+The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.toml`. It is a fixed sub-grid of the kit's index values without refinement, 5, 40, 160 and 320 ps of D's slew on index_1 and the same with 80 ps added of CLK's slew on index_2. Hold of a falling D bends between CLK slews of 40 and 160 ps, and without 80 ps a randomly drawn point of that table missed the unseen-point gate by 2.06 ps, 1.03 times the bound. The architecture's 3 × 3 sub-grid of 5, 40 and 320 ps missed the unseen-point gate by up to 5.6 ps, as `doc/results.md` records, because setup and hold bend strongly between clock slews of 40 and 320 ps.
 
 ### Unseen points
 
-`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. The constraint points of each table cover every interval of both axes, and four of the seven chose nothing about the grid or the method. A point that misses fails CI, and then the grid or the method changes, never the list. Until the table passes, the point's miss stands in the pending list as `plan:unseen:SCENARIO:CORNER:CELL:TABLE`, with the table named as for a refinement row, and `toage lib --pending` leaves that table's timing group out of the library and says so. A row that names a table the scenario does not build is an error. Once the table passes, the point joins the list and the row goes. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails. `tests/cases/unseen_scan_points.csv` adds points of every setup and hold group of the scan flop that the first list does not reach, each group named by its `when` in a column of its own. `toage unseen scenarios/sample.toml tests/cases/unseen_scan_points.csv --cell SDFHx1_ASAP7_75t_R` runs it on the sample, outside CI, and `--cell` in general judges only the cells named.
+`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. The constraint points of each table cover every interval of both axes, and four of the first seven of each table chose nothing about the grid or the method. A point that misses fails CI, and then the grid or the method changes, never the list. Until the table passes, the point's miss stands in the pending list as `plan:unseen:SCENARIO:CORNER:CELL:TABLE`, with the table named as for a refinement row, and `toage lib --pending` leaves that table's timing group out of the library and says so. A row that names a table the scenario does not build is an error. Once the table passes, the point joins the list and the row goes. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails. `tests/cases/unseen_scan_points.csv` adds points of every setup and hold group of the scan flop that the first list does not reach, each group named by its `when` in a column of its own. `toage unseen scenarios/sample.toml tests/cases/unseen_scan_points.csv --cell SDFHx1_ASAP7_75t_R` runs it on the sample, outside CI, and `--cell` in general judges only the cells named.
 
 ### Cost
 
@@ -198,7 +198,7 @@ The reference case holds the stack M16 and M17 of DFFHQNx1, whose stress fractio
 
 An aged library is only worth checking against ngspice if ageing moves each arc by more than the check's tolerance could hide. `toage margin` compares the fresh and aged libraries of a scenario at every index point that both tables hold. A point's margin is its move divided by twice the arcs check's tolerance, 2 × max(5 % of the fresh value, 2 ps), and an arc's margin is the median over its points. The report also gives each arc's least point and how many points are short. We take the median because ageing moves setup and hold one way at some slews and the other way at others, so every constraint table has points that hardly move, whatever the sample. An arc whose margin is at most 1 is short, and `--pending signoff/pending` requires a row `plan:margin:SCENARIO:CORNER:CELL:ARC` for each short arc and no row for any other. With the pending list, a timing group that a refinement or unseen-point row leaves out of either library is not compared, and the report names it. `toage unseen --pending` judges none of their points and names each, and `toage ratios` marks a table that one of the two libraries lacks.
 
-The sample's workload and PBTI fraction were chosen by a trial (R9). `make margin-trial` runs DFFHQNx1 under each scenario of `scenarios/margin/`, at clock duty 0.3 with data toggle 0.1 and at clock duty 0.5 with data toggle 0.5, each with PBTI fractions of 0.5, 0.75 and 1.0, and each with the NBTI prefactor calibrated on its own workload. The trial keeps the 7 × 7 delay grid and takes the CI sample's 4 × 4 constraint grid. The sample takes the trial with the largest least margin, clock duty 0.5, data toggle 0.5 and a PBTI fraction of 1.0. `doc/results.md` gives the trial's table.
+The sample's workload and PBTI fraction were chosen by a trial (R9). `make margin-trial` runs DFFHQNx1 under each scenario of `scenarios/margin/`, at clock duty 0.3 with data toggle 0.1 and at clock duty 0.5 with data toggle 0.5, each with PBTI fractions of 0.5, 0.75 and 1.0, and each with the NBTI prefactor calibrated on its own workload. The trial keeps the 7 × 7 delay grid and takes a 4 × 4 constraint grid of 5, 40, 160 and 320 ps, the CI sample's at the time. The sample takes the trial with the largest least margin, clock duty 0.5, data toggle 0.5 and a PBTI fraction of 1.0. `doc/results.md` gives the trial's table.
 
 ## Scenarios
 

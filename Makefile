@@ -37,9 +37,10 @@ samples:
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# The accuracy gate on points that no table holds, against the libraries that `make lib` wrote.
+# The accuracy gate on points that no table holds, against the libraries that `make lib` wrote. Groups that
+# a pending row leaves out of them are named and not judged.
 unseen: $(VENV)/installed
-	$(TOAGE) unseen $(SCENARIO) tests/cases/unseen_points.csv
+	$(TOAGE) unseen $(SCENARIO) tests/cases/unseen_points.csv --pending $(PENDING)
 
 # CPU time of each bench point on fresh, zero-shift and aged netlists, e.g. COST_ARGS="--point 320:46.08".
 cost: $(VENV)/installed

@@ -170,10 +170,13 @@ def shaped_judge(check, shape, shift_ps=0.0, calls=None):
     return judge
 
 
-def p2_edge():
-    """Where the P2 margins leave the band, by hand: between the trials at -0.115 ps (14.48 mV) and 0.883 ps
-    (18.48 mV)."""
-    return -0.115 + (BAND * 1e3 - 14.48) / (18.48 - 14.48) * (0.883 + 0.115)
+def p2_edge(own_shift_ps=0.0):
+    """Where the P2 margins leave the band above the plateau, by hand: on the own reference, between the trials
+    at -0.115 ps (14.48 mV) and 0.883 ps (18.48 mV); on an own reference 0.2 ps longer, which lifts every margin
+    by 10 mV, between -3.117 ps (4.99 mV) and -2.115 ps (7.76 mV)."""
+    if own_shift_ps == 0.0:
+        return -0.115 + (BAND * 1e3 - 14.48) / (18.48 - 14.48) * (0.883 + 0.115)
+    return -3.117 + (BAND * 1e3 - 10.0 - 4.99) / (7.76 - 4.99) * (-2.115 + 3.117)
 
 
 @pytest.mark.parametrize("check", constraint.CHECKS)
@@ -187,6 +190,17 @@ def test_a_plateau_takes_its_passing_side_edge_from_any_start(check, start, shif
                               own=lambda: shaped_judge(check, p2_margin))
     assert found.plateau
     assert found.value == pytest.approx(p2_edge(), abs=constraint.RESOLUTION_PS)
+
+
+@pytest.mark.parametrize("check", constraint.CHECKS)
+@pytest.mark.parametrize("start", [-5.0, -15.0, -30.0])
+def test_a_hump_beyond_the_band_does_not_end_the_plateau(check, start):
+    """On an own reference 0.2 ps longer the hump at -19 ps rises to 22.9 mV, beyond the band over two steps,
+    and the margins come back into the band above it; the edge is where they leave the band for good."""
+    found = constraint.search(shaped_judge(check, p2_margin, 0.2), start, constraint.BASE_SPREAD_PS, RAIL,
+                              own=lambda: shaped_judge(check, p2_margin, 0.2))
+    assert found.plateau
+    assert found.value == pytest.approx(p2_edge(0.2), abs=constraint.RESOLUTION_PS)
 
 
 def stretch(width, wall):
@@ -238,10 +252,11 @@ def test_a_smooth_margin_takes_no_more_trials_than_the_crossing_alone(check, thr
 
 
 @pytest.mark.parametrize("check", constraint.CHECKS)
-@pytest.mark.parametrize("steps, fails", [(constraint.PLATEAU_STEPS - 1, False), (constraint.PLATEAU_STEPS, True)])
+@pytest.mark.parametrize("steps, fails", [(constraint.PLATEAU_STEPS - 2, False), (constraint.PLATEAU_STEPS - 1, True)])
 def test_the_plateau_steps_stop_at_their_count(check, steps, fails):
-    """A plateau from 0 ps that the margin leaves between the anchor's steps; the steps start at the crossing,
-    0 ps, and the one at steps x 2 ps is the first beyond the band."""
+    """A plateau from 0 ps that the margin leaves between the anchor's steps. The steps start at the crossing,
+    0 ps, the one at steps x 2 ps is the first beyond the band, and the next confirms it, so the plateau needs
+    steps + 2 of the PLATEAU_STEPS."""
     width = constraint.PLATEAU_WIDTH_PS * steps - 0.5
 
     def shape(x):
@@ -254,8 +269,9 @@ def test_the_plateau_steps_stop_at_their_count(check, steps, fails):
                                  own=lambda: shaped_judge(check, shape))
 
     if fails:
-        with pytest.raises(constraint.SearchError, match=f"^plateau: the margin stayed within {BAND * 1e3:.1f} mV "
-                                                         f"of the half supply over {steps} steps of 2 ps"):
+        with pytest.raises(constraint.SearchError, match=f"^plateau: the margin did not leave the band of "
+                                                         f"{BAND * 1e3:.1f} mV around the half supply for good "
+                                                         f"within {constraint.PLATEAU_STEPS} steps of 2 ps"):
             run()
     else:
         assert run().value == pytest.approx(width, abs=constraint.RESOLUTION_PS)

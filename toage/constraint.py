@@ -119,10 +119,10 @@ def search(judge, start, spread, rail, slope=None, known=(), own=None):
     except NonMonotone as error:
         if not (abs(error.below.margin) <= band and abs(error.above.margin) <= band):
             raise SearchError(str(error)) from None
-        return _plateau_or_crossing(own, None, error.below.offset, spread, rail, error.ran)
+        return _plateau_or_crossing(own, None, error.below.offset, spread, rail, error.ran, error.trials)
     if smooth(found, trials.values(), band):
         return found
-    return _plateau_or_crossing(own, found, found.value, spread, rail, found.trials)
+    return _plateau_or_crossing(own, found, found.value, spread, rail, found.trials, trials.values())
 
 
 def detection_band(rail):
@@ -157,27 +157,33 @@ def smooth(found, trials, band):
     return width <= PLATEAU_WIDTH_PS
 
 
-def _plateau_or_crossing(own, found, anchor, spread, rail, ran):
+def _plateau_or_crossing(own, found, anchor, spread, rail, ran, shared):
     if own is None:
         raise SearchError(f"the margins near {anchor:g} ps stay within the plateau band, and this search has no "
                           f"reference of its own to decide the plateau")
-    edge = plateau(own(), anchor, spread, rail)
+    band = detection_band(rail)
+    within = [trial.offset for trial in shared if trial.passed and trial.margin <= band]
+    edge = plateau(own(), anchor, spread, rail, max(within, default=anchor))
     if edge.plateau or found is None:
         return dataclasses.replace(edge, trials=edge.trials + ran)
     return dataclasses.replace(found, trials=found.trials + edge.trials)
 
 
-def plateau(judge, anchor, spread, rail):
+def plateau(judge, anchor, spread, rail, reach=None):
     """The passing-side edge of the margins' stretch within the plateau band, stepping from the anchor towards
     the passing side, with judge on the point's own reference.
 
-    The steps of PLATEAU_WIDTH_PS go on until a trial passes beyond the band, at most PLATEAU_STEPS of them, and
-    the edge is then closed as a crossing of the margin less the band. Where the trials within the band below
-    the edge span PLATEAU_WIDTH_PS or less, the stretch's lower edge, where the margin falls below the band, is
-    closed too. A stretch wider than PLATEAU_WIDTH_PS makes the point a plateau, whose value is the edge;
-    otherwise the value is the crossing of close() on the own reference, found from the same trials.
+    The steps of PLATEAU_WIDTH_PS go on until two in a row pass beyond the band and the steps have passed
+    reach, the highest offset at which the shared reference's trials passed within the detection band, at
+    most PLATEAU_STEPS of them. A hump that lifts the margin out of the band for a step is so passed over.
+    The edge is then closed as a crossing of the margin less the band, between the last step within the band
+    and the next. Where the trials within the band below the edge span PLATEAU_WIDTH_PS or less, the stretch's
+    lower end, where the margin falls below the band, is closed too. A stretch wider than PLATEAU_WIDTH_PS
+    makes the point a plateau, whose value is the edge; otherwise the value is the crossing of close() on the
+    own reference, found from the same trials.
     """
     band = PLATEAU_BAND * rail
+    reach = anchor if reach is None else reach
     trials = {}
 
     def run(offset):
@@ -186,13 +192,20 @@ def plateau(judge, anchor, spread, rail):
             trials[offset] = judge(offset)
         return trials[offset]
 
+    def clears(trial):
+        return trial.passed and trial.margin > band
+
+    cleared = 0
     for step in range(PLATEAU_STEPS + 1):
         if step == PLATEAU_STEPS:
-            raise SearchError(f"plateau: the margin stayed within {band * 1e3:.1f} mV of the half supply over "
-                              f"{PLATEAU_STEPS} steps of {PLATEAU_WIDTH_PS:g} ps from {anchor:g} ps")
-        trial = run(anchor + step * PLATEAU_WIDTH_PS)
-        if trial.passed and trial.margin > band:
+            raise SearchError(f"plateau: the margin did not leave the band of {band * 1e3:.1f} mV around the half "
+                              f"supply for good within {PLATEAU_STEPS} steps of {PLATEAU_WIDTH_PS:g} ps from "
+                              f"{anchor:g} ps")
+        offset = anchor + step * PLATEAU_WIDTH_PS
+        cleared = cleared + 1 if clears(run(offset)) else 0
+        if cleared == 2 and offset - PLATEAU_WIDTH_PS > reach:
             break
+    last_within = offset - 2 * PLATEAU_WIDTH_PS
 
     def shifted(by, passing):
         def judge_shifted(offset):
@@ -207,7 +220,8 @@ def plateau(judge, anchor, spread, rail):
         return trial.margin >= -band
 
     upper = shifted(band, upper_passes)
-    edge, _ = close(upper, anchor, PLATEAU_WIDTH_PS, rail, known=[upper(offset) for offset in list(trials)])
+    edge, _ = close(upper, anchor, PLATEAU_WIDTH_PS, rail,
+                    known=[upper(offset) for offset in list(trials) if offset >= round(last_within, 4)])
     within = sorted(offset for offset, trial in trials.items() if offset < edge.value and abs(trial.margin) <= band)
     lowest = edge.value
     for offset in reversed(within):
@@ -228,10 +242,10 @@ def plateau(judge, anchor, spread, rail):
 class NonMonotone(SearchError):
     """A passing trial below a failing one."""
 
-    def __init__(self, below, above, ran=0):
+    def __init__(self, below, above, ran=0, trials=()):
         super().__init__(f"non-monotone outcome: the trial at {below.offset:g} ps passed and the one at "
                          f"{above.offset:g} ps failed")
-        self.below, self.above, self.ran = below, above, ran
+        self.below, self.above, self.ran, self.trials = below, above, ran, trials
 
 
 def close(judge, start, spread, rail, slope=None, known=()):
@@ -251,7 +265,7 @@ def close(judge, start, spread, rail, slope=None, known=()):
         try:
             check_monotone(list(trials.values()) + [reference])
         except NonMonotone as error:
-            error.ran = ran
+            error.ran, error.trials = ran, list(trials.values())
             raise
 
     def run(offset):

@@ -145,9 +145,10 @@ Where clock-to-Q hardly depends on when the data arrives, and sits close to the 
 |---|---|
 | plateau band | 5 % of half the supply, 17.5 mV at 0.7 V |
 | stretch that makes a plateau | more than 2 ps of offset |
+| band within which a search looks for a plateau | 8 % of half the supply, 28 mV at 0.7 V |
 | steps towards the passing side | 2 ps each, at most 16 |
 
-The band holds run P3's plateau, whose margins rise to 12.9 mV at −19.1 ps before the failing island. A narrower band would split the plateau at that hump, and a search that met the hump's lower side would end at the lower crossing again. After the search closes its bracket, the trials around the crossing say whether the margin leaves the band within 2 ps on both sides together: the nearest trial beyond the band on each side, or else the margin's slope across the last bracket, bounds the stretch. A smooth crossing settles this from its own trials, so it costs no more trials than before. Where it is not settled, the point runs a reference of its own at its own data slew, since the shared reference may be off by 0.2 ps, and steps from the crossing towards the passing side on it until a trial passes beyond the band. The edge is then closed to the resolution as the crossing of the margin less the band. Where the trials within the band below the edge do not already span more than 2 ps, the stretch's lower end, where the margin falls below the band, is closed in the same way. A stretch of more than 2 ps makes the point a plateau and its value the edge, and otherwise the first crossing stands. A failing trial above a passing one is taken as a plateau where both margins lie within the band, and is an error otherwise, the reference run included. A plateau whose margins stay within the band over all 16 steps is an error. `toage lib` counts the plateau points of the grids and of the refinement checks, each cell's `constraints.csv` marks them in its `plateau` column, and each library's comment names the plateau points of its tables.
+The band holds run P3's plateau, whose margins rise to 12.9 mV at −19.1 ps before the failing island. A narrower band would split the plateau at that hump, and a search that met the hump's lower side would end at the lower crossing again. The search's trials run on the shared reference, and in run P3 a reference 0.204 ps longer or shorter moved every margin of the plateau by 10.2 to 10.6 mV, so the search looks for a plateau within a band 3 % of half the supply wider, 28 mV at 0.7 V, and decides it on the point's own reference within the plateau band. After the search closes its bracket, the trials around the crossing say whether the margin leaves the band within 2 ps on both sides together: the nearest trial beyond the band on each side, or else the margin's slope across the last bracket, bounds the stretch. A smooth crossing settles this from its own trials, so it costs no more trials than before. Where it is not settled, the point runs a reference of its own at its own data slew, since the shared reference may be off by 0.2 ps, and steps from the crossing towards the passing side on it until two steps in a row pass beyond the band and the steps have passed every trial of the search that passed within the wider band. A hump that lifts the margin out of the band for a step, as at the SL twin's ten-year setup of a falling D at 9 ps of D and 290 ps of CLK, does not end the plateau. The edge is then closed to the resolution as the crossing of the margin less the band, where the margin leaves the band for good. Where the trials within the band below the edge do not already span more than 2 ps, the stretch's lower end, where the margin falls below the band, is closed in the same way. A stretch of more than 2 ps makes the point a plateau and its value the edge, and otherwise the first crossing stands. A failing trial above a passing one is taken as a plateau where both margins lie within the wider band, and is an error otherwise, the reference run included. A plateau whose margin has not left the band for good within 16 steps is an error. `toage lib` counts the plateau points of the grids and of the refinement checks, each cell's `constraints.csv` marks them in its `plateau` column, and each library's comment names the plateau points of its tables.
 
 Each trial is an ngspice session of its own, cached like every session, and the search that chooses the next offset runs in Python. The architecture puts the search in the deck's `.control` block. We keep it in Python because its rules are then tested directly, and because an ngspice session starts in about 0.05 s of one core, loading the kit netlist, the model card and the OSDI binary. One job covers one table and prints a line at each tenth of its points. A point that has a start of its own, a refinement midpoint or an unseen point, is a job by itself. A breakpoint source holds the step to 3 ps from the measured edges to the judging time, so that every trial and every netlist are stepped alike where the outcome is decided, and to 4 ps along each data ramp outside that window. Elsewhere the circuit rests or follows a clock edge, and the step may grow to 10 ps, the clock-to-Q bench's bound. Without the data ramps' breakpoints, a hold trial of the sample stopped with a time step too small while D made its 400 ps preparing move, and `tests/test_constraint.py` runs that trial. That took the CI sample's trials from 1,233 time points on average to 627 (runs C6 and C7), against a step held to a twentieth of the expected transition throughout.
 

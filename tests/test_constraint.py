@@ -277,6 +277,24 @@ def test_the_plateau_steps_stop_at_their_count(check, steps, fails):
         assert run().value == pytest.approx(width, abs=constraint.RESOLUTION_PS)
 
 
+@pytest.mark.parametrize("reach", [None, 2.5, 9.0])
+def test_the_steps_pass_the_highest_shared_trial_within_the_band(reach):
+    """A margin that rises by 10 mV/ps from 0 ps clears the band from the step at 2 ps on. Where a trial on the
+    shared reference passed within the band above that, the steps go on past it, two beyond the band in a row,
+    and the edge stays where the margin first leaves the band, at 1.75 ps."""
+    calls = []
+
+    def judge(offset):
+        calls.append(offset)
+        margin = max(min(0.01 * offset, RAIL), -RAIL)
+        return constraint.Trial(offset, margin > 0, margin)
+
+    found = constraint.plateau(judge, 0.0, 2.0, RAIL, reach)
+    steps = sorted(offset for offset in calls if offset == round(offset / 2.0) * 2.0)
+    assert steps[-1] == {None: 4.0, 2.5: 6.0, 9.0: 12.0}[reach]
+    assert found.plateau and found.value == pytest.approx(BAND / 0.01, abs=constraint.RESOLUTION_PS)
+
+
 def test_a_plateau_without_its_own_reference_is_an_error():
     with pytest.raises(constraint.SearchError, match="stay within the plateau band"):
         constraint.search(shaped_judge("setup_rising", p2_margin), -5.0, 2.0, RAIL)

@@ -174,9 +174,11 @@ def constraint_comment():
             f"aged table from the fresh value plus the predicted shift. It ends when a failing and a passing "
             f"trial lie less than {constraint.RESOLUTION_PS:g} ps apart, and the value is interpolated between "
             f"them. Where the margins stay within {constraint.PLATEAU_BAND * 100:g} % of the half supply of it "
-            f"over more than {constraint.PLATEAU_WIDTH_PS:g} ps of offset, the point is a plateau, which runs a "
-            f"reference of its own at its own data slew and takes the passing-side edge of that stretch, where "
-            f"the margin leaves the band. The other data inputs hold the levels that a timing group's when states, and a group without "
+            f"over more than {constraint.PLATEAU_WIDTH_PS:g} ps of offset on a reference run of the point's own "
+            f"at its own data slew, the point is a plateau and takes the passing-side edge of that stretch, where "
+            f"the margin leaves the band for good. A search looks for such a stretch within a band "
+            f"{constraint.SHARED_REFERENCE_SHARE * 100:g} % of the half supply wider, for the spread of the shared "
+            f"reference. The other data inputs hold the levels that a timing group's when states, and a group without "
             f"one takes the largest value of the side states in which its pin decides what the flop captures. "
             f"Clock-to-Q is that of the slowest side state at each point and output edge.")
 

@@ -195,17 +195,19 @@ def plateau(judge, anchor, spread, rail, reach=None):
     def clears(trial):
         return trial.passed and trial.margin > band
 
-    cleared = 0
+    cleared, last_within = 0, anchor
     for step in range(PLATEAU_STEPS + 1):
         if step == PLATEAU_STEPS:
             raise SearchError(f"plateau: the margin did not leave the band of {band * 1e3:.1f} mV around the half "
                               f"supply for good within {PLATEAU_STEPS} steps of {PLATEAU_WIDTH_PS:g} ps from "
                               f"{anchor:g} ps")
         offset = anchor + step * PLATEAU_WIDTH_PS
-        cleared = cleared + 1 if clears(run(offset)) else 0
-        if cleared == 2 and offset - PLATEAU_WIDTH_PS > reach:
+        if clears(run(offset)):
+            cleared += 1
+        else:
+            cleared, last_within = 0, offset
+        if cleared >= 2 and offset - PLATEAU_WIDTH_PS > reach:
             break
-    last_within = offset - 2 * PLATEAU_WIDTH_PS
 
     def shifted(by, passing):
         def judge_shifted(offset):

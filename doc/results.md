@@ -185,7 +185,7 @@ Run C8 built the CI sample with the SL twin beside DFFHQNx1, on the same 4 × 4 
 | tt_10y | D to CLK setup_rising | fall_constraint | 9 ps | 290 ps | −8.84 ps | −19.97 ps | +11.13 ps | 5.56 |
 | tt_fresh | D to CLK setup_rising | fall_constraint | 75 ps | 200 ps | −0.58 ps | −3.53 ps | +2.95 ps | 1.47 |
 
-The miss is not the grid's. Run P2 ran the twin's aged setup of a falling D at a 5 ps D slew and a 320 ps CLK slew at every 2 ps of offset. The trials pass from −20 to −12 ps, fail at −10 and −8 ps, and pass again from −6 ps on, with margins within 0.013 V of the half supply from −20 to −4 ps. With a CLK slew this slow, clock-to-QN hardly depends on when D arrives in that range, and it sits close to the reference plus 10 %. The 10 % criterion then has two crossings. A search from −5 ps ends at −6.11 ps, as the table's did, and one from −15 ps at −21.12 ps. The unseen point's search started from the table's interpolation of −8.84 ps and found the lower crossing. A finer grid would not mend this, so the twin stays out of the CI sample, and `tests/test_constraint.py` keeps the two searches as a listed miss under `plan:method:pushout_plateau`.
+The miss is not the grid's. Run P2 ran the twin's aged setup of a falling D at a 5 ps D slew and a 320 ps CLK slew at every 2 ps of offset. The trials pass from −20 to −12 ps, fail at −10 and −8 ps, and pass again from −6 ps on, with margins within 0.013 V of the half supply from −20 to −4 ps. With a CLK slew this slow, clock-to-QN hardly depends on when D arrives in that range, and it sits close to the reference plus 10 %. The 10 % criterion then has two crossings. A search from −5 ps ends at −6.11 ps, as the table's did, and one from −15 ps at −21.12 ps. The unseen point's search started from the table's interpolation of −8.84 ps and found the lower crossing. A finer grid would not mend this, and the twin left the CI sample. The plateau rule below now gives that point one value from either start.
 
 In run C8 five of the twin's eight arcs also moved by less than twice the arcs check's tolerance with age: both QN transitions, at all 49 points, with margins of 0.715 and 0.845, and three of its four constraint tables, with margins of 0.482 to 0.550. The SL devices have more overdrive, so the same threshold shifts slow them less. At 20 ps and 46.08 fF its cell_fall grew from 155.06 to 173.02 ps, by 11.6 %, where that of DFFHQNx1 grew from 220.25 to 260.20 ps, by 18.1 %.
 

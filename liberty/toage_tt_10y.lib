@@ -1,6 +1,6 @@
 library (toage_tt_10y) {
-  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit 330798e, 2026-12-20. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of a data input are the least signed offsets of its edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them. The other data inputs hold the levels that a timing group's when states, and a group without one takes the largest value of the side states in which its pin decides what the flop captures. Clock-to-Q is that of the slowest side state at each point and output edge.";
-  date : "2026-12-20";
+  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit f21dfe0, 2026-12-21. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of a data input are the least signed offsets of its edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them. Where the margins stay within 5 % of the half supply of it over more than 2 ps of offset on a reference run of the point's own at its own data slew, the point is a plateau and takes the passing-side edge of that stretch, where the margin leaves the band for good. A search looks for such a stretch within a band 3 % of the half supply wider, for the spread of the shared reference. The other data inputs hold the levels that a timing group's when states, and a group without one takes the largest value of the side states in which its pin decides what the flop captures. Clock-to-Q is that of the slowest side state at each point and output edge. Plateau points, whose value is the plateau's passing-side edge: D_hold_rising_fall_constraint at 320 and 5 ps.";
+  date : "2026-12-21";
   revision : "1.0";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
@@ -36,11 +36,11 @@ library (toage_tt_10y) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (constraint_template_4x4) {
+  lu_table_template (constraint_template_4x5) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ("5, 40, 160, 320");
-    index_2 ("5, 40, 160, 320");
+    index_2 ("5, 40, 80, 160, 320");
   }
   input_voltage (default_VDD_VSS_input) {
     vil : 0;
@@ -155,48 +155,48 @@ library (toage_tt_10y) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_4x4) {
+        rise_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
-          index_2 ("5, 40, 160, 320");
+          index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "-4.79396, 2.91263, 17.9067, 31.431", \
-            "-13.68, -6.20294, 9.24828, 23.0552", \
-            "-32.4535, -23.899, -8.16736, 5.44335", \
-            "-48.5491, -39.7063, -23.2066, -9.20412" \
+            "-4.79396, 2.91263, 8.82063, 17.9061, 31.4311", \
+            "-13.6799, -6.20414, -0.123889, 9.24838, 23.0586", \
+            "-32.4535, -23.899, -17.5883, -8.16639, 5.44425", \
+            "-48.549, -39.7063, -32.9819, -23.207, -9.2049" \
           );
         }
-        fall_constraint (constraint_template_4x4) {
+        fall_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
-          index_2 ("5, 40, 160, 320");
+          index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "14.2752, 26.0634, 55.2872, 81.3141", \
-            "4.81894, 16.5582, 46.7109, 73.1127", \
-            "-10.3871, 0.0834315, 31.7607, 59.4031", \
-            "-22.2481, -12.3454, 17.8835, 47.1219" \
+            "14.2752, 26.0634, 37.6894, 55.2863, 81.3112", \
+            "4.81541, 16.5587, 28.6153, 46.7113, 73.1128", \
+            "-10.3871, 0.0834315, 12.4374, 31.7599, 59.4026", \
+            "-21.1588, -12.3454, -1.18537, 17.8834, 47.127" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_4x4) {
+        rise_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
-          index_2 ("5, 40, 160, 320");
+          index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "12.9293, 3.48993, -13.1298, -27.3428", \
-            "22.3639, 12.7911, -4.02219, -18.6213", \
-            "45.0767, 33.8073, 15.3954, 0.524042", \
-            "65.7323, 53.5444, 32.8111, 17.0218" \
+            "12.9293, 3.48993, -3.39273, -13.1345, -27.3437", \
+            "22.3648, 12.794, 5.94357, -4.02268, -18.622", \
+            "45.0762, 33.8073, 25.9006, 15.3953, 0.524204", \
+            "65.7323, 53.5444, 44.5153, 32.8109, 17.022" \
           );
         }
-        fall_constraint (constraint_template_4x4) {
+        fall_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
-          index_2 ("5, 40, 160, 320");
+          index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "1.98565, -10.345, -42.8661, -71.1502", \
-            "11.5352, -0.734589, -32.3655, -60.8347", \
-            "38.2862, 24.9949, -8.0921, -38.5185", \
-            "61.966, 48.3978, 14.2807, -17.0253" \
+            "1.98565, -10.345, -23.1294, -42.8674, -71.151", \
+            "11.5351, -0.734547, -13.0987, -32.3645, -60.8354", \
+            "38.2862, 24.9955, 11.9544, -8.09315, -38.5197", \
+            "61.9661, 48.3971, 34.9289, 14.2807, -17.0231" \
           );
         }
       }

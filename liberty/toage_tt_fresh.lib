@@ -1,6 +1,6 @@
 library (toage_tt_fresh) {
-  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit 330798e, 2026-12-20. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of a data input are the least signed offsets of its edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them. The other data inputs hold the levels that a timing group's when states, and a group without one takes the largest value of the side states in which its pin decides what the flop captures. Clock-to-Q is that of the slowest side state at each point and output edge.";
-  date : "2026-12-20";
+  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit f21dfe0, 2026-12-21. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of a data input are the least signed offsets of its edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them. Where the margins stay within 5 % of the half supply of it over more than 2 ps of offset on a reference run of the point's own at its own data slew, the point is a plateau and takes the passing-side edge of that stretch, where the margin leaves the band for good. A search looks for such a stretch within a band 3 % of the half supply wider, for the spread of the shared reference. The other data inputs hold the levels that a timing group's when states, and a group without one takes the largest value of the side states in which its pin decides what the flop captures. Clock-to-Q is that of the slowest side state at each point and output edge. Plateau points, whose value is the plateau's passing-side edge: D_hold_rising_fall_constraint at 320 and 80 ps; D_hold_rising_fall_constraint at 320 and 40 ps; D_hold_rising_fall_constraint at 320 and 5 ps.";
+  date : "2026-12-21";
   revision : "1.0";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
@@ -36,11 +36,11 @@ library (toage_tt_fresh) {
     index_1 ("5, 10, 20, 40, 80, 160, 320");
     index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
   }
-  lu_table_template (constraint_template_4x4) {
+  lu_table_template (constraint_template_4x5) {
     variable_1 : constrained_pin_transition;
     variable_2 : related_pin_transition;
     index_1 ("5, 40, 160, 320");
-    index_2 ("5, 40, 160, 320");
+    index_2 ("5, 40, 80, 160, 320");
   }
   input_voltage (default_VDD_VSS_input) {
     vil : 0;
@@ -155,48 +155,48 @@ library (toage_tt_fresh) {
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_4x4) {
+        rise_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
-          index_2 ("5, 40, 160, 320");
+          index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "-3.99735, 1.24876, 9.40058, 15.6423", \
-            "-10.2, -4.75814, 3.42125, 9.76463", \
-            "-20.2505, -13.6846, -4.77317, 1.44823", \
-            "-27.962, -21.1725, -11.7325, -5.00845" \
+            "-3.99735, 1.24876, 4.676, 9.39959, 15.644", \
+            "-10.2, -4.75901, -1.31871, 3.42259, 9.76633", \
+            "-20.2506, -13.6846, -9.79321, -4.77134, 1.44941", \
+            "-27.9621, -21.1732, -17.0746, -11.7326, -5.00841" \
           );
         }
-        fall_constraint (constraint_template_4x4) {
+        fall_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
-          index_2 ("5, 40, 160, 320");
+          index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "11.5213, 21.4282, 40.7261, 55.5836", \
-            "5.65489, 15.6966, 35.5222, 50.6281", \
-            "-2.0848, 8.02239, 30.6216, 46.795", \
-            "-8.59941, 0.461548, 25.4787, 43.437" \
+            "11.5213, 21.4282, 29.5204, 40.7252, 55.5861", \
+            "5.6545, 15.6948, 24.0559, 35.5233, 50.6268", \
+            "-2.08482, 8.0224, 17.703, 30.6253, 46.7953", \
+            "-7.06199, 1.89704, 12.2047, 25.4727, 43.4413" \
           );
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (constraint_template_4x4) {
+        rise_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
-          index_2 ("5, 40, 160, 320");
+          index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "10.1581, 3.13503, -6.18732, -13.1728", \
-            "17.335, 9.66167, 0.0441004, -7.06411", \
-            "30.8908, 21.4936, 9.74712, 2.20908", \
-            "41.9901, 31.8184, 18.2818, 9.68329" \
+            "10.1581, 3.13503, -0.905268, -6.19127, -13.1737", \
+            "17.3349, 9.66278, 5.41888, 0.0442399, -7.06286", \
+            "30.8908, 21.4936, 16.0286, 9.7488, 2.20908", \
+            "41.9901, 31.8182, 25.522, 18.2818, 9.68303" \
           );
         }
-        fall_constraint (constraint_template_4x4) {
+        fall_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
-          index_2 ("5, 40, 160, 320");
+          index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "2.41241, -8.56012, -30.7236, -47.3571", \
-            "10.0295, -0.740367, -23.5258, -40.8267", \
-            "27.766, 16.5034, -7.44989, -27.3621", \
-            "42.4671, 30.9196, 6.63625, -14.1781" \
+            "2.41241, -8.56012, -18.0177, -30.7241, -47.3556", \
+            "10.0294, -0.74011, -10.2855, -23.526, -40.827", \
+            "27.766, 16.5034, 6.78302, -7.44981, -27.3632", \
+            "42.467, 30.9196, 21.0419, 6.63612, -14.178" \
           );
         }
       }

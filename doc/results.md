@@ -165,6 +165,17 @@ Two constraint points of the list chose the CI sample's grid. Run U missed at D 
 
 The worst value lies at a point that chose nothing, between D slews of 40 and 160 ps, where no point lay before.
 
+A random off-grid draw on the CI sample at commit cca0df6, with seed 20261222 and 8 delay and 24 constraint points a corner, found one point beyond the bound: hold of a falling D at tt_fresh at 204.09 ps of D and 105.53 ps of CLK. Run C9 confirmed it, and run C10 gave the CLK axis a fifth index value of 80 ps, between 40 and 160 ps, where that table bends:
+
+| run | CLK slews | corner | table | ngspice | error | share of the bound |
+|---|---|---|---|---|---|---|
+| C9 | 5, 40, 160, 320 ps | tt_fresh | 18.64 ps | 20.70 ps | −2.06 ps | 1.03 |
+| C9 | 5, 40, 160, 320 ps | tt_10y | 13.74 ps | 14.77 ps | −1.03 ps | 0.51 |
+| C10 | 5, 40, 80, 160, 320 ps | tt_fresh | 20.08 ps | 20.70 ps | −0.62 ps | 0.31 |
+| C10 | 5, 40, 80, 160, 320 ps | tt_10y | 14.83 ps | 14.77 ps | +0.06 ps | 0.03 |
+
+Until C10 passed, the table stood in the pending list as `plan:unseen:ci:tt_fresh:DFFHQNx1_ASAP7_75t_R:D_hold_rising_fall_constraint`, and `toage lib` left its group out of the CI library. The CI sample now takes 80 ps on the CLK axis alone, so its constraint tables are 4 × 5, and the point is in `tests/cases/unseen_points.csv`. In run C10 the whole list passed with the worst value at 0.58 of the bound, setup of a falling D at 110 and 75 ps at tt_10y. The extra column raised some values at (110, 75): that setup from 0.26 to 0.58 of the bound, and hold of a rising D at tt_10y from 0.06 to 0.50.
+
 ### Unseen points of the sample
 
 The CI sample's list holds constraint points on the sample's grid, so run S8 judged the sample with `tests/cases/unseen_sample_points.csv`: four points of each delay and transition table, and five of each constraint table of D, none of them chosen by a grid or the method. The scan flop's other groups took `tests/cases/unseen_scan_points.csv`, four points each. Both lists passed:
@@ -187,7 +198,44 @@ Run C8 built the CI sample with the SL twin beside DFFHQNx1, on the same 4 × 4 
 
 The miss is not the grid's. Run P2 ran the twin's aged setup of a falling D at a 5 ps D slew and a 320 ps CLK slew at every 2 ps of offset. The trials pass from −20 to −12 ps, fail at −10 and −8 ps, and pass again from −6 ps on, with margins within 0.013 V of the half supply from −20 to −4 ps. With a CLK slew this slow, clock-to-QN hardly depends on when D arrives in that range, and it sits close to the reference plus 10 %. The 10 % criterion then has two crossings. A search from −5 ps ends at −6.11 ps, as the table's did, and one from −15 ps at −21.12 ps. The unseen point's search started from the table's interpolation of −8.84 ps and found the lower crossing. A finer grid would not mend this, and the twin left the CI sample. The plateau rule below now gives that point one value from either start.
 
+Run C11 built the CI sample with the twin again, on the 4 × 5 grid and with the plateau rule. 26 of its 320 grid points were plateaus, and a point took 6.35 trials on average. The point of run C8 now passes, but the gate missed elsewhere on the twin's setup of a falling D:
+
+| corner | D slew | CLK slew | table | ngspice | error | share of the bound |
+|---|---|---|---|---|---|---|
+| tt_10y | 75 ps | 200 ps | −6.06 ps | −9.71 ps | +3.65 ps | 1.83 |
+| tt_fresh | 75 ps | 200 ps | 1.07 ps | −1.89 ps | +2.96 ps | 1.48 |
+| tt_10y | 9 ps | 290 ps | −2.16 ps | −0.74 ps | −1.42 ps | 0.71 |
+
+The four grid points around (75, 200) mix two crossings with two plateau edges. At tt_10y they are −11.20 and −0.13 ps at a 160 ps CLK slew and D slews of 40 and 160 ps, and edges of 2.23 and −6.56 ps at 320 ps. The twin therefore stays out of the CI sample, and `plan:ci:sl_twin` lists it. DFFHQNx1's values passed beside it, the worst at 0.58 of the bound.
+
 In run C8 five of the twin's eight arcs also moved by less than twice the arcs check's tolerance with age: both QN transitions, at all 49 points, with margins of 0.715 and 0.845, and three of its four constraint tables, with margins of 0.482 to 0.550. The SL devices have more overdrive, so the same threshold shifts slow them less. At 20 ps and 46.08 fF its cell_fall grew from 155.06 to 173.02 ps, by 11.6 %, where that of DFFHQNx1 grew from 220.25 to 260.20 ps, by 18.1 %.
+
+## Plateaus
+
+Run P3 ran run P2's point again with the plateau rule: the SL twin's ten-year setup of a falling D at a 5 ps D slew and a 320 ps CLK slew, on the netlist of `tests/cases/sl_shifts_10y.csv`. Its trials' margins are in `tests/cases/p2_margins.csv`, and these are some of them:
+
+| offset | −21.50 ps | −21.13 ps | −19.12 ps | −15.12 ps | −11.12 ps | −9.12 ps | −7.12 ps | −5.12 ps | −1.12 ps | 0.88 ps | 2.88 ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| margin | −6.71 mV | −0.10 mV | 12.92 mV | 6.92 mV | −0.29 mV | −1.43 mV | −0.88 mV | 1.06 mV | 10.61 mV | 18.48 mV | 28.33 mV |
+
+The margins stay within 13 mV of zero from −21 to −1 ps, with a hump of 12.9 mV at −19.1 ps and a failing island around −9 ps. Run P3 also ran three of these trials on references 0.204 ps shorter and longer:
+
+| offset | reference 59.540 ps | 59.744 ps | 59.948 ps |
+|---|---|---|---|
+| −19.117 ps | 2.64 mV | 12.93 mV | 22.99 mV |
+| −9.117 ps | −11.76 mV | −1.45 mV | 8.78 mV |
+| −1.117 ps | 0.43 mV | 10.60 mV | 21.15 mV |
+
+The spread of the shared reference over data slews thus moves every margin of the plateau by about 10 mV, which lifts the hump to 23 mV or sinks the whole plateau below zero. These figures set the rule's constants. The plateau band, 5 % of half the supply or 17.5 mV, holds the plateau with its hump on the point's own reference. The band within which a search looks for a plateau on the shared reference is 3 % of half the supply wider, for the 10 mV of the shared reference's spread. Without the wider band, a search that ends at the plateau's foot can see the hump's trial beyond the band and take the crossing there for a smooth one. With both bands at 4 % of half the supply, the synthetic P2 margins of `tests/test_constraint.py` on a shared reference 0.2 ps longer did so from a start of −30 ps.
+
+With the rule, the two searches of run P2 end within 0.01 ps of each other:
+
+| search | before, run P2 | with the plateau rule |
+|---|---|---|
+| from −5 ps | −6.11 ps | 0.673 ps, 13 sessions |
+| from −15 ps | −21.12 ps | 0.665 ps, 24 sessions |
+
+`tests/test_constraint.py::test_the_aged_sl_twins_setup_is_one_value_from_any_start` runs these two searches and now passes as an ordinary test. The edge is 6.8 ps above the crossing that the table of run S8 held there. The margins above the plateau rise by only 4 to 5 mV a picosecond, so the edge lies 0.2 ps further for each millivolt of band.
 
 ## Refinement of the sample's constraint tables
 

@@ -100,6 +100,20 @@ def test_widening_stops_after_ten_doublings(threshold, fails):
         assert constraint.search(step_judge(threshold), 0.0, 0.5, RAIL).widenings == 10
 
 
+def test_a_far_value_behind_nearly_flat_margins_is_reached_by_doubling():
+    """A side state whose value lies 75 ps below the start, with live margins that fall by only 0.1 mV a ps,
+    as the scan flop's SE hold of a falling D at ten years showed at 240 ps of SE and 20 ps of CLK. Steps
+    capped at four times a fixed 0.5 ps spread took 40 trials to cover 80 ps; doubling reaches it."""
+
+    def judge(offset):
+        margin = 0.18 + 0.0001 * (offset + 97.0) if offset > -97.0 else -RAIL
+        return constraint.Trial(offset, margin > 0, margin)
+
+    found = constraint.search(judge, -22.46, 0.5, RAIL)
+    assert found.value == pytest.approx(-97.0, abs=constraint.RESOLUTION_PS)
+    assert found.trials <= 20
+
+
 def test_trial_count_just_past_its_limit_fails(monkeypatch):
     calls = []
     constraint.search(step_judge(3.3, calls), 0.0, 10.0, RAIL)

@@ -254,7 +254,8 @@ def close(judge, start, spread, rail, slope=None, known=()):
     """The crossing of judge's outcome, from a first trial at start, or from the known trials, and every trial.
 
     Where no bracket exists yet, a trial goes to the estimated crossing, or steps outwards from the nearest
-    trial by spread, doubling each time. Inside a bracket, trials go either side of the estimate until a
+    trial by spread, doubling each time; an estimate farther than four steps moves four steps and doubles the
+    step too. Inside a bracket, trials go either side of the estimate until a
     failing and a passing trial lie closer than RESOLUTION_PS, and a bracket that has not halved in two trials
     is halved. The reference run counts as a passing trial at REFERENCE_OFFSET_PS in the monotonicity check,
     which every trial must pass.
@@ -297,14 +298,17 @@ def close(judge, start, spread, rail, slope=None, known=()):
             run(_inside(lower, upper, aim, live, widths, rail))
             continue
         direction, nearest = (1, lower) if lower else (-1, upper)
+        ahead = None
         if aim is not None and direction * (aim - nearest.offset) > -CLOSING_PS:
             ahead = direction * (aim - nearest.offset) + CLOSING_PS / 2
-            run(nearest.offset + direction * min(max(ahead, CLOSING_PS), 4 * spread))
-            continue
+            if ahead <= 4 * step:
+                run(nearest.offset + direction * max(ahead, CLOSING_PS))
+                continue
         if widenings == MAX_WIDENINGS:
             outcome = "failed" if lower else "passed"
             raise SearchError(f"every trial {outcome} out to {nearest.offset:g} ps after {MAX_WIDENINGS} widenings")
-        run(nearest.offset + direction * step)
+        # An aim farther than four steps, from margins nearly flat, moves four steps and widens like a step.
+        run(nearest.offset + direction * (step if ahead is None else 4 * step))
         step, widenings = 2 * step, widenings + 1
 
 

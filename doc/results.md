@@ -8,6 +8,12 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 
 | run | what was run | where |
 |---|---|---|
+| C12 | `make lib`, `make unseen` and `make margin` with the pending list on `scenarios/ci.toml` at commit f21dfe0, with 1 worker and the bench cache of run S8R, whose libraries became the committed samples | a clean clone, 2026-12-21 |
+| C11 | `make lib` and `make unseen` on `scenarios/ci.toml` with the SL twin added, at commit a5201b6, with 2 workers and the bench cache of run S8R | a clean clone, 2026-12-21 |
+| S8R | `make lib` on `scenarios/sample.toml` at commit cca0df6, the code that run S8's libraries came from, with 6 workers and an empty bench cache, which runs S9, C11, C12 and P3 then shared. It searched the same 3,528 grid points at 3.15 trials a point and checked the same 9,270 refinement points, 8,821 of them decided, as run S8 | a clean clone, 2026-12-21 |
+| C10 | `make lib` and `make unseen` on a copy of `scenarios/ci.toml` with `related_pin_slews_ps = [5, 40, 80, 160, 320]`, with the code of commit 9e3e644, whose search is that of commit cca0df6, with 2 workers and a shared bench cache, on the drawn point and on the whole list | a worktree, 2026-12-21 |
+| C9 | the same as C10 on `scenarios/ci.toml` as it was, 4 × 4 | a worktree, 2026-12-21 |
+| P3 | run P2's point on the netlist of `tests/cases/sl_shifts_10y.csv`: two searches from −5 and −15 ps with every trial's margin printed, with the plateau rule of the working tree that became commit 8fa292c, its band then 6 % of half the supply; the trials at −19.117, −9.117 and −1.117 ps on references 0.204 ps shorter and longer; and the two searches again at commit a5201b6 | scratch scripts, 2026-12-21, not kept |
 | S8 | `toage run` on `scenarios/sample.toml` with the scan flop and the SL twin at commit 54b3843, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, which stopped at five tables that still missed after refinement. From that cache, `toage lib` at commit 8078c18 with their rows in the pending list, and with the code of commit 7f78d17 `make merge`, `toage ratios`, `toage margin` with the pending list, `toage unseen` with `tests/cases/unseen_sample_points.csv` and, for the scan flop, `tests/cases/unseen_scan_points.csv`, and `signoff run signoff/toage.toml` on its libraries and netlists | a clean clone, 2026-12-20 |
 | K14 | `.ci/run` on a clean clone of commit 8f03733, under `taskset -c 0,1` with an empty HOME, with the other six cores mostly idle | a clean clone, 2026-12-20 |
 | K12 | `.ci/run` on a clean clone of commit 03b7db1, under `taskset -c 0,1` with an empty HOME, while run S8 used the other six cores | a clean clone, 2026-12-20 |

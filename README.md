@@ -133,7 +133,7 @@ A reference run puts the data edge 200 ps from the clock edge on the safe side a
 | resolution | a failing and a passing trial less than 0.1 ps apart |
 | trials of one point | at most 40 |
 
-Each trial's margin is the output's level at the judging time, less half the supply, taken towards the value that the flop must capture. Near the constraint the margin moves smoothly with the offset over a picosecond or two, and beyond that it sits on a rail: on the failing side the output has not moved, and on the passing side it has settled. The search uses the margins to aim its trials. From the three trials nearest the crossing it takes the inverse quadratic, from two the secant, and from one a step along the slope that the neighbouring point's search ended with. Where no bracket exists yet, the next trial goes just past that estimate, or steps outwards by the first step, which doubles each time. Inside a bracket the next two trials sit 0.09 ps apart around the estimate, so that where the estimate is right they close the bracket. Where the margins on one side sit on a rail, or the bracket has not halved in two trials, the search falls back to regula falsi kept off the ends, which halves a bracket whose ends sit on opposite rails. A point that exhausts its widenings or its trials is an error. The value is where the margin crosses zero, interpolated between the last failing and the last passing trial. Without that interpolation the value would jump by up to the resolution whenever a netlist moves the boundary across a trial, and an aged netlist with every shift zero could not reproduce the fresh table within 0.05 ps.
+Each trial's margin is the output's level at the judging time, less half the supply, taken towards the value that the flop must capture. Near the constraint the margin moves smoothly with the offset over a picosecond or two, and beyond that it sits on a rail: on the failing side the output has not moved, and on the passing side it has settled. The search uses the margins to aim its trials. From the three trials nearest the crossing it takes the inverse quadratic, from two the secant, and from one a step along the slope that the neighbouring point's search ended with. Where no bracket exists yet, the next trial goes just past that estimate, or steps outwards by the first step, which doubles each time. An estimate more than four steps away, as nearly flat margins give, moves four steps and doubles the step as well. Inside a bracket the next two trials sit 0.09 ps apart around the estimate, so that where the estimate is right they close the bracket. Where the margins on one side sit on a rail, or the bracket has not halved in two trials, the search falls back to regula falsi kept off the ends, which halves a bracket whose ends sit on opposite rails. A point that exhausts its widenings or its trials is an error. The value is where the margin crosses zero, interpolated between the last failing and the last passing trial. Without that interpolation the value would jump by up to the resolution whenever a netlist moves the boundary across a trial, and an aged netlist with every shift zero could not reproduce the fresh table within 0.05 ps.
 
 The search visits the grid row by row, every other row backwards, so that each point neighbours the one before it. Its start extrapolates on logarithmic slews, along the first row from the last three points of the row and below it from the last three points of its column, corrected by how far that extrapolation missed at the previous point of the row. The fresh tables are searched first, beside the clock-to-Q and capacitance sessions, and each aged table afterwards from its fresh table, because ageing moves a constraint by up to 26 ps on the CI sample's grid while the shift from ageing varies smoothly over the table. The architecture starts each point from a bracket of ± 10 ps around its neighbour's value, widened at most four times, and an aged point from its fresh value alone. We start from one trial at the extrapolated value instead. On the fresh tables of run S6 it lay within 1 ps of the value at 355 of the 384 points after each table's first, and within 0.1 ps at 191 of them, and from there the margins close the bracket in two or three more trials. The first step of at least 0.5 ps, doubled ten times, reaches 511 ps, farther than the architecture's four doublings of ± 10 ps. One reference run at a 5 ps data slew serves every point of a clock slew. Run S5 ran the reference at every data slew of the sample's tables and their refinement midpoints, and at each clock slew the reference clock-to-Q varied by at most 0.204 ps, which moves the judging time by 0.224 ps.
 

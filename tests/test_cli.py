@@ -1,8 +1,10 @@
 import dataclasses
+import io
 import os
 import subprocess
 import sys
 
+import pandas as pd
 import pytest
 
 from conftest import CASES, CELL, D_STATE, REPOSITORY
@@ -257,3 +259,16 @@ def test_an_arc_names_its_when():
     assert cli.arc_text(row | {"when": ""}) == "SE to CLK setup_rising"
     assert cli.arc_text({"pin": "QN", "related_pin": "CLK", "timing_type": "rising_edge", "when": ""}) == \
         "CLK to QN rising_edge"
+
+
+def test_the_constraint_report_keeps_a_state_with_a_comma_in_its_field():
+    arc_ = constraint.Arc(CELL, "tt_fresh", "setup_rising", "rise_constraint", "QN", "fall", 0.72, {"VDD": 0.7},
+                          dataclasses.replace(D_STATE, sides=(("SE", 0), ("SI", 1))))
+    table = cli.ConstraintTable([arc_], ("D", "CLK", "setup_rising", "(!SE * SI)"), [5.0], [320.0])
+    table.points = [cli.Point(5.0, 320.0, 0.6725, 13, 1, 9000, 900, 0.0, True, "", "SE=0,SI=1", True),
+                    cli.Point(7.5, 320.0, -1.25, 2, 0, 1800, 900, 0.0, False, "decided")]
+    report = pd.read_csv(io.StringIO(cli.constraint_report([table])), keep_default_na=False)
+    assert list(report.state) == ["SE=0,SI=1", ""]
+    assert list(report.when) == ["(!SE * SI)"] * 2
+    assert list(report.plateau) == [1, 0] and list(report.refinement) == ["grid", "decided"]
+    assert list(report.value_ps) == [0.6725, -1.25]

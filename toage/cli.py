@@ -2,8 +2,10 @@
 
 import argparse
 import concurrent.futures
+import csv
 import dataclasses
 import datetime
+import io
 import subprocess
 import sys
 import time
@@ -246,16 +248,19 @@ def refine_tables(tables, build):
 
 def constraint_report(tables):
     """Each searched or decided point of a cell's constraint tables, with its cost, as CSV text. A grid point
-    names its side state, and a point that several groups share stands under each."""
-    lines = ["pin,check,table,when,state,data_slew_ps,clock_slew_ps,value_ps,trials,references,time_points,"
-             "most_time_points,refinement,plateau"]
+    names its side state, and a point that several groups share stands under each. A state such as
+    'SE=0,SI=1' holds a comma, so the fields are quoted where they need it."""
+    text = io.StringIO()
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(["pin", "check", "table", "when", "state", "data_slew_ps", "clock_slew_ps", "value_ps", "trials",
+                     "references", "time_points", "most_time_points", "refinement", "plateau"])
     for table in tables:
         for point in table.points:
-            lines.append(f"{table.key[0]},{table.arc.check},{table.arc.table},{table.key[3]},{point.state},"
-                         f"{point.data_slew:g},{point.clock_slew:g},{point.value:.4f},{point.trials},"
-                         f"{point.references},{point.time_points},{point.most_time_points},"
-                         f"{point.refinement or 'grid'},{int(point.plateau)}")
-    return "\n".join(lines) + "\n"
+            writer.writerow([table.key[0], table.arc.check, table.arc.table, table.key[3], point.state,
+                             f"{point.data_slew:g}", f"{point.clock_slew:g}", f"{point.value:.4f}", point.trials,
+                             point.references, point.time_points, point.most_time_points,
+                             point.refinement or "grid", int(point.plateau)])
+    return text.getvalue()
 
 
 def table_summary(tables):

@@ -4,6 +4,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pandas as pd
 import pytest
 
@@ -272,3 +273,16 @@ def test_the_constraint_report_keeps_a_state_with_a_comma_in_its_field():
     assert list(report.when) == ["(!SE * SI)"] * 2
     assert list(report.plateau) == [1, 0] and list(report.refinement) == ["grid", "decided"]
     assert list(report.value_ps) == [0.6725, -1.25]
+
+
+def test_the_library_comment_names_the_plateau_points_of_its_written_tables():
+    arc_ = constraint.Arc(CELL, "tt_10y", "setup_rising", "fall_constraint", "QN", "rise", 0.72, {"VDD": 0.7},
+                          D_STATE)
+    table = cli.ConstraintTable([arc_], ("D", "CLK", "setup_rising", ""), [5.0, 40.0], [160.0, 320.0])
+    table.grid = np.array([[-15.0, 0.67], [-11.0, 2.23]])
+    table.points = [cli.Point(5.0, 320.0, 0.67, 13, 1, 9000, 900, 0.0, False, "", plateau=True),
+                    cli.Point(22.5, 320.0, 1.4, 9, 0, 8000, 900, 0.0, False, "searched", plateau=True),
+                    cli.Point(40.0, 160.0, -11.0, 3, 0, 2000, 900, 0.0, False, "")]
+    assert cli.plateau_text([table]) == ("Plateau points, whose value is the plateau's passing-side edge: "
+                                         "D_setup_rising_fall_constraint at 5 and 320 ps.")
+    assert cli.plateau_text([]) == "No constraint point of this library is a plateau."

@@ -173,7 +173,7 @@ def p2_margin(x):
 
 
 def shaped_judge(check, shape, shift_ps=0.0, calls=None):
-    """A judge of the given margin shape over the lead, on a reference run shift_ps longer than the true one."""
+    """Trials whose margin is shape(lead), judged on a reference run shift_ps longer than the point's own."""
 
     def judge(offset):
         if calls is not None:
@@ -185,9 +185,9 @@ def shaped_judge(check, shape, shift_ps=0.0, calls=None):
 
 
 def p2_edge(own_shift_ps=0.0):
-    """Where the P2 margins leave the band above the plateau, by hand: on the own reference, between the trials
-    at -0.115 ps (14.48 mV) and 0.883 ps (18.48 mV); on an own reference 0.2 ps longer, which lifts every margin
-    by 10 mV, between -3.117 ps (4.99 mV) and -2.115 ps (7.76 mV)."""
+    """Where the P2 margins leave the band above the plateau, interpolated between two rows of the case file: on
+    the own reference, the trials at -0.115 ps (14.48 mV) and 0.883 ps (18.48 mV); on an own reference 0.2 ps
+    longer, which lifts every margin by 10 mV, those at -3.117 ps (4.99 mV) and -2.115 ps (7.76 mV)."""
     if own_shift_ps == 0.0:
         return -0.115 + (BAND * 1e3 - 14.48) / (18.48 - 14.48) * (0.883 + 0.115)
     return -3.117 + (BAND * 1e3 - 10.0 - 4.99) / (7.76 - 4.99) * (-2.115 + 3.117)

@@ -455,7 +455,7 @@ def characterise(sc, build, pending_path=None):
                    f"edge's window into {bench.WINDOW_POINTS} steps; elsewhere the step is at most a "
                    f"{bench.STEPS_PER_TRANSITION}th of the expected transition and {bench.MAX_STEP_PS:g} ps. The "
                    f"clock-to-Q deck sets {ngspice.options('clock_to_q.sp')}. " + constraint_comment() + " " +
-                   plateau_text([table for table in tables if (cell, corner, table.key) not in left_out]))
+                   plateau_text([table for table in tables if (corner, cell, table.key) not in left_out]))
         liberty.write_cell_library(kit_cell, f"toage_{cell}_{corner}", {
             "index_1": indices[0], "index_2": indices[1], "timing": timing, "capacitance": capacitance,
         }, Path(build) / "cells" / corner / f"{cell}.lib", comment, date=datetime.date.today().isoformat())

@@ -2,12 +2,14 @@
 
 This page records what toage gives so far: clock-to-QN, setup and hold of every data input and pin capacitance of DFFHQNx1, DFFHQNx3, the scan flop SDFHx1 and the SL twin of DFFHQNx1, fresh and after ten years under the sample workload, at the tt corner, the checks of the shift chain, and what the benches cost. Each figure names the run that made it.
 
-The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6, K9, S7, L, K10, C8, P2, K12 and S8 use the present sample workload, and every earlier run used the earlier one. Run S8's sample also holds the scan flop, with SE low and SI toggling as D does, and the SL twin. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6, K9, S7 and K10 the search by margins.
+The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6, K9, S7, L, K10, C8, P2, K12, S8, S8R, P3, C9, C10, C11, C12, S9, K16 and K18 use the present sample workload, and every earlier run used the earlier one. Run S8's sample also holds the scan flop, with SE low and SI toggling as D does, and the SL twin. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6, K9, S7 and K10 the search by margins. Runs C11, C12, S9, K16 and K18 add the plateau rule, and the CI sample of runs C10, C11, C12, K16 and K18 takes 80 ps on its CLK axis.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
+| K16 | `.ci/run` on a clean clone of commit 8957d9a, under `taskset -c 0,1` with an empty HOME, while run S9 ran up to eight workers on all eight cores | a clean clone, 2026-12-21 |
+| S9 | `make lib` on `scenarios/sample.toml` at commit a14a987, with 7 workers and the bench cache of run S8R, after stops at commits 809f69b and a5201b6 whose sessions the cache kept; then, with the two rows that no longer missed taken out of the pending list, `toage lib` and `make merge` from that cache, and `toage unseen` on both lists of the sample with the pending list | a clean clone, 2026-12-21 |
 | C12 | `make lib`, `make unseen` and `make margin` with the pending list on `scenarios/ci.toml` at commit f21dfe0, with 1 worker and the bench cache of run S8R, whose libraries became the committed samples | a clean clone, 2026-12-21 |
 | C11 | `make lib` and `make unseen` on `scenarios/ci.toml` with the SL twin added, at commit a5201b6, with 2 workers and the bench cache of run S8R | a clean clone, 2026-12-21 |
 | S8R | `make lib` on `scenarios/sample.toml` at commit cca0df6, the code that run S8's libraries came from, with 6 workers and an empty bench cache, which runs S9, C11, C12 and P3 then shared. It searched the same 3,528 grid points at 3.15 trials a point and checked the same 9,270 refinement points, 8,821 of them decided, as run S8 | a clean clone, 2026-12-21 |
@@ -243,6 +245,25 @@ With the rule, the two searches of run P2 end within 0.01 ps of each other:
 
 `tests/test_constraint.py::test_the_aged_sl_twins_setup_is_one_value_from_any_start` runs these two searches and now passes as an ordinary test. The edge is 6.8 ps above the crossing that the table of run S8 held there. The margins above the plateau rise by only 4 to 5 mV a picosecond, so the edge lies 0.2 ps further for each millivolt of band.
 
+Run S9 searched the sample with the rule. 59 of its 3,528 grid points and 219 of its 9,738 refinement checks are plateaus, all in fall_constraint tables:
+
+| cell | check of a falling D | corner | plateau grid points | plateau refinement checks |
+|---|---|---|---|---|
+| DFFHQNx1 | hold | tt_fresh | 5 of 98 | 11 of 203 |
+| DFFHQNx1 | hold | tt_10y | 1 of 98 | 1 of 214 |
+| DFFHQNx1 (SL) | hold | tt_fresh | 11 of 98 | 14 of 168 |
+| DFFHQNx1 (SL) | hold | tt_10y | 9 of 98 | 13 of 186 |
+| DFFHQNx1 (SL) | setup | tt_fresh | 11 of 98 | 80 of 294 |
+| DFFHQNx1 (SL) | setup | tt_10y | 6 of 98 | 75 of 352 |
+| SDFHx1, D, SE and SI | hold | tt_fresh | 11 of 588 | 19 of 1,714 |
+| SDFHx1, D, SE and SI | hold | tt_10y | 5 of 588 | 6 of 1,901 |
+
+DFFHQNx3 has none, and neither has any setup of DFFHQNx1 or the scan flop. The counts of each cell and check take both edges of the data together. The hold plateaus of the grids lie at D slews of 320 ps (35) and 160 ps (7), and the setup plateaus at CLK slews of 320 ps (13) and 160 ps (4). There the margin rises by less than about 17.5 mV a picosecond, so it stays within the band over more than 2 ps even where it crosses zero once.
+
+Against run S8R, whose values are run S8's, 59 grid values moved by more than 0.2 ps, and all 59 are plateaus. Each moved up, by 1.01 to 21.56 ps with a median of 1.47 ps. The largest moves are the SL twin's ten-year setup of a falling D at a 320 ps CLK slew: at D slews of 20 and 40 ps from −19.26 and −17.04 ps to 2.30 and 2.23 ps, where run S8 had found the crossing at the plateau's foot. Of the 8,980 refinement points that both runs checked, 174 moved by more than 0.2 ps. 139 are plateaus and moved up by 0.87 to 21.71 ps. The other 35 were decided by their two band trials in run S8 and searched in full in run S9, because the upper trial passed within the wider band, and they moved by −0.20 to −0.33 ps, from the crossing interpolated between the band's ends to the searched one.
+
+The rule costs sessions where a search sees margins within the wider band over more than 2 ps. Applied to run S8R's grid trials, it finds that at 269 of the 3,528 grid points. The 3,469 grid points that did not move took 12,872 sessions against 10,887 in run S8R, and the grids as a whole 3.89 sessions a point against 3.15. The refinement checked 9,738 points at 4.37 sessions a point, against 9,270 at 2.78, and decided 7,490 of them by two trials, against 8,821. The synthetic tests show that a margin which leaves the band within 2 ps costs no session more than before.
+
 ## Refinement of the sample's constraint tables
 
 Run S3 wrote the kit's 7 × 7 constraint tables of both cells at both corners and refined them by the midpoint rule of R5. Every fall_constraint table, eight of the sixteen, took one added CLK slew of 240 ps, where setup and hold of a falling D bend most. No other index value was added, and no table still misses.
@@ -278,6 +299,19 @@ Run S8 refined the 96 constraint tables of the four cells at both corners, 72 of
 | tt_10y | DFFHQNx1 (SL) | D setup_rising fall_constraint | 7.55 ps | CLK slews 280 and 320 ps | 5 ps of D |
 
 Their groups are left out of the libraries, each stands in the pending list, and the margin and unseen-point reports name them. The scan flop's three lie in groups without a `when`, where the larger of two states changes from one state to the other between index values, so the table bends at the change. The SL twin's lie where its setup criterion has two crossings (run P2).
+
+Run S9 refined the same 96 tables with the plateau rule and a cap of four added index values an axis. Two of the scan flop's three tables now meet the limit and join the libraries with their groups, and three tables still miss:
+
+| corner | cell | table | added D or SE slews | added CLK slews | refinement checks, decided | sessions | worst midpoint left |
+|---|---|---|---|---|---|---|---|
+| tt_fresh | SDFHx1 | SE setup_rising rise_constraint, no `when` | 60 ps | 100, 120, 200, 240 ps | 194, 121 | 1,472 | 0.92 of the limit |
+| tt_10y | SDFHx1 | SE hold_rising rise_constraint, no `when` | 60, 120, 240 ps | 240 ps | 181, 143 | 1,065 | 0.73 of the limit |
+| tt_10y | SDFHx1 | SE setup_rising rise_constraint, no `when` | | | 193, 111 | 1,765 | 1.25 ps between CLK slews of 240 and 320 ps at 240 ps of SE |
+| tt_fresh | DFFHQNx1 (SL) | D setup_rising fall_constraint | | | 210, 72 | 1,927 | 1.58 ps between CLK slews of 120 and 160 ps at 5 ps of D |
+| tt_10y | DFFHQNx1 (SL) | D setup_rising fall_constraint | | | 268, 101 | 2,695 | 7.24 ps between CLK slews of 250 and 260 ps at 10 ps of D, and 4.85 ps between D slews of 77.5 and 80 ps at 320 ps |
+
+The sessions are those of the table's refinement checks, its grid's left out. The SL twin's setup tables now hold plateau edges beside crossings. Where a point's margin rises just fast enough to leave the band within 2 ps, its value is the crossing, and its neighbour's, just too slow, is an edge up to a picosecond or two above it, so the table steps there and an added midpoint meets the step again. Refinement of the last axis of the ten-year table went down to intervals of 2.5 ps. The three tables stay out of the libraries and in the pending list with these figures.
+
 
 ## Cost of the constraint tables
 

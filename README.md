@@ -158,7 +158,7 @@ Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scen
 
 `toage lib` prints a line for each constraint table with the most time points of one trial and, where refined, the worst midpoint miss left on each axis, and each cell's `constraint_tables.csv` holds the same figures. A table that still misses after its four added points is left out of its library together with the rest of its timing group, and it must stand in the pending list as `plan:refinement:SCENARIO:CORNER:CELL:TABLE`, for instance `plan:refinement:sample:tt_10y:DFFHQNx3_ASAP7_75t_R:D_hold_rising_fall_constraint`, with its miss as the reason. A group's `when` is spelt out after the table's name, as in `SE_setup_rising_rise_constraint_when_D_and_not_SI`. `make lib` passes `--pending signoff/pending`. `toage lib` fails where such a table has no row, where a row of the scenario names a table that no longer misses, and where a table misses and no pending list was given.
 
-The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.toml`. It is a fixed sub-grid of the kit's index values without refinement, 5, 40, 160 and 320 ps of D's slew on index_1 and the same with 80 ps added of CLK's slew on index_2. Hold of a falling D bends between CLK slews of 40 and 160 ps, and without 80 ps a randomly drawn point of that table missed the unseen-point gate by 2.06 ps, 1.03 times the bound. The architecture's 3 × 3 sub-grid of 5, 40 and 320 ps missed the unseen-point gate by up to 5.6 ps, as `doc/results.md` records, because setup and hold bend strongly between clock slews of 40 and 320 ps.
+The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.toml`. It is a fixed sub-grid of the kit's index values without refinement, 5, 40, 160 and 320 ps of D's slew on index_1 and the same with 80 ps added of CLK's slew on index_2. Hold of a falling D bends between CLK slews of 40 and 160 ps, and without 80 ps a randomly drawn point of that table missed the unseen-point gate by 2.06 ps, 1.03 times the bound. The architecture's 3 × 3 sub-grid of 5, 40 and 320 ps missed the unseen-point gate by up to 5.6 ps, as `doc/results.md` records, because setup and hold bend strongly between clock slews of 40 and 320 ps. The CI sample holds DFFHQNx1 alone. On this grid the SL twin's setup of a falling D mixes plateau edges with crossings and misses the unseen-point gate, so `plan:ci:sl_twin` keeps it out.
 
 ### Unseen points
 

@@ -2,7 +2,7 @@
 
 This page records what toage gives so far: clock-to-QN, setup and hold of every data input and pin capacitance of DFFHQNx1, DFFHQNx3, the scan flop SDFHx1 and the SL twin of DFFHQNx1, fresh and after ten years under the sample workload, at the tt corner, the checks of the shift chain, and what the benches cost. Each figure names the run that made it.
 
-The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6, K9, S7, L, K10, C8, P2, K12, S8, S8R, P3, C9, C10, C11, C12, S9, K16 and K18 use the present sample workload, and every earlier run used the earlier one. Run S8's sample also holds the scan flop, with SE low and SI toggling as D does, and the SL twin. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6, K9, S7 and K10 the search by margins. Runs C11, C12, S9, K16 and K18 add the plateau rule, and the CI sample of runs C10, C11, C12, K16 and K18 takes 80 ps on its CLK axis.
+The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6, K9, S7, L, K10, C8, P2, K12, S8, S8R, P3, C9, C10, C11, C12, S9, K16 and K19 use the present sample workload, and every earlier run used the earlier one. Run S8's sample also holds the scan flop, with SE low and SI toggling as D does, and the SL twin. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6, K9, S7 and K10 the search by margins. Runs C11, C12, S9, K16 and K19 add the plateau rule, and the CI sample of runs C10, C11, C12, K16 and K19 takes 80 ps on its CLK axis.
 
 ## Runs
 
@@ -57,7 +57,7 @@ Runs S and C share the bench cache, so the clock-to-Q and capacitance sessions o
 
 ## Sign-off
 
-Both configurations end in SIGNOFF PASS. The arcs check simulates each table again at one grid point and one point between grid points, and its bound is 5 % or 2 ps, whichever is larger.
+Both configurations end in SIGNOFF PASS. On run S9's libraries, `signoff run signoff/toage.toml` passed all 174 arcs items, and the kit median at tt_fresh stayed at 3.88 %. The arcs check simulates each table again at one grid point and one point between grid points, and its bound is 5 % or 2 ps, whichever is larger.
 
 | configuration | run | kit median at tt_fresh | cell | corner | worst arc item | table | ngspice | error |
 |---|---|---|---|---|---|---|---|---|
@@ -194,6 +194,8 @@ The CI sample's list holds constraint points on the sample's grid, so run S8 jud
 | scan flop's groups | 116 | 116, 7.2 trials on average | +0.70 ps | 0.35 | SDFHx1 setup of a falling D when (!SE * !SI) at 75 and 200 ps, tt_fresh |
 
 A point of D without a `when` on the scan flop is searched in both side states, and the larger value is the simulated one. The points of the five groups that refinement left out were not judged, and each run named them: 10 points of the SL twin's setup at each corner, and 12 of the scan flop's SE groups in all.
+
+Run S9 judged both lists again with the plateau rule. The sample's list gave 268 values from 140 constraint searches at 8.4 trials each, and its worst was the same point as before, −0.53 ps or 0.27 of the bound. The scan flop's list gave 124 values, eight more, since the two SE groups that now pass refinement are written, and its worst was SI's hold of a falling SI at 290 and 9 ps at tt_fresh, +0.82 ps or 0.41 of the bound. The points of the three tables that still miss were named and not judged. Both reports printed the label a14a987-dirty, because the clone's pending list had been edited to the rows of commit 50a6109.
 
 ### The SL twin in the CI sample
 

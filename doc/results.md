@@ -8,6 +8,7 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 
 | run | what was run | where |
 |---|---|---|
+| K19 | `.ci/run` on a clean clone of commit 73eed03, under `taskset -c 0,1` with an empty HOME, while run S9's unseen points used the other six cores for its first seven minutes | a clean clone, 2026-12-21 |
 | K16 | `.ci/run` on a clean clone of commit 8957d9a, under `taskset -c 0,1` with an empty HOME, while run S9 ran up to eight workers on all eight cores | a clean clone, 2026-12-21 |
 | S9 | `make lib` on `scenarios/sample.toml` at commit a14a987, with 7 workers and the bench cache of run S8R, after stops at commits 809f69b and a5201b6 whose sessions the cache kept; then, with the two rows that no longer missed taken out of the pending list, `toage lib` and `make merge` from that cache, and `toage unseen` on both lists of the sample with the pending list | a clean clone, 2026-12-21 |
 | C12 | `make lib`, `make unseen` and `make margin` with the pending list on `scenarios/ci.toml` at commit f21dfe0, with 1 worker and the bench cache of run S8R, whose libraries became the committed samples | a clean clone, 2026-12-21 |
@@ -520,6 +521,7 @@ Run R also ran the chain of `tests/test_duty_trend.py`. The PMOS and the NMOS ga
 | exponent_swap | reference | M0 at one year: −59.6109 mV against −15.6259 mV, tolerance ±0.0088 mV |
 | stack_swap | reference | M2 at one year: −16.0625 mV against −17.0436 mV, tolerance ±0.0005 mV, and M16 at ten years +49.8568 mV against +40.8273 mV |
 | when_ignored | side states | D setup `when (!SE * SI)` benched in the states SE=0,SI=0 and SE=0,SI=1 in place of SE=0,SI=1 alone, in a copy of commit 8b3d591 with the patch applied, before the fault joined `signoff/ci.toml` |
+| plateau_ignored | synthetic plateau margins | run P3's margins on a shared reference 0.2 ps shorter, searched from −5 ps: −1.33 ps, the first crossing, where the plateau's edge is 0.64 ps, in a copy of commit 97db302 with the patch applied |
 
 The six fault runs and their clean runs took 722 s together. In run K14 all seven faults were caught, the side-state fault among them, and the faults check took 137 s.
 
@@ -580,17 +582,19 @@ Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 25
 
 ## CI time
 
-Run K14 ended in SIGNOFF PASS after 13 minutes 35 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K12 took 15 minutes 29 seconds, run K10 12 minutes 54 seconds, run K9 13 minutes 50 seconds, and run K7, with the bisection, 41 minutes 55 seconds.
+Run K19 ended in SIGNOFF PASS after 30 minutes 22 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K16, with the plateau rule and the 4 × 5 grid too, took 36 minutes 5 seconds while run S9 kept all eight cores busy. Run K14 took 13 minutes 35 seconds, run K12 15 minutes 29 seconds, run K10 12 minutes 54 seconds, run K9 13 minutes 50 seconds, and run K7, with the bisection, 41 minutes 55 seconds.
 
-| step | run K7 | run K9 | run K10 | run K12 | run K14 |
-|---|---|---|---|---|---|
-| system packages | 0 s | 0 s | 1 s | 0 s | 0 s |
-| Python environment | 77 s | 44 s | 37 s | 46 s | 44 s |
-| tests | 619 s, 296 passed | 260 s, 348 passed | 251 s, 374 passed | 330 s, 440 passed and 1 listed miss | 280 s, 443 passed and 1 listed miss |
-| CI sample | 1,251 s | 315 s | 215 s | 270 s | 243 s |
-| unseen points | 239 s, 44 points | 56 s, 44 points | 96 s, 60 points | 94 s, 60 points | 101 s, 60 points |
-| margin | 3 s | 2 s | 2 s | 1 s | 1 s |
-| signoff, planted faults included | 327 s, six | 153 s, six | 172 s, six | 189 s, six | 146 s, seven |
+| step | run K7 | run K9 | run K10 | run K12 | run K14 | run K16 | run K19 |
+|---|---|---|---|---|---|---|---|
+| system packages | 0 s | 0 s | 1 s | 0 s | 0 s | 0 s | 1 s |
+| Python environment | 77 s | 44 s | 37 s | 46 s | 44 s | 94 s | 93 s |
+| tests | 619 s, 296 passed | 260 s, 348 passed | 251 s, 374 passed | 330 s, 440 passed and 1 listed miss | 280 s, 443 passed and 1 listed miss | 629 s | 630 s, 530 passed |
+| CI sample | 1,251 s | 315 s | 215 s | 270 s | 243 s | 807 s | 632 s |
+| unseen points | 239 s, 44 points | 56 s, 44 points | 96 s, 60 points | 94 s, 60 points | 101 s, 60 points | 266 s, 61 points | 145 s, 61 points |
+| margin | 3 s | 2 s | 2 s | 1 s | 1 s | 5 s | 5 s |
+| signoff, planted faults included | 327 s, six | 153 s, six | 172 s, six | 189 s, six | 146 s, seven | 363 s, eight | 316 s, eight |
+
+The CI sample of run K19 took 124 s for the stress session, 259 s for the fresh tables with the clock-to-Q and capacitance sessions, and 237 s for the aged tables. Its 160 grid points took 5.63 trials a point on average and at most 16, and 4 of them were plateaus, all in hold of a falling D at a 320 ps D slew. Its tests took more than twice run K14's, and run K19 started while the unseen points of run S9 still ran on the other six cores for its first seven minutes.
 
 Run K12 ran while run S8 kept the other six cores busy, and K10 and K14 on an otherwise idle machine.
 

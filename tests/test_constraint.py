@@ -155,7 +155,7 @@ def lead(check, offset):
     after it for hold, from the trial's own timeline."""
     times = constraint.timeline(check, "rise", 5.0, 320.0, 0.72, offset)
     after = times["data_start"] + 2.5 / 0.8 - times["clock_middle"]
-    return -after if check == "setup_rising" else after
+    return -after if check.startswith("setup") else after
 
 
 P2 = pd.read_csv(CASES / "p2_margins.csv", comment="#")
@@ -353,7 +353,7 @@ def test_midpoint_decision_at_the_ends_of_its_band(order, check, end, inside):
     def judge(offset):
         times = constraint.timeline(check, "rise", 40.0, 40.0, 0.72, offset)
         edge = crossings(times["data"], 0.5)[-1]
-        distance = times["clock_middle"] - edge if check == "setup_rising" else edge - times["clock_middle"]
+        distance = times["clock_middle"] - edge if check.startswith("setup") else edge - times["clock_middle"]
         passed = distance >= value
         return constraint.Trial(offset, passed, RAIL if passed else -RAIL)
 
@@ -417,7 +417,7 @@ class FakeSessions:
     def __init__(self, truth):
         self.truth = truth
         self.sessions = self.time_points = self.reference_runs = 0
-        self.seconds, self.ran = 0.0, False
+        self.seconds, self.ran, self.widths = 0.0, False, {}
 
     def __call__(self, build, version):
         return self
@@ -427,7 +427,7 @@ class FakeSessions:
         self.reference_runs += 1
         return 50.0
 
-    def trial(self, arc_, data_slew, clock_slew, offset, reference):
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
         self.sessions += 1
         margin = RAIL * np.tanh(offset - self.truth(data_slew, clock_slew))
         return constraint.Trial(offset, margin > 0, margin)
@@ -655,7 +655,7 @@ class StateSessions(FakeSessions):
         self.values = values
         self.by_state = {name: 0 for name in values}
 
-    def trial(self, arc_, data_slew, clock_slew, offset, reference):
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
         self.sessions += 1
         self.by_state[arc_.state.label] += 1
         margin = RAIL * np.tanh(offset - self.values[arc_.state.label])
@@ -709,7 +709,7 @@ class PlateauSessions(FakeSessions):
         self.asked.append((clock_slew, data_slew))
         return super().reference(arc_, clock_slew, data_slew)
 
-    def trial(self, arc_, data_slew, clock_slew, offset, reference):
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
         self.sessions += 1
         margin = p2_margin(offset)
         return constraint.Trial(offset, margin > 0, margin)

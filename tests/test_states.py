@@ -116,3 +116,80 @@ def test_the_slowest_side_state_is_taken_point_by_point(order):
     assert found["cell_fall"].tolist() == [[30, 41]] and found["fall_transition"].tolist() == [[3, 8]]
     second_index = order.index(1)
     assert chosen["rise"].tolist() == [[second_index, 1 - second_index]]
+
+
+GATE = "ICGx1_ASAP7_75t_R"
+
+
+def gate_cell():
+    return kitcell.read(GATE, "tt")
+
+
+def test_the_clock_gates_statetable_by_hand():
+    inputs, internal, rows = states.statetable(gate_cell().state)
+    assert inputs == ["CLK", "ENA", "SE"] and internal == ["IQ"]
+    assert rows[0] == (["L", "L", "L"], ["-"], ["L"]) and rows[-1] == (["H", "-", "-"], ["-"], ["N"])
+    # Open while CLK is low, where either enable stores a 1; shut while it is high.
+    for ena, se in np.ndindex(2, 2):
+        assert states.stored(gate_cell(), {"CLK": 0, "ENA": ena, "SE": se}, 0) == int(ena or se)
+        assert states.stored(gate_cell(), {"CLK": 1, "ENA": ena, "SE": se}, 1) == 1
+
+
+@pytest.mark.parametrize("table, message", [
+    ("L L : - : L", "is not 3 inputs"),
+    ("L L X : - : L", "other than L, H, N and -"),
+    ("", "is not 3 inputs"),
+])
+def test_a_garbled_statetable_fails(table, message):
+    with pytest.raises(states.StateError, match=message):
+        states.statetable({"variables": ["CLK ENA SE", "IQ"], "table": table})
+
+
+@pytest.mark.parametrize("when, edges, expected", [
+    # the plain group: every state in which GCLK makes each edge, the enable dropped while CLK is high included
+    (None, ("rise", "fall"), {"rise": ["ENA=0,SE=1", "ENA=1,SE=0", "ENA=1,SE=1"],
+                              "fall": ["ENA=0,SE=0 after ENA=0,SE=1", "ENA=0,SE=1", "ENA=1,SE=0", "ENA=1,SE=1"]}),
+    ("(ENA) + (!ENA * SE)", ("fall",), {"fall": ["ENA=0,SE=1", "ENA=1,SE=0", "ENA=1,SE=1"]}),
+    # No steady level lets GCLK fall with both enables low, so they fall while CLK is high.
+    ("(!ENA * !SE)", ("fall",), {"fall": ["ENA=0,SE=0 after ENA=0,SE=1"]}),
+])
+def test_the_clock_gates_when_groups_hold_the_states_they_state(when, edges, expected):
+    found = states.combinational_states(gate_cell(), "GCLK", "CLK", when, edges)
+    assert {edge: [state.label for state in found_] for edge, found_ in found.items()} == expected
+    assert states.sequence(gate_cell(), "GCLK", "CLK", {"ENA": 0, "SE": 1}, {"ENA": 0, "SE": 0}) == ("rise", "fall")
+    assert states.sequence(gate_cell(), "GCLK", "CLK", {"ENA": 0, "SE": 0}, {"ENA": 0, "SE": 0}) == (None, None)
+
+
+def test_a_when_that_names_an_unknown_pin_fails():
+    with pytest.raises(states.StateError, match="names FOO, which is no side input"):
+        states.combinational_states(gate_cell(), "GCLK", "CLK", "(FOO * ENA)")
+    with pytest.raises(states.StateError, match="CLK makes no rise of GCLK"):
+        states.combinational_states(gate_cell(), "GCLK", "CLK", "(!ENA * !SE)")
+
+
+@pytest.mark.parametrize("pin, when, expected", [
+    ("ENA", "!SE", ["SE=0"]), ("ENA", None, ["SE=0"]), ("SE", "!ENA", ["ENA=0"]), ("SE", None, ["ENA=0"]),
+])
+def test_an_enable_decides_the_gate_only_while_the_other_is_low(pin, when, expected):
+    assert [state.label for state in states.constraint_states(gate_cell(), "GCLK", pin, when)] == expected
+
+
+def test_the_latch_passes_d_only_while_clk_is_high():
+    latch = kitcell.read("DHLx2_ASAP7_75t_R", "tt")
+    found = states.combinational_states(latch, "Q", "D")
+    assert {edge: [state.label for state in found_] for edge, found_ in found.items()} == {
+        "rise": ["CLK=1"], "fall": ["CLK=1"]}
+    assert states.output_level(latch, "Q", {"D": 1}, clock=0) == 1
+    assert [state.label for state in states.constraint_states(latch, "Q", "D", None, clock=0)] == [""]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_state_without_an_edge_does_not_compete_for_it(order):
+    """The prepared state of the clock gate has only fall tables; it is the slowest fall at one point of two."""
+    steady = tables([[10, 20]], [[30, 40]], [[1, 2]], [[3, 4]])
+    prepared = {"cell_fall": np.array([[31.0, 39.0]]), "fall_transition": np.array([[5.0, 6.0]])}
+    given = [(steady, prepared)[index] for index in order]
+    found, chosen = bench.slowest(given)
+    assert found["cell_rise"].tolist() == [[10, 20]] and chosen["rise"].tolist() == [[order.index(0)] * 2]
+    assert found["cell_fall"].tolist() == [[31, 40]] and found["fall_transition"].tolist() == [[5, 4]]
+    assert chosen["fall"].tolist() == [[order.index(1), order.index(0)]]

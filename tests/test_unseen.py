@@ -227,7 +227,7 @@ def test_the_scan_flop_is_checked_in_every_side_state(build):
     points = [unseen.Point(KEY, 12.0, 1.5), unseen.Point(("D", "CLK", "setup_rising", "", "rise_constraint"), 12.0, 1.5)]
     tables = TABLES | {points[1].key: (np.array(INDEX_1), np.array(INDEX_2), VALUES)}
     sessions, searches = unseen.jobs(cell, "tt_fresh", path, points, tables)
-    assert [meta["state"].label for _, meta in sessions[("QN", 12.0, 1.5)]] == [
+    assert [meta["state"].label for _, meta in sessions[(KEY[:4], 12.0, 1.5)]] == [
         "SE=0,SI=0", "SE=0,SI=1", "D=0,SE=1", "D=1,SE=1"]
     assert [arc_.state.label for arc_ in searches[points[1]].arcs] == ["SE=0,SI=0", "SE=0,SI=1"]
 

@@ -35,6 +35,7 @@ SETTLING_TRANSITIONS = 5
 TRANSITION_BASE = 20e-12
 TRANSITION_PER_FARAD = 11000.0
 CLOCK, DATA = "CLK", "D"
+DELAY_TYPES = ("rising_edge", "combinational", "combinational_rise", "combinational_fall")
 
 
 class BenchError(Exception):
@@ -159,11 +160,12 @@ def _spice_list(values, unit):
     return " ".join(f"{value:g}{unit}" for value in values)
 
 
-def captured_edge(kit_cell, pin, state):
-    """The output edge after the flop captures a 1 on the state's pin: 'rise' or 'fall'."""
+def captured_edge(kit_cell, pin, state, clock=1):
+    """The output edge after the cell stores a 1 from the state's pin at the clock's edge to the level given:
+    'rise' or 'fall'."""
     try:
-        level = states.output_level(kit_cell, pin, state.levels | {state.pin: 1})
-        if level == states.output_level(kit_cell, pin, state.levels | {state.pin: 0}):
+        level = states.output_level(kit_cell, pin, state.levels | {state.pin: 1}, clock)
+        if level == states.output_level(kit_cell, pin, state.levels | {state.pin: 0}, clock):
             raise BenchError(f"{kit_cell.name}: {state.pin} does not move {pin} with {state.label or 'no side input'}")
     except states.StateError as error:
         raise BenchError(str(error)) from None
@@ -208,7 +210,7 @@ def clock_to_q_job(kit_cell, corner, netlist_path, pin, state, slews=None, loads
         "RELATED": CLOCK, "PIN": pin, "DATA": state.pin, "DATA_RAMP": DATA_RAMP,
         "SIDES": side_sources(state, process.vdd), "STATE": state.label or "no side input",
         "STEPS_PER_TRANSITION": STEPS_PER_TRANSITION, "MAX_STEP": f"{MAX_STEP_PS:g}p", "WINDOW_POINTS": WINDOW_POINTS,
-        "GRID": _grid_points(),
+        "GRID": _grid_points(("t4", "t7")),
         "SLEWS": _spice_list(slews + slews[-1:], "p"), "LOADS": _spice_list(loads + loads[-1:], "f"),
         "SETTLING": f"{settling:g}",
         "TRANSITION_BASE": f"{TRANSITION_BASE:g}", "TRANSITION_PER_FARAD": f"{TRANSITION_PER_FARAD:g}",
@@ -253,10 +255,11 @@ def _estimated_points(slew_ps, load_ff, settling):
     return length / min(expected / STEPS_PER_TRANSITION, MAX_STEP_PS) + 2 * WINDOW_POINTS
 
 
-def _grid_points():
-    """PWL corners of the breakpoint source: WINDOW_POINTS steps after each measured edge, t4 and t7."""
+def _grid_points(edges):
+    """PWL corners of the breakpoint source: WINDOW_POINTS steps after each measured edge, named by its
+    parameter."""
     pairs = ["0 0"]
-    for edge in ("t4", "t7"):
+    for edge in edges:
         pairs += [f"{{{edge}+{step}*window/{WINDOW_POINTS}}} {step % 2}u" for step in range(WINDOW_POINTS + 1)]
     return "\n".join("+ " + " ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6))
 
@@ -286,6 +289,109 @@ def clock_to_q_tables(results, meta):
     return tables
 
 
+def combinational_states(kit_cell, kit_arc):
+    """The side states of a combinational group for each output edge of its tables."""
+    edges = tuple(edge for edge in ("rise", "fall") if f"cell_{edge}" in kit_arc.tables)
+    try:
+        return states.combinational_states(kit_cell, kit_arc.key[0], kit_arc.key[1], kit_arc.when, edges)
+    except states.StateError as error:
+        raise BenchError(str(error)) from None
+
+
+def _side_waves(state, vdd):
+    """A source for each side input: a steady level, ramped up with the supply where high, or for a prepared
+    state the preparing level until ts and then the state's."""
+    prepare = dict(state.prepare or state.sides)
+    lines = []
+    for pin, level in state.sides:
+        start = "20p" if prepare[pin] else "0"
+        wave = f"0 0 {start} {prepare[pin] * vdd:g}"
+        if prepare[pin] != level:
+            wave += f" {{ts}} {prepare[pin] * vdd:g} {{ts+sramp}} {level * vdd:g}"
+        lines.append(f"V{pin} {pin} 0 PWL({wave})")
+    return "\n".join(lines)
+
+
+def combinational_job(kit_cell, corner, netlist_path, kit_arc, state, slews=None, loads=None,
+                      settling=SETTLING_TRANSITIONS):
+    """The session of one combinational group's related pin in one side state, on the kit's grid or on the slews
+    (ps) and loads (fF) given. The related pin rises and then falls, and the output's edge at each is measured;
+    a prepared state's first edge belongs to its preparing levels and is not taken. Groups that share a state
+    share its session, whose name leaves out the timing type."""
+    process, parsed, fields = _common(kit_cell, corner, netlist_path)
+    pin, related, _ = kit_arc.key
+    slews = list(slews) if slews is not None else list(kit_arc.indices[0])
+    loads = list(loads) if loads is not None else list(kit_arc.indices[1])
+    try:
+        edges = states.sequence(kit_cell, pin, related, dict(state.prepare or state.sides), state.levels)
+    except states.StateError as error:
+        raise BenchError(str(error)) from None
+    if edges is None or None in edges:
+        raise BenchError(f"{kit_cell.name}: {related} does not move {pin} at both its edges with {state.label}")
+    first, second = edges
+    levels = kit_cell.thresholds
+
+    def slew_points(edge):
+        low = levels[f"slew_lower_threshold_pct_{edge}"] * process.vdd
+        high = levels[f"slew_upper_threshold_pct_{edge}"] * process.vdd
+        return (high, low) if edge == "fall" else (low, high)
+
+    trig1, targ1 = slew_points(first)
+    trig2, targ2 = slew_points(second)
+    driven = {related} | set(state.levels)
+    if set(parsed.inputs(kit_cell.outputs)) != driven:
+        raise BenchError(f"{kit_cell.name}: the combinational bench drives {', '.join(sorted(driven))}, the cell has "
+                         f"{parsed.inputs(kit_cell.outputs)}")
+    deck = ngspice.render("combinational.sp", fields | {
+        "RELATED": related, "PIN": pin, "SIDE_RAMP": DATA_RAMP,
+        "SIDES": _side_waves(state, process.vdd), "STATE": state.label or "no side input",
+        "STEPS_PER_TRANSITION": STEPS_PER_TRANSITION, "MAX_STEP": f"{MAX_STEP_PS:g}p", "WINDOW_POINTS": WINDOW_POINTS,
+        "GRID": _grid_points(("t1", "t2")),
+        "SLEWS": _spice_list(slews + slews[-1:], "p"), "LOADS": _spice_list(loads + loads[-1:], "f"),
+        "SETTLING": f"{settling:g}",
+        "TRANSITION_BASE": f"{TRANSITION_BASE:g}", "TRANSITION_PER_FARAD": f"{TRANSITION_PER_FARAD:g}",
+        "EDGE1": first, "EDGE2": second,
+        "TRIG1": f"{trig1:.6g}", "TARG1": f"{targ1:.6g}", "TRIG2": f"{trig2:.6g}", "TARG2": f"{targ2:.6g}",
+        "POINT_LIMIT": CLOCK_TO_Q_POINT_LIMIT,
+    })
+    expect = [f"{name}:{i}:{j}" for name in ("delay1", "slew1", "delay2", "slew2", "gap", "points")
+              for i in range(len(slews)) for j in range(len(loads))]
+    labels = {f"{i}:{j}": f"{slew:g} ps, {load:g} fF" for i, slew in enumerate(slews) for j, load in enumerate(loads)}
+    cost = sum(_combinational_points(slew, load, settling) for slew in slews for load in loads)
+    span = f"{slews[0]:g}" if len(slews) == 1 else f"{slews[0]:g}-{slews[-1]:g}"
+    where = f" with {state.label}" if state.label else ""
+    meta = {"slews": slews, "loads": loads, "first": first, "second": second, "settling": settling, "state": state,
+            "taken": (second,) if state.prepare is not None else (first, second)}
+    return Job(f"{kit_cell.name}/{corner}/{related}_{pin}{where}/{span}ps", deck, expect, labels, cost), meta
+
+
+def _combinational_points(slew_ps, load_ff, settling):
+    expected = expected_transition_ps(load_ff)
+    length = 4 * settling * expected + 2 * slew_ps / 0.8 + float(DATA_RAMP.rstrip("p"))
+    return length / min(expected / STEPS_PER_TRANSITION, MAX_STEP_PS) + 2 * WINDOW_POINTS
+
+
+def combinational_rows(kit_cell, corner, netlist_path, kit_arc):
+    """The sessions of a combinational group on the kit's grid: for each side state that one of its output
+    edges needs, one per slew row."""
+    slews, loads = kit_arc.indices
+    by_edge = combinational_states(kit_cell, kit_arc)
+    chosen = list(dict.fromkeys(state for found in by_edge.values() for state in found))
+    rows = [[combinational_job(kit_cell, corner, netlist_path, kit_arc, state, [slew], loads) for slew in slews]
+            for state in chosen]
+    # A state takes only the edges that the group's tables hold.
+    return [[(job, meta | {"taken": tuple(edge for edge in meta["taken"] if state in by_edge.get(edge, ()))})
+             for job, meta in row] for state, row in zip(chosen, rows)]
+
+
+def delay_tables(results, meta):
+    """Delay and transition tables of a clock-to-Q or combinational session, of the edges that its state takes."""
+    tables = clock_to_q_tables(results, meta)
+    if "taken" not in meta:
+        return tables
+    return {name: table for name, table in tables.items() if name.removeprefix("cell_").split("_")[0] in meta["taken"]}
+
+
 def join_rows(parts):
     """Tables of the slew rows of one arc, in row order, as one table each."""
     return {name: np.vstack([part[name] for part in parts]) for name in parts[0]}
@@ -294,14 +400,18 @@ def join_rows(parts):
 def slowest(by_state):
     """The tables of the slowest side state at each point and output edge, and the index of that state in the
     list given: each edge's transition is taken from the state whose delay is taken. The first of equal delays
-    counts."""
+    counts. A state without an edge's tables does not compete for that edge."""
     tables, chosen = {}, {}
     for edge in ("rise", "fall"):
-        delays = np.stack([tables_[f"cell_{edge}"] for tables_ in by_state])
-        transitions = np.stack([tables_[f"{edge}_transition"] for tables_ in by_state])
-        chosen[edge] = np.argmax(delays, axis=0)
-        tables[f"cell_{edge}"] = np.take_along_axis(delays, chosen[edge][None], axis=0)[0]
-        tables[f"{edge}_transition"] = np.take_along_axis(transitions, chosen[edge][None], axis=0)[0]
+        having = [number for number, tables_ in enumerate(by_state) if f"cell_{edge}" in tables_]
+        if not having:
+            continue
+        delays = np.stack([by_state[number][f"cell_{edge}"] for number in having])
+        transitions = np.stack([by_state[number][f"{edge}_transition"] for number in having])
+        picks = np.argmax(delays, axis=0)
+        chosen[edge] = np.asarray(having)[picks]
+        tables[f"cell_{edge}"] = np.take_along_axis(delays, picks[None], axis=0)[0]
+        tables[f"{edge}_transition"] = np.take_along_axis(transitions, picks[None], axis=0)[0]
     return tables, chosen
 
 

@@ -163,12 +163,41 @@ def constraint_grid(sc, kit_arc):
     return tuple(axes)
 
 
-def constraint_comment():
+def criterion_text(kind):
+    """The library comment's sentences on what judges a constraint trial of a flop, latch or clock gate."""
+    pushout, away = f"{constraint.PUSHOUT * 100:g} %", f"{constraint.REFERENCE_OFFSET_PS:g} ps"
+    glitch = (f"the output's peak excursion from the level it must keep stays below "
+              f"{constraint.GLITCH_SHARE * 100:g} % of the supply, and a trial's margin is that bound less the "
+              f"excursion")
+    combinational = ("A combinational arc's related pin rises and then falls with the other inputs at each level "
+                     "at which it moves the output. Where no steady level lets the output make an edge that a "
+                     "timing group's when asks for, the other inputs first hold levels that store the value it "
+                     "needs and take the group's while the related pin is high. ")
+    if kind == "latch":
+        return (f"Setup of the latch's data input is the least signed offset of its edge before the falling clock "
+                f"edge at which the latch holds the new value with D-to-Q at most {pushout} above that of a "
+                f"reference run with the data edge {away} before the clock edge at the point's own data slew, "
+                f"judged by the output's level at that time. Hold is the least offset after the falling edge at "
+                f"which {glitch}. The lightest load of the cell's delay tables is on the output. " + combinational)
+    if kind == "statetable":
+        return (f"Setup and hold of an enable input are the least signed offsets of its edge from the rising clock "
+                f"edge at which the gate does what the edge asks. Where it enables the gate, GCLK pulses with "
+                f"CLK-to-GCLK at most {pushout} above that of a reference run with the enable edge {away} away, "
+                f"judged by GCLK's level at that time, stays above half the supply until CLK falls, and has a "
+                f"width, its area over the supply, within {constraint.PULSE_WIDTH_SHARE * 100:g} % of the "
+                f"reference's. Where the right result is no pulse, {glitch}. CLK falls "
+                f"{constraint.PULSE_HIGH_GAPS} settling gaps after its measured rise. The lightest load of the "
+                f"cell's delay tables is on the output. One reference run at a "
+                f"{constraint.REFERENCE_DATA_SLEW_PS:g} ps enable slew serves each clock slew. " + combinational)
     return (f"Setup and hold of a data input are the least signed offsets of its edge from the clock edge at "
-            f"which the flop captures the right value with clock-to-Q at most {constraint.PUSHOUT * 100:g} % "
-            f"above that of a reference run with the data edge {constraint.REFERENCE_OFFSET_PS:g} ps away, judged by the output's "
+            f"which the flop captures the right value with clock-to-Q at most {pushout} "
+            f"above that of a reference run with the data edge {away} away, judged by the output's "
             f"level at that time, with the lightest load of the cell's delay tables on the output. One reference "
-            f"run at a {constraint.REFERENCE_DATA_SLEW_PS:g} ps data slew serves each clock slew. Breakpoints "
+            f"run at a {constraint.REFERENCE_DATA_SLEW_PS:g} ps data slew serves each clock slew. ")
+
+
+def constraint_comment(kind="ff"):
+    return (criterion_text(kind) + f"Breakpoints "
             f"every {constraint.WINDOW_STEP_PS:g} ps run from the measured edges to that time and every "
             f"{constraint.RAMP_STEP_PS:g} ps along each data ramp outside that window, and elsewhere the step "
             f"may grow to {bench.MAX_STEP_PS:g} ps. Each search aims its trials where the margins of the judged "
@@ -223,8 +252,12 @@ def refine_tables(tables, build):
         for table in waiting:
             for (row, column), kind in table.refinement.needed():
                 start = table.refinement.estimate((row, column))
-                owned = [arc_ for arc_ in table.arcs if column not in referenced[arc_.name]]
+                # A latch's setup takes the reference run of each point's data slew, which the point counts.
+                owned = [arc_ for arc_ in table.arcs if column not in referenced[arc_.name]
+                         or arc_.criterion == constraint.TRANSPARENT]
                 for arc_ in owned:
+                    if arc_.criterion == constraint.TRANSPARENT:
+                        continue
                     referenced[arc_.name].add(column)
                     references.append(constraint.reference_job(arc_, column)[0])
                     owners.setdefault((id(table), row, column), []).append(references[-1].name)
@@ -350,7 +383,8 @@ def slowest_line(kit_cell, corner, key, states_, chosen):
         counts = np.bincount(picks.ravel(), minlength=len(states_))
         parts.append(f"{edge} " + ", ".join(f"{state.pin} with {state.label} at {count}"
                                             for state, count in zip(states_, counts) if count))
-    return f"{kit_cell.name}/{corner}/{key[1]}_{key[0]}_{key[2]}: slowest side state of {picks.size} points: " + \
+    when = f" when {key[3]}" if key[3] else ""
+    return f"{kit_cell.name}/{corner}/{key[1]}_{key[0]}_{key[2]}{when}: slowest side state of {picks.size} points: " + \
         "; ".join(parts)
 
 
@@ -370,6 +404,8 @@ def characterise(sc, build, pending_path=None):
             kit_cell = kitcell.read(cell, process_name)
             delay_jobs = [(arc.group, bench.clock_to_q_rows(kit_cell, corner, path, arc.key[0]))
                           for arc in kit_cell.arcs if arc.key[2] == "rising_edge"]
+            delay_jobs += [(arc.group, bench.combinational_rows(kit_cell, corner, path, arc))
+                           for arc in kit_cell.arcs if arc.key[2] in bench.DELAY_TYPES[1:]]
             cap_jobs = {pin: bench.capacitance_job(kit_cell, corner, path, pin) for pin in kit_cell.inputs}
             tables = []
             for kit_arc in kit_cell.arcs:
@@ -394,8 +430,10 @@ def characterise(sc, build, pending_path=None):
 
     all_tables = [table for *_, tables in plan for table in tables]
     first = [search for search in searches.values() if fresh_of(search) is None]
-    jobs = [job for *_, delay_jobs, _, _ in plan for _, by_state in delay_jobs for rows in by_state
-            for job, _ in rows] + [job for *_, cap_jobs, _ in plan for job in cap_jobs.values()] + first
+    # Groups that share a side state share its sessions.
+    sessions = {job.name: job for *_, delay_jobs, _, _ in plan for _, by_state in delay_jobs for rows in by_state
+                for job, _ in rows}
+    jobs = list(sessions.values()) + [job for *_, cap_jobs, _ in plan for job in cap_jobs.values()] + first
     started = time.monotonic()
     results = bench.run_jobs(jobs, build, report=_say)
     _say(f"benches: {len(jobs)} jobs in {time.monotonic() - started:.0f} s")
@@ -432,13 +470,17 @@ def characterise(sc, build, pending_path=None):
         cell = kit_cell.name
         timing, indices = {}, None
         for key, by_state in delay_jobs:
-            joined = [bench.join_rows([bench.clock_to_q_tables(results[job.name], meta) for job, meta in rows])
+            joined = [bench.join_rows([bench.delay_tables(results[job.name], meta) for job, meta in rows])
                       for rows in by_state]
             timing[key], chosen = bench.slowest(joined)
             if len(by_state) > 1:
                 _say(slowest_line(kit_cell, corner, key, [rows[0][1]["state"] for rows in by_state], chosen))
             rows = by_state[0]
-            indices = ([slew for _, meta in rows for slew in meta["slews"]], rows[0][1]["loads"])
+            grid = ([slew for _, meta in rows for slew in meta["slews"]], rows[0][1]["loads"])
+            if indices is not None and grid != indices:
+                raise bench.BenchError(f"{cell}: the delay groups {key} and another have other index values; the "
+                                       f"writer takes one grid for a cell's delay tables")
+            indices = grid
         for table in tables:
             rows, columns, values = table.axes_and_values()
             timing.setdefault(table.key, {})[table.arc.table] = {"index_1": rows, "index_2": columns, "values": values}
@@ -454,7 +496,8 @@ def characterise(sc, build, pending_path=None):
                    f"separate each measured edge from the last preparing edge. Breakpoints divide each measured "
                    f"edge's window into {bench.WINDOW_POINTS} steps; elsewhere the step is at most a "
                    f"{bench.STEPS_PER_TRANSITION}th of the expected transition and {bench.MAX_STEP_PS:g} ps. The "
-                   f"clock-to-Q deck sets {ngspice.options('clock_to_q.sp')}. " + constraint_comment() + " " +
+                   f"clock-to-Q deck sets {ngspice.options('clock_to_q.sp')}. " +
+                   constraint_comment(kit_cell.state["kind"]) + " " +
                    plateau_text([table for table in tables if (corner, cell, table.key) not in left_out]))
         liberty.write_cell_library(kit_cell, f"toage_{cell}_{corner}", {
             "index_1": indices[0], "index_2": indices[1], "timing": timing, "capacitance": capacitance,
@@ -570,7 +613,7 @@ def built_tables(sc):
     for corner in sc.corners():
         for cell in sc.cells:
             for arc in kitcell.read(cell, scenario.split_corner(corner)[0]).arcs:
-                if arc.key[2] == "rising_edge" or arc.key[2] in constraint.CHECKS:
+                if arc.key[2] in bench.DELAY_TYPES or arc.key[2] in constraint.CHECKS:
                     built |= {(corner, cell, liberty.table_name(arc.group + (kind,))): arc.group
                               for kind in arc.tables}
     return built
@@ -618,7 +661,7 @@ def unseen_sweep(sc, build, points_path, cells=None, pending_path=None):
             sessions, searches = unseen.jobs(kit_cell, corner, Path(build) / "netlists" / corner / f"{cell}.sp",
                                              judged, tables)
             plan.append((corner, cell, judged, tables, sessions, searches))
-            jobs += [job for by_state in sessions.values() for job, _ in by_state] + list(searches.values())
+            jobs += unseen.session_jobs(sessions) + list(searches.values())
     started = time.monotonic()
     results = bench.run_jobs(jobs, build, report=_say)
     _say(f"unseen points: {len(jobs)} jobs in {time.monotonic() - started:.0f} s")

@@ -1,4 +1,4 @@
-"""Setup and hold of a flop's data pin against its clock, found from the margins of short trials.
+"""Setup and hold of a data pin against its clock, found from the margins of short trials.
 
 A trial is one short transient, judged by the output's level at a fixed time after the measured clock edge and
 at the end, so a trial whose output never switches is an outcome and not an error (R1). Near the constraint the
@@ -14,10 +14,20 @@ import numpy as np
 
 from . import bench, ngspice, states
 
-CHECKS = ("setup_rising", "hold_rising")
+CHECKS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
 TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 # A trial passes when the right value is captured and clock-to-Q is at most this share above the reference.
 PUSHOUT = 0.10
+# What judges a trial (R3). A flop captures with its clock-to-Q pushed out by at most PUSHOUT. A latch's setup
+# holds the new value with D-to-Q pushed out by at most PUSHOUT against the transparent latch. A clock gate's
+# enabled edge pulses with CLK-to-GCLK pushed out by at most PUSHOUT, held until CLK falls and as wide as the
+# reference's pulse within PULSE_WIDTH_SHARE. Where the right result is no change, the output's peak
+# excursion stays below GLITCH_SHARE of the supply, and the margin is that bound less the excursion (G3).
+CAPTURE, TRANSPARENT, PULSE, GLITCH = "capture", "transparent", "pulse", "glitch"
+GLITCH_SHARE = 0.10
+PULSE_WIDTH_SHARE = 0.10
+# The measured high phase of a clock-gate trial, in settling gaps, so that GCLK's pulse settles before CLK falls.
+PULSE_HIGH_GAPS = 2
 # The reference run puts the data edge this far from the clock edge, on the safe side.
 REFERENCE_OFFSET_PS = 200.0
 # One reference run serves every data slew at a clock slew. Its clock-to-Q moved by at most 0.204 ps over data
@@ -360,16 +370,19 @@ def visiting_order(rows, columns):
     return order
 
 
-def timeline(check, data_edge, data_slew, clock_slew, load_ff, offset):
+def timeline(check, data_edge, data_slew, clock_slew, load_ff, offset, pulse=False):
     """Edge times in ps of one trial: the clock and data waves as (time, level) pairs and the measured edges.
 
     The preparing clock edge stores the value that the measured edge must replace. For setup the data then
     makes the edge under test, offset before the measured clock edge. For hold the data first moves to the
     value the measured edge must capture, well outside the setup window, and makes the edge under test offset
-    after the clock edge. Levels are 0 and 1.
+    after the clock edge. Levels are 0 and 1. A latch's checks take the falling edge, and a clock gate's
+    trial, with pulse, lets the clock fall again PULSE_HIGH_GAPS settling gaps after its measured rise.
     """
     if check not in CHECKS or data_edge not in ("rise", "fall"):
         raise bench.BenchError(f"no constraint bench for {check} {data_edge}")
+    if check.endswith("_falling"):
+        return _latch_timeline(check, data_edge, data_slew, clock_slew, load_ff, offset)
     clock_ramp, data_ramp = clock_slew / 0.8, data_slew / 0.8
     gap = bench.SETTLING_TRANSITIONS * bench.expected_transition_ps(load_ff)
     new = 1 if data_edge == "rise" else 0
@@ -391,9 +404,42 @@ def timeline(check, data_edge, data_slew, clock_slew, load_ff, offset):
     data += [(data_start, 1 - new), (data_start + data_ramp, new)]
     clock_start = clock_middle - clock_ramp / 2
     clock += [(clock_start, 0), (clock_start + clock_ramp, 1)]
+    times = {"clock": clock, "data": data, "clock_start": clock_start, "clock_middle": clock_middle,
+             "data_start": data_start, "data_end": data_start + data_ramp, "captured": captured, "gap": gap,
+             "expected": bench.expected_transition_ps(load_ff)}
+    if pulse:
+        fall = clock_start + clock_ramp + PULSE_HIGH_GAPS * gap
+        clock += [(fall, 1), (fall + clock_ramp, 0)]
+        times |= {"clock_fall": fall, "clock_end": fall + clock_ramp}
+    return times
+
+
+def _latch_timeline(check, data_edge, data_slew, clock_slew, load_ff, offset):
+    """A latch's trial: the clock's rise opens it with the data at the level it must first show, and the
+    measured fall closes it. For setup the data makes the edge under test offset before the fall, and for hold
+    offset after it, while the output must keep the level it showed."""
+    clock_ramp, data_ramp = clock_slew / 0.8, data_slew / 0.8
+    gap = bench.SETTLING_TRANSITIONS * bench.expected_transition_ps(load_ff)
+    new = 1 if data_edge == "rise" else 0
+    prepare = gap
+    opened = prepare + clock_ramp + gap
+    clock = [(0.0, 0), (prepare, 0), (prepare + clock_ramp, 1)]
+    if check == "setup_falling":
+        captured = new
+        clock_middle = opened + max(clock_ramp / 2, data_ramp / 2 + offset)
+        data_middle = clock_middle - offset
+    else:
+        captured = 1 - new
+        clock_middle = opened + max(clock_ramp / 2, data_ramp / 2 - offset)
+        data_middle = clock_middle + offset
+    data_start = data_middle - data_ramp / 2
+    data = [(0.0, 1 - new), (data_start, 1 - new), (data_start + data_ramp, new)]
+    clock_start = clock_middle - clock_ramp / 2
+    clock += [(clock_start, 1), (clock_start + clock_ramp, 0)]
     return {"clock": clock, "data": data, "clock_start": clock_start, "clock_middle": clock_middle,
-            "data_start": data_start, "data_end": data_start + data_ramp, "captured": captured, "gap": gap,
-            "expected": bench.expected_transition_ps(load_ff)}
+            "data_start": data_start, "data_middle": data_middle, "data_end": data_start + data_ramp,
+            "captured": captured, "gap": gap, "expected": bench.expected_transition_ps(load_ff),
+            "clock_end": clock_start + clock_ramp}
 
 
 def _wave(points, vdd):
@@ -421,10 +467,11 @@ class Arc:
     check: str
     table: str  # rise_constraint or fall_constraint
     pin: str  # the output whose level judges each trial
-    output_edge_after_one: str  # the output's edge after the flop captures a 1 on the constrained pin
+    output_edge_after_one: str  # the output's edge after the cell stores a 1 from the constrained pin
     load_ff: float
     fields: dict
     state: states.State  # the constrained pin and the levels of the other data inputs
+    criterion: str = CAPTURE
 
     @property
     def data_edge(self):
@@ -451,9 +498,25 @@ def group_states(kit_cell, kit_arc):
     if len(outputs) != 1:
         raise bench.BenchError(f"{kit_cell.name}: the constraint bench judges one output, the cell has {outputs}")
     try:
-        return states.constraint_states(kit_cell, outputs[0], kit_arc.key[0], kit_arc.when)
+        return states.constraint_states(kit_cell, outputs[0], kit_arc.key[0], kit_arc.when, clock_after(kit_arc.key[2]))
     except states.StateError as error:
         raise bench.BenchError(str(error)) from None
+
+
+def criterion(kit_cell, check, table, output_edge_after_one):
+    """What judges the trials of a table: a flop's capture, a latch's transparent setup, a clock gate's pulse,
+    or, where the right result is no change, the glitch bound."""
+    kind = (kit_cell.state or {}).get("kind")
+    if kind == "ff":
+        return CAPTURE
+    new = 1 if TABLES[table] == "rise" else 0
+    captured = new if check.startswith("setup") else 1 - new
+    if kind == "latch":
+        return TRANSPARENT if check.startswith("setup") else GLITCH
+    if kind == "statetable" and check.endswith("_rising"):
+        after = output_edge_after_one if captured else ("rise" if output_edge_after_one == "fall" else "fall")
+        return PULSE if after == "rise" else GLITCH
+    raise bench.BenchError(f"{kit_cell.name}: no constraint bench for {check} of a {kind or 'combinational'} cell")
 
 
 def arc(kit_cell, corner, netlist_path, check, table, state=None):
@@ -476,13 +539,21 @@ def arc(kit_cell, corner, netlist_path, check, table, state=None):
     if len(outputs) != 1:
         raise bench.BenchError(f"{kit_cell.name}: the constraint bench judges one output, the cell has {outputs}")
     bench._check_inputs(kit_cell, parsed, state, "constraint")
-    return Arc(kit_cell.name, corner, check, table, outputs[0], bench.captured_edge(kit_cell, outputs[0], state),
-               kit_cell.first_load(), fields | {"VDD": process.vdd}, state)
+    edge = bench.captured_edge(kit_cell, outputs[0], state, clock_after(check))
+    return Arc(kit_cell.name, corner, check, table, outputs[0], edge, kit_cell.first_load(),
+               fields | {"VDD": process.vdd}, state, criterion(kit_cell, check, table, edge))
+
+
+def clock_after(check):
+    """The clock's level after the measured edge of a check."""
+    return 0 if check.endswith("_falling") else 1
 
 
 def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     """The session of one trial; without a reference delay, a run that measures clock-to-Q at the offset, which
     for the reference run is REFERENCE_OFFSET_PS."""
+    if arc_.criterion != CAPTURE:
+        return _latch_trial_job(arc_, data_slew, clock_slew, offset, reference_delay)
     reference = reference_delay is None
     times = timeline(arc_.check, arc_.data_edge, data_slew, clock_slew, arc_.load_ff, offset)
     vdd = arc_.fields["VDD"]
@@ -512,6 +583,84 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     return job, times
 
 
+def _latch_trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
+    """The session of one trial of a latch or clock gate. A transparent setup is judged from the data edge, a
+    pulse from the clock edge, and a glitch over the whole window from the first measured edge, which the
+    transient follows for two settling gaps after the last edge."""
+    reference = reference_delay is None
+    times = timeline(arc_.check, arc_.data_edge, data_slew, clock_slew, arc_.load_ff, offset,
+                     pulse=arc_.criterion in (PULSE, GLITCH) and arc_.check.endswith("_rising"))
+    vdd, gap = arc_.fields["VDD"], times["gap"]
+    last = max(times["data_end"], times["clock_end"])
+    start = {TRANSPARENT: times.get("data_middle"), PULSE: times["clock_middle"]}.get(arc_.criterion)
+    if arc_.criterion == GLITCH:
+        judge = last + gap
+    elif reference:
+        judge = start + gap
+    else:
+        judge = start + (1 + PUSHOUT) * reference_delay
+    stop = max(judge, last) + gap
+    window = min(times["clock_start"], times["data_start"])
+    ramps = [(first[0], second[0]) for first, second in zip(times["data"], times["data"][1:]) if first[1] != second[1]]
+    step = min(times["expected"] / bench.STEPS_PER_TRANSITION, bench.MAX_STEP_PS)
+    measured = (bench.CLOCK, "rise", times["clock_start"]) if arc_.criterion != TRANSPARENT else (
+        arc_.data, arc_.data_edge, times["data_start"])
+    deck = ngspice.render("latch_constraint.sp", arc_.fields | {
+        "RELATED": bench.CLOCK, "DATA": arc_.data, "PIN": arc_.pin, "CHECK": arc_.check,
+        "SIDES": bench.side_sources(arc_.state, vdd), "STATE": arc_.state.label or "no side input",
+        "DATA_EDGE": arc_.data_edge, "OFFSET": f"{offset:.4f} ps",
+        "CLOCK_WAVE": _wave(times["clock"], vdd), "DATA_WAVE": _wave(times["data"], vdd),
+        "LOAD": f"{arc_.load_ff:g}", "GRID": _grid((window, max(judge, times["clock_end"] + times["expected"])), ramps),
+        "POINT_LIMIT": POINT_LIMIT, "STEP": f"{step:.4f}p", "MAX_STEP": f"{bench.MAX_STEP_PS:g}p",
+        "STOP": f"{stop:.4f}p", "JUDGE": f"{judge:.4f}p", "HELD_AT": f"{times.get('clock_fall', judge):.4f}p",
+        "WINDOW": f"{window:.4f}p", "CLOCK_START": f"{times['clock_start']:.4f}p",
+        "REFERENCE": int(reference and arc_.criterion != GLITCH), "HALF": f"{vdd / 2:g}",
+        "FROM": measured[0], "FROM_EDGE": measured[1], "FROM_START": f"{measured[2]:.4f}p",
+        "OUTPUT_EDGE": arc_.output_edge(times["captured"]),
+    })
+    expect = ["points:trial", "judged", "held", "highest", "lowest", "area", "final"] + (
+        ["delay"] if reference and arc_.criterion != GLITCH else [])
+    label = f"{data_slew:g} ps on {arc_.data}, {clock_slew:g} ps on {bench.CLOCK}, offset {offset:.4f} ps"
+    job = bench.Job(f"{arc_.name} {label}", deck, expect, {"trial": f"offset {offset:.4f} ps"})
+    return job, times
+
+
+def outcome(arc_, results, times, width=None):
+    """Whether a trial passes by its arc's criterion, and its margin in V: past the half supply at the judging
+    time towards the level the output must reach, or for a glitch the bound less the peak excursion."""
+    vdd = arc_.fields["VDD"]
+    if arc_.criterion == GLITCH:
+        margin = GLITCH_SHARE * vdd - excursion(arc_, results, times)
+        return margin > 0, margin
+    margin = _margin(results["judged"], arc_, times)
+    if arc_.criterion == PULSE:
+        if width is None:
+            raise SearchError(f"{arc_.name}: a pulse trial needs the reference run's pulse width")
+        held = _past_half(results["held"], arc_, times)
+        return margin > 0 and held and abs(pulse_width(results, vdd) - width) <= PULSE_WIDTH_SHARE * width, margin
+    return margin > 0 and _past_half(results["final"], arc_, times), margin
+
+
+def excursion(arc_, results, times):
+    """The output's largest move in V from the rail that it must hold."""
+    if arc_.output_edge(times["captured"]) == "rise":
+        return arc_.fields["VDD"] - results["lowest"]
+    return results["highest"]
+
+
+def pulse_width(results, vdd):
+    """The pulse's width in ps: the area under the output over the supply, which for straight edges is the
+    width at the half supply."""
+    return results["area"] / vdd * 1e12
+
+
+def reference_slew(arc_, data_slew):
+    """The data slew of the reference run that judges a point's trials: the point's own for a latch's setup,
+    whose transparent D-to-Q follows the data slew, and REFERENCE_DATA_SLEW_PS for the others, whose
+    reference delay starts at the clock edge."""
+    return data_slew if arc_.criterion == TRANSPARENT else REFERENCE_DATA_SLEW_PS
+
+
 def reference_job(arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS):
     """The reference run of a clock slew, with the data edge REFERENCE_OFFSET_PS away, and its timeline; at
     REFERENCE_DATA_SLEW_PS unless a plateau point asks for its own."""
@@ -524,6 +673,7 @@ class Sessions:
     def __init__(self, build, version):
         self.build, self.version = build, version
         self.references = {}  # (arc name, clock slew, data slew): clock-to-Q in ps
+        self.widths = {}  # the same keys: a clock gate's pulse width in ps
         self.reference_runs = 0
         self.time_points = []  # of each session in order
         self.seconds = 0.0
@@ -538,30 +688,44 @@ class Sessions:
         return results
 
     def reference(self, arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS):
-        """Clock-to-Q with the data edge REFERENCE_OFFSET_PS away, run once per arc, clock slew and data slew."""
+        """Clock-to-Q with the data edge REFERENCE_OFFSET_PS away, run once per arc, clock slew and data slew: a
+        latch's transparent D-to-Q, a clock gate's CLK-to-GCLK and pulse width, and 0 for a glitch-judged
+        check, whose reference run must keep the output within the glitch bound."""
         key = (arc_.name, clock_slew, data_slew)
         if key not in self.references:
             job, times = reference_job(arc_, clock_slew, data_slew)
             results = self._run(job)
             self.reference_runs += 1
-            if not _past_half(results["final"], arc_, times):
+            vdd = arc_.fields["VDD"]
+            if arc_.criterion == GLITCH:
+                if excursion(arc_, results, times) >= GLITCH_SHARE * vdd:
+                    raise SearchError(f"the output moved by {excursion(arc_, results, times) * 1e3:.1f} mV in the "
+                                      f"reference run with the data edge {REFERENCE_OFFSET_PS:g} ps from the clock edge")
+                self.references[key] = 0.0
+                return 0.0
+            level = results["held"] if arc_.criterion == PULSE else results["final"]
+            if not _past_half(level, arc_, times):
                 raise SearchError(f"the reference run with the data edge {REFERENCE_OFFSET_PS:g} ps from the clock "
                                   f"edge did not capture the expected value")
             self.references[key] = results["delay"] * 1e12
+            if arc_.criterion == PULSE:
+                self.widths[key] = pulse_width(results, vdd)
         return self.references[key]
 
-    def judge(self, arc_, data_slew, clock_slew, reference):
-        return lambda offset: self.trial(arc_, data_slew, clock_slew, offset, reference)
+    def judge(self, arc_, data_slew, clock_slew, reference, reference_slew=REFERENCE_DATA_SLEW_PS):
+        width = self.widths.get((arc_.name, clock_slew, reference_slew))
+        return lambda offset: self.trial(arc_, data_slew, clock_slew, offset, reference, width)
 
     def own(self, arc_, data_slew, clock_slew):
         """The judge of a plateau point, on a reference run at the point's own data slew."""
-        return lambda: self.judge(arc_, data_slew, clock_slew, self.reference(arc_, clock_slew, data_slew))
+        return lambda: self.judge(arc_, data_slew, clock_slew, self.reference(arc_, clock_slew, data_slew),
+                                  data_slew)
 
-    def trial(self, arc_, data_slew, clock_slew, offset, reference):
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
         job, times = trial_job(arc_, data_slew, clock_slew, offset, reference)
         results = self._run(job)
-        margin = _margin(results["judged"], arc_, times)
-        return Trial(offset, margin > 0 and _past_half(results["final"], arc_, times), margin)
+        passed, margin = outcome(arc_, results, times, width)
+        return Trial(offset, passed, margin)
 
     def counts(self):
         return len(self.time_points), sum(self.time_points), self.seconds
@@ -645,8 +809,9 @@ class TableSearch:
             before = sessions.counts()
             before_references = sessions.reference_runs
             try:
-                reference = sessions.reference(self.arc, clock_slew)
-                found = search(sessions.judge(self.arc, data_slew, clock_slew, reference), start, spread,
+                reference_at = reference_slew(self.arc, data_slew)
+                reference = sessions.reference(self.arc, clock_slew, reference_at)
+                found = search(sessions.judge(self.arc, data_slew, clock_slew, reference, reference_at), start, spread,
                                self.arc.fields["VDD"] / 2, slope if slope is not None and np.isfinite(slope) else None,
                                own=sessions.own(self.arc, data_slew, clock_slew))
             except (bench.BenchError, ngspice.SimulationError) as error:
@@ -703,12 +868,14 @@ class PointSearch:
         try:
             shared = [arc_ for arc_ in self.arcs if arc_.name not in self.owned]
             for arc_ in shared:
-                sessions.reference(arc_, self.clock_slew)
+                sessions.reference(arc_, self.clock_slew, reference_slew(arc_, self.data_slew))
             before, before_references = sessions.counts(), sessions.reference_runs
-            references = {arc_.name: sessions.reference(arc_, self.clock_slew) for arc_ in self.arcs}
+            references = {arc_.name: sessions.reference(arc_, self.clock_slew, reference_slew(arc_, self.data_slew))
+                          for arc_ in self.arcs}
 
             def judge(arc_):
-                return sessions.judge(arc_, self.data_slew, self.clock_slew, references[arc_.name])
+                return sessions.judge(arc_, self.data_slew, self.clock_slew, references[arc_.name],
+                                      reference_slew(arc_, self.data_slew))
 
             def full(arcs, known):
                 return [search(judge(arc_), self.start, self.spread, rail, known=known.get(arc_.name, ()),

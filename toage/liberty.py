@@ -115,8 +115,13 @@ def pin_directions(structure):
 
 
 def pin_functions(structure):
-    return {str(pin.args[0]): _text(pin.get("function")) for pin in structure.get_groups("pin")
-            if pin.get("function") is not None}
+    """Each pin's function, or its state_function where it has no function, as a clock gate's output has."""
+    found = {}
+    for pin in structure.get_groups("pin"):
+        function = pin.get("function") if pin.get("function") is not None else pin.get("state_function")
+        if function is not None:
+            found[str(pin.args[0])] = _text(function)
+    return found
 
 
 @dataclasses.dataclass(frozen=True)

@@ -1,9 +1,9 @@
-"""Side states of a flop's arcs, found from the Liberty functions of its kit cell.
+"""Side states of a cell's arcs, found from the Liberty functions of its kit cell.
 
 A bench of a cell with more inputs than CLK and D moves one input, the bench's data pin, and holds every other
-input at a level. We evaluate the ff group's next_state and the output's function for each assignment, so the
-captured value and the output edge follow from the kit's own functions, and an arc's `when` picks the side
-levels that it allows.
+input at a level. We evaluate the ff, latch or statetable group and the output's function for each assignment,
+so the captured value and the output edge follow from the kit's own functions, and an arc's `when` picks the
+side levels that it allows.
 """
 
 import dataclasses
@@ -117,9 +117,12 @@ def names(expression):
 
 @dataclasses.dataclass(frozen=True)
 class State:
-    """The input a bench moves and the levels at which it holds the others."""
+    """The input a bench moves and the levels at which it holds the others. A combinational state whose levels
+    alone can't store the value that the output needs has the levels that the side inputs hold before the pin's
+    first edge as well."""
     pin: str
     sides: tuple  # ((pin, level), ...) in the cell's pin order
+    prepare: tuple = None  # ((pin, level), ...) before the pin's first edge, where they differ
 
     @property
     def levels(self):
@@ -127,21 +130,93 @@ class State:
 
     @property
     def label(self):
-        """'SE=0,SI=1', or '' for a cell whose only side input is the clock."""
-        return ",".join(f"{pin}={level}" for pin, level in self.sides)
+        """'SE=0,SI=1', or '' for a cell whose only side input is the clock, and 'ENA=0,SE=0 after ENA=0,SE=1'
+        for a prepared state."""
+        text = ",".join(f"{pin}={level}" for pin, level in self.sides)
+        if self.prepare is not None:
+            text += " after " + ",".join(f"{pin}={level}" for pin, level in self.prepare)
+        return text
 
 
-def output_level(kit_cell, output, levels):
-    """The output's level after a clock edge captures with the inputs at levels."""
-    ff = kit_cell.state or {}
-    if ff.get("kind") != "ff" or ff.get("clocked_on") != CLOCK:
-        raise StateError(f"{kit_cell.name}: the flop benches need an ff group clocked on {CLOCK}, the kit cell has "
-                         f"{ff.get('kind', 'none')}")
+def _output(kit_cell, output, levels, stored):
     function = kit_cell.functions.get(output)
     if function is None:
         raise StateError(f"{kit_cell.name}: output {output} has no function")
-    state = evaluate(ff["next_state"], levels)
-    return evaluate(function, {ff["variables"][0]: state, ff["variables"][1]: 1 - state})
+    variables = kit_cell.state["variables"]
+    if kit_cell.state["kind"] == "statetable":
+        internal = {variables[1].split()[0]: stored}
+    else:
+        internal = {variables[0]: stored, variables[1]: 1 - stored}
+    return evaluate(function, levels | internal)
+
+
+def statetable(group):
+    """The rows of a statetable group as (inputs, internal nodes, rows), each row (input symbols, present state
+    symbols, next state symbols). Inputs take L, H or -, and the next state L, H, N or -."""
+    inputs, internal = group["variables"][0].split(), group["variables"][1].split()
+    rows = []
+    for number, text in enumerate(group.get("table", "").replace("\\", " ").split(","), 1):
+        parts = [part.split() for part in text.split(":")]
+        if len(parts) != 3 or [len(part) for part in parts] != [len(inputs), len(internal), len(internal)]:
+            raise StateError(f"statetable row {number} is not {len(inputs)} inputs : {len(internal)} states : "
+                             f"{len(internal)} next states: {text.strip()!r}")
+        given, present, following = parts
+        if not (set(given) | set(present)) <= {"L", "H", "-"} or not set(following) <= {"L", "H", "N", "-"}:
+            raise StateError(f"statetable row {number} has a symbol other than L, H, N and -: {text.strip()!r}")
+        rows.append((given, present, following))
+    if not rows:
+        raise StateError("the statetable has no rows")
+    return inputs, internal, rows
+
+
+def _matches(symbols, names, levels):
+    return all(symbol == "-" or (symbol == "H") == bool(levels[name]) for symbol, name in zip(symbols, names))
+
+
+def stored(kit_cell, levels, previous):
+    """The value that a latch or statetable holds with the inputs at levels after holding previous (0, 1 or
+    None where unknown); None where it keeps a value that is not known."""
+    group = kit_cell.state or {}
+    if group.get("kind") == "latch":
+        if evaluate(group["enable"], levels):
+            return evaluate(group["data_in"], levels)
+        return previous
+    if group.get("kind") == "statetable":
+        inputs, internal, rows = statetable(group)
+        if len(internal) != 1:
+            raise StateError(f"{kit_cell.name}: the statetable holds {len(internal)} nodes; the benches read one")
+        for given, present, following in rows:
+            if _matches(given, inputs, levels) and (previous is None and present == ["-"] or previous is not None
+                                                    and _matches(present, internal, {internal[0]: previous})):
+                return previous if following[0] in ("N", "-") else int(following[0] == "H")
+        if previous is None:
+            return None
+        raise StateError(f"{kit_cell.name}: no statetable row matches "
+                         f"{' '.join(f'{name}={levels[name]}' for name in inputs)} with {internal[0]}={previous}")
+    raise StateError(f"{kit_cell.name}: a {group.get('kind', 'combinational')} cell holds no latch or statetable")
+
+
+def output_level(kit_cell, output, levels, clock=1):
+    """The output's level just after the clock moves to the level given, with the value that the cell stores at
+    that edge from the inputs at levels: a flop's next_state at its rising edge, the data_in of a latch while it
+    is enabled, and a statetable's state at the clock level before the edge."""
+    group = kit_cell.state or {}
+    if group.get("kind") == "ff":
+        if group.get("clocked_on") != CLOCK or clock != 1:
+            raise StateError(f"{kit_cell.name}: the flop benches need an ff group clocked on the rise of {CLOCK}")
+        value = evaluate(group["next_state"], levels)
+    elif group.get("kind") == "latch":
+        if not any(evaluate(group["enable"], levels | {CLOCK: level}) for level in (0, 1)):
+            raise StateError(f"{kit_cell.name}: the latch's enable {group['enable']!r} never opens it")
+        value = evaluate(group["data_in"], levels)
+    elif group.get("kind") == "statetable":
+        value = stored(kit_cell, levels | {CLOCK: 1 - clock}, None)
+        if value is None:
+            raise StateError(f"{kit_cell.name}: the statetable keeps its state while {CLOCK} is {1 - clock}")
+    else:
+        raise StateError(f"{kit_cell.name}: the benches need an ff, latch or statetable group, the kit cell has "
+                         f"{group.get('kind', 'none')}")
+    return _output(kit_cell, output, levels | {CLOCK: clock}, value)
 
 
 def _data_inputs(kit_cell):
@@ -153,19 +228,20 @@ def _assignments(pins):
         yield dict(zip(pins, values))
 
 
-def _moves_output(kit_cell, output, pin, sides):
-    return output_level(kit_cell, output, sides | {pin: 0}) != output_level(kit_cell, output, sides | {pin: 1})
+def _moves_output(kit_cell, output, pin, sides, clock=1):
+    return (output_level(kit_cell, output, sides | {pin: 0}, clock)
+            != output_level(kit_cell, output, sides | {pin: 1}, clock))
 
 
-def constraint_states(kit_cell, output, pin, when=None):
+def constraint_states(kit_cell, output, pin, when=None, clock=1):
     """The side states of a setup or hold group of pin: every level of the other data inputs that the group's
-    when allows and under which the pin decides what the clock edge captures."""
+    when allows and under which the pin decides what the clock edge to the level given stores."""
     others = [other for other in _data_inputs(kit_cell) if other != pin]
     if when is not None and (unknown := names(when) - set(others)):
         raise StateError(f"{kit_cell.name}: the when {when!r} of {pin} names {', '.join(sorted(unknown))}, which is "
                          f"no side input")
     found = [State(pin, tuple(sides.items())) for sides in _assignments(others)
-             if (when is None or evaluate(when, sides)) and _moves_output(kit_cell, output, pin, sides)]
+             if (when is None or evaluate(when, sides)) and _moves_output(kit_cell, output, pin, sides, clock)]
     if not found:
         raise StateError(f"{kit_cell.name}: {pin} decides no capture in any side state that {when or 'its group'} "
                          f"allows")
@@ -195,3 +271,56 @@ def clock_to_q_states(kit_cell, output, when=None):
         chosen.append(state)
         left -= covers
     return chosen
+
+
+def _edge(before, after):
+    if before is None or after is None or before == after:
+        return None
+    return "rise" if after else "fall"
+
+
+def sequence(kit_cell, output, pin, prepare, sides):
+    """The output's edges when pin rises with the other inputs at prepare, the others move to sides while pin is
+    high, and pin falls: ('rise', 'fall'), with None for an edge that does not happen, or None where the start
+    is not known or the move of the others alone moves the output."""
+    phases = [prepare | {pin: 0}, prepare | {pin: 1}, sides | {pin: 1}, sides | {pin: 0}]
+    starts = {stored(kit_cell, phases[0], previous) for previous in (0, 1)}
+    if len(starts) != 1 or None in starts:
+        return None
+    value, levels = starts.pop(), []
+    for phase in phases:
+        value = stored(kit_cell, phase, value)
+        levels.append(_output(kit_cell, output, phase, value))
+    if levels[1] != levels[2]:
+        return None
+    return _edge(levels[0], levels[1]), _edge(levels[2], levels[3])
+
+
+def combinational_states(kit_cell, output, pin, when=None, edges=("rise", "fall")):
+    """For each output edge of a combinational group of pin, the side states in which pin's edges make it, the
+    other inputs at every level that the group's when allows. A state holds its levels throughout where both
+    of pin's edges move the output. Where they do not and the fall of pin would make the edge from a stored
+    value, the others first hold the levels, the first in pin order, that store it, and move to the state's
+    levels while pin is high."""
+    others = [other for other in kit_cell.inputs if other != pin]
+    if when is not None and (unknown := names(when) - set(others)):
+        raise StateError(f"{kit_cell.name}: the when {when!r} of {output} names {', '.join(sorted(unknown))}, which "
+                         f"is no side input")
+    found = {edge: [] for edge in edges}
+    for sides in _assignments(others):
+        if when is not None and not evaluate(when, sides):
+            continue
+        steady = sequence(kit_cell, output, pin, sides, sides)
+        for edge in edges:
+            if steady is not None and None not in steady and edge in steady:
+                found[edge].append(State(pin, tuple(sides.items())))
+                continue
+            for prepare in _assignments(others):
+                moved = prepare != sides and sequence(kit_cell, output, pin, prepare, sides)
+                if moved and moved[0] is not None and moved[1] == edge:
+                    found[edge].append(State(pin, tuple(sides.items()), tuple(prepare.items())))
+                    break
+    if empty := [edge for edge, states in found.items() if not states]:
+        raise StateError(f"{kit_cell.name}: {pin} makes no {' or '.join(empty)} of {output} in any side state that "
+                         f"{when or 'its group'} allows")
+    return found

@@ -76,32 +76,51 @@ def check_off_grid(points, tables):
 
 
 def jobs(kit_cell, corner, netlist_path, points, tables):
-    """Clock-to-Q sessions of each side state per delay point, and one search per constraint point from its
-    table's value, over the side states of the point's timing group."""
-    delay_points = sorted({(point.index_1, point.index_2) for point in points if point.key[2] == "rising_edge"})
-    pins = sorted({point.key[0] for point in points if point.key[2] == "rising_edge"})
-    sessions = {}
-    for pin in pins:
-        for slew, load in delay_points:
-            sessions[(pin, slew, load)] = []
-            for state in bench.clock_to_q_states(kit_cell, pin):
-                job, meta = bench.clock_to_q_job(kit_cell, corner, netlist_path, pin, state, [slew], [load])
-                name = f"{job.name}/unseen {slew:g}:{load:g}"
-                sessions[(pin, slew, load)].append((dataclasses.replace(job, name=name), meta))
+    """Clock-to-Q and combinational sessions of each side state per delay point, and one search per constraint
+    point from its table's value, over the side states of the point's timing group. Groups that share a state
+    share its session."""
+    sessions, named = {}, {}
+    for point in points:
+        group = point.key[:4]
+        if group[2] not in bench.DELAY_TYPES or (group, point.index_1, point.index_2) in sessions:
+            continue
+        slew, load = point.index_1, point.index_2
+        if group[2] == "rising_edge":
+            made = [bench.clock_to_q_job(kit_cell, corner, netlist_path, group[0], state, [slew], [load])
+                    for state in bench.clock_to_q_states(kit_cell, group[0])]
+        else:
+            kit_arc = _group(kit_cell, point.key)
+            made = [row[0] for row in bench.combinational_rows(kit_cell, corner, netlist_path,
+                                                               dataclasses.replace(kit_arc, indices=([slew], [load])))]
+        found = []
+        for job, meta in made:
+            name = f"{job.name}/unseen {slew:g}:{load:g}"
+            named.setdefault(name, dataclasses.replace(job, name=name))
+            found.append((named[name], meta))
+        sessions[(group, slew, load)] = found
     searches = {}
     for point in points:
         pin, related, check, when, kind = point.key
         if check not in constraint.CHECKS:
             continue
-        group = [kit_arc for kit_arc in kit_cell.arcs if kit_arc.group == (pin, related, check, when)]
-        if not group:
-            raise UnseenError(f"{kit_cell.name} has no timing group {point.key[:4]}")
         arcs = [constraint.arc(kit_cell, corner, netlist_path, check, kind, state)
-                for state in constraint.group_states(kit_cell, group[0])]
+                for state in constraint.group_states(kit_cell, _group(kit_cell, point.key))]
         start = liberty.interpolate(*tables[point.key], point.index_1, point.index_2)
         name = f"{kit_cell.name}/{corner}/{liberty.table_name(point.key)}/unseen {point.index_1:g}:{point.index_2:g}"
         searches[point] = constraint.PointSearch(arcs, point.index_1, point.index_2, start, limit(start), name)
     return sessions, searches
+
+
+def _group(kit_cell, key):
+    found = [kit_arc for kit_arc in kit_cell.arcs if kit_arc.group == key[:4]]
+    if not found:
+        raise UnseenError(f"{kit_cell.name} has no timing group {key[:4]}")
+    return found[0]
+
+
+def session_jobs(sessions):
+    """Each session once, where groups share it."""
+    return list({job.name: job for by_state in sessions.values() for job, _ in by_state}.values())
 
 
 def compare(points, tables, simulated):
@@ -137,8 +156,8 @@ def simulated_values(points, sessions, searches, results):
         if check in constraint.CHECKS:
             values[point] = results[searches[point].name]["value:0"]
         else:
-            by_state = [bench.clock_to_q_tables(results[job.name], meta)
-                        for job, meta in sessions[(pin, point.index_1, point.index_2)]]
+            by_state = [bench.delay_tables(results[job.name], meta)
+                        for job, meta in sessions[(point.key[:4], point.index_1, point.index_2)]]
             values[point] = float(bench.slowest(by_state)[0][kind][0, 0])
     return values
 

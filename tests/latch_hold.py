@@ -1,0 +1,30 @@
+"""The hold of DHLx2_ASAP7_75t_R for a rising D at 20 ps on D and 40 ps on CLK, from a deck written by hand.
+
+The deck in cases/latch_hold.sp shares no code with toage's benches and finds the value by its own bisection, so
+that the project's search can be checked against it.
+"""
+
+from pathlib import Path
+
+from toage import kit, netlist, ngspice
+
+CELL = "DHLx2_ASAP7_75t_R"
+TEMPLATE = Path(__file__).parent / "cases" / "latch_hold.sp"
+
+
+def hand_hold(folder):
+    """The hold constraint in ps, from one ngspice session in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = netlist.extract(CELL)
+    cell_path = folder / f"{CELL}.sp"
+    cell_path.write_text(cell.text)
+    deck = (TEMPLATE.read_text()
+            .replace("@MODELS@", str(kit.model_card("tt")))
+            .replace("@NETLIST@", str(cell_path))
+            .replace("@PORTS@", " ".join(cell.ports)))
+    session = ngspice.run(deck, folder, name="latch_hold.sp")
+    found = ngspice.results(session.log, folder)
+    if "hold" not in found:
+        raise ngspice.SimulationError(f"the hand deck printed no hold (see {folder})")
+    return found["hold"] * 1e12

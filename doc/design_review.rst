@@ -39,8 +39,10 @@ Findings
        clock gate's enable and disable checks and the set/reset flop's removal check have the same problem.
      - Each kind of check has its own criterion. Latch setup uses the D-to-Q pushout against the transparent
        delay, and a check whose correct result is no change uses a glitch bound of 10 % of vdd.
-     - Not built yet. The latch, the clock gate and the set/reset flop will each bring bench tests of their
-       criteria.
+     - Built for the latch and the clock gate; the set/reset flop's removal comes with that cell.
+       ``tests/test_latch.py`` takes each check of both cells to its criterion, and runs each criterion on a
+       case just either side of its limit: the 10 % pushout of the latch's D-to-Q and of the clock gate's
+       CLK-to-GCLK in ngspice, the glitch bound of 10 % of vdd and the pulse width from given measures.
    * - R4
      - high
      - At the measured cost of a transient, full constraint tables, a zero-shift library and refinement would
@@ -136,7 +138,10 @@ Findings
      - The rule is built for the scan flop, whose setup and hold groups carry ``when`` conditions.
        ``toage/states.py`` reads each group's side states from its ``when`` and the kit's functions, and
        ``tests/test_states.py`` checks one group of each kind of condition, and ``tests/test_constraint.py`` a bench
-       deck that holds the side inputs of an SE group at its state. The clock gate is not built yet and will bring its Liberty check in signoff.
+       deck that holds the side inputs of an SE group at its state. The clock gate follows the kit's three CLK to
+       GCLK groups, and ``tests/test_states.py`` checks the states of each by hand, the prepared state of
+       ``(!ENA * !SE)`` among them, and that a ``when`` naming an unknown pin fails. Signoff judges its Liberty
+       and arcs in ``signoff/toage.toml``.
    * - R15
      - medium
      - With 300 ps of settling before the measured edge, clock-to-QN at the largest grid corner read 5.2 %
@@ -192,8 +197,10 @@ and found five more problems, G1 to G5.
      - At DHLx2's hold_falling with a 320 ps CLK slew, the level past half the supply crosses zero at the flip
        boundary, 10.4 ps on the optimistic side of the glitch limit.
      - The margin of every glitch-judged check is 0.1 · vdd minus the output's peak excursion.
-     - Not built yet. The latch and clock-gate issue and the set/reset flop issue bring the glitch-judged
-       checks, with a latch hold test whose value lies at the glitch limit.
+     - Built for the latch and the clock gate. ``tests/test_latch.py`` runs a latch hold trial that dips to
+       0.37 V and comes back, a pass by the level and a failure by the glitch margin, and compares the hold of
+       a rising D at 20 ps of D and 40 ps of CLK with a hand-written deck, ``tests/cases/latch_hold.sp``, that
+       bisects on its own measure of Q's peak. The set/reset flop's removal comes with that cell.
    * - G4
      - medium
      - In OpenSTA's default ideal clock mode every register CLK pin sees a 0 ps slew, and the clock gate's
@@ -216,7 +223,7 @@ and found five more problems, G1 to G5.
 Cases from the second review
 ----------------------------
 
-The second review raised five more cases. One is fixed. For the others the table gives the rule that the part
+The second review raised five more cases. Two are fixed. For the others the table gives the rule that the part
 must follow when it is built.
 
 .. list-table::
@@ -227,9 +234,11 @@ must follow when it is built.
      - Status
      - Covered by, or the rule for the part
    * - The clock gate's enable setup and disable hold checks accept a trial whose GCLK pulse is cut short.
-     - Not built yet. The clock gate brings it.
-     - A passing trial must also keep GCLK high until the falling CLK edge ends the pulse, with a width within
-       10 % of the reference run's.
+     - Fixed.
+     - A passing trial must also keep GCLK past half the supply when CLK starts to fall, and its width, the
+       area under GCLK over the supply, must lie within 10 % of the reference run's.
+       ``tests/test_latch.py`` judges pulses just either side of both bounds of the width, and one that falls
+       before CLK does.
    * - Aged SDF would carry fresh combinational delays taken from the kit's tables.
      - Not built yet. SDF and timed paths bring it.
      - The combinational cells that the small design uses are characterised fresh and aged through the same

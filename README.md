@@ -27,7 +27,7 @@ Both install the Python packages (numpy, scipy, pandas, matplotlib, liberty-pars
 
 ## Cells
 
-The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx1 and the SL twin of DFFHQNx1. The kit has no cell called ASYNC_DFFHx1. Its only flop with asynchronous inputs is DFFASRHQNx1, so that cell stands in. This release characterises DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_R, the scan flop SDFHx1_ASAP7_75t_R and the super-low-Vt twin DFFHQNx1_ASAP7_75t_SL, with clock-to-QN, setup and hold of every data input and pin capacitance, and `signoff/pending` lists the rest.
+The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx1 and the SL twin of DFFHQNx1. The kit has no cell called ASYNC_DFFHx1. Its only flop with asynchronous inputs is DFFASRHQNx1, so that cell stands in. This release characterises DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_R, the scan flop SDFHx1_ASAP7_75t_R and the super-low-Vt twin DFFHQNx1_ASAP7_75t_SL, with clock-to-QN, setup and hold of every data input and pin capacitance. It also characterises the latch DHLx2_ASAP7_75t_R, transparent while CLK is high, with CLK to Q, D to Q, setup and hold of D against the falling clock and pin capacitance, and the clock gate ICGx1_ASAP7_75t_R with its three CLK to GCLK groups, setup and hold of ENA and SE against the rising clock and pin capacitance. `signoff/pending` lists the rest, among them the pulse-width arcs of both.
 
 ## Flow
 
@@ -50,7 +50,7 @@ Each cell's subcircuit and its extracted-net subcircuits come from the kit's `.s
 
 ### Stress
 
-One ngspice session per cell runs the workload at the tt models, the stress temperature and the stress supply, with the cell's output loaded by 2.88 fF. The clock has the stated period and duty. D toggles with the data toggle probability, and every other input holds the level or toggles with the probability that `[workload.inputs]` gives it. The sample holds the scan flop in mission mode, with SE low and SI toggling as the data does. Each random input changes in the middle of the clock's low phase with the stated toggle probability, drawn from the scenario's seed, and the drawn sequence is followed by its complement. The complement makes the long-term level of every random input one half, whatever the seed drew, so a device gated by the data sees the stated workload even at a low toggle probability. Eight settling cycles come first and are not counted, and the maximum time step is 10 ps.
+One ngspice session per cell runs the workload at the tt models, the stress temperature and the stress supply, with the cell's output loaded by 2.88 fF. The clock has the stated period and duty. D toggles with the data toggle probability, and every other input holds the level or toggles with the probability that `[workload.inputs]` gives it. The sample holds the scan flop and the clock gate in mission mode, with SE low, SI toggling as the data does, and the clock gate's enable ENA toggling with the data's probability too. The complement below makes ENA high in half the counted cycles, so the gate passes every other clock pulse on average, which stresses its latch in both states. An enable probability other than one half needs an explicit input sequence, which is not built yet. The latch sees the sample's clock duty of 0.5 and its data toggle of 0.5. Each random input changes in the middle of the clock's low phase with the stated toggle probability, drawn from the scenario's seed, and the drawn sequence is followed by its complement. The complement makes the long-term level of every random input one half, whatever the seed drew, so a device gated by the data sees the stated workload even at a low toggle probability. Eight settling cycles come first and are not counted, and the maximum time step is 10 ps.
 
 A PMOS is stressed while V(gate) − V(source) < −vdd/2 and an NMOS while V(gate) − V(source) > vdd/2, the source being the higher channel terminal of a PMOS and the lower of an NMOS. The stress table holds each device's stress fraction, gate-high fraction and mean gate-source bias while stressed. The waveform file is deleted once the table is written, unless the reference test of the shift chain asks to keep it.
 
@@ -88,10 +88,23 @@ Benches are SPICE deck templates in `toage/decks/`. The benches and the Liberty 
 | arc | method |
 |---|---|
 | CLK to Q or QN, rising_edge | a preparing clock edge, then the data pin rises and falls, each followed by a measured clock edge, in every side state, and the slowest state taken at each point |
+| D to Q of the latch, CLK to GCLK of the clock gate, combinational and combinational_fall | the related pin rises and then falls, and the output's edge at each is measured, in every side state of the group, and the slowest state taken at each point and output edge |
+| D to CLK of the latch, setup_falling and hold_falling | a search over D's offset from the falling clock edge, below |
+| ENA or SE to CLK of the clock gate, setup_rising and hold_rising | a search over the enable's offset from the rising clock edge, judged on GCLK, below |
 | D, SE or SI to CLK, setup_rising and hold_rising | a search over the data edge's offset from the clock edge, one short transient a trial, below |
 | input pin capacitance | the pin pulses twice with the other inputs at every combination of levels; the charge that each edge of the second pulse draws, over the swing, gives the rise and fall capacitance, the largest over the combinations |
 
 A cell with more data inputs than D, such as the scan flop with SE and SI, is benched in side states (`toage/states.py`). A side state names the input that the bench moves and the level at which it holds each other data input. We evaluate the ff group's `next_state` and the output's `function` for each state, so the captured value and the output's edge follow from the kit's own Liberty. A setup or hold group of the kit takes the states that its `when` allows and in which its pin decides what the clock edge captures. SE setup `when (D * !SI)`, for instance, holds D high and SI low, and the SE group without a `when` covers both states in which D and SI differ. Each state's table is searched on its own, a group without a `when` takes the larger value of its states at each point, and groups that share a state share its search. The clock-to-QN arc has no `when`, so its sessions cover every level of D, SE and SI between them, four for the scan flop, and at each point and output edge its delay is that of the slowest state, with the transition of the same state. `toage lib` prints how many points each state won.
+
+The latch's and the clock gate's states come from their latch and statetable groups in the same way. The latch passes D to Q only while CLK is high, so its D to Q group has the one state CLK high. The clock gate's latch is open while CLK is low, and GCLK is CLK and the latched enable. Its groups follow the kit's three timing groups (R14).
+
+| group of CLK to GCLK | side states of GCLK's rise | side states of GCLK's fall |
+|---|---|---|
+| combinational, no `when` | ENA=0,SE=1; ENA=1,SE=0; ENA=1,SE=1 | the same three, and ENA=0,SE=0 after ENA=0,SE=1 |
+| combinational_fall `when (ENA) + (!ENA * SE)` | none | ENA=0,SE=1; ENA=1,SE=0; ENA=1,SE=1 |
+| combinational_fall `when (!ENA * !SE)` | none | ENA=0,SE=0 after ENA=0,SE=1 |
+
+With both enables held low GCLK never rises, so no steady state gives the fall that `(!ENA * !SE)` asks for. That state is prepared: the enables hold levels that store a 1 while CLK is low, the first such in pin order, and fall while CLK is high, so that CLK's fall ends a pulse with both enables low. The group without a `when` takes that state too, since it covers every state in which GCLK falls, and it is the slowest fall at every point of run S10. Groups that share a state share its sessions. A setup or hold group of ENA or SE takes the states in which that pin decides the latched value, which is SE low for ENA and ENA low for SE, with or without the group's `when`.
 
 Inputs are straight ramps whose 10 to 90 % time is the index value. Delays are taken at 50 % and transitions from 10 to 90 %, as the kit's thresholds state. Every transient starts with `uic`, because the kit's flops do not reach a DC operating point in ngspice, and clocks the cell into a known state. Five expected output transitions separate each measured edge from the last preparing edge, with the expected transition bounded by 20 ps plus 11 ps per fF, and a session whose measured transitions break that rule is an error. A breakpoint source holds the time step to a two-hundredth of a window after each measured clock edge, as long as the clock ramp and two expected transitions, and elsewhere the step may grow to a twentieth of the expected transition or 10 ps, whichever is less. Steps longer than 10 ps stop the transient at slow clock ramps and large loads, with a time step too small at the clock input's gate. Without the windows, the solver's own choice of steps moved results by more than the zero-shift bound, as `doc/results.md` records.
 
@@ -119,6 +132,19 @@ Every transient is bounded by a count of time points that ngspice enforces with 
 A constraint is the signed offset of the data edge from the clock edge, both at 50 %, positive where the data comes first for setup and where it comes after the clock for hold. Negative values come out as they are. Each trial is one transient. A preparing clock edge stores the value that the measured clock edge must replace. For setup, the data then makes the edge under test at the trial's offset before the measured edge. For hold, the data first moves to the value that the measured edge must capture, well outside the setup window, and makes the edge under test at the offset after it. The output carries the lightest load of the cell's delay tables.
 
 A reference run puts the data edge 200 ps from the clock edge on the safe side and measures clock-to-Q there. Only the reference run measures a crossing, and it must succeed. Every other trial is judged by the output's level at the reference clock-to-Q plus 10 % after the clock edge, and at the end of the transient. It passes when the output lies past half the supply towards the value that the flop must capture at both times, so a trial whose output never switches is a failing outcome and not an error.
+
+The latch and the clock gate need criteria of their own (R3), since at the latch's falling edge nothing switches and a clock gate's right answer is often no pulse at all. Each is judged by measures that are defined whatever the output does.
+
+| check | a trial passes when | its margin |
+|---|---|---|
+| flop setup and hold | the output is past half the supply towards the captured value at the reference clock-to-Q plus 10 % and at the end | the level past half the supply at the judging time |
+| latch setup_falling | Q is past half the supply towards the new value at the reference D-to-Q plus 10 % after the D edge, and still there after CLK has fallen | the same |
+| latch hold_falling, clock-gate disable setup and enable hold | the output's peak excursion from the level it must keep stays below 10 % of the supply | 10 % of the supply less the peak excursion |
+| clock-gate enable setup and disable hold | GCLK is past half the supply at the reference CLK-to-GCLK plus 10 %, still past it when CLK starts to fall, and its pulse is as wide as the reference's within 10 % | the level past half the supply at the judging time |
+
+A latch trial opens the latch with a preparing rise of CLK while D holds the level that Q must first show, and the measured fall closes it. The latch's reference run has D 200 ps before the fall, where the latch is transparent, and measures D to Q from D's edge. D to Q follows D's slew, so the latch's setup takes a reference run at each point's own D slew. A clock-gate trial follows the flop's timeline, and CLK falls again two settling gaps after its measured rise, so that each trial holds one whole GCLK pulse. Its reference run measures CLK to GCLK and the pulse's width, the area under GCLK over the supply, which for straight edges is the width at half the supply. Enable names the enable's edge that turns the gate on, ENA rising, and disable the one that turns it off. A disable hold trial whose enable falls too soon after CLK rises truncates the pulse, and the width and level at CLK's fall catch it (second review case 1). The peak excursion is the highest level of an output that must stay low, or the supply less the lowest level of one that must stay high, from the first of the data edge and the measured clock edge to the end of the transient, two settling gaps after the last edge.
+
+The glitch-judged margin is the bound less the excursion, and not the level past half the supply, because the latter crosses zero at the flip boundary. At a 320 ps CLK slew that lies 10.4 ps on the optimistic side of the glitch limit (G3), and at 20 ps of D and 40 ps of CLK a D edge 5 ps after CLK falls dips Q to 0.37 V and lets it come back, a pass by the level and a failure by the glitch bound. `tests/test_latch.py` runs that trial, and compares the hold of a rising D at that point with a hand-written deck, `tests/cases/latch_hold.sp`, which bisects on its own measure of Q's peak. In the first run of that test our search gave 7.88 ps and the deck 7.86 ps. The search, its interpolation, the plateau rule and the refinement decisions take these margins unchanged. A glitch margin lies between −0.63 and +0.07 V at 0.7 V, so a shallow slope keeps it within the plateau band over more than 2 ps more often than a level margin, and such a point then takes the edge where the margin leaves the band, an excursion of 52.5 mV.
 
 | rule | value |
 |---|---|
@@ -162,7 +188,7 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 
 ### Unseen points
 
-`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. The constraint points of each table cover every interval of both axes, and four of the first seven of each table chose nothing about the grid or the method. A point that misses fails CI, and then the grid or the method changes, never the list. Until the table passes, the point's miss stands in the pending list as `plan:unseen:SCENARIO:CORNER:CELL:TABLE`, with the table named as for a refinement row, and `toage lib --pending` leaves that table's timing group out of the library and says so. A row that names a table the scenario does not build is an error. Once the table passes, the point joins the list and the row goes. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails. `tests/cases/unseen_scan_points.csv` adds points of every setup and hold group of the scan flop that the first list does not reach, each group named by its `when` in a column of its own. `toage unseen scenarios/sample.toml tests/cases/unseen_scan_points.csv --cell SDFHx1_ASAP7_75t_R` runs it on the sample, outside CI, and `--cell` in general judges only the cells named.
+`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. The constraint points of each table cover every interval of both axes, and four of the first seven of each table chose nothing about the grid or the method. A point that misses fails CI, and then the grid or the method changes, never the list. Until the table passes, the point's miss stands in the pending list as `plan:unseen:SCENARIO:CORNER:CELL:TABLE`, with the table named as for a refinement row, and `toage lib --pending` leaves that table's timing group out of the library and says so. A row that names a table the scenario does not build is an error. Once the table passes, the point joins the list and the row goes. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails. `tests/cases/unseen_scan_points.csv` adds points of every setup and hold group of the scan flop that the first list does not reach, each group named by its `when` in a column of its own. `toage unseen scenarios/sample.toml tests/cases/unseen_scan_points.csv --cell SDFHx1_ASAP7_75t_R` runs it on the sample, outside CI, and `--cell` in general judges only the cells named. `tests/cases/unseen_latch_points.csv` and `tests/cases/unseen_clock_gate_points.csv` hold five points of every table of the latch and of the clock gate, written down before either cell's first sample build.
 
 ### Cost
 
@@ -172,7 +198,7 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 
 ### Liberty
 
-The structure of each written cell comes from the kit's sequential Liberty through liberty-parser: header, units, thresholds, templates, pins, pg_pins, the ff group, functions, related_pin, timing_type, timing_sense and `when`. Each timing group of the kit that we bench is written with tables of its own, so the scan flop keeps its three setup groups of each data input. No kit table value, capacitance or power group is carried over, and neither is the kit's normalized driver waveform, so the tables stand for straight-ramp inputs. Each library's comment names the run that made it and states the benches' rules: the time steps, the deck options, the pushout, the bracket rules and the resolution of the constraint search.
+The structure of each written cell comes from the kit's sequential Liberty through liberty-parser: header, units, thresholds, templates, pins, pg_pins, the ff, latch or statetable group, the clock gate's `clock_gating_integrated_cell` and pin attributes, functions and state functions, related_pin, timing_type, timing_sense and `when`. Each timing group of the kit that we bench is written with tables of its own, so the scan flop keeps its three setup groups of each data input. No kit table value, capacitance or power group is carried over, and neither is the kit's normalized driver waveform, so the tables stand for straight-ramp inputs. Each library's comment names the run that made it and states the benches' rules: the time steps, the deck options, the pushout, the bracket rules and the resolution of the constraint search.
 
 ## Checks of the shift chain
 
@@ -205,6 +231,7 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/ci.toml` appl
 | each shift placed on the other transistor of its series stack | stack_swap.patch | reference | out of tolerance |
 | a setup or hold group's side states that ignore its `when` | when_ignored.patch | side states | `FAILED tests/test_states.py::test_a_when_sets_the_side_inputs_as_it_states` |
 | a search that takes its first crossing and ignores plateaus | plateau_ignored.patch | synthetic plateau margins | `FAILED tests/test_constraint.py::test_a_plateau_takes_its_passing_side_edge_from_any_start` |
+| a glitch-judged check that takes the level past half the supply at the end as its margin | glitch_by_level.patch | the latch hold trial that dips and comes back | `FAILED tests/test_latch.py::test_a_latch_hold_dip_that_recovers_fails_by_its_glitch` |
 
 The reference case holds the stack M16 and M17 of DFFHQNx1, whose stress fractions lie about 0.35 apart, so a swapped stack shows.
 

@@ -194,38 +194,50 @@ def clock_to_q_job(kit_cell, corner, netlist_path, pin, state, slews=None, loads
     arc = kit_cell.arc((pin, CLOCK, "rising_edge"))
     slews = list(slews) if slews is not None else list(arc.indices[0])
     loads = list(loads) if loads is not None else list(arc.indices[1])
-    levels = kit_cell.thresholds
     first = captured_edge(kit_cell, pin, state)
     second = "rise" if first == "fall" else "fall"
+    _check_inputs(kit_cell, parsed, state, "clock-to-Q")
+    deck = ngspice.render("clock_to_q.sp", fields | {
+        "RELATED": CLOCK, "PIN": pin, "DATA": state.pin, "DATA_RAMP": DATA_RAMP,
+        "SIDES": side_sources(state, process.vdd), "STATE": state.label or "no side input",
+    } | _two_edge_fields(kit_cell, process, ("t4", "t7"), (first, second), slews, loads, settling))
+    expect, labels = _two_edge_results(slews, loads)
+    cost = sum(_estimated_points(slew, load, settling) for slew in slews for load in loads)
+    span = f"{slews[0]:g}" if len(slews) == 1 else f"{slews[0]:g}-{slews[-1]:g}"
+    where = f"/{state.pin} with {state.label}" if state.label else ""
+    meta = {"slews": slews, "loads": loads, "first": first, "second": second, "settling": settling, "state": state}
+    return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge{where}/{span}ps", deck, expect, labels, cost), meta
+
+
+def _two_edge_fields(kit_cell, process, times, edges, slews, loads, settling):
+    """Deck fields of a session that measures two output edges at each slew and load: the breakpoint windows
+    after the edges named by their parameters, the lists, the settling rule and each edge's slew thresholds."""
+    levels = kit_cell.thresholds
 
     def slew_points(edge):
         low = levels[f"slew_lower_threshold_pct_{edge}"] * process.vdd
         high = levels[f"slew_upper_threshold_pct_{edge}"] * process.vdd
         return (high, low) if edge == "fall" else (low, high)
 
-    trig1, targ1 = slew_points(first)
-    trig2, targ2 = slew_points(second)
-    _check_inputs(kit_cell, parsed, state, "clock-to-Q")
-    deck = ngspice.render("clock_to_q.sp", fields | {
-        "RELATED": CLOCK, "PIN": pin, "DATA": state.pin, "DATA_RAMP": DATA_RAMP,
-        "SIDES": side_sources(state, process.vdd), "STATE": state.label or "no side input",
+    (trig1, targ1), (trig2, targ2) = slew_points(edges[0]), slew_points(edges[1])
+    return {
         "STEPS_PER_TRANSITION": STEPS_PER_TRANSITION, "MAX_STEP": f"{MAX_STEP_PS:g}p", "WINDOW_POINTS": WINDOW_POINTS,
-        "GRID": _grid_points(("t4", "t7")),
+        "GRID": _grid_points(times),
         "SLEWS": _spice_list(slews + slews[-1:], "p"), "LOADS": _spice_list(loads + loads[-1:], "f"),
         "SETTLING": f"{settling:g}",
         "TRANSITION_BASE": f"{TRANSITION_BASE:g}", "TRANSITION_PER_FARAD": f"{TRANSITION_PER_FARAD:g}",
-        "EDGE1": first, "EDGE2": second,
+        "EDGE1": edges[0], "EDGE2": edges[1],
         "TRIG1": f"{trig1:.6g}", "TARG1": f"{targ1:.6g}", "TRIG2": f"{trig2:.6g}", "TARG2": f"{targ2:.6g}",
         "POINT_LIMIT": CLOCK_TO_Q_POINT_LIMIT,
-    })
+    }
+
+
+def _two_edge_results(slews, loads):
+    """The results that such a session must print, and each point's label."""
     expect = [f"{name}:{i}:{j}" for name in ("delay1", "slew1", "delay2", "slew2", "gap", "points")
               for i in range(len(slews)) for j in range(len(loads))]
     labels = {f"{i}:{j}": f"{slew:g} ps, {load:g} fF" for i, slew in enumerate(slews) for j, load in enumerate(loads)}
-    cost = sum(_estimated_points(slew, load, settling) for slew in slews for load in loads)
-    span = f"{slews[0]:g}" if len(slews) == 1 else f"{slews[0]:g}-{slews[-1]:g}"
-    where = f"/{state.pin} with {state.label}" if state.label else ""
-    meta = {"slews": slews, "loads": loads, "first": first, "second": second, "settling": settling, "state": state}
-    return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge{where}/{span}ps", deck, expect, labels, cost), meta
+    return expect, labels
 
 
 def clock_to_q_states(kit_cell, pin):
@@ -329,15 +341,6 @@ def combinational_job(kit_cell, corner, netlist_path, kit_arc, state, slews=None
     if edges is None or None in edges:
         raise BenchError(f"{kit_cell.name}: {related} does not move {pin} at both its edges with {state.label}")
     first, second = edges
-    levels = kit_cell.thresholds
-
-    def slew_points(edge):
-        low = levels[f"slew_lower_threshold_pct_{edge}"] * process.vdd
-        high = levels[f"slew_upper_threshold_pct_{edge}"] * process.vdd
-        return (high, low) if edge == "fall" else (low, high)
-
-    trig1, targ1 = slew_points(first)
-    trig2, targ2 = slew_points(second)
     driven = {related} | set(state.levels)
     if set(parsed.inputs(kit_cell.outputs)) != driven:
         raise BenchError(f"{kit_cell.name}: the combinational bench drives {', '.join(sorted(driven))}, the cell has "
@@ -345,18 +348,8 @@ def combinational_job(kit_cell, corner, netlist_path, kit_arc, state, slews=None
     deck = ngspice.render("combinational.sp", fields | {
         "RELATED": related, "PIN": pin, "SIDE_RAMP": DATA_RAMP,
         "SIDES": _side_waves(state, process.vdd), "STATE": state.label or "no side input",
-        "STEPS_PER_TRANSITION": STEPS_PER_TRANSITION, "MAX_STEP": f"{MAX_STEP_PS:g}p", "WINDOW_POINTS": WINDOW_POINTS,
-        "GRID": _grid_points(("t1", "t2")),
-        "SLEWS": _spice_list(slews + slews[-1:], "p"), "LOADS": _spice_list(loads + loads[-1:], "f"),
-        "SETTLING": f"{settling:g}",
-        "TRANSITION_BASE": f"{TRANSITION_BASE:g}", "TRANSITION_PER_FARAD": f"{TRANSITION_PER_FARAD:g}",
-        "EDGE1": first, "EDGE2": second,
-        "TRIG1": f"{trig1:.6g}", "TARG1": f"{targ1:.6g}", "TRIG2": f"{trig2:.6g}", "TARG2": f"{targ2:.6g}",
-        "POINT_LIMIT": CLOCK_TO_Q_POINT_LIMIT,
-    })
-    expect = [f"{name}:{i}:{j}" for name in ("delay1", "slew1", "delay2", "slew2", "gap", "points")
-              for i in range(len(slews)) for j in range(len(loads))]
-    labels = {f"{i}:{j}": f"{slew:g} ps, {load:g} fF" for i, slew in enumerate(slews) for j, load in enumerate(loads)}
+    } | _two_edge_fields(kit_cell, process, ("t1", "t2"), edges, slews, loads, settling))
+    expect, labels = _two_edge_results(slews, loads)
     cost = sum(_combinational_points(slew, load, settling) for slew in slews for load in loads)
     span = f"{slews[0]:g}" if len(slews) == 1 else f"{slews[0]:g}-{slews[-1]:g}"
     where = f" with {state.label}" if state.label else ""

@@ -243,3 +243,22 @@ def test_the_cache_folder_ignores_an_empty_setting(monkeypatch, setting, folder)
     else:
         monkeypatch.setenv("TOAGE_CACHE", setting)
     assert bench.cache_folder(Path("build")) == Path(folder)
+
+
+def test_two_jobs_of_one_session_run_it_once(build, monkeypatch):
+    """Two jobs with the same deck, as two timing groups that share a side state give, start together; the
+    session runs once, in one folder, and the other job takes the cached results."""
+    runs, real_run = [], bench.ngspice.run
+
+    def counted(deck, folder, name="deck.sp"):
+        runs.append(Path(folder))
+        return real_run(deck, folder, name)
+
+    monkeypatch.setattr(bench.ngspice, "run", counted)
+    first = printing_job("first", 1.0)
+    second = dataclasses.replace(first, name="second")
+    seconds = {}
+    found = bench.run_jobs([first, second], build, pool_size=2, seconds=seconds)
+    assert found["first"] == found["second"]
+    assert len(runs) == 1
+    assert sorted(spent is None for spent in seconds.values()) == [False, True]

@@ -5,6 +5,7 @@ every file it includes, the OSDI binary and the ngspice version. Arcs, senses an
 the kit's Liberty.
 """
 
+import collections
 import concurrent.futures
 import dataclasses
 import hashlib
@@ -12,6 +13,7 @@ import itertools
 import json
 import os
 import re
+import threading
 import time
 from pathlib import Path
 
@@ -77,23 +79,38 @@ def cache_folder(build):
     return Path(os.environ.get("TOAGE_CACHE") or Path(build) / "cache")
 
 
+_SESSION_LOCKS = collections.defaultdict(threading.Lock)
+_SESSION_LOCKS_GUARD = threading.Lock()
+
+
+def _session_lock(key):
+    with _SESSION_LOCKS_GUARD:
+        return _SESSION_LOCKS[key]
+
+
 def run_session(job, build, version):
-    """Results of one session and its wall time in seconds, None where the cache held it."""
+    """Results of one session and its wall time in seconds, None where the cache held it.
+
+    Two jobs may ask for the same session at once, as the clock gate's timing groups that share a side state
+    do. The second waits for the first and takes its results from the cache, so that no two runs share a
+    folder."""
     key = job_key(job, version)
     cached = cache_folder(build) / f"{key}.json"
-    if cached.is_file():
-        return json.loads(cached.read_text())["results"], None
-    folder = Path(build) / "runs" / key[:16]
-    started = time.monotonic()
-    try:
-        session = ngspice.run(job.deck, folder)
-    except ngspice.LimitError as error:
-        halted = [marker for marker, count in error.points.items() if count >= error.limit]
-        where = f"at point {job.labels.get(halted[0], halted[0])} " if halted else ""
-        raise BenchError(f"{where}the transient reached the limit of {error.limit} time points (see {folder})") from None
-    results = session_results(job, session.log, folder)
-    netlist.write(cached, json.dumps({"job": job.name, "results": results}, indent=0))
-    return results, time.monotonic() - started
+    with _session_lock(key):
+        if cached.is_file():
+            return json.loads(cached.read_text())["results"], None
+        folder = Path(build) / "runs" / key[:16]
+        started = time.monotonic()
+        try:
+            session = ngspice.run(job.deck, folder)
+        except ngspice.LimitError as error:
+            halted = [marker for marker, count in error.points.items() if count >= error.limit]
+            where = f"at point {job.labels.get(halted[0], halted[0])} " if halted else ""
+            raise BenchError(f"{where}the transient reached the limit of {error.limit} time points "
+                             f"(see {folder})") from None
+        results = session_results(job, session.log, folder)
+        netlist.write(cached, json.dumps({"job": job.name, "results": results}, indent=0))
+        return results, time.monotonic() - started
 
 
 def session_results(job, log, folder):

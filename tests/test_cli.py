@@ -142,6 +142,19 @@ def test_an_unseen_point_row_leaves_its_tables_group_out(tmp_path):
     assert cli.unseen_rows(ci, None) == cli.left_out_tables(ci, None) == {}
 
 
+def test_an_arcs_row_leaves_its_tables_group_out(tmp_path):
+    """A table that signoff's arcs check found to miss, named under plan:arcs:, beside an unseen-point row."""
+    ci = scenario.load(REPOSITORY / "scenarios" / "ci.toml")
+    arcs_row = f"plan:arcs:ci:tt_10y:{CELL}:D_setup_rising_fall_constraint"
+    path = pending_list(tmp_path, UNSEEN_ROW, arcs_row)
+    table = ("tt_10y", CELL, "D_setup_rising_fall_constraint")
+    assert cli.arcs_rows(ci, path) == {table: ("D", "CLK", "setup_rising", "")}
+    assert cli.left_out_tables(ci, path) == {table: "arcs", ("tt_fresh", CELL, "D_hold_rising_fall_constraint"):
+                                             "unseen-point"}
+    with pytest.raises(pending.PendingError, match="names no table that scenario ci builds"):
+        cli.left_out_tables(ci, pending_list(tmp_path, arcs_row.replace("D_setup", "SE_setup")))
+
+
 @pytest.mark.parametrize("row", [
     UNSEEN_ROW.replace("tt_fresh", "tt_1y"),
     UNSEEN_ROW.replace(CELL, "DFFHQNx3_ASAP7_75t_R"),

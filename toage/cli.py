@@ -24,6 +24,8 @@ ERRORS = (scenario.ScenarioError, kit.KitError, netlist.NetlistError, stress.Str
 
 REFINEMENT_PREFIX = "plan:refinement:"
 UNSEEN_PREFIX = "plan:unseen:"
+# A table that signoff's arcs check found to miss, whose group stays out of the libraries until it passes.
+ARCS_PREFIX = "plan:arcs:"
 
 
 def run_label():
@@ -393,9 +395,10 @@ def characterise(sc, build, pending_path=None):
     are searched with the clock-to-Q and capacitance sessions, and each aged table after them, from its fresh
     table's values. Each side state of a table is searched once, and groups that share a state share its
     search. An arc with a table that still misses after refinement is left out of its library, and must stand
-    in the pending list. So is an arc whose table an unseen-point row of the pending list names."""
+    in the pending list. So is an arc whose table an unseen-point or arcs row of the pending list names."""
     label = run_label()
-    missed = unseen_rows(sc, pending_path)
+    missed = {name: (key, "an unseen point") for name, key in unseen_rows(sc, pending_path).items()}
+    missed |= {name: (key, "signoff's arcs check") for name, key in arcs_rows(sc, pending_path).items()}
     plan, searches = [], {}
     for corner in sc.corners():
         process_name, _ = scenario.split_corner(corner)
@@ -463,8 +466,8 @@ def characterise(sc, build, pending_path=None):
         _say(table_line(table))
     left_out = {(table.arc.corner, table.arc.cell, table.key): "a table of its timing group still misses after "
                 "refinement" for table in unrefined(all_tables, sc.name, pending_path)}
-    left_out |= {(corner, cell, key): f"a table of its timing group, {name}, misses an unseen point, as its "
-                 f"unseen-point row says" for (corner, cell, name), key in missed.items()}
+    left_out |= {(corner, cell, key): f"a table of its timing group, {name}, misses {what}, as its pending row "
+                 f"says" for (corner, cell, name), (key, what) in missed.items()}
 
     for corner, kit_cell, delay_jobs, cap_jobs, tables in plan:
         cell = kit_cell.name
@@ -619,23 +622,36 @@ def built_tables(sc):
     return built
 
 
-def unseen_rows(sc, pending_path):
-    """{(corner, cell, table name): timing group key} of each table that an unseen-point row of the scenario
-    names. The row leaves the table's group out of the libraries until the table passes its point."""
+def row_tables(sc, pending_path, prefix):
+    """{(corner, cell, table name): timing group key} of each table that a row of the scenario under the prefix
+    names."""
     if pending_path is None:
         return {}
     built = built_tables(sc)
-    return {name: built[name] for name in pending.named_tables(pending_path, UNSEEN_PREFIX, sc.name, built)}
+    return {name: built[name] for name in pending.named_tables(pending_path, prefix, sc.name, built)}
+
+
+def unseen_rows(sc, pending_path):
+    """The tables that unseen-point rows name. Such a row leaves the table's group out of the libraries until
+    the table passes its point."""
+    return row_tables(sc, pending_path, UNSEEN_PREFIX)
+
+
+def arcs_rows(sc, pending_path):
+    """The tables that arcs rows name. Such a row leaves the table's group out of the libraries until the table
+    passes signoff's arcs check."""
+    return row_tables(sc, pending_path, ARCS_PREFIX)
 
 
 def left_out_tables(sc, pending_path):
-    """{(corner, cell, table name): the kind of its row} of each table whose timing group a refinement or
-    unseen-point row of the scenario leaves out of a library."""
+    """{(corner, cell, table name): the kind of its row} of each table whose timing group a refinement,
+    unseen-point or arcs row of the scenario leaves out of a library."""
     if pending_path is None:
         return {}
     left_out = {(corner, cell, table): "refinement" for (scenario_name, corner, cell, table) in
                 pending.read(pending_path, REFINEMENT_PREFIX) if scenario_name == sc.name}
-    return left_out | dict.fromkeys(unseen_rows(sc, pending_path), "unseen-point")
+    return left_out | dict.fromkeys(unseen_rows(sc, pending_path), "unseen-point") | dict.fromkeys(
+        arcs_rows(sc, pending_path), "arcs")
 
 
 def unseen_sweep(sc, build, points_path, cells=None, pending_path=None):

@@ -104,7 +104,7 @@ The latch's and the clock gate's states come from their latch and statetable gro
 | combinational_fall `when (ENA) + (!ENA * SE)` | none | ENA=0,SE=1; ENA=1,SE=0; ENA=1,SE=1 |
 | combinational_fall `when (!ENA * !SE)` | none | ENA=0,SE=0 after ENA=0,SE=1 |
 
-With both enables held low GCLK never rises, so no steady state gives the fall that `(!ENA * !SE)` asks for. That state is prepared: the enables hold levels that store a 1 while CLK is low, the first such in pin order, and fall while CLK is high, so that CLK's fall ends a pulse with both enables low. The group without a `when` takes that state too, since it covers every state in which GCLK falls, and it is the slowest fall at every point of run S10. Groups that share a state share its sessions. A setup or hold group of ENA or SE takes the states in which that pin decides the latched value, which is SE low for ENA and ENA low for SE, with or without the group's `when`.
+With both enables held low GCLK never rises, so no steady state gives the fall that `(!ENA * !SE)` asks for. That state is prepared: the enables hold levels that store a 1 while CLK is low, the first such in pin order, and take the state's levels while CLK is high, so that CLK's fall ends a pulse with both enables low. The group without a `when` takes that state too, since it covers every state in which GCLK falls, and it is the slowest fall at every point of run S10 in `doc/results.md`. Groups that share a state share its sessions. A setup or hold group of ENA or SE takes the states in which that pin decides the latched value, which is SE low for ENA and ENA low for SE, with or without the group's `when`.
 
 Inputs are straight ramps whose 10 to 90 % time is the index value. Delays are taken at 50 % and transitions from 10 to 90 %, as the kit's thresholds state. Every transient starts with `uic`, because the kit's flops do not reach a DC operating point in ngspice, and clocks the cell into a known state. Five expected output transitions separate each measured edge from the last preparing edge, with the expected transition bounded by 20 ps plus 11 ps per fF, and a session whose measured transitions break that rule is an error. A breakpoint source holds the time step to a two-hundredth of a window after each measured clock edge, as long as the clock ramp and two expected transitions, and elsewhere the step may grow to a twentieth of the expected transition or 10 ps, whichever is less. Steps longer than 10 ps stop the transient at slow clock ramps and large loads, with a time step too small at the clock input's gate. Without the windows, the solver's own choice of steps moved results by more than the zero-shift bound, as `doc/results.md` records.
 
@@ -144,7 +144,7 @@ The latch and the clock gate need criteria of their own (R3), since at the latch
 
 A latch trial opens the latch with a preparing rise of CLK while D holds the level that Q must first show, and the measured fall closes it. The latch's reference run has D 200 ps before the fall, where the latch is transparent, and measures D to Q from D's edge. D to Q follows D's slew, so the latch's setup takes a reference run at each point's own D slew. A clock-gate trial follows the flop's timeline, and CLK falls again two settling gaps after its measured rise, so that each trial holds one whole GCLK pulse. Its reference run measures CLK to GCLK and the pulse's width, the area under GCLK over the supply, which for straight edges is the width at half the supply. Enable names the enable's edge that turns the gate on, ENA rising, and disable the one that turns it off. A disable hold trial whose enable falls too soon after CLK rises truncates the pulse, and the width and level at CLK's fall catch it (second review case 1). The peak excursion is the highest level of an output that must stay low, or the supply less the lowest level of one that must stay high, from the first of the data edge and the measured clock edge to the end of the transient, two settling gaps after the last edge.
 
-The glitch-judged margin is the bound less the excursion, and not the level past half the supply, because the latter crosses zero at the flip boundary. At a 320 ps CLK slew that lies 10.4 ps on the optimistic side of the glitch limit (G3), and at 20 ps of D and 40 ps of CLK a D edge 5 ps after CLK falls dips Q to 0.37 V and lets it come back, a pass by the level and a failure by the glitch bound. `tests/test_latch.py` runs that trial, and compares the hold of a rising D at that point with a hand-written deck, `tests/cases/latch_hold.sp`, which bisects on its own measure of Q's peak. In the first run of that test our search gave 7.88 ps and the deck 7.86 ps. The search, its interpolation, the plateau rule and the refinement decisions take these margins unchanged. A glitch margin lies between −0.63 and +0.07 V at 0.7 V, so a shallow slope keeps it within the plateau band over more than 2 ps more often than a level margin, and such a point then takes the edge where the margin leaves the band, an excursion of 52.5 mV.
+The glitch-judged margin is the bound less the excursion, and not the level past half the supply, because the latter crosses zero at the flip boundary. At a 320 ps CLK slew that lies 10.4 ps on the optimistic side of the glitch limit (G3), and at 20 ps of D and 40 ps of CLK a D edge 5 ps after CLK falls dips Q to 0.37 V and lets it come back, a pass by the level and a failure by the glitch bound. `tests/test_latch.py` runs that trial, and compares the hold of a rising D at that point with a hand-written deck, `tests/cases/latch_hold.sp`, which bisects on its own measure of Q's peak. In run T of `doc/results.md` our search gave 7.88 ps and the deck 7.86 ps. The search, its interpolation, the plateau rule and the refinement decisions take these margins unchanged. A glitch margin lies between −0.63 and +0.07 V at 0.7 V, so a shallow slope keeps it within the plateau band over more than 2 ps more often than a level margin, and such a point then takes the edge where the margin leaves the band, an excursion of 52.5 mV.
 
 | rule | value |
 |---|---|
@@ -188,7 +188,7 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 
 ### Unseen points
 
-`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. The constraint points of each table cover every interval of both axes, and four of the first seven of each table chose nothing about the grid or the method. A point that misses fails CI, and then the grid or the method changes, never the list. Until the table passes, the point's miss stands in the pending list as `plan:unseen:SCENARIO:CORNER:CELL:TABLE`, with the table named as for a refinement row, and `toage lib --pending` leaves that table's timing group out of the library and says so. A row that names a table the scenario does not build is an error. Once the table passes, the point joins the list and the row goes. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails. `tests/cases/unseen_scan_points.csv` adds points of every setup and hold group of the scan flop that the first list does not reach, each group named by its `when` in a column of its own. `toage unseen scenarios/sample.toml tests/cases/unseen_scan_points.csv --cell SDFHx1_ASAP7_75t_R` runs it on the sample, outside CI, and `--cell` in general judges only the cells named. `tests/cases/unseen_latch_points.csv` and `tests/cases/unseen_clock_gate_points.csv` hold five points of every table of the latch and of the clock gate, written down before either cell's first sample build.
+`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. The constraint points of each table cover every interval of both axes, and four of the first seven of each table chose nothing about the grid or the method. A point that misses fails CI, and then the grid or the method changes, never the list. Until the table passes, the point's miss stands in the pending list as `plan:unseen:SCENARIO:CORNER:CELL:TABLE`, with the table named as for a refinement row, and `toage lib --pending` leaves that table's timing group out of the library and says so. A row that names a table the scenario does not build is an error. Once the table passes, the point joins the list and the row goes. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails. `tests/cases/unseen_scan_points.csv` adds points of every setup and hold group of the scan flop that the first list does not reach, each group named by its `when` in a column of its own. `toage unseen scenarios/sample.toml tests/cases/unseen_scan_points.csv --cell SDFHx1_ASAP7_75t_R` runs it on the sample, outside CI, and `--cell` in general judges only the cells named. `tests/cases/unseen_latch_points.csv` and `tests/cases/unseen_clock_gate_points.csv` hold five points of every table of the latch and of the clock gate, written down before either cell's first sample build. A table that signoff's arcs check finds to miss stands in the pending list as `plan:arcs:SCENARIO:CORNER:CELL:TABLE`, and its group is left out in the same way until it passes.
 
 ### Cost
 

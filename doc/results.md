@@ -1,13 +1,18 @@
 # Results
 
-This page records what toage gives so far: clock-to-QN, setup and hold of every data input and pin capacitance of DFFHQNx1, DFFHQNx3, the scan flop SDFHx1 and the SL twin of DFFHQNx1, fresh and after ten years under the sample workload, at the tt corner, the checks of the shift chain, and what the benches cost. Each figure names the run that made it.
+This page records what toage gives so far: clock-to-QN, setup and hold of every data input and pin capacitance of DFFHQNx1, DFFHQNx3, the scan flop SDFHx1 and the SL twin of DFFHQNx1, and the delays, constraints and pin capacitances of the latch DHLx2 and the clock gate ICGx1, fresh and after ten years under the sample workload, at the tt corner, the checks of the shift chain, and what the benches cost. Each figure names the run that made it.
 
-The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6, K9, S7, L, K10, C8, P2, K12, S8, S8R, P3, C9, C10, C11, C12, S9, K16 and K19 use the present sample workload, and every earlier run used the earlier one. Run S8's sample also holds the scan flop, with SE low and SI toggling as D does, and the SL twin. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6, K9, S7 and K10 the search by margins. Runs C11, C12, S9, K16 and K19 add the plateau rule, and the CI sample of runs C10, C11, C12, K16 and K19 takes 80 ps on its CLK axis.
+The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6, K9, S7, L, K10, C8, P2, K12, S8, S8R, P3, C9, C10, C11, C12, S9, K16 and K19 use the present sample workload, and every earlier run used the earlier one. Run S8's sample also holds the scan flop, with SE low and SI toggling as D does, and the SL twin. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6, K9, S7 and K10 the search by margins. Runs C11, C12, S9, K16 and K19 add the plateau rule, and the CI sample of runs C10, C11, C12, K16 and K19 takes 80 ps on its CLK axis. Run S10's sample adds the latch and the clock gate, whose enable toggles as the data does.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
+| K21 | `.ci/run` on a clean clone of commit 7851972, under `taskset -c 0,1` with an empty HOME, while run S10's refinement used the other six cores | a clean clone, 2026-12-21 |
+| K20 | `.ci/run` on a clean clone of commit e546f35, under `taskset -c 0,1` with an empty HOME, which stopped at a test that still expected the sample without the latch and the clock gate | a clean clone, 2026-12-21 |
+| G | single trials of the clock gate's disable setup of ENA at 20 ps of ENA and 160 ps of CLK on run S10's netlists, with the bench's steps and with 0.5 ps in the measured window and 1 ps elsewhere, and a deck of our own at maximum steps of 0.5 ps that holds CLK low and ENA high for 0.33, 3, 10 or 30 ns before ENA falls, at commit d4c1176 | scratch folders, 2026-12-21 |
+| T | `tests/test_latch.py` on the working tree that became commit e1f854b, and the hand-written deck `tests/cases/latch_hold.sp` at maximum steps of 2, 1, 0.5 and 0.25 ps and single trials of it at offsets from −10 to +10 ps | scratch folders, 2026-12-21 |
+| S10 | `toage run` on `scenarios/sample.toml` with the latch and the clock gate added, at commit e1f854b, with 6 workers under `taskset -c 2-7` and the bench cache of run S9, which stopped in refinement where two jobs ran one clock-gate trial in one folder. From that cache, `toage lib` at commit 5442efb, which stopped at the latch's two tables that still miss, and with their rows, and at commit d4c1176 with the arcs rows of the clock gate, merged libraries, `signoff run signoff/toage.toml`, `toage unseen` on `tests/cases/unseen_latch_points.csv` and `tests/cases/unseen_clock_gate_points.csv`, and `toage margin` with the pending list | a clean clone, 2026-12-21 |
 | K19 | `.ci/run` on a clean clone of commit 73eed03, under `taskset -c 0,1` with an empty HOME, while run S9's unseen points used the other six cores for its first seven minutes | a clean clone, 2026-12-21 |
 | K16 | `.ci/run` on a clean clone of commit 8957d9a, under `taskset -c 0,1` with an empty HOME, while run S9 ran up to eight workers on all eight cores | a clean clone, 2026-12-21 |
 | S9 | `make lib` on `scenarios/sample.toml` at commit a14a987, with 7 workers and the bench cache of run S8R, after stops at commits 809f69b and a5201b6 whose sessions the cache kept; then, with the two rows that no longer missed taken out of the pending list, `toage lib` and `make merge` from that cache, and `toage unseen` on both lists of the sample with the pending list | a clean clone, 2026-12-21 |
@@ -58,7 +63,7 @@ Runs S and C share the bench cache, so the clock-to-Q and capacitance sessions o
 
 ## Sign-off
 
-Both configurations end in SIGNOFF PASS. On run S9's libraries, `signoff run signoff/toage.toml` passed all 174 arcs items, and the kit median at tt_fresh stayed at 3.88 %. The arcs check simulates each table again at one grid point and one point between grid points, and its bound is 5 % or 2 ps, whichever is larger.
+Both configurations end in SIGNOFF PASS. On run S9's libraries, `signoff run signoff/toage.toml` passed all 174 arcs items, and the kit median at tt_fresh stayed at 3.88 %. On run S10's libraries, with the latch and the clock gate and the groups that the pending list leaves out, it passed all 280 arcs items, with a kit median of 3.68 % at tt_fresh, and the rows of the four flops' worst items stayed as below. The latch's and the clock gate's rows are in their own section. The arcs check simulates each table again at one grid point and one point between grid points, and its bound is 5 % or 2 ps, whichever is larger.
 
 | configuration | run | kit median at tt_fresh | cell | corner | worst arc item | table | ngspice | error |
 |---|---|---|---|---|---|---|---|---|
@@ -133,6 +138,73 @@ Pin capacitances of run S8, against signoff's charge over the swing:
 | tt_10y | SE | 1.030 fF | 0.9578 to 1.020 fF |
 
 Each value is the largest over the eight levels of the other three inputs. These four lie above signoff's range, as DFFHQNx1's D does. We integrate each edge's charge until the next edge, and the sign-off section gives what that adds for D of DFFHQNx1. We have not traced it for SE and SI, and `plan:check:capacitance_definition` stands in the pending list.
+
+## The latch and the clock gate
+
+Run S10 characterised DHLx2 and ICGx1 at tt_fresh and tt_10y in the sample, with the criteria of the README's Setup and hold section. Both cells' delay and transition tables and their capacitances passed signoff's arcs check, and their kit medians lie below the four flops'. The reference check judges the delay and transition tables of tt_fresh, and the arcs check simulates each table again at one grid point and one point between grid points within 5 % or 2 ps.
+
+| cell | kit median at tt_fresh, entries | corner | worst arcs item | table | ngspice | error |
+|---|---|---|---|---|---|---|
+| DHLx2 | 3.18 %, 392 | tt_fresh | Q rise delay from D, 80 ps and 5.76 fF | 52.15 ps | 52.70 ps | 0.55 ps (1.04 %) |
+| DHLx2 | | tt_10y | Q rise delay from D, 240 ps and 4.32 fF | 91.75 ps | 93.94 ps | 2.19 ps (2.33 %) |
+| ICGx1 | 3.57 %, 392 | tt_fresh | GCLK fall delay when (!ENA * !SE), 60 ps and 2.16 fF | 30.42 ps | 30.76 ps | 0.34 ps (1.11 %) |
+| ICGx1 | | tt_10y | GCLK rise transition, 5 ps and 5.76 fF | 61.36 ps | 61.90 to 61.91 ps | 0.55 ps (0.89 %) |
+
+The kit median of all six cells was 3.68 % over 1,568 entries, and our constraint tables lay 16 % from the kit's at the median, which signoff does not judge. The worst item uses the largest share of its bound, and where signoff simulated the clock gate's states, the range gives their values and the error is taken from the slowest. The group of CLK to GCLK without a `when` took its fall from the prepared state ENA=0,SE=0 after ENA=0,SE=1 at all 49 points of both corners, and its rise mostly from ENA=1,SE=0, at 42 points at tt_fresh and 26 at tt_10y.
+
+### Constraint searches
+
+The table gives each table's grid search and refinement checks. The clock gate's group with a `when` and its group without one hold the same side state, so they share the grid search, and their checks, each a job of its own, took the same sessions from the cache. The figures are those of the group with a `when`. No clock-gate table took an added index value. A refinement check that two trials decide counts two trials.
+
+| cell | corner | table | grid: trials a point, most, plateaus | refinement checks: points, trials a point, plateaus |
+|---|---|---|---|---|
+| DHLx2 | tt_fresh | D hold_falling rise | 4.92, 15, 0 | 98, 3.56, 0 |
+| DHLx2 | tt_fresh | D hold_falling fall | 9.29, 15, 7 | 84, 9.14, 13 |
+| DHLx2 | tt_fresh | D setup_falling rise | 4.04, 10, 0 | 104, 3.30, 0 |
+| DHLx2 | tt_fresh | D setup_falling fall | 16.55, 24, 32 | 306, 7.64, 75 |
+| DHLx2 | tt_10y | D hold_falling rise | 4.59, 14, 0 | 98, 3.35, 0 |
+| DHLx2 | tt_10y | D hold_falling fall | 9.71, 16, 8 | 108, 10.59, 9 |
+| DHLx2 | tt_10y | D setup_falling rise | 4.27, 14, 0 | 98, 3.78, 0 |
+| DHLx2 | tt_10y | D setup_falling fall | 14.94, 24, 24 | 303, 7.95, 84 |
+| ICGx1 | tt_fresh | ENA hold_rising rise, enable hold | 5.76, 17, 0 | 84, 2.07, 0 |
+| ICGx1 | tt_fresh | ENA hold_rising fall, disable hold | 3.18, 17, 0 | 84, 2.07, 0 |
+| ICGx1 | tt_fresh | ENA setup_rising rise, enable setup | 7.65, 23, 0 | 84, 6.76, 0 |
+| ICGx1 | tt_fresh | ENA setup_rising fall, disable setup | 6.02, 19, 0 | 84, 2.07, 0 |
+| ICGx1 | tt_fresh | SE hold_rising rise | 5.67, 15, 0 | 84, 2.07, 0 |
+| ICGx1 | tt_fresh | SE hold_rising fall | 2.82, 9, 0 | 84, 2.07, 0 |
+| ICGx1 | tt_fresh | SE setup_rising rise | 8.10, 21, 0 | 84, 6.64, 0 |
+| ICGx1 | tt_fresh | SE setup_rising fall | 5.94, 17, 0 | 84, 2.07, 0 |
+| ICGx1 | tt_10y | ENA hold_rising rise | 4.98, 12, 0 | 84, 2.07, 0 |
+| ICGx1 | tt_10y | ENA hold_rising fall | 2.88, 10, 0 | 84, 2.07, 0 |
+| ICGx1 | tt_10y | ENA setup_rising rise | 7.43, 19, 7 | 84, 4.95, 4 |
+| ICGx1 | tt_10y | ENA setup_rising fall | 6.29, 14, 0 | 84, 2.07, 0 |
+| ICGx1 | tt_10y | SE hold_rising rise | 5.12, 11, 0 | 84, 2.07, 0 |
+| ICGx1 | tt_10y | SE hold_rising fall | 2.76, 10, 0 | 84, 2.07, 0 |
+| ICGx1 | tt_10y | SE setup_rising rise | 7.18, 16, 7 | 84, 5.52, 6 |
+| ICGx1 | tt_10y | SE setup_rising fall | 6.35, 14, 0 | 84, 2.07, 0 |
+
+The latch's setup of a falling D holds most of the plateaus, 32 of its 49 grid points at tt_fresh. Where D falls while the latch closes, D-to-Q stays close to the transparent delay plus 10 % over several picoseconds of offset. Its hold of a falling D holds the others, at D slews of 160 and 320 ps, where the peak excursion changes slowly with the offset and the glitch margin stays within the plateau band over more than 2 ps. Those points take the edge where the excursion falls to 52.5 mV, as the README says. The run's sample, all six cells, held 144 plateaus among 4,704 grid points and 420 among 13,625 refinement checks, against 59 and 219 of the four flops in run S9.
+
+### Tables left out
+
+The latch's setup of a falling D still misses after refinement at both corners, so its group, setup of D, is left out of both libraries. At tt_fresh the worst midpoint missed by 1.61 ps between D slews of 280 and 320 ps at 5 ps of CLK, and at tt_10y by 1.62 ps between 160 and 180 ps at 5 ps, each just over its limit. Both axes took four added index values, and the table's 306 and 303 refinement checks took 2,338 and 2,410 sessions.
+
+Signoff's arcs check found one clock-gate table that misses. At tt_10y it read the disable setup of ENA, the group without a `when`, at 20 ps of ENA and 160 ps of CLK, where the table gives 34.37 ps, and found the cell failing at 36.37 ps: GCLK pulsed. In run G our trials there fail at 34.0 ps and pass from 34.37 ps on, and so do they with a step of 0.5 ps in the measured window and 1 ps elsewhere. A deck of our own that holds CLK low and ENA high for a time before ENA falls gives a value between 34.0 and 34.5 ps after 0.33 ns, as our trials do, and between 35.3 and 35.6 ps after 10 ns, with a 0.5 ps step. The fresh clock gate's value there lies between 31 and 32 ps after 0.33, 3, 10 and 30 ns. Some node of the aged gate settles over nanoseconds, longer than the five expected output transitions that our trials allow after the preparing edge. Both ENA setup groups of tt_10y, which share that table, are left out of the library under the pending rows `plan:arcs:sample:tt_10y:ICGx1_ASAP7_75t_R:ENA_setup_rising_fall_constraint` and its twin with a `when`, and `plan:method:clock_gate_settling` holds the settling itself. We did not run the other clock-gate tables after a long idle.
+
+### Unseen points of the latch and the clock gate
+
+Run S10 judged the two lists with the pending list. Both passed. The points of the groups that the pending list leaves out were named and not judged: 20 of the latch's setup of D, ten at each corner, and 20 of the clock gate's ENA setup groups at tt_10y.
+
+| list | values judged | constraint searches | worst error | share of the bound | where |
+|---|---|---|---|---|---|
+| latch | 100 | 20, 9.2 trials on average | +0.74 ps | 0.35 | hold of a falling D at 200 and 90 ps, tt_10y |
+| clock gate | 220 | 140, 8.3 trials on average | +2.11 ps | 0.34 | SE hold_rising rise_constraint when !ENA at 250 and 250 ps, tt_10y |
+
+Before the arcs rows, the clock gate's list gave 240 values and the same worst point. `toage margin` found no arc of either cell short: every one moves with age by more than twice the arcs check's tolerance at the median of its points.
+
+### Hand-written latch hold
+
+`tests/test_latch.py` compares the hold of a rising D at 20 ps of D and 40 ps of CLK at tt_fresh, 1.44 fF on Q, with a deck written without the bench's code, `tests/cases/latch_hold.sp`, which bisects in its `.control` block on its own measure of Q's peak. In run T our search gave 7.88 ps and the deck 7.86 ps. The deck's value moved by at most 0.009 ps with a maximum step of 2, 1, 0.5 or 0.25 ps. At that point Q rises to the full supply when D comes 0 ps after CLK falls, peaks at 0.37 V and comes back at +5 ps, at 0.095 V at +7.5 ps and at 0.061 V at +8 ps. The level past half the supply would call +5 ps a pass.
 
 ## Unseen points
 

@@ -139,7 +139,7 @@ Findings
        ``toage/states.py`` reads each group's side states from its ``when`` and the kit's functions, and
        ``tests/test_states.py`` checks one group of each kind of condition, and ``tests/test_constraint.py`` a bench
        deck that holds the side inputs of an SE group at its state. The clock gate follows the kit's three CLK to
-       GCLK groups, and ``tests/test_states.py`` checks the states of each by hand, the prepared state of
+       GCLK groups, and ``tests/test_states.py`` compares the states of each with a list in the test, the prepared state of
        ``(!ENA * !SE)`` among them, and that a ``when`` naming an unknown pin fails. Signoff judges its Liberty
        and arcs in ``signoff/toage.toml``.
    * - R15

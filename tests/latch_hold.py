@@ -1,4 +1,4 @@
-"""The hold of DHLx2_ASAP7_75t_R for a rising D at 20 ps on D and 40 ps on CLK, from a deck written by hand.
+"""The hold of DHLx2_ASAP7_75t_R for a rising D at 20 ps on D and 40 ps on CLK, from a deck of its own.
 
 The deck in cases/latch_hold.sp shares no code with toage's benches and finds the value by its own bisection, so
 that the project's search can be checked against it.

@@ -114,7 +114,7 @@ The bench decks set these ngspice options, for fresh and aged netlists alike.
 |---|---|---|
 | chgtol | 1e-18 C | the default, 1e-14 C, exceeds the charge of an extracted gate node and stalls the step control |
 | abstol | 1e-10 A | Newton's test of the current through each gate source, below |
-| rshunt | 1e12 ohm | nodes left floating by the latches would stall the step control (clock-to-Q deck only) |
+| rshunt | 1e12 ohm | nodes left floating by the latches would stall the step control (every deck but the capacitance deck) |
 
 Newton's iteration tests each node voltage against vntol, 1 µV, and each voltage source's current against abstol. An aged netlist has a voltage source in series with every gate, and its current is only the gate's charging current. At the default abstol of 1e-12 A that test asked a gate to settle to a few nanovolts between iterations, far tighter than any node is asked to settle, so Newton ran out of iterations, the step was cut and tried again, and an aged transient took more than 40 times as long as its fresh twin. At 1e-10 A the test asks no more of a gate than vntol asks of its node, and the aged netlists step as the fresh ones do. `doc/results.md` gives the cost and the moves of every table entry.
 
@@ -123,6 +123,7 @@ Every transient is bounded by a count of time points that ngspice enforces with 
 | deck | limit | the most measured, in the run of `doc/results.md` that is named |
 |---|---|---|
 | clock-to-Q | 12,000 points per transient | 5,892 (run B) |
+| combinational | 12,000 points per transient | 3,591, the latch's D to Q at tt_10y (run S10) |
 | constraint trial | 6,000 points per transient | see `doc/results.md`, Cost of the constraint tables |
 | capacitance | 1,600 points per transient | 781 (run B) |
 | stress | 3.3 points per maximum step of its length | 1.62 (run B) |

@@ -151,7 +151,7 @@ Run S10 characterised DHLx2 and ICGx1 at tt_fresh and tt_10y in the sample, with
 | ICGx1 | 3.57 %, 392 | tt_fresh | GCLK fall delay when (!ENA * !SE), 60 ps and 2.16 fF | 30.42 ps | 30.76 ps | 0.34 ps (1.11 %) |
 | ICGx1 | | tt_10y | GCLK rise transition, 5 ps and 5.76 fF | 61.36 ps | 61.90 to 61.91 ps | 0.55 ps (0.89 %) |
 
-The kit median of all six cells was 3.68 % over 1,568 entries, and our constraint tables lay 16 % from the kit's at the median, which signoff does not judge. The worst item uses the largest share of its bound, and where signoff simulated the clock gate's states, the range gives their values and the error is taken from the slowest. The group of CLK to GCLK without a `when` took its fall from the prepared state ENA=0,SE=0 after ENA=0,SE=1 at all 49 points of both corners, and its rise mostly from ENA=1,SE=0, at 42 points at tt_fresh and 26 at tt_10y.
+The kit median of all six cells was 3.68 % over 1,568 entries, and our constraint tables lay 16 % from the kit's at the median, which signoff does not judge. Each cell's median is the median of its own entries in signoff's `models/reference.tt_fresh.csv`, taken as signoff takes the whole, the error over the kit's value. Taken that way over all entries it gives signoff's 3.68 %. The worst item uses the largest share of its bound, and where signoff simulated the clock gate's states, the range gives their values and the error is taken from the slowest. The group of CLK to GCLK without a `when` took its fall from the prepared state ENA=0,SE=0 after ENA=0,SE=1 at all 49 points of both corners, and its rise mostly from ENA=1,SE=0, at 42 points at tt_fresh and 26 at tt_10y.
 
 ### Constraint searches
 

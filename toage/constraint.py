@@ -698,8 +698,9 @@ class Sessions:
             self.reference_runs += 1
             vdd = arc_.fields["VDD"]
             if arc_.criterion == GLITCH:
-                if excursion(arc_, results, times) >= GLITCH_SHARE * vdd:
-                    raise SearchError(f"the output moved by {excursion(arc_, results, times) * 1e3:.1f} mV in the "
+                moved = excursion(arc_, results, times)
+                if moved >= GLITCH_SHARE * vdd:
+                    raise SearchError(f"the output moved by {moved * 1e3:.1f} mV in the "
                                       f"reference run with the data edge {REFERENCE_OFFSET_PS:g} ps from the clock edge")
                 self.references[key] = 0.0
                 return 0.0

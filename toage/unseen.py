@@ -100,7 +100,7 @@ def jobs(kit_cell, corner, netlist_path, points, tables):
         sessions[(group, slew, load)] = found
     searches = {}
     for point in points:
-        pin, related, check, when, kind = point.key
+        _, _, check, _, kind = point.key
         if check not in constraint.CHECKS:
             continue
         arcs = [constraint.arc(kit_cell, corner, netlist_path, check, kind, state)

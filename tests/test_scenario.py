@@ -15,11 +15,13 @@ def test_sample_and_ci_load():
     ci = scenario.load(CI)
     calibration = scenario.load(CALIBRATION)
     assert sample.cells == ("DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R",
-                            "DFFHQNx1_ASAP7_75t_SL", "DHLx2_ASAP7_75t_R", "ICGx1_ASAP7_75t_R")
+                            "DFFHQNx1_ASAP7_75t_SL", "DHLx2_ASAP7_75t_R", "ICGx1_ASAP7_75t_R",
+                            "DFFASRHQNx1_ASAP7_75t_R")
     assert calibration.cells == sample.cells[:2]
     assert ci.cells == ("DFFHQNx1_ASAP7_75t_R",)
     assert ci.corners() == ["tt_fresh", "tt_10y"]
-    assert sample.workload.inputs == {"SE": {"level": 0}, "SI": {"toggle": 0.5}, "ENA": {"toggle": 0.5}}
+    assert sample.workload.inputs == {"SE": {"level": 0}, "SI": {"toggle": 0.5}, "ENA": {"toggle": 0.5},
+                                      "RESETN": {"pulse": 0.02}, "SETN": {"pulse": 0}}
     for other in (ci, calibration):
         assert dataclasses.replace(other.workload, inputs=sample.workload.inputs) == sample.workload
         assert other.model.prefactor == sample.model.prefactor

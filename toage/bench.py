@@ -37,7 +37,7 @@ SETTLING_TRANSITIONS = 5
 TRANSITION_BASE = 20e-12
 TRANSITION_PER_FARAD = 11000.0
 CLOCK, DATA = "CLK", "D"
-DELAY_TYPES = ("rising_edge", "combinational", "combinational_rise", "combinational_fall")
+DELAY_TYPES = ("rising_edge", "combinational", "combinational_rise", "combinational_fall", "preset", "clear")
 
 
 class BenchError(Exception):
@@ -305,14 +305,15 @@ def clock_to_q_tables(results, meta):
         return table
 
     gap = grid("gap")
-    for name in ("slew1", "slew2"):
+    orders = [("1", meta["first"]), ("2", meta["second"])] if meta["first"] else [("2", meta["second"])]
+    for name in (f"slew{order}" for order, _ in orders):
         excess = meta["settling"] * grid(name) - gap
         i, j = np.unravel_index(np.argmax(excess), shape)
         if excess[i, j] > 0:
             raise BenchError(f"settling rule missed at {meta['slews'][i]:g} ps, {meta['loads'][j]:g} fF: "
                              f"{meta['settling']:g} measured transitions exceed the gap by {excess[i, j] * 1e12:.1f} ps")
     tables = {}
-    for order, edge in (("1", meta["first"]), ("2", meta["second"])):
+    for order, edge in orders:
         tables[f"cell_{edge}"] = grid(f"delay{order}") * 1e12
         tables[f"{edge}_transition"] = grid(f"slew{order}") * 1e12
     return tables
@@ -355,24 +356,41 @@ def combinational_job(kit_cell, corner, netlist_path, kit_arc, state, slews=None
         edges = states.sequence(kit_cell, pin, related, dict(state.prepare or state.sides), state.levels)
     except states.StateError as error:
         raise BenchError(str(error)) from None
-    if edges is None or None in edges:
+    if edges is None or edges[1] is None or edges[0] is None and state.prepare is None:
         raise BenchError(f"{kit_cell.name}: {related} does not move {pin} at both its edges with {state.label}")
     first, second = edges
     driven = {related} | set(state.levels)
     if set(parsed.inputs(kit_cell.outputs)) != driven:
         raise BenchError(f"{kit_cell.name}: the combinational bench drives {', '.join(sorted(driven))}, the cell has "
                          f"{parsed.inputs(kit_cell.outputs)}")
+    edge_fields = _two_edge_fields(kit_cell, process, ("t1", "t2"), (first or second, second), slews, loads, settling)
+    first_fields = {name: edge_fields.pop(name) for name in ("EDGE1", "TRIG1", "TARG1")}
     deck = ngspice.render("combinational.sp", fields | {
         "RELATED": related, "PIN": pin, "SIDE_RAMP": DATA_RAMP,
         "SIDES": _side_waves(state, process.vdd), "STATE": state.label or "no side input",
-    } | _two_edge_fields(kit_cell, process, ("t1", "t2"), edges, slews, loads, settling))
+        "FIRST_MEASURES": _first_measures(related, pin, first and first_fields),
+        "FIRST_RESULTS": "" if first is None else ('    echo "result delay1:$&i:$&j = $&d1"\n'
+                                                   '    echo "result slew1:$&i:$&j = $&s1"'),
+    } | edge_fields)
     expect, labels = _two_edge_results(slews, loads)
+    if first is None:
+        expect = [name for name in expect if not name.startswith(("delay1:", "slew1:"))]
     cost = sum(_combinational_points(slew, load, settling) for slew in slews for load in loads)
     span = f"{slews[0]:g}" if len(slews) == 1 else f"{slews[0]:g}-{slews[-1]:g}"
     where = f" with {state.label}" if state.label else ""
     meta = {"slews": slews, "loads": loads, "first": first, "second": second, "settling": settling, "state": state,
             "taken": (second,) if state.prepare is not None else (first, second)}
     return Job(f"{kit_cell.name}/{corner}/{related}_{pin}{where}/{span}ps", deck, expect, labels, cost), meta
+
+
+def _first_measures(related, pin, edge):
+    """The measures of the related pin's rise, or a note where the state's rise moves no output."""
+    if not edge:
+        return "    * The related pin's rise moves no output in this state, so only its fall is measured."
+    return (f"    meas tran d1 trig v({related}) val=$&half rise=1 td=$&t1 targ v({pin}) val=$&half "
+            f"{edge['EDGE1']}=1 td=$&t1\n"
+            f"    meas tran s1 trig v({pin}) val={edge['TRIG1']} {edge['EDGE1']}=1 td=$&t1 targ v({pin}) "
+            f"val={edge['TARG1']} {edge['EDGE1']}=1 td=$&t1")
 
 
 def _combinational_points(slew_ps, load_ff, settling):

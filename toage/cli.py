@@ -16,7 +16,7 @@ import numpy as np
 import pandas as pd
 
 from . import (bench, constraint, cost, kit, kitcell, liberty, margin, netlist, ngspice, pending, refine, scenario,
-               shift, stress, threshold, unseen)
+               shift, states, stress, threshold, unseen)
 
 ERRORS = (scenario.ScenarioError, kit.KitError, netlist.NetlistError, stress.StressError, shift.ShiftError,
           threshold.ThresholdError, bench.BenchError, cost.CostError, unseen.UnseenError, margin.MarginError,
@@ -165,8 +165,9 @@ def constraint_grid(sc, kit_arc):
     return tuple(axes)
 
 
-def criterion_text(kind):
-    """The library comment's sentences on what judges a constraint trial of a flop, latch or clock gate."""
+def criterion_text(kind, asynchronous=False):
+    """The library comment's sentences on what judges a constraint trial of a flop, latch or clock gate, and of
+    a flop's recovery and removal where it has a clear or preset."""
     pushout, away = f"{constraint.PUSHOUT * 100:g} %", f"{constraint.REFERENCE_OFFSET_PS:g} ps"
     glitch = (f"the output's peak excursion from the level it must keep stays below "
               f"{constraint.GLITCH_SHARE * 100:g} % of the supply, and a trial's margin is that bound less the "
@@ -191,15 +192,22 @@ def criterion_text(kind):
                 f"{constraint.PULSE_HIGH_GAPS} settling gaps after its measured rise. The lightest load of the "
                 f"cell's delay tables is on the output. One reference run at a "
                 f"{constraint.REFERENCE_DATA_SLEW_PS:g} ps enable slew serves each clock slew. " + combinational)
-    return (f"Setup and hold of a data input are the least signed offsets of its edge from the clock edge at "
+    text = (f"Setup and hold of a data input are the least signed offsets of its edge from the clock edge at "
             f"which the flop captures the right value with clock-to-Q at most {pushout} "
             f"above that of a reference run with the data edge {away} away, judged by the output's "
             f"level at that time, with the lightest load of the cell's delay tables on the output. One reference "
             f"run at a {constraint.REFERENCE_DATA_SLEW_PS:g} ps data slew serves each clock slew. ")
+    if asynchronous:
+        text += (f"Recovery is the least offset of a clear or preset pin's release before the clock edge at which "
+                 f"the flop captures by the same rule. Removal is the least offset of the release after the clock "
+                 f"edge at which {glitch}, the output keeping the level that the pin forced. Preset and clear "
+                 f"arcs are benched as combinational ones, and only the edges of the related pin that move the "
+                 f"output are measured. " + combinational)
+    return text
 
 
-def constraint_comment(kind="ff"):
-    return (criterion_text(kind) + f"Breakpoints "
+def constraint_comment(kind="ff", asynchronous=False):
+    return (criterion_text(kind, asynchronous) + f"Breakpoints "
             f"every {constraint.WINDOW_STEP_PS:g} ps run from the measured edges to that time and every "
             f"{constraint.RAMP_STEP_PS:g} ps along each data ramp outside that window, and elsewhere the step "
             f"may grow to {bench.MAX_STEP_PS:g} ps. Each search aims its trials where the margins of the judged "
@@ -500,7 +508,7 @@ def characterise(sc, build, pending_path=None):
                    f"edge's window into {bench.WINDOW_POINTS} steps; elsewhere the step is at most a "
                    f"{bench.STEPS_PER_TRANSITION}th of the expected transition and {bench.MAX_STEP_PS:g} ps. The "
                    f"clock-to-Q deck sets {ngspice.options('clock_to_q.sp')}. " +
-                   constraint_comment(kit_cell.state["kind"]) + " " +
+                   constraint_comment(kit_cell.state["kind"], bool(states.asynchronous_pins(kit_cell))) + " " +
                    plateau_text([table for table in tables if (corner, cell, table.key) not in left_out]))
         liberty.write_cell_library(kit_cell, f"toage_{cell}_{corner}", {
             "index_1": indices[0], "index_2": indices[1], "timing": timing, "capacitance": capacitance,

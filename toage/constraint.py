@@ -14,11 +14,14 @@ import numpy as np
 
 from . import bench, ngspice, states
 
-CHECKS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling")
+CHECKS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling", "recovery_rising", "removal_rising")
+# Recovery is timed as setup and removal as hold, with the asynchronous pin's release as the edge under test.
+SETUP_LIKE = ("setup_rising", "setup_falling", "recovery_rising")
 TABLES = {"rise_constraint": "rise", "fall_constraint": "fall"}
 # A trial passes when the right value is captured and clock-to-Q is at most this share above the reference.
 PUSHOUT = 0.10
-# What judges a trial (R3). A flop captures with its clock-to-Q pushed out by at most PUSHOUT. A latch's setup
+# What judges a trial (R3). A flop captures with its clock-to-Q pushed out by at most PUSHOUT, after a recovery
+# too, and a flop's removal keeps the output at the level that its clear or preset forced. A latch's setup
 # holds the new value with D-to-Q pushed out by at most PUSHOUT against the transparent latch. A clock gate's
 # enabled edge pulses with CLK-to-GCLK pushed out by at most PUSHOUT, held until CLK falls and as wide as the
 # reference's pulse within PULSE_WIDTH_SHARE. Where the right result is no change, the output's peak
@@ -389,7 +392,7 @@ def timeline(check, data_edge, data_slew, clock_slew, load_ff, offset, pulse=Fal
     prepare = gap
     clock_low = prepare + clock_ramp + gap + clock_ramp
     clock = [(0.0, 0), (prepare, 0), (prepare + clock_ramp, 1), (clock_low - clock_ramp, 1), (clock_low, 0)]
-    if check == "setup_rising":
+    if check in SETUP_LIKE:
         captured = new
         clock_middle = clock_low + gap + max(clock_ramp / 2, data_ramp / 2 + offset)
         data_middle = clock_middle - offset
@@ -406,7 +409,7 @@ def timeline(check, data_edge, data_slew, clock_slew, load_ff, offset, pulse=Fal
     clock += [(clock_start, 0), (clock_start + clock_ramp, 1)]
     times = {"clock": clock, "data": data, "clock_start": clock_start, "clock_middle": clock_middle,
              "data_start": data_start, "data_end": data_start + data_ramp, "captured": captured, "gap": gap,
-             "expected": bench.expected_transition_ps(load_ff)}
+             "expected": bench.expected_transition_ps(load_ff), "clock_end": clock_start + clock_ramp}
     if pulse:
         fall = clock_start + clock_ramp + PULSE_HIGH_GAPS * gap
         clock += [(fall, 1), (fall + clock_ramp, 0)]
@@ -508,12 +511,12 @@ def criterion(kit_cell, check, table, output_edge_after_one):
     or, where the right result is no change, the glitch bound."""
     kind = (kit_cell.state or {}).get("kind")
     if kind == "ff":
-        return CAPTURE
+        return GLITCH if check == "removal_rising" else CAPTURE
     new = 1 if TABLES[table] == "rise" else 0
-    captured = new if check.startswith("setup") else 1 - new
+    captured = new if check in SETUP_LIKE else 1 - new
     if kind == "latch":
-        return TRANSPARENT if check.startswith("setup") else GLITCH
-    if kind == "statetable" and check.endswith("_rising"):
+        return TRANSPARENT if check in SETUP_LIKE else GLITCH
+    if kind == "statetable" and check in ("setup_rising", "hold_rising"):
         after = output_edge_after_one if captured else ("rise" if output_edge_after_one == "fall" else "fall")
         return PULSE if after == "rise" else GLITCH
     raise bench.BenchError(f"{kit_cell.name}: no constraint bench for {check} of a {kind or 'combinational'} cell")
@@ -584,12 +587,12 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
 
 
 def _latch_trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
-    """The session of one trial of a latch or clock gate. A transparent setup is judged from the data edge, a
-    pulse from the clock edge, and a glitch over the whole window from the first measured edge, which the
-    transient follows for two settling gaps after the last edge."""
+    """The session of one trial of a latch, a clock gate or a flop's removal. A transparent setup is judged from
+    the data edge, a pulse from the clock edge, and a glitch over the whole window from the first measured edge,
+    which the transient follows for two settling gaps after the last edge."""
     reference = reference_delay is None
     times = timeline(arc_.check, arc_.data_edge, data_slew, clock_slew, arc_.load_ff, offset,
-                     pulse=arc_.criterion in (PULSE, GLITCH) and arc_.check.endswith("_rising"))
+                     pulse=arc_.criterion in (PULSE, GLITCH) and arc_.check in ("setup_rising", "hold_rising"))
     vdd, gap = arc_.fields["VDD"], times["gap"]
     last = max(times["data_end"], times["clock_end"])
     start = {TRANSPARENT: times.get("data_middle"), PULSE: times["clock_middle"]}.get(arc_.criterion)

@@ -22,7 +22,7 @@ class Workload:
     data_toggle: float
     cycles: int
     seed: int
-    inputs: dict  # pin: {"level": 0 or 1} or {"toggle": probability}
+    inputs: dict  # pin: {"level": 0 or 1}, {"toggle": probability} or {"pulse": probability}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -101,6 +101,10 @@ def _number(data, key, where, low=None, high=None, integer=False, default=None):
     if (low is not None and value < low) or (high is not None and value > high):
         raise ScenarioError(f"{where}: {key} = {value} lies outside [{low}, {high}]")
     return value
+
+
+def _probability(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and 0 <= value <= 1
 
 
 def _known(data, keys, where):
@@ -193,10 +197,10 @@ def load(path, require_model=True):
     inputs = workload.get("inputs", {})
     for pin, setting in inputs.items():
         if not isinstance(setting, dict) or len(setting) != 1 or not (
-                setting.get("level") in (0, 1) or (not isinstance(setting.get("toggle"), bool)
-                                                   and isinstance(setting.get("toggle"), (int, float))
-                                                   and 0 <= setting["toggle"] <= 1)):
-            raise ScenarioError(f"{where} [workload.inputs]: {pin} needs level = 0 or 1, or toggle = a probability")
+                setting.get("level") in (0, 1) or _probability(setting.get("toggle"))
+                or _probability(setting.get("pulse"))):
+            raise ScenarioError(f"{where} [workload.inputs]: {pin} needs level = 0 or 1, toggle = a probability, "
+                                f"or pulse = a probability")
     load_workload = Workload(
         _number(workload, "clock_period_ns", f"{where} [workload]", 0.01, 1000),
         _number(workload, "clock_duty", f"{where} [workload]", 0.05, 0.95),

@@ -147,7 +147,44 @@ def _output(kit_cell, output, levels, stored):
         internal = {variables[1].split()[0]: stored}
     else:
         internal = {variables[0]: stored, variables[1]: 1 - stored}
+        if kit_cell.state["kind"] == "ff" and _asynchronous(kit_cell.state, levels) == (1, 1):
+            internal[variables[1]] = _both_active(kit_cell.state, "clear_preset_var2", 1 - stored)
     return evaluate(function, levels | internal)
+
+
+CLEAR_PRESET_LEVELS = {"L": 0, "H": 1}
+
+
+def asynchronous_pins(kit_cell):
+    """The inputs that an ff group's clear or preset names."""
+    group = kit_cell.state or {}
+    if group.get("kind") != "ff":
+        return set()
+    return set().union(*(names(group[key]) for key in ("clear", "preset") if group.get(key)))
+
+
+def _asynchronous(group, levels):
+    """Whether the ff group's clear and preset are active at the levels: (clear, preset)."""
+    return tuple(int(bool(group.get(key)) and evaluate(group[key], levels)) for key in ("clear", "preset"))
+
+
+def _both_active(group, variable, previous):
+    symbol = group.get(variable)
+    if symbol == "N":
+        return previous
+    if symbol not in CLEAR_PRESET_LEVELS:
+        raise StateError(f"{variable} {symbol!r}: the benches read L, H and N where clear and preset are both active")
+    return CLEAR_PRESET_LEVELS[symbol]
+
+
+def _forced(group, levels, previous):
+    """The value that an ff group's clear or preset forces at the levels, or None where neither is active."""
+    cleared, preset = _asynchronous(group, levels)
+    if cleared and preset:
+        return _both_active(group, "clear_preset_var1", previous)
+    if cleared or preset:
+        return 0 if cleared else 1
+    return None
 
 
 def statetable(group):
@@ -175,8 +212,12 @@ def _matches(symbols, names, levels):
 
 def stored(kit_cell, levels, previous):
     """The value that a latch or statetable holds with the inputs at levels after holding previous (0, 1 or
-    None where unknown); None where it keeps a value that is not known."""
+    None where unknown); None where it keeps a value that is not known. A flop holds its value here unless its
+    clear or preset is active, since a level alone makes no clock edge."""
     group = kit_cell.state or {}
+    if group.get("kind") == "ff":
+        forced = _forced(group, levels, previous)
+        return previous if forced is None else forced
     if group.get("kind") == "latch":
         if evaluate(group["enable"], levels):
             return evaluate(group["data_in"], levels)
@@ -198,13 +239,16 @@ def stored(kit_cell, levels, previous):
 
 def output_level(kit_cell, output, levels, clock=1):
     """The output's level just after the clock moves to the level given, with the value that the cell stores at
-    that edge from the inputs at levels: a flop's next_state at its rising edge, the data_in of a latch while it
-    is enabled, and a statetable's state at the clock level before the edge."""
+    that edge from the inputs at levels: a flop's next_state at its rising edge, or what its clear or preset
+    forces, the data_in of a latch while it is enabled, and a statetable's state at the clock level before the
+    edge."""
     group = kit_cell.state or {}
     if group.get("kind") == "ff":
         if group.get("clocked_on") != CLOCK or clock != 1:
             raise StateError(f"{kit_cell.name}: the flop benches need an ff group clocked on the rise of {CLOCK}")
         value = evaluate(group["next_state"], levels)
+        forced = _forced(group, levels | {CLOCK: clock}, value)
+        value = value if forced is None else forced
     elif group.get("kind") == "latch":
         if not any(evaluate(group["enable"], levels | {CLOCK: level}) for level in (0, 1)):
             raise StateError(f"{kit_cell.name}: the latch's enable {group['enable']!r} never opens it")
@@ -233,15 +277,26 @@ def _moves_output(kit_cell, output, pin, sides, clock=1):
             != output_level(kit_cell, output, sides | {pin: 1}, clock))
 
 
+def _clocked(kit_cell, pin, sides, clock):
+    """Whether the clock edge stores a value at some level of pin, which a flop's clear or preset held by the
+    side inputs would prevent."""
+    group = kit_cell.state or {}
+    if group.get("kind") != "ff":
+        return True
+    return any(not any(_asynchronous(group, sides | {pin: level, CLOCK: clock})) for level in (0, 1))
+
+
 def constraint_states(kit_cell, output, pin, when=None, clock=1):
-    """The side states of a setup or hold group of pin: every level of the other data inputs that the group's
-    when allows and under which the pin decides what the clock edge to the level given stores."""
+    """The side states of a setup, hold, recovery or removal group of pin: every level of the other data inputs
+    that the group's when allows and under which the pin decides what the clock edge to the level given stores.
+    No other input may hold a flop's clear or preset active there."""
     others = [other for other in _data_inputs(kit_cell) if other != pin]
     if when is not None and (unknown := names(when) - set(others)):
         raise StateError(f"{kit_cell.name}: the when {when!r} of {pin} names {', '.join(sorted(unknown))}, which is "
                          f"no side input")
     found = [State(pin, tuple(sides.items())) for sides in _assignments(others)
-             if (when is None or evaluate(when, sides)) and _moves_output(kit_cell, output, pin, sides, clock)]
+             if (when is None or evaluate(when, sides)) and _clocked(kit_cell, pin, sides, clock)
+             and _moves_output(kit_cell, output, pin, sides, clock)]
     if not found:
         raise StateError(f"{kit_cell.name}: {pin} decides no capture in any side state that {when or 'its group'} "
                          f"allows")
@@ -250,13 +305,16 @@ def constraint_states(kit_cell, output, pin, when=None, clock=1):
 
 def clock_to_q_states(kit_cell, output, when=None):
     """The fewest states whose sessions between them put the clock edge at every level of the data inputs that
-    the arc's when allows. A session moves its pin up and then down, so it covers its side levels with the
-    pin at 0 and at 1. Among the candidates, the one that covers the most levels not yet covered comes first,
-    the first in the cell's pin order of equal ones."""
+    the arc's when allows, leaving out the levels at which a flop's clear or preset holds the output. A session
+    moves its pin up and then down, so it covers its side levels with the pin at 0 and at 1. Among the
+    candidates, the one that covers the most levels not yet covered comes first, the first in the cell's pin
+    order of equal ones."""
     pins = _data_inputs(kit_cell)
-    allowed = {tuple(levels.items()) for levels in _assignments(pins) if when is None or evaluate(when, levels)}
+    group = kit_cell.state or {}
+    allowed = {tuple(levels.items()) for levels in _assignments(pins) if (when is None or evaluate(when, levels))
+               and not (group.get("kind") == "ff" and any(_asynchronous(group, levels | {CLOCK: 1})))}
     candidates = []
-    for pin in pins:
+    for pin in [pin for pin in pins if pin not in asynchronous_pins(kit_cell)]:
         others = [other for other in pins if other != pin]
         for sides in _assignments(others):
             if _moves_output(kit_cell, output, pin, sides):
@@ -284,6 +342,8 @@ def sequence(kit_cell, output, pin, prepare, sides):
     high, and pin falls: ('rise', 'fall'), with None for an edge that does not happen, or None where the start
     is not known or the move of the others alone moves the output."""
     phases = [prepare | {pin: 0}, prepare | {pin: 1}, sides | {pin: 1}, sides | {pin: 0}]
+    if (kit_cell.state or {}).get("kind") == "ff" and len({phase.get(CLOCK) for phase in phases}) > 1:
+        raise StateError(f"{kit_cell.name}: a flop's sequence holds {CLOCK}, since a level makes no clock edge")
     starts = {stored(kit_cell, phases[0], previous) for previous in (0, 1)}
     if len(starts) != 1 or None in starts:
         return None
@@ -296,16 +356,23 @@ def sequence(kit_cell, output, pin, prepare, sides):
     return _edge(levels[0], levels[1]), _edge(levels[2], levels[3])
 
 
+def _differences(levels, other):
+    return sum(levels[pin] != other[pin] for pin in levels)
+
+
 def combinational_states(kit_cell, output, pin, when=None, edges=("rise", "fall")):
-    """For each output edge of a combinational group of pin, the side states in which pin's edges make it, the
-    other inputs at every level that the group's when allows. A state holds its levels throughout where both
-    of pin's edges move the output. Where they do not and the fall of pin would make the edge from a stored
-    value, the others first hold the levels, the first in pin order, that store it, and move to the state's
-    levels while pin is high."""
+    """For each output edge of a combinational, preset or clear group of pin, the side states in which pin's
+    edges make it, the other inputs at every level that the group's when allows. A state holds its levels
+    throughout where both of pin's edges move the output. Where they do not and the fall of pin would make the
+    edge from a stored value, the others first hold the levels that store it, and move to the state's levels
+    while pin is high. Those levels differ from the state's in the fewest inputs, the first in pin order of
+    equal ones, and keep a flop's clock where it is. The rise of pin then need not move the output, as where a
+    preset's release leaves the value that it forced."""
     others = [other for other in kit_cell.inputs if other != pin]
     if when is not None and (unknown := names(when) - set(others)):
         raise StateError(f"{kit_cell.name}: the when {when!r} of {output} names {', '.join(sorted(unknown))}, which "
                          f"is no side input")
+    flop = (kit_cell.state or {}).get("kind") == "ff"
     found = {edge: [] for edge in edges}
     for sides in _assignments(others):
         if when is not None and not evaluate(when, sides):
@@ -315,9 +382,11 @@ def combinational_states(kit_cell, output, pin, when=None, edges=("rise", "fall"
             if steady is not None and None not in steady and edge in steady:
                 found[edge].append(State(pin, tuple(sides.items())))
                 continue
-            for prepare in _assignments(others):
-                moved = prepare != sides and sequence(kit_cell, output, pin, prepare, sides)
-                if moved and moved[0] is not None and moved[1] == edge:
+            for prepare in sorted(_assignments(others), key=lambda levels: _differences(levels, sides)):
+                if prepare == sides or flop and prepare[CLOCK] != sides[CLOCK]:
+                    continue
+                moved = sequence(kit_cell, output, pin, prepare, sides)
+                if moved and (moved[0] is not None or flop) and moved[1] == edge:
                     found[edge].append(State(pin, tuple(sides.items()), tuple(prepare.items())))
                     break
     if empty := [edge for edge, states in found.items() if not states]:

@@ -2,9 +2,11 @@
 
 The stimulus is a clock of the stated period and duty and, for each random input, a level sequence drawn from
 the scenario's seed, followed by its complement. The complement makes the long-term level of every random input
-one half, whatever the seed drew (see doc/design_review.rst, second review case 5). Settling cycles come first
-and are not counted. Each voltage is taken as piecewise linear between time points, so fractions are exact for
-the simulated waveform.
+one half, whatever the seed drew (see doc/design_review.rst, second review case 5). A pulse input, an
+asynchronous set or reset, rests at its inactive level and is drawn afresh for every cycle of the session, the
+complement's half included, so the counted share of its active cycles is the drawn share. Settling cycles come
+first and are not counted. Each voltage is taken as piecewise linear between time points, so fractions are exact
+for the simulated waveform.
 """
 
 import dataclasses
@@ -14,7 +16,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import kit, kitcell, netlist, ngspice
+from . import kit, kitcell, netlist, ngspice, states
 
 EDGE_PS = 20.0  # 0 to 100 % ramp of every stress edge
 # Time points at which ngspice halts the stress transient, per maximum step of its length: about twice the most
@@ -33,7 +35,7 @@ class StressError(Exception):
 @dataclasses.dataclass
 class Stimulus:
     sources: dict  # pin: [(time_s, volts)]
-    levels: dict  # pin: per-cycle level for random inputs, settling cycles included
+    levels: dict  # pin: per-cycle level for random and pulse inputs, settling cycles included
     start: float  # counted window, s
     stop: float
 
@@ -47,10 +49,35 @@ def _random_levels(probability, count, rng):
     return np.array(levels)
 
 
+def _pulse_levels(probability, count, inactive, rng):
+    """A level per cycle: the active one with the given probability, each cycle drawn on its own."""
+    return np.where(rng.random(count) < probability, 1 - inactive, inactive)
+
+
+def inactive_levels(state):
+    """Each asynchronous input of a cell, a pin named in the clear or preset of its kit state group, with the level
+    at which every such expression naming it is false."""
+    expressions = [state[key] for key in ("clear", "preset") if state and key in state]
+    levels = {}
+    for pin in sorted({name for expression in expressions for name in states.names(expression)}):
+        naming = [expression for expression in expressions if pin in states.names(expression)]
+        try:
+            quiet = [level for level in (0, 1)
+                     if not any(states.evaluate(expression, {pin: level}) for expression in naming)]
+        except states.StateError as error:
+            raise StressError(f"the inactive level of {pin} can't be read: {error}") from None
+        if len(quiet) != 1:
+            raise StressError(f"{pin} has no single inactive level in {' and '.join(map(repr, naming))}")
+        levels[pin] = quiet[0]
+    return levels
+
+
 def check_workload(scenario):
-    """Before any session runs: each data input of each cell has a level or a toggle probability, D from the data
-    toggle where the workload names it not, and each input that the workload names belongs to a cell."""
-    inputs = {cell: kitcell.read(cell, "tt").inputs for cell in scenario.cells}
+    """Before any session runs: each data input of each cell has a level, a toggle or a pulse probability, D from
+    the data toggle where the workload names it not, each input that the workload names belongs to a cell, and each
+    pulse input is an asynchronous input of every cell that has it."""
+    kit_cells = {cell: kitcell.read(cell, "tt") for cell in scenario.cells}
+    inputs = {cell: kit_cell.inputs for cell, kit_cell in kit_cells.items()}
     settings = {DATA: {"toggle": scenario.workload.data_toggle}} | scenario.workload.inputs
     for cell, pins in inputs.items():
         if missing := [pin for pin in pins if pin != CLOCK and pin not in settings]:
@@ -60,10 +87,16 @@ def check_workload(scenario):
         raise StressError(f"the workload sets {', '.join(sorted(unknown))}, which no cell of the scenario has")
     if CLOCK in scenario.workload.inputs:
         raise StressError(f"the workload sets {CLOCK}, which follows clock_period_ns and clock_duty")
+    for cell, kit_cell in kit_cells.items():
+        if pulsed := [pin for pin in kit_cell.inputs if "pulse" in settings.get(pin, {})]:
+            if wrong := [pin for pin in pulsed if pin not in inactive_levels(kit_cell.state)]:
+                raise StressError(f"{cell}: the workload gives {', '.join(wrong)} a pulse probability, but the kit "
+                                  f"names it in no clear or preset of the cell, so it has no inactive level")
 
 
-def stimulus(scenario, inputs):
-    """PWL sources for each input pin of a cell under the scenario's workload."""
+def stimulus(scenario, inputs, state=None):
+    """PWL sources for each input pin of a cell under the scenario's workload. state is the cell's kit state
+    group, which gives each pulse input its inactive level."""
     workload = scenario.workload
     if CLOCK not in inputs:
         raise StressError(f"the cell has no {CLOCK} input; inputs are {inputs}")
@@ -77,16 +110,20 @@ def stimulus(scenario, inputs):
         raise StressError("the clock phases are too short for the stress edges")
     vdd = scenario.stress_vdd
     settle, counted = scenario.settling_cycles, workload.cycles
-    seeds = np.random.SeedSequence(workload.seed).spawn(len(inputs))
+    seeds = dict(zip(sorted(inputs), np.random.SeedSequence(workload.seed).spawn(len(inputs))))
+    toggled = [pin for pin in sorted(inputs) if pin != CLOCK and "toggle" in settings[pin]]
+    pulsed = [pin for pin in sorted(inputs) if pin != CLOCK and "pulse" in settings[pin]]
 
     levels = {}
-    for pin, seed in zip(sorted(inputs), seeds):
-        setting = settings.get(pin)
-        if pin == CLOCK or "level" in setting:
-            continue
-        drawn = _random_levels(setting["toggle"], settle + counted, np.random.default_rng(seed))
+    for pin in toggled:
+        drawn = _random_levels(settings[pin]["toggle"], settle + counted, np.random.default_rng(seeds[pin]))
         levels[pin] = np.concatenate([drawn, 1 - drawn[settle:]])
-    cycles = settle + 2 * counted if levels else settle + counted
+    cycles = settle + 2 * counted if toggled else settle + counted
+    inactive = inactive_levels(state) if pulsed else {}
+    for pin in pulsed:
+        if pin not in inactive:
+            raise StressError(f"{pin} has a pulse probability but is no asynchronous input of the cell")
+        levels[pin] = _pulse_levels(settings[pin]["pulse"], cycles, inactive[pin], np.random.default_rng(seeds[pin]))
 
     sources = {}
     clock = [(0.0, 0.0)]
@@ -217,7 +254,7 @@ def run(scenario, cell_name, netlist_path, out_csv, folder, keep_waveform=False)
     kit_cell = kitcell.read(cell_name, "tt")
     cell, outputs = kit_cell.netlist, kit_cell.outputs
     inputs = cell.inputs(outputs)
-    stim = stimulus(scenario, inputs)
+    stim = stimulus(scenario, inputs, kit_cell.state)
     folder = Path(folder)
     raw = folder / "stress.raw"
     try:

@@ -58,12 +58,10 @@ while i < length(slews) - 1
     tran $&step $&stop 0 $&step uic
     let points = length(time)
     echo "result points:$&i:$&j = $&points"
-    meas tran d1 trig v(@RELATED@) val=$&half rise=1 td=$&t1 targ v(@PIN@) val=$&half @EDGE1@=1 td=$&t1
-    meas tran s1 trig v(@PIN@) val=@TRIG1@ @EDGE1@=1 td=$&t1 targ v(@PIN@) val=@TARG1@ @EDGE1@=1 td=$&t1
+@FIRST_MEASURES@
     meas tran d2 trig v(@RELATED@) val=$&half fall=1 td=$&t2 targ v(@PIN@) val=$&half @EDGE2@=1 td=$&t2
     meas tran s2 trig v(@PIN@) val=@TRIG2@ @EDGE2@=1 td=$&t2 targ v(@PIN@) val=@TARG2@ @EDGE2@=1 td=$&t2
-    echo "result delay1:$&i:$&j = $&d1"
-    echo "result slew1:$&i:$&j = $&s1"
+@FIRST_RESULTS@
     echo "result delay2:$&i:$&j = $&d2"
     echo "result slew2:$&i:$&j = $&s2"
     echo "result gap:$&i:$&j = $&gap"

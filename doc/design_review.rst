@@ -39,10 +39,13 @@ Findings
        clock gate's enable and disable checks and the set/reset flop's removal check have the same problem.
      - Each kind of check has its own criterion. Latch setup uses the D-to-Q pushout against the transparent
        delay, and a check whose correct result is no change uses a glitch bound of 10 % of vdd.
-     - Built for the latch and the clock gate; the set/reset flop's removal comes with that cell.
-       ``tests/test_latch.py`` takes each check of both cells to its criterion, and runs each criterion on a
-       case just either side of its limit: the 10 % pushout of the latch's D-to-Q and of the clock gate's
-       CLK-to-GCLK in ngspice, the glitch bound of 10 % of vdd and the pulse width from given measures.
+     - Built for the latch, the clock gate and the set/reset flop's removal. ``tests/test_latch.py`` takes
+       each check of the latch and the clock gate to its criterion, and runs each criterion on a case just
+       either side of its limit: the 10 % pushout of the latch's D-to-Q and of the clock gate's CLK-to-GCLK in
+       ngspice, the glitch bound of 10 % of vdd and the pulse width from given measures.
+       ``tests/test_set_reset.py`` does the same for recovery, judged as a capture, and removal, judged by the
+       glitch bound on the level that RESETN or SETN forced, and the planted fault ``removal_by_capture``
+       judges removal as a capture.
    * - R4
      - high
      - At the measured cost of a transient, full constraint tables, a zero-shift library and refinement would
@@ -73,7 +76,9 @@ Findings
      - ``tests/test_threshold.py`` reads ``|Vth|`` of nmos_rvt and pmos_rvt again with the Id–Vg sweep of
        ``tests/shiftcalc.py`` and requires agreement within 1 mV. ``tests/test_shift.py`` checks that an unstressed device with no
        mean bias gets zero shift under every law, and that an overdrive of zero or below is an error that names
-       the device.
+       the device. ``tests/test_asynchronous_stress.py`` runs DFFASRHQNx1 with SETN and RESETN held inactive
+       and shows that every PMOS gated by them has a stress fraction of 0 and a 0 V gate source in the aged
+       netlist, while the other PMOS shift.
    * - R7
      - medium
      - Aged corners keep the kit's PVT, so signoff's reference check would compare aged tables with the kit's
@@ -114,7 +119,9 @@ Findings
      - The plan paired SETN with preset and RESETN with clear. The kit has them the other way round, because
        its ff group holds IQN.
      - Benches take arc kinds and expected edges from the kit's Liberty.
-     - Not built yet. The set/reset flop will bring its logic check in signoff.
+     - The set/reset flop's benches read preset and clear from its kit groups, and
+       ``tests/test_set_reset.py`` checks the QN edge of each ``when`` group: RESETN's fall presets QN high
+       and SETN's fall clears it low. Signoff's logic check judges the written cell on the sample.
    * - R12
      - medium
      - The shift calculator read stress from the product's own waveform, so a duty complement planted in the

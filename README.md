@@ -27,7 +27,7 @@ Both install the Python packages (numpy, scipy, pandas, matplotlib, liberty-pars
 
 ## Cells
 
-The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx1 and the SL twin of DFFHQNx1. The kit has no cell called ASYNC_DFFHx1. Its only flop with asynchronous inputs is DFFASRHQNx1, so that cell stands in. This release characterises DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_R, the scan flop SDFHx1_ASAP7_75t_R and the super-low-Vt twin DFFHQNx1_ASAP7_75t_SL, with clock-to-QN, setup and hold of every data input and pin capacitance. It also characterises the latch DHLx2_ASAP7_75t_R, transparent while CLK is high, with CLK to Q, D to Q, setup and hold of D against the falling clock and pin capacitance, and the clock gate ICGx1_ASAP7_75t_R with its three CLK to GCLK groups, setup and hold of ENA and SE against the rising clock and pin capacitance. `signoff/pending` lists the rest, among them the pulse-width arcs of both.
+The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx1 and the SL twin of DFFHQNx1. The kit has no cell called ASYNC_DFFHx1. Its only flop with asynchronous inputs is DFFASRHQNx1, so that cell stands in. This release characterises DFFHQNx1_ASAP7_75t_R, DFFHQNx3_ASAP7_75t_R, the scan flop SDFHx1_ASAP7_75t_R and the super-low-Vt twin DFFHQNx1_ASAP7_75t_SL, with clock-to-QN, setup and hold of every data input and pin capacitance. It also characterises the latch DHLx2_ASAP7_75t_R, transparent while CLK is high, with CLK to Q, D to Q, setup and hold of D against the falling clock and pin capacitance, and the clock gate ICGx1_ASAP7_75t_R with its three CLK to GCLK groups, setup and hold of ENA and SE against the rising clock and pin capacitance. The set/reset flop DFFASRHQNx1_ASAP7_75t_R comes with clock-to-QN, the preset and clear arcs of RESETN and SETN with every `when` group of the kit, setup and hold of D, recovery and removal of RESETN and SETN against the rising clock, and pin capacitance. `signoff/pending` lists the rest, among them the pulse-width arcs of all three and the set/reset flop's non_seq_setup and non_seq_hold arcs.
 
 ## Flow
 
@@ -51,6 +51,8 @@ Each cell's subcircuit and its extracted-net subcircuits come from the kit's `.s
 ### Stress
 
 One ngspice session per cell runs the workload at the tt models, the stress temperature and the stress supply, with the cell's output loaded by 2.88 fF. The clock has the stated period and duty. D toggles with the data toggle probability, and every other input holds the level or toggles with the probability that `[workload.inputs]` gives it. The sample holds the scan flop and the clock gate in mission mode, with SE low, SI toggling as the data does, and the clock gate's enable ENA toggling with the data's probability too. The complement below makes ENA high in half the counted cycles, so the gate passes every other clock pulse on average, which stresses its latch in both states. An enable probability other than one half needs an explicit input sequence, which is not built yet. The latch sees the sample's clock duty of 0.5 and its data toggle of 0.5. Each random input changes in the middle of the clock's low phase with the stated toggle probability, drawn from the scenario's seed, and the drawn sequence is followed by its complement. The complement makes the long-term level of every random input one half, whatever the seed drew, so a device gated by the data sees the stated workload even at a low toggle probability. Eight settling cycles come first and are not counted, and the maximum time step is 10 ps.
+
+An asynchronous set or reset takes `pulse` in `[workload.inputs]`, the probability that it is active in a cycle. The pin rests at its inactive level, the level at which the kit's `clear` or `preset` that names it is false, which is high for DFFASRHQNx1's SETN and RESETN. Each cycle is drawn from the scenario's seed as the toggle inputs are, and the pin changes in the middle of the clock's low phase, so cycles drawn in a row make one longer pulse. A pulse input has no complement, which would hold it active half the time. We draw it afresh for every cycle of the session, so its counted share of active cycles is the drawn share. The sample treats the set/reset flop as the counter's terminal-count flag, whose reset is asserted in about one cycle in fifty and whose set is tied off, so RESETN takes a pulse probability of 0.02 and SETN one of 0. A `pulse` on a pin that no cell names in a `clear` or `preset` is an error before any session runs.
 
 A PMOS is stressed while V(gate) − V(source) < −vdd/2 and an NMOS while V(gate) − V(source) > vdd/2, the source being the higher channel terminal of a PMOS and the lower of an NMOS. The stress table holds each device's stress fraction, gate-high fraction and mean gate-source bias while stressed. The waveform file is deleted once the table is written, unless the reference test of the shift chain asks to keep it.
 
@@ -92,9 +94,13 @@ Benches are SPICE deck templates in `toage/decks/`. The benches and the Liberty 
 | D to CLK of the latch, setup_falling and hold_falling | a search over D's offset from the falling clock edge, below |
 | ENA or SE to CLK of the clock gate, setup_rising and hold_rising | a search over the enable's offset from the rising clock edge, judged on GCLK, below |
 | D, SE or SI to CLK, setup_rising and hold_rising | a search over the data edge's offset from the clock edge, one short transient a trial, below |
+| RESETN and SETN to QN of the set/reset flop, preset and clear | as the combinational arcs, with only the related pin's edges that move QN measured |
+| RESETN or SETN to CLK, recovery_rising and removal_rising | a search over the offset of the pin's release from the clock edge, as for setup and hold |
 | input pin capacitance | the pin pulses twice with the other inputs at every combination of levels; the charge that each edge of the second pulse draws, over the swing, gives the rise and fall capacitance, the largest over the combinations |
 
 A cell with more data inputs than D, such as the scan flop with SE and SI, is benched in side states (`toage/states.py`). A side state names the input that the bench moves and the level at which it holds each other data input. We evaluate the ff group's `next_state` and the output's `function` for each state, so the captured value and the output's edge follow from the kit's own Liberty. A setup or hold group of the kit takes the states that its `when` allows and in which its pin decides what the clock edge captures. SE setup `when (D * !SI)`, for instance, holds D high and SI low, and the SE group without a `when` covers both states in which D and SI differ. Each state's table is searched on its own, a group without a `when` takes the larger value of its states at each point, and groups that share a state share its search. The clock-to-QN arc has no `when`, so its sessions cover every level of D, SE and SI between them, four for the scan flop, and at each point and output edge its delay is that of the slowest state, with the transition of the same state. `toage lib` prints how many points each state won.
+
+The set/reset flop's ff group adds `clear` and `preset`. Clear forces the stored value low and preset high, and where both are active the kit's `clear_preset_var1` decides, which is low for DFFASRHQNx1, so SETN low clears QN even while RESETN is low. A clock edge stores nothing while either is active, so clock-to-QN takes the one state with SETN and RESETN high, and a setup, hold, recovery or removal group takes only the states in which no other input holds a clear or preset active. RESETN's recovery and removal thus hold D high and SETN high, where the released flop captures a 0 and QN falls, and SETN's hold D low and RESETN high. A preset or clear group takes every level of CLK, D and the other asynchronous pin that its `when` allows and in which the pin's fall or rise makes the group's edge of QN. Where QN already holds the level that the edge forces, as for RESETN's preset with SETN high, the other pin first forces the opposite level and is released while the pin is high. The pin's rise then moves nothing and only its fall is measured. These preparing levels keep CLK where it is, since a level alone makes no clock edge. SETN's rise with RESETN low is a preset of QN, and its fall in the same state a clear, so those groups share their sessions.
 
 The latch's and the clock gate's states come from their latch and statetable groups in the same way. The latch passes D to Q only while CLK is high, so its D to Q group has the one state CLK high. The clock gate's latch is open while CLK is low, and GCLK is CLK and the latched enable. Its groups follow the kit's three timing groups (R14).
 
@@ -132,15 +138,17 @@ Every transient is bounded by a count of time points that ngspice enforces with 
 
 A constraint is the signed offset of the data edge from the clock edge, both at 50 %, positive where the data comes first for setup and where it comes after the clock for hold. Negative values come out as they are. Each trial is one transient. A preparing clock edge stores the value that the measured clock edge must replace. For setup, the data then makes the edge under test at the trial's offset before the measured edge. For hold, the data first moves to the value that the measured edge must capture, well outside the setup window, and makes the edge under test at the offset after it. The output carries the lightest load of the cell's delay tables.
 
+Recovery and removal follow setup and hold, with the release of a clear or preset pin, its rise for DFFASRHQNx1, as the edge under test. A recovery trial holds the pin active from the start and releases it at the offset before the measured clock edge, which must then capture D. A removal trial holds the pin released through the preparing clock edge, so that the flop stores the opposite of what the pin forces, asserts it after that edge so that the output takes the forced level, and releases it at the offset after the measured clock edge. Recovery is positive where the release comes first and removal where it comes after the clock.
+
 A reference run puts the data edge 200 ps from the clock edge on the safe side and measures clock-to-Q there. Only the reference run measures a crossing, and it must succeed. Every other trial is judged by the output's level at the reference clock-to-Q plus 10 % after the clock edge, and at the end of the transient. It passes when the output lies past half the supply towards the value that the flop must capture at both times, so a trial whose output never switches is a failing outcome and not an error.
 
-The latch and the clock gate need criteria of their own (R3), since at the latch's falling edge nothing switches and a clock gate's right answer is often no pulse at all. Each is judged by measures that are defined whatever the output does.
+The latch, the clock gate and a flop's removal need criteria of their own (R3), since at the latch's falling edge nothing switches, a clock gate's right answer is often no pulse at all, and a removal passes where the output does not move. Each is judged by measures that are defined whatever the output does.
 
 | check | a trial passes when | its margin |
 |---|---|---|
-| flop setup and hold | the output is past half the supply towards the captured value at the reference clock-to-Q plus 10 % and at the end | the level past half the supply at the judging time |
+| flop setup, hold and recovery_rising | the output is past half the supply towards the captured value at the reference clock-to-Q plus 10 % and at the end | the level past half the supply at the judging time |
 | latch setup_falling | Q is past half the supply towards the new value at the reference D-to-Q plus 10 % after the D edge, and still there after CLK has fallen | the same |
-| latch hold_falling, clock-gate disable setup and enable hold | the output's peak excursion from the level it must keep stays below 10 % of the supply | 10 % of the supply less the peak excursion |
+| latch hold_falling, clock-gate disable setup and enable hold, flop removal_rising | the output's peak excursion from the level it must keep stays below 10 % of the supply | 10 % of the supply less the peak excursion |
 | clock-gate enable setup and disable hold | GCLK is past half the supply at the reference CLK-to-GCLK plus 10 %, still past it when CLK starts to fall, and its pulse is as wide as the reference's within 10 % | the level past half the supply at the judging time |
 
 A latch trial opens the latch with a preparing rise of CLK while D holds the level that Q must first show, and the measured fall closes it. The latch's reference run has D 200 ps before the fall, where the latch is transparent, and measures D to Q from D's edge. D to Q follows D's slew, so the latch's setup takes a reference run at each point's own D slew. A clock-gate trial follows the flop's timeline, and CLK falls again two settling gaps after its measured rise, so that each trial holds one whole GCLK pulse. Its reference run measures CLK to GCLK and the pulse's width, the area under GCLK over the supply, which for straight edges is the width at half the supply. Enable names the enable's edge that turns the gate on, ENA rising, and disable the one that turns it off. A disable hold trial whose enable falls too soon after CLK rises truncates the pulse, and the width and level at CLK's fall catch it (second review case 1). The peak excursion is the highest level of an output that must stay low, or the supply less the lowest level of one that must stay high, from the first of the data edge and the measured clock edge to the end of the transient, two settling gaps after the last edge.
@@ -189,7 +197,7 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 
 ### Unseen points
 
-`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. The constraint points of each table cover every interval of both axes, and four of the first seven of each table chose nothing about the grid or the method. A point that misses fails CI, and then the grid or the method changes, never the list. Until the table passes, the point's miss stands in the pending list as `plan:unseen:SCENARIO:CORNER:CELL:TABLE`, with the table named as for a refinement row, and `toage lib --pending` leaves that table's timing group out of the library and says so. A row that names a table the scenario does not build is an error. Once the table passes, the point joins the list and the row goes. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails. `tests/cases/unseen_scan_points.csv` adds points of every setup and hold group of the scan flop that the first list does not reach, each group named by its `when` in a column of its own. `toage unseen scenarios/sample.toml tests/cases/unseen_scan_points.csv --cell SDFHx1_ASAP7_75t_R` runs it on the sample, outside CI, and `--cell` in general judges only the cells named. `tests/cases/unseen_latch_points.csv` and `tests/cases/unseen_clock_gate_points.csv` hold five points of every table of the latch and of the clock gate, written down before either cell's first sample build. A table that signoff's arcs check finds to miss stands in the pending list as `plan:arcs:SCENARIO:CORNER:CELL:TABLE`, and its group is left out in the same way until it passes.
+`make unseen` is our own accuracy gate on points that no table holds. `tests/cases/unseen_points.csv` lists off-grid points of every delay, transition and constraint table of the CI sample, some of them in the last interval of an axis. The constraint points of each table cover every interval of both axes, and four of the first seven of each table chose nothing about the grid or the method. A point that misses fails CI, and then the grid or the method changes, never the list. Until the table passes, the point's miss stands in the pending list as `plan:unseen:SCENARIO:CORNER:CELL:TABLE`, with the table named as for a refinement row, and `toage lib --pending` leaves that table's timing group out of the library and says so. A row that names a table the scenario does not build is an error. Once the table passes, the point joins the list and the row goes. Each point is simulated directly with the bench that made its table, and each table of the merged library is interpolated there as OpenSTA does, bilinearly within the interval that holds each coordinate. The worst error must be at most 5 % or 2 ps, whichever is larger, at every corner, or the command fails. `tests/cases/unseen_scan_points.csv` adds points of every setup and hold group of the scan flop that the first list does not reach, each group named by its `when` in a column of its own. `toage unseen scenarios/sample.toml tests/cases/unseen_scan_points.csv --cell SDFHx1_ASAP7_75t_R` runs it on the sample, outside CI, and `--cell` in general judges only the cells named. `tests/cases/unseen_latch_points.csv` and `tests/cases/unseen_clock_gate_points.csv` hold five points of every table of the latch and of the clock gate, written down before either cell's first sample build, and `tests/cases/unseen_set_reset_points.csv` five of every table of the set/reset flop, written down before its first sample build. A table that signoff's arcs check finds to miss stands in the pending list as `plan:arcs:SCENARIO:CORNER:CELL:TABLE`, and its group is left out in the same way until it passes.
 
 ### Cost
 
@@ -233,6 +241,7 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/ci.toml` appl
 | a setup or hold group's side states that ignore its `when` | when_ignored.patch | side states | `FAILED tests/test_states.py::test_a_when_sets_the_side_inputs_as_it_states` |
 | a search that takes its first crossing and ignores plateaus | plateau_ignored.patch | synthetic plateau margins | `FAILED tests/test_constraint.py::test_a_plateau_takes_its_passing_side_edge_from_any_start` |
 | a glitch-judged check that takes the level past half the supply at the end as its margin | glitch_by_level.patch | the latch hold trial that dips and comes back | `FAILED tests/test_latch.py::test_a_latch_hold_dip_that_recovers_fails_by_its_glitch` |
+| a flop's removal judged as a capture | removal_by_capture.patch | the set/reset flop's criteria | `FAILED tests/test_set_reset.py::test_recovery_captures_and_removal_keeps_the_forced_level` |
 
 The reference case holds the stack M16 and M17 of DFFHQNx1, whose stress fractions lie about 0.35 apart, so a swapped stack shows.
 
@@ -254,7 +263,7 @@ A scenario is a TOML file. `scenarios/sample.toml` is the default of `make` and 
 | stress.max_step_ps, stress.settling_cycles | time step and uncounted cycles of the stress session |
 | workload.clock_period_ns, workload.clock_duty | the stress clock |
 | workload.data_toggle, workload.cycles, workload.seed | probability that D changes in a cycle, cycles drawn, and the seed |
-| workload.inputs | a `level` or `toggle` for each input other than CLK and D; a cell's input with neither, or an input that no cell has, is an error before any session runs |
+| workload.inputs | a `level`, `toggle` or `pulse` for each input other than CLK and D; a cell's input with none, or an input that no cell has, is an error before any session runs |
 | model.nbti, model.pbti | law of each polarity |
 | model.pbti_fraction, model.activation_energy_ev | PBTI prefactor as a fraction of the NBTI one, and Ea |
 | model.jedec | time_exponent and voltage_exponent of the jedec law |

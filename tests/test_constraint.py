@@ -152,10 +152,10 @@ LEVEL_RATE = 0.05
 
 def lead(check, offset):
     """How far the data edge lies on the check's passing side of the clock edge, ps: before it for setup and
-    after it for hold, from the trial's own timeline."""
+    after it for hold, recovery following setup and removal hold, from the trial's own timeline."""
     times = constraint.timeline(check, "rise", 5.0, 320.0, 0.72, offset)
     after = times["data_start"] + 2.5 / 0.8 - times["clock_middle"]
-    return -after if check.startswith("setup") else after
+    return -after if check in constraint.SETUP_LIKE else after
 
 
 P2 = pd.read_csv(CASES / "p2_margins.csv", comment="#")
@@ -353,7 +353,7 @@ def test_midpoint_decision_at_the_ends_of_its_band(order, check, end, inside):
     def judge(offset):
         times = constraint.timeline(check, "rise", 40.0, 40.0, 0.72, offset)
         edge = crossings(times["data"], 0.5)[-1]
-        distance = times["clock_middle"] - edge if check.startswith("setup") else edge - times["clock_middle"]
+        distance = times["clock_middle"] - edge if check in constraint.SETUP_LIKE else edge - times["clock_middle"]
         passed = distance >= value
         return constraint.Trial(offset, passed, RAIL if passed else -RAIL)
 
@@ -491,8 +491,8 @@ def test_hold_trial_puts_the_data_edge_offset_after_the_clock(offset, edge):
 
 
 def test_timeline_of_an_unknown_check_fails():
-    with pytest.raises(bench.BenchError, match="no constraint bench for recovery_rising rise"):
-        constraint.timeline("recovery_rising", "rise", 5.0, 5.0, 0.72, 0.0)
+    with pytest.raises(bench.BenchError, match="no constraint bench for non_seq_setup_rising rise"):
+        constraint.timeline("non_seq_setup_rising", "rise", 5.0, 5.0, 0.72, 0.0)
 
 
 @pytest.fixture

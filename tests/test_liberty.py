@@ -277,3 +277,46 @@ def test_table_names_spell_out_the_when():
     assert liberty.table_name(("SE", "CLK", "hold_rising", "(!D * SI)", "fall_constraint")) == \
         "SE_hold_rising_fall_constraint_when_not_D_and_SI"
     assert liberty.table_name(("QN", "CLK", "rising_edge", "", "cell_rise")) == "CLK_QN_cell_rise"
+
+
+SET_RESET = "DFFASRHQNx1_ASAP7_75t_R"
+
+
+def set_reset_tables():
+    """Every delay, preset, clear, setup, hold, recovery and removal group of the set/reset flop that the benches
+    build, each table with values of its own; the pulse-width and non_seq groups stay out."""
+    tables = made_up_tables()
+    tables["capacitance"] |= {"RESETN": {"rise": 0.7, "fall": 0.71}, "SETN": {"rise": 1.0, "fall": 1.01}}
+    slews = [5.0, 40.0, 160.0, 320.0]
+    tables["timing"] = {}
+    for number, arc in enumerate(kitcell.read(SET_RESET, "tt").arcs):
+        grid = np.add.outer(np.arange(7) * 3.1, np.arange(7) * 0.7) + 10.0 + number
+        if arc.key[2] in ("rising_edge", "preset", "clear"):
+            tables["timing"][arc.group] = {kind: grid + 0.25 * side for side, kind in enumerate(arc.tables)}
+        elif arc.key[2] in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising"):
+            tables["timing"][arc.group] = {
+                kind: {"index_1": slews, "index_2": slews,
+                       "values": np.add.outer(np.arange(4) * 1.3, np.arange(4) * 0.4) - 20.0 + number + side}
+                for side, kind in enumerate(arc.tables)}
+    return tables
+
+
+def test_the_set_reset_flop_keeps_its_preset_clear_recovery_and_removal_groups(tmp_path):
+    path = tmp_path / "set_reset.lib"
+    tables = set_reset_tables()
+    write(path, cell=SET_RESET, tables=tables)
+    read = liberty.cell_tables(path, SET_RESET)
+    assert {key[:4] for key in read} == set(tables["timing"])
+    for group, kinds in tables["timing"].items():
+        for kind, given in kinds.items():
+            values = given if kind in DELAY_TABLES else given["values"]
+            assert np.allclose(read[group + (kind,)][2], values, rtol=1e-6)
+    # SETN's fall clears QN and its rise with RESETN low presets it, each group with the kit's sense.
+    written = {(arc.key, arc.when): arc for arc in liberty.kit_arcs(path, SET_RESET)}
+    kit_arcs = {(arc.key, arc.when): arc for arc in kitcell.read(SET_RESET, "tt").arcs}
+    for key, arc in written.items():
+        assert arc.timing_sense == kit_arcs[key].timing_sense and list(arc.tables) == list(kit_arcs[key].tables)
+    assert ("QN", "SETN", "clear") in {key for key, _ in written} and ("QN", "SETN", "preset") in {
+        key for key, _ in written}
+    run_sta(tmp_path, path, [SET_RESET])
+    run_yosys(path, 1)

@@ -2,12 +2,16 @@
 
 This page records what toage gives so far: clock-to-QN, setup and hold of every data input and pin capacitance of DFFHQNx1, DFFHQNx3, the scan flop SDFHx1 and the SL twin of DFFHQNx1, and the delays, constraints and pin capacitances of the latch DHLx2 and the clock gate ICGx1, fresh and after ten years under the sample workload, at the tt corner, the checks of the shift chain, and what the benches cost. Each figure names the run that made it.
 
-The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6, K9, S7, L, K10, C8, P2, K12, S8, S8R, P3, C9, C10, C11, C12, S9, K16 and K19 use the present sample workload, and every earlier run used the earlier one. Run S8's sample also holds the scan flop, with SE low and SI toggling as D does, and the SL twin. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6, K9, S7 and K10 the search by margins. Runs C11, C12, S9, K16 and K19 add the plateau rule, and the CI sample of runs C10, C11, C12, K16 and K19 takes 80 ps on its CLK axis. Run S10's sample adds the latch and the clock gate, whose enable toggles as the data does.
+The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle probability of 0.5 and a PBTI fraction of 1.0, from 0.3, 0.1 and 0.5. The CI sample follows the sample. Runs N, R, C5, S4, K7, C6, S5, W, C7, S6, K9, S7, L, K10, C8, P2, K12, S8, S8R, P3, C9, C10, C11, C12, S9, K16 and K19 use the present sample workload, and every earlier run used the earlier one. Run S8's sample also holds the scan flop, with SE low and SI toggling as D does, and the SL twin. Runs C6 and S5 ran the constraint search of commit 83858b2, the bisection, and runs W, C7, S6, K9, S7 and K10 the search by margins. Runs C11, C12, S9, K16 and K19 add the plateau rule, and the CI sample of runs C10, C11, C12, K16 and K19 takes 80 ps on its CLK axis. Run S10's sample adds the latch and the clock gate, whose enable toggles as the data does, and run S12's the set/reset flop, whose RESETN pulses with a probability of 0.02 a cycle and whose SETN is tied off.
 
 ## Runs
 
 | run | what was run | where |
 |---|---|---|
+| K26 | `.ci/run` on a clean clone of commit 5ff077e, under `taskset -c 0,1` with an empty HOME, while run S12's refinement ran eight workers on all eight cores | a clean clone, 2026-12-21 |
+| K25 | `.ci/run` on a clean clone of commit fdcc1bd, under `taskset -c 0,1` with an empty HOME, while run S12's fresh tables used the other six cores | a clean clone, 2026-12-21 |
+| S12 | `toage run` on `scenarios/sample.toml` with the set/reset flop added, at commit 459aa30, with 6 workers under `taskset -c 2-7` and the bench cache that an interrupted start of the same build at commit 4380fbf, without the set/reset flop, had begun from empty, with the sessions that a stopped build of the set/reset flop alone at tt_fresh on the CI sample's 4 × 5 grid had left in it; stopped after the aged tables and started again from the cache with 8 workers and no core set for the refinement. From that cache, merged libraries, `signoff run signoff/toage.toml`, `toage unseen` on `tests/cases/unseen_set_reset_points.csv` and `toage margin` with the pending list | a clean clone, 2026-12-21 |
+| A | single points of the set/reset flop at tt_fresh at 20 ps of the pin and 40 ps of CLK on the working tree that became commit 459aa30: trials of RESETN's and SETN's recovery and removal at offsets of −40 to +40 ps, a search of each, and the preset and clear sessions of every group at 20 ps and 2.88 and 11.52 fF, beside the kit's tables; and `tests/cases/recovery_hand.sp` at the same point | scratch scripts, 2026-12-21, not kept |
 | K23 | `.ci/run` on a clean clone of commit 1ec21b8, under `taskset -c 0,1` with an empty HOME, on an otherwise idle machine | a clean clone, 2026-12-21 |
 | K22 | `.ci/run` on a clean clone of commit d4c1176, under `taskset -c 0,1` with an empty HOME, while run S10's library step and sign-off used the other six cores for its first seven minutes | a clean clone, 2026-12-21 |
 | K21 | `.ci/run` on a clean clone of commit 7851972, under `taskset -c 0,1` with an empty HOME, while run S10's refinement used the other six cores | a clean clone, 2026-12-21 |
@@ -65,7 +69,7 @@ Runs S and C share the bench cache, so the clock-to-Q and capacitance sessions o
 
 ## Sign-off
 
-Both configurations end in SIGNOFF PASS. On run S9's libraries, `signoff run signoff/toage.toml` passed all 174 arcs items, and the kit median at tt_fresh stayed at 3.88 %. On run S10's libraries, with the latch and the clock gate and the groups that the pending list leaves out, it passed all 280 arcs items, with a kit median of 3.68 % at tt_fresh, and the rows of the four flops' worst items stayed as below. The latch's and the clock gate's rows are in their own section. The arcs check simulates each table again at one grid point and one point between grid points, and its bound is 5 % or 2 ps, whichever is larger.
+Both configurations end in SIGNOFF PASS. On run S9's libraries, `signoff run signoff/toage.toml` passed all 174 arcs items, and the kit median at tt_fresh stayed at 3.88 %. On run S10's libraries, with the latch and the clock gate and the groups that the pending list leaves out, it passed all 280 arcs items, with a kit median of 3.68 % at tt_fresh, and the rows of the four flops' worst items stayed as below. The latch's and the clock gate's rows are in their own section. On run S12's libraries, with the set/reset flop too, it passed all 400 arcs items with a kit median of 3.24 % at tt_fresh, and that cell's rows are in its own section. The arcs check simulates each table again at one grid point and one point between grid points, and its bound is 5 % or 2 ps, whichever is larger.
 
 | configuration | run | kit median at tt_fresh | cell | corner | worst arc item | table | ngspice | error |
 |---|---|---|---|---|---|---|---|---|
@@ -207,6 +211,63 @@ Before the arcs rows, the clock gate's list gave 240 values and the same worst p
 ### Hand-written latch hold
 
 `tests/test_latch.py` compares the hold of a rising D at 20 ps of D and 40 ps of CLK at tt_fresh, 1.44 fF on Q, with a deck written without the bench's code, `tests/cases/latch_hold.sp`, which bisects in its `.control` block on its own measure of Q's peak. In run T our search gave 7.88 ps and the deck 7.86 ps. The deck's value moved by at most 0.009 ps with a maximum step of 2, 1, 0.5 or 0.25 ps. At that point Q rises to the full supply when D comes 0 ps after CLK falls, peaks at 0.37 V and comes back at +5 ps, at 0.095 V at +7.5 ps and at 0.061 V at +8 ps. The level past half the supply would call +5 ps a pass.
+
+## The set/reset flop
+
+Run S12 characterised DFFASRHQNx1 at tt_fresh and tt_10y in the sample, with RESETN pulsing in one cycle in fifty and SETN tied off during the stress session. Every delay, transition and constraint table that it builds joined both libraries, and none was left out.
+
+`signoff run signoff/toage.toml` on run S12's libraries ended in SIGNOFF PASS with all 400 arcs items, 120 of them the set/reset flop's, and a kit median of 3.24 % over 3,234 entries at tt_fresh. The cell's own median, taken from `models/reference.tt_fresh.csv` as for the latch, is 3.00 % over its 1,666 entries, the 34 delay and transition tables of clock-to-QN and of every preset and clear group. The worst item is the share of its bound that it uses.
+
+| corner | worst arcs item | table | ngspice | error |
+|---|---|---|---|---|
+| tt_fresh | QN fall delay from SETN when (!CLK * !D * RESETN), 15 ps and 4.32 fF | 53.27 ps | 54.03 ps | 0.76 ps (1.41 %), 0.28 of the bound |
+| tt_10y | QN fall delay from SETN when (!CLK * !D * RESETN), 240 ps and 8.64 fF | 115.6 ps | 117.8 ps | 2.24 ps (1.90 %), 0.38 of the bound |
+
+Signoff's arcs check did not simulate seven of the cell's groups at either corner, SETN's clear and preset with RESETN low and the plain group of SETN's preset, and noted that no allowed input sequence shows them. Those are the groups in which both asynchronous pins are active at once. The pending row `plan:tool:set_reset_both_active` holds them, and the cell's unseen points, which hold five points of each of those tables at both corners, stand in for the check.
+
+### Single points
+
+At 20 ps of the pin and 40 ps of CLK, tt_fresh, run A searched each check and ran each preset and clear group at 20 ps and two loads, beside the kit's tables. The hand-written deck `tests/cases/recovery_hand.sp` bisects RESETN's recovery by its own reference run and its own measure of QN's level, and gave −27.70 ps against our −27.74 ps. `tests/test_set_reset.py` runs that comparison.
+
+| arc at 20 ps and 40 ps | ours | the kit's |
+|---|---|---|
+| RESETN recovery_rising | −27.74 ps | −29.44 ps |
+| RESETN removal_rising | 34.87 ps | 36.93 ps |
+| SETN recovery_rising | −18.62 ps | −18.48 ps |
+| SETN removal_rising | 34.86 ps | 34.13 ps |
+
+Both recoveries are negative, so the flop still captures D when the release comes up to 28 ps after the clock edge, and removal needs the release about 35 ps after it. In run A the preset and clear delays and transitions lay 1.3 to 4.2 % above the kit's, RESETN's preset with CLK high at 80.81 ps against 78.39 ps at 2.88 fF, and each group without a `when` took its values from the slowest of its states, as the kit's plain group equals its slowest `when` group.
+
+### Constraint searches
+
+The table gives each search's grid and refinement checks. A group with a `when` and the plain group share each search. No table was left out after refinement. The worst midpoint left was 0.99 of its limit, in RESETN's recovery at both corners and in SETN's at tt_10y.
+
+| corner | table | grid: trials a point, most, plateaus | refinement checks: points, trials a point, plateaus |
+|---|---|---|---|
+| tt_fresh | D hold_rising fall | 5.84, 15, 8 | 84, 4.46, 10 |
+| tt_fresh | D hold_rising rise | 3.55, 13, 0 | 84, 2.07, 0 |
+| tt_fresh | D setup_rising fall | 3.73, 18, 0 | 102, 3.11, 0 |
+| tt_fresh | D setup_rising rise | 4.41, 15, 0 | 84, 3.52, 0 |
+| tt_fresh | RESETN recovery_rising | 6.06, 13, 7 | 106, 5.41, 19 |
+| tt_fresh | RESETN removal_rising | 7.35, 17, 12 | 84, 5.06, 16 |
+| tt_fresh | SETN recovery_rising | 9.20, 16, 5 | 124, 7.24, 7 |
+| tt_fresh | SETN removal_rising | 6.45, 15, 0 | 84, 2.07, 0 |
+| tt_10y | D hold_rising fall | 5.22, 15, 1 | 130, 4.72, 1 |
+| tt_10y | D hold_rising rise | 3.24, 8, 0 | 84, 2.07, 0 |
+| tt_10y | D setup_rising fall | 4.22, 12, 0 | 102, 3.82, 0 |
+| tt_10y | D setup_rising rise | 5.45, 14, 0 | 84, 5.24, 0 |
+| tt_10y | RESETN recovery_rising | 6.16, 14, 11 | 150, 6.65, 32 |
+| tt_10y | RESETN removal_rising | 7.73, 14, 7 | 84, 2.76, 4 |
+| tt_10y | SETN recovery_rising | 9.84, 14, 4 | 103, 8.15, 5 |
+| tt_10y | SETN removal_rising | 6.73, 15, 0 | 84, 2.07, 0 |
+
+The cell's searches held 32 plateau points of 392 grid points at tt_fresh and 23 at tt_10y, and 52 of 752 and 42 of 821 refinement checks. The whole sample of run S12, seven cells, held 199 plateaus among 5,488 grid points and 608 among 16,771 refinement checks, each table of a shared search counted once for each group that takes it. The cell's cost is in Cost of the constraint tables.
+
+### Margin and unseen points
+
+`toage margin` with the pending list found no arc of the cell short at tt_10y. The least margin, 1.169, belongs to RESETN's recovery, whose least point moves by −0.82 ps at 80 and 5 ps. SETN is never active in the stress session, so the PMOS it gates do not shift, but the NMOS it gates are stressed throughout, and each SETN arc still moves by more than twice its tolerance at the median.
+
+UNSEEN_TABLE
 
 ## Unseen points
 
@@ -414,6 +475,8 @@ The goal of at most 5 trials a point on average is met on the sample's 7 × 7 gr
 The seven seed cells have 96 constraint tables of 7 × 7 points at a corner: 92 of the six R cells and 4 of the SL twin. At three fresh and six aged corners, with run S6's 1.39 core-seconds a fresh grid point, 1.67 an aged one and 86.1 core-seconds of refinement a table, the tables would take 39.2 core-hours, 18.6 for the grids and 20.7 for the refinement. By the same reckoning run S5's method would take about 275 core-hours, with 8.01 core-seconds a grid point and 751 core-seconds of refinement a table. The design's goal for the whole library is 20 core-hours (R16), and the constraint tables alone exceed it, so `signoff/pending` holds it. The clock-to-Q sessions add to this. Run S5's took 86 core-seconds for each 7 × 7 delay group of the sample's cells, and the seven cells have 26 delay groups in the kit's Liberty, which at nine corners and that rate would take 5.6 core-hours. The other cells' delay benches are not built, so that figure assumes their groups cost what the flop's does.
 
 Run S8 measured the constraint searches of its 96 tables at 20,316 core-seconds, 7,338 for the grids and 12,978 for the refinement, or 212 a table, where run S6 took 2,578 for 16 tables, or 161 a table. The scan flop's groups without a `when` check each midpoint in both their states, and its tables took more added index values. At run S8's rate a table, the seven cells' 96 tables at nine corners would take 50.8 core-hours.
+
+Run S12 built the set/reset flop's 16 constraint tables at each of two corners, eight searches a corner since each group with a `when` shares its side state with the plain group. Its jobs took 16,264 core-seconds in all. The delay and transition sessions, 14 preset and clear groups and clock-to-QN at both corners, took 4,230 in 182 sessions, the capacitance sessions 65, the grid searches 4,945 and the 1,666 refinement checks 7,024. Some fresh grid trials came from the cache of the stopped 4 × 5 build named in run S12's row, so the grids' figure is a lower bound. The cell's constraint tables thus cost 5,985 core-seconds a corner, 374 a written table against run S8's 212. The cell has 28 constraint tables at a corner, twelve of them the non_seq arcs that no bench builds yet. At run S12's rate a table, its 28 tables at nine corners would take 26.2 core-hours and its delay groups 5.3 more, where run S8's rate gave its tables 14.8. With that part measured, the seven cells' 96 tables at nine corners would take 62.1 core-hours, against the goal of 20 for the whole library.
 
 ## Planning a library
 
@@ -656,17 +719,17 @@ Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 25
 
 ## CI time
 
-Run K23, with the latch's and the clock gate's tests and nine planted faults, ended in SIGNOFF PASS after 30 minutes 49 seconds on two cores of an otherwise idle machine. Run K22 took 32 minutes 18 seconds while run S10 shared the machine for its first seven minutes, and run K21 after 35 minutes 54 seconds while run S10's refinement kept the other six cores busy. Run K19 ended in SIGNOFF PASS after 30 minutes 22 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K16, with the plateau rule and the 4 × 5 grid too, took 36 minutes 5 seconds while run S9 kept all eight cores busy. Run K14 took 13 minutes 35 seconds, run K12 15 minutes 29 seconds, run K10 12 minutes 54 seconds, run K9 13 minutes 50 seconds, and run K7, with the bisection, 41 minutes 55 seconds.
+Run K26, with the set/reset flop's tests and ten planted faults, ended in SIGNOFF PASS after 30 minutes 39 seconds on two cores while run S12's refinement ran eight workers on all eight cores, and run K25, one commit earlier, after 28 minutes 12 seconds while run S12's fresh tables used the other six. Run K23, with the latch's and the clock gate's tests and nine planted faults, ended in SIGNOFF PASS after 30 minutes 49 seconds on two cores of an otherwise idle machine. Run K22 took 32 minutes 18 seconds while run S10 shared the machine for its first seven minutes, and run K21 after 35 minutes 54 seconds while run S10's refinement kept the other six cores busy. Run K19 ended in SIGNOFF PASS after 30 minutes 22 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K16, with the plateau rule and the 4 × 5 grid too, took 36 minutes 5 seconds while run S9 kept all eight cores busy. Run K14 took 13 minutes 35 seconds, run K12 15 minutes 29 seconds, run K10 12 minutes 54 seconds, run K9 13 minutes 50 seconds, and run K7, with the bisection, 41 minutes 55 seconds.
 
-| step | run K7 | run K9 | run K10 | run K12 | run K14 | run K16 | run K19 | run K21 | run K22 | run K23 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| system packages | 0 s | 0 s | 1 s | 0 s | 0 s | 0 s | 1 s | 0 s | 0 s | 1 s |
-| Python environment | 77 s | 44 s | 37 s | 46 s | 44 s | 94 s | 93 s | 88 s | 86 s | 78 s |
-| tests | 619 s, 296 passed | 260 s, 348 passed | 251 s, 374 passed | 330 s, 440 passed and 1 listed miss | 280 s, 443 passed and 1 listed miss | 629 s | 630 s, 530 passed | 681 s, 636 passed | 666 s, 637 passed | 602 s, 637 passed |
-| CI sample | 1,251 s | 315 s | 215 s | 270 s | 243 s | 807 s | 632 s | 760 s | 630 s | 633 s |
-| unseen points | 239 s, 44 points | 56 s, 44 points | 96 s, 60 points | 94 s, 60 points | 101 s, 60 points | 266 s, 61 points | 145 s, 61 points | 225 s, 61 points | 196 s, 61 points | 201 s, 61 points |
-| margin | 3 s | 2 s | 2 s | 1 s | 1 s | 5 s | 5 s | 3 s | 6 s | 6 s |
-| signoff, planted faults included | 327 s, six | 153 s, six | 172 s, six | 189 s, six | 146 s, seven | 363 s, eight | 316 s, eight | 397 s, nine | 354 s, nine | 328 s, nine |
+| step | run K7 | run K9 | run K10 | run K12 | run K14 | run K16 | run K19 | run K21 | run K22 | run K23 | run K25 | run K26 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| system packages | 0 s | 0 s | 1 s | 0 s | 0 s | 0 s | 1 s | 0 s | 0 s | 1 s | 0 s | 0 s |
+| Python environment | 77 s | 44 s | 37 s | 46 s | 44 s | 94 s | 93 s | 88 s | 86 s | 78 s | 70 s | 66 s |
+| tests | 619 s, 296 passed | 260 s, 348 passed | 251 s, 374 passed | 330 s, 440 passed and 1 listed miss | 280 s, 443 passed and 1 listed miss | 629 s | 630 s, 530 passed | 681 s, 636 passed | 666 s, 637 passed | 602 s, 637 passed | 617 s, 773 passed | 621 s, 774 passed |
+| CI sample | 1,251 s | 315 s | 215 s | 270 s | 243 s | 807 s | 632 s | 760 s | 630 s | 633 s | 528 s | 575 s |
+| unseen points | 239 s, 44 points | 56 s, 44 points | 96 s, 60 points | 94 s, 60 points | 101 s, 60 points | 266 s, 61 points | 145 s, 61 points | 225 s, 61 points | 196 s, 61 points | 201 s, 61 points | 183 s, 61 points | 187 s, 61 points |
+| margin | 3 s | 2 s | 2 s | 1 s | 1 s | 5 s | 5 s | 3 s | 6 s | 6 s | 3 s | 4 s |
+| signoff, planted faults included | 327 s, six | 153 s, six | 172 s, six | 189 s, six | 146 s, seven | 363 s, eight | 316 s, eight | 397 s, nine | 354 s, nine | 328 s, nine | 290 s, ten | 386 s, ten |
 
 The CI sample of run K19 took 124 s for the stress session, 259 s for the fresh tables with the clock-to-Q and capacitance sessions, and 237 s for the aged tables. Its 160 grid points took 5.63 trials a point on average and at most 16, and 4 of them were plateaus, all in hold of a falling D at a 320 ps D slew. Its tests took more than twice run K14's, and run K19 started while the unseen points of run S9 still ran on the other six cores for its first seven minutes.
 

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 import pytest
-from latch_hold import hand_hold
+from hand_decks import hand_hold
 
 from toage import bench, constraint, kit, kitcell, netlist
 

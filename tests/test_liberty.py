@@ -242,25 +242,35 @@ def scan_tables():
     """Every setup and hold group of the scan flop, each table with values of its own."""
     tables = made_up_tables()
     tables["capacitance"] |= {"SE": {"rise": 1.0, "fall": 1.1}, "SI": {"rise": 0.55, "fall": 0.56}}
-    slews = [5.0, 40.0, 160.0, 320.0]
     groups = [arc for arc in kitcell.read(SCAN, "tt").arcs if arc.key[2] in ("setup_rising", "hold_rising")]
     for number, arc in enumerate(groups):
-        tables["timing"][arc.group] = {
-            kind: {"index_1": slews, "index_2": slews,
-                   "values": np.add.outer(np.arange(4) * 1.3, np.arange(4) * 0.4) + number + 0.5 * side}
-            for side, kind in enumerate(("rise_constraint", "fall_constraint"))}
+        tables["timing"][arc.group] = constraint_tables(("rise_constraint", "fall_constraint"), number, 0.5)
     return tables
+
+
+def constraint_tables(kinds, offset, step):
+    """4 x 4 constraint tables whose corners all differ, each kind step above the one before."""
+    slews = [5.0, 40.0, 160.0, 320.0]
+    return {kind: {"index_1": slews, "index_2": slews,
+                   "values": np.add.outer(np.arange(4) * 1.3, np.arange(4) * 0.4) + offset + step * side}
+            for side, kind in enumerate(kinds)}
+
+
+def read_back(path, cell, tables):
+    """The written cell's tables, each of which must hold the values given."""
+    read = liberty.cell_tables(path, cell)
+    for group, kinds in tables["timing"].items():
+        for kind, given in kinds.items():
+            values = given if kind in DELAY_TABLES else given["values"]
+            assert np.allclose(read[group + (kind,)][2], values, rtol=1e-6)
+    return read
 
 
 def test_each_when_group_is_written_with_its_own_tables(tmp_path):
     path = tmp_path / "scan.lib"
     tables = scan_tables()
     write(path, cell=SCAN, tables=tables)
-    read = liberty.cell_tables(path, SCAN)
-    for group, kinds in tables["timing"].items():
-        for kind, given in kinds.items():
-            values = given if kind in DELAY_TABLES else given["values"]
-            assert np.allclose(read[group + (kind,)][2], values, rtol=1e-6)
+    read = read_back(path, SCAN, tables)
     whens = {key[3] for key in read if key[:3] == ("SE", "CLK", "setup_rising")}
     assert whens == {"(D * !SI)", "(!D * SI)", ""}
     run_sta(tmp_path, path, [SCAN])
@@ -287,17 +297,13 @@ def set_reset_tables():
     build, each table with values of its own; the pulse-width and non_seq groups stay out."""
     tables = made_up_tables()
     tables["capacitance"] |= {"RESETN": {"rise": 0.7, "fall": 0.71}, "SETN": {"rise": 1.0, "fall": 1.01}}
-    slews = [5.0, 40.0, 160.0, 320.0]
     tables["timing"] = {}
     for number, arc in enumerate(kitcell.read(SET_RESET, "tt").arcs):
         grid = np.add.outer(np.arange(7) * 3.1, np.arange(7) * 0.7) + 10.0 + number
         if arc.key[2] in ("rising_edge", "preset", "clear"):
             tables["timing"][arc.group] = {kind: grid + 0.25 * side for side, kind in enumerate(arc.tables)}
         elif arc.key[2] in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising"):
-            tables["timing"][arc.group] = {
-                kind: {"index_1": slews, "index_2": slews,
-                       "values": np.add.outer(np.arange(4) * 1.3, np.arange(4) * 0.4) - 20.0 + number + side}
-                for side, kind in enumerate(arc.tables)}
+            tables["timing"][arc.group] = constraint_tables(arc.tables, number - 20.0, 1.0)
     return tables
 
 
@@ -305,12 +311,8 @@ def test_the_set_reset_flop_keeps_its_preset_clear_recovery_and_removal_groups(t
     path = tmp_path / "set_reset.lib"
     tables = set_reset_tables()
     write(path, cell=SET_RESET, tables=tables)
-    read = liberty.cell_tables(path, SET_RESET)
+    read = read_back(path, SET_RESET, tables)
     assert {key[:4] for key in read} == set(tables["timing"])
-    for group, kinds in tables["timing"].items():
-        for kind, given in kinds.items():
-            values = given if kind in DELAY_TABLES else given["values"]
-            assert np.allclose(read[group + (kind,)][2], values, rtol=1e-6)
     # SETN's fall clears QN and its rise with RESETN low presets it, each group with the kit's sense.
     written = {(arc.key, arc.when): arc for arc in liberty.kit_arcs(path, SET_RESET)}
     kit_arcs = {(arc.key, arc.when): arc for arc in kitcell.read(SET_RESET, "tt").arcs}

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from recovery_hand import hand_recovery
+from hand_decks import hand_recovery
 
 from toage import bench, constraint, kit, kitcell, netlist, states
 

@@ -236,7 +236,7 @@ At 20 ps of the pin and 40 ps of CLK, tt_fresh, run A searched each check and ra
 | SETN recovery_rising | −18.62 ps | −18.48 ps |
 | SETN removal_rising | 34.86 ps | 34.13 ps |
 
-Both recoveries are negative, so the flop still captures D when the release comes up to 28 ps after the clock edge, and removal needs the release about 35 ps after it. In run A the preset and clear delays and transitions lay 1.3 to 4.2 % above the kit's, RESETN's preset with CLK high at 80.81 ps against 78.39 ps at 2.88 fF, and each group without a `when` took its values from the slowest of its states, as the kit's plain group equals its slowest `when` group.
+Both recoveries are negative, so the flop still captures D when RESETN is released up to 28 ps after the clock edge, or SETN up to 19 ps, and removal needs the release about 35 ps after it. In run A the preset and clear delays and transitions lay 1.3 to 4.2 % above the kit's, RESETN's preset with CLK high at 80.81 ps against 78.39 ps at 2.88 fF, and each group without a `when` took its values from the slowest of its states, as the kit's plain group equals its slowest `when` group.
 
 ### Constraint searches
 
@@ -261,13 +261,19 @@ The table gives each search's grid and refinement checks. A group with a `when` 
 | tt_10y | SETN recovery_rising | 9.84, 14, 4 | 103, 8.15, 5 |
 | tt_10y | SETN removal_rising | 6.73, 15, 0 | 84, 2.07, 0 |
 
-The cell's searches held 32 plateau points of 392 grid points at tt_fresh and 23 at tt_10y, and 52 of 752 and 42 of 821 refinement checks. The whole sample of run S12, seven cells, held 199 plateaus among 5,488 grid points and 608 among 16,771 refinement checks, each table of a shared search counted once for each group that takes it. The cell's cost is in Cost of the constraint tables.
+The cell's searches held 32 plateau points of 392 grid points at tt_fresh and 23 at tt_10y, and 52 of 752 and 42 of 821 refinement checks. By the counts that `toage lib` printed, the whole sample of run S12, seven cells, held 199 plateaus among 5,488 grid points and 608 among 16,771 refinement checks. The cell's cost is in Cost of the constraint tables.
 
 ### Margin and unseen points
 
 `toage margin` with the pending list found no arc of the cell short at tt_10y. The least margin, 1.169, belongs to RESETN's recovery, whose least point moves by −0.82 ps at 80 and 5 ps. SETN is never active in the stress session, so the PMOS it gates do not shift, but the NMOS it gates are stressed throughout, and each SETN arc still moves by more than twice its tolerance at the median.
 
-UNSEEN_TABLE
+Run S12 judged `tests/cases/unseen_set_reset_points.csv` with the pending list, 500 values at 250 points, and it passed. No group of the cell is left out, so every point was judged.
+
+| values | worst error | share of the bound | where |
+|---|---|---|---|
+| 160 constraint values, 7.9 trials a search on average | +1.51 ps | 0.39 | RESETN recovery_rising at 290 and 300 ps, tt_10y |
+| 340 delay and transition values | −1.38 ps | 0.22 | QN fall delay from SETN when (CLK * !RESETN) at 250 ps and 8 fF, tt_10y |
+| of those, 140 of the seven groups that signoff did not simulate | −1.38 ps | 0.22 | the same point |
 
 ## Unseen points
 

@@ -100,7 +100,7 @@ Benches are SPICE deck templates in `toage/decks/`. The benches and the Liberty 
 
 A cell with more data inputs than D, such as the scan flop with SE and SI, is benched in side states (`toage/states.py`). A side state names the input that the bench moves and the level at which it holds each other data input. We evaluate the ff group's `next_state` and the output's `function` for each state, so the captured value and the output's edge follow from the kit's own Liberty. A setup or hold group of the kit takes the states that its `when` allows and in which its pin decides what the clock edge captures. SE setup `when (D * !SI)`, for instance, holds D high and SI low, and the SE group without a `when` covers both states in which D and SI differ. Each state's table is searched on its own, a group without a `when` takes the larger value of its states at each point, and groups that share a state share its search. The clock-to-QN arc has no `when`, so its sessions cover every level of D, SE and SI between them, four for the scan flop, and at each point and output edge its delay is that of the slowest state, with the transition of the same state. `toage lib` prints how many points each state won.
 
-The set/reset flop's ff group adds `clear` and `preset`. Clear forces the stored value low and preset high, and where both are active the kit's `clear_preset_var1` decides, which is low for DFFASRHQNx1, so SETN low clears QN even while RESETN is low. A clock edge stores nothing while either is active, so clock-to-QN takes the one state with SETN and RESETN high, and a setup, hold, recovery or removal group takes only the states in which no other input holds a clear or preset active. RESETN's recovery and removal thus hold D high and SETN high, where the released flop captures a 0 and QN falls, and SETN's hold D low and RESETN high. A preset or clear group takes every level of CLK, D and the other asynchronous pin that its `when` allows and in which the pin's fall or rise makes the group's edge of QN. Where QN already holds the level that the edge forces, as for RESETN's preset with SETN high, the other pin first forces the opposite level and is released while the pin is high. The pin's rise then moves nothing and only its fall is measured. These preparing levels keep CLK where it is, since a level alone makes no clock edge. SETN's rise with RESETN low is a preset of QN, and its fall in the same state a clear, so those groups share their sessions.
+The set/reset flop's ff group adds `clear` and `preset`. Clear forces the stored value low and preset high, and where both are active the kit's `clear_preset_var1` decides, which is low for DFFASRHQNx1, so SETN low clears QN even while RESETN is low. A clock edge stores nothing while either is active, so clock-to-QN takes the one state with SETN and RESETN high, and a setup, hold, recovery or removal group takes only the states in which no other input holds a clear or preset active. RESETN's recovery and removal thus hold D high and SETN high, where the released flop captures a 0 and QN falls, and SETN's hold D low and RESETN high. A preset or clear group takes every level of CLK, D and the other asynchronous pin that its `when` allows and in which the pin's fall or rise makes the group's edge of QN. Where QN already holds the level that the edge forces, as for RESETN's preset with SETN high, the other pin first forces the opposite level and is released while the pin is high. RESETN's rise then moves nothing and only its fall is measured. SETN's rise, with RESETN still low, presets QN and is measured but not taken. These preparing levels keep CLK where it is, since a level alone makes no clock edge. SETN's rise with RESETN low is a preset of QN, and its fall in the same state a clear, so those groups share their sessions.
 
 The latch's and the clock gate's states come from their latch and statetable groups in the same way. The latch passes D to Q only while CLK is high, so its D to Q group has the one state CLK high. The clock gate's latch is open while CLK is low, and GCLK is CLK and the latched enable. Its groups follow the kit's three timing groups (R14).
 

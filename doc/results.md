@@ -13,6 +13,7 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 | K25 | `.ci/run` on a clean clone of commit fdcc1bd, under `taskset -c 0,1` with an empty HOME, while run S12's fresh tables used the other six cores | a clean clone, 2026-12-21 |
 | S12 | `toage run` on `scenarios/sample.toml` with the set/reset flop added, at commit 459aa30, with 6 workers under `taskset -c 2-7` and the bench cache that an interrupted start of the same build at commit 4380fbf, without the set/reset flop, had begun from empty, with the sessions that a stopped build of the set/reset flop alone at tt_fresh on the CI sample's 4 × 5 grid had left in it; stopped early in the refinement and started again from the cache with 8 workers and no core set. From that cache, merged libraries, `signoff run signoff/toage.toml`, `toage unseen` on `tests/cases/unseen_set_reset_points.csv` and `toage margin` with the pending list | a clean clone, 2026-12-21 |
 | A | single points of the set/reset flop at tt_fresh at 20 ps of the pin and 40 ps of CLK on the working tree that became commit 459aa30: trials of RESETN's and SETN's recovery and removal at offsets of −40 to +40 ps, a search of each, and the preset and clear sessions of every group at 20 ps and 2.88 and 11.52 fF, beside the kit's tables; and `tests/cases/recovery_hand.sp` at the same point | scratch scripts, 2026-12-21, not kept |
+| K24 | `.ci/run` on a clean clone of commit e8ab654, under `taskset -c 0,1` with an empty HOME, on an otherwise idle machine, which ended in SIGNOFF PASS after 30 min 36 s | a clean clone, 2026-12-21 |
 | K23 | `.ci/run` on a clean clone of commit 1ec21b8, under `taskset -c 0,1` with an empty HOME, on an otherwise idle machine | a clean clone, 2026-12-21 |
 | K22 | `.ci/run` on a clean clone of commit d4c1176, under `taskset -c 0,1` with an empty HOME, while run S10's library step and sign-off used the other six cores for its first seven minutes | a clean clone, 2026-12-21 |
 | K21 | `.ci/run` on a clean clone of commit 7851972, under `taskset -c 0,1` with an empty HOME, while run S10's refinement used the other six cores | a clean clone, 2026-12-21 |

@@ -1,4 +1,5 @@
 import argparse
+import time
 
 import pandas as pd
 import pytest
@@ -69,3 +70,47 @@ def test_garbled_point(text):
 
 def test_point():
     assert cli.point("320:46.08") == (320.0, 46.08)
+
+
+class Sleeper:
+    """A made-up job of known length: a session of one part, or a search that gives its parts."""
+
+    def __init__(self, name, seconds, part="", parts=None):
+        self.name, self.cost, self.part = name, seconds, part
+        self.seconds, self.parts = seconds, parts
+
+    def execute(self, build, version):
+        time.sleep(self.seconds)
+        results = {"spent": self.parts} if self.parts else {}
+        return results, self.seconds
+
+
+def test_the_ledger_adds_up_a_pool_of_two(build, monkeypatch):
+    """Longest first on two workers: A (0.6 s) on one, B (0.4 s) then C (0.2 s) on the other. The pool stands
+    0.6 s on two cores, 1.2 core-seconds, and the jobs are busy for 1.2, so by hand nothing is idle. A second
+    pool runs D (0.4 s) alone on two workers: 0.8 core-seconds, 0.4 of them idle."""
+    monkeypatch.setattr(bench.kit, "ngspice_version", lambda: "made up")
+    ledger = cost.Ledger()
+    bench.run_jobs([Sleeper("cellA/tt_fresh/a", 0.6, parts={"grid trials": 0.5, "reference runs": 0.1}),
+                    Sleeper("cellB/tt_fresh/b", 0.4, "capacitance"),
+                    Sleeper("cellA/tt_fresh/c", 0.2, "delay and transition")], build, pool_size=2, ledger=ledger)
+    assert ledger.pools == pytest.approx(1.2, abs=0.06)
+    assert ledger.idle() == pytest.approx(0.0, abs=0.06)
+    bench.run_jobs([Sleeper("cellB/tt_10y/d", 0.4, "refinement checks")], build, pool_size=2, ledger=ledger)
+    assert ledger.pools == pytest.approx(2.0, abs=0.1)
+    assert ledger.idle() == pytest.approx(0.4, abs=0.1)
+    table = ledger.table().set_index("cell")
+    assert table.loc["cellA", "grid trials"] == pytest.approx(0.5)
+    assert table.loc["cellA", "delay and transition"] == pytest.approx(0.2)
+    assert table.loc["cellB", "refinement checks"] == pytest.approx(0.4)
+    assert table.loc["all cells", "all parts"] == pytest.approx(1.6)
+    assert "| cellA | 0.2 |" not in ledger.text()  # whole core-seconds in the text
+    assert "| all cells | 0 | 0 | 0 | 0 | 0 | 0 | 2 |" in ledger.text()
+
+
+def test_a_cached_job_costs_nothing_and_an_unknown_part_fails():
+    ledger = cost.Ledger()
+    ledger.add(Sleeper("cellA/tt_fresh/a", 0.1, "grid trials"), {}, None)
+    assert ledger.busy == {}
+    with pytest.raises(cost.CostError, match="no part 'trial'"):
+        ledger.add(Sleeper("cellA/tt_fresh/a", 0.1, "trial"), {}, 0.1)

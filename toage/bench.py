@@ -51,6 +51,7 @@ class Job:
     expect: list  # result names the session must print
     labels: dict = dataclasses.field(default_factory=dict)  # each transient's marker: the point it simulates
     cost: float = 0.0  # estimated time points, so that the longest sessions start first
+    part: str = ""  # its part of a library build's cost table
 
     def execute(self, build, version):
         return run_session(self, build, version)
@@ -126,7 +127,7 @@ def workers():
     return int(os.environ.get("TOAGE_WORKERS", len(os.sched_getaffinity(0))))
 
 
-def run_jobs(jobs, build, pool_size=None, report=None, seconds=None):
+def run_jobs(jobs, build, pool_size=None, report=None, seconds=None, ledger=None):
     """Run the jobs, longest first, each session in its own folder with one ngspice thread; return {name: results}.
 
     A job is a session (Job) or anything else with a name, a cost and execute(build, version), such as the
@@ -134,14 +135,16 @@ def run_jobs(jobs, build, pool_size=None, report=None, seconds=None):
 
     Every job runs even when another fails, so the cache keeps all that succeeded, and then the failures are
     raised together. report, where given, takes a line as each session ends, and seconds, where given, takes
-    each job's seconds, or None where the cache held it.
+    each job's seconds, or None where the cache held it. ledger, where given, books each job's seconds and the
+    pool's wall time (cost.Ledger).
     """
     names = [job.name for job in jobs]
     if len(set(names)) != len(names):
         raise BenchError(f"two jobs share a name: {sorted({name for name in names if names.count(name) > 1})}")
     version = kit.ngspice_version()
     found, failures = {}, []
-    with concurrent.futures.ThreadPoolExecutor(max_workers=pool_size or workers()) as pool:
+    started, size = time.monotonic(), pool_size or workers()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=size) as pool:
         futures = {pool.submit(job.execute, build, version): job for job in sorted(jobs, key=lambda job: -job.cost)}
         for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
             job = futures[future]
@@ -150,11 +153,15 @@ def run_jobs(jobs, build, pool_size=None, report=None, seconds=None):
                 outcome = "cached" if spent is None else f"{spent:.0f} s"
                 if seconds is not None:
                     seconds[job.name] = spent
+                if ledger is not None:
+                    ledger.add(job, found[job.name], spent)
             except (ngspice.SimulationError, BenchError, OSError) as error:
                 failures.append(f"{job.name}: {error}")
                 outcome = "failed"
             if report:
                 report(f"[{done}/{len(jobs)}] {job.name}: {outcome}")
+    if ledger is not None:
+        ledger.pool(time.monotonic() - started, size)
     if failures:
         raise BenchError("; ".join(sorted(failures)))
     return found
@@ -223,7 +230,8 @@ def clock_to_q_job(kit_cell, corner, netlist_path, pin, state, slews=None, loads
     span = f"{slews[0]:g}" if len(slews) == 1 else f"{slews[0]:g}-{slews[-1]:g}"
     where = f"/{state.pin} with {state.label}" if state.label else ""
     meta = {"slews": slews, "loads": loads, "first": first, "second": second, "settling": settling, "state": state}
-    return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge{where}/{span}ps", deck, expect, labels, cost), meta
+    return Job(f"{cell}/{corner}/{pin}_{CLOCK}_rising_edge{where}/{span}ps", deck, expect, labels, cost,
+               "delay and transition"), meta
 
 
 def _two_edge_fields(kit_cell, process, times, edges, slews, loads, settling):
@@ -380,7 +388,8 @@ def combinational_job(kit_cell, corner, netlist_path, kit_arc, state, slews=None
     where = f" with {state.label}" if state.label else ""
     meta = {"slews": slews, "loads": loads, "first": first, "second": second, "settling": settling, "state": state,
             "taken": (second,) if state.prepare is not None else (first, second)}
-    return Job(f"{kit_cell.name}/{corner}/{related}_{pin}{where}/{span}ps", deck, expect, labels, cost), meta
+    return Job(f"{kit_cell.name}/{corner}/{related}_{pin}{where}/{span}ps", deck, expect, labels, cost,
+               "delay and transition"), meta
 
 
 def _first_measures(related, pin, edge):
@@ -470,7 +479,7 @@ def capacitance_job(kit_cell, corner, netlist_path, pin):
     labels = {str(number): ", ".join(f"{other} {'high' if level else 'low'}" for other, level in zip(side, values))
               for number, values in enumerate(levels)}
     return Job(f"{cell}/{corner}/{pin}_capacitance", deck, expect, labels,
-               len(levels) * times["STOP"] / CAPACITANCE_STEP_PS)
+               len(levels) * times["STOP"] / CAPACITANCE_STEP_PS, "capacitance")
 
 
 def capacitance_values(results):

@@ -237,7 +237,7 @@ def plateau_text(tables):
     return f"Plateau points, whose value is the plateau's passing-side edge: {'; '.join(named)}."
 
 
-def refine_tables(tables, build):
+def refine_tables(tables, build, ledger=None):
     """Midpoint refinement of every constraint table. Each round checks the needed points of all tables, each as
     a job of its own, so that the pool stays full: a midpoint by the decision of two trials at the ends of its
     band in each side state, searched in full only where they show a miss, and a grid point that holds only a
@@ -278,8 +278,8 @@ def refine_tables(tables, build):
                     f"{table.name}/refinement {round_number} at {row:g}:{column:g}", band,
                     [arc_.name for arc_ in owned])))
         spent = {}
-        bench.run_jobs(references, build, seconds=spent)
-        results = bench.run_jobs([job for *_, job in jobs], build, report=_say)
+        bench.run_jobs(references, build, seconds=spent, ledger=ledger)
+        results = bench.run_jobs([job for *_, job in jobs], build, report=_say, ledger=ledger)
         for table, row, column, job in jobs:
             decided = bool(results[job.name]["decided:0"])
             point = Point.of(results[job.name], "0", row, column, refinement="decided" if decided else "searched")
@@ -405,6 +405,7 @@ def characterise(sc, build, pending_path=None):
     search. An arc with a table that still misses after refinement is left out of its library, and must stand
     in the pending list. So is an arc whose table an unseen-point or arcs row of the pending list names."""
     label = run_label()
+    ledger = cost.Ledger()
     missed = {name: (key, "an unseen point") for name, key in unseen_rows(sc, pending_path).items()}
     missed |= {name: (key, "signoff's arcs check") for name, key in arcs_rows(sc, pending_path).items()}
     plan, searches = [], {}
@@ -446,21 +447,21 @@ def characterise(sc, build, pending_path=None):
                 for job, _ in rows}
     jobs = list(sessions.values()) + [job for *_, cap_jobs, _ in plan for job in cap_jobs.values()] + first
     started = time.monotonic()
-    results = bench.run_jobs(jobs, build, report=_say)
+    results = bench.run_jobs(jobs, build, report=_say, ledger=ledger)
     _say(f"benches: {len(jobs)} jobs in {time.monotonic() - started:.0f} s")
     aged = [search for search in searches.values() if fresh_of(search) is not None]
     for search in aged:
         search.base = results[fresh_of(search).name]
     if aged:
         started = time.monotonic()
-        results |= bench.run_jobs(aged, build, report=_say)
+        results |= bench.run_jobs(aged, build, report=_say, ledger=ledger)
         _say(f"aged constraint searches: {len(aged)} in {time.monotonic() - started:.0f} s")
     for table in all_tables:
         take_grid(table, results)
     grid_points = [point for search in searches.values() for point in search_points(search, results[search.name])]
     if sc.refine:
         started = time.monotonic()
-        refine_tables(all_tables, build)
+        refine_tables(all_tables, build, ledger)
         _say(f"refinement: {time.monotonic() - started:.0f} s")
     if grid_points:
         _say(cost_line("constraint grids", grid_points))
@@ -516,6 +517,9 @@ def characterise(sc, build, pending_path=None):
         netlist.write(Path(build) / "cells" / corner / f"{cell}.constraints.csv", constraint_report(tables))
         netlist.write(Path(build) / "cells" / corner / f"{cell}.constraint_tables.csv", table_summary(tables))
         _say(f"wrote {build}/cells/{corner}/{cell}.lib")
+    netlist.write(Path(build) / "cost" / "lib.csv", ledger.table().to_csv(index=False, float_format="%.1f"))
+    print(f"\nCore-seconds of the sessions that ran in this build of scenario {sc.name}, run {label}, on "
+          f"{bench.workers()} workers; sessions from the bench cache count nothing.\n\n{ledger.text()}", flush=True)
 
 
 def calibrate(path, build):

@@ -582,7 +582,8 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     })
     expect = ["points:trial", "judged", "final"] + (["delay"] if reference else [])
     label = f"{data_slew:g} ps on {arc_.data}, {clock_slew:g} ps on {bench.CLOCK}, offset {offset:.4f} ps"
-    job = bench.Job(f"{arc_.name} {label}", deck, expect, {"trial": f"offset {offset:.4f} ps"})
+    job = bench.Job(f"{arc_.name} {label}", deck, expect, {"trial": f"offset {offset:.4f} ps"},
+                    part="reference runs" if reference else "")
     return job, times
 
 
@@ -624,7 +625,8 @@ def _latch_trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     expect = ["points:trial", "judged", "held", "highest", "lowest", "area", "final"] + (
         ["delay"] if reference and arc_.criterion != GLITCH else [])
     label = f"{data_slew:g} ps on {arc_.data}, {clock_slew:g} ps on {bench.CLOCK}, offset {offset:.4f} ps"
-    job = bench.Job(f"{arc_.name} {label}", deck, expect, {"trial": f"offset {offset:.4f} ps"})
+    job = bench.Job(f"{arc_.name} {label}", deck, expect, {"trial": f"offset {offset:.4f} ps"},
+                    part="reference runs" if reference else "")
     return job, times
 
 
@@ -673,31 +675,35 @@ def reference_job(arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS):
 class Sessions:
     """The trials of one job, each a cached session, with their count, time points and seconds."""
 
-    def __init__(self, build, version):
+    def __init__(self, build, version, trial_part="grid trials"):
         self.build, self.version = build, version
+        self.trial_part = trial_part
         self.references = {}  # (arc name, clock slew, data slew): clock-to-Q in ps
         self.widths = {}  # the same keys: a clock gate's pulse width in ps
         self.reference_runs = 0
         self.time_points = []  # of each session in order
         self.seconds = 0.0
+        self.spent = {}  # seconds by part of the cost table
         self.ran = False
 
-    def _run(self, job):
+    def _run(self, job, part):
         results, seconds = bench.run_session(job, self.build, self.version)
         self.time_points.append(int(results["points:trial"]))
         if seconds is not None:
             self.seconds += seconds
+            self.spent[part] = self.spent.get(part, 0.0) + seconds
             self.ran = True
         return results
 
-    def reference(self, arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS):
+    def reference(self, arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS, own=False):
         """Clock-to-Q with the data edge REFERENCE_OFFSET_PS away, run once per arc, clock slew and data slew: a
         latch's transparent D-to-Q, a clock gate's CLK-to-GCLK and pulse width, and 0 for a glitch-judged
-        check, whose reference run must keep the output within the glitch bound."""
+        check, whose reference run must keep the output within the glitch bound. own marks a plateau point's
+        reference at its own data slew."""
         key = (arc_.name, clock_slew, data_slew)
         if key not in self.references:
             job, times = reference_job(arc_, clock_slew, data_slew)
-            results = self._run(job)
+            results = self._run(job, "own references" if own else "reference runs")
             self.reference_runs += 1
             vdd = arc_.fields["VDD"]
             if arc_.criterion == GLITCH:
@@ -722,12 +728,12 @@ class Sessions:
 
     def own(self, arc_, data_slew, clock_slew):
         """The judge of a plateau point, on a reference run at the point's own data slew."""
-        return lambda: self.judge(arc_, data_slew, clock_slew, self.reference(arc_, clock_slew, data_slew),
+        return lambda: self.judge(arc_, data_slew, clock_slew, self.reference(arc_, clock_slew, data_slew, own=True),
                                   data_slew)
 
     def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
         job, times = trial_job(arc_, data_slew, clock_slew, offset, reference)
-        results = self._run(job)
+        results = self._run(job, self.trial_part)
         passed, margin = outcome(arc_, results, times, width)
         return Trial(offset, passed, margin)
 
@@ -827,6 +833,7 @@ class TableSearch:
                                      before, sessions)
             if self.report and number * 10 // len(order) > (number - 1) * 10 // len(order):
                 self.report(f"{self.name}: {number} of {len(order)} points")
+        results["spent"] = sessions.spent
         return results, (sessions.seconds if sessions.ran else None)
 
 
@@ -867,7 +874,7 @@ class PointSearch:
         self.cost = float(len(self.arcs) * TRIALS_PER_POINT * TRIAL_POINTS)
 
     def execute(self, build, version):
-        sessions = Sessions(build, version)
+        sessions = Sessions(build, version, "refinement checks")
         rail = self.arcs[0].fields["VDD"] / 2
         try:
             shared = [arc_ for arc_ in self.arcs if arc_.name not in self.owned]
@@ -896,6 +903,7 @@ class PointSearch:
         results = point_results("0", found, max(references.values()), sessions.reference_runs - before_references,
                                 before, sessions)
         results["decided:0"] = int(decided)
+        results["spent"] = sessions.spent
         return results, (sessions.seconds if sessions.ran else None)
 
     def _decide(self, judge, full, plateau_band):

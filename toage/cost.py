@@ -153,3 +153,54 @@ def summary(table):
     for kind, most in table.groupby("kind").points.max().items():
         lines.append(f"Most time points of one {kind} transient: {most}.")
     return "\n".join(lines)
+
+
+# The parts of a library build's core-seconds, in the order of its table.
+PARTS = ("delay and transition", "capacitance", "reference runs", "grid trials", "own references",
+         "refinement checks")
+
+
+class Ledger:
+    """Core-seconds of a library build by cell and part, and the pool's idle core-seconds: the wall time of each
+    pool times its workers, less the sessions' busy time. A job that runs its sessions one after another, such
+    as a table's search, gives its parts in its results under 'spent'; a session gives its own part."""
+
+    def __init__(self):
+        self.busy = {}  # (cell, part): seconds
+        self.pools = 0.0  # wall seconds times workers, summed over the pools
+
+    def add(self, job, results, seconds):
+        """Book a finished job's seconds, None where the cache held it, to its cell and parts."""
+        if seconds is None:
+            return
+        parts = results.get("spent") if isinstance(results.get("spent"), dict) else {job.part: seconds}
+        cell = job.name.split("/")[0]
+        for part, spent in parts.items():
+            if part not in PARTS:
+                raise CostError(f"{job.name}: no part {part!r} in the cost table")
+            self.busy[(cell, part)] = self.busy.get((cell, part), 0.0) + spent
+
+    def pool(self, wall, workers):
+        self.pools += wall * workers
+
+    def idle(self):
+        return self.pools - sum(self.busy.values())
+
+    def table(self):
+        """Core-seconds, one row per cell and a total row, one column per part and a total column."""
+        cells = sorted({cell for cell, _ in self.busy})
+        rows = [{"cell": cell} | {part: self.busy.get((cell, part), 0.0) for part in PARTS} for cell in cells]
+        frame = pd.DataFrame(rows, columns=["cell", *PARTS])
+        frame.loc[len(frame)] = ["all cells", *(frame[part].sum() for part in PARTS)]
+        frame["all parts"] = frame[list(PARTS)].sum(axis=1)
+        return frame
+
+    def text(self):
+        """The table in Markdown, with the idle core-seconds and the pools' total below it."""
+        frame = self.table()
+        lines = ["| cell | " + " | ".join(PARTS) + " | all parts |", "|---" * (len(PARTS) + 2) + "|"]
+        for record in frame.to_dict("records"):
+            lines.append(f"| {record['cell']} | " + " | ".join(f"{record[part]:.0f}" for part in PARTS)
+                         + f" | {record['all parts']:.0f} |")
+        lines += ["", f"Pool idle: {self.idle():.0f} core-seconds of {self.pools:.0f} (wall time times workers)."]
+        return "\n".join(lines)

@@ -244,7 +244,8 @@ class Search:
 
 def search_results(values):
     return {f"{kind}:{i}:{j}": (values[i][j] if kind == "value" else 0 if kind == "plateau" else 1)
-            for kind in ("value", "trials", "references", "time_points", "most_time_points", "seconds", "plateau")
+            for kind in ("value", "trials", "references", "time_points", "most_time_points", "seconds", "plateau",
+                         "slope")
             for i in range(2) for j in range(2)}
 
 
@@ -258,6 +259,7 @@ def test_a_group_of_two_states_takes_the_larger_value_at_each_point(order):
     assert table.grid.tolist() == [[2.0, 5.0], [-3.0, 2.5]]
     assert sorted({point.state for point in table.points}) == ["SE=0,SI=0", "SE=0,SI=1"]
     assert len(table.points) == 8
+    assert table.slopes[(searches[1].arc.name, 40.0, 5.0)] == 1 and len(table.slopes) == 8
 
 
 def test_the_unseen_gate_of_a_cell_the_scenario_lacks_fails(build):
@@ -299,3 +301,74 @@ def test_the_library_comment_names_the_plateau_points_of_its_written_tables():
     assert cli.plateau_text([table]) == ("Plateau points, whose value is the plateau's passing-side edge: "
                                          "D_setup_rising_fall_constraint at 5 and 320 ps.")
     assert cli.plateau_text([]) == "No constraint point of this library is a plateau."
+
+
+class CornerSessions:
+    """Trials whose margin rises 100 mV a picosecond through a kinked constraint, 5 ps larger at ten years: 10 ps
+    plus a tenth of the data slew up to 180 ps, and half of it beyond."""
+
+    judge = constraint.Sessions.judge
+    own = constraint.Sessions.own
+
+    def __init__(self):
+        self.sessions = self.time_points = self.reference_runs = 0
+        self.seconds, self.ran, self.widths, self.spent = 0.0, False, {}, {}
+
+    def __call__(self, build, version, trial_part="grid trials"):
+        return self
+
+    @staticmethod
+    def truth(corner, data_slew):
+        value = 10.0 + 0.1 * data_slew if data_slew < 180 else 28.0 + 0.5 * (data_slew - 180)
+        return value + (5.0 if corner == "tt_10y" else 0.0)
+
+    def reference(self, arc_, clock_slew, data_slew=constraint.REFERENCE_DATA_SLEW_PS, own=False):
+        self.sessions += 1
+        return 50.0
+
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
+        self.sessions += 1
+        margin = float(np.clip(0.1 * (offset - self.truth(arc_.corner, data_slew)), -0.35, 0.35))
+        return constraint.Trial(offset, margin > 0, margin)
+
+    def counts(self):
+        return self.sessions, self.time_points, self.seconds
+
+    def most_time_points(self, since):
+        return 0
+
+
+class ReferenceRun:
+    """A reference run at a new clock slew, which the made-up trials do not need."""
+
+    def __init__(self, arc_, clock_slew):
+        self.name, self.cost, self.part = f"{arc_.name} reference at {clock_slew:g} ps", 0.0, "reference runs"
+
+    def execute(self, build, version):
+        return {}, None
+
+
+def test_an_aged_table_is_refined_after_its_fresh_table_from_the_values_it_added(build, monkeypatch):
+    monkeypatch.setattr(constraint, "Sessions", CornerSessions())
+    monkeypatch.setattr(constraint, "reference_job", lambda arc_, clock_slew: (ReferenceRun(arc_, clock_slew), {}))
+    monkeypatch.setattr(bench.kit, "ngspice_version", lambda: "made up")
+    rows, columns, tables, searches = [5.0, 40.0, 320.0], [5.0, 320.0], [], {}
+    for corner in ("tt_fresh", "tt_10y"):
+        arc_ = constraint.Arc(CELL, corner, "setup_rising", "rise_constraint", "QN", "fall", 0.72, {"VDD": 0.7},
+                              D_STATE)
+        searches[corner] = constraint.TableSearch(arc_, rows, columns)
+        tables.append(cli.ConstraintTable([arc_], ("D", "CLK", "setup_rising", None), rows, columns,
+                                          [searches[corner]]))
+    results = {}
+    pool = bench.Pool(build, pool_size=2)
+    cli.ConstraintFlow(pool, tables, searches.values(), lambda search: searches["tt_fresh"]
+                       if search is searches["tt_10y"] else None, results).start()
+    pool.run()
+    fresh, aged = (table.refinement for table in tables)
+    assert fresh.axes == aged.axes == [[5.0, 40.0, 180.0, 320.0], columns]
+    assert not fresh.still_misses() and not aged.still_misses()
+    for table in tables:
+        for row, values in zip(table.refinement.axes[0], table.refinement.values()):
+            assert values == pytest.approx([CornerSessions.truth(table.arc.corner, row)] * 2, abs=0.1)
+    seeded = [point for point in tables[1].points if (point.data_slew, point.clock_slew) in ((180.0, 5.0), (180.0, 320.0))]
+    assert [point.refinement for point in seeded] == ["searched", "searched"]

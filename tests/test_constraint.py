@@ -417,12 +417,12 @@ class FakeSessions:
     def __init__(self, truth):
         self.truth = truth
         self.sessions = self.time_points = self.reference_runs = 0
-        self.seconds, self.ran, self.widths = 0.0, False, {}
+        self.seconds, self.ran, self.widths, self.spent = 0.0, False, {}, {}
 
-    def __call__(self, build, version):
+    def __call__(self, build, version, trial_part="grid trials"):
         return self
 
-    def reference(self, arc_, clock_slew, data_slew=constraint.REFERENCE_DATA_SLEW_PS):
+    def reference(self, arc_, clock_slew, data_slew=constraint.REFERENCE_DATA_SLEW_PS, own=False):
         self.sessions += 1
         self.reference_runs += 1
         return 50.0
@@ -640,7 +640,7 @@ def test_sessions_count_the_most_time_points_since_a_count(monkeypatch, points):
     monkeypatch.setattr(bench, "run_session", lambda job, build, version: ({"points:trial": next(sizes)}, 1.5))
     sessions = constraint.Sessions(None, None)
     for _ in points:
-        sessions._run(None)
+        sessions._run(None, "grid trials")
     assert sessions.counts() == (4, 1400, 6.0)
     assert sessions.most_time_points(0) == 500
     assert sessions.most_time_points(1) == max(points[1:])
@@ -705,7 +705,7 @@ class PlateauSessions(FakeSessions):
         super().__init__(None)
         self.asked = []
 
-    def reference(self, arc_, clock_slew, data_slew=constraint.REFERENCE_DATA_SLEW_PS):
+    def reference(self, arc_, clock_slew, data_slew=constraint.REFERENCE_DATA_SLEW_PS, own=False):
         self.asked.append((clock_slew, data_slew))
         return super().reference(arc_, clock_slew, data_slew)
 
@@ -779,3 +779,53 @@ def test_the_aged_sl_twins_setup_is_one_value_from_any_start(build):
     first, second = (results[job.name]["value:0"] for job in jobs)
     assert abs(first - second) < constraint.RESOLUTION_PS
     assert all(results[job.name]["plateau:0"] for job in jobs)
+
+
+class LinearSessions(StateSessions):
+    """Trials whose margin rises 100 mV a picosecond through each state's value."""
+
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
+        self.sessions += 1
+        self.by_state[arc_.state.label] += 1
+        margin = float(np.clip(0.1 * (offset - self.values[arc_.state.label]), -RAIL, RAIL))
+        return constraint.Trial(offset, margin > 0, margin)
+
+
+@pytest.mark.parametrize("slopes", [(0.05, 0.08), (0.08, 0.05)], ids=["least first", "least second"])
+@pytest.mark.parametrize("value, expected, single", [(10.24, 10.48, True), (10.26, 10.26, False)],
+                         ids=["just inside", "just outside"])
+def test_one_trial_decides_a_midpoint_within_half_the_limit(monkeypatch, slopes, value, expected, single):
+    """The start is 10 ps, whose limit is 1 ps, so one trial decides where the least slope, 50 mV/ps, puts the
+    crossing within 0.5 ps: 0.48 ps above the start for a value of 10.24 ps. For 10.26 ps it puts it 0.52 ps
+    away, though the other slope would put it 0.33 ps away, and the two trials at the band's ends decide."""
+    fake = LinearSessions({"D=0,SI=1": value})
+    monkeypatch.setattr(constraint, "Sessions", fake)
+    arcs = state_arcs((0,))
+    results, _ = constraint.PointSearch(arcs, 40.0, 40.0, 10.0, 1.0, "point", refine.band(10.0), slopes={
+        arcs[0].name: slopes}, reach=refine.limit(10.0) / 2).execute(None, None)
+    assert results["decided:0"] == 1
+    assert fake.by_state["D=0,SI=1"] == (1 if single else 3)
+    assert results["value:0"] == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("slopes", [(0.1, float("nan")), (0.0, 0.1), (0.1, 0.02), None],
+                         ids=["missing", "zero", "shallow", "none"])
+def test_a_midpoint_without_two_steep_slopes_takes_two_trials(monkeypatch, slopes):
+    fake = LinearSessions({"D=0,SI=1": 10.2})
+    monkeypatch.setattr(constraint, "Sessions", fake)
+    arcs = state_arcs((0,))
+    results, _ = constraint.PointSearch(arcs, 40.0, 40.0, 10.0, 1.0, "point", refine.band(10.0), slopes={
+        arcs[0].name: slopes} if slopes else None, reach=0.5).execute(None, None)
+    assert results["decided:0"] == 1 and fake.by_state["D=0,SI=1"] == 2
+    assert results["value:0"] == pytest.approx(10.2)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_one_trial_in_each_state_takes_the_larger(monkeypatch, order):
+    fake = LinearSessions({"D=0,SI=1": 10.2, "D=1,SI=0": 10.4})
+    monkeypatch.setattr(constraint, "Sessions", fake)
+    arcs = state_arcs(order)
+    results, _ = constraint.PointSearch(arcs, 40.0, 40.0, 10.0, 1.0, "point", refine.band(10.0), slopes={
+        arc_.name: (0.1, 0.1) for arc_ in arcs}, reach=0.5).execute(None, None)
+    assert results["decided:0"] == 1 and results["value:0"] == pytest.approx(10.4)
+    assert fake.by_state == {"D=0,SI=1": 1, "D=1,SI=0": 1}

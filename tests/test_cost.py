@@ -114,3 +114,36 @@ def test_a_cached_job_costs_nothing_and_an_unknown_part_fails():
     assert ledger.busy == {}
     with pytest.raises(cost.CostError, match="no part 'trial'"):
         ledger.add(Sleeper("cellA/tt_fresh/a", 0.1, "trial"), {}, 0.1)
+
+
+class Failing(Sleeper):
+    def execute(self, build, version):
+        raise bench.BenchError("no bracket")
+
+
+def test_a_pool_goes_on_with_each_chain_as_its_own_jobs_end(build, monkeypatch):
+    """Chain A is a1 (0.2 s) and then a2 (0.2 s), and chain B is b (0.5 s), on two workers. a2 starts as a1 ends,
+    so the pool stands 0.5 s, 1.0 core-seconds of which 0.9 are busy, where two phases would take 0.7 s."""
+    monkeypatch.setattr(bench.kit, "ngspice_version", lambda: "made up")
+    ledger, ended = cost.Ledger(), []
+    pool = bench.Pool(build, pool_size=2, ledger=ledger)
+    second = Sleeper("cellA/tt_10y/a2", 0.2, "grid trials")
+    pool.submit([Sleeper("cellA/tt_fresh/a1", 0.2, "grid trials")],
+                lambda found, seconds: pool.submit([second], lambda found, seconds: ended.append("a")), priority=1)
+    pool.submit([Sleeper("cellB/tt_fresh/b", 0.5, "delay and transition")], lambda found, seconds: ended.append("b"))
+    pool.run()
+    assert sorted(ended) == ["a", "b"]
+    assert ledger.pools == pytest.approx(1.0, abs=0.08)
+    assert ledger.idle() == pytest.approx(0.1, abs=0.08)
+
+
+def test_a_failed_job_ends_its_own_chain_and_fails_the_pool(build, monkeypatch):
+    monkeypatch.setattr(bench.kit, "ngspice_version", lambda: "made up")
+    ended = []
+    pool = bench.Pool(build, pool_size=2)
+    pool.submit([Failing("cellA/tt_fresh/a", 0.1, "grid trials"), Sleeper("cellA/tt_fresh/c", 0.1, "grid trials")],
+                lambda found, seconds: ended.append("a"))
+    pool.submit([Sleeper("cellB/tt_fresh/b", 0.1, "capacitance")], lambda found, seconds: ended.append("b"))
+    with pytest.raises(bench.BenchError, match="cellA/tt_fresh/a: no bracket"):
+        pool.run()
+    assert ended == ["b"]

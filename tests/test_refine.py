@@ -174,3 +174,48 @@ def test_decided_point_on_an_added_line_is_searched():
     check(table, (5.0, 1.0), "search", 0.5)
     assert not table.decided
     assert all(kind == "decide" for _, kind in table.needed())
+
+
+def test_an_aged_table_starts_from_its_fresh_tables_added_values():
+    """The fresh table added 12.5 ps on index_1 and 30 ps on index_2. The aged table searches the five points on
+    those lines first, from their starts, with both values counted against the cap, and then checks its
+    midpoints on index_1 between all four rows."""
+    starts = {(12.5, 10.0): 1.0, (12.5, 30.0): 2.0, (12.5, 50.0): 3.0, (5.0, 30.0): 4.0, (20.0, 30.0): 5.0}
+    table = refine.Refinement([5.0, 20.0], [10.0, 50.0], [[0.0, 0.0], [0.0, 0.0]], starts)
+    assert table.axes == [[5.0, 12.5, 20.0], [10.0, 30.0, 50.0]]
+    assert table.added == [1, 1]
+    needed = table.needed()
+    assert sorted(point for point, _ in needed) == sorted(starts)
+    assert {kind for _, kind in needed} == {"search"}
+    assert [table.estimate(point) for point in sorted(starts)] == [starts[point] for point in sorted(starts)]
+    for point in starts:
+        table.record(point, 0.0, decided=False)
+    assert sorted(table.needed()) == [((8.75, column), "decide") for column in (10.0, 30.0, 50.0)] + [
+        ((16.25, column), "decide") for column in (10.0, 30.0, 50.0)]
+
+
+def test_an_aged_table_whose_fresh_table_added_none_starts_as_the_grid():
+    table = refine.Refinement([5.0, 20.0], [10.0, 50.0], [[0.0, 1.0], [2.0, 3.0]], {})
+    assert table.axes == [[5.0, 20.0], [10.0, 50.0]] and table.added == [0, 0]
+    assert table.needed() == [((12.5, 10.0), "decide"), ((12.5, 50.0), "decide")]
+
+
+def test_an_added_value_without_a_start_fails():
+    with pytest.raises(ValueError, match="without a start"):
+        refine.Refinement([5.0, 20.0], [10.0, 50.0], [[0.0, 1.0], [2.0, 3.0]], {(12.5, 10.0): 1.0})
+
+
+@pytest.mark.parametrize("row, column, expected", [
+    # off the grid on both axes: 1 + 0.25 * 2 + 0.5 * 10
+    (10.0, 20.0, 6.5),
+    # in the last interval of both axes: halfway between 15 on row 15 and 37 on row 40
+    (27.5, 60.0, 26.0),
+    # beyond the last index value of index_2, extrapolated along the last interval: 3 + 3.5 * 2
+    (5.0, 120.0, 10.0),
+])
+def test_interpolation_off_the_grid(row, column, expected):
+    """A table whose corners all differ: it rises 1 ps per step of index_2 and 10 per step of index_1 near the
+    origin, and its last row and column are steeper."""
+    rows, columns = [5.0, 15.0, 40.0], [10.0, 50.0, 70.0]
+    values = [[1.0, 3.0, 5.0], [11.0, 13.0, 17.0], [31.0, 33.0, 41.0]]
+    assert refine.interpolate(rows, columns, values, row, column) == pytest.approx(expected)

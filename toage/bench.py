@@ -9,6 +9,7 @@ import collections
 import concurrent.futures
 import dataclasses
 import hashlib
+import heapq
 import itertools
 import json
 import os
@@ -165,6 +166,102 @@ def run_jobs(jobs, build, pool_size=None, report=None, seconds=None, ledger=None
     if failures:
         raise BenchError("; ".join(sorted(failures)))
     return found
+
+
+class Pool:
+    """Workers that run batches of jobs, where each batch's continuation runs on the caller's thread once all its
+    jobs are done and may submit more batches, so that each chain of steps goes on as soon as its own jobs end.
+    Jobs of a higher priority start first, and the longest first among equals. A failed job fails its batch,
+    whose continuation does not run; the other chains go on, and run() raises the failures together."""
+
+    def __init__(self, build, pool_size=None, report=None, ledger=None):
+        self.build, self.size = build, pool_size or workers()
+        self.report, self.ledger = report, ledger
+        self.version = kit.ngspice_version()
+        self.queue, self.ended, self.failures, self.order = [], collections.deque(), [], itertools.count()
+        self.running, self.closing = 0, False
+        self.condition = threading.Condition()
+        self.done = self.total = 0
+
+    def submit(self, jobs, then=None, priority=0):
+        """Queue the jobs; then(results, seconds) takes {name: results} and {name: seconds or None}."""
+        names = [job.name for job in jobs]
+        if len(set(names)) != len(names):
+            raise BenchError(f"two jobs share a name: {sorted({name for name in names if names.count(name) > 1})}")
+        batch = {"then": then, "left": len(jobs), "results": {}, "seconds": {}, "failed": False}
+        with self.condition:
+            self.total += len(jobs)
+            if not jobs:
+                self.ended.append((None, batch, None, None, None))
+            for job in jobs:
+                heapq.heappush(self.queue, (-priority, -job.cost, next(self.order), job, batch))
+            self.condition.notify_all()
+
+    def _work(self):
+        while True:
+            with self.condition:
+                while not self.queue and not self.closing:
+                    self.condition.wait()
+                if not self.queue:
+                    return
+                *_, job, batch = heapq.heappop(self.queue)
+                self.running += 1
+            try:
+                results, spent = job.execute(self.build, self.version)
+                error = None
+            except (ngspice.SimulationError, BenchError, OSError) as failure:
+                results = spent = None
+                error = failure
+            with self.condition:
+                self.running -= 1
+                self.ended.append((job, batch, results, spent, error))
+                self.condition.notify_all()
+
+    def run(self):
+        """Run until no job is queued or running and every continuation has run."""
+        self.closing = False
+        started = time.monotonic()
+        threads = [threading.Thread(target=self._work, daemon=True) for _ in range(self.size)]
+        for thread in threads:
+            thread.start()
+        try:
+            while True:
+                with self.condition:
+                    while not self.ended and (self.queue or self.running):
+                        self.condition.wait()
+                    if not self.ended:
+                        break
+                    job, batch, results, spent, error = self.ended.popleft()
+                if job is not None:
+                    self._book(job, batch, results, spent, error)
+                    batch["left"] -= 1
+                if batch["left"] == 0 and not batch["failed"] and batch["then"]:
+                    batch["then"](batch["results"], batch["seconds"])
+        finally:
+            with self.condition:
+                self.closing = True
+                self.queue.clear()
+                self.condition.notify_all()
+            for thread in threads:
+                thread.join()
+        if self.ledger is not None:
+            self.ledger.pool(time.monotonic() - started, self.size)
+        if self.failures:
+            raise BenchError("; ".join(sorted(self.failures)))
+
+    def _book(self, job, batch, results, spent, error):
+        self.done += 1
+        if error is not None:
+            self.failures.append(f"{job.name}: {error}")
+            batch["failed"] = True
+            outcome = "failed"
+        else:
+            batch["results"][job.name], batch["seconds"][job.name] = results, spent
+            outcome = "cached" if spent is None else f"{spent:.0f} s"
+            if self.ledger is not None:
+                self.ledger.add(job, results, spent)
+        if self.report:
+            self.report(f"[{self.done}/{self.total}] {job.name}: {outcome}")
 
 
 def _common(kit_cell, corner, netlist_path):

@@ -102,6 +102,8 @@ class ConstraintTable:
     grid: np.ndarray = None  # the largest value over the states at each grid point
     points: list = dataclasses.field(default_factory=list)  # Point of each grid search and refinement check
     refinement: refine.Refinement = None
+    # the margin's slope, V/ps, that each state's search ended with at each index point: {(arc name, row, column)}
+    slopes: dict = dataclasses.field(default_factory=dict)
 
     @property
     def arc(self):
@@ -237,56 +239,124 @@ def plateau_text(tables):
     return f"Plateau points, whose value is the plateau's passing-side edge: {'; '.join(named)}."
 
 
-def refine_tables(tables, build, ledger=None):
-    """Midpoint refinement of every constraint table. Each round checks the needed points of all tables, each as
-    a job of its own, so that the pool stays full: a midpoint by the decision of two trials at the ends of its
-    band in each side state, searched in full only where they show a miss, and a grid point that holds only a
-    decision by a search from its decided value. Reference runs at a new clock slew run first, one for each
-    state's column, and the first point that needs one counts it."""
-    for table in tables:
-        table.refinement = refine.Refinement(*table.axes_and_values())
-    referenced = {}
-    for table in tables:
-        for arc_ in table.arcs:
-            referenced.setdefault(arc_.name, set()).update(table.columns)
-    round_number = 0
-    while True:
+class ConstraintFlow:
+    """Each constraint table's searches and midpoint refinement as a chain of its own on the pool, so that no
+    core waits for the slowest table of a phase. A state's fresh search runs first, then the aged search that
+    starts from it, and a table's refinement once its states' searches are done. An aged table's refinement
+    waits for its fresh table's and starts with the index values that it added.
+
+    A refinement round checks every needed point of its table, each as a job of its own: a midpoint by a
+    decision, searched in full only where it shows a miss, and an index point that holds only a decision or no
+    value by a search from its start. Reference runs at a new clock slew run first, one for each state's column,
+    and the first point that needs one counts it."""
+
+    def __init__(self, pool, tables, searches, fresh_of, results, refinement=True):
+        self.pool, self.tables, self.results, self.refinement = pool, tables, results, refinement
+        self.searches, self.fresh_of = list(searches), fresh_of
+        self.after, self.tables_of, self.waiting, self.refined = {}, {}, {}, set()
+        for search in self.searches:
+            if (base := fresh_of(search)) is not None:
+                self.after.setdefault(base.name, []).append(search)
         for table in tables:
-            while not table.refinement.done and not table.refinement.needed():
-                table.refinement.advance()
-        waiting = [table for table in tables if not table.refinement.done]
-        if not waiting:
+            for search in table.searches:
+                self.tables_of.setdefault(search.name, []).append(table)
+        fresh = {(table.arc.cell, table.key, table.arc.table, table.arc.corner): table for table in tables}
+        self.twin = {}
+        for table in tables:
+            process_name, lifetime = scenario.split_corner(table.arc.corner)
+            if lifetime is not None:
+                self.twin[id(table)] = fresh.get((table.arc.cell, table.key, table.arc.table, f"{process_name}_fresh"))
+        self.referenced = {}
+        for table in tables:
+            for arc_ in table.arcs:
+                self.referenced.setdefault(arc_.name, set()).update(table.columns)
+        self.rounds = {}
+
+    def start(self):
+        for search in self.searches:
+            if self.fresh_of(search) is None:
+                self.pool.submit([search], self._searched(search), priority=1)
+
+    def _searched(self, search):
+        def then(found, _):
+            self.results[search.name] = found[search.name]
+            for aged in self.after.get(search.name, []):
+                aged.base = found[search.name]
+                self.pool.submit([aged], self._searched(aged), priority=2)
+            for table in self.tables_of.get(search.name, []):
+                if all(other.name in self.results for other in table.searches):
+                    take_grid(table, self.results)
+                    if self.refinement:
+                        self._ready(table)
+        return then
+
+    def _ready(self, table):
+        fresh = self.twin.get(id(table))
+        if fresh is not None and id(fresh) not in self.refined:
+            self.waiting.setdefault(id(fresh), []).append(table)
             return
-        round_number += 1
+        table.refinement = refine.Refinement(table.rows, table.columns, table.grid.tolist(),
+                                             seeded_starts(table, fresh) if fresh is not None else None)
+        self._step(table)
+
+    def _step(self, table):
+        while not table.refinement.done and not table.refinement.needed():
+            table.refinement.advance()
+        if table.refinement.done:
+            self.refined.add(id(table))
+            for aged in self.waiting.pop(id(table), []):
+                self._ready(aged)
+            return
+        number = self.rounds[id(table)] = self.rounds.get(id(table), 0) + 1
         jobs, references, owners = [], [], {}
-        for table in waiting:
-            for (row, column), kind in table.refinement.needed():
-                start = table.refinement.estimate((row, column))
-                # A latch's setup takes the reference run of each point's data slew, which the point counts.
-                owned = [arc_ for arc_ in table.arcs if column not in referenced[arc_.name]
-                         or arc_.criterion == constraint.TRANSPARENT]
-                for arc_ in owned:
-                    if arc_.criterion == constraint.TRANSPARENT:
-                        continue
-                    referenced[arc_.name].add(column)
-                    references.append(constraint.reference_job(arc_, column)[0])
-                    owners.setdefault((id(table), row, column), []).append(references[-1].name)
-                band = refine.band(start) if kind == "decide" else None
-                spread = refine.limit(start) if kind == "decide" else constraint.SPREAD_BOUNDS_PS[0]
-                jobs.append((table, row, column, constraint.PointSearch(
-                    table.arcs, row, column, start, spread,
-                    f"{table.name}/refinement {round_number} at {row:g}:{column:g}", band,
-                    [arc_.name for arc_ in owned])))
-        spent = {}
-        bench.run_jobs(references, build, seconds=spent, ledger=ledger)
-        results = bench.run_jobs([job for *_, job in jobs], build, report=_say, ledger=ledger)
-        for table, row, column, job in jobs:
-            decided = bool(results[job.name]["decided:0"])
-            point = Point.of(results[job.name], "0", row, column, refinement="decided" if decided else "searched")
-            extra = sum(spent[name] or 0.0 for name in owners.get((id(table), row, column), []))
-            point = dataclasses.replace(point, seconds=point.seconds + extra)
-            table.refinement.record((row, column), point.value, decided)
-            table.points.append(point)
+        for (row, column), kind in table.refinement.needed():
+            start = table.refinement.estimate((row, column))
+            # A latch's setup takes the reference run of each point's data slew, which the point counts.
+            owned = [arc_ for arc_ in table.arcs if column not in self.referenced[arc_.name]
+                     or arc_.criterion == constraint.TRANSPARENT]
+            for arc_ in owned:
+                if arc_.criterion == constraint.TRANSPARENT:
+                    continue
+                self.referenced[arc_.name].add(column)
+                references.append(constraint.reference_job(arc_, column)[0])
+                owners.setdefault((row, column), []).append(references[-1].name)
+            band = refine.band(start) if kind == "decide" else None
+            spread = refine.limit(start) if kind == "decide" else constraint.SPREAD_BOUNDS_PS[0]
+            slopes, reach = {}, None
+            if kind == "decide":
+                ends = table.refinement.ends((row, column))
+                slopes = {arc_.name: tuple(table.slopes.get((arc_.name, *end), float("nan")) for end in ends)
+                          for arc_ in table.arcs}
+                reach = refine.limit(start) / 2
+            jobs.append((row, column, constraint.PointSearch(
+                table.arcs, row, column, start, spread, f"{table.name}/refinement {number} at {row:g}:{column:g}",
+                band, [arc_.name for arc_ in owned], slopes, reach)))
+
+        def record(found, spent):
+            for row, column, job in jobs:
+                decided = bool(found[job.name]["decided:0"])
+                point = Point.of(found[job.name], "0", row, column, refinement="decided" if decided else "searched")
+                extra = sum(spent.get(name) or 0.0 for name in owners.get((row, column), []))
+                table.refinement.record((row, column), point.value, decided)
+                table.slopes |= {(name, row, column): slope for name, slope in found[job.name]["slopes"].items()}
+                table.points.append(dataclasses.replace(point, seconds=point.seconds + extra))
+            self._step(table)
+
+        self.pool.submit(references, lambda _, spent: self.pool.submit(
+            [job for *_, job in jobs], lambda found, __: record(found, spent), priority=3), priority=3)
+
+
+def seeded_starts(table, fresh):
+    """The starts of an aged table's points on the index values that its fresh table's refinement added: the
+    fresh value there plus the shift, aged less fresh, interpolated over the grid."""
+    if fresh.refinement is None:
+        return {}
+    rows = sorted(set(fresh.refinement.axes[0]) | set(table.rows))
+    columns = sorted(set(fresh.refinement.axes[1]) | set(table.columns))
+    shift = table.grid - fresh.grid
+    return {(row, column): fresh.refinement.known[(row, column)]
+            + refine.interpolate(table.rows, table.columns, shift, row, column)
+            for row in rows for column in columns if row not in table.rows or column not in table.columns}
 
 
 def constraint_report(tables):
@@ -380,6 +450,9 @@ def take_grid(table, results):
     values = [constraint.table(results[search.name], table.rows, table.columns)[0] for search in table.searches]
     table.grid = np.max(values, axis=0)
     table.points = [point for search in table.searches for point in search_points(search, results[search.name])]
+    table.slopes = {(search.arc.name, row, column): results[search.name][f"slope:{i}:{j}"]
+                    for search in table.searches for i, row in enumerate(table.rows)
+                    for j, column in enumerate(table.columns)}
 
 
 def search_key(arc_, rows, columns, corner=None):
@@ -441,34 +514,24 @@ def characterise(sc, build, pending_path=None):
         return None if base is search else base
 
     all_tables = [table for *_, tables in plan for table in tables]
-    first = [search for search in searches.values() if fresh_of(search) is None]
     # Groups that share a side state share its sessions.
     sessions = {job.name: job for *_, delay_jobs, _, _ in plan for _, by_state in delay_jobs for rows in by_state
                 for job, _ in rows}
-    jobs = list(sessions.values()) + [job for *_, cap_jobs, _ in plan for job in cap_jobs.values()] + first
+    jobs = list(sessions.values()) + [job for *_, cap_jobs, _ in plan for job in cap_jobs.values()]
     started = time.monotonic()
-    results = bench.run_jobs(jobs, build, report=_say, ledger=ledger)
-    _say(f"benches: {len(jobs)} jobs in {time.monotonic() - started:.0f} s")
-    aged = [search for search in searches.values() if fresh_of(search) is not None]
-    for search in aged:
-        search.base = results[fresh_of(search).name]
-    if aged:
-        started = time.monotonic()
-        results |= bench.run_jobs(aged, build, report=_say, ledger=ledger)
-        _say(f"aged constraint searches: {len(aged)} in {time.monotonic() - started:.0f} s")
-    for table in all_tables:
-        take_grid(table, results)
+    results = {}
+    pool = bench.Pool(build, report=_say, ledger=ledger)
+    pool.submit(jobs, lambda found, _: results.update(found))
+    ConstraintFlow(pool, all_tables, searches.values(), fresh_of, results, sc.refine).start()
+    pool.run()
+    _say(f"benches, constraint searches and refinement: {pool.done} jobs in {time.monotonic() - started:.0f} s")
     grid_points = [point for search in searches.values() for point in search_points(search, results[search.name])]
-    if sc.refine:
-        started = time.monotonic()
-        refine_tables(all_tables, build, ledger)
-        _say(f"refinement: {time.monotonic() - started:.0f} s")
     if grid_points:
         _say(cost_line("constraint grids", grid_points))
         checked = [point for table in all_tables for point in table.points if point.refinement]
         if checked:
             decided = sum(point.refinement == "decided" for point in checked)
-            _say(cost_line(f"refinement checks ({decided} decided by two trials)", checked))
+            _say(cost_line(f"refinement checks ({decided} decided without a full search)", checked))
         _say(f"plateau points: {sum(point.plateau for point in grid_points)} of {len(grid_points)} grid points and "
              f"{sum(point.plateau for point in checked)} of {len(checked)} refinement checks")
     for table in all_tables:

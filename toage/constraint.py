@@ -864,13 +864,17 @@ class PointSearch:
     that can hold a value beyond the band are searched in full. A point that shares a state's reference run with
     others, as a refinement midpoint shares the grid's or its column's, does not count it among its trials."""
 
-    def __init__(self, arcs, data_slew, clock_slew, start, spread, name, band=None, owned=None):
+    def __init__(self, arcs, data_slew, clock_slew, start, spread, name, band=None, owned=None, slopes=None,
+                 reach=None):
         self.arcs = list(arcs)
         self.data_slew, self.clock_slew = data_slew, clock_slew
         self.start, self.spread, self.band = start, spread, band
         self.name = name
         # the names of the arcs whose reference run this point counts; all where None
         self.owned = {arc_.name for arc_ in self.arcs} if owned is None else set(owned)
+        # A midpoint's one-trial decision: the slopes that its two neighbours' searches ended with in each state,
+        # and how far from the start the crossing may lie.
+        self.slopes, self.reach = slopes or {}, reach
         self.cost = float(len(self.arcs) * TRIALS_PER_POINT * TRIAL_POINTS)
 
     def execute(self, build, version):
@@ -888,32 +892,52 @@ class PointSearch:
                 return sessions.judge(arc_, self.data_slew, self.clock_slew, references[arc_.name],
                                       reference_slew(arc_, self.data_slew))
 
+            slopes = {}
+
             def full(arcs, known):
-                return [search(judge(arc_), self.start, self.spread, rail, known=known.get(arc_.name, ()),
-                               own=sessions.own(arc_, self.data_slew, self.clock_slew)) for arc_ in arcs]
+                founds = [search(judge(arc_), self.start, self.spread, rail, known=known.get(arc_.name, ()),
+                                 own=sessions.own(arc_, self.data_slew, self.clock_slew)) for arc_ in arcs]
+                slopes.update({arc_.name: found.slope for arc_, found in zip(arcs, founds)})
+                return founds
 
             decided = False
             if self.band is None:
                 found = worst_found(full(self.arcs, {}))
             else:
-                found, decided = self._decide(judge, full, detection_band(rail))
+                found, decided = self._decide(judge, full, rail)
         except (bench.BenchError, ngspice.SimulationError) as error:
             raise type(error)(f"at {self.data_slew:g} ps on {self.arcs[0].data}, {self.clock_slew:g} ps on "
                               f"{bench.CLOCK}: {error}") from None
         results = point_results("0", found, max(references.values()), sessions.reference_runs - before_references,
                                 before, sessions)
         results["decided:0"] = int(decided)
+        results["slopes"] = slopes
         results["spent"] = sessions.spent
         return results, (sessions.seconds if sessions.ran else None)
 
-    def _decide(self, judge, full, plateau_band):
-        """The point's value from the two trials at the band's ends in each state where they suffice.
+    def _decide(self, judge, full, rail):
+        """The point's value from one trial at the start in each state where its margin and the neighbours'
+        slopes place the crossing within the reach, else from the two trials at the band's ends in each state
+        where they suffice.
 
         A state whose trial at the upper end passes beyond the detection band has its value at or below that end
         under either rule, and one whose lower trial also fails has it inside. Any other state may hold a value
         above the band and is searched in full. Where no state is known to lie inside, or the states searched
         end at or below the band's upper end, every state is searched.
         """
+        plateau_band = detection_band(rail)
+        singles, placed = {}, []
+        for arc_ in self.arcs:
+            slopes = self.slopes.get(arc_.name)
+            if self.reach is None or not steep(slopes, rail):
+                break
+            singles[arc_.name] = judge(arc_)(self.start)
+            value = one_trial_crossing(singles[arc_.name], min(slopes), self.reach, rail)
+            if value is None:
+                break
+            placed.append(Found(value, 1, 0, float("nan")))
+        if placed and len(placed) == len(self.arcs):
+            return worst_found(placed), True
         ends = {arc_.name: (judge(arc_)(self.band[0]), judge(arc_)(self.band[1])) for arc_ in self.arcs}
 
         def clears(trial):
@@ -923,12 +947,28 @@ class PointSearch:
         inside = [arc_ for arc_ in self.arcs if arc_ not in unsure and decision(*ends[arc_.name])]
         if not unsure and inside:
             return worst_found([Found(crossing(*ends[arc_.name]), 2, 0, float("nan")) for arc_ in inside]), True
+        known = {name: pair + ((singles[name],) if name in singles else ()) for name, pair in ends.items()}
         searched = unsure or self.arcs
-        found = worst_found(full(searched, ends))
+        found = worst_found(full(searched, known))
         rest = [arc_ for arc_ in self.arcs if arc_ not in searched]
         if rest and found.value <= self.band[1]:
-            found = worst_found([found] + full(rest, ends))
+            found = worst_found([found] + full(rest, known))
         return found, False
+
+
+def steep(slopes, rail):
+    """Whether both neighbours' searches ended with a slope at which the margin leaves the detection band within
+    half of PLATEAU_WIDTH_PS either side of the crossing, so that no plateau can stand there."""
+    return (slopes is not None and len(slopes) == 2 and all(np.isfinite(slope) for slope in slopes)
+            and min(slopes) * PLATEAU_WIDTH_PS / 2 >= detection_band(rail))
+
+
+def one_trial_crossing(trial, slope, reach, rail):
+    """The crossing that one live trial and a slope place, or None where it may lie farther than the reach from
+    the trial."""
+    if not _live(trial, rail) or abs(trial.margin) / slope > reach:
+        return None
+    return trial.offset - trial.margin / slope
 
 
 def worst_found(founds):

@@ -10,6 +10,9 @@ so that a table that still misses can be named.
 """
 
 import dataclasses
+import itertools
+
+import numpy as np
 
 RELATIVE_LIMIT = 0.025
 ABSOLUTE_LIMIT_PS = 1.0
@@ -48,13 +51,20 @@ class Miss:
 class Refinement:
     """The refinement of one table: ask needed() for points to check, record() their values, then advance()."""
 
-    def __init__(self, index_1, index_2, values):
-        self.axes = [list(index_1), list(index_2)]
+    def __init__(self, index_1, index_2, values, starts=None):
+        """starts: {point: start} of the points on index values added before the first round, such as those that
+        an aged table takes from its fresh table's refinement; each added value counts against MAX_ADDED."""
+        self.starts = dict(starts or {})
+        self.axes = [sorted(set(index_1) | {row for row, _ in self.starts}),
+                     sorted(set(index_2) | {column for _, column in self.starts})]
         self.known = {(row, column): float(values[i][j]) for i, row in enumerate(index_1)
                       for j, column in enumerate(index_2)}
+        if missing := [point for point in itertools.product(*self.axes)
+                       if point not in self.known and point not in self.starts]:
+            raise ValueError(f"the added index values leave {missing[0]} without a start")
         self.decided = set()  # points whose value only came with a decision
         self.axis = 0
-        self.added = [0, 0]
+        self.added = [len(self.axes[0]) - len(index_1), len(self.axes[1]) - len(index_2)]
         self.worst = [None, None]  # the worst miss left on each axis once it is done
         self.done = False
 
@@ -62,12 +72,13 @@ class Refinement:
         return (along, other) if self.axis == 0 else (other, along)
 
     def needed(self):
-        """Points to check next, each as (point, kind). Grid points that hold only a decision come first, as
-        'search'; then the midpoints of every interval of the current axis, at each index value of the other
-        axis, that are not yet known, as 'decide'."""
+        """Points to check next, each as (point, kind). Index points that hold only a decision or no value come
+        first, as 'search'; then the midpoints of every interval of the current axis, at each index value of the
+        other axis, that are not yet known, as 'decide'."""
         if self.done:
             return []
-        line = sorted(point for point in self.decided if point[0] in self.axes[0] and point[1] in self.axes[1])
+        line = sorted(point for point in itertools.product(*self.axes)
+                      if point in self.decided or point not in self.known)
         if line:
             return [(point, "search") for point in line]
         points = []
@@ -90,11 +101,18 @@ class Refinement:
         interpolation between its two neighbours on the current axis."""
         if point in self.decided:
             return self.known[point]
+        if point not in self.known and point in self.starts:
+            return self.starts[point]
+        low, high = self.ends(point)
+        return (self.known[low] + self.known[high]) / 2
+
+    def ends(self, point):
+        """The two index points between which a midpoint lies on the current axis."""
         along, other = point if self.axis == 0 else (point[1], point[0])
         axis = self.axes[self.axis]
         for low, high in zip(axis, axis[1:]):
             if low < along < high:
-                return (self.known[self._point(low, other)] + self.known[self._point(high, other)]) / 2
+                return self._point(low, other), self._point(high, other)
         raise ValueError(f"{point} is no midpoint of axis {self.axis + 1}")
 
     def misses(self):
@@ -129,3 +147,19 @@ class Refinement:
 
     def still_misses(self):
         return [miss for miss in self.worst if miss is not None and miss.share > 1]
+
+
+def interpolate(rows, columns, values, row, column):
+    """Bilinear interpolation of a table on its index values, extrapolated linearly beyond its last interval."""
+    values = np.asarray(values, dtype=float)
+
+    def weights(axis, value):
+        place = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
+        share = (value - axis[place]) / (axis[place + 1] - axis[place])
+        return place, share
+
+    i, across = weights(rows, row)
+    j, down = weights(columns, column)
+    top = values[i, j] + down * (values[i, j + 1] - values[i, j])
+    bottom = values[i + 1, j] + down * (values[i + 1, j + 1] - values[i + 1, j])
+    return float(top + across * (bottom - top))

@@ -204,18 +204,3 @@ def test_an_added_value_without_a_start_fails():
     with pytest.raises(ValueError, match="without a start"):
         refine.Refinement([5.0, 20.0], [10.0, 50.0], [[0.0, 1.0], [2.0, 3.0]], {(12.5, 10.0): 1.0})
 
-
-@pytest.mark.parametrize("row, column, expected", [
-    # off the grid on both axes: 1 + 0.25 * 2 + 0.5 * 10
-    (10.0, 20.0, 6.5),
-    # in the last interval of both axes: halfway between 15 on row 15 and 37 on row 40
-    (27.5, 60.0, 26.0),
-    # beyond the last index value of index_2, extrapolated along the last interval: 3 + 3.5 * 2
-    (5.0, 120.0, 10.0),
-])
-def test_interpolation_off_the_grid(row, column, expected):
-    """A table whose corners all differ: it rises 1 ps per step of index_2 and 10 per step of index_1 near the
-    origin, and its last row and column are steeper."""
-    rows, columns = [5.0, 15.0, 40.0], [10.0, 50.0, 70.0]
-    values = [[1.0, 3.0, 5.0], [11.0, 13.0, 17.0], [31.0, 33.0, 41.0]]
-    assert refine.interpolate(rows, columns, values, row, column) == pytest.approx(expected)

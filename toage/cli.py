@@ -355,7 +355,7 @@ def seeded_starts(table, fresh):
     columns = sorted(set(fresh.refinement.axes[1]) | set(table.columns))
     shift = table.grid - fresh.grid
     return {(row, column): fresh.refinement.known[(row, column)]
-            + refine.interpolate(table.rows, table.columns, shift, row, column)
+            + liberty.interpolate(table.rows, table.columns, shift, row, column)
             for row in rows for column in columns if row not in table.rows or column not in table.columns}
 
 

@@ -12,8 +12,6 @@ so that a table that still misses can be named.
 import dataclasses
 import itertools
 
-import numpy as np
-
 RELATIVE_LIMIT = 0.025
 ABSOLUTE_LIMIT_PS = 1.0
 MAX_ADDED = 4
@@ -148,18 +146,3 @@ class Refinement:
     def still_misses(self):
         return [miss for miss in self.worst if miss is not None and miss.share > 1]
 
-
-def interpolate(rows, columns, values, row, column):
-    """Bilinear interpolation of a table on its index values, extrapolated linearly beyond its last interval."""
-    values = np.asarray(values, dtype=float)
-
-    def weights(axis, value):
-        place = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
-        share = (value - axis[place]) / (axis[place + 1] - axis[place])
-        return place, share
-
-    i, across = weights(rows, row)
-    j, down = weights(columns, column)
-    top = values[i, j] + down * (values[i, j + 1] - values[i, j])
-    bottom = values[i + 1, j] + down * (values[i + 1, j + 1] - values[i + 1, j])
-    return float(top + across * (bottom - top))

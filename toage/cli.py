@@ -15,8 +15,8 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import (bench, constraint, cost, kit, kitcell, liberty, margin, netlist, ngspice, pending, refine, scenario,
-               shift, states, stress, threshold, unseen)
+from . import (bench, compare, constraint, cost, kit, kitcell, liberty, margin, netlist, ngspice, pending, refine,
+               scenario, shift, states, stress, threshold, unseen)
 
 ERRORS = (scenario.ScenarioError, kit.KitError, netlist.NetlistError, stress.StressError, shift.ShiftError,
           threshold.ThresholdError, bench.BenchError, cost.CostError, unseen.UnseenError, margin.MarginError,
@@ -842,6 +842,9 @@ def main(argv=None):
     sweep.add_argument("--cell", action="append", help="a cell of the scenario to judge; all of them if none")
     sweep.add_argument("--pending", help="the pending list, whose refinement and unseen-point rows name the "
                        "tables left out")
+    moved = commands.add_parser("compare")
+    moved.add_argument("scenario")
+    moved.add_argument("old_build", help="the build folder of the earlier libraries")
     margins = commands.add_parser("margin")
     margins.add_argument("scenario")
     margins.add_argument("--pending", help="the pending list whose margin rows must match the short arcs")
@@ -862,6 +865,12 @@ def main(argv=None):
             return 0
         if args.command == "unseen":
             return 0 if unseen_sweep(sc, args.build, args.points, args.cell, args.pending) else 1
+        if args.command == "compare":
+            moves, alone = compare.builds(args.old_build, args.build, sc.corners(), sc.cells)
+            print(f"Moves of scenario {sc.name}'s tables in {args.build} against {args.old_build}; the limit is "
+                  f"{compare.CONSTRAINT_LIMIT_PS:g} ps for a constraint and {compare.RELATIVE_LIMIT * 100:g} % "
+                  f"otherwise.\n\n{compare.report(moves, alone)}")
+            return 0
         if args.command == "margin":
             return 0 if margin_report(sc, args.build, args.pending) else 1
         if args.command == "cost":

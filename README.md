@@ -170,7 +170,7 @@ The glitch-judged margin is the bound less the excursion, and not the level past
 
 Each trial's margin is the output's level at the judging time, less half the supply, taken towards the value that the flop must capture. Near the constraint the margin moves smoothly with the offset over a picosecond or two, and beyond that it sits on a rail: on the failing side the output has not moved, and on the passing side it has settled. The search uses the margins to aim its trials. From the three trials nearest the crossing it takes the inverse quadratic, from two the secant, and from one a step along the slope that the neighbouring point's search ended with. Where no bracket exists yet, the next trial goes just past that estimate, or steps outwards by the first step, which doubles each time. An estimate more than four steps away, as nearly flat margins give, moves four steps and doubles the step as well. Inside a bracket the next two trials sit 0.09 ps apart around the estimate, so that where the estimate is right they close the bracket. Where the margins on one side sit on a rail, or the bracket has not halved in two trials, the search falls back to regula falsi kept off the ends, which halves a bracket whose ends sit on opposite rails. A point that exhausts its widenings or its trials is an error. The value is where the margin crosses zero, interpolated between the last failing and the last passing trial. Without that interpolation the value would jump by up to the resolution whenever a netlist moves the boundary across a trial, and an aged netlist with every shift zero could not reproduce the fresh table within 0.05 ps.
 
-The search visits the grid row by row, every other row backwards, so that each point neighbours the one before it. Its start extrapolates on logarithmic slews, along the first row from the last three points of the row and below it from the last three points of its column, corrected by how far that extrapolation missed at the previous point of the row. The fresh tables are searched first, beside the clock-to-Q and capacitance sessions, and each aged table afterwards from its fresh table, because ageing moves a constraint by up to 26 ps on the CI sample's grid while the shift from ageing varies smoothly over the table. The architecture starts each point from a bracket of ± 10 ps around its neighbour's value, widened at most four times, and an aged point from its fresh value alone. We start from one trial at the extrapolated value instead. On the fresh tables of run S6 it lay within 1 ps of the value at 355 of the 384 points after each table's first, and within 0.1 ps at 191 of them, and from there the margins close the bracket in two or three more trials. The first step of at least 0.5 ps, doubled ten times, reaches 511 ps, farther than the architecture's four doublings of ± 10 ps. One reference run at a 5 ps data slew serves every point of a clock slew. Run S5 ran the reference at every data slew of the sample's tables and their refinement midpoints, and at each clock slew the reference clock-to-Q varied by at most 0.204 ps, which moves the judging time by 0.224 ps.
+The search visits the grid row by row, every other row backwards, so that each point neighbours the one before it. Its start extrapolates on logarithmic slews, along the first row from the last three points of the row and below it from the last three points of its column, corrected by how far that extrapolation missed at the previous point of the row. Each aged table is searched from its fresh table as soon as that table's search ends, because ageing moves a constraint by up to 26 ps on the CI sample's grid while the shift from ageing varies smoothly over the table. The architecture starts each point from a bracket of ± 10 ps around its neighbour's value, widened at most four times, and an aged point from its fresh value alone. We start from one trial at the extrapolated value instead. On the fresh tables of run S6 it lay within 1 ps of the value at 355 of the 384 points after each table's first, and within 0.1 ps at 191 of them, and from there the margins close the bracket in two or three more trials. The first step of at least 0.5 ps, doubled ten times, reaches 511 ps, farther than the architecture's four doublings of ± 10 ps. One reference run at a 5 ps data slew serves every point of a clock slew. Run S5 ran the reference at every data slew of the sample's tables and their refinement midpoints, and at each clock slew the reference clock-to-Q varied by at most 0.204 ps, which moves the judging time by 0.224 ps.
 
 #### Plateaus
 
@@ -189,7 +189,7 @@ Each trial is an ngspice session of its own, cached like every session, and the 
 
 ### Grids
 
-Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. A check runs two trials, at the ends of the band of values that lie within that limit of the interpolation. Where the lower fails and the upper passes beyond the plateau band, the midpoint lies within the limit under either rule and is decided. Otherwise the midpoint is searched in full from those two trials, with the plateau rule. Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most four added points, and a refined table gets a template named by its size.
+Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. Where the searches of both ends ended with a margin slope of at least 28 mV/ps, at which the margin leaves the detection band within 1 ps of the crossing, a check first runs one trial at the interpolated value. Its margin over the lesser of the two slopes places the crossing, and where that lies within half the limit of the interpolation the midpoint is decided. Otherwise the check runs two trials, at the ends of the band of values that lie within the limit. Where the lower fails and the upper passes beyond the detection band, the midpoint lies within the limit under either rule and is decided. Otherwise the midpoint is searched in full from those trials, with the plateau rule. Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most four added points, and a refined table gets a template named by its size. An aged table is refined after its fresh table and starts with the index values that the fresh table added, since the same intervals bend at both corners. Its points on those values are searched in full from the fresh value plus the shift interpolated over the grid, the added values count against the four, and every midpoint is then checked as before.
 
 `toage lib` prints a line for each constraint table with the most time points of one trial and, where refined, the worst midpoint miss left on each axis, and each cell's `constraint_tables.csv` holds the same figures. A table that still misses after its four added points is left out of its library together with the rest of its timing group, and it must stand in the pending list as `plan:refinement:SCENARIO:CORNER:CELL:TABLE`, for instance `plan:refinement:sample:tt_10y:DFFHQNx3_ASAP7_75t_R:D_hold_rising_fall_constraint`, with its miss as the reason. A group's `when` is spelt out after the table's name, as in `SE_setup_rising_rise_constraint_when_D_and_not_SI`. `make lib` passes `--pending signoff/pending`. `toage lib` fails where such a table has no row, where a row of the scenario names a table that no longer misses, and where a table misses and no pending list was given.
 
@@ -203,7 +203,18 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 
 `make cost` runs the cost benchmark on the scenario's cells at tt. Each point of the clock-to-Q grid, and each input pin of the capacitance deck, runs as an ngspice session of its own on four netlists: fresh, every shift zero, the scenario's last lifetime, and 80 mV on every device. It prints each session's CPU time and each aged netlist's ratio to fresh, the cost of each whole 7 × 7 session as the sum over its points, and the most time points of one transient. `COST_ARGS="--point 320:46.08 --repeat 3"` picks the points and runs each session three times, keeping the least time. The stress and ageing steps run first where their outputs are missing.
 
-`toage lib` prints the cost of its constraint searches: trials a point with the reference runs included, time points a trial and seconds of simulation a point, for the grids and for the refinement checks apart. Each cell's `constraints.csv` holds these figures for every point.
+`toage lib` prints the cost of its constraint searches: trials a point with the reference runs included, time points a trial and seconds of simulation a point, for the grids and for the refinement checks apart. Each cell's `constraints.csv` holds these figures for every point. It ends with a table of the core-seconds of the sessions that ran, by cell and by part, which it also writes to `build/cost/lib.csv`.
+
+| part | sessions |
+|---|---|
+| delay and transition | clock-to-Q, combinational, preset and clear sessions |
+| capacitance | the capacitance session of each input |
+| reference runs | shared reference runs, and a latch's reference at each point's data slew |
+| grid trials | the trials of the grid searches |
+| own references | the reference run at a plateau point's own data slew |
+| refinement checks | the trials of refinement midpoints and of added index values |
+
+Below the table stands the pool's idle time, its wall time times its workers less the busy core-seconds. A session from the bench cache counts nothing. One pool runs the whole build. Each state's fresh search is followed at once by its aged search, and each table's refinement starts when its own searches are done, so that no core waits for the slowest table of a phase. Jobs further along their chain start first, and the delay and capacitance sessions fill the cores that the chains leave free.
 
 ### Liberty
 

@@ -36,13 +36,14 @@ The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx
 | netlists | `toage netlists SCENARIO` | `build/netlists/CORNER/CELL.sp` |
 | stress | `toage stress SCENARIO` | `build/stress/CELL.csv` |
 | shifts and aged netlists | `toage age SCENARIO` | `build/stress/CELL.shifts.csv`, `build/netlists/PROCESS_LIFETIME/CELL.sp` |
-| benches and per-cell Liberty | `toage lib SCENARIO` | `build/cells/CORNER/CELL.lib`, `CELL.constraints.csv` with each constraint point's trials, and `CELL.constraint_tables.csv` with each table's most time points of a trial and worst midpoints |
+| benches and per-cell Liberty | `toage lib SCENARIO` | `build/cells/CORNER/CELL.lib`, `CELL.constraints.csv` with each constraint point's trials, `CELL.constraint_tables.csv` with each table's most time points of a trial and worst midpoints, and `build/cost/lib.csv` with the build's core-seconds |
 | merge | `make merge` | `build/lib/CORNER/toage_CORNER.lib` |
 | unseen-point gate | `make unseen` | a table on the terminal, `build/unseen/unseen.csv` |
 | margin of ageing | `make margin` | a table on the terminal, `build/margin/SCENARIO.csv` |
 | cost benchmark | `make cost` | a table on the terminal, `build/cost/cost.csv` |
+| moves against an earlier build | `toage --build NEW compare SCENARIO OLD` | a table on the terminal |
 
-`toage run SCENARIO` does the first four steps and `make lib` adds the merge. Each command is `.venv/bin/python -m toage.cli --build build ...` when the environment is not activated.
+`toage run SCENARIO` does the first four steps and `make lib` adds the merge. `toage compare` sets every value of the new build's per-cell libraries against the old build's table at the same index point, or interpolated there where the old table lacks it, and gives by table kind the largest move and how many move by more than 0.2 ps for a constraint or 0.1 % otherwise, the limits of a rebuild that should move nothing. Each command is `.venv/bin/python -m toage.cli --build build ...` when the environment is not activated.
 
 ### Netlists
 

@@ -860,8 +860,9 @@ def decision(first, second):
 class PointSearch:
     """The search of one point of a table from a start of its own, such as an unseen point, or the check of a
     refinement midpoint. A table of several side states takes the largest value of its states. With a band,
-    the two trials at its ends in each state decide whether the table's value lies inside, and only the states
-    that can hold a value beyond the band are searched in full. A point that shares a state's reference run with
+    one trial at the start in each state where the neighbours' slopes allow, or else the two trials at its ends,
+    decide whether the table's value lies inside, and only the states that can hold a value beyond the band are
+    searched in full. A point that shares a state's reference run with
     others, as a refinement midpoint shares the grid's or its column's, does not count it among its trials."""
 
     def __init__(self, arcs, data_slew, clock_slew, start, spread, name, band=None, owned=None, slopes=None,

@@ -85,27 +85,35 @@ class Sleeper:
         return results, self.seconds
 
 
+# Length of a made-up job's step, long enough that a loaded machine's thread wake-ups stay within the tolerance.
+UNIT = 0.3
+
+
 def test_the_ledger_adds_up_a_pool_of_two(build, monkeypatch):
-    """Longest first on two workers: A (0.6 s) on one, B (0.4 s) then C (0.2 s) on the other. The pool stands
-    0.6 s on two cores, 1.2 core-seconds, and the jobs are busy for 1.2, so by hand nothing is idle. A second
-    pool runs D (0.4 s) alone on two workers: 0.8 core-seconds, 0.4 of them idle."""
+    """Longest first on two workers: A (3 units) on one, B (2) then C (1) on the other. The pool stands 3 units
+    on two cores, 6 core-units, and the jobs are busy for 6, so by hand nothing is idle. A second pool runs D (2
+    units) alone on two workers: 4 core-units, 2 of them idle."""
     monkeypatch.setattr(bench.kit, "ngspice_version", lambda: "made up")
     ledger = cost.Ledger()
-    bench.run_jobs([Sleeper("cellA/tt_fresh/a", 0.6, parts={"grid trials": 0.5, "reference runs": 0.1}),
-                    Sleeper("cellB/tt_fresh/b", 0.4, "capacitance"),
-                    Sleeper("cellA/tt_fresh/c", 0.2, "delay and transition")], build, pool_size=2, ledger=ledger)
-    assert ledger.pools == pytest.approx(1.2, abs=0.06)
-    assert ledger.idle() == pytest.approx(0.0, abs=0.06)
-    bench.run_jobs([Sleeper("cellB/tt_10y/d", 0.4, "refinement checks")], build, pool_size=2, ledger=ledger)
-    assert ledger.pools == pytest.approx(2.0, abs=0.1)
-    assert ledger.idle() == pytest.approx(0.4, abs=0.1)
+    bench.run_jobs([Sleeper("cellA/tt_fresh/a", 3 * UNIT, parts={"grid trials": 2.5 * UNIT,
+                                                                 "reference runs": 0.5 * UNIT}),
+                    Sleeper("cellB/tt_fresh/b", 2 * UNIT, "capacitance"),
+                    Sleeper("cellA/tt_fresh/c", UNIT, "delay and transition")], build, pool_size=2, ledger=ledger)
+    assert ledger.pools == pytest.approx(6 * UNIT, abs=0.15)
+    assert ledger.idle() == pytest.approx(0.0, abs=0.15)
+    bench.run_jobs([Sleeper("cellB/tt_10y/d", 2 * UNIT, "refinement checks")], build, pool_size=2, ledger=ledger)
+    assert ledger.pools == pytest.approx(10 * UNIT, abs=0.2)
+    assert ledger.idle() == pytest.approx(2 * UNIT, abs=0.2)
     table = ledger.table().set_index("cell")
-    assert table.loc["cellA", "grid trials"] == pytest.approx(0.5)
-    assert table.loc["cellA", "delay and transition"] == pytest.approx(0.2)
-    assert table.loc["cellB", "refinement checks"] == pytest.approx(0.4)
-    assert table.loc["all cells", "all parts"] == pytest.approx(1.6)
-    assert "| cellA | 0.2 |" not in ledger.text()  # whole core-seconds in the text
-    assert "| all cells | 0 | 0 | 0 | 0 | 0 | 0 | 2 |" in ledger.text()
+    assert table.loc["cellA", "grid trials"] == pytest.approx(2.5 * UNIT)
+    assert table.loc["cellA", "delay and transition"] == pytest.approx(UNIT)
+    assert table.loc["cellB", "refinement checks"] == pytest.approx(2 * UNIT)
+    assert table.loc["all cells", "all parts"] == pytest.approx(8 * UNIT)
+    corners = ledger.table("corner").set_index("corner")
+    assert corners.loc["tt_fresh", "all parts"] == pytest.approx(6 * UNIT)
+    assert corners.loc["tt_10y", "refinement checks"] == pytest.approx(2 * UNIT)
+    assert "| all cells | 0 | 1 | 0 | 1 | 0 | 1 | 2 |" in ledger.text()
+    assert "| tt_10y | 0 | 0 | 0 | 0 | 0 | 1 | 1 |" in ledger.text()
 
 
 def test_a_cached_job_costs_nothing_and_an_unknown_part_fails():
@@ -122,19 +130,20 @@ class Failing(Sleeper):
 
 
 def test_a_pool_goes_on_with_each_chain_as_its_own_jobs_end(build, monkeypatch):
-    """Chain A is a1 (0.2 s) and then a2 (0.2 s), and chain B is b (0.5 s), on two workers. a2 starts as a1 ends,
-    so the pool stands 0.5 s, 1.0 core-seconds of which 0.9 are busy, where two phases would take 0.7 s."""
+    """Chain A is a1 (2 units) and then a2 (2 units), and chain B is b (5 units), on two workers. a2 starts as a1
+    ends, so the pool stands 5 units, 10 core-units of which 9 are busy, where two phases would take 7 units."""
     monkeypatch.setattr(bench.kit, "ngspice_version", lambda: "made up")
     ledger, ended = cost.Ledger(), []
     pool = bench.Pool(build, pool_size=2, ledger=ledger)
-    second = Sleeper("cellA/tt_10y/a2", 0.2, "grid trials")
-    pool.submit([Sleeper("cellA/tt_fresh/a1", 0.2, "grid trials")],
+    second = Sleeper("cellA/tt_10y/a2", 2 * UNIT, "grid trials")
+    pool.submit([Sleeper("cellA/tt_fresh/a1", 2 * UNIT, "grid trials")],
                 lambda found, seconds: pool.submit([second], lambda found, seconds: ended.append("a")), priority=1)
-    pool.submit([Sleeper("cellB/tt_fresh/b", 0.5, "delay and transition")], lambda found, seconds: ended.append("b"))
+    pool.submit([Sleeper("cellB/tt_fresh/b", 5 * UNIT, "delay and transition")],
+                lambda found, seconds: ended.append("b"))
     pool.run()
     assert sorted(ended) == ["a", "b"]
-    assert ledger.pools == pytest.approx(1.0, abs=0.08)
-    assert ledger.idle() == pytest.approx(0.1, abs=0.08)
+    assert ledger.pools == pytest.approx(10 * UNIT, abs=0.2)
+    assert ledger.idle() == pytest.approx(UNIT, abs=0.2)
 
 
 def test_a_failed_job_ends_its_own_chain_and_fails_the_pool(build, monkeypatch):

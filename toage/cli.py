@@ -581,6 +581,8 @@ def characterise(sc, build, pending_path=None):
         netlist.write(Path(build) / "cells" / corner / f"{cell}.constraint_tables.csv", table_summary(tables))
         _say(f"wrote {build}/cells/{corner}/{cell}.lib")
     netlist.write(Path(build) / "cost" / "lib.csv", ledger.table().to_csv(index=False, float_format="%.1f"))
+    netlist.write(Path(build) / "cost" / "lib_corners.csv",
+                  ledger.table("corner").to_csv(index=False, float_format="%.1f"))
     print(f"\nCore-seconds of the sessions that ran in this build of scenario {sc.name}, run {label}, on "
           f"{bench.workers()} workers; sessions from the bench cache count nothing.\n\n{ledger.text()}", flush=True)
 

@@ -166,19 +166,20 @@ class Ledger:
     as a table's search, gives its parts in its results under 'spent'; a session gives its own part."""
 
     def __init__(self):
-        self.busy = {}  # (cell, part): seconds
+        self.busy = {}  # (cell, corner, part): seconds
         self.pools = 0.0  # wall seconds times workers, summed over the pools
 
     def add(self, job, results, seconds):
-        """Book a finished job's seconds, None where the cache held it, to its cell and parts."""
+        """Book a finished job's seconds, None where the cache held it, to its cell, corner and parts. A job's
+        name begins with its cell and corner, as in 'CELL/tt_fresh/...'."""
         if seconds is None:
             return
         parts = results.get("spent") if isinstance(results.get("spent"), dict) else {job.part: seconds}
-        cell = job.name.split("/")[0]
+        cell, corner, *_ = job.name.split("/") + [""]
         for part, spent in parts.items():
             if part not in PARTS:
                 raise CostError(f"{job.name}: no part {part!r} in the cost table")
-            self.busy[(cell, part)] = self.busy.get((cell, part), 0.0) + spent
+            self.busy[(cell, corner, part)] = self.busy.get((cell, corner, part), 0.0) + spent
 
     def pool(self, wall, workers):
         self.pools += wall * workers
@@ -186,21 +187,27 @@ class Ledger:
     def idle(self):
         return self.pools - sum(self.busy.values())
 
-    def table(self):
-        """Core-seconds, one row per cell and a total row, one column per part and a total column."""
-        cells = sorted({cell for cell, _ in self.busy})
-        rows = [{"cell": cell} | {part: self.busy.get((cell, part), 0.0) for part in PARTS} for cell in cells]
-        frame = pd.DataFrame(rows, columns=["cell", *PARTS])
-        frame.loc[len(frame)] = ["all cells", *(frame[part].sum() for part in PARTS)]
+    def table(self, by="cell"):
+        """Core-seconds, one row per cell or per corner and a total row, one column per part and a total
+        column."""
+        place = {"cell": 0, "corner": 1}[by]
+        names = sorted({key[place] for key in self.busy})
+        rows = [{by: name} | {part: sum(seconds for key, seconds in self.busy.items()
+                                        if key[place] == name and key[2] == part) for part in PARTS}
+                for name in names]
+        frame = pd.DataFrame(rows, columns=[by, *PARTS])
+        frame.loc[len(frame)] = [f"all {by}s", *(frame[part].sum() for part in PARTS)]
         frame["all parts"] = frame[list(PARTS)].sum(axis=1)
         return frame
 
     def text(self):
-        """The table in Markdown, with the idle core-seconds and the pools' total below it."""
-        frame = self.table()
-        lines = ["| cell | " + " | ".join(PARTS) + " | all parts |", "|---" * (len(PARTS) + 2) + "|"]
-        for record in frame.to_dict("records"):
-            lines.append(f"| {record['cell']} | " + " | ".join(f"{record[part]:.0f}" for part in PARTS)
-                         + f" | {record['all parts']:.0f} |")
-        lines += ["", f"Pool idle: {self.idle():.0f} core-seconds of {self.pools:.0f} (wall time times workers)."]
+        """The tables by cell and by corner in Markdown, with the idle core-seconds and the pools' total."""
+        lines = []
+        for by in ("cell", "corner"):
+            lines += [f"| {by} | " + " | ".join(PARTS) + " | all parts |", "|---" * (len(PARTS) + 2) + "|"]
+            for record in self.table(by).to_dict("records"):
+                lines.append(f"| {record[by]} | " + " | ".join(f"{record[part]:.0f}" for part in PARTS)
+                             + f" | {record['all parts']:.0f} |")
+            lines.append("")
+        lines.append(f"Pool idle: {self.idle():.0f} core-seconds of {self.pools:.0f} (wall time times workers).")
         return "\n".join(lines)

@@ -525,6 +525,12 @@ def characterise(sc, build, pending_path=None):
     ConstraintFlow(pool, all_tables, searches.values(), fresh_of, results, sc.refine).start()
     pool.run()
     _say(f"benches, constraint searches and refinement: {pool.done} jobs in {time.monotonic() - started:.0f} s")
+    netlist.write(Path(build) / "cost" / "lib.csv", ledger.table().to_csv(index=False, float_format="%.1f"))
+    netlist.write(Path(build) / "cost" / "lib_corners.csv",
+                  ledger.table("corner").to_csv(index=False, float_format="%.1f"))
+    print(f"\nCore-seconds of the sessions that ran in this build of scenario {sc.name}, run {label}, on "
+          f"{bench.workers()} workers; sessions from the bench cache count nothing.\n\n{ledger.text()}\n",
+          flush=True)
     grid_points = [point for search in searches.values() for point in search_points(search, results[search.name])]
     if grid_points:
         _say(cost_line("constraint grids", grid_points))
@@ -580,11 +586,6 @@ def characterise(sc, build, pending_path=None):
         netlist.write(Path(build) / "cells" / corner / f"{cell}.constraints.csv", constraint_report(tables))
         netlist.write(Path(build) / "cells" / corner / f"{cell}.constraint_tables.csv", table_summary(tables))
         _say(f"wrote {build}/cells/{corner}/{cell}.lib")
-    netlist.write(Path(build) / "cost" / "lib.csv", ledger.table().to_csv(index=False, float_format="%.1f"))
-    netlist.write(Path(build) / "cost" / "lib_corners.csv",
-                  ledger.table("corner").to_csv(index=False, float_format="%.1f"))
-    print(f"\nCore-seconds of the sessions that ran in this build of scenario {sc.name}, run {label}, on "
-          f"{bench.workers()} workers; sessions from the bench cache count nothing.\n\n{ledger.text()}", flush=True)
 
 
 def calibrate(path, build):

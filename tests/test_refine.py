@@ -178,12 +178,10 @@ def test_decided_point_on_an_added_line_is_searched():
 
 def test_an_aged_table_starts_from_its_fresh_tables_added_values():
     """The fresh table added 12.5 ps on index_1 and 30 ps on index_2. The aged table searches the five points on
-    those lines first, from their starts, with both values counted against the cap, and then checks its
-    midpoints on index_1 between all four rows."""
+    those lines first, from their starts, and then checks its midpoints on index_1 between all four rows."""
     starts = {(12.5, 10.0): 1.0, (12.5, 30.0): 2.0, (12.5, 50.0): 3.0, (5.0, 30.0): 4.0, (20.0, 30.0): 5.0}
     table = refine.Refinement([5.0, 20.0], [10.0, 50.0], [[0.0, 0.0], [0.0, 0.0]], starts)
     assert table.axes == [[5.0, 12.5, 20.0], [10.0, 30.0, 50.0]]
-    assert table.added == [1, 1]
     needed = table.needed()
     assert sorted(point for point, _ in needed) == sorted(starts)
     assert {kind for _, kind in needed} == {"search"}
@@ -194,9 +192,21 @@ def test_an_aged_table_starts_from_its_fresh_tables_added_values():
         ((16.25, column), "decide") for column in (10.0, 30.0, 50.0)]
 
 
+@pytest.mark.parametrize("value, counted", [(1.1, 1), (0.9, 0)], ids=["misses", "within"])
+def test_an_added_value_counts_against_the_cap_where_it_misses(value, counted):
+    """The table is flat at 0 ps but for the added row, 12.5 ps on index_1, at 10 ps of index_2: 1.1 ps misses
+    the limit of 1 ps and counts as an added value, 0.9 ps does not."""
+    starts = {(12.5, 10.0): 0.0, (12.5, 50.0): 0.0}
+    table = refine.Refinement([5.0, 20.0], [10.0, 50.0], [[0.0, 0.0], [0.0, 0.0]], starts)
+    table.record((12.5, 50.0), 0.0, decided=False)
+    assert table.added == [0, 0]
+    table.record((12.5, 10.0), value, decided=False)
+    assert table.added == [counted, 0]
+
+
 def test_an_aged_table_whose_fresh_table_added_none_starts_as_the_grid():
     table = refine.Refinement([5.0, 20.0], [10.0, 50.0], [[0.0, 1.0], [2.0, 3.0]], {})
-    assert table.axes == [[5.0, 20.0], [10.0, 50.0]] and table.added == [0, 0]
+    assert table.axes == [[5.0, 20.0], [10.0, 50.0]] and table.added == [0, 0] and table.seeded == [[], []]
     assert table.needed() == [((12.5, 10.0), "decide"), ((12.5, 50.0), "decide")]
 
 

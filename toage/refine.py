@@ -51,7 +51,8 @@ class Refinement:
 
     def __init__(self, index_1, index_2, values, starts=None):
         """starts: {point: start} of the points on index values added before the first round, such as those that
-        an aged table takes from its fresh table's refinement; each added value counts against MAX_ADDED."""
+        an aged table takes from its fresh table's refinement. Once they are all known, each such value whose
+        own midpoint miss exceeds the limit counts against MAX_ADDED, as if the table had added it."""
         self.starts = dict(starts or {})
         self.axes = [sorted(set(index_1) | {row for row, _ in self.starts}),
                      sorted(set(index_2) | {column for _, column in self.starts})]
@@ -60,9 +61,10 @@ class Refinement:
         if missing := [point for point in itertools.product(*self.axes)
                        if point not in self.known and point not in self.starts]:
             raise ValueError(f"the added index values leave {missing[0]} without a start")
+        self.seeded = [sorted(set(self.axes[0]) - set(index_1)), sorted(set(self.axes[1]) - set(index_2))]
         self.decided = set()  # points whose value only came with a decision
         self.axis = 0
-        self.added = [len(self.axes[0]) - len(index_1), len(self.axes[1]) - len(index_2)]
+        self.added = [0, 0]
         self.worst = [None, None]  # the worst miss left on each axis once it is done
         self.done = False
 
@@ -93,6 +95,23 @@ class Refinement:
             self.decided.add(point)
         else:
             self.decided.discard(point)
+        if any(self.seeded) and all(point in self.known for point in itertools.product(*self.axes)):
+            for axis in (0, 1):
+                self.added[axis] = sum(self._seed_misses(axis, value) for value in self.seeded[axis])
+            self.seeded = [[], []]
+
+    def _seed_misses(self, axis, value):
+        """Whether an added index value misses the linear interpolation of its two neighbours on the axis by more
+        than the limit at some index value of the other axis."""
+        line = self.axes[axis]
+        low, high = line[line.index(value) - 1], line[line.index(value) + 1]
+        share = (value - low) / (high - low)
+
+        def at(along, other):
+            return self.known[(along, other) if axis == 0 else (other, along)]
+
+        return any(Miss(axis, (low, high), other, at(low, other) + share * (at(high, other) - at(low, other)),
+                        at(value, other)).share > 1 for other in self.axes[1 - axis])
 
     def estimate(self, point):
         """The value that a needed point starts from: a decided point's value, or for a midpoint the linear

@@ -348,7 +348,9 @@ class ReferenceRun:
         return {}, None
 
 
-def test_an_aged_table_is_refined_after_its_fresh_table_from_the_values_it_added(build, monkeypatch):
+def test_each_table_is_searched_and_refined_on_a_chain_of_its_own(build, monkeypatch):
+    """The aged search starts from the fresh one's results, and each table's refinement adds 180 ps, where the
+    constraint bends, and nothing else."""
     monkeypatch.setattr(constraint, "Sessions", CornerSessions())
     monkeypatch.setattr(constraint, "reference_job", lambda arc_, clock_slew: (ReferenceRun(arc_, clock_slew), {}))
     monkeypatch.setattr(bench.kit, "ngspice_version", lambda: "made up")
@@ -364,11 +366,9 @@ def test_an_aged_table_is_refined_after_its_fresh_table_from_the_values_it_added
     cli.ConstraintFlow(pool, tables, searches.values(), lambda search: searches["tt_fresh"]
                        if search is searches["tt_10y"] else None, results).start()
     pool.run()
-    fresh, aged = (table.refinement for table in tables)
-    assert fresh.axes == aged.axes == [[5.0, 40.0, 180.0, 320.0], columns]
-    assert not fresh.still_misses() and not aged.still_misses()
+    assert searches["tt_10y"].base is results[searches["tt_fresh"].name]
     for table in tables:
+        assert table.refinement.axes == [[5.0, 40.0, 180.0, 320.0], columns]
+        assert not table.refinement.still_misses()
         for row, values in zip(table.refinement.axes[0], table.refinement.values()):
             assert values == pytest.approx([CornerSessions.truth(table.arc.corner, row)] * 2, abs=0.1)
-    seeded = [point for point in tables[1].points if (point.data_slew, point.clock_slew) in ((180.0, 5.0), (180.0, 320.0))]
-    assert [point.refinement for point in seeded] == ["searched", "searched"]

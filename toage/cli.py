@@ -242,8 +242,7 @@ def plateau_text(tables):
 class ConstraintFlow:
     """Each constraint table's searches and midpoint refinement as a chain of its own on the pool, so that no
     core waits for the slowest table of a phase. A state's fresh search runs first, then the aged search that
-    starts from it, and a table's refinement once its states' searches are done. An aged table's refinement
-    waits for its fresh table's and starts with the index values that it added.
+    starts from it, and a table's refinement once its states' searches are done.
 
     A refinement round checks every needed point of its table, each as a job of its own: a midpoint by a
     decision, searched in full only where it shows a miss, and an index point that holds only a decision or no
@@ -253,19 +252,13 @@ class ConstraintFlow:
     def __init__(self, pool, tables, searches, fresh_of, results, refinement=True):
         self.pool, self.tables, self.results, self.refinement = pool, tables, results, refinement
         self.searches, self.fresh_of = list(searches), fresh_of
-        self.after, self.tables_of, self.waiting, self.refined = {}, {}, {}, set()
+        self.after, self.tables_of = {}, {}
         for search in self.searches:
             if (base := fresh_of(search)) is not None:
                 self.after.setdefault(base.name, []).append(search)
         for table in tables:
             for search in table.searches:
                 self.tables_of.setdefault(search.name, []).append(table)
-        fresh = {(table.arc.cell, table.key, table.arc.table, table.arc.corner): table for table in tables}
-        self.twin = {}
-        for table in tables:
-            process_name, lifetime = scenario.split_corner(table.arc.corner)
-            if lifetime is not None:
-                self.twin[id(table)] = fresh.get((table.arc.cell, table.key, table.arc.table, f"{process_name}_fresh"))
         self.referenced = {}
         for table in tables:
             for arc_ in table.arcs:
@@ -287,25 +280,14 @@ class ConstraintFlow:
                 if all(other.name in self.results for other in table.searches):
                     take_grid(table, self.results)
                     if self.refinement:
-                        self._ready(table)
+                        table.refinement = refine.Refinement(table.rows, table.columns, table.grid.tolist())
+                        self._step(table)
         return then
-
-    def _ready(self, table):
-        fresh = self.twin.get(id(table))
-        if fresh is not None and id(fresh) not in self.refined:
-            self.waiting.setdefault(id(fresh), []).append(table)
-            return
-        table.refinement = refine.Refinement(table.rows, table.columns, table.grid.tolist(),
-                                             seeded_starts(table, fresh) if fresh is not None else None)
-        self._step(table)
 
     def _step(self, table):
         while not table.refinement.done and not table.refinement.needed():
             table.refinement.advance()
         if table.refinement.done:
-            self.refined.add(id(table))
-            for aged in self.waiting.pop(id(table), []):
-                self._ready(aged)
             return
         number = self.rounds[id(table)] = self.rounds.get(id(table), 0) + 1
         jobs, references, owners = [], [], {}
@@ -344,19 +326,6 @@ class ConstraintFlow:
 
         self.pool.submit(references, lambda _, spent: self.pool.submit(
             [job for *_, job in jobs], lambda found, __: record(found, spent), priority=3), priority=3)
-
-
-def seeded_starts(table, fresh):
-    """The starts of an aged table's points on the index values that its fresh table's refinement added: the
-    fresh value there plus the shift, aged less fresh, interpolated over the grid."""
-    if fresh.refinement is None:
-        return {}
-    rows = sorted(set(fresh.refinement.axes[0]) | set(table.rows))
-    columns = sorted(set(fresh.refinement.axes[1]) | set(table.columns))
-    shift = table.grid - fresh.grid
-    return {(row, column): fresh.refinement.known[(row, column)]
-            + liberty.interpolate(table.rows, table.columns, shift, row, column)
-            for row in rows for column in columns if row not in table.rows or column not in table.columns}
 
 
 def constraint_report(tables):

@@ -10,7 +10,6 @@ so that a table that still misses can be named.
 """
 
 import dataclasses
-import itertools
 
 RELATIVE_LIMIT = 0.025
 ABSOLUTE_LIMIT_PS = 1.0
@@ -49,19 +48,10 @@ class Miss:
 class Refinement:
     """The refinement of one table: ask needed() for points to check, record() their values, then advance()."""
 
-    def __init__(self, index_1, index_2, values, starts=None):
-        """starts: {point: start} of the points on index values added before the first round, such as those that
-        an aged table takes from its fresh table's refinement. Once they are all known, each such value whose
-        own midpoint miss exceeds the limit counts against MAX_ADDED, as if the table had added it."""
-        self.starts = dict(starts or {})
-        self.axes = [sorted(set(index_1) | {row for row, _ in self.starts}),
-                     sorted(set(index_2) | {column for _, column in self.starts})]
+    def __init__(self, index_1, index_2, values):
+        self.axes = [list(index_1), list(index_2)]
         self.known = {(row, column): float(values[i][j]) for i, row in enumerate(index_1)
                       for j, column in enumerate(index_2)}
-        if missing := [point for point in itertools.product(*self.axes)
-                       if point not in self.known and point not in self.starts]:
-            raise ValueError(f"the added index values leave {missing[0]} without a start")
-        self.seeded = [sorted(set(self.axes[0]) - set(index_1)), sorted(set(self.axes[1]) - set(index_2))]
         self.decided = set()  # points whose value only came with a decision
         self.axis = 0
         self.added = [0, 0]
@@ -72,13 +62,12 @@ class Refinement:
         return (along, other) if self.axis == 0 else (other, along)
 
     def needed(self):
-        """Points to check next, each as (point, kind). Index points that hold only a decision or no value come
-        first, as 'search'; then the midpoints of every interval of the current axis, at each index value of the
-        other axis, that are not yet known, as 'decide'."""
+        """Points to check next, each as (point, kind). Grid points that hold only a decision come first, as
+        'search'; then the midpoints of every interval of the current axis, at each index value of the other
+        axis, that are not yet known, as 'decide'."""
         if self.done:
             return []
-        line = sorted(point for point in itertools.product(*self.axes)
-                      if point in self.decided or point not in self.known)
+        line = sorted(point for point in self.decided if point[0] in self.axes[0] and point[1] in self.axes[1])
         if line:
             return [(point, "search") for point in line]
         points = []
@@ -95,31 +84,12 @@ class Refinement:
             self.decided.add(point)
         else:
             self.decided.discard(point)
-        if any(self.seeded) and all(point in self.known for point in itertools.product(*self.axes)):
-            for axis in (0, 1):
-                self.added[axis] = sum(self._seed_misses(axis, value) for value in self.seeded[axis])
-            self.seeded = [[], []]
-
-    def _seed_misses(self, axis, value):
-        """Whether an added index value misses the linear interpolation of its two neighbours on the axis by more
-        than the limit at some index value of the other axis."""
-        line = self.axes[axis]
-        low, high = line[line.index(value) - 1], line[line.index(value) + 1]
-        share = (value - low) / (high - low)
-
-        def at(along, other):
-            return self.known[(along, other) if axis == 0 else (other, along)]
-
-        return any(Miss(axis, (low, high), other, at(low, other) + share * (at(high, other) - at(low, other)),
-                        at(value, other)).share > 1 for other in self.axes[1 - axis])
 
     def estimate(self, point):
         """The value that a needed point starts from: a decided point's value, or for a midpoint the linear
         interpolation between its two neighbours on the current axis."""
         if point in self.decided:
             return self.known[point]
-        if point not in self.known and point in self.starts:
-            return self.starts[point]
         low, high = self.ends(point)
         return (self.known[low] + self.known[high]) / 2
 

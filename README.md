@@ -190,7 +190,7 @@ Each trial is an ngspice session of its own, cached like every session, and the 
 
 ### Grids
 
-Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. Where the searches of both ends ended with a margin slope of at least 28 mV/ps, at which the margin leaves the detection band within 1 ps of the crossing, a check first runs one trial at the interpolated value. Its margin over the lesser of the two slopes places the crossing, and where that lies within half the limit of the interpolation the midpoint is decided. Otherwise the check runs two trials, at the ends of the band of values that lie within the limit. Where the lower fails and the upper passes beyond the detection band, the midpoint lies within the limit under either rule and is decided. Otherwise the midpoint is searched in full from those trials, with the plateau rule. Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most four added points, and a refined table gets a template named by its size. An aged table is refined after its fresh table and starts with the index values that the fresh table added, since the same intervals bend at both corners. Its points on those values are searched in full from the fresh value plus the shift interpolated over the grid, and every midpoint is then checked as before. Such a value counts against the four only where it misses the linear interpolation of its neighbours by more than the limit, as if the aged table had added it itself. Counted in full, the fresh table's values used up the cap of the aged recovery of RESETN, which then missed by 1.01 times the limit between 120 and 140 ps of RESETN's slew (run E2).
+Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. Where the searches of both ends ended with a margin slope of at least 28 mV/ps, at which the margin leaves the detection band within 1 ps of the crossing, a check first runs one trial at the interpolated value. Its margin over the lesser of the two slopes places the crossing, and where that lies within half the limit of the interpolation the midpoint is decided. Otherwise the check runs two trials, at the ends of the band of values that lie within the limit. Where the lower fails and the upper passes beyond the detection band, the midpoint lies within the limit under either rule and is decided. Otherwise the midpoint is searched in full from those trials, with the plateau rule. Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most four added points, and a refined table gets a template named by its size.
 
 `toage lib` prints a line for each constraint table with the most time points of one trial and, where refined, the worst midpoint miss left on each axis, and each cell's `constraint_tables.csv` holds the same figures. A table that still misses after its four added points is left out of its library together with the rest of its timing group, and it must stand in the pending list as `plan:refinement:SCENARIO:CORNER:CELL:TABLE`, for instance `plan:refinement:sample:tt_10y:DFFHQNx3_ASAP7_75t_R:D_hold_rising_fall_constraint`, with its miss as the reason. A group's `when` is spelt out after the table's name, as in `SE_setup_rising_rise_constraint_when_D_and_not_SI`. `make lib` passes `--pending signoff/pending`. `toage lib` fails where such a table has no row, where a row of the scenario names a table that no longer misses, and where a table misses and no pending list was given.
 

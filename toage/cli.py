@@ -266,9 +266,11 @@ class ConstraintFlow:
         self.rounds = {}
 
     def start(self):
+        # The longest chains start first: fresh searches, then aged ones, then the short rounds of refinement,
+        # and the delay and capacitance sessions fill the cores that these leave free.
         for search in self.searches:
             if self.fresh_of(search) is None:
-                self.pool.submit([search], self._searched(search), priority=1)
+                self.pool.submit([search], self._searched(search), priority=3)
 
     def _searched(self, search):
         def then(found, _):
@@ -325,7 +327,7 @@ class ConstraintFlow:
             self._step(table)
 
         self.pool.submit(references, lambda _, spent: self.pool.submit(
-            [job for *_, job in jobs], lambda found, __: record(found, spent), priority=3), priority=3)
+            [job for *_, job in jobs], lambda found, __: record(found, spent), priority=1), priority=1)
 
 
 def constraint_report(tables):

@@ -215,7 +215,7 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 | own references | the reference run at a plateau point's own data slew |
 | refinement checks | the trials of refinement midpoints and of added index values |
 
-Below the table stands the pool's idle time, its wall time times its workers less the busy core-seconds. A session from the bench cache counts nothing. One pool runs the whole build. Each state's fresh search is followed at once by its aged search, and each table's refinement starts when its own searches are done, so that no core waits for the slowest table of a phase. Jobs further along their chain start first, and the delay and capacitance sessions fill the cores that the chains leave free.
+Below the table stands the pool's idle time, its wall time times its workers less the busy core-seconds. A session from the bench cache counts nothing. One pool runs the whole build. Each state's fresh search is followed at once by its aged search, and each table's refinement starts when its own searches are done, so that no core waits for the slowest table of a phase. The heads of the longest chains start first, fresh searches before aged ones and aged ones before refinement rounds, and the delay and capacitance sessions fill the cores that the chains leave free. In run E3's first start, with refinement rounds first, the set/reset flop's fresh searches waited 18 minutes behind the other cells' refinement.
 
 ### Liberty
 

@@ -91,7 +91,7 @@ UNIT = 0.3
 
 def test_the_ledger_adds_up_a_pool_of_two(build, monkeypatch):
     """Longest first on two workers: A (3 units) on one, B (2) then C (1) on the other. The pool stands 3 units
-    on two cores, 6 core-units, and the jobs are busy for 6, so by hand nothing is idle. A second pool runs D (2
+    on two cores, 6 core-units, and the jobs are busy for 6, so nothing is idle. A second pool runs D (2
     units) alone on two workers: 4 core-units, 2 of them idle."""
     monkeypatch.setattr(bench.kit, "ngspice_version", lambda: "made up")
     ledger = cost.Ledger()

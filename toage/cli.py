@@ -245,12 +245,12 @@ class ConstraintFlow:
     starts from it, and a table's refinement once its states' searches are done.
 
     A refinement round checks every needed point of its table, each as a job of its own: a midpoint by a
-    decision, searched in full only where it shows a miss, and an index point that holds only a decision or no
-    value by a search from its start. Reference runs at a new clock slew run first, one for each state's column,
+    decision, searched in full only where it shows a miss, and a grid point that holds only a decision by a
+    search from its decided value. Reference runs at a new clock slew run first, one for each state's column,
     and the first point that needs one counts it."""
 
     def __init__(self, pool, tables, searches, fresh_of, results, refinement=True):
-        self.pool, self.tables, self.results, self.refinement = pool, tables, results, refinement
+        self.pool, self.results, self.refinement = pool, results, refinement
         self.searches, self.fresh_of = list(searches), fresh_of
         self.after, self.tables_of = {}, {}
         for search in self.searches:

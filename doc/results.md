@@ -9,7 +9,7 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 | run | what was run | where |
 |---|---|---|
 | K28 | `.ci/run` on a clean clone of commit 895ae01, under `taskset -c 0,1` with an empty HOME, while run E3 used the other six cores | a clean clone, 2026-12-21 |
-| E3 | `make lib` on a copy of `scenarios/sample.toml` that holds DFFHQNx1, DHLx2 and DFFASRHQNx1 alone, with the pending list's rows of the other cells taken out, at commit 895ae01, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own | a clean clone, 2026-12-21 |
+| E3 | `make lib` on run E1's scenario and pending list at commit 895ae01, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, read from its log after 81 minutes while it still ran | a clean clone, 2026-12-21 |
 | E2 | `make lib` on run E1's scenario and pending list at commit aed3b53, with 2 workers under `taskset -c 0,1` and a copy of run E1's bench cache, then at commit 3f7bb13 from the cache that this left; both stopped at the aged recovery of RESETN, which still missed after refinement | a clean clone, 2026-12-21 |
 | J | single trials at the crossing and 0.3 ps either side with breakpoints along the data ramps every 4, 8 and 10 ps, on DFFHQNx1's setup and hold, the set/reset flop's recovery and removal of RESETN and the latch's setup and hold, at eight pairs of slews from 5 to 320 ps, fresh and on a netlist with 40 mV on every device, each crossing found by our search at 4 ps, at commit aed3b53, then six of them again at 2, 3 and 3.5 ps | scratch scripts, 2026-12-21, not kept in the repository |
 | H | hold trials of DFFHQNx1 and removal trials of the set/reset flop's RESETN at 5 and 320 ps on both pins and at mixed slews, with the preparing data move at the clock's fall and during its high phase, against the timeline of commit 174854b | scratch scripts, 2026-12-21, not kept in the repository |
@@ -491,6 +491,39 @@ The seven seed cells have 96 constraint tables of 7 × 7 points at a corner: 92 
 Run S8 measured the constraint searches of its 96 tables at 20,316 core-seconds, 7,338 for the grids and 12,978 for the refinement, or 212 a table, where run S6 took 2,578 for 16 tables, or 161 a table. The scan flop's groups without a `when` check each midpoint in both their states, and its tables took more added index values. At run S8's rate a table, the seven cells' 96 tables at nine corners would take 50.8 core-hours.
 
 Run S12 built the set/reset flop's 16 constraint tables at each of two corners, eight searches a corner since each group with a `when` shares its side state with the plain group. Its jobs took 16,264 core-seconds in all. The delay and transition sessions, 14 preset and clear groups and clock-to-QN at both corners, took 4,230 in 182 sessions, the capacitance sessions 65, the grid searches 4,945 and the 1,666 refinement checks 7,024. Some fresh grid trials came from the cache of the stopped 4 × 5 build named in run S12's row, so the grids' figure is a lower bound. The cell's constraint tables thus cost 5,985 core-seconds a corner, 374 a written table against run S8's 212. The cell has 28 constraint tables at a corner, twelve of them the non_seq arcs that no bench builds yet. At run S12's rate a table, its 28 tables at nine corners would take 26.2 core-hours and its delay groups 5.3 more, where run S8's rate gave its tables 14.8. With that part measured, the seven cells' 96 tables at nine corners would take 62.1 core-hours, against the goal of 20 for the whole library.
+
+## Cost of a library build
+
+`toage lib` ends with tables of the core-seconds of the sessions that ran, by part, cell and corner, and the pool's idle core-seconds. Run E1 built three cells of the sample with refinement at tt_fresh and tt_10y, from an empty bench cache and with the method as it stood, one phase after another. The cells are DFFHQNx1, the latch DHLx2 and the set/reset flop DFFASRHQNx1. They hold the parts that cost most in run S12: the set/reset flop's refinement, the latch's setup tables that refine longest, and the base flop.
+
+| part | run E1, core-seconds |
+|---|---|
+| delay and transition | 6,015 |
+| capacitance | 121 |
+| reference runs | 998 |
+| grid trials | 9,121 |
+| own references | 940 |
+| refinement checks | 12,968 |
+| all parts | 30,163 |
+| pool idle | 3,849 of 34,012 |
+
+The library step took 81 minutes on seven workers: 27 for the first phase, 16 for the aged searches and 38 for the refinement, whose last rounds held a few of the latch's points each. By cell it spent 19,792 core-seconds on the set/reset flop, 6,654 on the latch and 3,717 on DFFHQNx1. Refinement checks took 43 % of the busy time, grid trials 30 % and the delay and transition sessions 20 %, the same order as the set/reset flop's 43, 30 and 26 % in run S12. The grids took 6.05 trials a point on average, reference runs and plateau steps included, against the goal of 3. The 5,136 refinement checks took 4.79, and 3,566 of them were decided by two trials.
+
+Run E3 built the same three cells from an empty cache with the one-trial decision and the pool of chains. It had not ended when this was written. By then its searches and refinement checks had taken 25,577 core-seconds of job time, against 23,844 in run E1 for all of them, and its delay and capacitance sessions, which the pool starts last, had not run. The searches of run E3 are the same trials as run E1's and took 8 % longer in all, from 6 % less for DFFHQNx1 to 13 % more for the set/reset flop, within the spread of this machine's speed that run B0 saw, so core-seconds of runs apart compare only to that spread. The count of trials does not move with it.
+
+### The levers
+
+| lever | measured | taken |
+|---|---|---|
+| a midpoint decided by one trial where both neighbours' searches ended steeper than 28 mV/ps and their lesser slope puts the crossing within half the limit | run E2 at commit 3f7bb13 checked 5,611 midpoints at 4.61 trials each and decided 3,990 without a full search, against run E1's 5,136 at 4.79 and 3,566 | yes |
+| one pool for the whole build, each state's aged search right after its fresh search and each table's refinement right after its own searches | run E3 had not ended. Its order, with the delay sessions last and each table's next round behind every round already queued, left the latch's refinement at its second round after about 75 minutes | yes, its order to be mended |
+| an aged table's refinement started from the index values that its fresh table added | in run E2 the aged recovery of RESETN then ended with 120 and 140 ps of RESETN's slew on its axis and missed by 1.01 times the limit at their midpoint, where run E1's own choice of 130 ps left 0.99. It also missed where an added value counted against the cap only if the aged table missed there itself | no |
+| a hold trial's preparing data move during the clock's high phase (run H) | 3 % fewer time points, and only where both slews are equal. Margins moved by up to 6.2 mV at 5 ps on both pins and by 3.2 to 5.3 mV at 320 ps, against the issue's 1 mV. Removal moved by a whole resolution step, 0.1 ps | no |
+| breakpoints along the data ramps every 8 or 10 ps instead of 4 (run J) | hold-like trials fell from 863 time points on average to 782 at 8 ps and 766 at 10 ps, setup-like ones from 576 to 540 and 533. No session failed, but six trials moved by more than 1 mV, all at a 5 ps data slew, up to 3.82 mV for the aged removal of RESETN at 5 and 320 ps. Steps of 2 and 3 ps moved the same margins as much | no |
+
+Run H found that the preparing move itself is not what makes a hold trial long. In a trial at 320 ps on both pins its ramp's breakpoints cost about 447 time points in either timeline. It also found that a hold trial's margin depends on how long D has settled. At 320 ps on both pins and −5.3 ps, the margin of a rising D was −293, −126 and −49 mV after 0, 400 and 800 ps more settling.
+
+The comparison of every value with run E1's (`toage compare`) and a new estimate of the seven cells at nine corners wait for a build of the present method that ends. The estimate of 62.1 core-hours in the section above stands until then.
 
 ## Planning a library
 

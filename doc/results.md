@@ -523,7 +523,7 @@ Run E3 built the same three cells from an empty cache with the one-trial decisio
 
 Run H found that the preparing move itself is not what makes a hold trial long. In a trial at 320 ps on both pins its ramp's breakpoints cost about 447 time points in either timeline. It also found that a hold trial's margin depends on how long D has settled. At 320 ps on both pins and −5.3 ps, the margin of a rising D was −293, −126 and −49 mV after 0, 400 and 800 ps more settling.
 
-The comparison of every value with run E1's (`toage compare`) and a new estimate of the seven cells at nine corners wait for a build of the present method that ends. The estimate of 62.1 core-hours in the section above stands until then.
+Run E3's pool ended after 98 minutes on six workers with 34,025 busy core-seconds and 1,148 idle, against run E1's 30,163 and 3,849 on seven. Its refinement checked the same 5,136 midpoints as run E1 at 4.35 trials each, 3,753 of them decided without a full search. The comparison of every value with run E1's (`toage compare`) and a new estimate of the seven cells at nine corners wait for a build of the present method that ends. The estimate of 62.1 core-hours in the section above stands until then.
 
 ## Planning a library
 

@@ -9,7 +9,7 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 | run | what was run | where |
 |---|---|---|
 | K28 | `.ci/run` on a clean clone of commit 895ae01, under `taskset -c 0,1` with an empty HOME, while run E3 used the other six cores | a clean clone, 2026-12-21 |
-| E3 | `make lib` on run E1's scenario and pending list at commit 895ae01, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, read from its log after 81 minutes while it still ran | a clean clone, 2026-12-21 |
+| E3 | `make lib` on run E1's scenario and pending list at commit 895ae01, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, then `toage compare` of its libraries against run E1's | a clean clone, 2026-12-21 |
 | E2 | `make lib` on run E1's scenario and pending list at commit aed3b53, with 2 workers under `taskset -c 0,1` and a copy of run E1's bench cache, then at commit 3f7bb13 from the cache that this left; both stopped at the aged recovery of RESETN, which still missed after refinement | a clean clone, 2026-12-21 |
 | J | single trials at the crossing and 0.3 ps either side with breakpoints along the data ramps every 4, 8 and 10 ps, on DFFHQNx1's setup and hold, the set/reset flop's recovery and removal of RESETN and the latch's setup and hold, at eight pairs of slews from 5 to 320 ps, fresh and on a netlist with 40 mV on every device, each crossing found by our search at 4 ps, at commit aed3b53, then six of them again at 2, 3 and 3.5 ps | scratch scripts, 2026-12-21, not kept in the repository |
 | H | hold trials of DFFHQNx1 and removal trials of the set/reset flop's RESETN at 5 and 320 ps on both pins and at mixed slews, with the preparing data move at the clock's fall and during its high phase, against the timeline of commit 174854b | scratch scripts, 2026-12-21, not kept in the repository |
@@ -509,21 +509,34 @@ Run S12 built the set/reset flop's 16 constraint tables at each of two corners, 
 
 The library step took 81 minutes on seven workers: 27 for the first phase, 16 for the aged searches and 38 for the refinement, whose last rounds held a few of the latch's points each. By cell it spent 19,792 core-seconds on the set/reset flop, 6,654 on the latch and 3,717 on DFFHQNx1. Refinement checks took 43 % of the busy time, grid trials 30 % and the delay and transition sessions 20 %, the same order as the set/reset flop's 43, 30 and 26 % in run S12. The grids took 6.05 trials a point on average, reference runs and plateau steps included, against the goal of 3. The 5,136 refinement checks took 4.79, and 3,566 of them were decided by two trials.
 
-Run E3 built the same three cells from an empty cache with the one-trial decision and the pool of chains. It had not ended when this was written. By then its searches and refinement checks had taken 25,577 core-seconds of job time, against 23,844 in run E1 for all of them, and its delay and capacitance sessions, which the pool starts last, had not run. The searches of run E3 are the same trials as run E1's and took 8 % longer in all, from 6 % less for DFFHQNx1 to 13 % more for the set/reset flop, within the spread of this machine's speed that run B0 saw, so core-seconds of runs apart compare only to that spread. The count of trials does not move with it.
+Run E3 built the same three cells from an empty cache with the one-trial decision and the pool of chains, on six workers.
+
+| part | run E1, core-seconds | run E3, core-seconds |
+|---|---|---|
+| delay and transition | 6,015 | 6,445 |
+| capacitance | 121 | 122 |
+| reference runs | 998 | 1,119 |
+| grid trials | 9,121 | 9,871 |
+| own references | 940 | 1,163 |
+| refinement checks | 12,968 | 15,305 |
+| all parts | 30,163 | 34,025 |
+| pool idle | 3,849 of 34,012 | 1,148 of 35,173 |
+
+The pool ended after 98 minutes. Its refinement checked the same 5,136 midpoints as run E1 at 4.35 trials each, against 4.79, and decided 3,753 of them without a full search. Its searches are the same trials as run E1's and took 8 % longer in all, from 6 % less for DFFHQNx1 to 13 % more for the set/reset flop. That lies within the spread of this machine's speed that run B0 saw, so core-seconds of runs apart compare only to that spread, and the count of trials is the figure to compare. The constraint chains had all ended after 80 minutes, and from then on the delay and transition sessions kept every core busy until the last few minutes, as the run folders' times show.
+
+`toage compare` set every value of run E3's libraries against run E1's. Every table holds the same index values. The largest constraint move is +0.003 ps, hold of a falling D of DFFHQNx1 at tt_10y with 160 ps of D and 240 ps of CLK, and no delay or transition value moved.
 
 ### The levers
 
 | lever | measured | taken |
 |---|---|---|
 | a midpoint decided by one trial where both neighbours' searches ended steeper than 28 mV/ps and their lesser slope puts the crossing within half the limit | run E2 at commit 3f7bb13 checked 5,611 midpoints at 4.61 trials each and decided 3,990 without a full search, against run E1's 5,136 at 4.79 and 3,566 | yes |
-| one pool for the whole build, each state's aged search right after its fresh search and each table's refinement right after its own searches | run E3 had not ended. Its order, with the delay sessions last and each table's next round behind every round already queued, left the latch's refinement at its second round after about 75 minutes | yes, its order to be mended |
+| one pool for the whole build, each state's aged search right after its fresh search and each table's refinement right after its own searches | run E3 left 1,148 idle core-seconds of 35,173, where run E1's phases left 3,849 of 34,012 | yes |
 | an aged table's refinement started from the index values that its fresh table added | in run E2 the aged recovery of RESETN then ended with 120 and 140 ps of RESETN's slew on its axis and missed by 1.01 times the limit at their midpoint, where run E1's own choice of 130 ps left 0.99. It also missed where an added value counted against the cap only if the aged table missed there itself | no |
 | a hold trial's preparing data move during the clock's high phase (run H) | 3 % fewer time points, and only where both slews are equal. Margins moved by up to 6.2 mV at 5 ps on both pins and by 3.2 to 5.3 mV at 320 ps, against the issue's 1 mV. Removal moved by a whole resolution step, 0.1 ps | no |
 | breakpoints along the data ramps every 8 or 10 ps instead of 4 (run J) | hold-like trials fell from 863 time points on average to 782 at 8 ps and 766 at 10 ps, setup-like ones from 576 to 540 and 533. No session failed, but six trials moved by more than 1 mV, all at a 5 ps data slew, up to 3.82 mV for the aged removal of RESETN at 5 and 320 ps. Steps of 2 and 3 ps moved the same margins as much | no |
 
 Run H found that the preparing move itself is not what makes a hold trial long. In a trial at 320 ps on both pins its ramp's breakpoints cost about 447 time points in either timeline. It also found that a hold trial's margin depends on how long D has settled. At 320 ps on both pins and −5.3 ps, the margin of a rising D was −293, −126 and −49 mV after 0, 400 and 800 ps more settling.
-
-Run E3's pool ended after 98 minutes on six workers with 34,025 busy core-seconds and 1,148 idle, against run E1's 30,163 and 3,849 on seven. Its refinement checked the same 5,136 midpoints as run E1 at 4.35 trials each, 3,753 of them decided without a full search. The comparison of every value with run E1's (`toage compare`) and a new estimate of the seven cells at nine corners wait for a build of the present method that ends. The estimate of 62.1 core-hours in the section above stands until then.
 
 ## Planning a library
 

@@ -217,6 +217,8 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 
 Below the table stands the pool's idle time, its wall time times its workers less the busy core-seconds. A session from the bench cache counts nothing. One pool runs the whole build. Each state's fresh search is followed at once by its aged search, and each table's refinement starts when its own searches are done, so that no core waits for the slowest table of a phase. The heads of the longest chains start first, fresh searches before aged ones and aged ones before refinement rounds, and the delay and capacitance sessions fill the cores that the chains leave free. In run E3's first start, with refinement rounds first, the set/reset flop's fresh searches waited 18 minutes behind the other cells' refinement.
 
+Run A1 rebuilt the sample from an empty bench cache in 198 minutes on eight workers, and `doc/results.md` gives its cost by cell and part.
+
 ### Liberty
 
 The structure of each written cell comes from the kit's sequential Liberty through liberty-parser: header, units, thresholds, templates, pins, pg_pins, the ff, latch or statetable group, the clock gate's `clock_gating_integrated_cell` and pin attributes, functions and state functions, related_pin, timing_type, timing_sense and `when`. Each timing group of the kit that we bench is written with tables of its own, so the scan flop keeps its three setup groups of each data input. No kit table value, capacitance or power group is carried over, and neither is the kit's normalized driver waveform, so the tables stand for straight-ramp inputs. Each library's comment names the run that made it and states the benches' rules: the time steps, the deck options, the pushout, the bracket rules and the resolution of the constraint search.

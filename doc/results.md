@@ -8,6 +8,7 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 
 | run | what was run | where |
 |---|---|---|
+| A1 | `make` on `scenarios/sample.toml` at commit fe7a60b, with 8 workers on an otherwise idle machine and an empty bench cache of its own, then `signoff run signoff/toage.toml` on its libraries | a clean clone, 2026-12-21 |
 | K28 | `.ci/run` on a clean clone of commit 895ae01, under `taskset -c 0,1` with an empty HOME, while run E3 used the other six cores | a clean clone, 2026-12-21 |
 | E3 | `make lib` on run E1's scenario and pending list at commit 895ae01, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, then `toage compare` of its libraries against run E1's | a clean clone, 2026-12-21 |
 | E2 | `make lib` on run E1's scenario and pending list at commit aed3b53, with 2 workers under `taskset -c 0,1` and a copy of run E1's bench cache, then at commit 3f7bb13 from the cache that this left; both stopped at the aged recovery of RESETN, which still missed after refinement | a clean clone, 2026-12-21 |
@@ -492,6 +493,8 @@ Run S8 measured the constraint searches of its 96 tables at 20,316 core-seconds,
 
 Run S12 built the set/reset flop's 16 constraint tables at each of two corners, eight searches a corner since each group with a `when` shares its side state with the plain group. Its jobs took 16,264 core-seconds in all. The delay and transition sessions, 14 preset and clear groups and clock-to-QN at both corners, took 4,230 in 182 sessions, the capacitance sessions 65, the grid searches 4,945 and the 1,666 refinement checks 7,024. Some fresh grid trials came from the cache of the stopped 4 × 5 build named in run S12's row, so the grids' figure is a lower bound. The cell's constraint tables thus cost 5,985 core-seconds a corner, 374 a written table against run S8's 212. The cell has 28 constraint tables at a corner, twelve of them the non_seq arcs that no bench builds yet. At run S12's rate a table, its 28 tables at nine corners would take 26.2 core-hours and its delay groups 5.3 more, where run S8's rate gave its tables 14.8. With that part measured, the seven cells' 96 tables at nine corners would take 62.1 core-hours, against the goal of 20 for the whole library.
 
+Run A1 measured every part of the sample's build at once. It spent 43,029 core-seconds at tt_fresh and 47,370 at tt_10y. At tt's cost, three fresh and six aged corners would take 114.8 core-hours. The set/reset flop's twelve non_seq tables, which no bench builds yet, would add 12.7 at the 422 core-seconds a constraint table that its sixteen built tables took in run A1. That makes 127.5 core-hours against the goal of 20. The estimate of 62.1 above counted the constraint tables alone at the rates of runs S8 and S12 and did not hold the scan flop's refinement as run A1 measured it.
+
 ## Cost of a library build
 
 `toage lib` ends with tables of the core-seconds of the sessions that ran, by part, cell and corner, and the pool's idle core-seconds. Run E1 built three cells of the sample with refinement at tt_fresh and tt_10y, from an empty bench cache and with the method as it stood, one phase after another. The cells are DFFHQNx1, the latch DHLx2 and the set/reset flop DFFASRHQNx1. They hold the parts that cost most in run S12: the set/reset flop's refinement, the latch's setup tables that refine longest, and the base flop.
@@ -537,6 +540,27 @@ The pool ended after 98 minutes. Its refinement checked the same 5,136 midpoints
 | breakpoints along the data ramps every 8 or 10 ps instead of 4 (run J) | hold-like trials fell from 863 time points on average to 782 at 8 ps and 766 at 10 ps, setup-like ones from 576 to 540 and 533. No session failed, but six trials moved by more than 1 mV, all at a 5 ps data slew, up to 3.82 mV for the aged removal of RESETN at 5 and 320 ps. Steps of 2 and 3 ps moved the same margins as much | no |
 
 Run H found that the preparing move itself is not what makes a hold trial long. In a trial at 320 ps on both pins its ramp's breakpoints cost about 447 time points in either timeline. It also found that a hold trial's margin depends on how long D has settled. At 320 ps on both pins and −5.3 ps, the margin of a rising D was −293, −126 and −49 mV after 0, 400 and 800 ps more settling.
+
+### The sample from an empty cache
+
+Run A1 rebuilt the whole sample, seven cells at tt_fresh and tt_10y, with the method of this section's levers. `make` took 198 minutes on eight workers, 194 of them in the pool.
+
+| cell | delay and transition | capacitance | reference runs | grid trials | own references | refinement checks | all parts |
+|---|---|---|---|---|---|---|---|
+| DFFASRHQNx1 | 4,343 | 83 | 266 | 5,807 | 678 | 6,751 | 17,928 |
+| DFFHQNx1 | 307 | 7 | 86 | 1,191 | 85 | 1,545 | 3,223 |
+| DFFHQNx1 (SL) | 287 | 7 | 92 | 1,335 | 339 | 3,986 | 6,047 |
+| DFFHQNx3 | 451 | 9 | 110 | 1,322 | 38 | 1,290 | 3,220 |
+| DHLx2 | 422 | 5 | 544 | 1,431 | 142 | 3,505 | 6,048 |
+| ICGx1 | 792 | 20 | 258 | 5,855 | 206 | 4,058 | 11,190 |
+| SDFHx1 | 1,782 | 89 | 781 | 10,134 | 635 | 29,322 | 42,742 |
+| all cells | 8,384 | 219 | 2,137 | 27,076 | 2,125 | 50,458 | 90,398 |
+
+The table is in core-seconds. The pool stood idle for 2,562 core-seconds of 92,961. It kept all eight cores on constraint work for its first 170 minutes and then ran the delay and transition sessions, as the run folders' times show. Refinement checks took 56 % of the busy time, grid trials 30 % and the delay and transition sessions 9 %. The scan flop alone took 47 %, most of it in refinement. Each of its groups without a `when` checks every midpoint in both of its states, at the value interpolated in its own table, the larger of the two states'. Its trials therefore seldom match those of the `when` groups that check one state each, and the cache takes only identical trials. The scan flop's refinement ran 7,200 jobs, 624 of them from the cache, for 2,580 distinct pairs of a state and a midpoint. The grids took 4.75 trials a point, as in run S12. The 16,779 refinement checks took 3.98 trials each, and 13,431 of them were decided without a full search. Run S12, with the method before the levers, made 16,771 checks and held the same 199 plateaus among the grid points and 608 among the checks.
+
+The ten tables of the seven groups that still miss after refinement and stay out of the libraries took 12,327 of the 66,836 trials of refinement, or 18 %, since each refines until its cap. Those groups are issue 35's.
+
+Run S12 took about three and a half hours on six to eight workers from a partly filled cache, before the cost table existed, so its core-seconds are not known. Run A1's 198 minutes are three times the goal of about an hour, and `signoff/pending` holds that goal. `signoff run signoff/toage.toml` on run A1's libraries ended in SIGNOFF PASS with all 400 arcs items and a kit median of 3.24 % over 3,234 entries at tt_fresh, as on run S12's.
 
 ## Planning a library
 

@@ -559,7 +559,7 @@ Run A1 rebuilt the whole sample, seven cells at tt_fresh and tt_10y, with the me
 
 The table is in core-seconds. The pool stood idle for 2,562 core-seconds of 92,961. It kept all eight cores on constraint work for its first 170 minutes and then ran the delay and transition sessions, as the run folders' times show. Refinement checks took 56 % of the busy time, grid trials 30 % and the delay and transition sessions 9 %. The scan flop alone took 47 %, most of it in refinement. Each of its groups without a `when` checks every midpoint in both of its states, at the value interpolated in its own table, the larger of the two states'. Its trials therefore seldom match those of the `when` groups that check one state each, and the cache takes only identical trials. The scan flop's refinement ran 7,200 jobs, 624 of them from the cache, for 2,580 distinct pairs of a state and a midpoint. The grids took 4.75 trials a point, as in run S12. The 16,779 refinement checks took 3.98 trials each, and 13,431 of them were decided without a full search. Run S12, with the method before the levers, made 16,771 checks and held the same 199 plateaus among the grid points and 608 among the checks.
 
-The ten tables of the seven groups that still miss after refinement and stay out of the libraries took 12,327 of the 66,836 trials of refinement, or 18 %, since each refines until its cap. Those groups are issue 35's.
+The ten tables of the five groups that stay out of the libraries because a table of theirs still misses after refinement took 12,327 of the 66,836 trials of refinement, or 18 %, since each refines until its cap. Each of the five tables that miss themselves ended with the miss that its pending row gives from run S9 or S10.
 
 Run S12 took about three and a half hours on six to eight workers from a partly filled cache, before the cost table existed, so its core-seconds are not known. Run A1's 198 minutes are three times the goal of about an hour, and `signoff/pending` holds that goal. `signoff run signoff/toage.toml` on run A1's libraries ended in SIGNOFF PASS with all 400 arcs items and a kit median of 3.24 % over 3,234 entries at tt_fresh, as on run S12's.
 

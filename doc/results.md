@@ -9,6 +9,7 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 | run | what was run | where |
 |---|---|---|
 | K30 | `.ci/run` on a clean clone of commit 4862d0f, under `taskset -c 0,1` with an empty HOME, while run B2 used five other cores | a clean clone, 2026-12-22 |
+| B2 | `make` on `scenarios/sample.toml` at commit 174854b, run E1's method, with 5 workers under `taskset -c 3-7` and a hard-linked copy of run A1's bench cache, then `toage compare` of run A1's libraries against its own and of its own against run A1's | a clean clone, 2026-12-22 |
 | A1 | `make` on `scenarios/sample.toml` at commit fe7a60b, with 8 workers on an otherwise idle machine and an empty bench cache of its own, then `signoff run signoff/toage.toml` on its libraries | a clean clone, 2026-12-21 |
 | K28 | `.ci/run` on a clean clone of commit 895ae01, under `taskset -c 0,1` with an empty HOME, while run E3 used the other six cores | a clean clone, 2026-12-21 |
 | E3 | `make lib` on run E1's scenario and pending list at commit 895ae01, with 6 workers under `taskset -c 2-7` and an empty bench cache of its own, then `toage compare` of its libraries against run E1's | a clean clone, 2026-12-21 |
@@ -534,7 +535,7 @@ The pool ended after 98 minutes. Its refinement checked the same 5,136 midpoints
 
 | lever | measured | taken |
 |---|---|---|
-| a midpoint decided by one trial where both neighbours' searches ended steeper than 28 mV/ps and their lesser slope puts the crossing within half the limit | run E2 at commit 3f7bb13 checked 5,611 midpoints at 4.61 trials each and decided 3,990 without a full search, against run E1's 5,136 at 4.79 and 3,566 | yes |
+| a midpoint decided by one trial where both neighbours' searches ended steeper than 28 mV/ps and their lesser slope puts the crossing within half the limit | run E2 at commit 3f7bb13 checked 5,611 midpoints at 4.61 trials each and decided 3,990 without a full search, against run E1's 5,136 at 4.79 and 3,566. On the whole sample, run A1's 16,779 checks took 3.98 trials each against run B2's 16,771 at 4.34 | yes |
 | one pool for the whole build, each state's aged search right after its fresh search and each table's refinement right after its own searches | run E3 left 1,148 idle core-seconds of 35,173, where run E1's phases left 3,849 of 34,012 | yes |
 | an aged table's refinement started from the index values that its fresh table added | in run E2 the aged recovery of RESETN then ended with 120 and 140 ps of RESETN's slew on its axis and missed by 1.01 times the limit at their midpoint, where run E1's own choice of 130 ps left 0.99. It also missed where an added value counted against the cap only if the aged table missed there itself | no |
 | a hold trial's preparing data move during the clock's high phase (run H) | 3 % fewer time points, and only where both slews are equal. Margins moved by up to 6.2 mV at 5 ps on both pins and by 3.2 to 5.3 mV at 320 ps, against the issue's 1 mV. Removal moved by a whole resolution step, 0.1 ps | no |
@@ -560,6 +561,8 @@ Run A1 rebuilt the whole sample, seven cells at tt_fresh and tt_10y, with the me
 The table is in core-seconds. The pool stood idle for 2,562 core-seconds of 92,961. It kept all eight cores on constraint work for its first 170 minutes and then ran the delay and transition sessions, as the run folders' times show. Refinement checks took 56 % of the busy time, grid trials 30 % and the delay and transition sessions 9 %. The scan flop alone took 47 %, most of it in refinement. Each of its groups without a `when` checks every midpoint in both of its states, at the value interpolated in its own table, the larger of the two states'. Its trials therefore seldom match those of the `when` groups that check one state each, and the cache takes only identical trials. The scan flop's refinement ran 7,200 jobs, 624 of them from the cache, for 2,580 distinct pairs of a state and a midpoint. The grids took 4.75 trials a point, as in run S12. The 16,779 refinement checks took 3.98 trials each, and 13,431 of them were decided without a full search. Run S12, with the method before the levers, made 16,771 checks and held the same 199 plateaus among the grid points and 608 among the checks.
 
 The ten tables of the five groups that stay out of the libraries because a table of theirs still misses after refinement took 12,327 of the 66,836 trials of refinement, or 18 %, since each refines until its cap. Each of the five tables that miss themselves ended with the miss that its pending row gives from run S9 or S10.
+
+Run B2 built the sample again with the method before the levers, at run E1's commit, from a copy of run A1's cache. Its 16,771 refinement checks took 4.34 trials each, against run A1's 3.98, and 12,914 were decided by two trials. `toage compare` set every value of run A1's libraries against run B2's and the other way round. Every table holds the same index values. No value moved beyond the limits: the largest constraint moves are +0.008 ps for a fall_constraint, hold of a falling D of DFFHQNx3 at tt_10y with 160 ps of D and 240 ps of CLK, and +0.004 ps for a rise_constraint, the scan flop's SE setup when D and not SI at tt_10y with 240 ps on both pins. The delay and transition sessions of both runs are the same decks, so no cell_rise, cell_fall or transition value moved.
 
 Run S12 took about three and a half hours on six to eight workers from a partly filled cache, before the cost table existed, so its core-seconds are not known. Run A1's 198 minutes are three times the goal of about an hour, and `signoff/pending` holds that goal. `signoff run signoff/toage.toml` on run A1's libraries ended in SIGNOFF PASS with all 400 arcs items and a kit median of 3.24 % over 3,234 entries at tt_fresh, as on run S12's.
 

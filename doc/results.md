@@ -8,6 +8,7 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 
 | run | what was run | where |
 |---|---|---|
+| K31 | `.ci/run` on a clean clone of commit f9cff19, under `taskset -c 0,1` with an empty HOME, on an otherwise idle machine | a clean clone, 2026-12-22 |
 | K30 | `.ci/run` on a clean clone of commit 4862d0f, under `taskset -c 0,1` with an empty HOME, while run B2 used five other cores | a clean clone, 2026-12-22 |
 | B2 | `make` on `scenarios/sample.toml` at commit 174854b, run E1's method, with 5 workers under `taskset -c 3-7` and a hard-linked copy of run A1's bench cache, then `toage compare` of run A1's libraries against its own and of its own against run A1's | a clean clone, 2026-12-22 |
 | A1 | `make` on `scenarios/sample.toml` at commit fe7a60b, with 8 workers on an otherwise idle machine and an empty bench cache of its own, then `signoff run signoff/toage.toml` on its libraries | a clean clone, 2026-12-21 |
@@ -501,21 +502,6 @@ Run A1 measured every part of the sample's build at once. It spent 43,029 core-s
 
 `toage lib` ends with tables of the core-seconds of the sessions that ran, by part, cell and corner, and the pool's idle core-seconds. Run E1 built three cells of the sample with refinement at tt_fresh and tt_10y, from an empty bench cache and with the method as it stood, one phase after another. The cells are DFFHQNx1, the latch DHLx2 and the set/reset flop DFFASRHQNx1. They hold the parts that cost most in run S12: the set/reset flop's refinement, the latch's setup tables that refine longest, and the base flop.
 
-| part | run E1, core-seconds |
-|---|---|
-| delay and transition | 6,015 |
-| capacitance | 121 |
-| reference runs | 998 |
-| grid trials | 9,121 |
-| own references | 940 |
-| refinement checks | 12,968 |
-| all parts | 30,163 |
-| pool idle | 3,849 of 34,012 |
-
-The library step took 81 minutes on seven workers: 27 for the first phase, 16 for the aged searches and 38 for the refinement, whose last rounds held a few of the latch's points each. By cell it spent 19,792 core-seconds on the set/reset flop, 6,654 on the latch and 3,717 on DFFHQNx1. Refinement checks took 43 % of the busy time, grid trials 30 % and the delay and transition sessions 20 %, the same order as the set/reset flop's 43, 30 and 26 % in run S12. The grids took 6.05 trials a point on average, reference runs and plateau steps included, against the goal of 3. The 5,136 refinement checks took 4.79, and 3,566 of them were decided by two trials.
-
-Run E3 built the same three cells from an empty cache with the one-trial decision and the pool of chains, on six workers.
-
 | part | run E1, core-seconds | run E3, core-seconds |
 |---|---|---|
 | delay and transition | 6,015 | 6,445 |
@@ -527,7 +513,9 @@ Run E3 built the same three cells from an empty cache with the one-trial decisio
 | all parts | 30,163 | 34,025 |
 | pool idle | 3,849 of 34,012 | 1,148 of 35,173 |
 
-The pool ended after 98 minutes. Its refinement checked the same 5,136 midpoints as run E1 at 4.35 trials each, against 4.79, and decided 3,753 of them without a full search. Its searches are the same trials as run E1's and took 8 % longer in all, from 6 % less for DFFHQNx1 to 13 % more for the set/reset flop. That lies within the spread of this machine's speed that run B0 saw, so core-seconds of runs apart compare only to that spread, and the count of trials is the figure to compare. The constraint chains had all ended after 80 minutes, and from then on the delay and transition sessions kept every core busy until the last few minutes, as the run folders' times show.
+The library step took 81 minutes on seven workers: 27 for the first phase, 16 for the aged searches and 38 for the refinement, whose last rounds held a few of the latch's points each. By cell it spent 19,792 core-seconds on the set/reset flop, 6,654 on the latch and 3,717 on DFFHQNx1. Refinement checks took 43 % of the busy time, grid trials 30 % and the delay and transition sessions 20 %, the same order as the set/reset flop's 43, 30 and 26 % in run S12. The grids took 6.05 trials a point on average, reference runs and plateau steps included, against the goal of 3. The 5,136 refinement checks took 4.79, and 3,566 of them were decided by two trials.
+
+Run E3 built the same three cells from an empty cache with the one-trial decision and the pool of chains, on six workers, and its core-seconds stand beside run E1's in the table above. Its pool ended after 98 minutes. Its refinement checked the same 5,136 midpoints as run E1 at 4.35 trials each, against 4.79, and decided 3,753 of them without a full search. Its searches are the same trials as run E1's and took 8 % longer in all, from 6 % less for DFFHQNx1 to 13 % more for the set/reset flop. That lies within the spread of this machine's speed that run B0 saw, so core-seconds of runs apart compare only to that spread, and the count of trials is the figure to compare. The constraint chains had all ended after 80 minutes, and from then on the delay and transition sessions kept every core busy until the last few minutes, as the run folders' times show.
 
 `toage compare` set every value of run E3's libraries against run E1's. Every table holds the same index values. The largest constraint move is +0.003 ps, hold of a falling D of DFFHQNx1 at tt_10y with 160 ps of D and 240 ps of CLK, and no delay or transition value moved.
 
@@ -535,8 +523,8 @@ The pool ended after 98 minutes. Its refinement checked the same 5,136 midpoints
 
 | lever | measured | taken |
 |---|---|---|
-| a midpoint decided by one trial where both neighbours' searches ended steeper than 28 mV/ps and their lesser slope puts the crossing within half the limit | run E2 at commit 3f7bb13 checked 5,611 midpoints at 4.61 trials each and decided 3,990 without a full search, against run E1's 5,136 at 4.79 and 3,566. On the whole sample, run A1's 16,779 checks took 3.98 trials each against run B2's 16,771 at 4.34 | yes |
-| one pool for the whole build, each state's aged search right after its fresh search and each table's refinement right after its own searches | run E3 left 1,148 idle core-seconds of 35,173, where run E1's phases left 3,849 of 34,012 | yes |
+| a midpoint decided by one trial where both neighbours' searches ended steeper than 28 mV/ps and their lesser slope puts the crossing within half the limit | run E2 at commit 3f7bb13 checked 5,611 midpoints at 4.61 trials each and decided 3,990 without a full search, against run E1's 5,136 at 4.79 and 3,566. On the whole sample it took 8 % fewer trials a check, runs A1 and B2 below | yes |
+| one pool for the whole build, each state's aged search right after its fresh search and each table's refinement right after its own searches | run E3's pool stood idle 70 % fewer core-seconds than run E1's phases, as the table above gives, and run A1's below stood idle for under 3 % of its time | yes |
 | an aged table's refinement started from the index values that its fresh table added | in run E2 the aged recovery of RESETN then ended with 120 and 140 ps of RESETN's slew on its axis and missed by 1.01 times the limit at their midpoint, where run E1's own choice of 130 ps left 0.99. It also missed where an added value counted against the cap only if the aged table missed there itself | no |
 | a hold trial's preparing data move during the clock's high phase (run H) | 3 % fewer time points, and only where both slews are equal. Margins moved by up to 6.2 mV at 5 ps on both pins and by 3.2 to 5.3 mV at 320 ps, against the issue's 1 mV. Removal moved by a whole resolution step, 0.1 ps | no |
 | breakpoints along the data ramps every 8 or 10 ps instead of 4 (run J) | hold-like trials fell from 863 time points on average to 782 at 8 ps and 766 at 10 ps, setup-like ones from 576 to 540 and 533. No session failed, but six trials moved by more than 1 mV, all at a 5 ps data slew, up to 3.82 mV for the aged removal of RESETN at 5 and 320 ps. Steps of 2 and 3 ps moved the same margins as much | no |
@@ -807,17 +795,17 @@ Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 25
 
 ## CI time
 
-Run K30, with run A1's figures in the pending list, ended in SIGNOFF PASS after 25 minutes 28 seconds on two cores while run B2 used five others. Run K28, with the cost table and the pool of chains, ended in SIGNOFF PASS after 37 minutes 56 seconds on two cores while run E3 used the other six. Run K27, with the set/reset flop's tests and ten planted faults, ended in SIGNOFF PASS after 21 minutes 18 seconds on two cores of an otherwise idle machine, the first run within the goal of 25, where runs K23 and K24 had taken about 31 minutes the same way. Run K26, one test commit earlier, ended in SIGNOFF PASS after 30 minutes 39 seconds on two cores while run S12's refinement ran eight workers on all eight cores, and run K25, one commit earlier, after 28 minutes 12 seconds while run S12's fresh tables used the other six. Run K23, with the latch's and the clock gate's tests and nine planted faults, ended in SIGNOFF PASS after 30 minutes 49 seconds on two cores of an otherwise idle machine. Run K22 took 32 minutes 18 seconds while run S10 shared the machine for its first seven minutes, and run K21 after 35 minutes 54 seconds while run S10's refinement kept the other six cores busy. Run K19 ended in SIGNOFF PASS after 30 minutes 22 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K16, with the plateau rule and the 4 × 5 grid too, took 36 minutes 5 seconds while run S9 kept all eight cores busy. Run K14 took 13 minutes 35 seconds, run K12 15 minutes 29 seconds, run K10 12 minutes 54 seconds, run K9 13 minutes 50 seconds, and run K7, with the bisection, 41 minutes 55 seconds.
+Run K31, on the last commit of the cost repair, ended in SIGNOFF PASS after 26 minutes 25 seconds on two cores of an otherwise idle machine. Run K30, with run A1's figures in the pending list, ended in SIGNOFF PASS after 25 minutes 28 seconds on two cores while run B2 used five others. Run K28, with the cost table and the pool of chains, ended in SIGNOFF PASS after 37 minutes 56 seconds on two cores while run E3 used the other six. Run K27, with the set/reset flop's tests and ten planted faults, ended in SIGNOFF PASS after 21 minutes 18 seconds on two cores of an otherwise idle machine, the first run within the goal of 25, where runs K23 and K24 had taken about 31 minutes the same way. Run K26, one test commit earlier, ended in SIGNOFF PASS after 30 minutes 39 seconds on two cores while run S12's refinement ran eight workers on all eight cores, and run K25, one commit earlier, after 28 minutes 12 seconds while run S12's fresh tables used the other six. Run K23, with the latch's and the clock gate's tests and nine planted faults, ended in SIGNOFF PASS after 30 minutes 49 seconds on two cores of an otherwise idle machine. Run K22 took 32 minutes 18 seconds while run S10 shared the machine for its first seven minutes, and run K21 after 35 minutes 54 seconds while run S10's refinement kept the other six cores busy. Run K19 ended in SIGNOFF PASS after 30 minutes 22 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K16, with the plateau rule and the 4 × 5 grid too, took 36 minutes 5 seconds while run S9 kept all eight cores busy. Run K14 took 13 minutes 35 seconds, run K12 15 minutes 29 seconds, run K10 12 minutes 54 seconds, run K9 13 minutes 50 seconds, and run K7, with the bisection, 41 minutes 55 seconds.
 
-| step | run K7 | run K9 | run K10 | run K12 | run K14 | run K16 | run K19 | run K21 | run K22 | run K23 | run K25 | run K26 | run K27 | run K28 | run K30 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| system packages | 0 s | 0 s | 1 s | 0 s | 0 s | 0 s | 1 s | 0 s | 0 s | 1 s | 0 s | 0 s | 0 s | 0 s | 0 s |
-| Python environment | 77 s | 44 s | 37 s | 46 s | 44 s | 94 s | 93 s | 88 s | 86 s | 78 s | 70 s | 66 s | 52 s | 92 s | 87 s |
-| tests | 619 s, 296 passed | 260 s, 348 passed | 251 s, 374 passed | 330 s, 440 passed and 1 listed miss | 280 s, 443 passed and 1 listed miss | 629 s | 630 s, 530 passed | 681 s, 636 passed | 666 s, 637 passed | 602 s, 637 passed | 617 s, 773 passed | 621 s, 774 passed | 426 s, 774 passed | 747 s, 794 passed | 557 s, 794 passed |
-| CI sample | 1,251 s | 315 s | 215 s | 270 s | 243 s | 807 s | 632 s | 760 s | 630 s | 633 s | 528 s | 575 s | 417 s | 698 s | 499 s |
-| unseen points | 239 s, 44 points | 56 s, 44 points | 96 s, 60 points | 94 s, 60 points | 101 s, 60 points | 266 s, 61 points | 145 s, 61 points | 225 s, 61 points | 196 s, 61 points | 201 s, 61 points | 183 s, 61 points | 187 s, 61 points | 135 s, 61 points | 177 s, 61 points | 151 s, 61 points |
-| margin | 3 s | 2 s | 2 s | 1 s | 1 s | 5 s | 5 s | 3 s | 6 s | 6 s | 3 s | 4 s | 3 s | 8 s | 2 s |
-| signoff, planted faults included | 327 s, six | 153 s, six | 172 s, six | 189 s, six | 146 s, seven | 363 s, eight | 316 s, eight | 397 s, nine | 354 s, nine | 328 s, nine | 290 s, ten | 386 s, ten | 245 s, ten | 555 s, ten | 230 s, ten |
+| step | run K7 | run K9 | run K10 | run K12 | run K14 | run K16 | run K19 | run K21 | run K22 | run K23 | run K25 | run K26 | run K27 | run K28 | run K30 | run K31 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| system packages | 0 s | 0 s | 1 s | 0 s | 0 s | 0 s | 1 s | 0 s | 0 s | 1 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
+| Python environment | 77 s | 44 s | 37 s | 46 s | 44 s | 94 s | 93 s | 88 s | 86 s | 78 s | 70 s | 66 s | 52 s | 92 s | 87 s | 67 s |
+| tests | 619 s, 296 passed | 260 s, 348 passed | 251 s, 374 passed | 330 s, 440 passed and 1 listed miss | 280 s, 443 passed and 1 listed miss | 629 s | 630 s, 530 passed | 681 s, 636 passed | 666 s, 637 passed | 602 s, 637 passed | 617 s, 773 passed | 621 s, 774 passed | 426 s, 774 passed | 747 s, 794 passed | 557 s, 794 passed | 526 s, 794 passed |
+| CI sample | 1,251 s | 315 s | 215 s | 270 s | 243 s | 807 s | 632 s | 760 s | 630 s | 633 s | 528 s | 575 s | 417 s | 698 s | 499 s | 497 s |
+| unseen points | 239 s, 44 points | 56 s, 44 points | 96 s, 60 points | 94 s, 60 points | 101 s, 60 points | 266 s, 61 points | 145 s, 61 points | 225 s, 61 points | 196 s, 61 points | 201 s, 61 points | 183 s, 61 points | 187 s, 61 points | 135 s, 61 points | 177 s, 61 points | 151 s, 61 points | 165 s, 61 points |
+| margin | 3 s | 2 s | 2 s | 1 s | 1 s | 5 s | 5 s | 3 s | 6 s | 6 s | 3 s | 4 s | 3 s | 8 s | 2 s | 5 s |
+| signoff, planted faults included | 327 s, six | 153 s, six | 172 s, six | 189 s, six | 146 s, seven | 363 s, eight | 316 s, eight | 397 s, nine | 354 s, nine | 328 s, nine | 290 s, ten | 386 s, ten | 245 s, ten | 555 s, ten | 230 s, ten | 325 s, ten |
 
 The CI sample of run K19 took 124 s for the stress session, 259 s for the fresh tables with the clock-to-Q and capacitance sessions, and 237 s for the aged tables. Its 160 grid points took 5.63 trials a point on average and at most 16, and 4 of them were plateaus, all in hold of a falling D at a 320 ps D slew. Its tests took more than twice run K14's, and run K19 started while the unseen points of run S9 still ran on the other six cores for its first seven minutes.
 

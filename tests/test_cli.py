@@ -372,3 +372,82 @@ def test_each_table_is_searched_and_refined_on_a_chain_of_its_own(build, monkeyp
         assert not table.refinement.still_misses()
         for row, values in zip(table.refinement.axes[0], table.refinement.values()):
             assert values == pytest.approx([CornerSessions.truth(table.arc.corner, row)] * 2, abs=0.1)
+
+
+class StateSessions(CornerSessions):
+    """Made-up trials of two side states whose constraints cross: SI=0 as CornerSessions has it, and SI=1 at 20 ps
+    plus a twentieth of the data slew up to 100 ps and a fifth of it beyond. Each state counts its sessions."""
+
+    def __init__(self):
+        super().__init__()
+        self.by_state = {}
+
+    @staticmethod
+    def state_truth(arc_, data_slew):
+        if dict(arc_.state.sides)["SI"] == 0:
+            return CornerSessions.truth(arc_.corner, data_slew)
+        return 20.0 + 0.05 * data_slew if data_slew < 100 else 25.0 + 0.2 * (data_slew - 100)
+
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
+        self.sessions += 1
+        self.by_state[arc_.state.label] = self.by_state.get(arc_.state.label, 0) + 1
+        margin = float(np.clip(0.1 * (offset - self.state_truth(arc_, data_slew)), -0.35, 0.35))
+        return constraint.Trial(offset, margin > 0, margin)
+
+
+def flow_of(build, monkeypatch, groups):
+    """Search and refine tables of the given side-state labels of SI, each group a table, on made-up trials."""
+    sessions = StateSessions()
+    monkeypatch.setattr(constraint, "Sessions", sessions)
+    monkeypatch.setattr(constraint, "reference_job", lambda arc_, clock_slew: (ReferenceRun(arc_, clock_slew), {}))
+    monkeypatch.setattr(bench.kit, "ngspice_version", lambda: "made up")
+    rows, columns, searches, tables = [5.0, 40.0, 320.0], [5.0, 320.0], {}, []
+    for number, labels in enumerate(groups):
+        arcs = [constraint.Arc(CELL, "tt_fresh", "setup_rising", "rise_constraint", "QN", "fall", 0.72, {"VDD": 0.7},
+                               dataclasses.replace(D_STATE, sides=(("SE", 0), ("SI", label)))) for label in labels]
+        for arc_ in arcs:
+            searches.setdefault(arc_.name, constraint.TableSearch(arc_, rows, columns))
+        tables.append(cli.ConstraintTable(arcs, ("D", "CLK", "setup_rising", str(number)), rows, columns,
+                                          [searches[arc_.name] for arc_ in arcs]))
+    pool = bench.Pool(build, pool_size=2)
+    cli.ConstraintFlow(pool, tables, searches.values(), lambda search: None, {}).start()
+    pool.run()
+    return tables, sessions
+
+
+def own_trials(table):
+    return sum(point.trials for point in table.points if point.refinement)
+
+
+@pytest.mark.parametrize("plain_first", [True, False])
+def test_a_group_of_two_states_takes_the_checks_of_their_own_groups(build, monkeypatch, plain_first):
+    """Beside a group of each state, the group of both ends with the table that it refines to alone, and runs
+    fewer trials."""
+    (alone,), _ = flow_of(build / "alone", monkeypatch, [(0, 1)])
+    groups = [(0, 1), (0,), (1,)] if plain_first else [(0,), (1,), (0, 1)]
+    tables, sessions = flow_of(build / "beside", monkeypatch, groups)
+    plain = tables[0] if plain_first else tables[2]
+    assert alone.refinement.axes == plain.refinement.axes
+    assert np.allclose(alone.refinement.values(), plain.refinement.values(), atol=0.1)
+    for row, values in zip(plain.refinement.axes[0], plain.refinement.values()):
+        truth = max(StateSessions.state_truth(arc_, row) for arc_ in plain.arcs)
+        assert values == pytest.approx([truth] * 2, abs=0.1)
+    shared = [point for point in plain.points if point.shared]
+    assert shared and all(point.trials == 0 for point in shared)
+    assert own_trials(plain) < own_trials(alone)
+
+
+def test_the_later_of_two_tables_of_one_state_runs_no_check(build, monkeypatch):
+    tables, _ = flow_of(build, monkeypatch, [(0,), (0,)])
+    first, second = tables
+    assert first.refinement.axes == second.refinement.axes == [[5.0, 40.0, 180.0, 320.0], [5.0, 320.0]]
+    assert first.refinement.values() == second.refinement.values()
+    assert own_trials(second) == 0 and all(point.shared for point in second.points if point.refinement)
+    assert not any(point.shared for point in first.points)
+
+
+def test_a_check_that_a_state_lacks_runs_in_full(build, monkeypatch):
+    """A group of SI=0 and SI=1 beside a group of SI=0 only finds no check of SI=1 and runs each of its own."""
+    tables, _ = flow_of(build, monkeypatch, [(0, 1), (0,)])
+    plain = tables[0]
+    assert not any(point.shared for point in plain.points)

@@ -174,3 +174,56 @@ def test_decided_point_on_an_added_line_is_searched():
     check(table, (5.0, 1.0), "search", 0.5)
     assert not table.decided
     assert all(kind == "decide" for _, kind in table.needed())
+
+
+def exact(value, plateau=False):
+    return refine.Check(value, value, value, plateau)
+
+
+def inside(estimate, value):
+    return refine.Check(value, *refine.band(estimate))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("kind", ["decide", "search"])
+def test_exact_checks_of_two_states_give_the_larger_value(order, kind):
+    checks = [exact(12.0), exact(30.0, plateau=True)]
+    check, decided = refine.shared([checks[index] for index in order], kind, 0.0)
+    assert (check.value, check.plateau, decided) == (30.0, True, False)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("step, taken", [(0.01, True), (-0.01, False)])
+def test_an_exact_check_is_the_value_only_at_or_above_the_other_band(order, step, taken):
+    """The other state was only decided, within 19 to 21 ps; an exact 21.01 ps is the table's value and 20.99 ps
+    may not be."""
+    checks = [refine.Check(20.0, 19.0, 21.0), exact(21.0 + step)]
+    found = refine.shared([checks[index] for index in order], "search", 0.0)
+    assert (found is not None) == taken
+    if taken:
+        assert found == (checks[1], False)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_midpoint_inside_both_bands_is_decided_with_the_larger_value(order):
+    checks = [inside(40.0, 40.3), inside(39.0, 38.8)]
+    check, decided = refine.shared([checks[index] for index in order], "decide", 40.0)
+    assert (check.value, decided) == (40.3, True)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("end", [0, 1])
+@pytest.mark.parametrize("step, taken", [(0.001, False), (-0.001, True)])
+def test_a_state_band_just_past_an_end_of_the_table_band_leaves_the_midpoint_open(order, end, step, taken):
+    """At 40 ps the table's band runs from 39.02 to 41.03 ps. A state whose band reaches just past either end may
+    hold a value outside it; the other state lies well inside."""
+    low, high = refine.band(40.0)
+    near = refine.Check(40.0, low, high + step) if end else refine.Check(40.0, low - step, high)
+    # Where the largest state's lower end sits below the table's band, no state shows the value inside it.
+    checks = [near, inside(30.0, 30.0)]
+    found = refine.shared([checks[index] for index in order], "decide", 40.0)
+    assert (found is not None) == taken
+
+
+def test_a_decided_check_settles_no_search():
+    assert refine.shared([inside(40.0, 40.0), exact(10.0)], "search", 40.0) is None

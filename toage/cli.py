@@ -146,6 +146,7 @@ class Point:
     refinement: str  # '' for a grid point, else 'decided' or 'searched'
     state: str = ""  # the side state of a grid point, such as 'SE=0,SI=1'; '' for a check of all states
     plateau: bool = False  # the value is a plateau's passing-side edge
+    shared: bool = False  # a refinement check taken from the checks of its side states' own tables
 
     @classmethod
     def of(cls, results, key, data_slew, clock_slew, first=False, refinement="", state=""):
@@ -247,7 +248,11 @@ class ConstraintFlow:
     A refinement round checks every needed point of its table, each as a job of its own: a midpoint by a
     decision, searched in full only where it shows a miss, and a grid point that holds only a decision by a
     search from its decided value. Reference runs at a new clock slew run first, one for each state's column,
-    and the first point that needs one counts it."""
+    and the first point that needs one counts it.
+
+    A group without a when, such as the scan flop's D setup, takes the largest value of side states that
+    groups with a when refine on their own. Its refinement waits for theirs and takes each check that their
+    checks at the same point settle, so that only the rest run. Two tables of one state refine once."""
 
     def __init__(self, pool, tables, searches, fresh_of, results, refinement=True):
         self.pool, self.results, self.refinement = pool, results, refinement
@@ -264,6 +269,14 @@ class ConstraintFlow:
             for arc_ in table.arcs:
                 self.referenced.setdefault(arc_.name, set()).update(table.columns)
         self.rounds = {}
+        # the tables of one state whose checks each table may take, and their checks by (arc name, row, column)
+        self.feeders = {}
+        for number, table in enumerate(tables):
+            names = {arc_.name for arc_ in table.arcs}
+            self.feeders[id(table)] = [other for other_number, other in enumerate(tables)
+                                       if len(other.arcs) == 1 and other is not table and other.arcs[0].name in names
+                                       and (len(table.arcs) > 1 or other_number < number)]
+        self.checks, self.finished, self.waiting = {}, set(), []
 
     def start(self):
         # The longest chains start first: fresh searches, then aged ones, then the short rounds of refinement,
@@ -283,18 +296,45 @@ class ConstraintFlow:
                     take_grid(table, self.results)
                     if self.refinement:
                         table.refinement = refine.Refinement(table.rows, table.columns, table.grid.tolist())
-                        self._step(table)
+                        self.waiting.append(table)
+                        self._release()
         return then
+
+    def _release(self):
+        """Refine each waiting table whose feeders have finished."""
+        ready = [table for table in self.waiting
+                 if all(id(feeder) in self.finished for feeder in self.feeders[id(table)])]
+        self.waiting = [table for table in self.waiting if all(table is not other for other in ready)]
+        for table in ready:
+            self._step(table)
+
+    def _shared(self, table, point, kind, start):
+        """The check that the table's feeders settle at a point, recorded as the table's own, or False."""
+        if not self.feeders[id(table)]:
+            return False
+        checks = [self.checks.get((arc_.name, *point)) for arc_ in table.arcs]
+        if any(check is None for check in checks) or (taken := refine.shared(checks, kind, start)) is None:
+            return False
+        check, decided = taken
+        table.refinement.record(point, check.value, decided)
+        table.slopes |= {(arc_.name, *point): other.slope for arc_, other in zip(table.arcs, checks)}
+        table.points.append(Point(*point, check.value, 0, 0, 0, 0, 0.0, False, "decided" if decided else "searched",
+                                  plateau=check.plateau, shared=True))
+        return True
 
     def _step(self, table):
         while not table.refinement.done and not table.refinement.needed():
             table.refinement.advance()
         if table.refinement.done:
+            self.finished.add(id(table))
+            self._release()
             return
         number = self.rounds[id(table)] = self.rounds.get(id(table), 0) + 1
         jobs, references, owners = [], [], {}
         for (row, column), kind in table.refinement.needed():
             start = table.refinement.estimate((row, column))
+            if self._shared(table, (row, column), kind, start):
+                continue
             # A latch's setup takes the reference run of each point's data slew, which the point counts.
             owned = [arc_ for arc_ in table.arcs if column not in self.referenced[arc_.name]
                      or arc_.criterion == constraint.TRANSPARENT]
@@ -312,18 +352,26 @@ class ConstraintFlow:
                 slopes = {arc_.name: tuple(table.slopes.get((arc_.name, *end), float("nan")) for end in ends)
                           for arc_ in table.arcs}
                 reach = refine.limit(start) / 2
-            jobs.append((row, column, constraint.PointSearch(
+            jobs.append((row, column, band, constraint.PointSearch(
                 table.arcs, row, column, start, spread, f"{table.name}/refinement {number} at {row:g}:{column:g}",
                 band, [arc_.name for arc_ in owned], slopes, reach)))
+        if not jobs:
+            self._step(table)
+            return
 
         def record(found, spent):
-            for row, column, job in jobs:
+            for row, column, band, job in jobs:
                 decided = bool(found[job.name]["decided:0"])
                 point = Point.of(found[job.name], "0", row, column, refinement="decided" if decided else "searched")
                 extra = sum(spent.get(name) or 0.0 for name in owners.get((row, column), []))
                 table.refinement.record((row, column), point.value, decided)
                 table.slopes |= {(name, row, column): slope for name, slope in found[job.name]["slopes"].items()}
                 table.points.append(dataclasses.replace(point, seconds=point.seconds + extra))
+                if len(table.arcs) == 1:
+                    low, high = band if decided else (point.value, point.value)
+                    self.checks[(table.arc.name, row, column)] = refine.Check(
+                        point.value, low, high, point.plateau,
+                        found[job.name]["slopes"].get(table.arc.name, float("nan")))
             self._step(table)
 
         self.pool.submit(references, lambda _, spent: self.pool.submit(
@@ -337,13 +385,13 @@ def constraint_report(tables):
     text = io.StringIO()
     writer = csv.writer(text, lineterminator="\n")
     writer.writerow(["pin", "check", "table", "when", "state", "data_slew_ps", "clock_slew_ps", "value_ps", "trials",
-                     "references", "time_points", "most_time_points", "refinement", "plateau"])
+                     "references", "time_points", "most_time_points", "refinement", "plateau", "shared"])
     for table in tables:
         for point in table.points:
             writer.writerow([table.key[0], table.arc.check, table.arc.table, table.key[3], point.state,
                              f"{point.data_slew:g}", f"{point.clock_slew:g}", f"{point.value:.4f}", point.trials,
                              point.references, point.time_points, point.most_time_points,
-                             point.refinement or "grid", int(point.plateau)])
+                             point.refinement or "grid", int(point.plateau), int(point.shared)])
     return text.getvalue()
 
 
@@ -505,10 +553,13 @@ def characterise(sc, build, pending_path=None):
     grid_points = [point for search in searches.values() for point in search_points(search, results[search.name])]
     if grid_points:
         _say(cost_line("constraint grids", grid_points))
-        checked = [point for table in all_tables for point in table.points if point.refinement]
+        checked = [point for table in all_tables for point in table.points if point.refinement and not point.shared]
         if checked:
             decided = sum(point.refinement == "decided" for point in checked)
             _say(cost_line(f"refinement checks ({decided} decided without a full search)", checked))
+        shared = [point for table in all_tables for point in table.points if point.shared]
+        _say(f"refinement checks taken from the groups of their side states: {len(shared)}, "
+             f"{sum(point.refinement == 'decided' for point in shared)} of them decided")
         _say(f"plateau points: {sum(point.plateau for point in grid_points)} of {len(grid_points)} grid points and "
              f"{sum(point.plateau for point in checked)} of {len(checked)} refinement checks")
     for table in all_tables:

@@ -27,6 +27,42 @@ def band(estimate):
     return min(low, estimate - ABSOLUTE_LIMIT_PS), max(high, estimate + ABSOLUTE_LIMIT_PS)
 
 
+@dataclasses.dataclass(frozen=True)
+class Check:
+    """What the check of one side state at one point showed: its value, and the band that holds it, which is the
+    value alone where the point was searched in full."""
+    value: float
+    low: float
+    high: float
+    plateau: bool = False
+    slope: float = float("nan")  # V/ps across the last bracket of a full search
+
+    @property
+    def exact(self):
+        return self.low == self.high
+
+
+def shared(checks, kind, estimate):
+    """A table's check at a point from the checks of each of its side states there, as (check, decided), or None
+    where these leave the table's answer open.
+
+    The table's value is the largest of its states'. It is known exactly where an exact check lies at or above
+    every other state's band. A midpoint ('decide') is decided inside the table's band where every state's band
+    lies below the table's upper end and one lies above its lower end, and then takes the largest state's value."""
+    exact = [check for check in checks if check.exact]
+    top = max(checks, key=lambda check: check.value)
+    if exact:
+        largest = max(exact, key=lambda check: check.value)
+        if all(largest.value >= check.high for check in checks):
+            return largest, False
+    if kind != "decide":
+        return None
+    low, high = band(estimate)
+    if max(check.high for check in checks) <= high and max(check.low for check in checks) >= low:
+        return top, True
+    return None
+
+
 @dataclasses.dataclass
 class Miss:
     axis: int  # 0 for index_1, 1 for index_2

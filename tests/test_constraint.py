@@ -246,6 +246,26 @@ def test_a_stretch_within_the_band_is_a_plateau_only_past_two_picoseconds(check,
 
 
 @pytest.mark.parametrize("check", constraint.CHECKS)
+def test_a_stretch_that_is_no_plateau_keeps_the_shared_crossing_and_closes_none_on_its_own_reference(check):
+    """The sloped stretch of 1.9 ps is no plateau. The point's own reference, 0.2 ps longer, lifts every margin by
+    10 mV, which moves the crossing by 0.54 ps; the search keeps the shared reference's crossing, and no failing
+    and passing trial on the own reference lie within the resolution of each other."""
+    shape = stretch(1.9, False)
+    shared, own = [], []
+    found = constraint.search(shaped_judge(check, shape, calls=shared), 5.0, constraint.BASE_SPREAD_PS, RAIL,
+                              own=lambda: shaped_judge(check, shape, 0.2, calls=own))
+    assert not found.plateau
+    assert found.value == pytest.approx(0.95, abs=constraint.RESOLUTION_PS)
+    assert found.trials == len(shared) + len(set(own))
+    outcomes = {offset: shaped_judge(check, shape, 0.2)(offset).passed for offset in own}
+    assert not any(outcomes[low] != outcomes[high] and abs(low - high) < constraint.RESOLUTION_PS
+                   for low in outcomes for high in outcomes)
+    closed = constraint.plateau(shaped_judge(check, shape, 0.2), found.value, constraint.BASE_SPREAD_PS, RAIL)
+    assert not closed.plateau and closed.value == pytest.approx(0.95 - 0.01 / (2 * BAND / 1.9),
+                                                                abs=constraint.RESOLUTION_PS)
+
+
+@pytest.mark.parametrize("check", constraint.CHECKS)
 @pytest.mark.parametrize("threshold, start", [(-3.21, -2.5), (7.5, 8.4), (150.0, 149.1)])
 def test_a_smooth_margin_takes_no_more_trials_than_the_crossing_alone(check, threshold, start):
     """The plateau rule adds no trial where the margin leaves the band within 2 ps, and never asks for the own

@@ -176,13 +176,19 @@ def _plateau_or_crossing(own, found, anchor, spread, rail, ran, shared):
                           f"reference of its own to decide the plateau")
     band = detection_band(rail)
     within = [trial.offset for trial in shared if trial.passed and trial.margin <= band]
-    edge = plateau(own(), anchor, spread, rail, max(within, default=anchor))
-    if edge.plateau or found is None:
-        return dataclasses.replace(edge, trials=edge.trials + ran)
-    return dataclasses.replace(found, trials=found.trials + edge.trials)
+    judge, steps = own(), []
+
+    def counted(offset):
+        steps.append(offset)
+        return judge(offset)
+
+    edge = plateau(counted, anchor, spread, rail, max(within, default=anchor), closing=found is None)
+    if edge is None:
+        return dataclasses.replace(found, trials=found.trials + len(steps))
+    return dataclasses.replace(edge, trials=edge.trials + ran)
 
 
-def plateau(judge, anchor, spread, rail, reach=None):
+def plateau(judge, anchor, spread, rail, reach=None, closing=True):
     """The passing-side edge of the margins' stretch within the plateau band, stepping from the anchor towards
     the passing side, with judge on the point's own reference.
 
@@ -193,7 +199,8 @@ def plateau(judge, anchor, spread, rail, reach=None):
     and the next. Where the trials within the band below the edge span PLATEAU_WIDTH_PS or less, the stretch's
     lower end, where the margin falls below the band, is closed too. A stretch wider than PLATEAU_WIDTH_PS
     makes the point a plateau, whose value is the edge; otherwise the value is the crossing of close() on the
-    own reference, found from the same trials.
+    own reference, found from the same trials. A caller that keeps the shared reference's crossing where no
+    plateau stands passes closing false, and then gets None there without that close.
     """
     band = PLATEAU_BAND * rail
     reach = anchor if reach is None else reach
@@ -249,6 +256,8 @@ def plateau(judge, anchor, spread, rail, reach=None):
         lowest = bottom.value
     if edge.value - lowest > PLATEAU_WIDTH_PS:
         return Found(edge.value, len(trials), edge.widenings, float("nan"), plateau=True)
+    if not closing:
+        return None
     passing = shifted(0.0, lambda trial: trial.passed)
     found, _ = close(passing, anchor, spread, rail, known=[passing(offset) for offset in list(trials)])
     return dataclasses.replace(found, trials=len(trials))

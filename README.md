@@ -192,6 +192,8 @@ Each trial is an ngspice session of its own, cached like every session, and the 
 
 Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. Where the searches of both ends ended with a margin slope of at least 28 mV/ps, at which the margin leaves the detection band within 1 ps of the crossing, a check first runs one trial at the interpolated value. Its margin over the lesser of the two slopes places the crossing, and where that lies within half the limit of the interpolation the midpoint is decided. Otherwise the check runs two trials, at the ends of the band of values that lie within the limit. Where the lower fails and the upper passes beyond the detection band, the midpoint lies within the limit under either rule and is decided. Otherwise the midpoint is searched in full from those trials, with the plateau rule. Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most four added points, and a refined table gets a template named by its size.
 
+A timing group without a `when`, such as the scan flop's D setup, holds the largest value of the side states that its groups with a `when` refine one by one. Its refinement waits for theirs and checks the same midpoints of its own axes, but where every side state already holds a check at a midpoint, the group takes the answer from those checks and runs no trial. A state searched in full gives its exact value, and a decided one gives the band that the decision placed it in. The group takes the largest exact value where it lies at or above every other state's band. It decides a midpoint inside its own band where every state's band lies below the upper end of its own and one lies above the lower end. Any other check runs as before. Two groups of one side state, such as the clock gate's ENA setup with and without its `when` of `!SE`, refine once, and the later takes every check of the earlier. Each cell's `constraints.csv` marks a taken check in its `shared` column, with no trials of its own.
+
 `toage lib` prints a line for each constraint table with the most time points of one trial and, where refined, the worst midpoint miss left on each axis, and each cell's `constraint_tables.csv` holds the same figures. A table that still misses after its four added points is left out of its library together with the rest of its timing group, and it must stand in the pending list as `plan:refinement:SCENARIO:CORNER:CELL:TABLE`, for instance `plan:refinement:sample:tt_10y:DFFHQNx3_ASAP7_75t_R:D_hold_rising_fall_constraint`, with its miss as the reason. A group's `when` is spelt out after the table's name, as in `SE_setup_rising_rise_constraint_when_D_and_not_SI`. `make lib` passes `--pending signoff/pending`. `toage lib` fails where such a table has no row, where a row of the scenario names a table that no longer misses, and where a table misses and no pending list was given.
 
 The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.toml`. It is a fixed sub-grid of the kit's index values without refinement, 5, 40, 160 and 320 ps of D's slew on index_1 and the same with 80 ps added of CLK's slew on index_2. Hold of a falling D bends between CLK slews of 40 and 160 ps, and without 80 ps a randomly drawn point of that table missed the unseen-point gate by 2.06 ps, 1.03 times the bound. The architecture's 3 × 3 sub-grid of 5, 40 and 320 ps missed the unseen-point gate by up to 5.6 ps, as `doc/results.md` records, because setup and hold bend strongly between clock slews of 40 and 320 ps. The CI sample holds DFFHQNx1 alone. On this grid the SL twin's setup of a falling D mixes plateau edges with crossings and misses the unseen-point gate, so `plan:ci:sl_twin` keeps it out.

@@ -206,7 +206,7 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 
 `make cost` runs the cost benchmark on the scenario's cells at tt. Each point of the clock-to-Q grid, and each input pin of the capacitance deck, runs as an ngspice session of its own on four netlists: fresh, every shift zero, the scenario's last lifetime, and 80 mV on every device. It prints each session's CPU time and each aged netlist's ratio to fresh, the cost of each whole 7 × 7 session as the sum over its points, and the most time points of one transient. `COST_ARGS="--point 320:46.08 --repeat 3"` picks the points and runs each session three times, keeping the least time. The stress and ageing steps run first where their outputs are missing.
 
-`toage lib` prints the cost of its constraint searches: trials a point with the reference runs included, time points a trial and seconds of simulation a point, for the grids and for the refinement checks apart. Each cell's `constraints.csv` holds these figures for every point. It ends with tables of the core-seconds of the sessions that ran, by part and by cell and by corner, which it also writes to `build/cost/lib.csv` and `build/cost/lib_corners.csv`.
+`toage lib` prints the cost of its constraint searches: trials a point with the reference runs included, time points a trial and seconds of simulation a point, for the grids and for the refinement checks apart, and how many checks a group took from the groups of its side states. Each cell's `constraints.csv` holds these figures for every point. It ends with tables of the core-seconds of the sessions that ran, by part and by cell and by corner, which it also writes to `build/cost/lib.csv` and `build/cost/lib_corners.csv`.
 
 | part | sessions |
 |---|---|
@@ -219,7 +219,7 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 
 Below the table stands the pool's idle time, its wall time times its workers less the busy core-seconds. A session from the bench cache counts nothing. One pool runs the whole build. Each state's fresh search is followed at once by its aged search, and each table's refinement starts when its own searches are done, so that no core waits for the slowest table of a phase. The heads of the longest chains start first, fresh searches before aged ones and aged ones before refinement rounds, and the delay and capacitance sessions fill the cores that the chains leave free. In run E3's first start, with refinement rounds first, the set/reset flop's fresh searches waited 18 minutes behind the other cells' refinement.
 
-Run A1 rebuilt the sample from an empty bench cache in 198 minutes on eight workers, and `doc/results.md` gives its cost by cell and part.
+Run A3 rebuilt the sample from an empty bench cache in 156 minutes on eight workers, and `doc/results.md` gives its cost by cell and part.
 
 ### Liberty
 

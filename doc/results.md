@@ -8,6 +8,9 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 
 | run | what was run | where |
 |---|---|---|
+| Z0, Z1, Z2 | `toage run` on `scenarios/sample.toml` at commits fa7719e, 1f7256b and 8c5ce0f, with 8 workers and a bench cache of hard links to every session of runs A1 and A3, each recording the cache keys of the sessions that it asked for. No session ran, so each key's time comes from run A1's or run A3's run folder | clean clones, 2026-12-22, with a recording script not kept in the repository |
+| A3 | `make` on `scenarios/sample.toml` at commit 8c5ce0f, with 8 workers on an otherwise idle machine and an empty bench cache of its own, then `signoff run signoff/toage.toml` on its libraries and `toage compare` of its libraries against run A1's and of run A1's against its own | a clean clone, 2026-12-22 |
+| K32 | `.ci/run` on a clean clone of commit fa7719e, under `taskset -c 0,1` with an empty HOME, on an otherwise idle machine | a clean clone, 2026-12-22 |
 | K31 | `.ci/run` on a clean clone of commit f9cff19, under `taskset -c 0,1` with an empty HOME, on an otherwise idle machine | a clean clone, 2026-12-22 |
 | K30 | `.ci/run` on a clean clone of commit 4862d0f, under `taskset -c 0,1` with an empty HOME, while run B2 used five other cores | a clean clone, 2026-12-22 |
 | B2 | `make` on `scenarios/sample.toml` at commit 174854b, run E1's method, with 5 workers under `taskset -c 3-7` and a hard-linked copy of run A1's bench cache, then `toage compare` of run A1's libraries against its own and of its own against run A1's | a clean clone, 2026-12-22 |
@@ -498,6 +501,8 @@ Run S12 built the set/reset flop's 16 constraint tables at each of two corners, 
 
 Run A1 measured every part of the sample's build at once. It spent 43,029 core-seconds at tt_fresh and 47,370 at tt_10y. At tt's cost, three fresh and six aged corners would take 114.8 core-hours. The set/reset flop's twelve non_seq tables, which no bench builds yet, would add 12.7 at the 422 core-seconds a constraint table that its sixteen built tables took in run A1. That makes 127.5 core-hours against the goal of 20. The estimate of 62.1 above counted the constraint tables alone at the rates of runs S8 and S12 and did not hold the scan flop's refinement as run A1 measured it.
 
+Run A3, with both of the levers that it added, spent 33,290 core-seconds at tt_fresh and 38,447 at tt_10y. Three fresh and six aged corners at that cost would take 91.8 core-hours, and the set/reset flop's twelve non_seq tables 12.6 more at its 419 core-seconds a constraint table, 104.4 in all against the goal of 20. At run A1's speed of the machine it would be about 112.
+
 ## Cost of a library build
 
 `toage lib` ends with tables of the core-seconds of the sessions that ran, by part, cell and corner, and the pool's idle core-seconds. Run E1 built three cells of the sample with refinement at tt_fresh and tt_10y, from an empty bench cache and with the method as it stood, one phase after another. The cells are DFFHQNx1, the latch DHLx2 and the set/reset flop DFFASRHQNx1. They hold the parts that cost most in run S12: the set/reset flop's refinement, the latch's setup tables that refine longest, and the base flop.
@@ -528,6 +533,8 @@ Run E3 built the same three cells from an empty cache with the one-trial decisio
 | an aged table's refinement started from the index values that its fresh table added | in run E2 the aged recovery of RESETN then ended with 120 and 140 ps of RESETN's slew on its axis and missed by 1.01 times the limit at their midpoint, where run E1's own choice of 130 ps left 0.99. It also missed where an added value counted against the cap only if the aged table missed there itself | no |
 | a hold trial's preparing data move during the clock's high phase (run H) | 3 % fewer time points, and only where both slews are equal. Margins moved by up to 6.2 mV at 5 ps on both pins and by 3.2 to 5.3 mV at 320 ps, against the issue's 1 mV. Removal moved by a whole resolution step, 0.1 ps | no |
 | breakpoints along the data ramps every 8 or 10 ps instead of 4 (run J) | hold-like trials fell from 863 time points on average to 782 at 8 ps and 766 at 10 ps, setup-like ones from 576 to 540 and 533. No session failed, but six trials moved by more than 1 mV, all at a 5 ps data slew, up to 3.82 mV for the aged removal of RESETN at 5 and 320 ps. Steps of 2 and 3 ps moved the same margins as much | no |
+| a group without a `when` takes each refinement check that its side states' own groups settle, and the later of two groups of one state takes every check of the earlier | runs Z0 and Z1 below: 11,937 sessions of 13,483 core-seconds no longer ran, and 1,455 sessions of 1,445 core-seconds ran instead, all of the scan flop | yes |
+| a plateau check that finds no plateau keeps the shared reference's crossing without closing one on the point's own reference, which the search discarded | runs Z1 and Z2 below: 1,590 sessions of 1,579 core-seconds no longer ran, and the grids took 4.65 trials a point against 4.75 | yes |
 
 Run H found that the preparing move itself is not what makes a hold trial long. In a trial at 320 ps on both pins its ramp's breakpoints cost about 447 time points in either timeline. It also found that a hold trial's margin depends on how long D has settled. At 320 ps on both pins and −5.3 ps, the margin of a rising D was −293, −126 and −49 mV after 0, 400 and 800 ps more settling.
 
@@ -553,6 +560,27 @@ The ten tables of the five groups that stay out of the libraries because a table
 Run B2 built the sample again with the method before the levers, at run E1's commit, from a copy of run A1's cache. Its 16,771 refinement checks took 4.34 trials each, against run A1's 3.98, and 12,914 were decided by two trials. `toage compare` set every value of run A1's libraries against run B2's and the other way round. Every table holds the same index values. No value moved beyond the limits: the largest constraint moves are +0.008 ps for a fall_constraint, hold of a falling D of DFFHQNx3 at tt_10y with 160 ps of D and 240 ps of CLK, and +0.004 ps for a rise_constraint, the scan flop's SE setup when D and not SI at tt_10y with 240 ps on both pins. The delay and transition sessions of both runs are the same decks, so no cell_rise, cell_fall or transition value moved.
 
 Run S12 took about three and a half hours on six to eight workers from a partly filled cache, before the cost table existed, so its core-seconds are not known. Run A1's 198 minutes are three times the goal of about an hour, and `signoff/pending` holds that goal. `signoff run signoff/toage.toml` on run A1's libraries ended in SIGNOFF PASS with all 400 arcs items and a kit median of 3.24 % over 3,234 entries at tt_fresh, as on run S12's.
+
+### Checks taken from the groups of each side state
+
+Run A3 rebuilt the whole sample from an empty cache with two more levers, both in the levers table above. A group without a `when` waits for the groups of its side states and takes each refinement check that their checks at the same point settle, as the README's Grids section describes. A plateau check that finds no plateau keeps the shared reference's crossing, as before, but no longer closes a crossing on the point's own reference first. `make` took 156 minutes on eight workers, against run A1's 198, and the pool stood idle for 578 of 72,315 core-seconds.
+
+| cell | delay and transition | capacitance | reference runs | grid trials | own references | refinement checks | all parts | run A1, all parts |
+|---|---|---|---|---|---|---|---|---|
+| DFFASRHQNx1 | 3,685 | 65 | 276 | 6,003 | 698 | 6,416 | 17,143 | 17,928 |
+| DFFHQNx1 | 289 | 5 | 79 | 1,116 | 75 | 1,359 | 2,923 | 3,223 |
+| DFFHQNx1 (SL) | 273 | 7 | 75 | 1,181 | 271 | 3,107 | 4,915 | 6,047 |
+| DFFHQNx3 | 303 | 6 | 104 | 1,229 | 34 | 1,260 | 2,937 | 3,220 |
+| DHLx2 | 282 | 5 | 543 | 1,312 | 137 | 3,314 | 5,592 | 6,048 |
+| ICGx1 | 656 | 15 | 248 | 5,857 | 213 | 3,802 | 10,791 | 11,190 |
+| SDFHx1 | 1,651 | 65 | 727 | 8,965 | 595 | 15,432 | 27,434 | 42,742 |
+| all cells | 7,138 | 168 | 2,053 | 25,663 | 2,023 | 34,691 | 71,737 | 90,398 |
+
+The table is in core-seconds, 19.9 core-hours in all against run A1's 25.1. Part of the fall is the machine. The 64,896 sessions that both runs ran are the same decks, and they took 74,776 core-seconds in run A1 and 69,807 in run A3, 6.6 % less. The replays Z0, Z1 and Z2 give each lever's gain in sessions that ran or did not, each timed in the run that ran it. Run Z0, with neither lever, asked for exactly run A1's 78,423 sessions, and run Z2, with both, for exactly run A3's 66,351, so both builds follow from their commits and the cache alone. Between them, the shared checks saved 12,038 core-seconds and the plateau checks 1,579, 15.1 % of run A1's busy time together. At run A1's speed run A3 would thus have taken about 76,800 core-seconds.
+
+The scan flop's groups without a `when` took 4,914 of their checks from their side states' groups, 4,016 of them decided, and ran the rest. Its refinement fell from 29,322 core-seconds to 15,432. The clock gate and the set/reset flop hold groups of one side state with and without a `when`. These were the same decks before, so the cache had already taken one of each pair, and the second group now waits for the first instead of holding a worker. The 11,796 checks that ran took 3.47 trials each, and 9,410 of them were decided without a full search. The grids took 4.65 trials a point with the same 199 plateaus.
+
+`toage compare` set every value of run A3's libraries against run A1's and the other way round. Every table holds the same index values. The largest constraint moves are −0.016 ps for a fall_constraint, the scan flop's hold of a falling D at tt_fresh with 240 ps of D and 5 ps of CLK, and +0.004 ps for a rise_constraint, its SE setup at tt_fresh with 20 ps of SE and 240 ps of CLK. Both are full searches at an index value that the refinement added, which closed their 0.1 ps bracket from another start than in run A1. The first is the search of the side state's own group, and the second the group's own search from the decided value that it took from that group. No cell_rise, cell_fall or transition value moved. `signoff run signoff/toage.toml` on run A3's libraries ended in SIGNOFF PASS with all 400 arcs items and a kit median of 3.24 % over 3,234 entries at tt_fresh, as on run A1's.
 
 ## Planning a library
 

@@ -579,7 +579,7 @@ Run A3 rebuilt the whole sample from an empty cache with two more levers, both i
 
 The table is in core-seconds, 19.9 core-hours in all against run A1's 25.1. Part of the fall is the machine. The 64,896 sessions that both runs ran are the same decks, and they took 74,776 core-seconds in run A1 and 69,807 in run A3, 6.6 % less. The replays Z0, Z1 and Z2 give each lever's gain in sessions that ran or did not, each timed in the run that ran it. Run Z0, with neither lever, asked for exactly run A1's 78,423 sessions, and run Z2, with both, for exactly run A3's 66,351, so both builds follow from their commits and the cache alone. Between them, the shared checks saved 12,038 core-seconds and the plateau checks 1,579, 15.1 % of run A1's busy time together. At run A1's speed run A3 would thus have taken about 76,800 core-seconds.
 
-The scan flop's groups without a `when` took 4,914 of their checks from their side states' groups, 4,016 of them decided, and ran the rest. Its refinement fell from 29,322 core-seconds to 15,432. The clock gate and the set/reset flop hold groups of one side state with and without a `when`. These were the same decks before, so the cache had already taken one of each pair, and the second group now waits for the first instead of holding a worker. The 11,796 checks that ran took 3.47 trials each, and 9,410 of them were decided without a full search. The grids took 4.65 trials a point with the same 199 plateaus.
+The build took 4,914 checks from other groups, 4,016 of them decided. The scan flop's groups without a `when` took 2,040 of them, 1,662 decided, and ran the rest, and its refinement fell from 29,322 core-seconds to 15,432. The other 2,874 belong to the clock gate and the set/reset flop, whose groups of one side state come with and without a `when`. These were the same decks before, so the cache had already taken one of each pair, and the second group now waits for the first instead of holding a worker. The 11,796 checks that ran took 3.47 trials each, and 9,410 of them were decided without a full search. The grids took 4.65 trials a point with the same 199 plateaus.
 
 `toage compare` set every value of run A3's libraries against run A1's and the other way round. Every table holds the same index values. The largest constraint moves are −0.016 ps for a fall_constraint, the scan flop's hold of a falling D at tt_fresh with 240 ps of D and 5 ps of CLK, and +0.004 ps for a rise_constraint, its SE setup at tt_fresh with 20 ps of SE and 240 ps of CLK. Both are full searches at an index value that the refinement added, which closed their 0.1 ps bracket from another start than in run A1. The first is the search of the side state's own group, and the second the group's own search from the decided value that it took from that group. No cell_rise, cell_fall or transition value moved. `signoff run signoff/toage.toml` on run A3's libraries ended in SIGNOFF PASS with all 400 arcs items and a kit median of 3.24 % over 3,234 entries at tt_fresh, as on run A1's.
 

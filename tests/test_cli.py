@@ -243,8 +243,8 @@ class Search:
 
 
 def search_results(values):
-    return {f"{kind}:{i}:{j}": (values[i][j] if kind == "value" else 0 if kind == "plateau" else 1)
-            for kind in ("value", "trials", "references", "time_points", "most_time_points", "seconds", "plateau",
+    return {f"{kind}:{i}:{j}": (values[i][j] if kind == "value" else 0 if kind == "stepped" else 1)
+            for kind in ("value", "trials", "references", "time_points", "most_time_points", "seconds", "stepped",
                          "slope")
             for i in range(2) for j in range(2)}
 
@@ -286,21 +286,21 @@ def test_the_constraint_report_keeps_a_state_with_a_comma_in_its_field():
     report = pd.read_csv(io.StringIO(cli.constraint_report([table])), keep_default_na=False)
     assert list(report.state) == ["SE=0,SI=1", ""]
     assert list(report.when) == ["(!SE * SI)"] * 2
-    assert list(report.plateau) == [1, 0] and list(report.refinement) == ["grid", "decided"]
+    assert list(report.stepped) == [1, 0] and list(report.refinement) == ["grid", "decided"]
     assert list(report.value_ps) == [0.6725, -1.25]
 
 
-def test_the_library_comment_names_the_plateau_points_of_its_written_tables():
+def test_the_library_comment_names_the_points_on_their_own_reference_of_its_written_tables():
     arc_ = constraint.Arc(CELL, "tt_10y", "setup_rising", "fall_constraint", "QN", "rise", 0.72, {"VDD": 0.7},
                           D_STATE)
     table = cli.ConstraintTable([arc_], ("D", "CLK", "setup_rising", ""), [5.0, 40.0], [160.0, 320.0])
     table.grid = np.array([[-15.0, 0.67], [-11.0, 2.23]])
-    table.points = [cli.Point(5.0, 320.0, 0.67, 13, 1, 9000, 900, 0.0, False, "", plateau=True),
-                    cli.Point(22.5, 320.0, 1.4, 9, 0, 8000, 900, 0.0, False, "searched", plateau=True),
+    table.points = [cli.Point(5.0, 320.0, 0.67, 13, 1, 9000, 900, 0.0, False, "", stepped=True),
+                    cli.Point(22.5, 320.0, 1.4, 9, 0, 8000, 900, 0.0, False, "searched", stepped=True),
                     cli.Point(40.0, 160.0, -11.0, 3, 0, 2000, 900, 0.0, False, "")]
-    assert cli.plateau_text([table]) == ("Plateau points, whose value is the plateau's passing-side edge: "
+    assert cli.stepped_text([table]) == ("Points that stepped onto their own reference: "
                                          "D_setup_rising_fall_constraint at 5 and 320 ps.")
-    assert cli.plateau_text([]) == "No constraint point of this library is a plateau."
+    assert cli.stepped_text([]) == "No constraint point of this library stepped onto its own reference."
 
 
 class CornerSessions:

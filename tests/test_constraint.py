@@ -1,3 +1,4 @@
+import dataclasses
 import re
 from pathlib import Path
 
@@ -145,7 +146,7 @@ def test_a_failure_above_the_reference_is_non_monotone():
         constraint.search(judge, 250.0, 10.0, RAIL)
 
 
-BAND = constraint.PLATEAU_BAND * RAIL
+BAND = constraint.GUARD_SHARE * RAIL
 # Run P3 moved the margins of the P2 point by 10.2 to 10.6 mV with the reference 0.204 ps longer or shorter.
 LEVEL_RATE = 0.05
 
@@ -173,12 +174,13 @@ def p2_margin(x):
 
 
 def shaped_judge(check, shape, shift_ps=0.0, calls=None):
-    """Trials whose margin is shape(lead), judged on a reference run shift_ps longer than the point's own."""
+    """Trials whose level past the half supply is shape(lead), judged on a reference run shift_ps longer than the
+    point's own, with their margins beyond the guard band."""
 
     def judge(offset):
         if calls is not None:
             calls.append(offset)
-        margin = shape(lead(check, offset)) + LEVEL_RATE * shift_ps
+        margin = shape(lead(check, offset)) + LEVEL_RATE * shift_ps - BAND
         return constraint.Trial(offset, margin > 0, margin)
 
     return judge
@@ -196,13 +198,13 @@ def p2_edge(own_shift_ps=0.0):
 @pytest.mark.parametrize("check", constraint.CHECKS)
 @pytest.mark.parametrize("start", [-5.0, -15.0, -30.0, 10.0])
 @pytest.mark.parametrize("shift_ps", [-0.2, 0.0, 0.2])
-def test_a_plateau_takes_its_passing_side_edge_from_any_start(check, start, shift_ps):
+def test_a_plateau_takes_its_exit_from_the_guard_band_from_any_start(check, start, shift_ps):
     """The shared reference run moved by 0.2 ps either way raises or lowers every margin by 10 mV, which lifts
-    the hump at -19 ps out of the band and the failing island around -9 ps above zero, or makes the island
-    wider; the plateau's edge on the point's own reference does not move."""
+    the hump at -19 ps beyond the guard band, or lowers the failing island; the exit from the guard band on the
+    point's own reference does not move."""
     found = constraint.search(shaped_judge(check, p2_margin, shift_ps), start, constraint.BASE_SPREAD_PS, RAIL,
                               own=lambda: shaped_judge(check, p2_margin))
-    assert found.plateau
+    assert found.stepped
     assert found.value == pytest.approx(p2_edge(), abs=constraint.RESOLUTION_PS)
 
 
@@ -213,14 +215,14 @@ def test_a_hump_beyond_the_band_does_not_end_the_plateau(check, start):
     and the margins come back into the band above it; the edge is where they leave the band for good."""
     found = constraint.search(shaped_judge(check, p2_margin, 0.2), start, constraint.BASE_SPREAD_PS, RAIL,
                               own=lambda: shaped_judge(check, p2_margin, 0.2))
-    assert found.plateau
+    assert found.stepped
     assert found.value == pytest.approx(p2_edge(0.2), abs=constraint.RESOLUTION_PS)
 
 
 def stretch(width, wall):
-    """Margins within the band over exactly width ps from 0 ps, rising by 0.5 V/ps outside it. With a wall,
-    the margin jumps from the rail to +1 mV at 0 ps, so the crossing lies at the stretch's lower end; without
-    one, it rises from -band at 0 ps to +band at width ps, crossing in the middle."""
+    """Levels within the guard band over exactly width ps from 0 ps, rising by 0.5 V/ps outside it. With a wall,
+    the level jumps from the rail to +1 mV at 0 ps; without one, it rises from -band at 0 ps to +band at
+    width ps."""
 
     def shape(x):
         if x < 0:
@@ -235,40 +237,77 @@ def stretch(width, wall):
 
 @pytest.mark.parametrize("check", constraint.CHECKS)
 @pytest.mark.parametrize("wall", [False, True], ids=["sloped", "wall"])
-@pytest.mark.parametrize("width, is_plateau", [(1.9, False), (2.1, True)])
-def test_a_stretch_within_the_band_is_a_plateau_only_past_two_picoseconds(check, wall, width, is_plateau):
+@pytest.mark.parametrize("width", [1.9, 2.1])
+def test_a_stretch_within_the_band_ends_at_its_exit_whatever_its_width(check, wall, width):
+    """The first rule took the zero crossing of a stretch narrower than 2 ps and the exit of a wider one, so the
+    value stepped by a picosecond between these widths."""
     shape = stretch(width, wall)
     found = constraint.search(shaped_judge(check, shape), 5.0, constraint.BASE_SPREAD_PS, RAIL,
                               own=lambda: shaped_judge(check, shape))
-    crossing = 0.0 if wall else width / 2
-    assert found.plateau == is_plateau
-    assert found.value == pytest.approx(width if is_plateau else crossing, abs=constraint.RESOLUTION_PS)
+    assert found.value == pytest.approx(width, abs=constraint.RESOLUTION_PS)
 
 
 @pytest.mark.parametrize("check", constraint.CHECKS)
-def test_a_stretch_that_is_no_plateau_keeps_the_shared_crossing_and_closes_none_on_its_own_reference(check):
-    """The sloped stretch of 1.9 ps is no plateau. The point's own reference, 0.2 ps longer, lifts every margin by
-    10 mV, which moves the crossing by 0.54 ps; the search keeps the shared reference's crossing, and no failing
-    and passing trial on the own reference lie within the resolution of each other."""
-    shape = stretch(1.9, False)
-    shared, own = [], []
-    found = constraint.search(shaped_judge(check, shape, calls=shared), 5.0, constraint.BASE_SPREAD_PS, RAIL,
-                              own=lambda: shaped_judge(check, shape, 0.2, calls=own))
-    assert not found.plateau
-    assert found.value == pytest.approx(0.95, abs=constraint.RESOLUTION_PS)
-    assert found.trials == len(shared) + len(set(own))
-    outcomes = {offset: shaped_judge(check, shape, 0.2)(offset).passed for offset in own}
-    assert not any(outcomes[low] != outcomes[high] and abs(low - high) < constraint.RESOLUTION_PS
-                   for low in outcomes for high in outcomes)
-    closed = constraint.plateau(shaped_judge(check, shape, 0.2), found.value, constraint.BASE_SPREAD_PS, RAIL)
-    assert not closed.plateau and closed.value == pytest.approx(0.95 - 0.01 / (2 * BAND / 1.9),
-                                                                abs=constraint.RESOLUTION_PS)
+def test_a_slow_crossing_takes_the_exit_on_its_own_reference(check):
+    """Levels rising by 6.7 mV a picosecond leave the detection band over more than 2 ps. The shared reference,
+    0.2 ps longer, lifts every level by 10 mV and puts the exit 1.49 ps low; the value is the exit on the own
+    reference, where the level passes 17.5 mV."""
+
+    def shape(x):
+        return float(np.clip(0.0067 * (x - 3.0), -RAIL, RAIL))
+
+    found = constraint.search(shaped_judge(check, shape, 0.2), 0.0, constraint.BASE_SPREAD_PS, RAIL,
+                              own=lambda: shaped_judge(check, shape))
+    assert found.stepped
+    assert found.value == pytest.approx(3.0 + BAND / 0.0067, abs=constraint.RESOLUTION_PS)
+
+
+def g5_margin(dip):
+    """Run P3's levels at the P2 point with the failing island's lowest level at dip V: the levels from -13 to
+    -5 ps are lifted by dip + 1.43 mV, so that the dip at -9.117 ps reads dip."""
+
+    def shape(x):
+        return p2_margin(x) + (dip + 0.00143 if -13.0 <= x <= -5.0 else 0.0)
+
+    return shape
+
+
+@pytest.mark.parametrize("check", ["setup_rising", "hold_falling"])
+@pytest.mark.parametrize("dip", [-0.0014, 0.0011], ids=["dip -1.4 mV", "dip +1.1 mV"])
+@pytest.mark.parametrize("start", [-15.0, -5.0, -3.0])
+def test_g5_takes_one_value_whatever_its_dip_and_start(check, dip, start):
+    """H1 and H2: an island test is decided by whether the dip reads -1.4 or +1.1 mV and by the start; the guard
+    band puts every level within it on the failing side, so every search ends at the exit from the band."""
+    shape = g5_margin(dip)
+    found = constraint.search(shaped_judge(check, shape), start, constraint.BASE_SPREAD_PS, RAIL,
+                              own=lambda: shaped_judge(check, shape))
+    assert found.value == pytest.approx(p2_edge(), abs=constraint.RESOLUTION_PS)
+
+
+def test_a_table_whose_rise_rate_crosses_the_guard_band_a_picosecond_has_no_step():
+    """Seven points along the clock slew whose levels rise linearly at 30 down to 6 mV a picosecond, crossing
+    17.5 mV a picosecond between the third and fourth, through zero at a value that moves by 1 ps a point.
+    Each value lies within 0.1 ps of where its level passes the guard band. The first rule took the zero
+    crossing at the steep points and the band's exit at the slow ones, a step of up to 2.6 ps."""
+    rates = [0.030, 0.025, 0.020, 0.015, 0.011, 0.008, 0.006]
+    values = []
+    for number, rate in enumerate(rates):
+        zero = 10.0 + number
+
+        def shape(x, rate=rate, zero=zero):
+            return float(np.clip(rate * (x - zero), -RAIL, RAIL))
+
+        found = constraint.search(shaped_judge("setup_rising", shape), zero, constraint.BASE_SPREAD_PS, RAIL,
+                                  own=lambda shape=shape: shaped_judge("setup_rising", shape))
+        assert found.value == pytest.approx(zero + BAND / rate, abs=constraint.RESOLUTION_PS)
+        values.append(found.value - BAND / rate - zero)
+    assert max(values) - min(values) < 2 * constraint.RESOLUTION_PS
 
 
 @pytest.mark.parametrize("check", constraint.CHECKS)
 @pytest.mark.parametrize("threshold, start", [(-3.21, -2.5), (7.5, 8.4), (150.0, 149.1)])
 def test_a_smooth_margin_takes_no_more_trials_than_the_crossing_alone(check, threshold, start):
-    """The plateau rule adds no trial where the margin leaves the band within 2 ps, and never asks for the own
+    """The own-reference rule adds no trial where the margin leaves the detection band within 2 ps, and never asks for the own
     reference."""
 
     def shape(x):
@@ -280,80 +319,88 @@ def test_a_smooth_margin_takes_no_more_trials_than_the_crossing_alone(check, thr
     alone, _ = constraint.close(shaped_judge(check, shape), start, 1.0, RAIL)
     calls = []
     found = constraint.search(shaped_judge(check, shape, calls=calls), start, 1.0, RAIL, own=no_reference)
-    assert not found.plateau
+    assert not found.stepped
     assert found.trials == len(calls) == alone.trials
     assert found.value == alone.value
 
 
 @pytest.mark.parametrize("check", constraint.CHECKS)
-@pytest.mark.parametrize("steps, fails", [(constraint.PLATEAU_STEPS - 2, False), (constraint.PLATEAU_STEPS - 1, True)])
-def test_the_plateau_steps_stop_at_their_count(check, steps, fails):
-    """A plateau from 0 ps that the margin leaves between the anchor's steps. The steps start at the crossing,
-    0 ps, the one at steps x 2 ps is the first beyond the band, and the next confirms it, so the plateau needs
-    steps + 2 of the PLATEAU_STEPS."""
-    width = constraint.PLATEAU_WIDTH_PS * steps - 0.5
+@pytest.mark.parametrize("steps, fails", [(constraint.OWN_STEPS - 2, False), (constraint.OWN_STEPS - 1, True)])
+def test_the_own_steps_stop_at_their_count(check, steps, fails):
+    """On the shared reference the level passes the guard band by 5 mV from 0 ps over the whole stretch, so the
+    point steps onto its own reference, where the level stays at 1 mV until the stretch ends. The steps start at
+    the crossing, 0 ps, the one at steps x 2 ps is the first that passes, and the next confirms it, so the exit
+    needs steps + 2 of the OWN_STEPS."""
+    width = constraint.STRETCH_PS * steps - 0.5
 
-    def shape(x):
-        if x < 0:
-            return -RAIL
-        return 0.001 if x <= width else min(BAND + 0.5 * (x - width), RAIL)
+    def shape(level):
+        def at(x):
+            if x < 0:
+                return -RAIL
+            return level if x <= width else min(BAND + 0.01 + 0.5 * (x - width), RAIL)
+        return at
 
     def run():
-        return constraint.search(shaped_judge(check, shape), 0.5, constraint.BASE_SPREAD_PS, RAIL,
-                                 own=lambda: shaped_judge(check, shape))
+        return constraint.search(shaped_judge(check, shape(BAND + 0.005)), 0.5, constraint.BASE_SPREAD_PS, RAIL,
+                                 own=lambda: shaped_judge(check, shape(0.001)))
 
     if fails:
-        with pytest.raises(constraint.SearchError, match=f"^plateau: the margin did not leave the band of "
-                                                         f"{BAND * 1e3:.1f} mV around the half supply for good "
-                                                         f"within {constraint.PLATEAU_STEPS} steps of 2 ps"):
+        with pytest.raises(constraint.SearchError, match=f"^the margin did not pass the guard band of "
+                                                         f"{BAND * 1e3:.1f} mV for good within "
+                                                         f"{constraint.OWN_STEPS} steps of 2 ps"):
             run()
     else:
-        assert run().value == pytest.approx(width, abs=constraint.RESOLUTION_PS)
+        found = run()
+        assert found.stepped and found.value == pytest.approx(width, abs=constraint.RESOLUTION_PS)
 
 
 @pytest.mark.parametrize("reach", [None, 2.5, 9.0])
 def test_the_steps_pass_the_highest_shared_trial_within_the_band(reach):
     """A margin that rises by 10 mV/ps from 0 ps clears the band from the step at 2 ps on. Where a trial on the
     shared reference passed within the band above that, the steps go on past it, two beyond the band in a row,
-    and the edge stays where the margin first leaves the band, at 1.75 ps."""
+    and the exit stays where the margin first passes the guard band, at 1.75 ps."""
     calls = []
 
     def judge(offset):
         calls.append(offset)
-        margin = max(min(0.01 * offset, RAIL), -RAIL)
+        margin = max(min(0.01 * offset, RAIL), -RAIL) - BAND
         return constraint.Trial(offset, margin > 0, margin)
 
-    found = constraint.plateau(judge, 0.0, 2.0, RAIL, reach)
+    found = constraint.band_exit(judge, 0.0, RAIL, reach)
     steps = sorted(offset for offset in calls if offset == round(offset / 2.0) * 2.0)
     assert steps[-1] == {None: 4.0, 2.5: 6.0, 9.0: 12.0}[reach]
-    assert found.plateau and found.value == pytest.approx(BAND / 0.01, abs=constraint.RESOLUTION_PS)
+    assert found.stepped and found.value == pytest.approx(BAND / 0.01, abs=constraint.RESOLUTION_PS)
 
 
-def test_a_plateau_without_its_own_reference_is_an_error():
-    with pytest.raises(constraint.SearchError, match="stay within the plateau band"):
+def test_a_slow_crossing_without_its_own_reference_is_an_error():
+    with pytest.raises(constraint.SearchError, match="stay within the detection band"):
         constraint.search(shaped_judge("setup_rising", p2_margin), -5.0, 2.0, RAIL)
 
 
-@pytest.mark.parametrize("margin, plateau", [(0.2, False), (BAND * 0.9, True)])
-def test_a_pass_below_a_fail_is_a_plateau_only_within_the_band(margin, plateau):
+@pytest.mark.parametrize("margin, stepped", [(0.2, False), (BAND * 0.9, True)])
+def test_a_pass_below_a_fail_steps_only_within_the_band(margin, stepped):
     """Trials fail from 0 to 4 ps and pass around them, by the margin given; a search that knows a pass at -3 ps
-    and a failure at 2 ps meets the non-monotone outcome at once."""
+    and a failure at 2 ps meets the non-monotone outcome at once. Within the band it steps over the island to
+    the exit for good at 4 ps."""
 
-    def shape(x):
+    def judge(offset):
+        x = lead("setup_rising", offset)
         if x < -10:
-            return -RAIL
-        if 0 <= x <= 4:
-            return -margin
-        return margin if x < 6 else min(margin + 0.5 * (x - 6), RAIL)
+            level = -RAIL
+        elif 0 <= x <= 4:
+            level = -margin
+        else:
+            level = margin if x < 6 else min(margin + 0.5 * (x - 6), RAIL)
+        return constraint.Trial(offset, level > 0, level)
 
     def run():
-        return constraint.search(shaped_judge("setup_rising", shape), 2.0, 2.0, RAIL,
+        return constraint.search(judge, 2.0, 2.0, RAIL,
                                  known=[constraint.Trial(-3.0, True, margin), constraint.Trial(2.0, False, -margin)],
-                                 own=lambda: shaped_judge("setup_rising", shape))
+                                 own=lambda: judge)
 
-    if plateau:
+    if stepped:
         found = run()
-        assert found.plateau and found.value == pytest.approx(6.0 + (BAND - margin) / 0.5, abs=0.1)
+        assert found.stepped and found.value == pytest.approx(4.0, abs=constraint.RESOLUTION_PS)
     else:
         with pytest.raises(constraint.SearchError, match="^non-monotone outcome: the trial at -3 ps passed"):
             run()
@@ -587,17 +634,24 @@ def test_zero_shift_reproduces_a_fresh_constraint_table(tmp_path, monkeypatch):
 
 
 def measured_pushouts(arc_, build):
-    """The searched setup at 40 ps on both pins, its reference clock-to-Q, and clock-to-Q measured by its crossing
-    0.3 ps below and above the setup, with the deck of each."""
+    """The searched setup at 40 ps on both pins, its reference clock-to-Q, and the time from the clock edge to
+    the output's crossing of the guard band's edge, 0.3 ps below and above the setup, with the deck of each."""
     version = kit.ngspice_version()
     results, _ = constraint.PointSearch([arc_], 40.0, 40.0, 0.0, constraint.FIRST_SPREAD_PS, "setup").execute(
         build, version)
     value = results["value:0"]
+    half = arc_.fields["VDD"] / 2
+    guard = constraint.guard_band(half)
     delays, decks = [], []
     for offset in (value - 0.3, value + 0.3):
-        job, _ = constraint.trial_job(arc_, 40.0, 40.0, offset)
+        job, times = constraint.trial_job(arc_, 40.0, 40.0, offset)
+        edge = arc_.output_edge(times["captured"])
+        level = half + guard if edge == "rise" else half - guard
+        deck = job.deck.replace(f"targ v({arc_.pin}) val={half:g} {edge}=1", f"targ v({arc_.pin}) val={level:g} {edge}=1")
+        assert deck != job.deck
+        job = dataclasses.replace(job, name=f"{job.name} to {level:g} V", deck=deck)
         delays.append(bench.run_session(job, build, version)[0]["delay"] * 1e12)
-        decks.append(job.deck)
+        decks.append(deck)
     return results["reference:0"], delays, decks
 
 
@@ -696,7 +750,7 @@ def state_arcs(order):
     ({"D=0,SI=1": 10.5, "D=1,SI=0": 14.0}, (10.0, 11.0), False, {"D=1,SI=0"}),
     # one inside and one below: the one inside decides
     ({"D=0,SI=1": 3.0, "D=1,SI=0": 10.4}, (10.0, 11.0), True, set()),
-    # one passes at the upper end within the plateau band: searched in full, it ends inside, so both are
+    # one passes at the upper end within the detection band: searched in full, it ends inside, so both are
     ({"D=0,SI=1": 10.5, "D=1,SI=0": 10.97}, (10.0, 11.0), False, {"D=0,SI=1", "D=1,SI=0"}),
     # both below the band: both are searched
     ({"D=0,SI=1": 3.0, "D=1,SI=0": 6.0}, (10.0, 11.0), False, {"D=0,SI=1", "D=1,SI=0"}),
@@ -731,19 +785,19 @@ class PlateauSessions(FakeSessions):
 
     def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
         self.sessions += 1
-        margin = p2_margin(offset)
+        margin = p2_margin(offset) - BAND
         return constraint.Trial(offset, margin > 0, margin)
 
 
 def test_a_midpoint_whose_upper_trial_passes_within_the_band_is_searched(monkeypatch):
     """At -8 and -4 ps the trials fail and pass, which once decided the point, but the upper one passes within
-    the plateau band. The point is searched in full on a reference of its own at 40 ps of D and takes the
-    plateau's edge, above the band."""
+    the detection band. The point is searched in full, steps onto a reference of its own at 40 ps of D and
+    takes the exit from the guard band, above the band."""
     fake = PlateauSessions()
     monkeypatch.setattr(constraint, "Sessions", fake)
     results, _ = constraint.PointSearch(state_arcs((0,)), 40.0, 320.0, -6.0, 1.0, "point", (-8.0, -4.0)).execute(
         None, None)
-    assert results["decided:0"] == 0 and results["plateau:0"] == 1
+    assert results["decided:0"] == 0 and results["stepped:0"] == 1
     assert results["value:0"] == pytest.approx(p2_edge(), abs=constraint.RESOLUTION_PS)
     assert fake.asked == [(320.0, constraint.REFERENCE_DATA_SLEW_PS), (320.0, 40.0)]
     assert results["references:0"] == 2
@@ -781,14 +835,15 @@ def test_scan_enable_setup_agrees_with_a_measured_pushout(build, table):
     reference, (early, late), decks = measured_pushouts(arc_, build)
     # Capturing SI's 0 raises QN, since QN is the inverse of what the multiplexer passes.
     edge = "rise" if table == "rise_constraint" else "fall"
-    assert all(f"targ v(QN) val=0.35 {edge}=1 td=" in deck for deck in decks)
+    level = 0.35 + 0.0175 if edge == "rise" else 0.35 - 0.0175
+    assert all(f"targ v(QN) val={level:g} {edge}=1 td=" in deck for deck in decks)
     assert late < 1.1 * reference < early
 
 
 def test_the_aged_sl_twins_setup_is_one_value_from_any_start(build):
     """Setup of a falling D of the SL twin at ten years, at a 5 ps D slew and a 320 ps CLK slew. Clock-to-QN sits
     near the reference plus 10 % from about -21 to -1 ps, so trials there pass and fail by a few millivolts, and
-    without the plateau rule the search from -5 ps ended at -6.11 ps and the search from -15 ps at -21.12 ps."""
+    without the guard band and the own reference the search from -5 ps ended at -6.11 ps and the search from -15 ps at -21.12 ps."""
     cell = kitcell.read("DFFHQNx1_ASAP7_75t_SL", "tt")
     shifts = pd.read_csv(CASES / "sl_shifts_10y.csv", comment="#")
     path = Path(build) / "netlists" / "tt_10y" / f"{cell.name}.sp"
@@ -798,7 +853,7 @@ def test_the_aged_sl_twins_setup_is_one_value_from_any_start(build):
     results = bench.run_jobs(jobs, build)
     first, second = (results[job.name]["value:0"] for job in jobs)
     assert abs(first - second) < constraint.RESOLUTION_PS
-    assert all(results[job.name]["plateau:0"] for job in jobs)
+    assert all(results[job.name]["stepped:0"] for job in jobs)
 
 
 class LinearSessions(StateSessions):
@@ -849,3 +904,63 @@ def test_one_trial_in_each_state_takes_the_larger(monkeypatch, order):
         arc_.name: (0.1, 0.1) for arc_ in arcs}, reach=0.5).execute(None, None)
     assert results["decided:0"] == 1 and results["value:0"] == pytest.approx(10.4)
     assert fake.by_state == {"D=0,SI=1": 1, "D=1,SI=0": 1}
+
+
+class ReferenceSessions(FakeSessions):
+    """Levels rising 6.7 mV a picosecond through 17.5 mV at 12.2 ps on the point's own reference run of 50 ps.
+    The shared reference is 0.2 ps longer, which lifts every level by 10 mV, and each run asked for is kept."""
+
+    def __init__(self):
+        super().__init__(None)
+        self.judged = []
+
+    def reference(self, arc_, clock_slew, data_slew=constraint.REFERENCE_DATA_SLEW_PS, own=False):
+        super().reference(arc_, clock_slew, data_slew)
+        return 50.0 if own else 50.2
+
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
+        self.sessions += 1
+        self.judged.append(reference)
+        level = float(np.clip(0.0067 * (offset - 12.2) + BAND + 0.05 * (reference - 50.0), -RAIL, RAIL))
+        return constraint.Trial(offset, level > BAND, level - BAND)
+
+
+@pytest.mark.parametrize("own_states", [False, True], ids=["shared", "own"])
+def test_h3_a_midpoint_beside_a_stepped_point_finds_its_miss(monkeypatch, own_states):
+    """H3: the interpolation gives 10 ps, whose band is 9 to 11 ps, and the value on the own reference lies 2.2 ps
+    above it. On the shared reference the crossing sits at 10.7 ps, inside the band. Judged on its own reference
+    as its neighbour was, or searched because its upper trial passes within the detection band, the midpoint
+    ends at 12.2 ps and misses."""
+    fake = ReferenceSessions()
+    monkeypatch.setattr(constraint, "Sessions", fake)
+    arcs = state_arcs((0,))
+    results, _ = constraint.PointSearch(arcs, 40.0, 40.0, 10.0, 1.0, "point", refine.band(10.0),
+                                        own_states=[arcs[0].name] if own_states else ()).execute(None, None)
+    assert refine.band(10.0) == (9.0, 11.0)
+    assert results["decided:0"] == 0 and results["stepped:0"] == 1
+    assert results["value:0"] == pytest.approx(12.2, abs=constraint.RESOLUTION_PS)
+    assert results["stepped"] == [arcs[0].name]
+    # Beside a stepped point every trial runs on the own reference; otherwise the two at the band's ends do not.
+    assert set(fake.judged[:2]) == ({50.0} if own_states else {50.2})
+
+
+@pytest.mark.parametrize("lower, decided", [(-0.029, True), (-0.027, False)])
+def test_a_midpoint_whose_lower_trial_fails_within_the_band_is_searched(monkeypatch, lower, decided):
+    """Levels beyond the guard band that step from the given margin below 10.5 ps to the upper rail above it: the
+    lower trial at 9 ps decides only where it fails beyond the detection band of 28 mV."""
+
+    class StepSessions(FakeSessions):
+        def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
+            self.sessions += 1
+            margin = lower if offset < 10.5 else RAIL
+            return constraint.Trial(offset, margin > 0, margin)
+
+    fake = StepSessions(None)
+    monkeypatch.setattr(constraint, "Sessions", fake)
+    results, _ = constraint.PointSearch(state_arcs((0,)), 40.0, 40.0, 10.0, 1.0, "point", refine.band(10.0)).execute(
+        None, None)
+    assert results["decided:0"] == int(decided)
+    if decided:
+        assert 9.0 < results["value:0"] < 11.0
+    else:
+        assert results["value:0"] == pytest.approx(10.5, abs=constraint.RESOLUTION_PS)

@@ -53,15 +53,16 @@ def test_each_check_takes_the_criterion_of_its_outcome(tmp_path, cell, check, ta
 
 
 @pytest.mark.parametrize("captured, measure", [(0, "highest"), (1, "lowest")])
-@pytest.mark.parametrize("excursion_mv, passes", [(69.9, True), (70.1, False)])
-def test_a_glitch_passes_only_below_a_tenth_of_the_supply(tmp_path, captured, measure, excursion_mv, passes):
-    """A held-low output is judged by its highest level and a held-high one by its lowest."""
+@pytest.mark.parametrize("excursion_mv, passes", [(52.4, True), (52.6, False)])
+def test_a_glitch_passes_only_below_the_bound_less_the_guard_band(tmp_path, captured, measure, excursion_mv, passes):
+    """A held-low output is judged by its highest level and a held-high one by its lowest. The bound of 10 % of
+    the supply less the guard band of 17.5 mV leaves an excursion of 52.5 mV."""
     arc_ = bench_arc(tmp_path, LATCH, "hold_falling", "fall_constraint" if captured else "rise_constraint")
     level = excursion_mv * 1e-3 if measure == "highest" else VDD - excursion_mv * 1e-3
     results, times = synthetic(arc_, captured, **{measure: level})
     passed, margin = constraint.outcome(arc_, results, times)
     assert passed == passes
-    assert margin == pytest.approx(0.07 - excursion_mv * 1e-3)
+    assert margin == pytest.approx(0.0525 - excursion_mv * 1e-3)
 
 
 @pytest.mark.parametrize("width_ps, passes", [(90.1, True), (89.9, False), (109.9, True), (110.1, False)])
@@ -91,11 +92,12 @@ def test_pulse_width_of_a_trapezoid_by_hand():
     (LATCH, "setup_falling", "fall_constraint", "data_middle"),
     (GATE, "setup_rising", "rise_constraint", "clock_middle"),
 ])
-@pytest.mark.parametrize("pushout, passes", [(0.09, True), (0.11, False)])
+@pytest.mark.parametrize("pushout, passes", [(0.05, True), (0.11, False)])
 def test_the_pushout_passes_only_up_to_a_tenth(build, cell, check, table, start, pushout, passes):
     """A trial with its data edge as far from the clock as the reference run's has the reference's delay, so
     judged against a reference shorter by the factor 1 + pushout its delay is pushed out by that share: a
-    latch's D-to-Q from the data edge and a clock gate's CLK-to-GCLK from the clock edge."""
+    latch's D-to-Q from the data edge and a clock gate's CLK-to-GCLK from the clock edge. At 5 % the output
+    has passed the guard band by the judging time, and at 11 % it has not reached half the supply."""
     arc_ = bench_arc(build, cell, check, table)
     sessions = constraint.Sessions(build, kit.ngspice_version())
     data_slew = 20.0

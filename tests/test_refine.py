@@ -176,8 +176,8 @@ def test_decided_point_on_an_added_line_is_searched():
     assert all(kind == "decide" for _, kind in table.needed())
 
 
-def exact(value, plateau=False):
-    return refine.Check(value, value, value, plateau)
+def exact(value, stepped=False):
+    return refine.Check(value, value, value, stepped)
 
 
 def inside(estimate, value):
@@ -187,9 +187,9 @@ def inside(estimate, value):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 @pytest.mark.parametrize("kind", ["decide", "search"])
 def test_exact_checks_of_two_states_give_the_larger_value(order, kind):
-    checks = [exact(12.0), exact(30.0, plateau=True)]
+    checks = [exact(12.0), exact(30.0, stepped=True)]
     check, decided = refine.shared([checks[index] for index in order], kind, 0.0)
-    assert (check.value, check.plateau, decided) == (30.0, True, False)
+    assert (check.value, check.stepped, decided) == (30.0, True, False)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])

@@ -144,27 +144,29 @@ def synthetic(level, final):
     return {"judged": level, "final": final, "highest": 0.0, "lowest": 0.0, "held": level, "area": 0.0}
 
 
-@pytest.mark.parametrize("level_mv, final, passes", [(349.0, 0.0, True), (351.0, 0.0, False), (349.0, 0.36, False)])
-def test_recovery_passes_only_with_the_output_past_half_the_supply_at_both_times(tmp_path, level_mv, final, passes):
-    """RESETN's recovery must let QN fall: below 350 mV at the judging time and at the end."""
+@pytest.mark.parametrize("level_mv, final, passes", [(332.4, 0.0, True), (332.6, 0.0, False), (332.4, 0.36, False)])
+def test_recovery_passes_only_with_the_output_past_the_guard_band_and_half_the_supply(tmp_path, level_mv, final,
+                                                                                       passes):
+    """RESETN's recovery must let QN fall: below half the supply less the guard band, 332.5 mV, at the judging
+    time, and below half the supply at the end."""
     arc_ = bench_arc(tmp_path, "RESETN", "recovery_rising")
     times = constraint.timeline("recovery_rising", "rise", 20.0, 40.0, arc_.load_ff, 10.0)
     passed, margin = constraint.outcome(arc_, synthetic(level_mv * 1e-3, final), times)
-    assert passed == passes and margin == pytest.approx(0.35 - level_mv * 1e-3)
+    assert passed == passes and margin == pytest.approx(0.3325 - level_mv * 1e-3)
 
 
 @pytest.mark.parametrize("pin, measure", [("RESETN", "lowest"), ("SETN", "highest")])
-@pytest.mark.parametrize("excursion_mv, passes", [(69.9, True), (70.1, False)])
-def test_removal_passes_only_below_a_tenth_of_the_supply(tmp_path, pin, measure, excursion_mv, passes):
+@pytest.mark.parametrize("excursion_mv, passes", [(52.4, True), (52.6, False)])
+def test_removal_passes_only_below_the_bound_less_the_guard_band(tmp_path, pin, measure, excursion_mv, passes):
     """QN held high by RESETN is judged by its lowest level, and held low by SETN by its highest, and the margin
-    is the glitch bound less the excursion (G3)."""
+    is the glitch bound less the guard band less the excursion (G3)."""
     arc_ = bench_arc(tmp_path, pin, "removal_rising")
     times = constraint.timeline("removal_rising", "rise", 20.0, 40.0, arc_.load_ff, 10.0)
     results = synthetic(VDD if measure == "lowest" else 0.0, VDD if measure == "lowest" else 0.0)
     results |= {"highest": VDD if measure == "lowest" else excursion_mv * 1e-3,
                 "lowest": VDD - excursion_mv * 1e-3 if measure == "lowest" else 0.0}
     passed, margin = constraint.outcome(arc_, results, times)
-    assert passed == passes and margin == pytest.approx(0.07 - excursion_mv * 1e-3, abs=1e-9)
+    assert passed == passes and margin == pytest.approx(0.0525 - excursion_mv * 1e-3, abs=1e-9)
 
 
 def test_a_removal_released_before_the_clock_lets_it_capture(build):
@@ -177,7 +179,7 @@ def test_a_removal_released_before_the_clock_lets_it_capture(build):
         results, _ = bench.run_session(job, build, kit.ngspice_version())
         outcomes[offset] = constraint.outcome(arc_, results, times)
     assert not outcomes[-40.0][0] and outcomes[-40.0][1] < -0.6
-    assert outcomes[80.0][0] and outcomes[80.0][1] > 0.05
+    assert outcomes[80.0][0] and outcomes[80.0][1] > 0.03
 
 
 def test_a_recovery_agrees_with_a_hand_written_deck(build, tmp_path):

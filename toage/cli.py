@@ -104,6 +104,8 @@ class ConstraintTable:
     refinement: refine.Refinement = None
     # the margin's slope, V/ps, that each state's search ended with at each index point: {(arc name, row, column)}
     slopes: dict = dataclasses.field(default_factory=dict)
+    # the (arc name, row, column) of each state's points that stepped onto their own reference
+    stepped: set = dataclasses.field(default_factory=set)
 
     @property
     def arc(self):
@@ -145,7 +147,7 @@ class Point:
     first: bool  # the first point of a table's search
     refinement: str  # '' for a grid point, else 'decided' or 'searched'
     state: str = ""  # the side state of a grid point, such as 'SE=0,SI=1'; '' for a check of all states
-    plateau: bool = False  # the value is a plateau's passing-side edge
+    stepped: bool = False  # the value was found in steps on the point's own reference
     shared: bool = False  # a refinement check taken from the checks of its side states' own tables
 
     @classmethod
@@ -153,7 +155,7 @@ class Point:
         return cls(data_slew, clock_slew, results[f"value:{key}"], int(results[f"trials:{key}"]),
                    int(results[f"references:{key}"]), int(results[f"time_points:{key}"]),
                    int(results[f"most_time_points:{key}"]), results[f"seconds:{key}"], first, refinement, state,
-                   bool(results[f"plateau:{key}"]))
+                   bool(results[f"stepped:{key}"]))
 
 
 def constraint_grid(sc, kit_arc):
@@ -217,27 +219,30 @@ def constraint_comment(kind="ff", asynchronous=False):
             f"level place the crossing, starting from a prediction off the points searched before it, or for an "
             f"aged table from the fresh value plus the predicted shift. It ends when a failing and a passing "
             f"trial lie less than {constraint.RESOLUTION_PS:g} ps apart, and the value is interpolated between "
-            f"them. Where the margins stay within {constraint.PLATEAU_BAND * 100:g} % of the half supply of it "
-            f"over more than {constraint.PLATEAU_WIDTH_PS:g} ps of offset on a reference run of the point's own "
-            f"at its own data slew, the point is a plateau and takes the passing-side edge of that stretch, where "
-            f"the margin leaves the band for good. A search looks for such a stretch within a band "
-            f"{constraint.SHARED_REFERENCE_SHARE * 100:g} % of the half supply wider, for the spread of the shared "
-            f"reference. The other data inputs hold the levels that a timing group's when states, and a group without "
+            f"them. A trial passes only where its margin exceeds a guard band of "
+            f"{constraint.GUARD_SHARE * 100:g} % of the half supply, so that a glitch-judged trial's effective bound "
+            f"is an excursion of {(constraint.GLITCH_SHARE - constraint.GUARD_SHARE / 2) * 100:g} % of the supply, "
+            f"and the value is the offset beyond which the margin exceeds the guard band for good. Where the "
+            f"margins stay within a detection band {constraint.SHARED_REFERENCE_SHARE * 100:g} % of the half supply "
+            f"wider over more than {constraint.STRETCH_PS:g} ps of offset around that value, the point steps "
+            f"towards the passing side in {constraint.STRETCH_PS:g} ps steps on a reference run of its own at its "
+            f"own data slew until two steps in a row pass, and takes the exit found there. The other data inputs hold the levels that a timing group's when states, and a group without "
             f"one takes the largest value of the side states in which its pin decides what the flop captures. "
             f"Clock-to-Q is that of the slowest side state at each point and output edge.")
 
 
-def plateau_text(tables):
-    """The library comment's sentence that names each plateau point of the written tables."""
+def stepped_text(tables):
+    """The library comment's sentence that names each point of the written tables that stepped onto its own
+    reference."""
     named = []
     for table in tables:
         rows, columns, _ = table.axes_and_values()
         named += [f"{table.table_name} at {point.data_slew:g} and {point.clock_slew:g} ps"
                   + (f" in state {point.state}" if point.state else "")
-                  for point in table.points if point.plateau and point.data_slew in rows and point.clock_slew in columns]
+                  for point in table.points if point.stepped and point.data_slew in rows and point.clock_slew in columns]
     if not named:
-        return "No constraint point of this library is a plateau."
-    return f"Plateau points, whose value is the plateau's passing-side edge: {'; '.join(named)}."
+        return "No constraint point of this library stepped onto its own reference."
+    return f"Points that stepped onto their own reference: {'; '.join(named)}."
 
 
 class ConstraintFlow:
@@ -318,8 +323,9 @@ class ConstraintFlow:
         check, decided = taken
         table.refinement.record(point, check.value, decided)
         table.slopes |= {(arc_.name, *point): other.slope for arc_, other in zip(table.arcs, checks)}
+        table.stepped |= {(arc_.name, *point) for arc_, other in zip(table.arcs, checks) if other.stepped}
         table.points.append(Point(*point, check.value, 0, 0, 0, 0, 0.0, False, "decided" if decided else "searched",
-                                  plateau=check.plateau, shared=True))
+                                  stepped=check.stepped, shared=True))
         return True
 
     def _step(self, table):
@@ -346,15 +352,17 @@ class ConstraintFlow:
                 owners.setdefault((row, column), []).append(references[-1].name)
             band = refine.band(start) if kind == "decide" else None
             spread = refine.limit(start) if kind == "decide" else constraint.SPREAD_BOUNDS_PS[0]
-            slopes, reach = {}, None
+            slopes, reach, own_states = {}, None, []
             if kind == "decide":
                 ends = table.refinement.ends((row, column))
                 slopes = {arc_.name: tuple(table.slopes.get((arc_.name, *end), float("nan")) for end in ends)
                           for arc_ in table.arcs}
                 reach = refine.limit(start) / 2
+                own_states = [arc_.name for arc_ in table.arcs
+                              if any((arc_.name, *end) in table.stepped for end in ends)]
             jobs.append((row, column, band, constraint.PointSearch(
                 table.arcs, row, column, start, spread, f"{table.name}/refinement {number} at {row:g}:{column:g}",
-                band, [arc_.name for arc_ in owned], slopes, reach)))
+                band, [arc_.name for arc_ in owned], slopes, reach, own_states)))
         if not jobs:
             self._step(table)
             return
@@ -366,11 +374,12 @@ class ConstraintFlow:
                 extra = sum(spent.get(name) or 0.0 for name in owners.get((row, column), []))
                 table.refinement.record((row, column), point.value, decided)
                 table.slopes |= {(name, row, column): slope for name, slope in found[job.name]["slopes"].items()}
+                table.stepped |= {(name, row, column) for name in found[job.name]["stepped"]}
                 table.points.append(dataclasses.replace(point, seconds=point.seconds + extra))
                 if len(table.arcs) == 1:
                     low, high = band if decided else (point.value, point.value)
                     self.checks[(table.arc.name, row, column)] = refine.Check(
-                        point.value, low, high, point.plateau,
+                        point.value, low, high, point.stepped,
                         found[job.name]["slopes"].get(table.arc.name, float("nan")))
             self._step(table)
 
@@ -385,13 +394,13 @@ def constraint_report(tables):
     text = io.StringIO()
     writer = csv.writer(text, lineterminator="\n")
     writer.writerow(["pin", "check", "table", "when", "state", "data_slew_ps", "clock_slew_ps", "value_ps", "trials",
-                     "references", "time_points", "most_time_points", "refinement", "plateau", "shared"])
+                     "references", "time_points", "most_time_points", "refinement", "stepped", "shared"])
     for table in tables:
         for point in table.points:
             writer.writerow([table.key[0], table.arc.check, table.arc.table, table.key[3], point.state,
                              f"{point.data_slew:g}", f"{point.clock_slew:g}", f"{point.value:.4f}", point.trials,
                              point.references, point.time_points, point.most_time_points,
-                             point.refinement or "grid", int(point.plateau), int(point.shared)])
+                             point.refinement or "grid", int(point.stepped), int(point.shared)])
     return text.getvalue()
 
 
@@ -472,6 +481,8 @@ def take_grid(table, results):
     table.slopes = {(search.arc.name, row, column): results[search.name][f"slope:{i}:{j}"]
                     for search in table.searches for i, row in enumerate(table.rows)
                     for j, column in enumerate(table.columns)}
+    table.stepped = {(search.arc.name, row, column) for search in table.searches for i, row in enumerate(table.rows)
+                     for j, column in enumerate(table.columns) if results[search.name][f"stepped:{i}:{j}"]}
 
 
 def search_key(arc_, rows, columns, corner=None):
@@ -560,8 +571,9 @@ def characterise(sc, build, pending_path=None):
         shared = [point for table in all_tables for point in table.points if point.shared]
         _say(f"refinement checks taken from the groups of their side states: {len(shared)}, "
              f"{sum(point.refinement == 'decided' for point in shared)} of them decided")
-        _say(f"plateau points: {sum(point.plateau for point in grid_points)} of {len(grid_points)} grid points and "
-             f"{sum(point.plateau for point in checked)} of {len(checked)} refinement checks")
+        _say(f"points stepped onto their own reference: {sum(point.stepped for point in grid_points)} of "
+             f"{len(grid_points)} grid points and {sum(point.stepped for point in checked)} of {len(checked)} "
+             f"refinement checks")
     for table in all_tables:
         _say(table_line(table))
     left_out = {(table.arc.corner, table.arc.cell, table.key): "a table of its timing group still misses after "
@@ -601,7 +613,7 @@ def characterise(sc, build, pending_path=None):
                    f"{bench.STEPS_PER_TRANSITION}th of the expected transition and {bench.MAX_STEP_PS:g} ps. The "
                    f"clock-to-Q deck sets {ngspice.options('clock_to_q.sp')}. " +
                    constraint_comment(kit_cell.state["kind"], bool(states.asynchronous_pins(kit_cell))) + " " +
-                   plateau_text([table for table in tables if (corner, cell, table.key) not in left_out]))
+                   stepped_text([table for table in tables if (corner, cell, table.key) not in left_out]))
         liberty.write_cell_library(kit_cell, f"toage_{cell}_{corner}", {
             "index_1": indices[0], "index_2": indices[1], "timing": timing, "capacitance": capacitance,
         }, Path(build) / "cells" / corner / f"{cell}.lib", comment, date=datetime.date.today().isoformat())

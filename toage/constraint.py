@@ -48,17 +48,17 @@ FIRST_SPREAD_PS = 20.0
 BASE_SPREAD_PS = 2.0
 SPREAD_BOUNDS_PS = (0.5, 20.0)
 MAX_WIDENINGS = 10
-# A plateau: margins within this share of the half supply of it over more than PLATEAU_WIDTH_PS of offset,
-# on the point's own reference. Run P3's margins at run P2's point rise to 12.9 mV at -19.1 ps and fall to
-# -1.4 mV around -9 ps before they leave for good above -0.8 ps. A band narrower than that hump would split
-# the plateau there, and a search that met the hump's lower side would end at the crossing of -21.1 ps.
-PLATEAU_BAND = 0.05
+# A trial passes only where its margin exceeds this share of the half supply, 17.5 mV at 0.7 V, and a point's
+# value is the offset beyond which it does so for good. Judged at the margin's zero, a slow crossing moved with
+# millivolts of reference error and a failing island inside the band decided the value (G6, H1, H2).
+GUARD_SHARE = 0.05
 # The trials of a point's search run on the shared reference, which may be 0.204 ps off its own, and in run
-# P3 that moved every margin of the plateau by 10.2 to 10.6 mV. A search looks for a plateau within the band
-# widened by this share of the half supply, so that a hump lifted out of the band is not taken for its edge.
+# P3 that moved every margin of G5's point by 10.2 to 10.6 mV. Where the margins stay within the guard band
+# widened by this share of the half supply over more than STRETCH_PS of offset around the crossing, the point
+# steps onto its own reference.
 SHARED_REFERENCE_SHARE = 0.03
-PLATEAU_WIDTH_PS = 2.0
-PLATEAU_STEPS = 16
+STRETCH_PS = 2.0
+OWN_STEPS = 16
 MAX_TRIALS = 40
 POINT_LIMIT = 6000
 # Time points of a trial and trials of a point, about what a CI sample build of this method measures; they only
@@ -90,7 +90,7 @@ class Found:
     trials: int  # run by this search, not counting those it was given
     widenings: int
     slope: float  # V/ps of the margin across the last bracket, or nan where an end sat on a rail
-    plateau: bool = False  # the value is a plateau's passing-side edge
+    stepped: bool = False  # the value is the exit from the guard band found in steps on the point's own reference
 
 
 def _live(trial, rail):
@@ -119,12 +119,13 @@ def estimate(live, slope=None):
 
 
 def search(judge, start, spread, rail, slope=None, known=(), own=None):
-    """The least offset at which judge(offset) passes, from a first trial at start, or from the known trials,
-    with the plateau rule.
+    """The least offset beyond which judge(offset) passes for good, from a first trial at start, or from the known
+    trials.
 
-    rail is half the supply. The crossing comes from close(). Where the margins around it may stay within
-    the detection band over more than PLATEAU_WIDTH_PS, own() runs the point's own reference and gives a judge
-    that uses it, and plateau() decides on the plateau band. Without own, such a point is an error.
+    rail is half the supply, and every trial's margin is taken beyond the guard band. The crossing comes from
+    close(). Where the margins around it stay within the detection band over more than STRETCH_PS, or a pass lies
+    below a failure within it, own() gives a judge on the point's own reference and the value is found by
+    band_exit() on it. Without own, such a point is an error.
     """
     band = detection_band(rail)
     try:
@@ -132,25 +133,31 @@ def search(judge, start, spread, rail, slope=None, known=(), own=None):
     except NonMonotone as error:
         if not (abs(error.below.margin) <= band and abs(error.above.margin) <= band):
             raise SearchError(str(error)) from None
-        return _plateau_or_crossing(own, None, error.below.offset, spread, rail, error.ran, error.trials)
+        return _step(own, error.below.offset, rail, error.ran, error.trials)
     if smooth(found, trials.values(), band):
         return found
-    return _plateau_or_crossing(own, found, found.value, spread, rail, found.trials, trials.values())
+    return _step(own, found.value, rail, found.trials, trials.values())
+
+
+def guard_band(rail):
+    """The margin that a trial must exceed to pass, V."""
+    return GUARD_SHARE * rail
 
 
 def detection_band(rail):
-    """The band within which the trials on the shared reference may show a plateau, V."""
-    return (PLATEAU_BAND + SHARED_REFERENCE_SHARE) * rail
+    """The band around the guard band's edge within which margins on the shared reference may misplace the
+    value, V."""
+    return (GUARD_SHARE + SHARED_REFERENCE_SHARE) * rail
 
 
 def smooth(found, trials, band):
-    """Whether the margins around a crossing stay within the plateau band over PLATEAU_WIDTH_PS of offset or
-    less, so that the crossing stands.
+    """Whether the margins around a crossing stay within the band over STRETCH_PS of offset or less, so that the
+    crossing stands.
 
     On each side of the crossing the stretch ends at the nearest trial beyond the band, or where the margin's
     slope across the last bracket carries it out of the band, or at the farthest trial within it, whichever
-    the trials allow. A trial within the band farther than PLATEAU_WIDTH_PS from the crossing, or farther than
-    a trial beyond the band, is a plateau's sign.
+    the trials allow. A trial within the band farther than STRETCH_PS from the crossing, or farther than a trial
+    beyond the band, means the stretch is wider.
     """
     reach = band / found.slope if np.isfinite(found.slope) and found.slope > 0 else np.inf
     width = 0.0
@@ -162,47 +169,33 @@ def smooth(found, trials, band):
             if (trial.passed and trial.margin > band) if direction > 0 else trial.margin < -band:
                 extent = distance if not left and not np.isfinite(reach) else min(extent, distance)
                 left = True
-            elif left or distance > PLATEAU_WIDTH_PS:
+            elif left or distance > STRETCH_PS:
                 return False
             elif np.isfinite(reach):
                 extent = max(extent, distance)
         width += extent
-    return width <= PLATEAU_WIDTH_PS
+    return width <= STRETCH_PS
 
 
-def _plateau_or_crossing(own, found, anchor, spread, rail, ran, shared):
+def _step(own, anchor, rail, ran, shared):
     if own is None:
-        raise SearchError(f"the margins near {anchor:g} ps stay within the plateau band, and this search has no "
-                          f"reference of its own to decide the plateau")
+        raise SearchError(f"the margins near {anchor:g} ps stay within the detection band, and this search has no "
+                          f"reference of its own to find the exit from the guard band")
     band = detection_band(rail)
-    within = [trial.offset for trial in shared if trial.passed and trial.margin <= band]
-    judge, steps = own(), []
-
-    def counted(offset):
-        steps.append(offset)
-        return judge(offset)
-
-    edge = plateau(counted, anchor, spread, rail, max(within, default=anchor), closing=found is None)
-    if edge is None:
-        return dataclasses.replace(found, trials=found.trials + len(steps))
+    within = [trial.offset for trial in shared if abs(trial.margin) <= band]
+    edge = band_exit(own(), anchor, rail, max(within, default=anchor))
     return dataclasses.replace(edge, trials=edge.trials + ran)
 
 
-def plateau(judge, anchor, spread, rail, reach=None, closing=True):
-    """The passing-side edge of the margins' stretch within the plateau band, stepping from the anchor towards
-    the passing side, with judge on the point's own reference.
+def band_exit(judge, anchor, rail, reach=None):
+    """The offset beyond which judge passes for good, stepping from the anchor towards the passing side, with
+    judge on the point's own reference.
 
-    The steps of PLATEAU_WIDTH_PS go on until two in a row pass beyond the band and the steps have passed
-    reach, the highest offset at which the shared reference's trials passed within the detection band, at
-    most PLATEAU_STEPS of them. A hump that lifts the margin out of the band for a step is so passed over.
-    The edge is then closed as a crossing of the margin less the band, between the last step within the band
-    and the next. Where the trials within the band below the edge span PLATEAU_WIDTH_PS or less, the stretch's
-    lower end, where the margin falls below the band, is closed too. A stretch wider than PLATEAU_WIDTH_PS
-    makes the point a plateau, whose value is the edge; otherwise the value is the crossing of close() on the
-    own reference, found from the same trials. A caller that keeps the shared reference's crossing where no
-    plateau stands passes closing false, and then gets None there without that close.
+    The steps of STRETCH_PS go on until two in a row pass and the steps have passed reach, the highest offset of
+    the shared reference's trials within the detection band, at most OWN_STEPS of them. A hump that passes for
+    a step, or a failing island, below them is so passed over. The exit is then closed as a crossing between the
+    last failing step and the next.
     """
-    band = PLATEAU_BAND * rail
     reach = anchor if reach is None else reach
     trials = {}
 
@@ -212,55 +205,21 @@ def plateau(judge, anchor, spread, rail, reach=None, closing=True):
             trials[offset] = judge(offset)
         return trials[offset]
 
-    def clears(trial):
-        return trial.passed and trial.margin > band
-
-    cleared, last_within = 0, anchor
-    for step in range(PLATEAU_STEPS + 1):
-        if step == PLATEAU_STEPS:
-            raise SearchError(f"plateau: the margin did not leave the band of {band * 1e3:.1f} mV around the half "
-                              f"supply for good within {PLATEAU_STEPS} steps of {PLATEAU_WIDTH_PS:g} ps from "
-                              f"{anchor:g} ps")
-        offset = anchor + step * PLATEAU_WIDTH_PS
-        if clears(run(offset)):
-            cleared += 1
+    passed, last_failed = 0, anchor
+    for step in range(OWN_STEPS + 1):
+        if step == OWN_STEPS:
+            raise SearchError(f"the margin did not pass the guard band of {guard_band(rail) * 1e3:.1f} mV for good "
+                              f"within {OWN_STEPS} steps of {STRETCH_PS:g} ps from {anchor:g} ps")
+        offset = anchor + step * STRETCH_PS
+        if run(offset).passed:
+            passed += 1
         else:
-            cleared, last_within = 0, offset
-        if cleared >= 2 and offset - PLATEAU_WIDTH_PS > reach:
+            passed, last_failed = 0, offset
+        if passed >= 2 and offset - STRETCH_PS > reach:
             break
-
-    def shifted(by, passing):
-        def judge_shifted(offset):
-            trial = run(offset)
-            return Trial(offset, passing(trial), trial.margin - by)
-        return judge_shifted
-
-    def upper_passes(trial):
-        return trial.passed and trial.margin > band
-
-    def lower_passes(trial):
-        return trial.margin >= -band
-
-    upper = shifted(band, upper_passes)
-    edge, _ = close(upper, anchor, PLATEAU_WIDTH_PS, rail,
-                    known=[upper(offset) for offset in list(trials) if offset >= round(last_within, 4)])
-    within = sorted(offset for offset, trial in trials.items() if offset < edge.value and abs(trial.margin) <= band)
-    lowest = edge.value
-    for offset in reversed(within):
-        if any(offset < other < lowest and abs(trials[other].margin) > band for other in trials):
-            break
-        lowest = offset
-    if edge.value - lowest <= PLATEAU_WIDTH_PS:
-        lower = shifted(-band, lower_passes)
-        bottom, _ = close(lower, lowest, PLATEAU_WIDTH_PS, rail, known=[lower(offset) for offset in list(trials)])
-        lowest = bottom.value
-    if edge.value - lowest > PLATEAU_WIDTH_PS:
-        return Found(edge.value, len(trials), edge.widenings, float("nan"), plateau=True)
-    if not closing:
-        return None
-    passing = shifted(0.0, lambda trial: trial.passed)
-    found, _ = close(passing, anchor, spread, rail, known=[passing(offset) for offset in list(trials)])
-    return dataclasses.replace(found, trials=len(trials))
+    edge, _ = close(judge, anchor, STRETCH_PS, rail,
+                    known=[trial for offset, trial in trials.items() if offset >= round(last_failed, 4)])
+    return Found(edge.value, len(trials) + edge.trials, edge.widenings, float("nan"), stepped=True)
 
 
 class NonMonotone(SearchError):
@@ -640,13 +599,15 @@ def _latch_trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
 
 
 def outcome(arc_, results, times, width=None):
-    """Whether a trial passes by its arc's criterion, and its margin in V: past the half supply at the judging
-    time towards the level the output must reach, or for a glitch the bound less the peak excursion."""
+    """Whether a trial passes by its arc's criterion, and its margin in V beyond the guard band: the level past
+    the half supply at the judging time towards the level the output must reach, or for a glitch the bound less
+    the peak excursion, less the guard band in both cases."""
     vdd = arc_.fields["VDD"]
+    guard = guard_band(vdd / 2)
     if arc_.criterion == GLITCH:
-        margin = GLITCH_SHARE * vdd - excursion(arc_, results, times)
+        margin = GLITCH_SHARE * vdd - excursion(arc_, results, times) - guard
         return margin > 0, margin
-    margin = _margin(results["judged"], arc_, times)
+    margin = _margin(results["judged"], arc_, times) - guard
     if arc_.criterion == PULSE:
         if width is None:
             raise SearchError(f"{arc_.name}: a pulse trial needs the reference run's pulse width")
@@ -677,7 +638,7 @@ def reference_slew(arc_, data_slew):
 
 def reference_job(arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS):
     """The reference run of a clock slew, with the data edge REFERENCE_OFFSET_PS away, and its timeline; at
-    REFERENCE_DATA_SLEW_PS unless a plateau point asks for its own."""
+    REFERENCE_DATA_SLEW_PS unless a point that steps onto its own reference asks for its own."""
     return trial_job(arc_, data_slew, clock_slew, REFERENCE_OFFSET_PS)
 
 
@@ -707,8 +668,8 @@ class Sessions:
     def reference(self, arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS, own=False):
         """Clock-to-Q with the data edge REFERENCE_OFFSET_PS away, run once per arc, clock slew and data slew: a
         latch's transparent D-to-Q, a clock gate's CLK-to-GCLK and pulse width, and 0 for a glitch-judged
-        check, whose reference run must keep the output within the glitch bound. own marks a plateau point's
-        reference at its own data slew."""
+        check, whose reference run must keep the output within the glitch bound less the guard band. own marks
+        the reference at a point's own data slew."""
         key = (arc_.name, clock_slew, data_slew)
         if key not in self.references:
             job, times = reference_job(arc_, clock_slew, data_slew)
@@ -717,7 +678,7 @@ class Sessions:
             vdd = arc_.fields["VDD"]
             if arc_.criterion == GLITCH:
                 moved = excursion(arc_, results, times)
-                if moved >= GLITCH_SHARE * vdd:
+                if moved >= GLITCH_SHARE * vdd - guard_band(vdd / 2):
                     raise SearchError(f"the output moved by {moved * 1e3:.1f} mV in the "
                                       f"reference run with the data edge {REFERENCE_OFFSET_PS:g} ps from the clock edge")
                 self.references[key] = 0.0
@@ -736,7 +697,7 @@ class Sessions:
         return lambda offset: self.trial(arc_, data_slew, clock_slew, offset, reference, width)
 
     def own(self, arc_, data_slew, clock_slew):
-        """The judge of a plateau point, on a reference run at the point's own data slew."""
+        """The judge of a point on its own reference: a reference run at the point's own data slew."""
         return lambda: self.judge(arc_, data_slew, clock_slew, self.reference(arc_, clock_slew, data_slew, own=True),
                                   data_slew)
 
@@ -849,10 +810,10 @@ class TableSearch:
 def point_results(key, found, reference, references, before, sessions):
     """The results of one point: its value, its sessions (trials and the reference runs it counts) since the
     counts before, their time points, the most of one session, and seconds, the margin's slope across its
-    last bracket, and whether it is a plateau."""
+    last bracket, and whether it stepped onto its own reference."""
     after = sessions.counts()
     return {f"value:{key}": found.value, f"trials:{key}": after[0] - before[0], f"references:{key}": references,
-            f"plateau:{key}": int(found.plateau),
+            f"stepped:{key}": int(found.stepped),
             f"widenings:{key}": found.widenings, f"slope:{key}": found.slope, f"reference:{key}": reference,
             f"time_points:{key}": after[1] - before[1], f"most_time_points:{key}": sessions.most_time_points(before[0]),
             f"seconds:{key}": after[2] - before[2]}
@@ -872,10 +833,12 @@ class PointSearch:
     one trial at the start in each state where the neighbours' slopes allow, or else the two trials at its ends,
     decide whether the table's value lies inside, and only the states that can hold a value beyond the band are
     searched in full. A point that shares a state's reference run with
-    others, as a refinement midpoint shares the grid's or its column's, does not count it among its trials."""
+    others, as a refinement midpoint shares the grid's or its column's, does not count it among its trials. A
+    midpoint beside a grid point that stepped onto its own reference judges that state on its own reference
+    too (H3)."""
 
     def __init__(self, arcs, data_slew, clock_slew, start, spread, name, band=None, owned=None, slopes=None,
-                 reach=None):
+                 reach=None, own_states=()):
         self.arcs = list(arcs)
         self.data_slew, self.clock_slew = data_slew, clock_slew
         self.start, self.spread, self.band = start, spread, band
@@ -885,6 +848,7 @@ class PointSearch:
         # A midpoint's one-trial decision: the slopes that its two neighbours' searches ended with in each state,
         # and how far from the start the crossing may lie.
         self.slopes, self.reach = slopes or {}, reach
+        self.own_states = set(own_states)
         self.cost = float(len(self.arcs) * TRIALS_PER_POINT * TRIAL_POINTS)
 
     def execute(self, build, version):
@@ -899,15 +863,18 @@ class PointSearch:
                           for arc_ in self.arcs}
 
             def judge(arc_):
+                if arc_.name in self.own_states:
+                    return sessions.own(arc_, self.data_slew, self.clock_slew)()
                 return sessions.judge(arc_, self.data_slew, self.clock_slew, references[arc_.name],
                                       reference_slew(arc_, self.data_slew))
 
-            slopes = {}
+            slopes, stepped = {}, set()
 
             def full(arcs, known):
                 founds = [search(judge(arc_), self.start, self.spread, rail, known=known.get(arc_.name, ()),
                                  own=sessions.own(arc_, self.data_slew, self.clock_slew)) for arc_ in arcs]
                 slopes.update({arc_.name: found.slope for arc_, found in zip(arcs, founds)})
+                stepped.update(arc_.name for arc_, found in zip(arcs, founds) if found.stepped)
                 return founds
 
             decided = False
@@ -918,10 +885,13 @@ class PointSearch:
         except (bench.BenchError, ngspice.SimulationError) as error:
             raise type(error)(f"at {self.data_slew:g} ps on {self.arcs[0].data}, {self.clock_slew:g} ps on "
                               f"{bench.CLOCK}: {error}") from None
+        stepped |= self.own_states
+        found = dataclasses.replace(found, stepped=found.stepped or bool(self.own_states))
         results = point_results("0", found, max(references.values()), sessions.reference_runs - before_references,
                                 before, sessions)
         results["decided:0"] = int(decided)
         results["slopes"] = slopes
+        results["stepped"] = sorted(stepped)
         results["spent"] = sessions.spent
         return results, (sessions.seconds if sessions.ran else None)
 
@@ -930,12 +900,13 @@ class PointSearch:
         slopes place the crossing within the reach, else from the two trials at the band's ends in each state
         where they suffice.
 
-        A state whose trial at the upper end passes beyond the detection band has its value at or below that end
-        under either rule, and one whose lower trial also fails has it inside. Any other state may hold a value
-        above the band and is searched in full. Where no state is known to lie inside, or the states searched
-        end at or below the band's upper end, every state is searched.
+        A state whose trial at the upper end passes beyond the detection band has its value at or below that end,
+        and one whose lower trial also fails beyond it has it inside. A state with either trial within the band
+        may have its value misplaced by the shared reference, and is searched in full, as is any state that may
+        hold a value above the band. Where no state is known to lie inside, or the states searched end at or
+        below the band's upper end, every state is searched.
         """
-        plateau_band = detection_band(rail)
+        band = detection_band(rail)
         singles, placed = {}, []
         for arc_ in self.arcs:
             slopes = self.slopes.get(arc_.name)
@@ -950,10 +921,10 @@ class PointSearch:
             return worst_found(placed), True
         ends = {arc_.name: (judge(arc_)(self.band[0]), judge(arc_)(self.band[1])) for arc_ in self.arcs}
 
-        def clears(trial):
-            return trial.passed and trial.margin > plateau_band
+        def unsure_of(lower, upper):
+            return not (upper.passed and upper.margin > band) or abs(lower.margin) <= band
 
-        unsure = [arc_ for arc_ in self.arcs if not clears(ends[arc_.name][1])]
+        unsure = [arc_ for arc_ in self.arcs if unsure_of(*ends[arc_.name])]
         inside = [arc_ for arc_ in self.arcs if arc_ not in unsure and decision(*ends[arc_.name])]
         if not unsure and inside:
             return worst_found([Found(crossing(*ends[arc_.name]), 2, 0, float("nan")) for arc_ in inside]), True
@@ -968,9 +939,9 @@ class PointSearch:
 
 def steep(slopes, rail):
     """Whether both neighbours' searches ended with a slope at which the margin leaves the detection band within
-    half of PLATEAU_WIDTH_PS either side of the crossing, so that no plateau can stand there."""
+    half of STRETCH_PS either side of the crossing, so that the point cannot step onto its own reference."""
     return (slopes is not None and len(slopes) == 2 and all(np.isfinite(slope) for slope in slopes)
-            and min(slopes) * PLATEAU_WIDTH_PS / 2 >= detection_band(rail))
+            and min(slopes) * STRETCH_PS / 2 >= detection_band(rail))
 
 
 def one_trial_crossing(trial, slope, reach, rail):

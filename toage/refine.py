@@ -34,7 +34,7 @@ class Check:
     value: float
     low: float
     high: float
-    plateau: bool = False
+    stepped: bool = False  # found on the point's own reference
     slope: float = float("nan")  # V/ps across the last bracket of a full search
 
     @property

@@ -45,7 +45,8 @@ while 1
   destroy
   setplot const
   let trials = trials + 1
-  let margin = 0.07 - $peak
+  * The glitch bound of 10 % of the supply less the guard band of 17.5 mV: 52.5 mV.
+  let margin = 0.0525 - $peak
   echo "trial $&trials offset $&trial peak $peak margin $&margin"
   if trials = 1
     if margin > 0

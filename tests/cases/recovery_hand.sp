@@ -64,8 +64,9 @@ while 1
   destroy
   setplot const
   let trials = trials + 1
-  let margin = half - $level
-  let passed = ($level lt half) & ($final lt half)
+  * QN must be below half the supply by the guard band of 17.5 mV at the judging time.
+  let margin = half - 0.0175 - $level
+  let passed = (margin gt 0) & ($final lt half)
   echo "trial $&trials offset $&trial level $level final $final margin $&margin passed $&passed"
   if trials = 1
     if passed

@@ -141,20 +141,22 @@ A constraint is the signed offset of the data edge from the clock edge, both at 
 
 Recovery and removal follow setup and hold, with the release of a clear or preset pin, its rise for DFFASRHQNx1, as the edge under test. A recovery trial holds the pin active from the start and releases it at the offset before the measured clock edge, which must then capture D. A removal trial holds the pin released through the preparing clock edge, so that the flop stores the opposite of what the pin forces, asserts it after that edge so that the output takes the forced level, and releases it at the offset after the measured clock edge. Recovery is positive where the release comes first and removal where it comes after the clock.
 
-A reference run puts the data edge 200 ps from the clock edge on the safe side and measures clock-to-Q there. Only the reference run measures a crossing, and it must succeed. Every other trial is judged by the output's level at the reference clock-to-Q plus 10 % after the clock edge, and at the end of the transient. It passes when the output lies past half the supply towards the value that the flop must capture at both times, so a trial whose output never switches is a failing outcome and not an error.
+A reference run puts the data edge 200 ps from the clock edge on the safe side and measures clock-to-Q there. Only the reference run measures a crossing, and it must succeed. Every other trial is judged by the output's level at the reference clock-to-Q plus 10 % after the clock edge, and at the end of the transient. It passes when the output lies past half the supply towards the value that the flop must capture at the end, and beyond a guard band of 5 % of half the supply, 17.5 mV at 0.7 V, past it at the judging time. A trial whose output never switches is so a failing outcome and not an error. The guard band is explained with the search below.
 
 The latch, the clock gate and a flop's removal need criteria of their own (R3), since at the latch's falling edge nothing switches, a clock gate's right answer is often no pulse at all, and a removal passes where the output does not move. Each is judged by measures that are defined whatever the output does.
 
-| check | a trial passes when | its margin |
+Every margin is taken less the guard band, and a trial passes only where that margin is positive.
+
+| check | a trial passes when | its margin before the guard band |
 |---|---|---|
-| flop setup, hold and recovery_rising | the output is past half the supply towards the captured value at the reference clock-to-Q plus 10 % and at the end | the level past half the supply at the judging time |
-| latch setup_falling | Q is past half the supply towards the new value at the reference D-to-Q plus 10 % after the D edge, and still there after CLK has fallen | the same |
-| latch hold_falling, clock-gate disable setup and enable hold, flop removal_rising | the output's peak excursion from the level it must keep stays below 10 % of the supply | 10 % of the supply less the peak excursion |
-| clock-gate enable setup and disable hold | GCLK is past half the supply at the reference CLK-to-GCLK plus 10 %, still past it when CLK starts to fall, and its pulse is as wide as the reference's within 10 % | the level past half the supply at the judging time |
+| flop setup, hold and recovery_rising | the output is 17.5 mV past half the supply towards the captured value at the reference clock-to-Q plus 10 %, and past half the supply at the end | the level past half the supply at the judging time |
+| latch setup_falling | Q is 17.5 mV past half the supply towards the new value at the reference D-to-Q plus 10 % after the D edge, and past half the supply after CLK has fallen | the same |
+| latch hold_falling, clock-gate disable setup and enable hold, flop removal_rising | the output's peak excursion from the level it must keep stays below 7.5 % of the supply, 52.5 mV at 0.7 V | 10 % of the supply less the peak excursion |
+| clock-gate enable setup and disable hold | GCLK is 17.5 mV past half the supply at the reference CLK-to-GCLK plus 10 %, past half the supply when CLK starts to fall, and its pulse is as wide as the reference's within 10 % | the level past half the supply at the judging time |
 
 A latch trial opens the latch with a preparing rise of CLK while D holds the level that Q must first show, and the measured fall closes it. The latch's reference run has D 200 ps before the fall, where the latch is transparent, and measures D to Q from D's edge. D to Q follows D's slew, so the latch's setup takes a reference run at each point's own D slew. A clock-gate trial follows the flop's timeline, and CLK falls again two settling gaps after its measured rise, so that each trial holds one whole GCLK pulse. Its reference run measures CLK to GCLK and the pulse's width, the area under GCLK over the supply, which for straight edges is the width at half the supply. Enable names the enable's edge that turns the gate on, ENA rising, and disable the one that turns it off. A disable hold trial whose enable falls too soon after CLK rises truncates the pulse, and the width and level at CLK's fall catch it (second review case 1). The peak excursion is the highest level of an output that must stay low, or the supply less the lowest level of one that must stay high, from the first of the data edge and the measured clock edge to the end of the transient, two settling gaps after the last edge.
 
-The glitch-judged margin is the bound less the excursion, and not the level past half the supply, because the latter crosses zero at the flip boundary. At a 320 ps CLK slew that lies 10.4 ps on the optimistic side of the glitch limit (G3), and at 20 ps of D and 40 ps of CLK a D edge 5 ps after CLK falls dips Q to 0.37 V and lets it come back, a pass by the level and a failure by the glitch bound. `tests/test_latch.py` runs that trial, and compares the hold of a rising D at that point with a hand-written deck, `tests/cases/latch_hold.sp`, which bisects on its own measure of Q's peak. In run T of `doc/results.md` our search gave 7.88 ps and the deck 7.86 ps. The search, its interpolation, the plateau rule and the refinement decisions take these margins unchanged. A glitch margin lies between −0.63 and +0.07 V at 0.7 V, so a shallow slope keeps it within the plateau band over more than 2 ps more often than a level margin, and such a point then takes the edge where the margin leaves the band, an excursion of 52.5 mV.
+The glitch-judged margin is the bound less the excursion, and not the level past half the supply, because the latter crosses zero at the flip boundary. At a 320 ps CLK slew that lies 10.4 ps on the optimistic side of the glitch limit (G3), and at 20 ps of D and 40 ps of CLK a D edge 5 ps after CLK falls dips Q to 0.37 V and lets it come back, a pass by the level and a failure by the glitch bound. `tests/test_latch.py` runs that trial, and compares the hold of a rising D at that point with a hand-written deck, `tests/cases/latch_hold.sp`, which bisects on its own measure of Q's peak. The deck and our search judge the same bound, an excursion of 52.5 mV. The search, its interpolation, the guard band and the refinement decisions take these margins unchanged.
 
 | rule | value |
 |---|---|
@@ -173,30 +175,32 @@ Each trial's margin is the output's level at the judging time, less half the sup
 
 The search visits the grid row by row, every other row backwards, so that each point neighbours the one before it. Its start extrapolates on logarithmic slews, along the first row from the last three points of the row and below it from the last three points of its column, corrected by how far that extrapolation missed at the previous point of the row. Each aged table is searched from its fresh table as soon as that table's search ends, because ageing moves a constraint by up to 26 ps on the CI sample's grid while the shift from ageing varies smoothly over the table. The architecture starts each point from a bracket of ± 10 ps around its neighbour's value, widened at most four times, and an aged point from its fresh value alone. We start from one trial at the extrapolated value instead. On the fresh tables of run S6 it lay within 1 ps of the value at 355 of the 384 points after each table's first, and within 0.1 ps at 191 of them, and from there the margins close the bracket in two or three more trials. The first step of at least 0.5 ps, doubled ten times, reaches 511 ps, farther than the architecture's four doublings of ± 10 ps. One reference run at a 5 ps data slew serves every point of a clock slew. Run S5 ran the reference at every data slew of the sample's tables and their refinement midpoints, and at each clock slew the reference clock-to-Q varied by at most 0.204 ps, which moves the judging time by 0.224 ps.
 
-#### Plateaus
+#### The guard band
 
-Where clock-to-Q hardly depends on when the data arrives, and sits close to the reference plus 10 % over a range of offsets, the margins stay within a few millivolts of zero there, and the criterion can have several crossings. At run P2's point, the SL twin's ten-year setup of a falling D at a 5 ps D slew and a 320 ps CLK slew, trials pass from −21 to −12 ps, fail by up to 1.4 mV around −9 ps and pass again from −6 ps, and the margins leave the band only above −0.8 ps (run P3 in `doc/results.md`). Two starts gave −6.11 and −21.12 ps, and a reference 0.2 ps longer or shorter moved the value to −21.4 or −1.3 ps. We call a point a plateau when its margins stay within a band around zero over more than 2 ps of offset, and take the stretch's passing-side edge, where the margin leaves the band. That value is pessimistic, and it does not depend on which side of zero a few millivolts fall.
+Where clock-to-Q hardly depends on when the data arrives, and sits close to the reference plus 10 % over a range of offsets, the margins stay within a few millivolts of zero there, and the criterion can have several crossings. At run P2's point, the SL twin's ten-year setup of a falling D at a 5 ps D slew and a 320 ps CLK slew, trials pass from −21 to −12 ps, fail by up to 1.4 mV around −9 ps and pass again from −6 ps, and the margins leave 17.5 mV only above −0.8 ps (run P3 in `doc/results.md`). Two starts gave −6.11 and −21.12 ps, and a reference 0.2 ps longer or shorter moved the value to −21.4 or −1.3 ps (G5). A trial therefore passes only where its margin exceeds a guard band, and the value of every point is the offset beyond which the margin exceeds the band for good. At a steep crossing that lies a fraction of a picosecond beyond the margin's zero, about the band over the margin's slope. A failing island, a hump that stays within the band and a slow single crossing all end at the band's exit, so the value depends neither on which side of zero a few millivolts fall nor on the start (H1, H2).
 
 | rule | value |
 |---|---|
-| plateau band | 5 % of half the supply, 17.5 mV at 0.7 V |
-| stretch that makes a plateau | more than 2 ps of offset |
-| band within which a search looks for a plateau | 8 % of half the supply, 28 mV at 0.7 V |
-| steps towards the passing side | 2 ps each, at most 16 |
+| guard band | 5 % of half the supply, 17.5 mV at 0.7 V |
+| detection band around the guard band's edge | 8 % of half the supply, 28 mV at 0.7 V |
+| stretch within the detection band that sends a point to its own reference | more than 2 ps of offset |
+| steps on the own reference | 2 ps each, at most 16 |
 
-The band holds run P3's plateau, whose margins rise to 12.9 mV at −19.1 ps before the failing island. A narrower band would split the plateau at that hump, and a search that met the hump's lower side would end at the lower crossing again. The search's trials run on the shared reference, and in run P3 a reference 0.204 ps longer or shorter moved every margin of the plateau by 10.2 to 10.6 mV, so the search looks for a plateau within a band 3 % of half the supply wider, 28 mV at 0.7 V, and decides it on the point's own reference within the plateau band. After the search closes its bracket, the trials around the crossing say whether the margin leaves the band within 2 ps on both sides together: the nearest trial beyond the band on each side, or else the margin's slope across the last bracket, bounds the stretch. A smooth crossing settles this from its own trials, so it costs no more trials than before. Where it is not settled, the point runs a reference of its own at its own data slew, since the shared reference may be off by 0.2 ps, and steps from the crossing towards the passing side on it until two steps in a row pass beyond the band and the steps have passed every trial of the search that passed within the wider band. A hump that lifts the margin out of the band for a step, as at the SL twin's ten-year setup of a falling D at 9 ps of D and 290 ps of CLK, does not end the plateau. The edge is then closed to the resolution as the crossing of the margin less the band, where the margin leaves the band for good. Where the trials within the band below the edge do not already span more than 2 ps, the stretch's lower end, where the margin falls below the band, is closed in the same way. A stretch of more than 2 ps makes the point a plateau and its value the edge, and otherwise the first crossing stands. A failing trial above a passing one is taken as a plateau where both margins lie within the wider band, and is an error otherwise, the reference run included. A plateau whose margin has not left the band for good within 16 steps is an error. `toage lib` counts the plateau points of the grids and of the refinement checks, each cell's `constraints.csv` marks them in its `plateau` column, and each library's comment names the plateau points of its tables.
+The search's trials run on the shared reference, and in run P3 a reference 0.204 ps longer or shorter moved every margin of P2's point by 10.2 to 10.6 mV. Where the margin rises slowly, that moves the exit by picoseconds. After the search closes its bracket, the trials around the crossing say whether the margin leaves the detection band within 2 ps on both sides together. The nearest trial beyond the band on each side, or else the margin's slope across the last bracket, bounds the stretch. A smooth crossing settles this from its own trials, so it costs no more trials than the crossing alone. Elsewhere the point runs a reference of its own at its own data slew and steps from the crossing towards the passing side on it, until two steps in a row pass and the steps have passed every trial of the search within the detection band. The exit is then closed to the resolution between the last failing step and the next. A hump that passes for a step, as at the SL twin's ten-year setup of a falling D at 9 ps of D and 290 ps of CLK, and a failing island below it are so passed over. A failing trial above a passing one on the shared reference sends the point to its own reference where both margins lie within the detection band, and is an error otherwise, the reference run included. An exit not reached within 16 steps is an error. `toage lib` counts the points that stepped onto their own reference in the grids and in the refinement checks, each cell's `constraints.csv` marks them in its `stepped` column, and each library's comment names them.
+
+The first rule judged the margin at its zero and took the band's exit only where the margins stayed within the band over more than 2 ps. A crossing rising by less than about 17.5 mV a picosecond then moved up by 1 to 2.6 ps, so tables stepped wherever the rise rate crossed that value, and refinement could not close the step (G6).
 
 Each trial is an ngspice session of its own, cached like every session, and the search that chooses the next offset runs in Python. The architecture puts the search in the deck's `.control` block. We keep it in Python because its rules are then tested directly, and because an ngspice session starts in about 0.05 s of one core, loading the kit netlist, the model card and the OSDI binary. One job covers one table and prints a line at each tenth of its points. A point that has a start of its own, a refinement midpoint or an unseen point, is a job by itself. A breakpoint source holds the step to 3 ps from the measured edges to the judging time, so that every trial and every netlist are stepped alike where the outcome is decided, and to 4 ps along each data ramp outside that window. Elsewhere the circuit rests or follows a clock edge, and the step may grow to 10 ps, the clock-to-Q bench's bound. Without the data ramps' breakpoints, a hold trial of the sample stopped with a time step too small while D made its 400 ps preparing move, and `tests/test_constraint.py` runs that trial. That took the CI sample's trials from 1,233 time points on average to 627 (runs C6 and C7), against a step held to a twentieth of the expected transition throughout.
 
 ### Grids
 
-Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. Where the searches of both ends ended with a margin slope of at least 28 mV/ps, at which the margin leaves the detection band within 1 ps of the crossing, a check first runs one trial at the interpolated value. Its margin over the lesser of the two slopes places the crossing, and where that lies within half the limit of the interpolation the midpoint is decided. Otherwise the check runs two trials, at the ends of the band of values that lie within the limit. Where the lower fails and the upper passes beyond the detection band, the midpoint lies within the limit under either rule and is decided. Otherwise the midpoint is searched in full from those trials, with the plateau rule. Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most four added points, and a refined table gets a template named by its size.
+Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. Where the searches of both ends ended with a margin slope of at least 28 mV/ps, at which the margin leaves the detection band within 1 ps of the crossing, a check first runs one trial at the interpolated value. Its margin over the lesser of the two slopes places the crossing, and where that lies within half the limit of the interpolation the midpoint is decided. Otherwise the check runs two trials, at the ends of the band of values that lie within the limit. Where the lower fails and the upper passes, both with margins beyond the detection band of 28 mV, the midpoint lies within the limit whatever the shared reference's error, and is decided. Otherwise the midpoint is searched in full from those trials. A midpoint beside a grid point that stepped onto its own reference runs its trials on its own reference from the start, since on the shared one a slow crossing may sit picoseconds from its exit and show no miss (H3). Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most four added points, and a refined table gets a template named by its size.
 
 A timing group without a `when`, such as the scan flop's D setup, holds the largest value of the side states that its groups with a `when` refine one by one. Its refinement waits for theirs and checks the same midpoints of its own axes, but where every side state already holds a check at a midpoint, the group takes the answer from those checks and runs no trial. A state searched in full gives its exact value, and a decided one gives the band that the decision placed it in. The group takes the largest exact value where it lies at or above every other state's band. It decides a midpoint inside its own band where every state's band lies below the upper end of its own and one lies above the lower end. Any other check runs as before. Two groups of one side state, such as the clock gate's ENA setup with and without its `when` of `!SE`, refine once, and the later takes every check of the earlier. Each cell's `constraints.csv` marks a taken check in its `shared` column, with no trials of its own.
 
 `toage lib` prints a line for each constraint table with the most time points of one trial and, where refined, the worst midpoint miss left on each axis, and each cell's `constraint_tables.csv` holds the same figures. A table that still misses after its four added points is left out of its library together with the rest of its timing group, and it must stand in the pending list as `plan:refinement:SCENARIO:CORNER:CELL:TABLE`, for instance `plan:refinement:sample:tt_10y:DFFHQNx3_ASAP7_75t_R:D_hold_rising_fall_constraint`, with its miss as the reason. A group's `when` is spelt out after the table's name, as in `SE_setup_rising_rise_constraint_when_D_and_not_SI`. `make lib` passes `--pending signoff/pending`. `toage lib` fails where such a table has no row, where a row of the scenario names a table that no longer misses, and where a table misses and no pending list was given.
 
-The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.toml`. It is a fixed sub-grid of the kit's index values without refinement, 5, 40, 160 and 320 ps of D's slew on index_1 and the same with 80 ps added of CLK's slew on index_2. Hold of a falling D bends between CLK slews of 40 and 160 ps, and without 80 ps a randomly drawn point of that table missed the unseen-point gate by 2.06 ps, 1.03 times the bound. The architecture's 3 × 3 sub-grid of 5, 40 and 320 ps missed the unseen-point gate by up to 5.6 ps, as `doc/results.md` records, because setup and hold bend strongly between clock slews of 40 and 320 ps. The CI sample holds DFFHQNx1 alone. On this grid the SL twin's setup of a falling D mixes plateau edges with crossings and misses the unseen-point gate, so `plan:ci:sl_twin` keeps it out.
+The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.toml`. It is a fixed sub-grid of the kit's index values without refinement, 5, 40, 160 and 320 ps of D's slew on index_1 and the same with 80 ps added of CLK's slew on index_2. Hold of a falling D bends between CLK slews of 40 and 160 ps, and without 80 ps a randomly drawn point of that table missed the unseen-point gate by 2.06 ps, 1.03 times the bound. The architecture's 3 × 3 sub-grid of 5, 40 and 320 ps missed the unseen-point gate by up to 5.6 ps, as `doc/results.md` records, because setup and hold bend strongly between clock slews of 40 and 320 ps. The CI sample holds DFFHQNx1 alone. On this grid the SL twin's setup of a falling D missed the unseen-point gate under the first plateau rule, so `plan:ci:sl_twin` keeps it out.
 
 ### Unseen points
 
@@ -214,7 +218,7 @@ The CI sample takes its constraint grid from `[constraints]` in `scenarios/ci.to
 | capacitance | the capacitance session of each input |
 | reference runs | shared reference runs, and a latch's reference at each point's data slew |
 | grid trials | the trials of the grid searches |
-| own references | the reference run at a plateau point's own data slew |
+| own references | the reference run at a point's own data slew, where it steps onto its own reference |
 | refinement checks | the trials of refinement midpoints and of added index values |
 
 Below the table stands the pool's idle time, its wall time times its workers less the busy core-seconds. A session from the bench cache counts nothing. One pool runs the whole build. Each state's fresh search is followed at once by its aged search, and each table's refinement starts when its own searches are done, so that no core waits for the slowest table of a phase. The heads of the longest chains start first, fresh searches before aged ones and aged ones before refinement rounds, and the delay and capacitance sessions fill the cores that the chains leave free. In run E3's first start, with refinement rounds first, the set/reset flop's fresh searches waited 18 minutes behind the other cells' refinement.
@@ -255,7 +259,7 @@ Each fault is a patch in `tests/faults/` that `signoff run signoff/ci.toml` appl
 | the exponents 1/6 and 1/4 swapped | exponent_swap.patch | reference | out of tolerance |
 | each shift placed on the other transistor of its series stack | stack_swap.patch | reference | out of tolerance |
 | a setup or hold group's side states that ignore its `when` | when_ignored.patch | side states | `FAILED tests/test_states.py::test_a_when_sets_the_side_inputs_as_it_states` |
-| a search that takes its first crossing and ignores plateaus | plateau_ignored.patch | synthetic plateau margins | `FAILED tests/test_constraint.py::test_a_plateau_takes_its_passing_side_edge_from_any_start` |
+| a search that keeps its crossing on the shared reference and never steps onto its own | plateau_ignored.patch | synthetic plateau margins | `FAILED tests/test_constraint.py::test_a_plateau_takes_its_exit_from_the_guard_band_from_any_start` |
 | a glitch-judged check that takes the level past half the supply at the end as its margin | glitch_by_level.patch | the latch hold trial that dips and comes back | `FAILED tests/test_latch.py::test_a_latch_hold_dip_that_recovers_fails_by_its_glitch` |
 | a flop's removal judged as a capture | removal_by_capture.patch | the set/reset flop's criteria | `FAILED tests/test_set_reset.py::test_recovery_captures_and_removal_keeps_the_forced_level` |
 

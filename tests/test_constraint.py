@@ -491,11 +491,11 @@ def test_setup_trial_puts_the_data_edge_offset_before_the_clock(offset, edge):
     assert len(data_edges) == 1
     assert times["clock_middle"] - data_edges[0] == pytest.approx(offset)
     clock_edges = crossings(times["clock"], 0.5)
-    assert clock_edges[-1] == pytest.approx(times["clock_middle"])
-    # The preparing clock edge stores the old value, and the data changes only after the clock has fallen.
+    assert clock_edges == [pytest.approx(times["clock_middle"])]
+    # The trial starts from the settled state, in which the data holds the old value, and no edge starts before it.
     assert times["data"][0][1] == 1 - times["captured"]
     assert data_edges[0] - times["data_start"] == pytest.approx(25.0)
-    assert times["data_start"] >= clock_edges[1] + 10.0
+    assert min(times["data_start"], times["clock_start"]) == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("offset", [-20.0, 0.0, 200.0])
@@ -503,11 +503,25 @@ def test_setup_trial_puts_the_data_edge_offset_before_the_clock(offset, edge):
 def test_hold_trial_puts_the_data_edge_offset_after_the_clock(offset, edge):
     times = constraint.timeline("hold_rising", edge, 320.0, 5.0, 0.72, offset)
     data_edges = crossings(times["data"], 0.5)
-    assert len(data_edges) == 2
-    assert data_edges[1] - times["clock_middle"] == pytest.approx(offset)
-    # The first data edge sets the value that the measured clock edge must capture, the old one of the check.
-    assert times["captured"] == (0 if edge == "rise" else 1)
-    assert times["clock_middle"] - data_edges[0] >= times["gap"]
+    assert len(data_edges) == 1
+    assert data_edges[0] - times["clock_middle"] == pytest.approx(offset)
+    # The data starts at the value that the measured clock edge must capture, the old one of the check.
+    assert times["captured"] == (0 if edge == "rise" else 1) == times["data"][0][1]
+
+
+@pytest.mark.parametrize("check, levels", [("setup_rising", (0, 0, 0)), ("hold_rising", (0, 1, 0)),
+                                           ("setup_falling", (1, 0, None)), ("hold_falling", (1, 0, None))])
+def test_the_preparation_ends_at_the_levels_that_the_trial_starts_from(check, levels):
+    """A flop's preparing clock pulse, with the data at the value that a hold trial's measured edge must
+    replace; a latch's opening rise. levels: the clock's level at the end, and the data's at the preparing clock
+    edge and at the end, for a rising data edge under test."""
+    prepared = constraint.preparation(check, "rise", 0.72)
+    times = constraint.timeline(check, "rise", 40.0, 40.0, 0.72, 10.0)
+    clock, data = dict(prepared["clock"]), prepared["data"]
+    assert prepared["clock"][-1][1] == levels[0] == times["clock"][0][1]
+    assert data[-1][1] == times["data"][0][1]
+    assert data[0][1] == levels[1]
+    assert max(clock) <= prepared["ready"] and max(time for time, _ in data) <= prepared["ready"]
 
 
 def test_timeline_of_an_unknown_check_fails():
@@ -532,7 +546,8 @@ def test_unknown_table_kind_fails(build):
 
 
 def run_trial(arc_, build, offset, reference=None):
-    job, times = constraint.trial_job(arc_, 40.0, 40.0, offset, reference)
+    settled, _ = constraint.settle(arc_, build, kit.ngspice_version())
+    job, times = constraint.trial_job(arc_, 40.0, 40.0, offset, reference, settled=settled)
     results, _ = bench.run_session(job, build, kit.ngspice_version())
     return results, times
 
@@ -548,11 +563,17 @@ def test_trial_whose_output_does_not_switch_is_a_failing_outcome(setup_arc, buil
     assert sessions.trial(setup_arc, 40.0, 40.0, 100.0, reference).passed
 
 
+def flat(arc_):
+    """A settled state of every node at 0 V, for a deck that no simulation runs."""
+    return {node: 0.0 for node in constraint.start_nodes(arc_)}
+
+
 def test_judging_time_is_the_pushout_past_the_reference(setup_arc):
-    job, times = constraint.trial_job(setup_arc, 40.0, 40.0, 12.5, 50.0)
+    job, times = constraint.trial_job(setup_arc, 40.0, 40.0, 12.5, 50.0, settled=flat(setup_arc))
     judge = times["clock_middle"] + 1.1 * 50.0
     assert f"at={judge:.4f}p" in job.deck
-    reference, _ = constraint.trial_job(setup_arc, 40.0, 40.0, constraint.REFERENCE_OFFSET_PS)
+    reference, _ = constraint.trial_job(setup_arc, 40.0, 40.0, constraint.REFERENCE_OFFSET_PS,
+                                        settled=flat(setup_arc))
     assert "if 1" in reference.deck and "if 0" in job.deck
     assert "offset 200.0000 ps" in reference.name
 
@@ -594,8 +615,9 @@ def measured_pushouts(arc_, build):
         build, version)
     value = results["value:0"]
     delays, decks = [], []
+    settled, _ = constraint.settle(arc_, build, version)
     for offset in (value - 0.3, value + 0.3):
-        job, _ = constraint.trial_job(arc_, 40.0, 40.0, offset)
+        job, _ = constraint.trial_job(arc_, 40.0, 40.0, offset, settled=settled)
         delays.append(bench.run_session(job, build, version)[0]["delay"] * 1e12)
         decks.append(job.deck)
     return results["reference:0"], delays, decks
@@ -612,15 +634,16 @@ def test_setup_value_agrees_with_a_measured_pushout(setup_arc, build):
 def test_trial_just_past_its_point_limit_fails(setup_arc, build, monkeypatch):
     """The trial needs N time points: a limit of N halts it at its last point, and N + 1 lets it through."""
     version = kit.ngspice_version()
-    job, _ = constraint.trial_job(setup_arc, 40.0, 40.0, 20.0, 60.0)
+    settled, _ = constraint.settle(setup_arc, build, version)
+    job, _ = constraint.trial_job(setup_arc, 40.0, 40.0, 20.0, 60.0, settled=settled)
     needed = int(bench.run_session(job, build, version)[0]["points:trial"])
     monkeypatch.setattr(constraint, "POINT_LIMIT", needed)
-    job, _ = constraint.trial_job(setup_arc, 40.0, 40.0, 20.0, 60.0)
+    job, _ = constraint.trial_job(setup_arc, 40.0, 40.0, 20.0, 60.0, settled=settled)
     with pytest.raises(bench.BenchError, match=f"at point offset 20.0000 ps the transient reached the limit of "
                                                f"{needed} time points"):
         bench.run_session(job, build, version)
     monkeypatch.setattr(constraint, "POINT_LIMIT", needed + 1)
-    job, _ = constraint.trial_job(setup_arc, 40.0, 40.0, 20.0, 60.0)
+    job, _ = constraint.trial_job(setup_arc, 40.0, 40.0, 20.0, 60.0, settled=settled)
     assert int(bench.run_session(job, build, version)[0]["points:trial"]) == needed
 
 
@@ -638,17 +661,20 @@ def test_table_search_reports_each_tenth_of_its_points(monkeypatch, size, counts
     assert lines == [f"table: {count} of {size * size} points" for count in counts]
 
 
-def test_slow_preparing_data_move_is_stepped_by_breakpoints(build):
-    """This hold trial of the sample stopped with a time step too small while D made its preparing move over
-    400 ps, when only the edge under test carried breakpoints. Every data ramp now carries them."""
+def test_slow_data_ramp_is_stepped_by_breakpoints(build):
+    """A hold trial of the sample stopped with a time step too small while D made a preparing move over 400 ps,
+    when only the edge under test carried breakpoints. Every data ramp now carries them, here the edge under
+    test at 320 ps of D, which starts before the window of the measured clock edge."""
     arc_ = constraint.arc(kit_cell(), "tt_fresh", fresh_netlist(build), "hold_rising", "fall_constraint")
-    job, times = constraint.trial_job(arc_, 320.0, 20.0, -5.2281, 50.0)
+    version = kit.ngspice_version()
+    settled, _ = constraint.settle(arc_, build, version)
+    job, times = constraint.trial_job(arc_, 320.0, 20.0, -5.2281, 50.0, settled=settled)
     grid = [float(time) for time in re.findall(r"([\d.]+)p [01]u", job.deck)]
     (start, level), (stop, _) = times["data"][1:3]
     inside = [time for time in grid if start <= time <= stop]
     assert stop - start == pytest.approx(400.0)
     assert len(inside) >= 100 and max(np.diff(inside)) <= constraint.RAMP_STEP_PS + 1e-9
-    results, _ = bench.run_session(job, build, kit.ngspice_version())
+    results, _ = bench.run_session(job, build, version)
     assert results["points:trial"] < constraint.POINT_LIMIT
 
 
@@ -763,8 +789,8 @@ def test_the_bench_holds_each_side_input_at_its_state(build):
     group = [arc for arc in cell.arcs if arc.group == ("SE", "CLK", "setup_rising", "(D * !SI)")][0]
     (state,) = constraint.group_states(cell, group)
     arc_ = constraint.arc(cell, "tt_fresh", path, "setup_rising", "rise_constraint", state)
-    job, _ = constraint.trial_job(arc_, 40.0, 40.0, 20.0, 60.0)
-    assert "VD D 0 PWL(0 0 20p 0.7)" in job.deck and "VSI SI 0 0\n" in job.deck
+    job, _ = constraint.trial_job(arc_, 40.0, 40.0, 20.0, 60.0, settled=flat(arc_))
+    assert "VD D 0 0.7\n" in job.deck and "VSI SI 0 0\n" in job.deck
     assert re.search(r"^VSE SE 0 PWL\(", job.deck, re.MULTILINE)
     assert arc_.name == "SDFHx1_ASAP7_75t_R/tt_fresh/SE_setup_rising_rise_constraint/D=1,SI=0"
 

@@ -24,7 +24,8 @@ def bench_arc(build, cell, check, table):
 
 
 def run(build, arc_, data_slew, clock_slew, offset, reference=None):
-    job, times = constraint.trial_job(arc_, data_slew, clock_slew, offset, reference)
+    settled, _ = constraint.settle(arc_, build, kit.ngspice_version())
+    job, times = constraint.trial_job(arc_, data_slew, clock_slew, offset, reference, settled=settled)
     results, _ = bench.run_session(job, build, kit.ngspice_version())
     return results, times
 

@@ -172,8 +172,9 @@ def test_a_removal_released_before_the_clock_lets_it_capture(build):
     swing, and released 80 ps after it QN stays high."""
     arc_ = bench_arc(build, "RESETN", "removal_rising")
     outcomes = {}
+    settled, _ = constraint.settle(arc_, build, kit.ngspice_version())
     for offset in (-40.0, 80.0):
-        job, times = constraint.trial_job(arc_, 20.0, 40.0, offset, 0.0)
+        job, times = constraint.trial_job(arc_, 20.0, 40.0, offset, 0.0, settled=settled)
         results, _ = bench.run_session(job, build, kit.ngspice_version())
         outcomes[offset] = constraint.outcome(arc_, results, times)
     assert not outcomes[-40.0][0] and outcomes[-40.0][1] < -0.6

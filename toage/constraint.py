@@ -9,10 +9,12 @@ each point starting from the values around it, and an aged table starts from the
 """
 
 import dataclasses
+import functools
+from pathlib import Path
 
 import numpy as np
 
-from . import bench, ngspice, states
+from . import bench, netlist, ngspice, states
 
 CHECKS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling", "recovery_rising", "removal_rising")
 # Recovery is timed as setup and removal as hold, with the asynchronous pin's release as the edge under test.
@@ -31,6 +33,18 @@ GLITCH_SHARE = 0.10
 PULSE_WIDTH_SHARE = 0.10
 # The measured high phase of a clock-gate trial, in settling gaps, so that GCLK's pulse settles before CLK falls.
 PULSE_HIGH_GAPS = 2
+# The idle over which a settling run holds the preparing levels, from the idle study of doc/results.md, with
+# the step free to grow to SETTLING_MAX_STEP_PS, and the time points that bound and estimate the run. The aged
+# cells' constraints still drift by tenths of a picosecond from 30 ns to 1 us of idle, and move by at most
+# 0.1 ps beyond 10 us.
+SETTLED_IDLE_PS = 10e6
+SETTLING_MAX_STEP_PS = 100e3
+SETTLING_POINT_LIMIT = 6000
+SETTLING_POINTS = 1000
+# The slew of the preparing edges, which only bring the cell to its preparing levels before it settles.
+PREPARING_SLEW_PS = 20.0
+# The keys of a trial's timeline that are times in ps.
+TIMES = ("clock_start", "clock_middle", "data_start", "data_middle", "data_end", "clock_end", "clock_fall")
 # The reference run puts the data edge this far from the clock edge, on the safe side.
 REFERENCE_OFFSET_PS = 200.0
 # One reference run serves every data slew at a clock slew. Its clock-to-Q moved by at most 0.204 ps over data
@@ -383,39 +397,33 @@ def visiting_order(rows, columns):
 
 
 def timeline(check, data_edge, data_slew, clock_slew, load_ff, offset, pulse=False):
-    """Edge times in ps of one trial: the clock and data waves as (time, level) pairs and the measured edges.
+    """Edge times in ps of one trial from the cell's settled state: the clock and data waves as (time, level)
+    pairs and the measured edges.
 
-    The preparing clock edge stores the value that the measured edge must replace. For setup the data then
-    makes the edge under test, offset before the measured clock edge. For hold the data first moves to the
-    value the measured edge must capture, well outside the setup window, and makes the edge under test offset
-    after the clock edge. Levels are 0 and 1. A latch's checks take the falling edge, and a clock gate's
+    At the start every input holds its preparing level, and the cell holds the value that the measured edge must
+    replace (preparation()). For setup the data makes the edge under test offset before the measured clock edge.
+    For hold the data already holds the value that the measured edge must capture, and makes the edge under test
+    offset after the clock edge. Levels are 0 and 1. A latch's checks take the falling edge, and a clock gate's
     trial, with pulse, lets the clock fall again PULSE_HIGH_GAPS settling gaps after its measured rise.
     """
-    if check not in CHECKS or data_edge not in ("rise", "fall"):
-        raise bench.BenchError(f"no constraint bench for {check} {data_edge}")
+    _check_kind(check, data_edge)
     if check.endswith("_falling"):
         return _latch_timeline(check, data_edge, data_slew, clock_slew, load_ff, offset)
     clock_ramp, data_ramp = clock_slew / 0.8, data_slew / 0.8
     gap = bench.SETTLING_TRANSITIONS * bench.expected_transition_ps(load_ff)
     new = 1 if data_edge == "rise" else 0
-    prepare = gap
-    clock_low = prepare + clock_ramp + gap + clock_ramp
-    clock = [(0.0, 0), (prepare, 0), (prepare + clock_ramp, 1), (clock_low - clock_ramp, 1), (clock_low, 0)]
     if check in SETUP_LIKE:
         captured = new
-        clock_middle = clock_low + gap + max(clock_ramp / 2, data_ramp / 2 + offset)
+        clock_middle = max(clock_ramp / 2, data_ramp / 2 + offset)
         data_middle = clock_middle - offset
-        data = [(0.0, 1 - new)]
     else:
         captured = 1 - new
-        settled = clock_low + data_ramp + gap
-        clock_middle = settled + max(clock_ramp / 2, data_ramp / 2 - offset)
+        clock_middle = max(clock_ramp / 2, data_ramp / 2 - offset)
         data_middle = clock_middle + offset
-        data = [(0.0, new), (clock_low, new), (clock_low + data_ramp, 1 - new)]
     data_start = data_middle - data_ramp / 2
-    data += [(data_start, 1 - new), (data_start + data_ramp, new)]
+    data = [(0.0, 1 - new), (data_start, 1 - new), (data_start + data_ramp, new)]
     clock_start = clock_middle - clock_ramp / 2
-    clock += [(clock_start, 0), (clock_start + clock_ramp, 1)]
+    clock = [(0.0, 0), (clock_start, 0), (clock_start + clock_ramp, 1)]
     times = {"clock": clock, "data": data, "clock_start": clock_start, "clock_middle": clock_middle,
              "data_start": data_start, "data_end": data_start + data_ramp, "captured": captured, "gap": gap,
              "expected": bench.expected_transition_ps(load_ff), "clock_end": clock_start + clock_ramp}
@@ -427,31 +435,64 @@ def timeline(check, data_edge, data_slew, clock_slew, load_ff, offset, pulse=Fal
 
 
 def _latch_timeline(check, data_edge, data_slew, clock_slew, load_ff, offset):
-    """A latch's trial: the clock's rise opens it with the data at the level it must first show, and the
+    """A latch's trial: the latch starts open, with the data at the level that it must first show, and the
     measured fall closes it. For setup the data makes the edge under test offset before the fall, and for hold
     offset after it, while the output must keep the level it showed."""
     clock_ramp, data_ramp = clock_slew / 0.8, data_slew / 0.8
     gap = bench.SETTLING_TRANSITIONS * bench.expected_transition_ps(load_ff)
     new = 1 if data_edge == "rise" else 0
-    prepare = gap
-    opened = prepare + clock_ramp + gap
-    clock = [(0.0, 0), (prepare, 0), (prepare + clock_ramp, 1)]
     if check == "setup_falling":
         captured = new
-        clock_middle = opened + max(clock_ramp / 2, data_ramp / 2 + offset)
+        clock_middle = max(clock_ramp / 2, data_ramp / 2 + offset)
         data_middle = clock_middle - offset
     else:
         captured = 1 - new
-        clock_middle = opened + max(clock_ramp / 2, data_ramp / 2 - offset)
+        clock_middle = max(clock_ramp / 2, data_ramp / 2 - offset)
         data_middle = clock_middle + offset
     data_start = data_middle - data_ramp / 2
     data = [(0.0, 1 - new), (data_start, 1 - new), (data_start + data_ramp, new)]
     clock_start = clock_middle - clock_ramp / 2
-    clock += [(clock_start, 1), (clock_start + clock_ramp, 0)]
+    clock = [(0.0, 1), (clock_start, 1), (clock_start + clock_ramp, 0)]
     return {"clock": clock, "data": data, "clock_start": clock_start, "clock_middle": clock_middle,
             "data_start": data_start, "data_middle": data_middle, "data_end": data_start + data_ramp,
             "captured": captured, "gap": gap, "expected": bench.expected_transition_ps(load_ff),
             "clock_end": clock_start + clock_ramp}
+
+
+def _check_kind(check, data_edge):
+    if check not in CHECKS or data_edge not in ("rise", "fall"):
+        raise bench.BenchError(f"no constraint bench for {check} {data_edge}")
+
+
+def preparation(check, data_edge, load_ff):
+    """The waves that bring a cell from its start with `uic` to the preparing levels of a check's trials, at
+    PREPARING_SLEW_PS, and the time in ps at which they hold those levels.
+
+    A flop's preparing clock edge stores the value that the measured edge must replace. For hold, recovery's
+    twin removal included, the data then moves to the value that the measured edge must capture, well outside
+    the setup window. A latch's preparing rise opens it with the data at the level that it must first show.
+    """
+    _check_kind(check, data_edge)
+    ramp = PREPARING_SLEW_PS / 0.8
+    gap = bench.SETTLING_TRANSITIONS * bench.expected_transition_ps(load_ff)
+    new = 1 if data_edge == "rise" else 0
+    if check.endswith("_falling"):
+        return {"clock": [(0.0, 0), (gap, 0), (gap + ramp, 1)], "data": [(0.0, 1 - new)], "ready": gap + ramp}
+    clock_low = gap + ramp + gap + ramp
+    clock = [(0.0, 0), (gap, 0), (gap + ramp, 1), (clock_low - ramp, 1), (clock_low, 0)]
+    if check in SETUP_LIKE:
+        return {"clock": clock, "data": [(0.0, 1 - new)], "ready": clock_low}
+    return {"clock": clock, "data": [(0.0, new), (clock_low, new), (clock_low + ramp, 1 - new)],
+            "ready": clock_low + ramp}
+
+
+def _after_preparation(times, prepared, idle):
+    """A trial's timeline moved to follow the preparation and an idle of idle ps at the preparing levels."""
+    shift = prepared["ready"] + idle
+    moved = {name: value + shift for name, value in times.items() if name in TIMES}
+    for wave in ("clock", "data"):
+        moved[wave] = prepared[wave] + [(time + shift, level) for time, level in times[wave][1:]]
+    return times | moved
 
 
 def _wave(points, vdd):
@@ -561,13 +602,17 @@ def clock_after(check):
     return 0 if check.endswith("_falling") else 1
 
 
-def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
+def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None, settled=None, idle=None):
     """The session of one trial; without a reference delay, a run that measures clock-to-Q at the offset, which
-    for the reference run is REFERENCE_OFFSET_PS."""
+    for the reference run is REFERENCE_OFFSET_PS.
+
+    A trial starts from settled, the node voltages of its arc's settling run. With idle instead, in ps, the
+    deck prepares the cell itself and holds the preparing levels that long before the trial, as one deck.
+    """
     if arc_.criterion != CAPTURE:
-        return _latch_trial_job(arc_, data_slew, clock_slew, offset, reference_delay)
+        return _latch_trial_job(arc_, data_slew, clock_slew, offset, reference_delay, settled, idle)
     reference = reference_delay is None
-    times = timeline(arc_.check, arc_.data_edge, data_slew, clock_slew, arc_.load_ff, offset)
+    times, opening = _start(arc_, _trial_times(arc_, data_slew, clock_slew, offset), settled, idle)
     vdd = arc_.fields["VDD"]
     if reference:
         judge = times["clock_middle"] + times["gap"]
@@ -578,9 +623,9 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     window = min(times["clock_start"], max(times["data_start"], times["clock_start"] - times["expected"]))
     ramps = [(first[0], second[0]) for first, second in zip(times["data"], times["data"][1:]) if first[1] != second[1]]
     step = min(times["expected"] / bench.STEPS_PER_TRANSITION, bench.MAX_STEP_PS)
-    deck = ngspice.render("constraint.sp", arc_.fields | {
+    deck = ngspice.render("constraint.sp", arc_.fields | opening | {
         "RELATED": bench.CLOCK, "DATA": arc_.data, "PIN": arc_.pin, "CHECK": arc_.check,
-        "SIDES": bench.side_sources(arc_.state, vdd), "STATE": arc_.state.label or "no side input",
+        "STATE": arc_.state.label or "no side input",
         "DATA_EDGE": arc_.data_edge, "OFFSET": f"{offset:.4f} ps",
         "CLOCK_WAVE": _wave(times["clock"], vdd), "DATA_WAVE": _wave(times["data"], vdd),
         "LOAD": f"{arc_.load_ff:g}", "GRID": _grid((window, judge), ramps),
@@ -590,19 +635,75 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
         "OUTPUT_EDGE": arc_.output_edge(times["captured"]),
     })
     expect = ["points:trial", "judged", "final"] + (["delay"] if reference else [])
-    label = f"{data_slew:g} ps on {arc_.data}, {clock_slew:g} ps on {bench.CLOCK}, offset {offset:.4f} ps"
-    job = bench.Job(f"{arc_.name} {label}", deck, expect, {"trial": f"offset {offset:.4f} ps"},
-                    part="reference runs" if reference else "")
+    job = bench.Job(_trial_name(arc_, data_slew, clock_slew, offset), deck, expect,
+                    {"trial": f"offset {offset:.4f} ps"}, part="reference runs" if reference else "")
     return job, times
 
 
-def _latch_trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
+def _trial_name(arc_, data_slew, clock_slew, offset):
+    return f"{arc_.name} {data_slew:g} ps on {arc_.data}, {clock_slew:g} ps on {bench.CLOCK}, offset {offset:.4f} ps"
+
+
+def _trial_times(arc_, data_slew, clock_slew, offset):
+    pulse = arc_.criterion in (PULSE, GLITCH) and arc_.check in ("setup_rising", "hold_rising")
+    return timeline(arc_.check, arc_.data_edge, data_slew, clock_slew, arc_.load_ff, offset, pulse=pulse)
+
+
+def _start(arc_, times, settled, idle):
+    """A trial's timeline and the deck fields of its start: from the settled node voltages with `.ic`, or after
+    the preparation and an idle in the same deck from `uic`."""
+    if (settled is None) == (idle is None):
+        raise bench.BenchError(f"{arc_.name}: a trial starts either from its arc's settled state or after an idle")
+    vdd = arc_.fields["VDD"]
+    if idle is not None:
+        times = _after_preparation(times, preparation(arc_.check, arc_.data_edge, arc_.load_ff), idle)
+        return times, {"SUPPLY": "PWL(0 0 20p {vdd})", "SIDES": bench.side_sources(arc_.state, vdd),
+                       "START": "* The cell starts from uic and prepares itself in this deck.", "UIC": "uic"}
+    held = "\n".join(f"V{pin} {pin} 0 {level * vdd:g}" for pin, level in arc_.state.sides)
+    return times, {"SUPPLY": "{vdd}", "SIDES": held, "START": initial_conditions(arc_, settled), "UIC": ""}
+
+
+def initial_conditions(arc_, settled):
+    """The `.ic` lines of every node that a trial starts from; a node that the settling run did not give, or
+    gave as no number, is an error."""
+    nodes = start_nodes(arc_)
+    missing = [node for node in nodes if node not in settled]
+    garbled = [node for node in nodes if node in settled and not _finite(settled[node])]
+    if missing or garbled:
+        problems = ([f"no voltage for {', '.join(missing[:4])}"] if missing else []) + (
+            [f"no number for {', '.join(garbled[:4])}"] if garbled else [])
+        raise bench.BenchError(f"{arc_.name}: the settling run gave {' and '.join(problems)}")
+    # Without uic, ngspice holds these nodes while it solves the devices' own nodes, which no .ic can name, and
+    # then releases them. With uic it would start those at 0 V and pull the nodes beside them far off.
+    return ("* The settled state from the table's settling run.\n"
+            + "\n".join(f".ic v({node})={settled[node]:.9g}" for node in nodes))
+
+
+def _finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and np.isfinite(value)
+
+
+def start_nodes(arc_):
+    """The nodes that a trial sets from the settling run: the output, which no source drives, and every node
+    inside the cell."""
+    path = Path(arc_.fields["NETLIST"])
+    return [arc_.pin.lower()] + _internal_nodes(path, path.stat().st_mtime_ns, arc_.cell)
+
+
+@functools.lru_cache(maxsize=64)
+def _internal_nodes(path, modified, cell):
+    try:
+        return netlist.internal_nodes(path.read_text(), cell)
+    except netlist.NetlistError as error:
+        raise bench.BenchError(str(error)) from None
+
+
+def _latch_trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None, settled=None, idle=None):
     """The session of one trial of a latch, a clock gate or a flop's removal. A transparent setup is judged from
     the data edge, a pulse from the clock edge, and a glitch over the whole window from the first measured edge,
     which the transient follows for two settling gaps after the last edge."""
     reference = reference_delay is None
-    times = timeline(arc_.check, arc_.data_edge, data_slew, clock_slew, arc_.load_ff, offset,
-                     pulse=arc_.criterion in (PULSE, GLITCH) and arc_.check in ("setup_rising", "hold_rising"))
+    times, opening = _start(arc_, _trial_times(arc_, data_slew, clock_slew, offset), settled, idle)
     vdd, gap = arc_.fields["VDD"], times["gap"]
     last = max(times["data_end"], times["clock_end"])
     start = {TRANSPARENT: times.get("data_middle"), PULSE: times["clock_middle"]}.get(arc_.criterion)
@@ -618,9 +719,9 @@ def _latch_trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     step = min(times["expected"] / bench.STEPS_PER_TRANSITION, bench.MAX_STEP_PS)
     measured = (bench.CLOCK, "rise", times["clock_start"]) if arc_.criterion != TRANSPARENT else (
         arc_.data, arc_.data_edge, times["data_start"])
-    deck = ngspice.render("latch_constraint.sp", arc_.fields | {
+    deck = ngspice.render("latch_constraint.sp", arc_.fields | opening | {
         "RELATED": bench.CLOCK, "DATA": arc_.data, "PIN": arc_.pin, "CHECK": arc_.check,
-        "SIDES": bench.side_sources(arc_.state, vdd), "STATE": arc_.state.label or "no side input",
+        "STATE": arc_.state.label or "no side input",
         "DATA_EDGE": arc_.data_edge, "OFFSET": f"{offset:.4f} ps",
         "CLOCK_WAVE": _wave(times["clock"], vdd), "DATA_WAVE": _wave(times["data"], vdd),
         "LOAD": f"{arc_.load_ff:g}", "GRID": _grid((window, max(judge, times["clock_end"] + times["expected"])), ramps),
@@ -633,9 +734,8 @@ def _latch_trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None):
     })
     expect = ["points:trial", "judged", "held", "highest", "lowest", "area", "final"] + (
         ["delay"] if reference and arc_.criterion != GLITCH else [])
-    label = f"{data_slew:g} ps on {arc_.data}, {clock_slew:g} ps on {bench.CLOCK}, offset {offset:.4f} ps"
-    job = bench.Job(f"{arc_.name} {label}", deck, expect, {"trial": f"offset {offset:.4f} ps"},
-                    part="reference runs" if reference else "")
+    job = bench.Job(_trial_name(arc_, data_slew, clock_slew, offset), deck, expect,
+                    {"trial": f"offset {offset:.4f} ps"}, part="reference runs" if reference else "")
     return job, times
 
 
@@ -676,9 +776,72 @@ def reference_slew(arc_, data_slew):
 
 
 def reference_job(arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS):
-    """The reference run of a clock slew, with the data edge REFERENCE_OFFSET_PS away, and its timeline; at
-    REFERENCE_DATA_SLEW_PS unless a plateau point asks for its own."""
-    return trial_job(arc_, data_slew, clock_slew, REFERENCE_OFFSET_PS)
+    """The reference run of a clock slew, with the data edge REFERENCE_OFFSET_PS away, as a job that takes its
+    arc's settling run first, and its timeline; at REFERENCE_DATA_SLEW_PS unless a plateau point asks for its
+    own."""
+    job = SettledTrial(arc_, data_slew, clock_slew, REFERENCE_OFFSET_PS)
+    return job, _trial_times(arc_, data_slew, clock_slew, REFERENCE_OFFSET_PS)
+
+
+class SettledTrial:
+    """A trial's session as a job of its own, which runs its arc's settling run, or takes it from the cache,
+    before it renders its deck. Its seconds are those of both."""
+
+    def __init__(self, arc_, data_slew, clock_slew, offset, reference_delay=None):
+        self.arc, self.data_slew, self.clock_slew = arc_, data_slew, clock_slew
+        self.offset, self.reference_delay = offset, reference_delay
+        self.name = _trial_name(arc_, data_slew, clock_slew, offset)
+        self.cost = float(TRIAL_POINTS)
+        self.part = "reference runs" if reference_delay is None else ""
+
+    def execute(self, build, version):
+        settled, settling_seconds = settle(self.arc, build, version)
+        job, _ = trial_job(self.arc, self.data_slew, self.clock_slew, self.offset, self.reference_delay,
+                           settled=settled)
+        results, seconds = bench.run_session(job, build, version)
+        if seconds is None and settling_seconds is None:
+            return results, None
+        return results, (seconds or 0.0) + (settling_seconds or 0.0)
+
+
+def settling_job(arc_):
+    """The settling run of an arc: the preparation from `uic`, and then the preparing levels held for
+    SETTLED_IDLE_PS with the step free to grow, after which it prints the voltage of every node that a trial
+    starts from."""
+    prepared = preparation(arc_.check, arc_.data_edge, arc_.load_ff)
+    vdd, nodes = arc_.fields["VDD"], start_nodes(arc_)
+    # Breakpoints hold the step to the bench's bound through the preparing edges and one settling gap after them.
+    steps = np.arange(0.0, prepared["ready"] + bench.SETTLING_TRANSITIONS * bench.expected_transition_ps(
+        arc_.load_ff), bench.MAX_STEP_PS)
+    pairs = ["0 0"] + [f"{time:.4f}p {number % 2}u" for number, time in enumerate(steps[1:])]
+    finals = "\n".join(f'let final = "{node}"[last]\necho "result node:{node} = $&final"' for node in nodes)
+    deck = ngspice.render("settling.sp", arc_.fields | {
+        "RELATED": bench.CLOCK, "DATA": arc_.data, "PIN": arc_.pin, "CHECK": arc_.check,
+        "SIDES": bench.side_sources(arc_.state, vdd), "STATE": arc_.state.label or "no side input",
+        "DATA_EDGE": arc_.data_edge, "CLOCK_WAVE": _wave(prepared["clock"], vdd),
+        "DATA_WAVE": _wave(prepared["data"], vdd), "LOAD": f"{arc_.load_ff:g}",
+        "GRID": "\n".join("+ " + " ".join(pairs[first:first + 8]) for first in range(0, len(pairs), 8)),
+        "IDLE": f"{SETTLED_IDLE_PS / 1000:g} ns", "POINT_LIMIT": SETTLING_POINT_LIMIT,
+        "STEP": f"{min(bench.expected_transition_ps(arc_.load_ff) / bench.STEPS_PER_TRANSITION, bench.MAX_STEP_PS):.4f}p",
+        "MAX_STEP": f"{SETTLING_MAX_STEP_PS:g}p", "STOP": f"{prepared['ready'] + SETTLED_IDLE_PS:.4f}p",
+        "FINALS": finals,
+    })
+    return bench.Job(f"{arc_.name} settling run", deck, ["points:settle"] + [f"node:{node}" for node in nodes],
+                     {"settle": "the settling run"}, float(SETTLING_POINTS), "settling runs")
+
+
+def settled_levels(arc_, results):
+    """The node voltages of a settling run's results, each node that a trial starts from present and a number."""
+    levels = {name.removeprefix("node:"): value for name, value in results.items() if name.startswith("node:")}
+    initial_conditions(arc_, levels)
+    return levels
+
+
+def settle(arc_, build, version):
+    """The settled node voltages of an arc, from its settling run or the cache, and the run's seconds, None
+    where the cache held it."""
+    results, seconds = bench.run_session(settling_job(arc_), build, version)
+    return settled_levels(arc_, results), seconds
 
 
 class Sessions:
@@ -694,6 +857,7 @@ class Sessions:
         self.seconds = 0.0
         self.spent = {}  # seconds by part of the cost table
         self.ran = False
+        self.settled_states = {}  # arc name: node voltages of its settling run
 
     def _run(self, job, part):
         results, seconds = bench.run_session(job, self.build, self.version)
@@ -704,6 +868,17 @@ class Sessions:
             self.ran = True
         return results
 
+    def settled(self, arc_):
+        """The settled node voltages of an arc, from one settling run a job, which counts in its seconds but not
+        among its sessions."""
+        if arc_.name not in self.settled_states:
+            self.settled_states[arc_.name], seconds = settle(arc_, self.build, self.version)
+            if seconds is not None:
+                self.seconds += seconds
+                self.spent["settling runs"] = self.spent.get("settling runs", 0.0) + seconds
+                self.ran = True
+        return self.settled_states[arc_.name]
+
     def reference(self, arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS, own=False):
         """Clock-to-Q with the data edge REFERENCE_OFFSET_PS away, run once per arc, clock slew and data slew: a
         latch's transparent D-to-Q, a clock gate's CLK-to-GCLK and pulse width, and 0 for a glitch-judged
@@ -711,7 +886,7 @@ class Sessions:
         reference at its own data slew."""
         key = (arc_.name, clock_slew, data_slew)
         if key not in self.references:
-            job, times = reference_job(arc_, clock_slew, data_slew)
+            job, times = trial_job(arc_, data_slew, clock_slew, REFERENCE_OFFSET_PS, settled=self.settled(arc_))
             results = self._run(job, "own references" if own else "reference runs")
             self.reference_runs += 1
             vdd = arc_.fields["VDD"]
@@ -741,7 +916,7 @@ class Sessions:
                                   data_slew)
 
     def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
-        job, times = trial_job(arc_, data_slew, clock_slew, offset, reference)
+        job, times = trial_job(arc_, data_slew, clock_slew, offset, reference, settled=self.settled(arc_))
         results = self._run(job, self.trial_part)
         passed, margin = outcome(arc_, results, times, width)
         return Trial(offset, passed, margin)

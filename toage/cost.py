@@ -156,8 +156,8 @@ def summary(table):
 
 
 # The parts of a library build's core-seconds, in the order of its table.
-PARTS = ("delay and transition", "capacitance", "reference runs", "grid trials", "own references",
-         "refinement checks")
+PARTS = ("delay and transition", "capacitance", "settling runs", "reference runs", "grid trials",
+         "own references", "refinement checks")
 
 
 class Ledger:

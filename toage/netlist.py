@@ -174,6 +174,44 @@ def aged_text(cell, shifts):
     return "\n".join(out) + "\n"
 
 
+def internal_nodes(text, cell, instance="x1"):
+    """The nodes inside one instance of the cell, as ngspice names them once it flattens the subcircuits:
+    instance.NODE in the cell's own subcircuit and instance.x_pm_...%NET.NODE in each extracted net's, in lower
+    case. Ports are the instance's outside nodes and are left out. A device's own internal nodes are not listed,
+    since no deck can name them."""
+    blocks = {}
+    for block in _blocks(text, cell):
+        words = block[0].split()
+        blocks[words[1].lower()] = ([port.lower() for port in words[2:]], block[1:-1])
+
+    def inside(name, prefix):
+        ports, lines = blocks[name]
+        found = []
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith(("*", "$", ".")):
+                continue
+            kind = words[0][0].lower()
+            if kind == "x":
+                nested = words[-1].lower()
+                if nested not in blocks:
+                    raise NetlistError(f"{cell}: {words[0]} instantiates {words[-1]}, which the file lacks")
+                nodes = words[1:-1]
+                found += inside(nested, f"{prefix}{words[0].lower()}.")
+            elif kind == "n":
+                nodes = words[1:5]
+            elif kind in "crv":
+                nodes = words[1:3]
+            else:
+                raise NetlistError(f"{cell}: no node rule for the element {words[0]}")
+            found += [f"{prefix}{node.lower()}" for node in nodes if node.lower() not in ports and node != "0"]
+        return found
+
+    if cell.lower() not in blocks:
+        raise NetlistError(f"{cell}: no subcircuit of that name")
+    return list(dict.fromkeys(inside(cell.lower(), f"{instance}.")))
+
+
 def write(path, text):
     """Write a file whole or not at all."""
     path = Path(path)

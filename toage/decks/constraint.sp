@@ -5,11 +5,11 @@
 * The options of the clock-to-Q bench, for the reasons given there.
 .options chgtol=1e-18 rshunt=1e12 abstol=1e-10
 
-* A preparing clock edge stores the value that the measured edge must replace. The data edge under test lies
-* @OFFSET@ from the measured clock edge, on the side that the check names. Every other input holds the level of
-* the side state.
+* The cell starts from its settled state, which holds the value that the measured edge must replace, with every
+* input at its preparing level. The data edge under test lies @OFFSET@ from the measured clock edge, on the side
+* that the check names. Every other input holds the level of the side state.
 .param vdd=@VDD@
-VVDD VDD 0 PWL(0 0 20p {vdd})
+VVDD VDD 0 @SUPPLY@
 VVSS VSS 0 0
 V@RELATED@ @RELATED@ 0 PWL(@CLOCK_WAVE@)
 V@DATA@ @DATA@ 0 PWL(@DATA_WAVE@)
@@ -24,12 +24,15 @@ VGRID GRID 0 PWL(
 + )
 RGRID GRID 0 1k
 
+* The cell's start.
+@START@
+
 .control
 set num_threads=1
 * A transient that reaches this many time points is halted, and the session fails.
 stop after @POINT_LIMIT@
 save v(@RELATED@) v(@PIN@)
-tran @STEP@ @STOP@ 0 @MAX_STEP@ uic
+tran @STEP@ @STOP@ 0 @MAX_STEP@ @UIC@
 let points = length(time)
 echo "result points:trial = $&points"
 * The output's level at the judging time and at the end decides the trial, so a trial whose output never

@@ -5,11 +5,11 @@
 * The options of the clock-to-Q bench, for the reasons given there.
 .options chgtol=1e-18 rshunt=1e12 abstol=1e-10
 
-* A latch or clock gate: the preparing clock edge sets the value that the output first shows, and the data edge
-* under test lies @OFFSET@ from the measured clock edge, on the side that the check names. Every other input
-* holds the level of the side state.
+* A latch or clock gate: the cell starts from its settled state, in which the output shows its first value, and
+* the data edge under test lies @OFFSET@ from the measured clock edge, on the side that the check names. Every
+* other input holds the level of the side state.
 .param vdd=@VDD@
-VVDD VDD 0 PWL(0 0 20p {vdd})
+VVDD VDD 0 @SUPPLY@
 VVSS VSS 0 0
 V@RELATED@ @RELATED@ 0 PWL(@CLOCK_WAVE@)
 V@DATA@ @DATA@ 0 PWL(@DATA_WAVE@)
@@ -23,12 +23,15 @@ VGRID GRID 0 PWL(
 + )
 RGRID GRID 0 1k
 
+* The cell's start.
+@START@
+
 .control
 set num_threads=1
 * A transient that reaches this many time points is halted, and the session fails.
 stop after @POINT_LIMIT@
 save v(@RELATED@) v(@DATA@) v(@PIN@)
-tran @STEP@ @STOP@ 0 @MAX_STEP@ uic
+tran @STEP@ @STOP@ 0 @MAX_STEP@ @UIC@
 let points = length(time)
 echo "result points:trial = $&points"
 * Every measure is defined whatever the output does, so a trial whose output never switches is an outcome:

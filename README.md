@@ -113,7 +113,7 @@ The latch's and the clock gate's states come from their latch and statetable gro
 
 With both enables held low GCLK never rises, so no steady state gives the fall that `(!ENA * !SE)` asks for. That state is prepared: the enables hold levels that store a 1 while CLK is low, the first such in pin order, and take the state's levels while CLK is high, so that CLK's fall ends a pulse with both enables low. The group without a `when` takes that state too, since it covers every state in which GCLK falls, and it is the slowest fall at every point of run S10 in `doc/results.md`. Groups that share a state share its sessions. A setup or hold group of ENA or SE takes the states in which that pin decides the latched value, which is SE low for ENA and ENA low for SE, with or without the group's `when`.
 
-Inputs are straight ramps whose 10 to 90 % time is the index value. Delays are taken at 50 % and transitions from 10 to 90 %, as the kit's thresholds state. Every transient starts with `uic`, because the kit's flops do not reach a DC operating point in ngspice, and clocks the cell into a known state. Five expected output transitions separate each measured edge from the last preparing edge, with the expected transition bounded by 20 ps plus 11 ps per fF, and a session whose measured transitions break that rule is an error. A breakpoint source holds the time step to a two-hundredth of a window after each measured clock edge, as long as the clock ramp and two expected transitions, and elsewhere the step may grow to a twentieth of the expected transition or 10 ps, whichever is less. Steps longer than 10 ps stop the transient at slow clock ramps and large loads, with a time step too small at the clock input's gate. Without the windows, the solver's own choice of steps moved results by more than the zero-shift bound, as `doc/results.md` records.
+Inputs are straight ramps whose 10 to 90 % time is the index value. Delays are taken at 50 % and transitions from 10 to 90 %, as the kit's thresholds state. Every transient but a constraint trial starts with `uic`, because the kit's flops do not reach a DC operating point in ngspice, and clocks the cell into a known state. Five expected output transitions separate each measured edge from the last preparing edge, with the expected transition bounded by 20 ps plus 11 ps per fF, and a session whose measured transitions break that rule is an error. A breakpoint source holds the time step to a two-hundredth of a window after each measured clock edge, as long as the clock ramp and two expected transitions, and elsewhere the step may grow to a twentieth of the expected transition or 10 ps, whichever is less. Steps longer than 10 ps stop the transient at slow clock ramps and large loads, with a time step too small at the clock input's gate. Without the windows, the solver's own choice of steps moved results by more than the zero-shift bound, as `doc/results.md` records.
 
 The bench decks set these ngspice options, for fresh and aged netlists alike.
 
@@ -137,7 +137,9 @@ Every transient is bounded by a count of time points that ngspice enforces with 
 
 ### Setup and hold
 
-A constraint is the signed offset of the data edge from the clock edge, both at 50 %, positive where the data comes first for setup and where it comes after the clock for hold. Negative values come out as they are. Each trial is one transient. A preparing clock edge stores the value that the measured clock edge must replace. For setup, the data then makes the edge under test at the trial's offset before the measured edge. For hold, the data first moves to the value that the measured edge must capture, well outside the setup window, and makes the edge under test at the offset after it. The output carries the lightest load of the cell's delay tables.
+A constraint is the signed offset of the data edge from the clock edge, both at 50 %, positive where the data comes first for setup and where it comes after the clock for hold. Negative values come out as they are. Each trial is one transient from the cell's settled state, below, in which a preparing clock edge has stored the value that the measured clock edge must replace. For setup, the data makes the edge under test at the trial's offset before the measured edge. For hold, the data has already moved to the value that the measured edge must capture, and makes the edge under test at the offset after it. The output carries the lightest load of the cell's delay tables.
+
+Every trial and reference run of a table starts from the settled state of its cell, corner and side state, because the aged cells hold slow nodes that five expected output transitions do not settle. The aged clock gate's disable setup at 20 ps of ENA and 160 ps of CLK read 34.0 to 34.5 ps after 0.33 ns of CLK low with ENA high, and 36.6 ps after 1 µs (G7, `doc/results.md`). One settling run a table (`toage/decks/settling.sp`) starts from `uic`, makes the preparing edges at 20 ps and then holds every input at its preparing level for 10 µs, with the step free to grow to 100 ns, and prints the voltage of the output and of every node inside the cell, those of the extracted nets included. Each trial sets those nodes with `.ic` and runs without `uic`, so that ngspice holds them while it solves the devices' own internal nodes, which no `.ic` can name, and then releases them. With `uic` those internal nodes would start at 0 V and pull their neighbours off by up to 0.45 V. The trial's sources start at the preparing levels, and its measured edges follow at once. A trial whose settling run lacks a node, or gives one as no number, is an error. The settling run is cached like any session and shared by every trial of the table, and costs about 0.2 s and 400 time points.
 
 Recovery and removal follow setup and hold, with the release of a clear or preset pin, its rise for DFFASRHQNx1, as the edge under test. A recovery trial holds the pin active from the start and releases it at the offset before the measured clock edge, which must then capture D. A removal trial holds the pin released through the preparing clock edge, so that the flop stores the opposite of what the pin forces, asserts it after that edge so that the output takes the forced level, and releases it at the offset after the measured clock edge. Recovery is positive where the release comes first and removal where it comes after the clock.
 
@@ -152,7 +154,7 @@ The latch, the clock gate and a flop's removal need criteria of their own (R3), 
 | latch hold_falling, clock-gate disable setup and enable hold, flop removal_rising | the output's peak excursion from the level it must keep stays below 10 % of the supply | 10 % of the supply less the peak excursion |
 | clock-gate enable setup and disable hold | GCLK is past half the supply at the reference CLK-to-GCLK plus 10 %, still past it when CLK starts to fall, and its pulse is as wide as the reference's within 10 % | the level past half the supply at the judging time |
 
-A latch trial opens the latch with a preparing rise of CLK while D holds the level that Q must first show, and the measured fall closes it. The latch's reference run has D 200 ps before the fall, where the latch is transparent, and measures D to Q from D's edge. D to Q follows D's slew, so the latch's setup takes a reference run at each point's own D slew. A clock-gate trial follows the flop's timeline, and CLK falls again two settling gaps after its measured rise, so that each trial holds one whole GCLK pulse. Its reference run measures CLK to GCLK and the pulse's width, the area under GCLK over the supply, which for straight edges is the width at half the supply. Enable names the enable's edge that turns the gate on, ENA rising, and disable the one that turns it off. A disable hold trial whose enable falls too soon after CLK rises truncates the pulse, and the width and level at CLK's fall catch it (second review case 1). The peak excursion is the highest level of an output that must stay low, or the supply less the lowest level of one that must stay high, from the first of the data edge and the measured clock edge to the end of the transient, two settling gaps after the last edge.
+A latch's settling run opens the latch with a preparing rise of CLK while D holds the level that Q must first show, and the trial's measured fall closes it. The latch's reference run has D 200 ps before the fall, where the latch is transparent, and measures D to Q from D's edge. D to Q follows D's slew, so the latch's setup takes a reference run at each point's own D slew. A clock-gate trial follows the flop's timeline, and CLK falls again two settling gaps after its measured rise, so that each trial holds one whole GCLK pulse. Its reference run measures CLK to GCLK and the pulse's width, the area under GCLK over the supply, which for straight edges is the width at half the supply. Enable names the enable's edge that turns the gate on, ENA rising, and disable the one that turns it off. A disable hold trial whose enable falls too soon after CLK rises truncates the pulse, and the width and level at CLK's fall catch it (second review case 1). The peak excursion is the highest level of an output that must stay low, or the supply less the lowest level of one that must stay high, from the first of the data edge and the measured clock edge to the end of the transient, two settling gaps after the last edge.
 
 The glitch-judged margin is the bound less the excursion, and not the level past half the supply, because the latter crosses zero at the flip boundary. At a 320 ps CLK slew that lies 10.4 ps on the optimistic side of the glitch limit (G3), and at 20 ps of D and 40 ps of CLK a D edge 5 ps after CLK falls dips Q to 0.37 V and lets it come back, a pass by the level and a failure by the glitch bound. `tests/test_latch.py` runs that trial, and compares the hold of a rising D at that point with a hand-written deck, `tests/cases/latch_hold.sp`, which bisects on its own measure of Q's peak. In run T of `doc/results.md` our search gave 7.88 ps and the deck 7.86 ps. The search, its interpolation, the plateau rule and the refinement decisions take these margins unchanged. A glitch margin lies between −0.63 and +0.07 V at 0.7 V, so a shallow slope keeps it within the plateau band over more than 2 ps more often than a level margin, and such a point then takes the edge where the margin leaves the band, an excursion of 52.5 mV.
 
@@ -186,7 +188,7 @@ Where clock-to-Q hardly depends on when the data arrives, and sits close to the 
 
 The band holds run P3's plateau, whose margins rise to 12.9 mV at −19.1 ps before the failing island. A narrower band would split the plateau at that hump, and a search that met the hump's lower side would end at the lower crossing again. The search's trials run on the shared reference, and in run P3 a reference 0.204 ps longer or shorter moved every margin of the plateau by 10.2 to 10.6 mV, so the search looks for a plateau within a band 3 % of half the supply wider, 28 mV at 0.7 V, and decides it on the point's own reference within the plateau band. After the search closes its bracket, the trials around the crossing say whether the margin leaves the band within 2 ps on both sides together: the nearest trial beyond the band on each side, or else the margin's slope across the last bracket, bounds the stretch. A smooth crossing settles this from its own trials, so it costs no more trials than before. Where it is not settled, the point runs a reference of its own at its own data slew, since the shared reference may be off by 0.2 ps, and steps from the crossing towards the passing side on it until two steps in a row pass beyond the band and the steps have passed every trial of the search that passed within the wider band. A hump that lifts the margin out of the band for a step, as at the SL twin's ten-year setup of a falling D at 9 ps of D and 290 ps of CLK, does not end the plateau. The edge is then closed to the resolution as the crossing of the margin less the band, where the margin leaves the band for good. Where the trials within the band below the edge do not already span more than 2 ps, the stretch's lower end, where the margin falls below the band, is closed in the same way. A stretch of more than 2 ps makes the point a plateau and its value the edge, and otherwise the first crossing stands. A failing trial above a passing one is taken as a plateau where both margins lie within the wider band, and is an error otherwise, the reference run included. A plateau whose margin has not left the band for good within 16 steps is an error. `toage lib` counts the plateau points of the grids and of the refinement checks, each cell's `constraints.csv` marks them in its `plateau` column, and each library's comment names the plateau points of its tables.
 
-Each trial is an ngspice session of its own, cached like every session, and the search that chooses the next offset runs in Python. The architecture puts the search in the deck's `.control` block. We keep it in Python because its rules are then tested directly, and because an ngspice session starts in about 0.05 s of one core, loading the kit netlist, the model card and the OSDI binary. One job covers one table and prints a line at each tenth of its points. A point that has a start of its own, a refinement midpoint or an unseen point, is a job by itself. A breakpoint source holds the step to 3 ps from the measured edges to the judging time, so that every trial and every netlist are stepped alike where the outcome is decided, and to 4 ps along each data ramp outside that window. Elsewhere the circuit rests or follows a clock edge, and the step may grow to 10 ps, the clock-to-Q bench's bound. Without the data ramps' breakpoints, a hold trial of the sample stopped with a time step too small while D made its 400 ps preparing move, and `tests/test_constraint.py` runs that trial. That took the CI sample's trials from 1,233 time points on average to 627 (runs C6 and C7), against a step held to a twentieth of the expected transition throughout.
+Each trial is an ngspice session of its own, cached like every session, and the search that chooses the next offset runs in Python. The architecture puts the search in the deck's `.control` block. We keep it in Python because its rules are then tested directly, and because an ngspice session starts in about 0.05 s of one core, loading the kit netlist, the model card and the OSDI binary. One job covers one table and prints a line at each tenth of its points. A point that has a start of its own, a refinement midpoint or an unseen point, is a job by itself. A breakpoint source holds the step to 3 ps from the measured edges to the judging time, so that every trial and every netlist are stepped alike where the outcome is decided, and to 4 ps along each data ramp outside that window. Elsewhere the circuit rests or follows a clock edge, and the step may grow to 10 ps, the clock-to-Q bench's bound. Without the data ramps' breakpoints, a hold trial of the sample stopped with a time step too small while D made its 400 ps preparing move, and `tests/test_constraint.py` runs a trial whose edge under test takes as long. That took the CI sample's trials from 1,233 time points on average to 627 (runs C6 and C7), against a step held to a twentieth of the expected transition throughout.
 
 ### Grids
 

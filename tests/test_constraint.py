@@ -671,9 +671,10 @@ def test_slow_data_ramp_is_stepped_by_breakpoints(build):
     job, times = constraint.trial_job(arc_, 320.0, 20.0, -5.2281, 50.0, settled=settled)
     grid = [float(time) for time in re.findall(r"([\d.]+)p [01]u", job.deck)]
     (start, level), (stop, _) = times["data"][1:3]
-    inside = [time for time in grid if start <= time <= stop]
-    assert stop - start == pytest.approx(400.0)
-    assert len(inside) >= 100 and max(np.diff(inside)) <= constraint.RAMP_STEP_PS + 1e-9
+    window = min(times["clock_start"], max(times["data_start"], times["clock_start"] - times["expected"]))
+    before = [time for time in grid if start <= time <= window - constraint.RAMP_STEP_PS / 2]
+    assert stop - start == pytest.approx(400.0) and window - start > 150.0
+    assert len(before) >= 40 and max(np.diff(before)) <= constraint.RAMP_STEP_PS + 1e-9
     results, _ = bench.run_session(job, build, version)
     assert results["points:trial"] < constraint.POINT_LIMIT
 

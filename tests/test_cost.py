@@ -112,8 +112,8 @@ def test_the_ledger_adds_up_a_pool_of_two(build, monkeypatch):
     corners = ledger.table("corner").set_index("corner")
     assert corners.loc["tt_fresh", "all parts"] == pytest.approx(6 * UNIT)
     assert corners.loc["tt_10y", "refinement checks"] == pytest.approx(2 * UNIT)
-    assert "| all cells | 0 | 1 | 0 | 1 | 0 | 1 | 2 |" in ledger.text()
-    assert "| tt_10y | 0 | 0 | 0 | 0 | 0 | 1 | 1 |" in ledger.text()
+    assert "| all cells | 0 | 1 | 0 | 0 | 1 | 0 | 1 | 2 |" in ledger.text()
+    assert "| tt_10y | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 |" in ledger.text()
 
 
 def test_a_cached_job_costs_nothing_and_an_unknown_part_fails():

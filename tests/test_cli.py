@@ -326,7 +326,7 @@ class CornerSessions:
         self.sessions += 1
         return 50.0
 
-    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None, reference_slew=None):
         self.sessions += 1
         margin = float(np.clip(0.1 * (offset - self.truth(arc_.corner, data_slew)), -0.35, 0.35))
         return constraint.Trial(offset, margin > 0, margin)
@@ -388,7 +388,7 @@ class StateSessions(CornerSessions):
             return CornerSessions.truth(arc_.corner, data_slew)
         return 20.0 + 0.05 * data_slew if data_slew < 100 else 25.0 + 0.2 * (data_slew - 100)
 
-    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None, reference_slew=None):
         self.sessions += 1
         self.by_state[arc_.state.label] = self.by_state.get(arc_.state.label, 0) + 1
         margin = float(np.clip(0.1 * (offset - self.state_truth(arc_, data_slew)), -0.35, 0.35))

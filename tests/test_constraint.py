@@ -494,7 +494,7 @@ class FakeSessions:
         self.reference_runs += 1
         return 50.0
 
-    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None, reference_slew=None):
         self.sessions += 1
         margin = RAIL * np.tanh(offset - self.truth(data_slew, clock_slew))
         return constraint.Trial(offset, margin > 0, margin)
@@ -631,7 +631,8 @@ def test_hold_table_has_negative_entries(build):
     job = constraint.PointSearch([arc_], 320.0, 5.0, 0.0, constraint.FIRST_SPREAD_PS, "hold")
     results, _ = job.execute(build, kit.ngspice_version())
     assert results["value:0"] < -5.0
-    assert results["references:0"] == 1
+    # One reference run from each start.
+    assert results["references:0"] == 2
     assert np.isfinite(results["reference:0"])
 
 
@@ -655,34 +656,47 @@ def test_zero_shift_reproduces_a_fresh_constraint_table(tmp_path, monkeypatch):
 
 
 def measured_pushouts(arc_, build):
-    """The searched setup at 40 ps on both pins, its reference clock-to-Q, and the time from the clock edge to
-    the output's crossing of the guard band's edge, 0.3 ps below and above the setup, with the deck of each."""
+    """The searched setup at 40 ps on both pins, and from each start its reference clock-to-Q and the time from
+    the clock edge to the output's crossing of the guard band's edge, 0.3 ps below and above the setup, with the
+    decks of those two, as {start: (reference, early, late, decks)}."""
     version = kit.ngspice_version()
     results, _ = constraint.PointSearch([arc_], 40.0, 40.0, 0.0, constraint.FIRST_SPREAD_PS, "setup").execute(
         build, version)
     value = results["value:0"]
     half = arc_.fields["VDD"] / 2
     guard = constraint.guard_band(half)
-    delays, decks = [], []
     settled, _ = constraint.settle(arc_, build, version)
-    for offset in (value - 0.3, value + 0.3):
-        job, times = constraint.trial_job(arc_, 40.0, 40.0, offset, settled=settled)
-        edge = arc_.output_edge(times["captured"])
-        level = half + guard if edge == "rise" else half - guard
-        deck = job.deck.replace(f"targ v({arc_.pin}) val={half:g} {edge}=1", f"targ v({arc_.pin}) val={level:g} {edge}=1")
-        assert deck != job.deck
-        job = dataclasses.replace(job, name=f"{job.name} to {level:g} V", deck=deck)
-        delays.append(bench.run_session(job, build, version)[0]["delay"] * 1e12)
-        decks.append(deck)
-    return results["reference:0"], delays, decks
+    measured = {}
+    for start, begin in ((constraint.SETTLED, {"settled": settled}), (constraint.SHORT, {"idle": constraint.SHORT_IDLE_PS})):
+        reference_run, _ = constraint.trial_job(arc_, 5.0, 40.0, constraint.REFERENCE_OFFSET_PS, **begin)
+        reference = bench.run_session(reference_run, build, version)[0]["delay"] * 1e12
+        delays, decks = [], []
+        for offset in (value - 0.3, value + 0.3):
+            job, times = constraint.trial_job(arc_, 40.0, 40.0, offset, **begin)
+            edge = arc_.output_edge(times["captured"])
+            level = half + guard if edge == "rise" else half - guard
+            deck = job.deck.replace(f"targ v({arc_.pin}) val={half:g} {edge}=1",
+                                    f"targ v({arc_.pin}) val={level:g} {edge}=1")
+            assert deck != job.deck
+            job = dataclasses.replace(job, name=f"{job.name} to {level:g} V", deck=deck)
+            delays.append(bench.run_session(job, build, version)[0]["delay"] * 1e12)
+            decks.append(deck)
+        measured[start] = (reference, *delays, decks)
+    assert measured[constraint.starts(arc_)[0]][0] == pytest.approx(results["reference:0"])
+    return measured
+
+
+def agrees(measured):
+    """Both starts reach the guard band's edge within the reference plus 10 % 0.3 ps above the setup, and one
+    does not 0.3 ps below it."""
+    assert all(late < 1.1 * reference for reference, _, late, _ in measured.values())
+    assert any(1.1 * reference < early < 1.2 * reference for reference, early, _, _ in measured.values())
 
 
 def test_setup_value_agrees_with_a_measured_pushout(setup_arc, build):
-    """A second simulation of the definition: clock-to-QN measured by its crossing, 0.3 ps on either side of the
-    searched setup, lies on either side of the reference plus 10 %."""
-    reference, (early, late), _ = measured_pushouts(setup_arc, build)
-    assert late < 1.1 * reference < early
-    assert early < 1.2 * reference
+    """A second simulation of the definition: from each start, clock-to-QN measured by its crossing of the guard
+    band's edge, 0.3 ps on either side of the searched setup, lies on either side of the reference plus 10 %."""
+    agrees(measured_pushouts(setup_arc, build))
 
 
 def test_trial_just_past_its_point_limit_fails(setup_arc, build, monkeypatch):
@@ -756,7 +770,7 @@ class StateSessions(FakeSessions):
         self.values = values
         self.by_state = {name: 0 for name in values}
 
-    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None, reference_slew=None):
         self.sessions += 1
         self.by_state[arc_.state.label] += 1
         margin = RAIL * np.tanh(offset - self.values[arc_.state.label])
@@ -810,7 +824,7 @@ class PlateauSessions(FakeSessions):
         self.asked.append((clock_slew, data_slew))
         return super().reference(arc_, clock_slew, data_slew)
 
-    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None, reference_slew=None):
         self.sessions += 1
         margin = p2_margin(offset) - BAND
         return constraint.Trial(offset, margin > 0, margin)
@@ -859,12 +873,12 @@ def test_scan_enable_setup_agrees_with_a_measured_pushout(build, table):
     path = Path(build) / "netlists" / "tt_fresh" / f"{cell.name}.sp"
     netlist.write(path, netlist.extract(cell.name).text)
     arc_ = constraint.arc(cell, "tt_fresh", path, "setup_rising", table, states.State("SE", (("D", 1), ("SI", 0))))
-    reference, (early, late), decks = measured_pushouts(arc_, build)
+    measured = measured_pushouts(arc_, build)
     # Capturing SI's 0 raises QN, since QN is the inverse of what the multiplexer passes.
     edge = "rise" if table == "rise_constraint" else "fall"
     level = 0.35 + 0.0175 if edge == "rise" else 0.35 - 0.0175
-    assert all(f"targ v(QN) val={level:g} {edge}=1 td=" in deck for deck in decks)
-    assert late < 1.1 * reference < early
+    assert all(f"targ v(QN) val={level:g} {edge}=1 td=" in deck for *_, decks in measured.values() for deck in decks)
+    agrees(measured)
 
 
 def test_the_aged_sl_twins_setup_is_one_value_from_any_start(build):
@@ -886,7 +900,7 @@ def test_the_aged_sl_twins_setup_is_one_value_from_any_start(build):
 class LinearSessions(StateSessions):
     """Trials whose margin rises 100 mV a picosecond through each state's value."""
 
-    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None, reference_slew=None):
         self.sessions += 1
         self.by_state[arc_.state.label] += 1
         margin = float(np.clip(0.1 * (offset - self.values[arc_.state.label]), -RAIL, RAIL))
@@ -945,7 +959,7 @@ class ReferenceSessions(FakeSessions):
         super().reference(arc_, clock_slew, data_slew)
         return 50.0 if own else 50.2
 
-    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None, reference_slew=None):
         self.sessions += 1
         self.judged.append(reference)
         level = float(np.clip(0.0067 * (offset - 12.2) + BAND + 0.05 * (reference - 50.0), -RAIL, RAIL))
@@ -977,7 +991,7 @@ def test_a_midpoint_whose_lower_trial_fails_within_the_band_is_searched(monkeypa
     lower trial at 9 ps decides only where it fails beyond the detection band of 28 mV."""
 
     class StepSessions(FakeSessions):
-        def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
+        def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None, reference_slew=None):
             self.sessions += 1
             margin = lower if offset < 10.5 else RAIL
             return constraint.Trial(offset, margin > 0, margin)

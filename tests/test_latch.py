@@ -104,7 +104,7 @@ def test_the_pushout_passes_only_up_to_a_tenth(build, cell, check, table, start,
     data_slew = 20.0
     slew = constraint.reference_slew(arc_, data_slew)
     reference = sessions.reference(arc_, 40.0, slew)
-    width = sessions.widths.get((arc_.name, 40.0, slew))
+    width = sessions.widths.get((arc_.name, 40.0, slew, constraint.starts(arc_)[0]))
     results, times = run(build, arc_, slew, 40.0, constraint.REFERENCE_OFFSET_PS, reference / (1 + pushout))
     judged_at = times[start] + (1 + constraint.PUSHOUT) * reference / (1 + pushout)
     assert judged_at - times[start] == pytest.approx(reference * (1 + constraint.PUSHOUT) / (1 + pushout))

@@ -132,3 +132,70 @@ def test_a_settled_trial_gives_the_margin_of_the_same_trial_after_the_idle(aged_
     assert abs(margin(build, arc_, offset, settled=settled) - long) <= half_step
     if offset == 35.5:
         assert long < 0 < short
+
+
+class TwoStarts(constraint.Sessions):
+    """Sessions whose trials from each start have a margin beyond the guard band rising 50 mV a picosecond
+    through that start's value, and which keep the start and offset of every trial they run."""
+
+    def __init__(self, values):
+        super().__init__(None, None)
+        self.values, self.ran_trials = values, []
+
+    def reference(self, arc_, clock_slew, data_slew=constraint.REFERENCE_DATA_SLEW_PS, own=False, start=None):
+        return 50.0
+
+    def _trial(self, arc_, data_slew, clock_slew, offset, reference, width, start):
+        self.ran_trials.append((start, offset))
+        margin = max(min(0.05 * (offset - self.values[start]), 0.35), -0.35)
+        return constraint.Trial(offset, margin > 0, margin)
+
+
+def setup_and_hold(tmp_path):
+    path = Path(tmp_path) / "netlists" / "tt_fresh" / "DFFHQNx1_ASAP7_75t_R.sp"
+    netlist.write(path, netlist.extract("DFFHQNx1_ASAP7_75t_R").text)
+    kit_cell = kitcell.read("DFFHQNx1_ASAP7_75t_R", "tt")
+    return [constraint.arc(kit_cell, "tt_fresh", path, check, "rise_constraint") for check in ("setup_rising",
+                                                                                                "hold_rising")]
+
+
+def test_hold_and_removal_run_from_the_short_idle_first_and_setup_from_the_settled_state(tmp_path):
+    setup, hold = setup_and_hold(tmp_path)
+    assert constraint.starts(setup) == (constraint.SETTLED, constraint.SHORT)
+    assert constraint.starts(hold) == (constraint.SHORT, constraint.SETTLED)
+    assert constraint.starts(dataclasses.replace(hold, check="removal_rising"))[0] == constraint.SHORT
+
+
+@pytest.mark.parametrize("larger", [constraint.SETTLED, constraint.SHORT])
+@pytest.mark.parametrize("check", [0, 1], ids=["setup", "hold"])
+def test_a_point_takes_the_larger_value_of_its_two_starts(tmp_path, larger, check):
+    """Values of 10 and 12.5 ps from the two starts, each way round, for an arc whose first start is either."""
+    arc_ = setup_and_hold(tmp_path)[check]
+    values = {constraint.SETTLED: 10.0, constraint.SHORT: 10.0}
+    values[larger] = 12.5
+    sessions = TwoStarts(values)
+    found = constraint.search(sessions.judge(arc_, 40.0, 40.0, 50.0), 0.0, 2.0, 0.35)
+    assert found.value == pytest.approx(12.5, abs=constraint.RESOLUTION_PS)
+
+
+def test_the_second_start_runs_only_where_the_first_passes_below_its_clearance(tmp_path):
+    """The settled state's value is 10 ps and the short idle's 8 ps. A failing first trial runs alone; a passing
+    one runs the second too, whose margin at 10 ps is beyond the detection band, so no trial above 10 ps runs it."""
+    setup, _ = setup_and_hold(tmp_path)
+    sessions = TwoStarts({constraint.SETTLED: 10.0, constraint.SHORT: 8.0})
+    judge = sessions.judge(setup, 40.0, 40.0, 50.0)
+    assert not judge(9.0).passed and sessions.ran_trials == [(constraint.SETTLED, 9.0)]
+    both = judge(10.5)
+    assert both.passed and both.margin == pytest.approx(0.025)
+    assert sessions.ran_trials[1:] == [(constraint.SETTLED, 10.5), (constraint.SHORT, 10.5)]
+    judge(12.0)
+    assert sessions.ran_trials[3:] == [(constraint.SETTLED, 12.0)]
+    judge(10.4)
+    assert sessions.ran_trials[4:] == [(constraint.SETTLED, 10.4), (constraint.SHORT, 10.4)]
+
+
+def test_a_failing_second_start_fails_the_trial_with_its_margin(tmp_path):
+    setup, _ = setup_and_hold(tmp_path)
+    sessions = TwoStarts({constraint.SETTLED: 10.0, constraint.SHORT: 11.0})
+    trial = sessions.judge(setup, 40.0, 40.0, 50.0)(10.5)
+    assert not trial.passed and trial.margin == pytest.approx(-0.025)

@@ -43,6 +43,13 @@ SETTLING_POINT_LIMIT = 6000
 SETTLING_POINTS = 1000
 # The slew of the preparing edges, which only bring the cell to its preparing levels before it settles.
 PREPARING_SLEW_PS = 20.0
+# A cell must meet its constraints after any idle. In the idle study of doc/results.md the shortest idle, 0.33 ns
+# after the preparation, gave the larger value at every hold and removal point and at some setup and recovery
+# points, so each trial runs from both starts and passes only where both pass. The start that the study found
+# larger for the check runs first, and the other only where the first passes.
+SHORT_IDLE_PS = 330.0
+SETTLED, SHORT = "settled", "short idle"
+HOLD_LIKE = ("hold_rising", "hold_falling", "removal_rising")
 # The keys of a trial's timeline that are times in ps.
 TIMES = ("clock_start", "clock_middle", "data_start", "data_middle", "data_end", "clock_end", "clock_fall")
 # The reference run puts the data edge this far from the clock edge, on the safe side.
@@ -736,29 +743,39 @@ def reference_slew(arc_, data_slew):
     return data_slew if arc_.criterion == TRANSPARENT else REFERENCE_DATA_SLEW_PS
 
 
+def starts(arc_):
+    """The two starts of an arc's trials, the one that the idle study found to give the larger value first: the
+    short idle for hold and removal, the settled state for setup and recovery."""
+    return (SHORT, SETTLED) if arc_.check in HOLD_LIKE else (SETTLED, SHORT)
+
+
 def reference_job(arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS):
-    """The reference run of a clock slew, with the data edge REFERENCE_OFFSET_PS away, as a job that takes its
-    arc's settling run first, and its timeline; at REFERENCE_DATA_SLEW_PS unless a point that steps onto its own
+    """The reference run of a clock slew from the arc's first start, with the data edge REFERENCE_OFFSET_PS away,
+    as a job of its own, and its timeline; at REFERENCE_DATA_SLEW_PS unless a point that steps onto its own
     reference asks for its own."""
-    job = SettledTrial(arc_, data_slew, clock_slew, REFERENCE_OFFSET_PS)
+    job = StartedTrial(arc_, data_slew, clock_slew, REFERENCE_OFFSET_PS, starts(arc_)[0])
     return job, _trial_times(arc_, data_slew, clock_slew, REFERENCE_OFFSET_PS)
 
 
-class SettledTrial:
-    """A trial's session as a job of its own, which runs its arc's settling run, or takes it from the cache,
-    before it renders its deck. Its seconds are those of both."""
+class StartedTrial:
+    """A trial's session as a job of its own from one start. From the settled state it runs its arc's settling
+    run, or takes it from the cache, before it renders its deck, and its seconds are those of both."""
 
-    def __init__(self, arc_, data_slew, clock_slew, offset, reference_delay=None):
+    def __init__(self, arc_, data_slew, clock_slew, offset, start, reference_delay=None):
         self.arc, self.data_slew, self.clock_slew = arc_, data_slew, clock_slew
-        self.offset, self.reference_delay = offset, reference_delay
-        self.name = _trial_name(arc_, data_slew, clock_slew, offset)
+        self.offset, self.start, self.reference_delay = offset, start, reference_delay
+        self.name = f"{_trial_name(arc_, data_slew, clock_slew, offset)} from the {start}"
         self.cost = float(TRIAL_POINTS)
         self.part = "reference runs" if reference_delay is None else ""
 
     def execute(self, build, version):
-        settled, settling_seconds = settle(self.arc, build, version)
-        job, _ = trial_job(self.arc, self.data_slew, self.clock_slew, self.offset, self.reference_delay,
-                           settled=settled)
+        settling_seconds = None
+        if self.start == SETTLED:
+            settled, settling_seconds = settle(self.arc, build, version)
+            begin = {"settled": settled}
+        else:
+            begin = {"idle": SHORT_IDLE_PS}
+        job, _ = trial_job(self.arc, self.data_slew, self.clock_slew, self.offset, self.reference_delay, **begin)
         results, seconds = bench.run_session(job, build, version)
         if seconds is None and settling_seconds is None:
             return results, None
@@ -806,13 +823,16 @@ def settle(arc_, build, version):
 
 
 class Sessions:
-    """The trials of one job, each a cached session, with their count, time points and seconds."""
+    """The trials of one job, each a cached session, with their count, time points and seconds. A trial runs
+    from the arc's first start, and from its second only where the first passes, below the least offset at which
+    the second has passed beyond the detection band."""
 
     def __init__(self, build, version, trial_part="grid trials"):
         self.build, self.version = build, version
         self.trial_part = trial_part
-        self.references = {}  # (arc name, clock slew, data slew): clock-to-Q in ps
+        self.references = {}  # (arc name, clock slew, data slew, start): clock-to-Q in ps
         self.widths = {}  # the same keys: a clock gate's pulse width in ps
+        self.cleared = {}  # (arc name, data slew, clock slew, reference slew): ps
         self.reference_runs = 0
         self.time_points = []  # of each session in order
         self.seconds = 0.0
@@ -840,44 +860,66 @@ class Sessions:
                 self.ran = True
         return self.settled_states[arc_.name]
 
-    def reference(self, arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS, own=False):
-        """Clock-to-Q with the data edge REFERENCE_OFFSET_PS away, run once per arc, clock slew and data slew: a
-        latch's transparent D-to-Q, a clock gate's CLK-to-GCLK and pulse width, and 0 for a glitch-judged
-        check, whose reference run must keep the output within the glitch bound less the guard band. own marks
-        the reference at a point's own data slew."""
-        key = (arc_.name, clock_slew, data_slew)
+    def begin(self, arc_, start):
+        """The trial_job() arguments of a start."""
+        return {"settled": self.settled(arc_)} if start == SETTLED else {"idle": SHORT_IDLE_PS}
+
+    def reference(self, arc_, clock_slew, data_slew=REFERENCE_DATA_SLEW_PS, own=False, start=None):
+        """Clock-to-Q with the data edge REFERENCE_OFFSET_PS away, run once per arc, clock slew, data slew and
+        start, the arc's first where none is named: a latch's transparent D-to-Q, a clock gate's CLK-to-GCLK
+        and pulse width, and 0 for a glitch-judged check, whose reference run must keep the output within the
+        glitch bound less the guard band. own marks the reference at a point's own data slew."""
+        start = start or starts(arc_)[0]
+        key = (arc_.name, clock_slew, data_slew, start)
         if key not in self.references:
-            job, times = trial_job(arc_, data_slew, clock_slew, REFERENCE_OFFSET_PS, settled=self.settled(arc_))
+            job, times = trial_job(arc_, data_slew, clock_slew, REFERENCE_OFFSET_PS, **self.begin(arc_, start))
             results = self._run(job, "own references" if own else "reference runs")
             self.reference_runs += 1
             vdd = arc_.fields["VDD"]
             if arc_.criterion == GLITCH:
                 moved = excursion(arc_, results, times)
                 if moved >= GLITCH_SHARE * vdd - guard_band(vdd / 2):
-                    raise SearchError(f"the output moved by {moved * 1e3:.1f} mV in the "
-                                      f"reference run with the data edge {REFERENCE_OFFSET_PS:g} ps from the clock edge")
+                    raise SearchError(f"the output moved by {moved * 1e3:.1f} mV in the reference run from the "
+                                      f"{start} with the data edge {REFERENCE_OFFSET_PS:g} ps from the clock edge")
                 self.references[key] = 0.0
                 return 0.0
             level = results["held"] if arc_.criterion == PULSE else results["final"]
             if not _past_half(level, arc_, times):
-                raise SearchError(f"the reference run with the data edge {REFERENCE_OFFSET_PS:g} ps from the clock "
-                                  f"edge did not capture the expected value")
+                raise SearchError(f"the reference run from the {start} with the data edge {REFERENCE_OFFSET_PS:g} ps "
+                                  f"from the clock edge did not capture the expected value")
             self.references[key] = results["delay"] * 1e12
             if arc_.criterion == PULSE:
                 self.widths[key] = pulse_width(results, vdd)
         return self.references[key]
 
     def judge(self, arc_, data_slew, clock_slew, reference, reference_slew=REFERENCE_DATA_SLEW_PS):
-        width = self.widths.get((arc_.name, clock_slew, reference_slew))
-        return lambda offset: self.trial(arc_, data_slew, clock_slew, offset, reference, width)
+        width = self.widths.get((arc_.name, clock_slew, reference_slew, starts(arc_)[0]))
+        return lambda offset: self.trial(arc_, data_slew, clock_slew, offset, reference, width, reference_slew)
 
     def own(self, arc_, data_slew, clock_slew):
         """The judge of a point on its own reference: a reference run at the point's own data slew."""
         return lambda: self.judge(arc_, data_slew, clock_slew, self.reference(arc_, clock_slew, data_slew, own=True),
                                   data_slew)
 
-    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None):
-        job, times = trial_job(arc_, data_slew, clock_slew, offset, reference, settled=self.settled(arc_))
+    def trial(self, arc_, data_slew, clock_slew, offset, reference, width=None,
+              reference_slew=REFERENCE_DATA_SLEW_PS):
+        """A trial from both starts, judged on the references at reference_slew: the first start's, whose delay
+        and width are given, and the second's. Its margin is the lesser of the two."""
+        first, second = starts(arc_)
+        tried = self._trial(arc_, data_slew, clock_slew, offset, reference, width, first)
+        key = (arc_.name, data_slew, clock_slew, reference_slew)
+        if not tried.passed or offset >= self.cleared.get(key, np.inf):
+            return tried
+        own = arc_.criterion != TRANSPARENT and reference_slew != REFERENCE_DATA_SLEW_PS
+        other = self.reference(arc_, clock_slew, reference_slew, own, second)
+        width = self.widths.get((arc_.name, clock_slew, reference_slew, second))
+        also = self._trial(arc_, data_slew, clock_slew, offset, other, width, second)
+        if also.passed and also.margin > detection_band(arc_.fields["VDD"] / 2):
+            self.cleared[key] = min(offset, self.cleared.get(key, np.inf))
+        return Trial(offset, also.passed, min(tried.margin, also.margin))
+
+    def _trial(self, arc_, data_slew, clock_slew, offset, reference, width, start):
+        job, times = trial_job(arc_, data_slew, clock_slew, offset, reference, **self.begin(arc_, start))
         results = self._run(job, self.trial_part)
         passed, margin = outcome(arc_, results, times, width)
         return Trial(offset, passed, margin)

@@ -221,11 +221,81 @@ and found five more problems, G1 to G5.
        −21.4 or −1.3 ps with the shared reference run 0.204 ps higher or lower, because its failing trials
        fail by 1.1 and 1.4 mV.
      - A plateau, margins within a stated band over more than 2 ps, takes its passing-side edge and a
-       reference run of its own, and is counted and marked.
+       reference run of its own, and is counted and marked. The guard band of G6 and H1 replaced that rule.
      - ``tests/test_constraint.py`` runs synthetic margins, among them run P3's margins at that point, from
        starts on either side and with the shared reference moved by ± 0.2 ps, for setup and for hold, and
        ``test_the_aged_sl_twins_setup_is_one_value_from_any_start`` runs the point itself in ngspice from two
        starts. Run S9 of ``doc/results.md`` counts the sample's plateau points.
+
+Findings of the review of the guard band and the settled start
+--------------------------------------------------------------
+
+The sample's build with the plateau rule left five constraint tables out after refinement, and the aged clock
+gate failed signoff's arcs check at one disable setup point. A first change asked for a failing island, and a
+reviewer who had only the requirements and the plan worked cases through it. Findings H1 and H2 showed that an
+island test is decided by millivolts and by the start, so every trial is now judged against a guard band.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - G6
+     - high
+     - The plateau rule took the band's exit only where the margins stayed within the band over more than
+       2 ps, and the zero crossing elsewhere, so tables stepped by 1 to 2.6 ps where the margin's rise rate
+       crossed 17.5 mV a picosecond, and five tables stayed out of the sample's libraries.
+     - A trial passes only where its margin exceeds a guard band of 5 % of half the supply, and every value is
+       the offset beyond which it does so for good.
+     - ``test_a_table_whose_rise_rate_crosses_the_guard_band_a_picosecond_has_no_step`` and
+       ``test_a_stretch_within_the_band_ends_at_its_exit_whatever_its_width`` in ``tests/test_constraint.py``,
+       and run A4 of ``doc/results.md``, the sample rebuilt.
+   * - G7
+     - high
+     - The aged clock gate's disable setup at 20 ps of ENA and 160 ps of CLK read 34.0 to 34.5 ps after
+       0.33 ns of idle and 35.3 to 35.6 ps after 10 ns, and signoff's arcs check failed the table's 34.37 ps.
+     - Every trial starts from the settled state of its side state.
+     - ``test_a_settled_trial_gives_the_margin_of_the_same_trial_after_the_idle`` in ``tests/test_settle.py``
+       on that point, the idle study (run I) and signoff's arcs check on run A4's libraries.
+   * - H1
+     - high
+     - An island test at G5's point is decided by failing trials of 1.1 and 1.4 mV, so a table whose dip
+       reads +1.1 mV at one clock slew and −1.4 mV at the next steps by 15 ps.
+     - No island test. The guard band puts every margin within it on the failing side.
+     - ``test_g5_takes_one_value_whatever_its_dip_and_start`` with the dip at −1.4 and +1.1 mV.
+   * - H2
+     - high
+     - An island test from two starts on G5's margins ends at the band's exit from −15 ps and at −6.1 ps from
+       −3 ps, which never runs a trial below the island.
+     - The value is the exit from the band for good, reached from any start.
+     - ``test_g5_takes_one_value_whatever_its_dip_and_start`` from −15, −5 and −3 ps, and
+       ``test_a_plateau_takes_its_exit_from_the_guard_band_from_any_start``.
+   * - H3
+     - high
+     - A refinement midpoint on a slow crossing whose value on its own reference lies 2.2 ps above the
+       interpolation shows no miss on a shared reference 0.2 ps long, where its crossing sits 0.7 ps above.
+     - A midpoint beside a grid point that used its own reference runs its own reference too, and its miss is
+       read from the margins of its two trials as well as from their signs.
+     - ``test_h3_a_midpoint_beside_a_stepped_point_finds_its_miss`` and
+       ``test_a_midpoint_whose_lower_trial_fails_within_the_band_is_searched``.
+   * - H4
+     - high
+     - A 10 ns idle in every trial at a step held to 3 to 10 ps would add about 6 s a trial.
+     - One settling run for each cell, corner and side state, with the step free to grow, and every trial
+       starts from its final node voltages.
+     - The cost of a trial with and without the settled start in ``doc/results.md`` (run I).
+   * - H5
+     - medium
+     - A settling test of 0.1 ps on values never settles the fresh gate, which reads 31 to 32 ps at every idle.
+     - The idle is judged by the margins of the same trial at the same offset and time step, against the change
+       that halving the time step makes.
+     - The idle study, run I. No idle up to 1 ms met that test at every point, so the settling run's idle is
+       the one beyond which no value moved by more than the resolution, and ``signoff/pending`` holds
+       ``plan:method:settling_idle``.
 
 Cases from the second review
 ----------------------------

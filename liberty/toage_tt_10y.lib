@@ -1,6 +1,6 @@
 library (toage_tt_10y) {
-  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit f21dfe0, 2026-12-21. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of a data input are the least signed offsets of its edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them. Where the margins stay within 5 % of the half supply of it over more than 2 ps of offset on a reference run of the point's own at its own data slew, the point is a plateau and takes the passing-side edge of that stretch, where the margin leaves the band for good. A search looks for such a stretch within a band 3 % of the half supply wider, for the spread of the shared reference. The other data inputs hold the levels that a timing group's when states, and a group without one takes the largest value of the side states in which its pin decides what the flop captures. Clock-to-Q is that of the slowest side state at each point and output edge. Plateau points, whose value is the plateau's passing-side edge: D_hold_rising_fall_constraint at 320 and 5 ps.";
-  date : "2026-12-21";
+  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit b579973, 2026-12-22. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of a data input are the least signed offsets of its edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them. A trial passes only where its margin exceeds a guard band of 5 % of the half supply, so that a glitch-judged trial's effective bound is an excursion of 7.5 % of the supply, and the value is the offset beyond which the margin exceeds the guard band for good. Where the margins stay within a detection band 3 % of the half supply wider over more than 2 ps of offset around that value, the point steps towards the passing side in 2 ps steps on a reference run of its own at its own data slew until two steps in a row pass, and takes the exit found there. The other data inputs hold the levels that a timing group's when states, and a group without one takes the largest value of the side states in which its pin decides what the flop captures. Clock-to-Q is that of the slowest side state at each point and output edge. Points that stepped onto their own reference: D_hold_rising_fall_constraint at 160 and 5 ps; D_hold_rising_fall_constraint at 160 and 40 ps; D_hold_rising_fall_constraint at 160 and 80 ps; D_hold_rising_fall_constraint at 320 and 320 ps; D_hold_rising_fall_constraint at 320 and 160 ps; D_hold_rising_fall_constraint at 320 and 80 ps; D_hold_rising_fall_constraint at 320 and 40 ps; D_hold_rising_fall_constraint at 320 and 5 ps; D_setup_rising_fall_constraint at 5 and 5 ps; D_setup_rising_fall_constraint at 40 and 5 ps; D_setup_rising_fall_constraint at 160 and 5 ps.";
+  date : "2026-12-22";
   revision : "1.0";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
@@ -159,20 +159,20 @@ library (toage_tt_10y) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "-4.79396, 2.91263, 8.82063, 17.9061, 31.4311", \
-            "-13.6799, -6.20414, -0.123889, 9.24838, 23.0586", \
-            "-32.4535, -23.899, -17.5883, -8.16639, 5.44425", \
-            "-48.549, -39.7063, -32.9819, -23.207, -9.2049" \
+            "-4.8474, 2.81613, 8.72209, 17.7927, 31.3031", \
+            "-13.7293, -6.31959, -0.262071, 9.09909, 22.9065", \
+            "-32.4666, -23.9833, -17.7345, -8.38559, 5.24245", \
+            "-48.4593, -39.7019, -33.0461, -23.3433, -9.41909" \
           );
         }
         fall_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "14.2752, 26.0634, 37.6894, 55.2863, 81.3112", \
-            "4.81541, 16.5587, 28.6153, 46.7113, 73.1128", \
-            "-10.3871, 0.0834315, 12.4374, 31.7599, 59.4026", \
-            "-21.1588, -12.3454, -1.18537, 17.8834, 47.127" \
+            "14.4505, 26.1963, 37.8001, 55.3882, 81.4039", \
+            "4.9933, 16.7284, 28.7586, 46.8349, 73.2259", \
+            "-9.79095, 0.61656, 12.9435, 32.1578, 59.6876", \
+            "-21.197, -11.4503, -0.331581, 18.751, 47.87" \
           );
         }
       }
@@ -183,20 +183,20 @@ library (toage_tt_10y) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "12.9293, 3.48993, -3.39273, -13.1345, -27.3437", \
-            "22.3648, 12.794, 5.94357, -4.02268, -18.622", \
-            "45.0762, 33.8073, 25.9006, 15.3953, 0.524204", \
-            "65.7323, 53.5444, 44.5153, 32.8109, 17.022" \
+            "13.943, 4.74944, -1.98557, -11.4817, -25.4046", \
+            "23.6628, 14.2306, 7.68876, -1.96912, -16.2396", \
+            "46.9904, 35.6675, 27.9636, 17.8865, 3.46433", \
+            "68.1888, 55.9153, 46.9048, 35.4867, 20.2266" \
           );
         }
         fall_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "1.98565, -10.345, -23.1294, -42.8674, -71.151", \
-            "11.5351, -0.734547, -13.0987, -32.3645, -60.8354", \
-            "38.2862, 24.9955, 11.9544, -8.09315, -38.5197", \
-            "61.9661, 48.3971, 34.9289, 14.2807, -17.0231" \
+            "2.95077, -9.64696, -22.4514, -42.1126, -70.5736", \
+            "12.5488, 0.0319052, -12.4219, -31.7005, -60.1466", \
+            "39.4341, 25.9886, 12.8155, -7.38751, -37.9503", \
+            "63.0902, 49.4088, 35.8444, 15.0441, -16.4866" \
           );
         }
       }

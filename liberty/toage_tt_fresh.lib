@@ -1,6 +1,6 @@
 library (toage_tt_fresh) {
-  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit f21dfe0, 2026-12-21. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of a data input are the least signed offsets of its edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them. Where the margins stay within 5 % of the half supply of it over more than 2 ps of offset on a reference run of the point's own at its own data slew, the point is a plateau and takes the passing-side edge of that stretch, where the margin leaves the band for good. A search looks for such a stretch within a band 3 % of the half supply wider, for the spread of the shared reference. The other data inputs hold the levels that a timing group's when states, and a group without one takes the largest value of the side states in which its pin decides what the flop captures. Clock-to-Q is that of the slowest side state at each point and output edge. Plateau points, whose value is the plateau's passing-side edge: D_hold_rising_fall_constraint at 320 and 80 ps; D_hold_rising_fall_constraint at 320 and 40 ps; D_hold_rising_fall_constraint at 320 and 5 ps.";
-  date : "2026-12-21";
+  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit b579973, 2026-12-22. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of a data input are the least signed offsets of its edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them. A trial passes only where its margin exceeds a guard band of 5 % of the half supply, so that a glitch-judged trial's effective bound is an excursion of 7.5 % of the supply, and the value is the offset beyond which the margin exceeds the guard band for good. Where the margins stay within a detection band 3 % of the half supply wider over more than 2 ps of offset around that value, the point steps towards the passing side in 2 ps steps on a reference run of its own at its own data slew until two steps in a row pass, and takes the exit found there. The other data inputs hold the levels that a timing group's when states, and a group without one takes the largest value of the side states in which its pin decides what the flop captures. Clock-to-Q is that of the slowest side state at each point and output edge. Points that stepped onto their own reference: D_hold_rising_fall_constraint at 160 and 5 ps; D_hold_rising_fall_constraint at 160 and 40 ps; D_hold_rising_fall_constraint at 160 and 80 ps; D_hold_rising_fall_constraint at 320 and 320 ps; D_hold_rising_fall_constraint at 320 and 160 ps; D_hold_rising_fall_constraint at 320 and 80 ps; D_hold_rising_fall_constraint at 320 and 40 ps; D_hold_rising_fall_constraint at 320 and 5 ps; D_setup_rising_fall_constraint at 5 and 5 ps; D_setup_rising_fall_constraint at 40 and 320 ps; D_setup_rising_fall_constraint at 40 and 5 ps; D_setup_rising_fall_constraint at 320 and 320 ps.";
+  date : "2026-12-22";
   revision : "1.0";
   delay_model : table_lookup;
   capacitive_load_unit (1, ff);
@@ -159,20 +159,20 @@ library (toage_tt_fresh) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "-3.99735, 1.24876, 4.676, 9.39959, 15.644", \
-            "-10.2, -4.75901, -1.31871, 3.42259, 9.76633", \
-            "-20.2506, -13.6846, -9.79321, -4.77134, 1.44941", \
-            "-27.9621, -21.1732, -17.0746, -11.7326, -5.00841" \
+            "-4.04315, 1.16657, 4.57594, 9.29223, 15.5321", \
+            "-10.2446, -4.86558, -1.44562, 3.28377, 9.62758", \
+            "-20.2114, -13.7057, -9.85987, -4.89156, 1.31874", \
+            "-27.7893, -21.0819, -17.0234, -11.7249, -5.04534" \
           );
         }
         fall_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "11.5213, 21.4282, 29.5204, 40.7252, 55.5861", \
-            "5.6545, 15.6948, 24.0559, 35.5233, 50.6268", \
-            "-2.08482, 8.0224, 17.703, 30.6253, 46.7953", \
-            "-7.06199, 1.89704, 12.2047, 25.4727, 43.4413" \
+            "11.6877, 21.5487, 29.6357, 40.8343, 55.6748", \
+            "5.92546, 15.907, 24.2237, 35.6593, 50.7417", \
+            "-1.07724, 8.91395, 18.4343, 31.1567, 47.1601", \
+            "-7.00084, 1.9658, 12.2522, 26.6492, 44.2944" \
           );
         }
       }
@@ -183,20 +183,20 @@ library (toage_tt_fresh) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "10.1581, 3.13503, -0.905268, -6.19127, -13.1737", \
-            "17.3349, 9.66278, 5.41888, 0.0442399, -7.06286", \
-            "30.8908, 21.4936, 16.0286, 9.7488, 2.20908", \
-            "41.9901, 31.8182, 25.522, 18.2818, 9.68303" \
+            "10.9674, 3.99122, 0.055292, -5.08712, -11.9074", \
+            "18.3661, 10.7025, 6.62283, 1.44649, -5.46043", \
+            "32.1262, 22.6115, 17.1906, 11.105, 3.81724", \
+            "42.944, 32.6233, 26.2396, 19.0054, 10.5923" \
           );
         }
         fall_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "2.41241, -8.56012, -18.0177, -30.7241, -47.3556", \
-            "10.0294, -0.74011, -10.2855, -23.526, -40.827", \
-            "27.766, 16.5034, 6.78302, -7.44981, -27.3632", \
-            "42.467, 30.9196, 21.0419, 6.63612, -14.178" \
+            "3.16094, -8.0978, -17.6989, -30.5383, -47.2688", \
+            "10.6893, -0.272015, -9.92158, -23.2972, -40.7253", \
+            "28.2967, 16.959, 7.20062, -7.09995, -27.1141", \
+            "42.9455, 31.3321, 21.4219, 6.9807, -13.8863" \
           );
         }
       }

@@ -8,6 +8,11 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 
 | run | what was run | where |
 |---|---|---|
+| K35 | `.ci/run` on a clean clone of commit c99d4d5, under `taskset -c 0,1` with an empty HOME | a clean clone, 2026-12-22 |
+| A4 | `make lib` on `scenarios/sample.toml` at commit b579973, the guard band and both starts, with 8 workers and a bench cache that the delay and capacitance sessions of the same build folder had filled, which stopped at a trial that ngspice halted | a build folder of its own, 2026-12-22 |
+| C14 | `make samples` at commit b579973 with 2 workers and an empty bench cache, whose libraries became the committed samples | a build folder of its own, 2026-12-22 |
+| I | the idle study: one trial at each of 36 points of the sample's aged tables, after idles of 0.33, 1, 3, 10 and 30 ns and at the shortest idle with every time step halved, and settling runs of up to 1 ms at two points, on the working tree of branch `settle` | a scratch script, 2026-12-22, not kept in the repository |
+| C13 | `make lib` and `make unseen` on `scenarios/ci.toml` at commit ef3fac6, the guard band without the settled start, with 4 workers and an empty bench cache | a build folder of its own, 2026-12-22 |
 | Z0, Z1, Z2 | `toage run` on `scenarios/sample.toml` at commits fa7719e, 1f7256b and 8c5ce0f, with 8 workers and a bench cache of hard links to every session of runs A1 and A3, each recording the cache keys of the sessions that it asked for. No session ran, so each key's time comes from run A1's or run A3's run folder | clean clones, 2026-12-22, with a recording script not kept in the repository |
 | A3 | `make` on `scenarios/sample.toml` at commit 8c5ce0f, with 8 workers on an otherwise idle machine and an empty bench cache of its own, then `signoff run signoff/toage.toml` on its libraries and `toage compare` of its libraries against run A1's and of run A1's against its own | a clean clone, 2026-12-22 |
 | K33 | `.ci/run` on a clean clone of commit 3961170, under `taskset -c 0,1` with an empty HOME, on an otherwise idle machine | a clean clone, 2026-12-22 |
@@ -423,6 +428,55 @@ DFFHQNx3 has none, and neither has any setup of DFFHQNx1 or the scan flop. The c
 Against run S8R, whose values are run S8's, 59 grid values moved by more than 0.2 ps, and all 59 are plateaus. Each moved up, by 1.01 to 21.56 ps with a median of 1.47 ps. The largest moves are the SL twin's ten-year setup of a falling D at a 320 ps CLK slew: at D slews of 20 and 40 ps from −19.26 and −17.04 ps to 2.30 and 2.23 ps, where run S8 had found the crossing at the plateau's foot. Of the 8,980 refinement points that both runs checked, 174 moved by more than 0.2 ps. 139 are plateaus and moved up by 0.87 to 21.71 ps. The other 35 were decided by their two band trials in run S8 and searched in full in run S9, because the upper trial passed within the wider band, and they moved by −0.20 to −0.33 ps, from the crossing interpolated between the band's ends to the searched one.
 
 The rule costs sessions where a search sees margins within the wider band over more than 2 ps. Applied to run S8R's grid trials, it finds that at 269 of the 3,528 grid points. The 3,469 grid points that did not move took 12,872 sessions against 10,887 in run S8R, and the grids as a whole 3.89 sessions a point against 3.15. The refinement checked 9,738 points at 4.37 sessions a point, against 9,270 at 2.78, and decided 7,490 of them by two trials, against 8,821. The synthetic tests show that a margin which leaves the band within 2 ps costs no session more than before.
+
+## The guard band and the settled start
+
+Every trial now passes only where its margin exceeds the guard band of 17.5 mV, and each point's value is the exit from the band for good (G6, H1, H2). Every trial runs from two starts, the arc's settled state and a short idle of 0.33 ns after the preparation, and passes only where both pass. The start that run I found larger for the check runs first, and the other runs only where the first passes.
+
+### The idle study
+
+Run I held the preparing levels for 0.33 to 30 ns before one trial at a fixed offset near each point's value, at 20 ps of data and 40 ps of clock on the aged netlists, and at the G7 point. No idle met the design's test, a margin that moves by less than the change that halving the time step makes, except RESETN's recovery at 0.33 ns. The values still drift by tenths of a picosecond between 30 ns and 1 µs, so the settling run holds 10 µs, beyond which no value of the study moved by more than 0.11 ps.
+
+| cell | check and table | value at 0.33 ns, ps | value at 30 ns, ps | larger after the short idle |
+|---|---|---|---|---|
+| DFFHQNx1 | D hold, rise | −1.67 | −2.57 | yes |
+| DFFHQNx1 | D hold, fall | 21.04 | 20.35 | yes |
+| DFFHQNx1 | D setup, rise | 7.96 | 8.67 | no |
+| DFFHQNx1 | D setup, fall | −5.95 | −5.72 | no |
+| SDFHx1 | D hold, fall | 12.33 | 10.16 | yes |
+| SDFHx1 | D setup, fall | 3.03 | 4.35 | no |
+| DFFHQNx1 SL | D setup, fall | −2.49 | −2.61 | yes |
+| DHLx2 | hold_falling, rise | 8.72 | 8.38 | yes |
+| DHLx2 | setup_falling, fall | 20.35 | 20.65 | no |
+| ICGx1 | ENA disable hold | −26.77 | −27.99 | yes |
+| ICGx1 | ENA enable setup | 57.71 | 58.01 | no |
+| ICGx1 | ENA disable setup at G7's point | 34.48 | 35.89 | no |
+| DFFASRHQNx1 | RESETN removal | 41.27 | 41.13 | yes |
+| DFFASRHQNx1 | SETN recovery | −22.29 | −22.04 | no |
+
+At G7's point the value rose further to 36.56 ps after 1 to 10 µs, above the 36.37 ps at which signoff's arcs check found the gate failing. The fresh set/reset flop's recovery of RESETN read −27.78 ps after 30 ns and −30.27 ps after 10 µs, and its hand-written deck, with a short idle, −27.70 ps, so both starts are needed at setup-like checks too.
+
+At G7's point at an offset of 36.0 ps, the least of five runs gave these costs.
+
+| session | time points | core-seconds |
+|---|---|---|
+| trial from the settled state | 1,304 | 0.341 |
+| trial with five expected transitions after the preparation, as before | 1,457 | 0.373 |
+| trial after 30 ns of idle in one deck | 4,448 | 0.993 |
+| settling run of 10 µs | 425 | 0.165 |
+
+### The CI sample
+
+| run | method | trials a point | points on their own reference | entries moved by more than 0.2 ps against the committed samples | largest move | core-seconds |
+|---|---|---|---|---|---|---|
+| C13 | the guard band | 5.64 | 21 of 160 | 39 at tt_fresh, 43 at tt_10y | 1.11 ps, D hold fall at 320 and 160 ps | 261 |
+| C14 | the guard band and both starts | 9.16 | 23 of 160 | 46 at tt_fresh, 52 at tt_10y | 3.21 ps, D setup rise at 320 and 320 ps at tt_10y | 514 |
+
+The committed samples before C13 came from the first plateau rule. In run C13 the unseen-point gate's worst point was 1.18 ps, 0.59 of the bound. The second start runs at most passing trials near a crossing, because there both starts' margins lie within the detection band, and so it raised the trials a point from 5.64 to 9.16.
+
+### The sample
+
+Run A4 searched 110 of its 112 fresh and aged grids in about 1 h 45 min on eight workers and then stopped at a short-idle hold trial of SDFHx1. It was the D hold of a rising D with SE low and SI high, at 5 ps of D and 320 ps of CLK and an offset of 5.11 ps. ngspice halted it with a time step too small at 1.049 ns, inside the measured clock ramp, which ends at 1.084 ns, after the breakpoint window had ended at the judging time. The same deck with the 3 ps breakpoints carried to the ramp's end ran to its end and gave the same judged level. That change, and the sample's rebuild with it, are not made yet, so the seven groups that the first rule left out are still out.
 
 ## Refinement of the sample's constraint tables
 

@@ -253,14 +253,17 @@ island test is decided by millivolts and by the start, so every trial is now jud
        the offset beyond which it does so for good.
      - ``test_a_table_whose_rise_rate_crosses_the_guard_band_a_picosecond_has_no_step`` and
        ``test_a_stretch_within_the_band_ends_at_its_exit_whatever_its_width`` in ``tests/test_constraint.py``,
-       and run A4 of ``doc/results.md``, the sample rebuilt.
+       The sample's rebuild, run A4 of ``doc/results.md``, stopped at a trial that ngspice halted, so no
+       sample library covers it yet, and ``signoff/pending`` holds ``plan:study:sample_rebuild_settled``.
    * - G7
      - high
      - The aged clock gate's disable setup at 20 ps of ENA and 160 ps of CLK read 34.0 to 34.5 ps after
        0.33 ns of idle and 35.3 to 35.6 ps after 10 ns, and signoff's arcs check failed the table's 34.37 ps.
-     - Every trial starts from the settled state of its side state.
+     - Every trial starts from the settled state of its side state, and where a short idle gives the larger
+       value, from a short idle too.
      - ``test_a_settled_trial_gives_the_margin_of_the_same_trial_after_the_idle`` in ``tests/test_settle.py``
-       on that point, the idle study (run I) and signoff's arcs check on run A4's libraries.
+       on that point, ``test_a_point_takes_the_larger_value_of_its_two_starts`` and the idle study (run I).
+       Signoff's arcs check has not judged the rebuilt gate yet, since run A4 stopped.
    * - H1
      - high
      - An island test at G5's point is decided by failing trials of 1.1 and 1.4 mV, so a table whose dip

@@ -1,5 +1,5 @@
 library (toage_tt_10y) {
-  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit b579973, 2026-12-22. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of a data input are the least signed offsets of its edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them. A trial passes only where its margin exceeds a guard band of 5 % of the half supply, so that a glitch-judged trial's effective bound is an excursion of 7.5 % of the supply, and the value is the offset beyond which the margin exceeds the guard band for good. Where the margins stay within a detection band 3 % of the half supply wider over more than 2 ps of offset around that value, the point steps towards the passing side in 2 ps steps on a reference run of its own at its own data slew until two steps in a row pass, and takes the exit found there. The other data inputs hold the levels that a timing group's when states, and a group without one takes the largest value of the side states in which its pin decides what the flop captures. Clock-to-Q is that of the slowest side state at each point and output edge. Points that stepped onto their own reference: D_hold_rising_fall_constraint at 160 and 5 ps; D_hold_rising_fall_constraint at 160 and 40 ps; D_hold_rising_fall_constraint at 160 and 80 ps; D_hold_rising_fall_constraint at 320 and 320 ps; D_hold_rising_fall_constraint at 320 and 160 ps; D_hold_rising_fall_constraint at 320 and 80 ps; D_hold_rising_fall_constraint at 320 and 40 ps; D_hold_rising_fall_constraint at 320 and 5 ps; D_setup_rising_fall_constraint at 5 and 5 ps; D_setup_rising_fall_constraint at 40 and 5 ps; D_setup_rising_fall_constraint at 160 and 5 ps.";
+  comment : "Written by toage lib from scenario ci, corner tt_10y; run commit e92f8cc, 2026-12-22. ngspice 45 on the kit netlist with aged gate sources. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of a data input are the least signed offsets of its edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them. A trial passes only where its margin exceeds a guard band of 5 % of the half supply, so that a glitch-judged trial's effective bound is an excursion of 7.5 % of the supply, and the value is the offset beyond which the margin exceeds the guard band for good. Where the margins stay within a detection band 3 % of the half supply wider over more than 2 ps of offset around that value, the point steps towards the passing side in 2 ps steps on a reference run of its own at its own data slew until two steps in a row pass, and takes the exit found there. The other data inputs hold the levels that a timing group's when states, and a group without one takes the largest value of the side states in which its pin decides what the flop captures. Clock-to-Q is that of the slowest side state at each point and output edge. Points that stepped onto their own reference: D_hold_rising_fall_constraint at 160 and 5 ps; D_hold_rising_fall_constraint at 160 and 40 ps; D_hold_rising_fall_constraint at 160 and 80 ps; D_hold_rising_fall_constraint at 320 and 320 ps; D_hold_rising_fall_constraint at 320 and 160 ps; D_hold_rising_fall_constraint at 320 and 80 ps; D_hold_rising_fall_constraint at 320 and 40 ps; D_hold_rising_fall_constraint at 320 and 5 ps; D_setup_rising_fall_constraint at 5 and 5 ps; D_setup_rising_fall_constraint at 40 and 5 ps; D_setup_rising_fall_constraint at 160 and 5 ps.";
   date : "2026-12-22";
   revision : "1.0";
   delay_model : table_lookup;
@@ -159,20 +159,20 @@ library (toage_tt_10y) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "-4.8474, 2.81613, 8.72209, 17.7927, 31.3031", \
-            "-13.7293, -6.31959, -0.262071, 9.09909, 22.9065", \
-            "-32.4666, -23.9833, -17.7345, -8.38559, 5.24245", \
-            "-48.4593, -39.7019, -33.0461, -23.3433, -9.41909" \
+            "-4.8474, 2.81613, 8.72209, 17.7927, 31.3087", \
+            "-13.7292, -6.3196, -0.262123, 9.09921, 22.9073", \
+            "-32.4665, -23.9833, -17.7344, -8.38573, 5.24431", \
+            "-48.4593, -39.7019, -33.046, -23.3433, -9.42" \
           );
         }
         fall_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "14.4505, 26.1963, 37.8001, 55.3882, 81.4039", \
-            "4.9933, 16.7284, 28.7586, 46.8349, 73.2259", \
-            "-9.79095, 0.61656, 12.9435, 32.1578, 59.6876", \
-            "-21.197, -11.4503, -0.331581, 18.751, 47.87" \
+            "14.4505, 26.1963, 37.8001, 55.3882, 81.4084", \
+            "4.99344, 16.7287, 28.7589, 46.835, 73.223", \
+            "-9.79095, 0.61656, 12.9435, 32.1556, 59.6849", \
+            "-21.197, -11.4503, -0.331554, 18.751, 47.8654" \
           );
         }
       }
@@ -183,20 +183,20 @@ library (toage_tt_10y) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "13.943, 4.74944, -1.98557, -11.4817, -25.4046", \
-            "23.6628, 14.2306, 7.68876, -1.96912, -16.2396", \
-            "46.9904, 35.6675, 27.9636, 17.8865, 3.46433", \
-            "68.1888, 55.9153, 46.9048, 35.4867, 20.2266" \
+            "13.943, 4.74944, -1.98557, -11.4817, -25.4207", \
+            "23.6625, 14.2316, 7.68835, -1.96913, -16.2376", \
+            "46.9907, 35.6653, 27.964, 17.8868, 3.46453", \
+            "68.1895, 55.9153, 46.905, 35.4867, 20.2255" \
           );
         }
         fall_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "2.95077, -9.64696, -22.4514, -42.1126, -70.5736", \
-            "12.5488, 0.0319052, -12.4219, -31.7005, -60.1466", \
-            "39.4341, 25.9886, 12.8155, -7.38751, -37.9503", \
-            "63.0902, 49.4088, 35.8444, 15.0441, -16.4866" \
+            "2.95077, -9.64696, -22.4514, -42.1126, -70.5743", \
+            "12.5488, 0.0325523, -12.4218, -31.7, -60.1465", \
+            "39.4341, 25.9886, 12.8156, -7.38703, -37.9505", \
+            "63.0902, 49.4088, 35.8444, 15.0442, -16.4867" \
           );
         }
       }

@@ -1,5 +1,5 @@
 library (toage_tt_fresh) {
-  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit b579973, 2026-12-22. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of a data input are the least signed offsets of its edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them. A trial passes only where its margin exceeds a guard band of 5 % of the half supply, so that a glitch-judged trial's effective bound is an excursion of 7.5 % of the supply, and the value is the offset beyond which the margin exceeds the guard band for good. Where the margins stay within a detection band 3 % of the half supply wider over more than 2 ps of offset around that value, the point steps towards the passing side in 2 ps steps on a reference run of its own at its own data slew until two steps in a row pass, and takes the exit found there. The other data inputs hold the levels that a timing group's when states, and a group without one takes the largest value of the side states in which its pin decides what the flop captures. Clock-to-Q is that of the slowest side state at each point and output edge. Points that stepped onto their own reference: D_hold_rising_fall_constraint at 160 and 5 ps; D_hold_rising_fall_constraint at 160 and 40 ps; D_hold_rising_fall_constraint at 160 and 80 ps; D_hold_rising_fall_constraint at 320 and 320 ps; D_hold_rising_fall_constraint at 320 and 160 ps; D_hold_rising_fall_constraint at 320 and 80 ps; D_hold_rising_fall_constraint at 320 and 40 ps; D_hold_rising_fall_constraint at 320 and 5 ps; D_setup_rising_fall_constraint at 5 and 5 ps; D_setup_rising_fall_constraint at 40 and 320 ps; D_setup_rising_fall_constraint at 40 and 5 ps; D_setup_rising_fall_constraint at 320 and 320 ps.";
+  comment : "Written by toage lib from scenario ci, corner tt_fresh; run commit e92f8cc, 2026-12-22. ngspice 45 on the kit netlist. Inputs are straight ramps whose 10 to 90 % time is the slew. 5 expected output transitions separate each measured edge from the last preparing edge. Breakpoints divide each measured edge's window into 200 steps; elsewhere the step is at most a 20th of the expected transition and 10 ps. The clock-to-Q deck sets chgtol=1e-18 rshunt=1e12 abstol=1e-10. Setup and hold of a data input are the least signed offsets of its edge from the clock edge at which the flop captures the right value with clock-to-Q at most 10 % above that of a reference run with the data edge 200 ps away, judged by the output's level at that time, with the lightest load of the cell's delay tables on the output. One reference run at a 5 ps data slew serves each clock slew. Breakpoints every 3 ps run from the measured edges to that time and every 4 ps along each data ramp outside that window, and elsewhere the step may grow to 10 ps. Each search aims its trials where the margins of the judged level place the crossing, starting from a prediction off the points searched before it, or for an aged table from the fresh value plus the predicted shift. It ends when a failing and a passing trial lie less than 0.1 ps apart, and the value is interpolated between them. A trial passes only where its margin exceeds a guard band of 5 % of the half supply, so that a glitch-judged trial's effective bound is an excursion of 7.5 % of the supply, and the value is the offset beyond which the margin exceeds the guard band for good. Where the margins stay within a detection band 3 % of the half supply wider over more than 2 ps of offset around that value, the point steps towards the passing side in 2 ps steps on a reference run of its own at its own data slew until two steps in a row pass, and takes the exit found there. The other data inputs hold the levels that a timing group's when states, and a group without one takes the largest value of the side states in which its pin decides what the flop captures. Clock-to-Q is that of the slowest side state at each point and output edge. Points that stepped onto their own reference: D_hold_rising_fall_constraint at 160 and 5 ps; D_hold_rising_fall_constraint at 160 and 40 ps; D_hold_rising_fall_constraint at 160 and 80 ps; D_hold_rising_fall_constraint at 160 and 160 ps; D_hold_rising_fall_constraint at 320 and 320 ps; D_hold_rising_fall_constraint at 320 and 160 ps; D_hold_rising_fall_constraint at 320 and 80 ps; D_hold_rising_fall_constraint at 320 and 40 ps; D_hold_rising_fall_constraint at 320 and 5 ps; D_setup_rising_fall_constraint at 5 and 5 ps; D_setup_rising_fall_constraint at 40 and 320 ps; D_setup_rising_fall_constraint at 40 and 5 ps; D_setup_rising_fall_constraint at 320 and 320 ps.";
   date : "2026-12-22";
   revision : "1.0";
   delay_model : table_lookup;
@@ -159,20 +159,20 @@ library (toage_tt_fresh) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "-4.04315, 1.16657, 4.57594, 9.29223, 15.5321", \
-            "-10.2446, -4.86558, -1.44562, 3.28377, 9.62758", \
-            "-20.2114, -13.7057, -9.85987, -4.89156, 1.31874", \
-            "-27.7893, -21.0819, -17.0234, -11.7249, -5.04534" \
+            "-4.04315, 1.16657, 4.57594, 9.29023, 15.5283", \
+            "-10.2441, -4.86557, -1.44531, 3.2859, 9.62535", \
+            "-20.2115, -13.7057, -9.85987, -4.89369, 1.31737", \
+            "-27.7893, -21.0819, -17.0233, -11.7239, -5.04546" \
           );
         }
         fall_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "11.6877, 21.5487, 29.6357, 40.8343, 55.6748", \
-            "5.92546, 15.907, 24.2237, 35.6593, 50.7417", \
-            "-1.07724, 8.91395, 18.4343, 31.1567, 47.1601", \
-            "-7.00084, 1.9658, 12.2522, 26.6492, 44.2944" \
+            "11.6877, 21.5487, 29.6357, 40.8336, 55.6753", \
+            "5.92542, 15.907, 24.2237, 35.6604, 50.74", \
+            "-1.07724, 8.91395, 18.4315, 31.1675, 47.1581", \
+            "-7.00084, 1.9658, 12.2522, 26.6501, 44.2862" \
           );
         }
       }
@@ -183,20 +183,20 @@ library (toage_tt_fresh) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "10.9674, 3.99122, 0.055292, -5.08712, -11.9074", \
-            "18.3661, 10.7025, 6.62283, 1.44649, -5.46043", \
-            "32.1262, 22.6115, 17.1906, 11.105, 3.81724", \
-            "42.944, 32.6233, 26.2396, 19.0054, 10.5923" \
+            "10.9674, 3.99122, 0.055292, -5.09067, -11.9104", \
+            "18.3661, 10.7021, 6.62261, 1.44446, -5.46208", \
+            "32.1262, 22.6115, 17.1906, 11.1072, 3.81854", \
+            "42.944, 32.6233, 26.2396, 19.0028, 10.592" \
           );
         }
         fall_constraint (constraint_template_4x5) {
           index_1 ("5, 40, 160, 320");
           index_2 ("5, 40, 80, 160, 320");
           values ( \
-            "3.16094, -8.0978, -17.6989, -30.5383, -47.2688", \
-            "10.6893, -0.272015, -9.92158, -23.2972, -40.7253", \
-            "28.2967, 16.959, 7.20062, -7.09995, -27.1141", \
-            "42.9455, 31.3321, 21.4219, 6.9807, -13.8863" \
+            "3.16094, -8.0978, -17.6989, -30.5376, -47.2662", \
+            "10.6893, -0.272015, -9.92158, -23.2969, -40.7264", \
+            "28.2967, 16.959, 7.20062, -7.101, -27.1135", \
+            "42.9455, 31.3322, 21.4221, 6.98144, -13.8855" \
           );
         }
       }

@@ -747,6 +747,28 @@ def test_slow_data_ramp_is_stepped_by_breakpoints(build):
     assert results["points:trial"] < constraint.POINT_LIMIT
 
 
+def test_a_slow_clock_ramp_is_stepped_by_breakpoints_past_the_judging_time(build):
+    """A hold trial of the aged scan flop at this point stopped with a time step too small at 1.049 ns (run A4),
+    within a 320 ps clock ramp that ends after the judging time, where the breakpoints ended. That deck was not
+    kept, and its reference run is not repeated here. The breakpoints of this trial run to the end of the clock
+    ramp, and it completes."""
+    cell = kitcell.read("SDFHx1_ASAP7_75t_R", "tt")
+    shifts = pd.read_csv(CASES / "sdfh_shifts_10y.csv", comment="#")
+    path = Path(build) / "netlists" / "tt_10y" / f"{cell.name}.sp"
+    netlist.write(path, netlist.aged_text(cell.netlist, dict(zip(shifts.device, shifts.dvth_mV_10y * 1e-3))))
+    arc_ = constraint.arc(cell, "tt_10y", path, "hold_rising", "rise_constraint",
+                          states.State("D", (("SE", 0), ("SI", 1))))
+    sessions = constraint.Sessions(build, kit.ngspice_version())
+    reference = sessions.reference(arc_, 320.0, start=constraint.SHORT)
+    job, times = constraint.trial_job(arc_, 5.0, 320.0, 5.1121, reference, idle=constraint.SHORT_IDLE_PS)
+    judge = times["clock_middle"] + (1 + constraint.PUSHOUT) * reference
+    assert f"at={judge:.4f}p" in job.deck
+    grid = [float(time) for time in re.findall(r"([\d.]+)p [01]u", job.deck)]
+    assert judge < times["clock_end"] <= max(grid) + 1e-3
+    results, _ = bench.run_session(job, build, kit.ngspice_version())
+    assert results["points:trial"] < constraint.POINT_LIMIT
+
+
 @pytest.mark.parametrize("points", [[300, 500, 400, 200], [500, 300, 200, 400]])
 def test_sessions_count_the_most_time_points_since_a_count(monkeypatch, points):
     """The reference run and three trials of given time points; the most since the first trial leaves the

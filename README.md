@@ -141,6 +141,8 @@ A constraint is the signed offset of the data edge from the clock edge, both at 
 
 Every trial and reference run of a table starts from the settled state of its cell, corner and side state, because the aged cells hold slow nodes that five expected output transitions do not settle. The aged clock gate's disable setup at 20 ps of ENA and 160 ps of CLK read 34.0 to 34.5 ps after 0.33 ns of CLK low with ENA high, and 36.6 ps after 1 µs (G7, `doc/results.md`). One settling run a table (`toage/decks/settling.sp`) starts from `uic`, makes the preparing edges at 20 ps and then holds every input at its preparing level for 10 µs, with the step free to grow to 100 ns, and prints the voltage of the output and of every node inside the cell, those of the extracted nets included. Each trial sets those nodes with `.ic` and runs without `uic`, so that ngspice holds them while it solves the devices' own internal nodes, which no `.ic` can name, and then releases them. With `uic` those internal nodes would start at 0 V and pull their neighbours off by up to 0.45 V. The trial's sources start at the preparing levels, and its measured edges follow at once. A trial whose settling run lacks a node, or gives one as no number, is an error. The settling run is cached like any session and shared by every trial of the table, and costs about 0.2 s and 400 time points.
 
+The settled state does not give the larger value at every check. Run I found that a short idle of 0.33 ns after the preparation gives the larger value at every hold and removal and at some setups, such as the SL twin's setup of a falling D (`doc/results.md`). So every trial also runs from that short idle, in one deck that prepares the cell from `uic`, and passes only where both starts pass. Hold and removal run from the short idle first, and setup and recovery from the settled state. The second start runs only where the first passes, and only below the least offset of the point at which it has already passed beyond the detection band, since above that offset it passes too. Each start has its own reference run.
+
 Recovery and removal follow setup and hold, with the release of a clear or preset pin, its rise for DFFASRHQNx1, as the edge under test. A recovery trial holds the pin active from the start and releases it at the offset before the measured clock edge, which must then capture D. A removal trial holds the pin released through the preparing clock edge, so that the flop stores the opposite of what the pin forces, asserts it after that edge so that the output takes the forced level, and releases it at the offset after the measured clock edge. Recovery is positive where the release comes first and removal where it comes after the clock.
 
 A reference run puts the data edge 200 ps from the clock edge on the safe side and measures clock-to-Q there. Only the reference run measures a crossing, and it must succeed. Every other trial is judged by the output's level at the reference clock-to-Q plus 10 % after the clock edge, and at the end of the transient. It passes when the output lies past half the supply towards the value that the flop must capture at the end, and beyond a guard band of 5 % of half the supply, 17.5 mV at 0.7 V, past it at the judging time. A trial whose output never switches is so a failing outcome and not an error. The guard band is explained with the search below.

@@ -8,6 +8,11 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 
 | run | what was run | where |
 |---|---|---|
+| U1 | `toage unseen` with 2 workers on run L1's libraries, on `tests/cases/unseen_latch_drawn_point.csv`, `tests/cases/unseen_latch_points.csv` and `tests/cases/unseen_clock_gate_points.csv` | run L1's build folder, 2026-12-22 |
+| L1 | `make lib` at commit e92f8cc on the CI sample with the latch and the clock gate added, its scenario `scenarios/ci.toml` with DHLx2 and ICGx1 among its cells and SE low and ENA toggling as in the sample, with 2 workers and a copy of run C15's bench cache, while run A5 ran eight workers | a build folder of its own, 2026-12-22 |
+| A5 | `make lib` on `scenarios/sample.toml` at commit e92f8cc, with breakpoints to the end of the clock ramp, with 8 workers and an empty bench cache of its own | a clean clone, 2026-12-22 |
+| C15 | `make samples` at commit e92f8cc with 8 workers and an empty bench cache, whose libraries became the committed samples | a clean clone, 2026-12-22 |
+| K36 | `.ci/run` on a clean clone of commit 9393a7e, under `taskset -c 0,1` with an empty HOME | a clean clone, 2026-12-22 |
 | K35 | `.ci/run` on a clean clone of commit c99d4d5, under `taskset -c 0,1` with an empty HOME | a clean clone, 2026-12-22 |
 | A4 | `make lib` on `scenarios/sample.toml` at commit b579973, the guard band and both starts, with 8 workers and a bench cache that the delay and capacitance sessions of the same build folder had filled, which stopped at a trial that ngspice halted | a build folder of its own, 2026-12-22 |
 | C14 | `make samples` at commit b579973 with 2 workers and an empty bench cache, whose libraries became the committed samples | a build folder of its own, 2026-12-22 |

@@ -227,3 +227,23 @@ def test_a_state_band_just_past_an_end_of_the_table_band_leaves_the_midpoint_ope
 
 def test_a_decided_check_settles_no_search():
     assert refine.shared([inside(40.0, 40.0), exact(10.0)], "search", 40.0) is None
+
+
+@pytest.mark.parametrize("end", [0, 1], ids=["low end", "high end"])
+@pytest.mark.parametrize("step, added", [(0.0, False), (1e-6, True)], ids=["on the end", "just past it"])
+def test_a_midpoint_on_its_bands_end_does_not_miss(end, step, added):
+    """The latch's setup of a falling D at tt_fresh in run A5: ends of 46.1045 and 46.0164 ps, and a midpoint
+    decided on its band's upper end, 47.2415 ps, whose share of the limit reads 1.0000000000000038. It lies inside
+    the band that decided it, so it adds no index value; a value just past either end does."""
+    table = refine.Refinement([0.0, 10.0], [7.8125, 8.125], [[46.1045, 46.0164], [46.1045, 46.0164]])
+    table.axis = 1
+    (first, _), (second, _) = table.needed()
+    estimate = table.estimate(first)
+    edge = refine.band(estimate)[end]
+    value = edge + step if end else edge - step
+    table.record(first, value, True)
+    table.record(second, estimate, True)
+    assert table.misses()[0].missed == added
+    table.advance()
+    assert (len(table.axes[1]) == 3) == added
+    assert bool(table.still_misses()) == (added and table.added[1] == refine.MAX_ADDED)

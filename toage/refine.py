@@ -77,8 +77,16 @@ class Miss:
 
     @property
     def share(self):
-        """The miss as a share of its limit; above 1 it misses."""
+        """The miss as a share of its limit."""
         return self.error / limit(self.simulated)
+
+    @property
+    def missed(self):
+        """Whether the value lies outside the band of the interpolation. A midpoint decided inside its band can
+        sit on the band's end, where the share computed from its value reads one ulp above 1, so the test is
+        the band's own, as the decision's is."""
+        low, high = band(self.interpolated)
+        return not low <= self.simulated <= high
 
 
 class Refinement:
@@ -154,7 +162,7 @@ class Refinement:
         """Add the worst missing midpoint to the axis, or close the axis and go to the next."""
         misses = self.misses()
         worst = misses[0] if misses else None
-        if worst is not None and worst.share > 1 and self.added[self.axis] < MAX_ADDED:
+        if worst is not None and worst.missed and self.added[self.axis] < MAX_ADDED:
             self.axes[self.axis] = sorted(self.axes[self.axis] + [sum(worst.interval) / 2])
             self.added[self.axis] += 1
             return
@@ -169,5 +177,5 @@ class Refinement:
         return [[self.known[(row, column)] for column in self.axes[1]] for row in self.axes[0]]
 
     def still_misses(self):
-        return [miss for miss in self.worst if miss is not None and miss.share > 1]
+        return [miss for miss in self.worst if miss is not None and miss.missed]
 

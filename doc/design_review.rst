@@ -252,9 +252,9 @@ island test is decided by millivolts and by the start, so every trial is now jud
      - A trial passes only where its margin exceeds a guard band of 5 % of half the supply, and every value is
        the offset beyond which it does so for good.
      - ``test_a_table_whose_rise_rate_crosses_the_guard_band_a_picosecond_has_no_step`` and
-       ``test_a_stretch_within_the_band_ends_at_its_exit_whatever_its_width`` in ``tests/test_constraint.py``,
-       The sample's rebuild, run A4 of ``doc/results.md``, stopped at a trial that ngspice halted, so no
-       sample library covers it yet, and ``signoff/pending`` holds ``plan:study:sample_rebuild_settled``.
+       ``test_a_stretch_within_the_band_ends_at_its_exit_whatever_its_width`` in ``tests/test_constraint.py``.
+       The sample's rebuild, runs A5 and A6 of ``doc/results.md``, wrote five of the seven groups that the plateau
+       rule had left out, and ``signoff/pending`` names the SL twin's setup of a falling D, which still steps.
    * - G7
      - high
      - The aged clock gate's disable setup at 20 ps of ENA and 160 ps of CLK read 34.0 to 34.5 ps after
@@ -263,7 +263,7 @@ island test is decided by millivolts and by the start, so every trial is now jud
        value, from a short idle too.
      - ``test_a_settled_trial_gives_the_margin_of_the_same_trial_after_the_idle`` in ``tests/test_settle.py``
        on that point, ``test_a_point_takes_the_larger_value_of_its_two_starts`` and the idle study (run I).
-       Signoff's arcs check has not judged the rebuilt gate yet, since run A4 stopped.
+       Signoff's arcs check passed the rebuilt gate's table, 36.51 ps at that point (run A6).
    * - H1
      - high
      - An island test at G5's point is decided by failing trials of 1.1 and 1.4 mV, so a table whose dip

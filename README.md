@@ -198,7 +198,7 @@ Each trial is an ngspice session of its own, cached like every session, and the 
 
 ### Grids
 
-Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. Where the searches of both ends ended with a margin slope of at least 28 mV/ps, at which the margin leaves the detection band within 1 ps of the crossing, a check first runs one trial at the interpolated value. Its margin over the lesser of the two slopes places the crossing, and where that lies within half the limit of the interpolation the midpoint is decided. Otherwise the check runs two trials, at the ends of the band of values that lie within the limit. Where the lower fails and the upper passes, both with margins beyond the detection band of 28 mV, the midpoint lies within the limit whatever the shared reference's error, and is decided. Otherwise the midpoint is searched in full from those trials. A midpoint beside a grid point that stepped onto its own reference runs its trials on its own reference from the start, since on the shared one a slow crossing may sit picoseconds from its exit and show no miss (H3). Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most four added points, and a refined table gets a template named by its size.
+Delay and transition tables use the kit's 7 × 7 grid. `make` on the sample scenario writes the kit's full 7 × 7 constraint tables and refines them (R5). Along each axis in turn, the midpoint of every interval is checked at each index value of the other axis against the linear interpolation of its ends, within 2.5 % or 1 ps, whichever is larger. Where the searches of both ends ended with a margin slope of at least 28 mV/ps, at which the margin leaves the detection band within 1 ps of the crossing, a check first runs one trial at the interpolated value. Its margin over the lesser of the two slopes places the crossing, and where that lies within half the limit of the interpolation the midpoint is decided. Otherwise the check runs two trials, at the ends of the band of values that lie within the limit. Where the lower fails and the upper passes, both with margins beyond the detection band of 28 mV, the midpoint lies within the limit whatever the shared reference's error, and is decided. Otherwise the midpoint is searched in full from those trials. A midpoint beside a grid point that stepped onto its own reference runs its trials on its own reference from the start, since on the shared one a slow crossing may sit picoseconds from its exit and show no miss (H3). A midpoint misses where its value lies outside that band. A midpoint decided by two trials can take the upper trial's offset as its value, which is the band's end. The band's own test keeps it inside, where its miss as a share of the limit would read a rounding error above 1. Where the worst miss exceeds the limit, that midpoint joins the axis, its points are searched in full as the new row or column, and the two new halves are checked in turn. An axis takes at most four added points, and a refined table gets a template named by its size.
 
 A timing group without a `when`, such as the scan flop's D setup, holds the largest value of the side states that its groups with a `when` refine one by one. Its refinement waits for theirs and checks the same midpoints of its own axes, but where every side state already holds a check at a midpoint, the group takes the answer from those checks and runs no trial. A state searched in full gives its exact value, and a decided one gives the band that the decision placed it in. The group takes the largest exact value where it lies at or above every other state's band. It decides a midpoint inside its own band where every state's band lies below the upper end of its own and one lies above the lower end. Any other check runs as before. Two groups of one side state, such as the clock gate's ENA setup with and without its `when` of `!SE`, refine once, and the later takes every check of the earlier. Each cell's `constraints.csv` marks a taken check in its `shared` column, with no trials of its own.
 

@@ -8,9 +8,10 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 
 | run | what was run | where |
 |---|---|---|
+| A6 | `make lib` on `scenarios/sample.toml` at commit 961a4d1, the refinement's band test, from a hard-linked copy of run A5's build folder and cache, in which no session ran, then `signoff run signoff/toage.toml` and `toage unseen` on the five sample point files with the pending list | a clean clone, 2026-12-22 |
 | U1 | `toage unseen` with 2 workers on run L1's libraries, on `tests/cases/unseen_latch_drawn_point.csv`, `tests/cases/unseen_latch_points.csv` and `tests/cases/unseen_clock_gate_points.csv` | run L1's build folder, 2026-12-22 |
 | L1 | `make lib` at commit e92f8cc on the CI sample with the latch and the clock gate added, its scenario `scenarios/ci.toml` with DHLx2 and ICGx1 among its cells and SE low and ENA toggling as in the sample, with 2 workers and a copy of run C15's bench cache, while run A5 ran eight workers | a build folder of its own, 2026-12-22 |
-| A5 | `make lib` on `scenarios/sample.toml` at commit e92f8cc, with breakpoints to the end of the clock ramp, with 8 workers and an empty bench cache of its own | a clean clone, 2026-12-22 |
+| A5 | `make lib` on `scenarios/sample.toml` at commit e92f8cc, with breakpoints to the end of the clock ramp, with 8 workers and an empty bench cache of its own, while runs L1 and U1 used two workers more for its first 45 minutes. It stopped at two refinement rows that no longer missed, and `make lib` from the same cache then wrote its libraries with the pending list of this page's commit less those rows and the clock gate's two arcs rows. Then `signoff run signoff/toage.toml` and `toage unseen` on the five sample point files with the pending list | a clean clone, 2026-12-22 |
 | C15 | `make samples` at commit e92f8cc with 8 workers and an empty bench cache, whose libraries became the committed samples | a clean clone, 2026-12-22 |
 | K36 | `.ci/run` on a clean clone of commit 9393a7e, under `taskset -c 0,1` with an empty HOME | a clean clone, 2026-12-22 |
 | K35 | `.ci/run` on a clean clone of commit c99d4d5, under `taskset -c 0,1` with an empty HOME | a clean clone, 2026-12-22 |
@@ -481,7 +482,42 @@ The committed samples before C13 came from the first plateau rule. In run C13 th
 
 ### The sample
 
-Run A4 searched 110 of its 112 fresh and aged grids in about 1 h 45 min on eight workers and then stopped at a short-idle hold trial of SDFHx1. It was the D hold of a rising D with SE low and SI high, at 5 ps of D and 320 ps of CLK and an offset of 5.11 ps. ngspice halted it with a time step too small at 1.049 ns, inside the measured clock ramp, which ends at 1.084 ns, after the breakpoint window had ended at the judging time. The same deck with the 3 ps breakpoints carried to the ramp's end ran to its end and gave the same judged level. That change, and the sample's rebuild with it, are not made yet, so the seven groups that the first rule left out are still out.
+Run A4 stopped after 110 of its 112 grid searches at a short-idle hold trial of SDFHx1, the D hold of a rising D with SE low and SI high at 5 ps of D, 320 ps of CLK and an offset of 5.11 ps. ngspice halted it with a time step too small at 1.049 ns, inside the measured clock ramp, which ends at 1.084 ns, after the breakpoint window had ended at the judging time. The window now runs to the end of the clock ramp. That moved no entry of the CI sample by more than 0.016 ps (run C15 against run C14).
+
+Run A5 rebuilt the sample with the guard band, both starts and that window from an empty cache in 112 minutes on eight workers. Run A6 took the same sessions from its cache with the refinement's band test below, and ran none. `signoff run signoff/toage.toml` on run A6's libraries ended in SIGNOFF PASS with all 410 arcs items and a kit median of 3.24 % at tt_fresh. Each sample point file passed the unseen-point gate on the libraries of both runs, without the points of the groups that the pending list leaves out.
+
+| run | grid points | trials a grid point | refinement checks | trials a check | decided without a full search | points on their own reference | core-seconds |
+|---|---|---|---|---|---|---|---|
+| A3, before the change | 5,488 | 4.65 | 11,796 that ran | 3.47 | 9,410 | 199 plateaus | 71,737 |
+| A5 | 5,488 | 7.50, at most 50 | 10,935 | 6.33 | 7,784 | 1,115 grid points and 2,646 checks | 52,053 |
+| A6 | 5,488 | 7.50 | 10,867 | 6.24 | 7,760 | 1,115 grid points and 2,578 checks | none ran |
+
+The two runs' core-seconds do not compare as the method's cost. The delay and transition sessions, whose decks the change did not touch, took 3,913 core-seconds in run A5 against run A3's 7,138, so this machine ran them about 1.8 times as fast. Run A3's libraries were not kept, so no entry of the sample is compared with the rebuild before the change.
+
+Five of the seven groups that the first rule left out are now in the libraries. The SL twin's setup of a falling D is still left out at both corners, and its rows in `signoff/pending` give the misses. At ten years its value steps by 13 ps within 5 ps of CLK slew, from −16.73 ps at 265 ps of CLK to −3.54 ps at 270 ps at 20 ps of D, so no added index value can close it.
+
+| group | corner | before, runs S9 and S10 | after, run A6 |
+|---|---|---|---|
+| DHLx2 setup of D | tt_fresh | left out, 1.61 ps miss at the midpoint of 280 and 320 ps of D at 5 ps of CLK | written, worst midpoint 1.18 ps, on its band's end |
+| DHLx2 setup of D | tt_10y | left out, 1.62 ps miss at the midpoint of 160 and 180 ps of D at 5 ps of CLK | written, worst midpoint 1.96 ps, within its limit |
+| DFFHQNx1 SL setup of D | tt_fresh | left out, 1.58 ps miss at the midpoint of 120 and 160 ps of CLK at 5 ps of D | left out, 1.45 ps miss at the same midpoint |
+| DFFHQNx1 SL setup of D | tt_10y | left out, 7.24 ps miss at the midpoint of 250 and 260 ps of CLK at 10 ps of D | left out, 6.64 ps miss at the midpoint of 260 and 270 ps of CLK at 20 ps of D |
+| SDFHx1 SE setup, rise | tt_10y | left out, 1.25 ps miss at the midpoint of 240 and 320 ps of CLK at 240 ps of SE | written, worst midpoint 0.92 of its limit |
+| ICGx1 ENA setup, fall, with and without `when` !SE | tt_10y | written, 34.37 ps at 20 ps of ENA and 160 ps of CLK, where signoff's arcs check failed the cell | written, 36.51 ps at that point, passed by signoff's arcs check |
+
+In run A5 the latch's table at tt_fresh still stood out, by 1.18 ps at the midpoint of 7.8125 and 8.125 ps of CLK at 160 ps of D. Its value there, 47.2415 ps, came from a decision by two trials that took the upper trial's offset, which is the end of the band of 2.5 %. The miss as a share of its limit then read 1.0000000000000038, so the refinement had added four index values between 7.5 and 8.75 ps for nothing and left the table out. A midpoint now misses only where its value lies outside the band, which is the decision's own test (`test_a_midpoint_on_its_bands_end_does_not_miss` in `tests/test_refine.py`). Run A6's libraries differ from run A5's only by that table's group.
+
+| point file | cells | worst error, run A5 | worst error, run A6 |
+|---|---|---|---|
+| `unseen_sample_points.csv` | the four flops | −0.53 ps, 0.27 of the bound | −0.53 ps, 0.27 |
+| `unseen_scan_points.csv` | SDFHx1 | −0.60 ps, 0.30 | −0.60 ps, 0.30 |
+| `unseen_latch_points.csv` | DHLx2 | +0.98 ps, 0.34 | +0.98 ps, 0.34, with the 10 points at tt_fresh that run A5 left out |
+| `unseen_clock_gate_points.csv` | ICGx1 | +2.11 ps, 0.34 | +2.11 ps, 0.34 |
+| `unseen_set_reset_points.csv` | DFFASRHQNx1 | +0.81 ps, 0.38 | +0.81 ps, 0.38 |
+
+### The latch and the clock gate on the CI grid
+
+Run L1 built the latch and the clock gate on the CI sample's 4 × 5 grid with the present method, and run U1 judged them. Both pass the unseen-point gate on that grid, the latch at 1.18 ps, 0.59 of the bound, and the clock gate at 1.36 ps, 0.60. At the point that signoff's arcs check drew on a 4 × 5 build of the latch before the guard band, its ten-year setup of a falling D at 93.58 ps of D and 259.12 ps of CLK, the table gives 41.00 ps against 38.42 ps in ngspice, 2.58 ps or 1.29 of the bound, where it gave 39.14 ps against 36.87 ps before. The grid's values fall from 61.67 to 43.11 ps along CLK at 160 ps of D and from 89.44 to 56.04 ps at 320 ps, and the 4 × 5 grid does not follow that bend. The clock gate's tables took 2,705 core-seconds and its 120 unseen points 832 s on two workers, about 36 minutes more for CI's two cores. Neither joins the CI sample, and `plan:ci:latch` and `plan:ci:clock_gate` say why.
 
 ## Refinement of the sample's constraint tables
 

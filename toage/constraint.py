@@ -587,16 +587,17 @@ def trial_job(arc_, data_slew, clock_slew, offset, reference_delay=None, settled
     stop = max(judge, times["data_end"]) + times["gap"]
     # The window starts at the measured clock edge, or earlier where the data edge comes first and close to it.
     window = min(times["clock_start"], max(times["data_start"], times["clock_start"] - times["expected"]))
-    # The grid runs to the end of the clock ramp, which at a slow clock lies after the judging time. Without it
-    # the solver can fail on that ramp with a time step too small.
     ramps = [(first[0], second[0]) for first, second in zip(times["data"], times["data"][1:]) if first[1] != second[1]]
     step = min(times["expected"] / bench.STEPS_PER_TRANSITION, bench.MAX_STEP_PS)
+    # The grid runs to the end of the clock ramp, which at a slow clock lies after the judging time. Without it
+    # the solver can fail on that ramp with a time step too small.
+    grid_end = max(judge, times["clock_end"])
     deck = ngspice.render("constraint.sp", arc_.fields | opening | {
         "RELATED": bench.CLOCK, "DATA": arc_.data, "PIN": arc_.pin, "CHECK": arc_.check,
         "STATE": arc_.state.label or "no side input",
         "DATA_EDGE": arc_.data_edge, "OFFSET": f"{offset:.4f} ps",
         "CLOCK_WAVE": _wave(times["clock"], vdd), "DATA_WAVE": _wave(times["data"], vdd),
-        "LOAD": f"{arc_.load_ff:g}", "GRID": _grid((window, max(judge, times["clock_end"])), ramps),
+        "LOAD": f"{arc_.load_ff:g}", "GRID": _grid((window, grid_end), ramps),
         "POINT_LIMIT": POINT_LIMIT, "STEP": f"{step:.4f}p", "MAX_STEP": f"{bench.MAX_STEP_PS:g}p",
         "STOP": f"{stop:.4f}p", "JUDGE": f"{judge:.4f}p",
         "REFERENCE": int(reference), "HALF": f"{vdd / 2:g}", "CLOCK_START": f"{times['clock_start']:.4f}p",

@@ -83,8 +83,8 @@ class Miss:
     @property
     def missed(self):
         """Whether the value lies outside the band of the interpolation. A midpoint decided inside its band can
-        sit on the band's end, where the share computed from its value reads one ulp above 1, so the test is
-        the band's own, as the decision's is."""
+        sit on the band's end, where the share computed from its value reads a rounding error above 1, so the
+        test is the band's own, as the decision's is."""
         low, high = band(self.interpolated)
         return not low <= self.simulated <= high
 

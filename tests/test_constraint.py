@@ -747,15 +747,21 @@ def test_slow_data_ramp_is_stepped_by_breakpoints(build):
     assert results["points:trial"] < constraint.POINT_LIMIT
 
 
+def aged_netlist(build, cell, shifts_case):
+    """The cell's ten-year netlist in the build folder, from the shifts of a case file."""
+    shifts = pd.read_csv(CASES / shifts_case, comment="#")
+    path = Path(build) / "netlists" / "tt_10y" / f"{cell.name}.sp"
+    netlist.write(path, netlist.aged_text(cell.netlist, dict(zip(shifts.device, shifts.dvth_mV_10y * 1e-3))))
+    return path
+
+
 def test_a_slow_clock_ramp_is_stepped_by_breakpoints_past_the_judging_time(build):
     """A hold trial of the aged scan flop at this point stopped with a time step too small at 1.049 ns (run A4),
     within a 320 ps clock ramp that ends after the judging time, where the breakpoints ended. That deck was not
     kept, and its reference run is not repeated here. The breakpoints of this trial run to the end of the clock
     ramp, and it completes."""
     cell = kitcell.read("SDFHx1_ASAP7_75t_R", "tt")
-    shifts = pd.read_csv(CASES / "sdfh_shifts_10y.csv", comment="#")
-    path = Path(build) / "netlists" / "tt_10y" / f"{cell.name}.sp"
-    netlist.write(path, netlist.aged_text(cell.netlist, dict(zip(shifts.device, shifts.dvth_mV_10y * 1e-3))))
+    path = aged_netlist(build, cell, "sdfh_shifts_10y.csv")
     arc_ = constraint.arc(cell, "tt_10y", path, "hold_rising", "rise_constraint",
                           states.State("D", (("SE", 0), ("SI", 1))))
     sessions = constraint.Sessions(build, kit.ngspice_version())
@@ -908,9 +914,7 @@ def test_the_aged_sl_twins_setup_is_one_value_from_any_start(build):
     near the reference plus 10 % from about -21 to -1 ps, so trials there pass and fail by a few millivolts, and
     without the guard band and the own reference the search from -5 ps ended at -6.11 ps and the search from -15 ps at -21.12 ps."""
     cell = kitcell.read("DFFHQNx1_ASAP7_75t_SL", "tt")
-    shifts = pd.read_csv(CASES / "sl_shifts_10y.csv", comment="#")
-    path = Path(build) / "netlists" / "tt_10y" / f"{cell.name}.sp"
-    netlist.write(path, netlist.aged_text(cell.netlist, dict(zip(shifts.device, shifts.dvth_mV_10y * 1e-3))))
+    path = aged_netlist(build, cell, "sl_shifts_10y.csv")
     arc_ = constraint.arc(cell, "tt_10y", path, "setup_rising", "fall_constraint")
     jobs = [constraint.PointSearch([arc_], 5.0, 320.0, start, 2.0, f"from {start:g} ps") for start in (-5.0, -15.0)]
     results = bench.run_jobs(jobs, build)

@@ -6,7 +6,7 @@ PENDING ?= signoff/pending
 PYTHON := $(VENV)/bin/python
 TOAGE := $(PYTHON) -m toage.cli --build $(BUILD)
 
-.PHONY: all lib merge samples test unseen calibrate cost margin margin-trial clean
+.PHONY: all lib merge views views-check samples test unseen calibrate cost margin margin-trial clean
 
 all: lib
 
@@ -18,6 +18,7 @@ $(VENV)/installed: pyproject.toml
 lib: $(VENV)/installed
 	$(TOAGE) run $(SCENARIO) --pending $(PENDING)
 	$(MAKE) --no-print-directory merge
+	$(MAKE) --no-print-directory views
 
 # One library per corner, from the scenario's cells.
 merge: $(VENV)/installed
@@ -27,6 +28,14 @@ merge: $(VENV)/installed
 	  $(PYTHON) -m toage.liberty merge $(BUILD)/lib/$$corner/toage_$$corner.lib toage_$$corner $$files; \
 	  echo "merged $(BUILD)/lib/$$corner/toage_$$corner.lib"; \
 	done
+
+# A Verilog view with a specify block per cell and corner, beside the per-cell Liberty it is taken from.
+views: $(VENV)/installed
+	$(TOAGE) verilog $(SCENARIO)
+
+# Each view against its Liberty, and each compiled by Icarus Verilog.
+views-check: $(VENV)/installed
+	$(TOAGE) views-check $(SCENARIO)
 
 # The committed Liberty samples are the CI sample's merged libraries.
 samples:

@@ -303,7 +303,7 @@ island test is decided by millivolts and by the start, so every trial is now jud
 Cases from the second review
 ----------------------------
 
-The second review raised five more cases. Two are fixed. For the others the table gives the rule that the part
+The second review raised five more cases. Four are fixed. For the fifth the table gives the rule that the part
 must follow when it is built.
 
 .. list-table::
@@ -325,13 +325,17 @@ must follow when it is built.
        flow. Yosys maps only to them, and the timed-path simulation uses their aged netlists.
    * - The specify blocks would omit the clock gate's only delay, the latch's D-to-Q path and the set/reset
        arcs.
-     - Not built yet. The Verilog views bring it.
-     - Every characterised Liberty delay and constraint arc has a specify path or timing check, and the
-       specify check fails when an arc has none.
+     - Fixed.
+     - Every Liberty timing group has a specify path or timing check, and the writer stops at a group it has no
+       form for. ``toage views-check`` fails on a view with an arc removed. ``tests/test_verilog.py`` holds
+       ``test_a_liberty_arc_with_no_specify_form_fails_the_writer`` and ``test_a_view_with_an_arc_removed_fails``,
+       and CI runs the check on the CI sample's views.
    * - One Verilog file per cell cannot hold both fresh and aged values.
-     - Not built yet. The Verilog views bring it.
-     - The path is ``build/verilog/CORNER/CELL.v``, its header names the corner, and each file is compared
-       with that corner's Liberty.
+     - Fixed.
+     - The path is ``build/verilog/CORNER/CELL.v``, its header names the corner, and ``toage views-check``
+       compares each file with that corner's Liberty. ``test_a_view_whose_header_names_another_corner_fails`` and
+       ``test_a_view_checked_against_another_corners_liberty_fails`` cover it. signoff reads one view per cell
+       for every corner (``plan:tool:verilog_per_corner``).
    * - At low data activity the seed decides the ten-year stress. With a data toggle probability of 0.01 over
        256 cycles, 7.6 % of seeds draw no toggle, so a device gated by D sees a stress fraction of 0 or 1
        instead of about 0.5.

@@ -33,6 +33,15 @@ def test_sample_and_ci_load():
     assert ci.constraint_slews == (5.0, 40.0, 160.0, 320.0) and not ci.refine
     assert sample.constraint_related_slews == ()
     assert ci.constraint_related_slews == (5.0, 40.0, 80.0, 160.0, 320.0)
+    assert (sample.view_slew_ps, sample.view_load_ff) == (ci.view_slew_ps, ci.view_load_ff) == (20.0, 2.88)
+
+
+def test_a_scenario_may_name_the_views_point(tmp_path):
+    (tmp_path / "calibration.toml").write_text(CALIBRATION.read_text())
+    path = tmp_path / "views.toml"
+    path.write_text(SAMPLE.read_text().replace("[model]\n", "[views]\nslew_ps = 40\nload_ff = 5.76\n\n[model]\n"))
+    loaded = scenario.load(path)
+    assert (loaded.view_slew_ps, loaded.view_load_ff) == (40.0, 5.76)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -54,6 +63,9 @@ def test_sample_and_ci_load():
     ("[model]\n", "[constraints]\nrefine = 1\n\n[model]\n", "refine must be true or false"),
     ("[model]\n", "[constraints]\ngrid = 1\n\n[model]\n", "unknown key grid"),
     ("activation_energy_ev = 0.14", "activation_energy_ev = 0.15", "activation_energy_ev differs from that of"),
+    ("[model]\n", "[views]\nslew_ps = 0\n\n[model]\n", "slew_ps = 0 lies outside"),
+    ("[model]\n", "[views]\nload_ff = \"2.88\"\n\n[model]\n", "load_ff = '2.88' is not a number"),
+    ("[model]\n", "[views]\nload = 2.88\n\n[model]\n", "unknown key load"),
 ])
 def test_bad_scenario(tmp_path, old, new, message):
     text = SAMPLE.read_text()

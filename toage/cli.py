@@ -16,11 +16,11 @@ import numpy as np
 import pandas as pd
 
 from . import (bench, compare, constraint, cost, kit, kitcell, liberty, margin, netlist, ngspice, pending, refine,
-               scenario, shift, states, stress, threshold, unseen)
+               scenario, shift, states, stress, threshold, unseen, verilog)
 
 ERRORS = (scenario.ScenarioError, kit.KitError, netlist.NetlistError, stress.StressError, shift.ShiftError,
           threshold.ThresholdError, bench.BenchError, cost.CostError, unseen.UnseenError, margin.MarginError,
-          ngspice.SimulationError, pending.PendingError, ValueError, FileNotFoundError)
+          ngspice.SimulationError, pending.PendingError, verilog.ViewError, ValueError, FileNotFoundError)
 
 REFINEMENT_PREFIX = "plan:refinement:"
 UNSEEN_PREFIX = "plan:unseen:"
@@ -858,7 +858,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="toage")
     parser.add_argument("--build", default="build")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("run", "netlists", "stress", "age", "lib", "calibrate", "corners", "cells"):
+    for name in ("run", "netlists", "stress", "age", "lib", "calibrate", "corners", "cells", "verilog",
+                 "views-check"):
         command = commands.add_parser(name)
         command.add_argument("scenario")
         if name in ("run", "lib"):
@@ -897,6 +898,11 @@ def main(argv=None):
         if args.command == "cells":
             print(" ".join(sc.cells))
             return 0
+        if args.command == "verilog":
+            verilog.write_views(sc, args.build)
+            return 0
+        if args.command == "views-check":
+            return 0 if verilog.check_views(sc, args.build) else 1
         if args.command == "ratios":
             ratios(sc, args.build, args.slew, args.load)
             return 0

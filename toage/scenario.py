@@ -59,6 +59,8 @@ class Scenario:
     constraint_slews: tuple  # ps, a sub-grid of the kit's constraint index values on both axes; empty for the kit's
     constraint_related_slews: tuple  # ps, the related pin's own sub-grid (index_2); empty for constraint_slews
     refine: bool  # midpoint refinement of constraint tables (R5)
+    view_slew_ps: float = 20.0  # the point of the Verilog views' specify values
+    view_load_ff: float = 2.88
 
     def corners(self):
         """Corner names in order: each process fresh, then at each lifetime."""
@@ -177,7 +179,8 @@ def load(path, require_model=True):
     except tomllib.TOMLDecodeError as error:
         raise ScenarioError(f"scenario {path} is not valid TOML: {error}") from None
     where = str(path)
-    _known(data, {"name", "cells", "processes", "lifetimes", "stress", "workload", "model", "constraints"}, where)
+    _known(data, {"name", "cells", "processes", "lifetimes", "stress", "workload", "model", "constraints", "views"},
+           where)
     cells = data.get("cells")
     if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
         raise ScenarioError(f"{where}: cells must be a list of kit cell names")
@@ -218,6 +221,10 @@ def load(path, require_model=True):
     refine = constraints.get("refine", True)
     if not isinstance(refine, bool):
         raise ScenarioError(f"{where} [constraints]: refine must be true or false, not {refine!r}")
+    views = data.get("views", {})
+    if not isinstance(views, dict):
+        raise ScenarioError(f"{where}: views must be a table")
+    _known(views, {"slew_ps", "load_ff"}, f"{where} [views]")
     return Scenario(
         name=data.get("name", path.stem), path=path, cells=tuple(cells), processes=tuple(processes),
         lifetimes=tuple(lifetimes),
@@ -227,4 +234,6 @@ def load(path, require_model=True):
         max_step_ps=_number(stress, "max_step_ps", f"{where} [stress]", 0.1, 100, default=10),
         settling_cycles=_number(stress, "settling_cycles", f"{where} [stress]", 1, 10000, integer=True, default=8),
         workload=load_workload, model=model, constraint_slews=slews, constraint_related_slews=related_slews,
-        refine=refine)
+        refine=refine,
+        view_slew_ps=float(_number(views, "slew_ps", f"{where} [views]", 0.1, 10000, default=20.0)),
+        view_load_ff=float(_number(views, "load_ff", f"{where} [views]", 0.001, 10000, default=2.88)))

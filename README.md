@@ -21,6 +21,7 @@ Both install the Python packages (numpy, scipy, pandas, matplotlib, liberty-pars
 | the ASAP7 kit in `$PDK_ROOT/asap7` (default `/opt/pdk`) | cell netlists, BSIM-CMG model cards and the OSDI binary |
 | the kit's Liberty in `$FLOW_HOME/platforms/asap7/lib/NLDM` (default `/opt/orfs/flow`) | the structure of each cell, never its numbers |
 | OpenSTA and Yosys | reading the written libraries in the tests |
+| Icarus Verilog (`iverilog`, `vvp`) | compiling and simulating the Verilog views; `.ci/run` installs Debian's package where it is missing |
 | `signoff` | the project's sign-off of the written libraries |
 
 `signoff run signoff/ci.toml` judges the CI sample and `signoff run signoff/toage.toml` the sample scenario. Only its last line decides, and only SIGNOFF PASS is signed off. Items that are not built yet stand in `signoff/pending`, one row each with its reason.
@@ -38,12 +39,14 @@ The design's seed cells are DFFHQNx1, DFFHQNx3, DHLx2, SDFHx1, DFFASRHQNx1, ICGx
 | shifts and aged netlists | `toage age SCENARIO` | `build/stress/CELL.shifts.csv`, `build/netlists/PROCESS_LIFETIME/CELL.sp` |
 | benches and per-cell Liberty | `toage lib SCENARIO` | `build/cells/CORNER/CELL.lib`, `CELL.constraints.csv` with each constraint point's trials, `CELL.constraint_tables.csv` with each table's most time points of a trial and worst midpoints, and `build/cost/lib.csv` with the build's core-seconds |
 | merge | `make merge` | `build/lib/CORNER/toage_CORNER.lib` |
+| Verilog views | `toage verilog SCENARIO`, `make views` | `build/verilog/CORNER/CELL.v` |
+| views check | `toage views-check SCENARIO`, `make views-check` | a line for each fault and a summary on the terminal |
 | unseen-point gate | `make unseen` | a table on the terminal, `build/unseen/unseen.csv` |
 | margin of ageing | `make margin` | a table on the terminal, `build/margin/SCENARIO.csv` |
 | cost benchmark | `make cost` | a table on the terminal, `build/cost/cost.csv` |
 | moves against an earlier build | `toage --build NEW compare SCENARIO OLD` | a table on the terminal |
 
-`toage run SCENARIO` does the first four steps and `make lib` adds the merge. `toage compare` sets every value of the new build's per-cell libraries against the old build's table at the same index point, or interpolated there where the old table lacks it, and gives by table kind the largest move and how many move by more than 0.2 ps for a constraint or 0.1 % otherwise, the limits of a rebuild that should move nothing. Each command is `.venv/bin/python -m toage.cli --build build ...` when the environment is not activated.
+`toage run SCENARIO` does the first four steps and `make lib` adds the merge and the Verilog views. `toage compare` sets every value of the new build's per-cell libraries against the old build's table at the same index point, or interpolated there where the old table lacks it, and gives by table kind the largest move and how many move by more than 0.2 ps for a constraint or 0.1 % otherwise, the limits of a rebuild that should move nothing. Each command is `.venv/bin/python -m toage.cli --build build ...` when the environment is not activated.
 
 ### Netlists
 
@@ -233,6 +236,25 @@ Run A3 rebuilt the sample from an empty bench cache in 156 minutes on eight work
 
 The structure of each written cell comes from the kit's sequential Liberty through liberty-parser: header, units, thresholds, templates, pins, pg_pins, the ff, latch or statetable group, the clock gate's `clock_gating_integrated_cell` and pin attributes, functions and state functions, related_pin, timing_type, timing_sense and `when`. Each timing group of the kit that we bench is written with tables of its own, so the scan flop keeps its three setup groups of each data input. No kit table value, capacitance or power group is carried over, and neither is the kit's normalized driver waveform, so the tables stand for straight-ramp inputs. Each library's comment names the run that made it and states the benches' rules: the time steps, the deck options, the pushout, the bracket rules and the resolution of the constraint search.
 
+### Verilog views
+
+Each cell has a Verilog view at each corner, a module with the kit cell's ports in which a gate-level simulation behaves as the cell does and whose specify block holds the cell's timing. The function comes from the Liberty's ff, latch or statetable group and the pins' functions, so the set/reset flop resolves clear and preset together by its `clear_preset_var1`, and the clock gate's statetable becomes a `casez` over its inputs. The header names the corner and the point at which every value is taken. Delays are taken at an input slew of 20 ps and a load of 2.88 fF, and constraints at 20 ps on both pins, unless the scenario's `[views]` table gives `slew_ps` and `load_ff`. Each value is its table interpolated at that point as OpenSTA interpolates, with rise and fall apart.
+
+| Liberty timing group | specify statement |
+|---|---|
+| rising_edge, falling_edge | `(posedge CLK => (QN +: ~D)) = (rise, fall)`, the data source being the next state or the latch's data |
+| combinational | `(D +=> Q) = (rise, fall)`, with `+`, `-` or nothing by the timing_sense |
+| combinational_rise, combinational_fall, preset, clear | an edge-sensitive path from the edge that the sense gives, to `1'b1` or `1'b0`, with the one value of its one table |
+| setup_rising, hold_rising and their falling forms | `$setuphold` for each data edge, rise_constraint on `posedge` data and fall_constraint on `negedge` |
+| recovery_rising, removal_rising | `$recrem` from the asynchronous pin's releasing edge to the clock edge |
+| min_pulse_width | `$width` of each edge |
+
+A `when` becomes `if (...)` on a path and `&&&` on both events of a check, through a wire of the module. A group without a `when` beside conditional ones becomes `ifnone` on a plain path. On an edge-sensitive path it stays unconditional, because Icarus Verilog refuses `ifnone` there. A setup whose hold the library leaves out, or the reverse, is written as `$setup` or `$hold` alone, and likewise `$recovery` and `$removal`. A timing group of any other type, such as non_seq_setup_rising, stops the writer with an error.
+
+Negative hold, setup, recovery and removal limits are written as they are. A simulator applies them only with its negative-timing-check option, which VCS's user guide names `+neg_tchk` (without it VCS sets them to 0). Icarus Verilog 13, the simulator here, compiles the timing checks with `-gspecify` but does not run them, and prints "Timing checks are not supported" for each. `signoff/pending` holds that as `plan:tool:icarus_timing_checks`.
+
+`toage views-check` reads each view back with a parser of its own and compares it with its per-cell Liberty. It fails where a timing group has no statement or a statement no group, where a value lies more than 0.01 ps from its table at the header's point, where the header's point is not the scenario's, where the header's corner is not the Liberty's, and where Icarus Verilog fails on the view or prints any message but that notice. CI runs it on the CI sample. signoff reads the views too, but it fills no `{corner}` in its `verilog` key, so both configurations give it the tt_fresh views (`plan:tool:verilog_per_corner`).
+
 ## Checks of the shift chain
 
 ### Reference test and shift calculator
@@ -296,7 +318,8 @@ A scenario is a TOML file. `scenarios/sample.toml` is the default of `make` and 
 | constraints.slews_ps | a sub-grid of the kit's constraint index values, used on both axes unless the next key gives index_2 its own; the kit's grid if absent |
 | constraints.related_pin_slews_ps | the related pin's own sub-grid (index_2), in place of slews_ps on that axis |
 | constraints.refine | midpoint refinement of the constraint tables; true if absent |
+| views.slew_ps, views.load_ff | the point of the Verilog views' specify values; 20 ps and 2.88 fF if absent |
 
 ## CI
 
-`.ci/run` installs what it needs, runs `make test`, builds the CI sample with `make lib SCENARIO=scenarios/ci.toml`, runs the unseen-point gate and the margin report with its pending rows on it, prints `signoff/pending` and runs `signoff run signoff/ci.toml` whole, planted faults included. It prints the time of each step. The committed samples in `liberty/` are the CI sample's libraries (`make samples`), and signoff's rebuilt check compares them with the ones CI has just built. Results and the runs that made them are in `doc/results.md`, and the design review's findings with what covers each are in `doc/design_review.rst`.
+`.ci/run` installs what it needs, runs `make test`, builds the CI sample with `make lib SCENARIO=scenarios/ci.toml`, runs the views check, the unseen-point gate and the margin report with its pending rows on it, prints `signoff/pending` and runs `signoff run signoff/ci.toml` whole, planted faults included. It prints the time of each step. The committed samples in `liberty/` are the CI sample's libraries (`make samples`), and signoff's rebuilt check compares them with the ones CI has just built. Results and the runs that made them are in `doc/results.md`, and the design review's findings with what covers each are in `doc/design_review.rst`.

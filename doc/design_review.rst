@@ -333,8 +333,8 @@ must follow when it is built.
    * - One Verilog file per cell cannot hold both fresh and aged values.
      - Fixed.
      - The path is ``build/verilog/CORNER/CELL.v``, its header names the corner, and ``toage views-check``
-       compares each file with that corner's Liberty. ``test_a_view_whose_header_names_another_corner_fails`` and
-       ``test_a_view_checked_against_another_corners_liberty_fails`` cover it. signoff reads one view per cell
+       compares each file with that corner's Liberty. ``test_a_view_with_another_corner_or_a_stray_statement_fails``
+       and ``test_a_view_checked_against_another_corners_liberty_fails`` cover it. signoff reads one view per cell
        for every corner (``plan:tool:verilog_per_corner``).
    * - At low data activity the seed decides the ten-year stress. With a data toggle probability of 0.01 over
        256 cycles, 7.6 % of seeds draw no toggle, so a device gated by D sees a stress fraction of 0 or 1

@@ -39,7 +39,7 @@ def simulate(tmp_path, *sources):
 
 
 def specify_values(view):
-    return {str(form.text() if isinstance(form, verilog.Path_) else form.task + ":" + form.data.edge): values
+    return {str(form.text() if isinstance(form, verilog.ModulePath) else form.task + ":" + form.data.edge): values
             for form, values in verilog.read_view(view.read_text())[3]}
 
 
@@ -82,15 +82,31 @@ def test_a_liberty_arc_with_no_specify_form_fails_the_writer(tmp_path):
         write(tmp_path, text=text)
 
 
-def test_a_lone_hold_is_written_as_a_hold_check(tmp_path):
-    """A library that leaves a setup table out (a listed miss) keeps its hold as $hold, with no made-up setup."""
-    text = (SAMPLES / "toage_tt_fresh.lib").read_text()
-    start = text.index("timing_type : setup_rising;")
-    start = text.rindex("timing () {", 0, start)
+def without_group(text, timing_type):
+    start = text.rindex("timing () {", 0, text.index(f"timing_type : {timing_type};"))
     end = text.index("\n      }\n", start) + len("\n      }\n")
-    _, view = write(tmp_path, text=text[:start] + text[end:])
-    checks = re.findall(r"\$(\w+)\(", view.read_text())
-    assert checks == ["hold", "hold"]
+    return text[:start] + text[end:]
+
+
+SAMPLE_TEXT = (SAMPLES / "toage_tt_fresh.lib").read_text()
+
+
+@pytest.mark.parametrize("text, expected", [
+    # A library that leaves a setup table out (a listed miss) keeps its hold alone, with no made-up setup.
+    (without_group(SAMPLE_TEXT, "setup_rising"), ["$hold(posedge CLK, posedge D", "$hold(posedge CLK, negedge D"]),
+    (without_group(SAMPLE_TEXT, "hold_rising"), ["$setup(posedge D, posedge CLK", "$setup(negedge D, posedge CLK"]),
+    # Recovery and removal name the asynchronous pin's edge first, as IEEE 1364 orders them.
+    (SAMPLE_TEXT.replace("setup_rising", "recovery_rising").replace("hold_rising", "removal_rising"),
+     ["$recrem(posedge D, posedge CLK", "$recrem(negedge D, posedge CLK"]),
+    (without_group(SAMPLE_TEXT, "hold_rising").replace("setup_rising", "recovery_rising"),
+     ["$recovery(posedge D, posedge CLK", "$recovery(negedge D, posedge CLK"]),
+])
+def test_a_check_names_its_events_in_the_order_of_its_task(tmp_path, text, expected):
+    source, view = write(tmp_path, text=text)
+    checks = [line.strip().rsplit(",", 1)[0] for line in view.read_text().splitlines() if line.strip().startswith("$")]
+    checks = [check.rsplit(",", 1)[0] if check.startswith(("$recrem", "$setuphold")) else check for check in checks]
+    assert checks == expected
+    assert faults(tmp_path, view, source) == []
 
 
 # Interpolation
@@ -162,7 +178,7 @@ def test_the_view_value_equals_the_table_worked_by_hand(tmp_path):
     assert values["setuphold:posedge"][0] == pytest.approx(hand, abs=0.0005)
 
 
-# Check
+# Views check
 
 def test_the_written_view_passes_its_check(tmp_path):
     source, view = write(tmp_path)
@@ -204,11 +220,15 @@ def _cell_rise(source):
     return timing.get_groups("cell_rise")[0]
 
 
-def test_a_view_whose_header_names_another_corner_fails(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("// corner tt_fresh,", "// corner tt_10y,", "names corner tt_10y, but the Liberty is of tt_fresh"),
+    ("  endspecify", "    (D => QN) = (1.000, 2.000);\n  endspecify", "(D => QN) stands for no Liberty group"),
+])
+def test_a_view_with_another_corner_or_a_stray_statement_fails(tmp_path, old, new, message):
     source, view = write(tmp_path)
-    view.write_text(view.read_text().replace("// corner tt_fresh,", "// corner tt_10y,"))
+    view.write_text(view.read_text().replace(old, new))
     found = faults(tmp_path, view, source)
-    assert len(found) == 1 and "names corner tt_10y, but the Liberty is of tt_fresh" in found[0]
+    assert len(found) == 1 and message in found[0]
 
 
 def test_a_view_checked_against_another_corners_liberty_fails(tmp_path):
@@ -223,11 +243,6 @@ def test_a_view_at_another_point_than_the_scenarios_fails(tmp_path):
     assert len(found) == 1 and "not the scenario's 20 ps and 2.88 fF" in found[0]
 
 
-def test_a_statement_with_no_liberty_group_fails(tmp_path):
-    source, view = write(tmp_path)
-    view.write_text(view.read_text().replace("  endspecify", "    (D => QN) = (1.000, 2.000);\n  endspecify"))
-    found = faults(tmp_path, view, source)
-    assert len(found) == 1 and "stands for no Liberty group" in found[0]
 
 
 def test_a_missing_view_fails(tmp_path):

@@ -49,7 +49,7 @@ class Event:
 
 
 @dataclasses.dataclass(frozen=True)
-class Path_:
+class ModulePath:
     """A module path: (reference => output) or (edge reference => (output +: data))."""
     reference: str
     edge: str  # posedge, negedge or '' for a plain path
@@ -66,23 +66,23 @@ class Path_:
 
 
 @dataclasses.dataclass(frozen=True)
-class Check:
+class TimingCheck:
     """A timing check: $setuphold, $setup, $hold, $recrem, $recovery, $removal or $width."""
     task: str
     reference: Event
     data: Event = None
 
     def text(self, wires):
-        # $setup and $recovery name the data event first, as IEEE 1364 orders their arguments.
+        # $setup alone names the data event first, as IEEE 1364 orders its arguments.
         events = [self.reference] if self.data is None else (
-            [self.data, self.reference] if self.task in ("setup", "recovery") else [self.reference, self.data])
+            [self.data, self.reference] if self.task == "setup" else [self.reference, self.data])
         return f"${self.task}(" + ", ".join(event.text(wires) for event in events)
 
 
 @dataclasses.dataclass
 class Statement:
     """A specify statement, its values in ps, and the Liberty tables that each value is taken from."""
-    form: object  # Path_ or Check
+    form: object  # ModulePath or TimingCheck
     values: list
     sources: list  # (pin, related_pin, timing_type, when, table kind) of each value
 
@@ -202,7 +202,8 @@ def _storage_lines(state):
     lines = [f"  reg {first}, {second};"]
     forced = []
     if clear and preset:
-        both = [_forced(first, state.get("clear_preset_var1"), kind), _forced(second, state.get("clear_preset_var2"), kind)]
+        both = [_forced(variable, state.get(f"clear_preset_var{number}"), kind)
+                for number, variable in ((1, first), (2, second))]
         forced.append((f"({clear}) & ({preset})", [line for line in both if line]))
     if clear:
         forced.append((clear, [f"{first} = 1'b0;", f"{second} = 1'b1;"]))
@@ -244,8 +245,7 @@ def _forcing_lines(forced, last):
     lines = []
     for number, (condition, assignments) in enumerate(branches):
         keyword = "if" if number == 0 else "else if"
-        body = " ".join(assignments) if assignments else ";"
-        lines.append(f"    {keyword} ({condition}) begin {body} end" if assignments else f"    {keyword} ({condition}) ;")
+        lines.append(f"    {keyword} ({condition}) " + (f"begin {' '.join(assignments)} end" if assignments else ";"))
     return lines
 
 
@@ -285,7 +285,8 @@ def _statetable_lines(state):
              f"    casez ({{{', '.join(selector)}}})"]
     for given, current, assignments in cases:
         pattern = given + (current if uses_state else "")
-        lines.append(f"      {len(selector)}'b{pattern}: " + (f"begin {' '.join(assignments)} end" if assignments else ";"))
+        body = f"begin {' '.join(assignments)} end" if assignments else ";"
+        lines.append(f"      {len(selector)}'b{pattern}: {body}")
     lines.append("    endcase")
     return lines
 
@@ -344,13 +345,13 @@ def statements(library, cell_group, slew, load):
 
         if timing_type in DELAY_TYPES:
             data = _data_source(cell_group, pin)
-            form = Path_(related, DELAY_TYPES[timing_type], pin, data[0], data[1], when)
+            form = ModulePath(related, DELAY_TYPES[timing_type], pin, data[0], data[1], when)
             found.append(Statement(form, [value("cell_rise"), value("cell_fall")],
                                    [source + ("cell_rise",), source + ("cell_fall",)]))
         elif timing_type == "combinational":
             polarity = {"positive_unate": "+", "negative_unate": "-"}.get(sense, "")
             others = any(key[:2] == (pin, related) for key in conditional)
-            form = Path_(related, "", pin, polarity, "", when or ("ifnone" if others else ""))
+            form = ModulePath(related, "", pin, polarity, "", when or ("ifnone" if others else ""))
             found.append(Statement(form, [value("cell_rise"), value("cell_fall")],
                                    [source + ("cell_rise",), source + ("cell_fall",)]))
         elif timing_type in ("combinational_rise", "combinational_fall", "preset", "clear"):
@@ -359,7 +360,7 @@ def statements(library, cell_group, slew, load):
                 raise ViewError(f"{timing_type} group of {pin} from {related} needs a unate timing_sense, not {sense}")
             edge = "posedge" if rises == (sense == "positive_unate") else "negedge"
             kind = "cell_rise" if rises else "cell_fall"
-            form = Path_(related, edge, pin, "+", "1'b1" if rises else "1'b0", when)
+            form = ModulePath(related, edge, pin, "+", "1'b1" if rises else "1'b0", when)
             found.append(Statement(form, [value(kind)], [source + (kind,)]))
         elif timing_type in CONSTRAINT_PAIRS:
             task, slot, edge = CONSTRAINT_PAIRS[timing_type]
@@ -371,7 +372,7 @@ def statements(library, cell_group, slew, load):
                     reference, data = Event(edge, related, when), Event(DATA_EDGES[kind], pin, when)
                     if task == "recrem":
                         reference, data = Event(DATA_EDGES[kind], pin, when), Event(edge, related, when)
-                    checks[key] = Statement(Check(task, reference, data), [None, None], [None, None])
+                    checks[key] = Statement(TimingCheck(task, reference, data), [None, None], [None, None])
                     found.append(checks[key])
                 if checks[key].values[slot] is not None:
                     raise ViewError(f"two {timing_type} groups of {pin} from {related} give its {kind}")
@@ -380,12 +381,12 @@ def statements(library, cell_group, slew, load):
         elif timing_type == "min_pulse_width":
             for kind in ("rise_constraint", "fall_constraint"):
                 if kind in tables:
-                    form = Check("width", Event(DATA_EDGES[kind], pin, when))
+                    form = TimingCheck("width", Event(DATA_EDGES[kind], pin, when))
                     found.append(Statement(form, [value(kind)], [source + (kind,)]))
         else:
             raise ViewError(f"no specify form for the {timing_type} group of {pin} from {related}")
     for statement in found:
-        if isinstance(statement.form, Check) and None in statement.values:
+        if isinstance(statement.form, TimingCheck) and None in statement.values:
             slot = statement.values.index(None)
             kept = 1 - slot
             statement.form = dataclasses.replace(statement.form, task=SINGLE_CHECKS[(statement.form.task, kept)])
@@ -427,7 +428,7 @@ def view_text(library, cell, corner, ports, slew, load, source):
     found = statements(library, cell_group, slew, load)
     wires = {}
     for statement in found:
-        if isinstance(statement.form, Check):
+        if isinstance(statement.form, TimingCheck):
             for event in (statement.form.reference, statement.form.data):
                 if event is not None and event.condition and event.condition not in wires:
                     wires[event.condition] = f"condition_{len(wires)}"
@@ -449,7 +450,7 @@ def view_text(library, cell, corner, ports, slew, load, source):
     lines.append("  specify")
     for statement in found:
         values = ", ".join(_number(value) for value in statement.values)
-        if isinstance(statement.form, Path_):
+        if isinstance(statement.form, ModulePath):
             lines.append(f"    {statement.form.text()} = ({values});")
         else:
             lines.append(f"    {statement.form.text(wires)}, {values});")
@@ -464,7 +465,7 @@ def write_view(liberty_path, cell, corner, out_path, slew, load):
     netlist.write(out_path, text)
 
 
-# Check
+# Views check
 
 def read_view(text):
     """The header point and the specify statements of a view, parsed from its text: (corner, slew, load,
@@ -528,9 +529,10 @@ def _path_statement(line):
     simple = re.match(r"^(\w+)\s*([+-]?)=>\s*(\w+)$", path)
     edged = re.match(r"^(posedge|negedge)\s+(\w+)\s*=>\s*\((\w+)\s*([+-]?):\s*(.+)\)$", path)
     if edged:
-        form = Path_(edged.group(2), edged.group(1), edged.group(3), edged.group(4), edged.group(5).strip(), condition)
+        form = ModulePath(edged.group(2), edged.group(1), edged.group(3), edged.group(4), edged.group(5).strip(),
+                          condition)
     elif simple:
-        form = Path_(simple.group(1), "", simple.group(3), simple.group(2), "", condition)
+        form = ModulePath(simple.group(1), "", simple.group(3), simple.group(2), "", condition)
     else:
         raise ViewError(f"cannot read the specify path {line!r}")
     return form, _values(values)
@@ -558,9 +560,9 @@ def _check_statement(line, conditions):
     if task not in counts or len(arguments) != sum(counts[task]):
         raise ViewError(f"cannot read the timing check {line!r}")
     events = [_event(argument, conditions) for argument in arguments[:counts[task][0]]]
-    if task in ("setup", "recovery"):
+    if task == "setup":
         events.reverse()
-    form = Check(task, events[0], events[1] if len(events) > 1 else None)
+    form = TimingCheck(task, events[0], events[1] if len(events) > 1 else None)
     return form, [_float(value) for value in arguments[counts[task][0]:]]
 
 
@@ -593,7 +595,8 @@ def check_view(view_path, liberty_path, cell, corner, slew, load):
         found[form] = values
     for statement in expected:
         if statement.form not in found:
-            faults.append(f"{view_path}: no specify statement for {', '.join(_source_text(s) for s in statement.sources)}")
+            tables = ", ".join(_source_text(source) for source in statement.sources)
+            faults.append(f"{view_path}: no specify statement for {tables}")
             continue
         values = found.pop(statement.form)
         if len(values) != len(statement.values):
@@ -609,7 +612,7 @@ def check_view(view_path, liberty_path, cell, corner, slew, load):
 
 
 def _describe(form):
-    if isinstance(form, Path_):
+    if isinstance(form, ModulePath):
         return "path " + form.text()
     events = [event for event in (form.reference, form.data) if event is not None]
     return f"${form.task} of " + " and ".join(f"{event.edge} {event.pin}".strip() + (

@@ -100,6 +100,11 @@ SAMPLE_TEXT = (SAMPLES / "toage_tt_fresh.lib").read_text()
      ["$recrem(posedge D, posedge CLK", "$recrem(negedge D, posedge CLK"]),
     (without_group(SAMPLE_TEXT, "hold_rising").replace("setup_rising", "recovery_rising"),
      ["$recovery(posedge D, posedge CLK", "$recovery(negedge D, posedge CLK"]),
+    (without_group(SAMPLE_TEXT, "setup_rising").replace("hold_rising", "removal_rising"),
+     ["$removal(posedge D, posedge CLK", "$removal(negedge D, posedge CLK"]),
+    # A pulse width's rise_constraint bounds the high pulse and its fall_constraint the low one.
+    (SAMPLE_TEXT.replace("hold_rising", "min_pulse_width"),
+     ["$width(posedge D", "$width(negedge D", "$setup(posedge D, posedge CLK", "$setup(negedge D, posedge CLK"]),
 ])
 def test_a_check_names_its_events_in_the_order_of_its_task(tmp_path, text, expected):
     source, view = write(tmp_path, text=text)

@@ -1,6 +1,6 @@
 # toage
 
-toage writes aged timing views of ASAP7 sequential cells. We simulate each cell in ngspice under a stated workload, turn each transistor's stress into a BTI threshold shift, write the shifts into a copy of the cell's netlist as DC gate sources, and characterise the copy like any fresh cell. The result is one Liberty library per corner, fresh and at each lifetime point, that OpenSTA and Yosys read.
+toage writes aged timing views of ASAP7 sequential cells. We simulate each cell in ngspice under a stated workload, turn each transistor's stress into a BTI threshold shift, write the shifts into a copy of the cell's netlist as DC gate sources, and characterise the copy like any fresh cell. The result is one Liberty library per corner, fresh and at each lifetime point, that OpenSTA and Yosys read, and a Verilog view of each cell at each corner with its timing in a specify block.
 
 A flat derate is wrong for sequential cells because the master and slave latches of a flop see different stress under a given clock and data pattern. The per-device shifts carry that difference into clock-to-Q, setup and hold.
 

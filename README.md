@@ -318,7 +318,7 @@ A scenario is a TOML file. `scenarios/sample.toml` is the default of `make` and 
 | constraints.slews_ps | a sub-grid of the kit's constraint index values, used on both axes unless the next key gives index_2 its own; the kit's grid if absent |
 | constraints.related_pin_slews_ps | the related pin's own sub-grid (index_2), in place of slews_ps on that axis |
 | constraints.refine | midpoint refinement of the constraint tables; true if absent |
-| views.slew_ps, views.load_ff | the point of the Verilog views' specify values; 20 ps and 2.88 fF if absent |
+| views.slew_ps, views.load_ff | the input slew (ps) and load (fF) of the Verilog views' specify values, whose defaults the section on the views gives |
 
 ## CI
 

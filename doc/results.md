@@ -8,6 +8,7 @@ The margin trial of run M moved the sample to a clock duty of 0.5, a data toggle
 
 | run | what was run | where |
 |---|---|---|
+| K42 | `.ci/run` on a clean clone of commit 5d94fa8, under `taskset -c 0,1` with an empty HOME | a clean clone, 2026-12-22 |
 | K41 | `.ci/run` on a clean clone of commit 6b5a729, under `taskset -c 0,1` with an empty HOME | a clean clone, 2026-12-22 |
 | K40 | `.ci/run` on a clean clone of commit 0d6c066, the Verilog views, under `taskset -c 0,1` with an empty HOME, while run V1 and single test files ran on other cores | a clean clone, 2026-12-22 |
 | V1 | `toage verilog` and `toage views-check` at commit 0d6c066 on run A6's build folder, then `signoff run signoff/toage.toml` on it with the views in its `verilog` key, and the clock-to-QN bench of `tests/test_verilog.py` in Icarus Verilog 13 on views of the committed samples, from a scratch script not kept in the repository | run A6's build folder, 2026-12-22 |
@@ -948,17 +949,17 @@ Run Q drew no data toggle at all with seed 18, so D stayed low over the drawn 25
 
 ## CI time
 
-Run K41, with the Verilog views and their check, ended in SIGNOFF PASS after 18 minutes 49 seconds on two cores of an otherwise idle machine. Run K40, one commit earlier, took 21 minutes 28 seconds while run V1's signoff and single test files ran on other cores. In both the views check of the CI sample's two views took 1 s, and signoff's liberty and logic checks read them with no warning. Run K37, at commit 920de26 with the guard band, both starts and the sample's rebuild, ended in SIGNOFF PASS after 17 minutes 49 seconds on two cores of an otherwise idle machine. Its CI sample took 9.24 trials a point, against run K33's 5.63 with the plateau rule, and its unseen-point gate's worst point was −1.17 ps, 0.58 of the bound. Run K36, one commit after the planted glitch fault was regenerated, ended in SIGNOFF PASS after about 11 minutes the same way, with 197 s of tests, 54 s of unseen points and 156 s of signoff; the time of its other steps was not read. Run K33, with the plateau check that no longer closes a crossing on the point's own reference, ended in SIGNOFF PASS after 19 minutes 32 seconds on two cores of an otherwise idle machine, and its CI sample took 359 s where run K31's took 497 s. Run K32, one commit before the shared checks, ended in SIGNOFF PASS after 27 minutes 9 seconds the same way. Run K31 ended in SIGNOFF PASS after 26 minutes 25 seconds on two cores of an otherwise idle machine. Run K30, with run A1's figures in the pending list, ended in SIGNOFF PASS after 25 minutes 28 seconds on two cores while run B2 used five others. Run K28, with the cost table and the pool of chains, ended in SIGNOFF PASS after 37 minutes 56 seconds on two cores while run E3 used the other six. Run K27, with the set/reset flop's tests and ten planted faults, ended in SIGNOFF PASS after 21 minutes 18 seconds on two cores of an otherwise idle machine, the first run within the goal of 25, where runs K23 and K24 had taken about 31 minutes the same way. Run K26, one test commit earlier, ended in SIGNOFF PASS after 30 minutes 39 seconds on two cores while run S12's refinement ran eight workers on all eight cores, and run K25, one commit earlier, after 28 minutes 12 seconds while run S12's fresh tables used the other six. Run K23, with the latch's and the clock gate's tests and nine planted faults, ended in SIGNOFF PASS after 30 minutes 49 seconds on two cores of an otherwise idle machine. Run K22 took 32 minutes 18 seconds while run S10 shared the machine for its first seven minutes, and run K21 after 35 minutes 54 seconds while run S10's refinement kept the other six cores busy. Run K19 ended in SIGNOFF PASS after 30 minutes 22 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K16, with the plateau rule and the 4 × 5 grid too, took 36 minutes 5 seconds while run S9 kept all eight cores busy. Run K14 took 13 minutes 35 seconds, run K12 15 minutes 29 seconds, run K10 12 minutes 54 seconds, run K9 13 minutes 50 seconds, and run K7, with the bisection, 41 minutes 55 seconds.
+Run K41, with the Verilog views and their check, ended in SIGNOFF PASS after 18 minutes 49 seconds on two cores of an otherwise idle machine. Run K42, one commit later with two more tests, took 21 minutes 36 seconds the same way, its tests 472 s against run K41's 398 s. Run K40, one commit earlier than K41, took 21 minutes 28 seconds while run V1's signoff and single test files ran on other cores. In all three the views check of the CI sample's two views took 1 s, and signoff's liberty and logic checks read them with no warning. Run K37, at commit 920de26 with the guard band, both starts and the sample's rebuild, ended in SIGNOFF PASS after 17 minutes 49 seconds on two cores of an otherwise idle machine. Its CI sample took 9.24 trials a point, against run K33's 5.63 with the plateau rule, and its unseen-point gate's worst point was −1.17 ps, 0.58 of the bound. Run K36, one commit after the planted glitch fault was regenerated, ended in SIGNOFF PASS after about 11 minutes the same way, with 197 s of tests, 54 s of unseen points and 156 s of signoff; the time of its other steps was not read. Run K33, with the plateau check that no longer closes a crossing on the point's own reference, ended in SIGNOFF PASS after 19 minutes 32 seconds on two cores of an otherwise idle machine, and its CI sample took 359 s where run K31's took 497 s. Run K32, one commit before the shared checks, ended in SIGNOFF PASS after 27 minutes 9 seconds the same way. Run K31 ended in SIGNOFF PASS after 26 minutes 25 seconds on two cores of an otherwise idle machine. Run K30, with run A1's figures in the pending list, ended in SIGNOFF PASS after 25 minutes 28 seconds on two cores while run B2 used five others. Run K28, with the cost table and the pool of chains, ended in SIGNOFF PASS after 37 minutes 56 seconds on two cores while run E3 used the other six. Run K27, with the set/reset flop's tests and ten planted faults, ended in SIGNOFF PASS after 21 minutes 18 seconds on two cores of an otherwise idle machine, the first run within the goal of 25, where runs K23 and K24 had taken about 31 minutes the same way. Run K26, one test commit earlier, ended in SIGNOFF PASS after 30 minutes 39 seconds on two cores while run S12's refinement ran eight workers on all eight cores, and run K25, one commit earlier, after 28 minutes 12 seconds while run S12's fresh tables used the other six. Run K23, with the latch's and the clock gate's tests and nine planted faults, ended in SIGNOFF PASS after 30 minutes 49 seconds on two cores of an otherwise idle machine. Run K22 took 32 minutes 18 seconds while run S10 shared the machine for its first seven minutes, and run K21 after 35 minutes 54 seconds while run S10's refinement kept the other six cores busy. Run K19 ended in SIGNOFF PASS after 30 minutes 22 seconds on two cores, against the limit of 60 minutes and the goal of 25. Run K16, with the plateau rule and the 4 × 5 grid too, took 36 minutes 5 seconds while run S9 kept all eight cores busy. Run K14 took 13 minutes 35 seconds, run K12 15 minutes 29 seconds, run K10 12 minutes 54 seconds, run K9 13 minutes 50 seconds, and run K7, with the bisection, 41 minutes 55 seconds.
 
-| step | run K7 | run K9 | run K10 | run K12 | run K14 | run K16 | run K19 | run K21 | run K22 | run K23 | run K25 | run K26 | run K27 | run K28 | run K30 | run K31 | run K32 | run K33 | run K37 | run K40 | run K41 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| system packages | 0 s | 0 s | 1 s | 0 s | 0 s | 0 s | 1 s | 0 s | 0 s | 1 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
-| Python environment | 77 s | 44 s | 37 s | 46 s | 44 s | 94 s | 93 s | 88 s | 86 s | 78 s | 70 s | 66 s | 52 s | 92 s | 87 s | 67 s | 75 s | 53 s | 31 s | 43 s | 45 s |
-| tests | 619 s, 296 passed | 260 s, 348 passed | 251 s, 374 passed | 330 s, 440 passed and 1 listed miss | 280 s, 443 passed and 1 listed miss | 629 s | 630 s, 530 passed | 681 s, 636 passed | 666 s, 637 passed | 602 s, 637 passed | 617 s, 773 passed | 621 s, 774 passed | 426 s, 774 passed | 747 s, 794 passed | 557 s, 794 passed | 526 s, 794 passed | 650 s, 794 passed | 414 s, 823 passed | 361 s, 866 passed | 462 s, 910 passed and 1 listed miss | 398 s, 913 passed and 1 listed miss |
-| CI sample | 1,251 s | 315 s | 215 s | 270 s | 243 s | 807 s | 632 s | 760 s | 630 s | 633 s | 528 s | 575 s | 417 s | 698 s | 499 s | 497 s | 484 s | 359 s | 278 s | 339 s | 293 s |
-| unseen points | 239 s, 44 points | 56 s, 44 points | 96 s, 60 points | 94 s, 60 points | 101 s, 60 points | 266 s, 61 points | 145 s, 61 points | 225 s, 61 points | 196 s, 61 points | 201 s, 61 points | 183 s, 61 points | 187 s, 61 points | 135 s, 61 points | 177 s, 61 points | 151 s, 61 points | 165 s, 61 points | 133 s, 61 points | 115 s, 61 points | 98 s, 61 points | 120 s, 61 points | 96 s, 61 points |
-| margin | 3 s | 2 s | 2 s | 1 s | 1 s | 5 s | 5 s | 3 s | 6 s | 6 s | 3 s | 4 s | 3 s | 8 s | 2 s | 5 s | 3 s | 2 s | 2 s | 2 s | 2 s |
-| signoff, planted faults included | 327 s, six | 153 s, six | 172 s, six | 189 s, six | 146 s, seven | 363 s, eight | 316 s, eight | 397 s, nine | 354 s, nine | 328 s, nine | 290 s, ten | 386 s, ten | 245 s, ten | 555 s, ten | 230 s, ten | 325 s, ten | 284 s, ten | 229 s, ten | 300 s, eleven | 321 s, eleven | 295 s, eleven |
+| step | run K7 | run K9 | run K10 | run K12 | run K14 | run K16 | run K19 | run K21 | run K22 | run K23 | run K25 | run K26 | run K27 | run K28 | run K30 | run K31 | run K32 | run K33 | run K37 | run K40 | run K41 | run K42 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| system packages | 0 s | 0 s | 1 s | 0 s | 0 s | 0 s | 1 s | 0 s | 0 s | 1 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s | 0 s |
+| Python environment | 77 s | 44 s | 37 s | 46 s | 44 s | 94 s | 93 s | 88 s | 86 s | 78 s | 70 s | 66 s | 52 s | 92 s | 87 s | 67 s | 75 s | 53 s | 31 s | 43 s | 45 s | 40 s |
+| tests | 619 s, 296 passed | 260 s, 348 passed | 251 s, 374 passed | 330 s, 440 passed and 1 listed miss | 280 s, 443 passed and 1 listed miss | 629 s | 630 s, 530 passed | 681 s, 636 passed | 666 s, 637 passed | 602 s, 637 passed | 617 s, 773 passed | 621 s, 774 passed | 426 s, 774 passed | 747 s, 794 passed | 557 s, 794 passed | 526 s, 794 passed | 650 s, 794 passed | 414 s, 823 passed | 361 s, 866 passed | 462 s, 910 passed and 1 listed miss | 398 s, 913 passed and 1 listed miss | 472 s, 915 passed and 1 listed miss |
+| CI sample | 1,251 s | 315 s | 215 s | 270 s | 243 s | 807 s | 632 s | 760 s | 630 s | 633 s | 528 s | 575 s | 417 s | 698 s | 499 s | 497 s | 484 s | 359 s | 278 s | 339 s | 293 s | 352 s |
+| unseen points | 239 s, 44 points | 56 s, 44 points | 96 s, 60 points | 94 s, 60 points | 101 s, 60 points | 266 s, 61 points | 145 s, 61 points | 225 s, 61 points | 196 s, 61 points | 201 s, 61 points | 183 s, 61 points | 187 s, 61 points | 135 s, 61 points | 177 s, 61 points | 151 s, 61 points | 165 s, 61 points | 133 s, 61 points | 115 s, 61 points | 98 s, 61 points | 120 s, 61 points | 96 s, 61 points | 109 s, 61 points |
+| margin | 3 s | 2 s | 2 s | 1 s | 1 s | 5 s | 5 s | 3 s | 6 s | 6 s | 3 s | 4 s | 3 s | 8 s | 2 s | 5 s | 3 s | 2 s | 2 s | 2 s | 2 s | 2 s |
+| signoff, planted faults included | 327 s, six | 153 s, six | 172 s, six | 189 s, six | 146 s, seven | 363 s, eight | 316 s, eight | 397 s, nine | 354 s, nine | 328 s, nine | 290 s, ten | 386 s, ten | 245 s, ten | 555 s, ten | 230 s, ten | 325 s, ten | 284 s, ten | 229 s, ten | 300 s, eleven | 321 s, eleven | 295 s, eleven | 320 s, eleven |
 
 The CI sample of run K19 took 124 s for the stress session, 259 s for the fresh tables with the clock-to-Q and capacitance sessions, and 237 s for the aged tables. Its 160 grid points took 5.63 trials a point on average and at most 16, and 4 of them were plateaus, all in hold of a falling D at a 320 ps D slew. Its tests took more than twice run K14's, and run K19 started while the unseen points of run S9 still ran on the other six cores for its first seven minutes.
 

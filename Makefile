@@ -29,7 +29,7 @@ merge: $(VENV)/installed
 	  echo "merged $(BUILD)/lib/$$corner/toage_$$corner.lib"; \
 	done
 
-# A Verilog view with a specify block per cell and corner, beside the per-cell Liberty it is taken from.
+# A Verilog view with a specify block per cell and corner, from its per-cell Liberty.
 views: $(VENV)/installed
 	$(TOAGE) verilog $(SCENARIO)
 

@@ -196,7 +196,7 @@ def cell_tables(path, cell):
                 if values.shape != (index_1.size, index_2.size):
                     raise ValueError(f"{path}: {table.group_name} of {pin.args[0]} has {values.shape} values for "
                                      f"{index_1.size} x {index_2.size} indices")
-                key = _group_key(pin, timing) + (table.group_name,)
+                key = group_key(pin, timing) + (table.group_name,)
                 if key in found:
                     raise ValueError(f"{path}: {cell} has two timing groups {key[:4]}")
                 found[key] = (index_1, index_2, values)
@@ -401,7 +401,8 @@ def _arc_key(pin, timing):
     return (pin.args[0], _text(timing.get("related_pin")), timing.get("timing_type", "combinational"))
 
 
-def _group_key(pin, timing):
+def group_key(pin, timing):
+    """A timing group's key: (pin, related_pin, timing_type, when), with when '' for an unconditional group."""
     when = timing.get("when")
     return _arc_key(pin, timing) + (_text(when) if when is not None else "",)
 
@@ -411,7 +412,7 @@ def _select_arcs(kit_cell, timing_tables):
     candidates = {}
     for pin in kit_cell.get_groups("pin"):
         for timing in pin.get_groups("timing"):
-            candidates.setdefault(_group_key(pin, timing), []).append(timing)
+            candidates.setdefault(group_key(pin, timing), []).append(timing)
     selected = {}
     for key in timing_tables:
         if key not in candidates:

@@ -9,6 +9,9 @@ from . import kit
 
 SECONDS_PER_YEAR = 365.25 * 86400
 LAWS = ("rd_h2", "rd_h", "jedec")
+# The Verilog views' point unless a scenario gives its own, as the design's Views section states it.
+VIEW_SLEW_PS = 20.0
+VIEW_LOAD_FF = 2.88
 
 
 class ScenarioError(Exception):
@@ -59,8 +62,8 @@ class Scenario:
     constraint_slews: tuple  # ps, a sub-grid of the kit's constraint index values on both axes; empty for the kit's
     constraint_related_slews: tuple  # ps, the related pin's own sub-grid (index_2); empty for constraint_slews
     refine: bool  # midpoint refinement of constraint tables (R5)
-    view_slew_ps: float = 20.0  # the point of the Verilog views' specify values
-    view_load_ff: float = 2.88
+    view_slew_ps: float  # the point of the Verilog views' specify values
+    view_load_ff: float
 
     def corners(self):
         """Corner names in order: each process fresh, then at each lifetime."""
@@ -235,5 +238,5 @@ def load(path, require_model=True):
         settling_cycles=_number(stress, "settling_cycles", f"{where} [stress]", 1, 10000, integer=True, default=8),
         workload=load_workload, model=model, constraint_slews=slews, constraint_related_slews=related_slews,
         refine=refine,
-        view_slew_ps=float(_number(views, "slew_ps", f"{where} [views]", 0.1, 10000, default=20.0)),
-        view_load_ff=float(_number(views, "load_ff", f"{where} [views]", 0.001, 10000, default=2.88)))
+        view_slew_ps=float(_number(views, "slew_ps", f"{where} [views]", 0.1, 10000, default=VIEW_SLEW_PS)),
+        view_load_ff=float(_number(views, "load_ff", f"{where} [views]", 0.001, 10000, default=VIEW_LOAD_FF)))

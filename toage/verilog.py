@@ -321,10 +321,8 @@ def _groups(cell_group):
     found = []
     for pin in cell_group.get_groups("pin"):
         for timing in pin.get_groups("timing"):
-            when = timing.get("when")
-            found.append((str(pin.args[0]), liberty._text(timing.get("related_pin")),
-                          timing.get("timing_type", "combinational"),
-                          expression(liberty._text(when)) if when is not None else "",
+            name, related, timing_type, when = liberty.group_key(pin, timing)
+            found.append((str(name), related, timing_type, expression(when) if when else "",
                           timing.get("timing_sense"), {table.group_name: table for table in timing.groups}))
     return found
 
